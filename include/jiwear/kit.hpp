@@ -1,0 +1,62 @@
+// Kit configuration
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "jiwear/netlist.hpp"
+#include "jiwear/stress.hpp"
+
+namespace jiwear {
+
+struct CellConfig {
+  std::string name;
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+};
+
+struct CornerConfig {
+  std::string name;
+  std::string process;
+  double vdd;
+  double temp;
+  std::optional<double> bti_duty;      // aged corners only
+  std::optional<double> bti_stress_s;
+  bool aged() const { return bti_duty.has_value(); }
+};
+
+struct ProcessConfig {
+  std::string section;  // model library section
+  std::string header;   // kit Liberty file whose header is read
+};
+
+struct Kit {
+  std::string name;
+  std::string library;
+  std::string root;          // repository root, for relative paths
+  std::string limits_path;
+  LengthUnit length_unit;
+  std::string models;
+  std::string spiceinit;
+  std::string lef;
+  std::string extracted;     // pattern with {cell}
+  Supplies supplies;
+  std::vector<Flavour> flavours;
+  std::map<std::string, ProcessConfig> processes;
+  std::vector<CellConfig> cells;
+  std::vector<CornerConfig> corners;  // from the locked limits file
+
+  const CornerConfig& corner(const std::string& name) const;
+  const CellConfig& cell(const std::string& name) const;
+  const ProcessConfig& process(const CornerConfig& corner) const;
+  std::string path(const std::string& pattern, const std::string& cell = "") const;
+};
+
+// Reads kits/<kit>.toml and the limits file it names. Paths may hold $PDK_ROOT.
+Kit read_kit(const std::string& path, const std::string& root = ".");
+
+std::string expand_environment(const std::string& text);
+
+}  // namespace jiwear

@@ -1,0 +1,636 @@
+// Direct characterisation of cell arcs
+#include "jiwear/characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <iomanip>
+#include <iostream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "jiwear/netlist.hpp"
+#include "jiwear/stress.hpp"
+
+namespace fs = std::filesystem;
+
+namespace jiwear {
+
+namespace {
+
+struct Point {
+  double slew;
+  double load;
+  std::size_t shifts = 0;  // index into the context's shift sets
+  bool operator<(const Point& other) const {
+    if (slew != other.slew) return slew < other.slew;
+    if (load != other.load) return load < other.load;
+    return shifts < other.shifts;
+  }
+};
+
+struct Measured {
+  double delay_rise, transition_rise;  // output rising
+  double delay_fall, transition_fall;  // output falling
+  double charge_rise, charge_fall;     // into the related pin, input rising and falling
+};
+
+// One sensitised arc: related pin, output, side state and sense.
+struct ArcSetup {
+  std::string related;
+  std::string output;
+  std::map<std::string, bool> side;
+  bool positive;
+};
+
+std::string number(double value) {
+  std::ostringstream out;
+  out << std::setprecision(10) << value;
+  return out.str();
+}
+
+std::vector<double> log_spaced(double low, double high, int count) {
+  std::vector<double> out;
+  for (int i = 0; i < count; ++i) out.push_back(low * std::pow(high / low, double(i) / (count - 1)));
+  return out;
+}
+
+int level_of(const NetLevels& levels, const std::string& net) {
+  auto found = levels.find(net);
+  if (found == levels.end()) throw std::runtime_error("logic evaluation has no net " + net);
+  return found->second;
+}
+
+// Finds every side state that lets the related pin switch the output.
+std::vector<ArcSetup> sensitised_arcs(const Subcircuit& subcircuit, const Supplies& supplies, const CellConfig& cell) {
+  std::vector<ArcSetup> arcs;
+  for (const auto& output : cell.outputs) {
+    for (const auto& related : cell.inputs) {
+      std::vector<std::string> side;
+      for (const auto& pin : cell.inputs)
+        if (pin != related) side.push_back(pin);
+      for (unsigned vector = 0; vector < (1u << side.size()); ++vector) {
+        std::map<std::string, bool> levels;
+        for (std::size_t i = 0; i < side.size(); ++i) levels[side[i]] = (vector >> i) & 1u;
+        auto low = levels, high = levels;
+        low[related] = false;
+        high[related] = true;
+        int out_low = level_of(evaluate_cell(subcircuit, supplies, low), output);
+        int out_high = level_of(evaluate_cell(subcircuit, supplies, high), output);
+        if (out_low < 0 || out_high < 0) throw std::runtime_error(cell.name + ": output " + output + " floats");
+        if (out_low == out_high) continue;
+        arcs.push_back({related, output, levels, out_high == 1});
+      }
+    }
+  }
+  return arcs;
+}
+
+struct CellContext {
+  const Kit& kit;
+  const CornerConfig& corner;
+  const CellConfig& cell;
+  const Subcircuit& subcircuit;
+  const std::string& netlist;
+  std::vector<std::map<std::string, double>> shift_sets;
+  const spice::Thresholds& thresholds;
+  const CharacteriseOptions& options;
+  std::string deck_template;
+  double ramp_per_slew;
+};
+
+using SettleRule = std::function<double(double load)>;
+
+std::string deck_for(const CellContext& context, const ArcSetup& arc, const std::vector<Point>& points,
+                     const SettleRule& settle_of, double start) {
+  const Kit& kit = context.kit;
+  double vdd = context.corner.vdd;
+
+  std::ostringstream supplies;
+  for (const auto& net : kit.supplies.power) supplies << "V" << net << " " << net << " 0 " << number(vdd) << "\n";
+  for (const auto& net : kit.supplies.ground) supplies << "V" << net << " " << net << " 0 0\n";
+
+  std::ostringstream side;
+  for (const auto& [pin, high] : arc.side) side << "V" << pin << " " << pin << " 0 " << (high ? number(vdd) : "0") << "\n";
+
+  std::ostringstream ports;
+  for (const auto& port : context.subcircuit.ports) ports << port << " ";
+
+  std::ostringstream block;
+  for (std::size_t i = 0; i < points.size(); ++i) {
+    double ramp = points[i].slew * context.ramp_per_slew;
+    double settle = settle_of(points[i].load);
+    double stop = start + 2.0 * (ramp + settle);
+    block << "alterparam ramp=" << number(ramp) << "\n";
+    block << "alterparam settle=" << number(settle) << "\n";
+    block << "alterparam load=" << number(points[i].load) << "\n";
+    block << "reset\n";
+    for (const auto& [device, shift] : context.shift_sets.at(points[i].shifts))
+      block << "alter @v.xdut.vsh_" << device << "[dc]=" << number(shift) << "\n";
+    block << "tran 1p " << number(stop) << " 0 5p\n";
+    block << "write point" << i << ".raw v(" << arc.related << ") v(" << arc.output << ") i(v" << arc.related << ")\n";
+  }
+
+  return spice::fill_template(context.deck_template,
+                              {{"cell", context.cell.name},
+                               {"related", arc.related},
+                               {"output", arc.output},
+                               {"corner", context.corner.name},
+                               {"models", kit.models},
+                               {"section", kit.process(context.corner).section},
+                               {"netlist", fs::absolute(context.netlist).string()},
+                               {"temp", number(context.corner.temp)},
+                               {"start", number(start)},
+                               {"supplies", supplies.str()},
+                               {"side_inputs", side.str()},
+                               {"vdd", number(vdd)},
+                               {"ports", ports.str()},
+                               {"points", block.str()}});
+}
+
+// Simulates every point of every arc, spreading them over the workers.
+std::map<std::pair<std::size_t, Point>, Measured> simulate(const CellContext& context, const std::vector<ArcSetup>& arcs,
+                                                           const std::vector<std::vector<Point>>& points, const SettleRule& settle_of,
+                                                           const std::string& stage) {
+  const double start = 50e-12;
+  std::size_t total = 0;
+  for (const auto& list : points) total += list.size();
+  std::size_t per_job = std::max<std::size_t>(
+      8, (total + context.options.workers - 1) / std::max(1, context.options.workers));
+
+  struct Slice {
+    std::size_t arc;
+    std::vector<Point> points;
+    std::string folder;
+  };
+  std::vector<Slice> slices;
+  std::vector<spice::Job> jobs;
+  std::string base = (fs::path(context.options.work_folder) / context.corner.name / context.cell.name / stage).string();
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    for (std::size_t first = 0; first < points[a].size(); first += per_job) {
+      Slice slice;
+      slice.arc = a;
+      slice.points.assign(points[a].begin() + first,
+                          points[a].begin() + std::min(points[a].size(), first + per_job));
+      slice.folder = base + "/run" + std::to_string(slices.size());
+      spice::Job job;
+      job.folder = slice.folder;
+      job.deck = deck_for(context, arcs[a], slice.points, settle_of, start);
+      for (std::size_t i = 0; i < slice.points.size(); ++i) job.outputs.push_back("point" + std::to_string(i) + ".raw");
+      jobs.push_back(job);
+      slices.push_back(slice);
+    }
+  }
+  std::cout << "  " << context.cell.name << " " << context.corner.name << " " << stage << ": " << total
+            << " transients in " << jobs.size() << " decks" << std::endl;
+  spice::run_jobs(jobs, context.options.workers, context.kit.spiceinit);
+
+  // measure both edges of each point
+  std::map<std::pair<std::size_t, Point>, Measured> results;
+  double vdd = context.corner.vdd;
+  for (const auto& slice : slices) {
+    const ArcSetup& arc = arcs[slice.arc];
+    for (std::size_t i = 0; i < slice.points.size(); ++i) {
+      std::string file = slice.folder + "/point" + std::to_string(i) + ".raw";
+      try {
+        spice::Waveform wave = spice::read_raw(file);
+        double ramp = slice.points[i].slew * context.ramp_per_slew;
+        double settle = settle_of(slice.points[i].load);
+        double middle = start + ramp + settle;
+        double stop = start + 2.0 * (ramp + settle);
+        std::string in = "v(" + arc.related + ")";
+        std::string out = "v(" + arc.output + ")";
+        for (auto& name : wave.names) std::transform(name.begin(), name.end(), name.begin(), ::tolower);
+        std::transform(in.begin(), in.end(), in.begin(), ::tolower);
+        std::transform(out.begin(), out.end(), out.begin(), ::tolower);
+        std::string current = "i(v" + arc.related + ")";
+        std::transform(current.begin(), current.end(), current.begin(), ::tolower);
+        stop = std::min(stop, wave.time.back());
+
+        // input rising first, then falling
+        bool first_out_rising = arc.positive;
+        spice::EdgeMeasure first =
+            spice::measure_edge(wave, in, out, vdd, true, first_out_rising, context.thresholds, start, middle);
+        spice::EdgeMeasure second =
+            spice::measure_edge(wave, in, out, vdd, false, !first_out_rising, context.thresholds, middle, stop);
+        const auto& amps = wave.column(current);
+        double charge_rise = -spice::integral(wave.time, amps, start, middle);
+        double charge_fall = spice::integral(wave.time, amps, middle, stop);
+
+        Measured m;
+        if (first_out_rising) {
+          m.delay_rise = first.delay_s;
+          m.transition_rise = first.transition_s;
+          m.delay_fall = second.delay_s;
+          m.transition_fall = second.transition_s;
+        } else {
+          m.delay_fall = first.delay_s;
+          m.transition_fall = first.transition_s;
+          m.delay_rise = second.delay_s;
+          m.transition_rise = second.transition_s;
+        }
+        m.charge_rise = charge_rise;
+        m.charge_fall = charge_fall;
+        results[{slice.arc, slice.points[i]}] = m;
+      } catch (const std::exception& error) {
+        throw std::runtime_error(std::string(error.what()) + " (" + file + ", deck " + slice.folder + "/deck.sp, log " +
+                                 slice.folder + "/deck.log)");
+      }
+    }
+  }
+  return results;
+}
+
+struct LoadSearch {
+  double max_load;
+  std::vector<double> loads;
+  std::vector<double> transitions;  // slowest output transition at the first slew point
+};
+
+// Load at which the slowest output transition of any arc reaches the last slew point.
+LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>& arcs, double slew, double max_slew) {
+  LoadSearch search;
+  for (int k = 0; k < 12; ++k) search.loads.push_back(context.options.min_load_f * std::pow(2.0, k));
+  std::vector<std::vector<Point>> points(arcs.size());
+  for (auto& list : points)
+    for (double load : search.loads) list.push_back({slew, load});
+  double long_settle = 40.0 * max_slew;
+  auto results = simulate(context, arcs, points, [=](double) { return long_settle; }, "load_search");
+
+  search.transitions.assign(search.loads.size(), 0.0);
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t k = 0; k < search.loads.size(); ++k) {
+      const Measured& m = results.at({a, points[a][k]});
+      search.transitions[k] = std::max({search.transitions[k], m.transition_rise, m.transition_fall});
+    }
+
+  search.max_load = 0.0;
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    for (int edge = 0; edge < 2; ++edge) {
+      double found = 0.0;
+      for (std::size_t k = 1; k < search.loads.size(); ++k) {
+        const Measured& low = results.at({a, points[a][k - 1]});
+        const Measured& high = results.at({a, points[a][k]});
+        double t_low = edge ? low.transition_fall : low.transition_rise;
+        double t_high = edge ? high.transition_fall : high.transition_rise;
+        if (t_low < max_slew && t_high >= max_slew) {
+          found = search.loads[k - 1] + (search.loads[k] - search.loads[k - 1]) * (max_slew - t_low) / (t_high - t_low);
+          break;
+        }
+      }
+      if (found <= 0.0)
+        throw std::runtime_error(context.cell.name + ": output transition never reaches " + number(max_slew) +
+                                 " s within the load search");
+      if (search.max_load == 0.0 || found < search.max_load) search.max_load = found;
+    }
+  }
+  return search;
+}
+
+// Settle time after the input ramp: five times the slowest output transition at that load, plus 300 ps.
+// measure_edge still refuses an output that has not settled, so a short window is an error, never a quiet miss.
+SettleRule settle_rule(const std::vector<double>& loads, const std::vector<double>& transitions) {
+  if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error("settle table is empty");
+  return [loads, transitions](double load) {
+    double transition = transitions.back();
+    if (load <= loads.front()) transition = transitions.front();
+    for (std::size_t k = 1; k < loads.size(); ++k)
+      if (load <= loads[k] && load >= loads[k - 1]) {
+        transition = transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load - loads[k - 1]) /
+                                              (loads[k] - loads[k - 1]);
+        break;
+      }
+    return 300e-12 + 5.0 * transition;
+  };
+}
+
+struct Grid {
+  std::vector<double> slews;
+  std::vector<double> loads;
+};
+
+Table table_of(const Grid& grid, const std::map<std::pair<std::size_t, Point>, Measured>& results,
+               const std::vector<std::size_t>& arc_states, double Measured::*field, bool take_max) {
+  Table table(grid.slews.size(), std::vector<double>(grid.loads.size()));
+  for (std::size_t i = 0; i < grid.slews.size(); ++i) {
+    for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+      bool first = true;
+      for (std::size_t a : arc_states) {
+        double value = results.at({a, Point{grid.slews[i], grid.loads[j]}}).*field;
+        if (first || (take_max && value > table[i][j])) table[i][j] = value;
+        first = false;
+      }
+    }
+  }
+  return table;
+}
+
+// Worst relative and absolute error of linear interpolation at the check points.
+struct Miss {
+  double pct = 0.0;
+  double ps = 0.0;
+  std::set<std::size_t> slew_intervals;
+  std::set<std::size_t> load_intervals;
+};
+
+std::size_t interval_of(const std::vector<double>& axis, double value) {
+  for (std::size_t i = 1; i < axis.size(); ++i)
+    if (value <= axis[i]) return i - 1;
+  return axis.size() - 2;
+}
+
+}  // namespace
+
+spice::Thresholds thresholds_of(const LibertyHeader& header) {
+  return {header.input_threshold_pct_rise / 100.0,      header.input_threshold_pct_fall / 100.0,
+          header.output_threshold_pct_rise / 100.0,     header.output_threshold_pct_fall / 100.0,
+          header.slew_lower_threshold_pct_rise / 100.0, header.slew_lower_threshold_pct_fall / 100.0,
+          header.slew_upper_threshold_pct_rise / 100.0, header.slew_upper_threshold_pct_fall / 100.0,
+          header.slew_derate_from_library};
+}
+
+double interpolate(const std::vector<double>& slews, const std::vector<double>& loads, const Table& table, double slew,
+                   double load) {
+  if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error("interpolate: axis with fewer than two points");
+  if (slew < slews.front() || slew > slews.back())
+    throw std::runtime_error("slew " + number(slew) + " outside " + number(slews.front()) + " .. " + number(slews.back()));
+  if (load < loads.front() || load > loads.back())
+    throw std::runtime_error("load " + number(load) + " outside " + number(loads.front()) + " .. " + number(loads.back()));
+  std::size_t i = interval_of(slews, slew);
+  std::size_t j = interval_of(loads, load);
+  double x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+  double y = (load - loads[j]) / (loads[j + 1] - loads[j]);
+  return (1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j] + (1 - x) * y * table[i][j + 1] +
+         x * y * table[i + 1][j + 1];
+}
+
+CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                             const std::string& netlist, const std::string& logic_netlist, const std::map<std::string, double>& shifts_v,
+                             const CellResult* fresh_axes, const CharacteriseOptions& options) {
+  LibertyHeader header = read_liberty_header(kit.process(corner).header);
+  spice::Thresholds thresholds = thresholds_of(header);
+  if (header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
+      header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall)
+    throw std::runtime_error("kit header has unequal rise and fall slew thresholds, which the ramp cannot serve");
+  Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  if (logic.ports != subcircuit.ports) throw std::runtime_error(cell.name + ": shifted and unshifted netlists differ in ports");
+
+  CellContext context{kit, corner, cell, subcircuit, netlist, {shifts_v}, thresholds, options,
+                      spice::read_text((fs::path(kit.root) / options.deck_template).string()),
+                      header.slew_derate_from_library /
+                          (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
+  long transients_before = spice::transient_count();
+
+  std::vector<ArcSetup> arcs = sensitised_arcs(logic, kit.supplies, cell);
+  if (arcs.empty()) throw std::runtime_error(cell.name + ": no input switches an output");
+
+  // axes
+  double time_unit = header.time_unit_s;
+  double max_slew = header.default_max_transition * time_unit;
+  if (header.driver_waveform_slews.empty())
+    throw std::runtime_error(kit.name + ": the kit header has no driver waveform index to start the slew axis");
+  double min_slew = header.driver_waveform_slews.front() * time_unit;
+  Grid grid;
+  std::vector<double> settle_loads, settle_transitions;
+  if (fresh_axes) {
+    grid.slews = fresh_axes->slews_s;
+    grid.loads = fresh_axes->loads_f;
+    settle_loads = fresh_axes->settle_loads_f;
+    settle_transitions = fresh_axes->settle_transitions_s;
+  } else {
+    LoadSearch search = find_max_load(context, arcs, min_slew, max_slew);
+    grid.slews = log_spaced(min_slew, max_slew, options.grid_points);
+    grid.loads = log_spaced(options.min_load_f, search.max_load, options.grid_points);
+    settle_loads = search.loads;
+    settle_transitions = search.transitions;
+  }
+  SettleRule settle = settle_rule(settle_loads, settle_transitions);
+
+  // grid, then points between grid points, splitting intervals that miss
+  std::map<std::pair<std::size_t, Point>, Measured> results;
+  Miss miss;
+  int rounds = fresh_axes ? 1 : options.refine_rounds;
+  for (int round = 0; round < rounds; ++round) {
+    std::vector<std::vector<Point>> wanted(arcs.size());
+    std::vector<Point> checks;
+    for (std::size_t i = 0; i < grid.slews.size(); ++i) {
+      for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+        double slew_mid = i + 1 < grid.slews.size() ? 0.5 * (grid.slews[i] + grid.slews[i + 1]) : 0.0;
+        double load_mid = j + 1 < grid.loads.size() ? 0.5 * (grid.loads[j] + grid.loads[j + 1]) : 0.0;
+        // the aged corner is checked at the centres only
+        if (slew_mid > 0.0 && !fresh_axes) checks.push_back({slew_mid, grid.loads[j]});
+        if (load_mid > 0.0 && !fresh_axes) checks.push_back({grid.slews[i], load_mid});
+        if (slew_mid > 0.0 && load_mid > 0.0) checks.push_back({slew_mid, load_mid});
+      }
+    }
+    for (std::size_t a = 0; a < arcs.size(); ++a) {
+      for (double slew : grid.slews)
+        for (double load : grid.loads)
+          if (!results.count({a, Point{slew, load}})) wanted[a].push_back({slew, load});
+      for (const auto& point : checks)
+        if (!results.count({a, point})) wanted[a].push_back(point);
+    }
+    auto fresh = simulate(context, arcs, wanted, settle, "round" + std::to_string(round));
+    results.insert(fresh.begin(), fresh.end());
+
+    // compare the tables with ngspice at the check points
+    miss = Miss{};
+    std::string worst_where;
+    static const char* field_names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    for (std::size_t a = 0; a < arcs.size(); ++a) {
+      int field_index = -1;
+      for (auto field : {&Measured::delay_rise, &Measured::transition_rise, &Measured::delay_fall,
+                         &Measured::transition_fall}) {
+        ++field_index;
+        Table table = table_of(grid, results, {a}, field, false);
+        for (const auto& point : checks) {
+          double simulated = results.at({a, point}).*field;
+          double table_value = interpolate(grid.slews, grid.loads, table, point.slew, point.load);
+          double error_s = std::fabs(table_value - simulated);
+          double error_pct = 100.0 * error_s / std::max(std::fabs(simulated), 1e-15);
+          bool fails = error_pct > options.refine_pct && error_s > options.refine_ps * 1e-12;
+          double counted_pct = error_s > 2e-12 ? error_pct : 0.0;
+          if (counted_pct > miss.pct) {
+            std::ostringstream where;
+            where << arcs[a].related << " " << field_names[field_index] << " at " << point.slew * 1e12 << " ps, "
+                  << point.load * 1e15 << " fF: table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12
+                  << " ps";
+            worst_where = where.str();
+          }
+          miss.pct = std::max(miss.pct, counted_pct);
+          miss.ps = std::max(miss.ps, error_s * 1e12);
+          if (!fails) continue;
+          bool on_slew_line = std::find(grid.slews.begin(), grid.slews.end(), point.slew) != grid.slews.end();
+          bool on_load_line = std::find(grid.loads.begin(), grid.loads.end(), point.load) != grid.loads.end();
+          if (!on_slew_line) miss.slew_intervals.insert(interval_of(grid.slews, point.slew));
+          if (!on_load_line) miss.load_intervals.insert(interval_of(grid.loads, point.load));
+        }
+      }
+    }
+    std::cout << "  " << cell.name << " " << corner.name << " round " << round << ": " << grid.slews.size() << " x "
+              << grid.loads.size() << " grid, worst between points " << std::fixed << std::setprecision(2) << miss.pct
+              << "% (above 2 ps) and " << miss.ps << " ps" << std::defaultfloat << std::endl;
+    if (!worst_where.empty()) std::cout << "    worst: " << worst_where << std::endl;
+    if (fresh_axes || (miss.slew_intervals.empty() && miss.load_intervals.empty())) break;
+    if (round + 1 == rounds) break;
+
+    // split the intervals that missed
+    bool grew = false;
+    std::vector<double> slews = grid.slews, loads = grid.loads;
+    for (std::size_t i : miss.slew_intervals)
+      if (slews.size() < std::size_t(options.max_axis_points)) {
+        slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
+        grew = true;
+      }
+    for (std::size_t j : miss.load_intervals)
+      if (loads.size() < std::size_t(options.max_axis_points)) {
+        loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
+        grew = true;
+      }
+    std::sort(slews.begin(), slews.end());
+    std::sort(loads.begin(), loads.end());
+    grid.slews = slews;
+    grid.loads = loads;
+    if (!grew) break;
+  }
+
+  // tables: the slowest side state at every point
+  CellResult result;
+  result.cell = cell.name;
+  result.corner = corner.name;
+  result.slews_s = grid.slews;
+  result.loads_f = grid.loads;
+  result.shifts_v = shifts_v;
+  result.settle_loads_f = settle_loads;
+  result.settle_transitions_s = settle_transitions;
+  result.worst_between_points_pct = miss.pct;
+  result.worst_between_points_ps = miss.ps;
+  std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> groups;
+  for (std::size_t a = 0; a < arcs.size(); ++a) groups[{arcs[a].related, arcs[a].output}].push_back(a);
+  for (const auto& [key, states] : groups) {
+    bool positive = arcs[states.front()].positive;
+    for (std::size_t a : states)
+      if (arcs[a].positive != positive)
+        throw std::runtime_error(cell.name + " " + key.first + " to " + key.second + " is not unate, which is not built yet");
+    if (states.size() != 1)
+      throw std::runtime_error(cell.name + " " + key.first + " to " + key.second +
+                               " has several side states, which is not built yet");
+    ArcResult arc;
+    arc.related = key.first;
+    arc.output = key.second;
+    arc.sense = positive ? "positive_unate" : "negative_unate";
+    arc.side_state = arcs[states.front()].side;
+    arc.rise = {table_of(grid, results, states, &Measured::delay_rise, true),
+                table_of(grid, results, states, &Measured::transition_rise, true)};
+    arc.fall = {table_of(grid, results, states, &Measured::delay_fall, true),
+                table_of(grid, results, states, &Measured::transition_fall, true)};
+    result.arcs.push_back(arc);
+
+    // charge over swing at the first grid point
+    const Measured& m = results.at({states.front(), Point{grid.slews.front(), grid.loads.front()}});
+    result.capacitance[key.first] = {m.charge_rise / corner.vdd, m.charge_fall / corner.vdd};
+  }
+  for (const auto& output : cell.outputs)
+    result.functions[output] = liberty_function(logic, kit.supplies, cell.inputs, output);
+  result.transients = spice::transient_count() - transients_before;
+  return result;
+}
+
+std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                             const std::string& netlist, const std::string& logic_netlist,
+                                             const std::string& related, const std::string& output,
+                                             const std::vector<ArcPoint>& points, double settle_s,
+                                             const CharacteriseOptions& options, const std::string& stage) {
+  LibertyHeader header = read_liberty_header(kit.process(corner).header);
+  spice::Thresholds thresholds = thresholds_of(header);
+  Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  std::vector<ArcSetup> found;
+  for (const auto& arc : sensitised_arcs(logic, kit.supplies, cell))
+    if (arc.related == related && arc.output == output) found.push_back(arc);
+  if (found.empty()) throw std::runtime_error(cell.name + ": " + related + " does not switch " + output);
+  if (found.size() != 1)
+    throw std::runtime_error(cell.name + " " + related + " to " + output + " has several side states, which is not built yet");
+
+  CellContext context{kit, corner, cell, subcircuit, netlist, {}, thresholds, options,
+                      spice::read_text((fs::path(kit.root) / options.deck_template).string()),
+                      header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
+  std::vector<std::vector<Point>> wanted(1);
+  for (const auto& point : points) {
+    context.shift_sets.push_back(point.shifts_v);
+    wanted[0].push_back({point.slew_s, point.load_f, context.shift_sets.size() - 1});
+  }
+  auto results = simulate(context, found, wanted, [=](double) { return settle_s; }, stage);
+  std::vector<PointResult> out;
+  for (const auto& point : wanted[0]) {
+    const Measured& m = results.at({0, point});
+    out.push_back({m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall});
+  }
+  return out;
+}
+
+nlohmann::json to_json(const CellResult& r) {
+  nlohmann::json j;
+  j["cell"] = r.cell;
+  j["corner"] = r.corner;
+  j["slews_s"] = r.slews_s;
+  j["loads_f"] = r.loads_f;
+  j["functions"] = r.functions;
+  j["shifts_v"] = r.shifts_v;
+  j["worst_between_points_pct"] = r.worst_between_points_pct;
+  j["worst_between_points_ps"] = r.worst_between_points_ps;
+  j["transients"] = r.transients;
+  j["settle_loads_f"] = r.settle_loads_f;
+  j["settle_transitions_s"] = r.settle_transitions_s;
+  for (const auto& [pin, cap] : r.capacitance) j["capacitance_f"][pin] = {{"rise", cap.rise_f}, {"fall", cap.fall_f}};
+  for (const auto& arc : r.arcs) {
+    nlohmann::json a;
+    a["related"] = arc.related;
+    a["output"] = arc.output;
+    a["sense"] = arc.sense;
+    a["side_state"] = arc.side_state;
+    a["cell_rise"] = arc.rise.delay_s;
+    a["rise_transition"] = arc.rise.transition_s;
+    a["cell_fall"] = arc.fall.delay_s;
+    a["fall_transition"] = arc.fall.transition_s;
+    j["arcs"].push_back(a);
+  }
+  return j;
+}
+
+CellResult cell_result_from_json(const nlohmann::json& j) {
+  CellResult r;
+  try {
+    r.cell = j.at("cell");
+    r.corner = j.at("corner");
+    r.slews_s = j.at("slews_s").get<std::vector<double>>();
+    r.loads_f = j.at("loads_f").get<std::vector<double>>();
+    r.functions = j.at("functions").get<std::map<std::string, std::string>>();
+    r.shifts_v = j.at("shifts_v").get<std::map<std::string, double>>();
+    r.worst_between_points_pct = j.at("worst_between_points_pct");
+    r.worst_between_points_ps = j.at("worst_between_points_ps");
+    r.transients = j.at("transients");
+    r.settle_loads_f = j.at("settle_loads_f").get<std::vector<double>>();
+    r.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();
+    for (const auto& [pin, cap] : j.at("capacitance_f").items())
+      r.capacitance[pin] = {cap.at("rise").get<double>(), cap.at("fall").get<double>()};
+    for (const auto& a : j.at("arcs")) {
+      ArcResult arc;
+      arc.related = a.at("related");
+      arc.output = a.at("output");
+      arc.sense = a.at("sense");
+      arc.side_state = a.at("side_state").get<std::map<std::string, bool>>();
+      arc.rise = {a.at("cell_rise").get<Table>(), a.at("rise_transition").get<Table>()};
+      arc.fall = {a.at("cell_fall").get<Table>(), a.at("fall_transition").get<Table>()};
+      r.arcs.push_back(arc);
+    }
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(std::string("characterisation result does not parse: ") + error.what());
+  }
+  return r;
+}
+
+}  // namespace jiwear

@@ -1,0 +1,169 @@
+// Kit configuration reader
+#include "jiwear/kit.hpp"
+
+#include <cstdlib>
+#include <filesystem>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace jiwear {
+
+namespace {
+
+std::string need_string(const toml::table& table, const std::string& key, const std::string& where) {
+  auto value = table[key].value<std::string>();
+  if (!value) throw std::runtime_error(where + ": missing or non-string key '" + key + "'");
+  return *value;
+}
+
+double need_number(const toml::node_view<const toml::node>& node, const std::string& key,
+                   const std::string& where) {
+  auto value = node.value<double>();
+  if (!value) throw std::runtime_error(where + ": missing or non-numeric key '" + key + "'");
+  return *value;
+}
+
+std::vector<std::string> need_strings(const toml::table& table, const std::string& key,
+                                      const std::string& where) {
+  const toml::array* array = table[key].as_array();
+  if (!array) throw std::runtime_error(where + ": missing list '" + key + "'");
+  std::vector<std::string> out;
+  for (const auto& item : *array) {
+    auto text = item.value<std::string>();
+    if (!text) throw std::runtime_error(where + ": non-string entry in '" + key + "'");
+    out.push_back(*text);
+  }
+  return out;
+}
+
+toml::table parse_file(const std::string& path) {
+  if (!std::filesystem::exists(path)) throw std::runtime_error("file not found: " + path);
+  try {
+    return toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(path + ": " + std::string(error.description()));
+  }
+}
+
+}  // namespace
+
+std::string expand_environment(const std::string& text) {
+  std::string out;
+  for (std::size_t i = 0; i < text.size();) {
+    if (text[i] != '$') {
+      out += text[i++];
+      continue;
+    }
+    std::size_t start = i + 1;
+    bool braced = start < text.size() && text[start] == '{';
+    if (braced) ++start;
+    std::size_t end = start;
+    while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
+    std::string name = text.substr(start, end - start);
+    const char* value = std::getenv(name.c_str());
+    if (name.empty() || !value) throw std::runtime_error("environment variable not set: $" + name + " in " + text);
+    out += value;
+    i = braced ? end + 1 : end;
+  }
+  return out;
+}
+
+Kit read_kit(const std::string& path, const std::string& root) {
+  toml::table table = parse_file(path);
+  Kit kit;
+  kit.root = root;
+  kit.name = need_string(table, "name", path);
+  kit.library = need_string(table, "library", path);
+  kit.limits_path = need_string(table, "limits", path);
+  std::string unit = need_string(table, "length_unit", path);
+  if (unit == "micrometre") kit.length_unit = LengthUnit::micrometre;
+  else if (unit == "metre") kit.length_unit = LengthUnit::metre;
+  else throw std::runtime_error(path + ": unknown length_unit '" + unit + "'");
+  kit.models = expand_environment(need_string(table, "models", path));
+  kit.spiceinit = expand_environment(need_string(table, "spiceinit", path));
+  kit.lef = expand_environment(need_string(table, "lef", path));
+  kit.extracted = need_string(table, "extracted", path);
+  kit.supplies.power = need_strings(table, "power", path);
+  kit.supplies.ground = need_strings(table, "ground", path);
+
+  // flavours
+  const toml::array* flavours = table["flavour"].as_array();
+  if (!flavours || flavours->empty()) throw std::runtime_error(path + ": no [[flavour]]");
+  for (const auto& node : *flavours) {
+    const toml::table& entry = *node.as_table();
+    std::string type = need_string(entry, "type", path);
+    if (type != "nmos" && type != "pmos") throw std::runtime_error(path + ": flavour type '" + type + "'");
+    kit.flavours.push_back({need_string(entry, "model", path), type == "nmos" ? DeviceType::nmos : DeviceType::pmos});
+  }
+
+  // processes
+  const toml::table* processes = table["process"].as_table();
+  if (!processes) throw std::runtime_error(path + ": no [process.*]");
+  for (const auto& [name, node] : *processes) {
+    const toml::table& entry = *node.as_table();
+    kit.processes[std::string(name.str())] = {need_string(entry, "section", path),
+                                             expand_environment(need_string(entry, "header", path))};
+  }
+
+  // cells
+  const toml::array* cells = table["cell"].as_array();
+  if (!cells || cells->empty()) throw std::runtime_error(path + ": no [[cell]]");
+  for (const auto& node : *cells) {
+    const toml::table& entry = *node.as_table();
+    kit.cells.push_back({need_string(entry, "name", path), need_strings(entry, "inputs", path),
+                         need_strings(entry, "outputs", path)});
+  }
+
+  // corners from the locked limits
+  std::string limits_file = (std::filesystem::path(root) / kit.limits_path).string();
+  toml::table limits = parse_file(limits_file);
+  const toml::array* corners = limits["corner"].as_array();
+  if (!corners || corners->empty()) throw std::runtime_error(limits_file + ": no [[corner]]");
+  for (const auto& node : *corners) {
+    const toml::table& entry = *node.as_table();
+    CornerConfig corner;
+    corner.name = need_string(entry, "name", limits_file);
+    corner.process = need_string(entry, "process", limits_file);
+    corner.vdd = need_number(entry["vdd"], "vdd", limits_file);
+    corner.temp = need_number(entry["temp"], "temp", limits_file);
+    if (const toml::table* params = entry["params"].as_table()) {
+      std::string where = limits_file + " corner " + corner.name;
+      corner.bti_duty = need_number((*params)["bti_duty"], "bti_duty", where);
+      corner.bti_stress_s = need_number((*params)["bti_stress_s"], "bti_stress_s", where);
+      if (*corner.bti_duty < 0.0 || *corner.bti_duty > 1.0 || *corner.bti_stress_s < 0.0)
+        throw std::runtime_error(where + ": bti_duty outside 0..1 or negative bti_stress_s");
+    }
+    kit.corners.push_back(corner);
+  }
+  return kit;
+}
+
+const CornerConfig& Kit::corner(const std::string& wanted) const {
+  for (const auto& entry : corners)
+    if (entry.name == wanted) return entry;
+  throw std::runtime_error("kit " + name + " has no corner '" + wanted + "'");
+}
+
+const CellConfig& Kit::cell(const std::string& wanted) const {
+  for (const auto& entry : cells)
+    if (entry.name == wanted) return entry;
+  throw std::runtime_error("kit " + name + " has no cell '" + wanted + "'");
+}
+
+const ProcessConfig& Kit::process(const CornerConfig& corner) const {
+  auto found = processes.find(corner.process);
+  if (found == processes.end())
+    throw std::runtime_error("kit " + name + " has no [process." + corner.process + "] for corner " + corner.name);
+  return found->second;
+}
+
+std::string Kit::path(const std::string& pattern, const std::string& cell) const {
+  std::string out = pattern;
+  for (std::size_t at; (at = out.find("{cell}")) != std::string::npos;) out.replace(at, 6, cell);
+  out = expand_environment(out);
+  if (!out.empty() && out[0] == '/') return out;
+  return (std::filesystem::path(root) / out).string();
+}
+
+}  // namespace jiwear

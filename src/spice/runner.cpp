@@ -1,0 +1,135 @@
+// Deck filling and the ngspice job pool
+#include "jiwear/spice.hpp"
+
+#include <atomic>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <thread>
+
+namespace fs = std::filesystem;
+
+namespace jiwear::spice {
+
+namespace {
+std::atomic<long> transients{0};
+
+std::string shell_quote(const std::string& text) {
+  std::string out = "'";
+  for (char c : text) {
+    if (c == '\'') out += "'\\''";
+    else out += c;
+  }
+  return out + "'";
+}
+
+// Lines of an ngspice log that mean the run can't be trusted.
+std::string first_error(const std::string& log) {
+  std::istringstream lines(log);
+  std::string line;
+  static const std::regex bad(R"((^|\s)(error|fatal)\b|doAnalyses|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed)",
+                              std::regex::icase);
+  while (std::getline(lines, line))
+    if (std::regex_search(line, bad)) return line;
+  return "";
+}
+}  // namespace
+
+std::string read_text(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values) {
+  std::string out;
+  std::map<std::string, bool> used;
+  for (const auto& [key, value] : values) used[key] = false;
+  std::size_t at = 0;
+  while (true) {
+    std::size_t open = text.find("{{", at);
+    if (open == std::string::npos) {
+      out += text.substr(at);
+      break;
+    }
+    std::size_t close = text.find("}}", open);
+    if (close == std::string::npos) throw std::runtime_error("unclosed {{ in deck template");
+    std::string key = text.substr(open + 2, close - open - 2);
+    auto found = values.find(key);
+    if (found == values.end()) throw std::runtime_error("deck template key without a value: " + key);
+    used[key] = true;
+    out += text.substr(at, open - at) + found->second;
+    at = close + 2;
+  }
+  for (const auto& [key, seen] : used)
+    if (!seen) throw std::runtime_error("value for a key that the deck template lacks: " + key);
+  return out;
+}
+
+long transient_count() { return transients.load(); }
+
+void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spiceinit) {
+  if (workers < 1) workers = 1;
+  std::atomic<std::size_t> next{0};
+  std::mutex failure_lock;
+  std::string failure;
+
+  auto work = [&]() {
+    while (true) {
+      std::size_t index = next++;
+      if (index >= jobs.size()) return;
+      {
+        std::lock_guard<std::mutex> guard(failure_lock);
+        if (!failure.empty()) return;
+      }
+      const Job& job = jobs[index];
+      try {
+        // fresh run folder
+        fs::remove_all(job.folder);
+        fs::create_directories(job.folder);
+        fs::copy_file(spiceinit, fs::path(job.folder) / ".spiceinit");
+        fs::path deck = fs::path(job.folder) / "deck.sp";
+        fs::path log = fs::path(job.folder) / "deck.log";
+        {
+          std::ofstream out(deck);
+          out << job.deck;
+        }
+
+        // count transients
+        std::istringstream lines(job.deck);
+        std::string line;
+        long count = 0;
+        while (std::getline(lines, line))
+          if (line.rfind("tran ", 0) == 0) ++count;
+        transients += count;
+
+        std::string command = "cd " + shell_quote(job.folder) + " && ngspice -b deck.sp -o deck.log > /dev/null 2>&1";
+        int status = std::system(command.c_str());
+        std::string where = "deck " + deck.string() + ", log " + log.string();
+        if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ": " + where);
+        std::string text = read_text(log.string());
+        std::string bad = first_error(text);
+        if (!bad.empty()) throw std::runtime_error("ngspice reported '" + bad + "': " + where);
+        for (const auto& output : job.outputs)
+          if (!fs::exists(fs::path(job.folder) / output))
+            throw std::runtime_error("ngspice wrote no " + output + ": " + where);
+      } catch (const std::exception& error) {
+        std::lock_guard<std::mutex> guard(failure_lock);
+        if (failure.empty()) failure = error.what();
+      }
+    }
+  };
+
+  std::vector<std::thread> pool;
+  for (int i = 0; i < workers; ++i) pool.emplace_back(work);
+  for (auto& thread : pool) thread.join();
+  if (!failure.empty()) throw std::runtime_error(failure);
+}
+
+}  // namespace jiwear::spice

@@ -1,0 +1,15 @@
+kind = "models"
+kit = "sky130hd"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "tt_aged"
+process = "tt"
+vdd = 1.8
+temp = 25
+params = { bti_duty = 0.3, bti_stress_s = 1e5 }

@@ -1,0 +1,174 @@
+// Deck template and ngspice job pool tests
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "jiwear/spice.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+using jiwear::spice::fill_template;
+using jiwear::spice::Job;
+using jiwear::spice::run_jobs;
+using jiwear::spice::transient_count;
+
+std::string failure_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  ADD_FAILURE() << "no error was raised";
+  return "";
+}
+
+TEST(FillTemplate, ReplacesEveryKey) {
+  std::string text = fill_template("R{{name}} {{a}} {{b}} 1k\n* {{name}} again\n",
+                                   {{"name", "1"}, {"a", "in"}, {"b", "out"}});
+  std::cout << "  " << text;
+  EXPECT_EQ(text, "R1 in out 1k\n* 1 again\n");
+  EXPECT_EQ(fill_template("no keys here", {}), "no keys here");
+}
+
+TEST(FillTemplate, KeyWithoutValueThrows) {
+  std::string message = failure_of([] { fill_template("{{a}} {{missing}}", {{"a", "1"}}); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("missing"), std::string::npos) << message;
+}
+
+TEST(FillTemplate, ValueWithoutKeyThrows) {
+  std::string message = failure_of([] { fill_template("{{a}}", {{"a", "1"}, {"extra", "2"}}); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("extra"), std::string::npos) << message;
+}
+
+TEST(FillTemplate, UnclosedBracesThrow) {
+  std::string message = failure_of([] { fill_template("{{a}} {{b", {{"a", "1"}, {"b", "2"}}); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("{{"), std::string::npos) << message;
+}
+
+// Tiny decks without kit models, each in its own folder
+class RunnerFolder : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    folder = fs::temp_directory_path() / ("jiwear_runner_" + test + "_" + std::to_string(::getpid()));
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    spiceinit = (folder / "spinit").string();
+    std::ofstream init(spiceinit);
+    init << "* empty ngspice start-up file\n";
+  }
+  void TearDown() override {
+    if (!HasFailure()) fs::remove_all(folder);
+  }
+
+  std::string run_folder(const std::string& name) const { return (folder / name).string(); }
+
+  fs::path folder;
+  std::string spiceinit;
+};
+
+// A divider with the given body lines and transients, writing out.raw
+std::string deck(const std::string& title, const std::string& extra, int transients) {
+  std::string text = title + "\nV1 in 0 DC 1\nR1 in out 1k\nR2 out 0 2k\n" + extra + ".control\nset filetype=binary\n";
+  for (int i = 0; i < transients; ++i) text += "tran 1n " + std::to_string(10 + i) + "n\n";
+  return text + "write out.raw v(in) v(out)\nquit\n.endc\n.end\n";
+}
+
+void expect_names_deck_and_log(const std::string& message, const std::string& folder) {
+  EXPECT_NE(message.find((fs::path(folder) / "deck.sp").string()), std::string::npos) << message;
+  EXPECT_NE(message.find((fs::path(folder) / "deck.log").string()), std::string::npos) << message;
+}
+
+TEST_F(RunnerFolder, GoodDeckPasses) {
+  Job job{run_folder("good"), deck("good divider", "", 1), {"out.raw"}};
+  ASSERT_NO_THROW(run_jobs({job}, 1, spiceinit));
+  EXPECT_TRUE(fs::exists(folder / "good" / "out.raw"));
+  EXPECT_TRUE(fs::exists(folder / "good" / "deck.log"));
+  EXPECT_TRUE(fs::exists(folder / "good" / ".spiceinit"));
+  std::cout << "  wrote " << fs::file_size(folder / "good" / "out.raw") << " bytes" << std::endl;
+}
+
+TEST_F(RunnerFolder, SyntaxErrorThrows) {
+  Job job{run_folder("syntax"), deck("syntax error", ".param broken={1+}\n", 1), {"out.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, job.folder);
+}
+
+TEST_F(RunnerFolder, MissingIncludeThrows) {
+  Job job{run_folder("include"), deck("missing include", ".include \"no_such_part.sp\"\n", 1), {"out.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, job.folder);
+}
+
+TEST_F(RunnerFolder, IgnoredInstanceLineThrows) {
+  // ngspice warns that "R3 out" is not a valid resistor line, drops it and simulates the rest
+  Job job{run_folder("ignored"), deck("ignored instance", "R3 out\n", 1), {"out.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, job.folder);
+}
+
+TEST_F(RunnerFolder, MissingOutputThrows) {
+  Job job{run_folder("unwritten"), deck("unwritten output", "", 1), {"out.raw", "never.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("never.raw"), std::string::npos) << message;
+  expect_names_deck_and_log(message, job.folder);
+}
+
+TEST_F(RunnerFolder, MissingSpiceinitThrows) {
+  Job job{run_folder("noinit"), deck("no start-up file", "", 1), {"out.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, (folder / "absent_spinit").string()); });
+  std::cout << "  " << message << std::endl;
+}
+
+TEST_F(RunnerFolder, TwoWorkersRunEveryJob) {
+  std::vector<Job> jobs;
+  for (int i = 0; i < 5; ++i)
+    jobs.push_back({run_folder("pool" + std::to_string(i)), deck("pool " + std::to_string(i), "", 1), {"out.raw"}});
+  ASSERT_NO_THROW(run_jobs(jobs, 2, spiceinit));
+  for (const auto& job : jobs) {
+    std::cout << "  " << fs::path(job.folder).filename().string() << ": "
+              << (fs::exists(fs::path(job.folder) / "out.raw") ? "written" : "missing") << std::endl;
+    EXPECT_TRUE(fs::exists(fs::path(job.folder) / "out.raw")) << job.folder;
+  }
+}
+
+TEST_F(RunnerFolder, OneBadJobAmongGoodOnesThrows) {
+  std::vector<Job> jobs;
+  for (int i = 0; i < 4; ++i)
+    jobs.push_back({run_folder("mixed" + std::to_string(i)), deck("mixed " + std::to_string(i), "", 1), {"out.raw"}});
+  jobs[2].deck = deck("mixed bad", ".param broken={1+}\n", 1);
+  std::string message = failure_of([&] { run_jobs(jobs, 2, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, jobs[2].folder);
+}
+
+TEST_F(RunnerFolder, TransientCountGrowsByTranLines) {
+  long before = transient_count();
+  std::vector<Job> jobs;
+  jobs.push_back({run_folder("count0"), deck("count one", "", 1), {"out.raw"}});
+  jobs.push_back({run_folder("count1"), deck("count two", "", 2), {"out.raw"}});
+  jobs.push_back({run_folder("count2"), deck("count three", "", 3), {"out.raw"}});
+  ASSERT_NO_THROW(run_jobs(jobs, 2, spiceinit));
+  long started = transient_count() - before;
+  std::cout << "  " << started << " transients started" << std::endl;
+  EXPECT_EQ(started, 6);
+}
+
+}  // namespace
