@@ -4,7 +4,10 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <cmath>
 #include <map>
+#include <numeric>
+#include <random>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -14,6 +17,7 @@
 #include <nlohmann/json.hpp>
 
 #include "jiwear/bti.hpp"
+#include "jiwear/chi_square.hpp"
 #include "jiwear/characterise.hpp"
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
@@ -32,7 +36,9 @@ const char* usage =
     "usage:\n"
     "  jiwear characterise --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--out build/char]\n"
     "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] --out FILE.lib\n"
-    "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n";
+    "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
+    "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
+    "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
 
 struct Arguments {
   std::map<std::string, std::vector<std::string>> values;
@@ -209,6 +215,121 @@ int shifts(const Arguments& args) {
   return 0;
 }
 
+// Table 4 of the paper: L 45 nm, W 1000 nm, 1e8 s, printed beside a run for comparison only
+const double table4[10][3] = {{0.1, 19.26, 2.81}, {0.2, 24.88, 3.20}, {0.3, 27.95, 3.37}, {0.4, 29.90, 3.49},
+                              {0.5, 31.22, 3.60}, {0.6, 32.21, 3.65}, {0.7, 33.00, 3.65}, {0.8, 33.57, 3.68},
+                              {0.9, 34.19, 3.72}, {1.0, 35.10, 3.78}};
+
+// Table 3 of the paper: chi-square p-values of its runs, DF 0.1 to 1.0
+const double table3[10] = {0.12, 0.18, 0.98, 0.10, 0.18, 0.65, 0.85, 0.26, 0.37, 0.48};
+
+std::size_t parse_count(const std::string& text, const std::string& what) {
+  double value = parse_number(text, what);
+  if (!(value >= 1.0) || value != std::floor(value) || value > 1e9)
+    throw std::invalid_argument(what + " must be a whole number from 1, got '" + text + "'");
+  return static_cast<std::size_t>(value);
+}
+
+int sample(const Arguments& args) {
+  args.allow({"length", "width", "duty", "time", "count", "seed", "chi-count", "json", "chi-json"});
+  double length = parse_number(args.need("length"), "--length");
+  double width = parse_number(args.need("width"), "--width");
+  double duty = parse_number(args.need("duty"), "--duty");
+  double time_s = parse_number(args.need("time"), "--time");
+  std::size_t count = parse_count(args.need("count"), "--count");
+  std::size_t chi_count = parse_count(args.get("chi-count", "1000"), "--chi-count");
+  std::string seed_text = args.need("seed");
+  double seed_value = parse_number(seed_text, "--seed");
+  if (seed_value < 0.0 || seed_value != std::floor(seed_value) || seed_value > 9.0e15)
+    throw std::invalid_argument("--seed must be a whole number, got '" + seed_text + "'");
+  auto seed = static_cast<std::uint64_t>(seed_value);
+  if (!(duty >= 0.0 && duty <= 1.0)) throw std::invalid_argument("--duty must lie in [0, 1], got " + args.need("duty"));
+  if (!(time_s >= 0.0)) throw std::invalid_argument("--time must not be negative, got " + args.need("time"));
+  if (chi_count > count) throw std::invalid_argument("--chi-count is larger than --count");
+
+  bti::TrapParameters parameters = bti::default_parameters();
+  bti::ShiftMoments moments = bti::shift_moments(length, width, duty, time_s, parameters);
+  std::vector<double> shifts = bti::sample_shifts(length, width, duty, time_s, count, seed, parameters);
+
+  // sample moments and their standard errors
+  double n = static_cast<double>(count);
+  double mean = std::accumulate(shifts.begin(), shifts.end(), 0.0) / n;
+  double m2 = 0.0, m4 = 0.0;
+  for (double value : shifts) {
+    double d = value - mean;
+    m2 += d * d;
+    m4 += d * d * d * d;
+  }
+  m2 /= n;
+  m4 /= n;
+  double sigma = count > 1 ? std::sqrt(m2 * n / (n - 1.0)) : 0.0;
+  double mean_error = sigma / std::sqrt(n);
+  double kurtosis = m2 > 0.0 ? m4 / (m2 * m2) : 0.0;
+  double sigma_error = sigma * std::sqrt(std::max(kurtosis - 1.0, 0.0) / (4.0 * n));
+
+  std::cout << std::setprecision(6);
+  std::cout << "AT-B threshold shift: L " << length << " nm, W " << width << " nm, duty " << duty << ", " << time_s
+            << " s, " << count << " samples, seed " << seed << "\n";
+  std::cout << "  Nt " << moments.trap_count << ", eta " << moments.step_mv << " mV, pbar " << moments.mean_capture
+            << "\n";
+  std::cout << "  sample mean  " << mean << " mV (standard error " << mean_error << "), Nt eta pbar " << moments.mean_mv
+            << " mV\n";
+  std::cout << "  sample sigma " << sigma << " mV (standard error " << sigma_error << "), eta sqrt(2 Nt pbar) "
+            << moments.sigma_mv << " mV\n";
+
+  // chi-square test on a fixed-seed draw without replacement
+  std::vector<std::size_t> order(count);
+  std::iota(order.begin(), order.end(), 0);
+  std::mt19937_64 draw(seed ^ 0x9e3779b97f4a7c15ULL);
+  for (std::size_t i = 0; i < chi_count; ++i) {
+    std::size_t j = i + static_cast<std::size_t>(draw() % (count - i));
+    std::swap(order[i], order[j]);
+  }
+  std::vector<double> chosen;
+  for (std::size_t i = 0; i < chi_count; ++i) chosen.push_back(shifts[order[i]]);
+  bti::ChiSquareResult chi = bti::chi_square_normality(chosen, 0.05);
+  std::cout << "chi-square normality test on " << chi_count << " samples drawn at random: k " << chi.classes_k
+            << " classes, m " << chi.merged_m << " after merging, phi " << chi.phi << ", chi2 " << chi.chi2 << ", p "
+            << chi.p_value << ", " << (chi.normal_at_alpha ? "normal" : "not normal") << " at alpha " << chi.alpha
+            << "\n";
+
+  std::cout << "Tables 3 and 4 of the paper (L 45 nm, W 1000 nm, 1e8 s), for comparison only:\n";
+  std::cout << "  DF    mu_mV   sigma_mV  p\n";
+  for (int i = 0; i < 10; ++i)
+    std::cout << "  " << std::fixed << std::setprecision(1) << table4[i][0] << "   " << std::setprecision(2)
+              << table4[i][1] << "   " << table4[i][2] << "      " << table3[i] << "\n";
+  std::cout << std::defaultfloat;
+
+  if (args.values.count("chi-json")) {
+    std::ofstream file(args.need("chi-json"));
+    file << bti::chi_square_json(chi) << "\n";
+    if (!file) throw std::runtime_error("cannot write " + args.need("chi-json"));
+  }
+  if (args.values.count("json")) {
+    nlohmann::json out{{"length_nm", length},
+                       {"width_nm", width},
+                       {"duty", duty},
+                       {"time_s", time_s},
+                       {"count", count},
+                       {"seed", seed},
+                       {"samples_mv", shifts},
+                       {"mean_mv", mean},
+                       {"sigma_mv", sigma},
+                       {"mean_standard_error_mv", mean_error},
+                       {"sigma_standard_error_mv", sigma_error},
+                       {"moments", {{"trap_count", moments.trap_count},
+                                    {"step_mv", moments.step_mv},
+                                    {"pbar", moments.mean_capture},
+                                    {"mean_mv", moments.mean_mv},
+                                    {"sigma_mv", moments.sigma_mv}}},
+                       {"chi_square", {{"p_value", chi.p_value}, {"phi", chi.phi}, {"normal", chi.normal_at_alpha}}}};
+    std::ofstream file(args.need("json"));
+    file << out.dump() << "\n";
+    if (!file) throw std::runtime_error("cannot write " + args.need("json"));
+  }
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -222,6 +343,7 @@ int main(int argc, char** argv) {
     if (command == "characterise") return characterise(args);
     if (command == "liberty") return liberty(args);
     if (command == "shifts") return shifts(args);
+    if (command == "sample") return sample(args);
     std::cerr << "jiwear: unknown command '" << command << "'\n" << usage;
     return 2;
   } catch (const std::invalid_argument& error) {

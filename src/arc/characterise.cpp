@@ -358,6 +358,9 @@ double interpolate(const std::vector<double>& slews, const std::vector<double>& 
     throw std::runtime_error("slew " + number(slew) + " outside " + number(slews.front()) + " .. " + number(slews.back()));
   if (load < loads.front() || load > loads.back())
     throw std::runtime_error("load " + number(load) + " outside " + number(loads.front()) + " .. " + number(loads.back()));
+  if (table.size() != slews.size()) throw std::runtime_error("interpolate: table rows differ from the slew axis");
+  for (const auto& row : table)
+    if (row.size() != loads.size()) throw std::runtime_error("interpolate: table columns differ from the load axis");
   std::size_t i = interval_of(slews, slew);
   std::size_t j = interval_of(loads, load);
   double x = (slew - slews[i]) / (slews[i + 1] - slews[i]);

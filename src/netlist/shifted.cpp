@@ -24,8 +24,11 @@ void write_shifted_netlist(const std::string& source, const Subcircuit& cell, co
                            const std::string& destination, const std::string& header_comment) {
   std::map<std::string, const Transistor*> devices;
   for (const auto& device : cell.transistors) devices[lower(device.name)] = &device;
-  for (const auto& [name, shift] : shifts_v)
+  std::map<std::string, double> shift_of;
+  for (const auto& [name, shift] : shifts_v) {
     if (!devices.count(lower(name))) throw std::runtime_error("shift given for unknown transistor " + name);
+    if (!shift_of.emplace(lower(name), shift).second) throw std::runtime_error("two shifts given for transistor " + name);
+  }
 
   std::istringstream in(spice::read_text(source));
   std::ostringstream out;
@@ -46,8 +49,8 @@ void write_shifted_netlist(const std::string& source, const Subcircuit& cell, co
       inside = name == cell.name;
     } else if (inside && key == ".ends") {
       for (const auto& device : cell.transistors) {
-        auto found = shifts_v.find(device.name);
-        double shift = found == shifts_v.end() ? 0.0 : found->second;
+        auto found = shift_of.find(lower(device.name));
+        double shift = found == shift_of.end() ? 0.0 : found->second;
         std::ostringstream value;
         value << std::setprecision(9) << std::scientific << shift;
         std::string node = "sh_" + device.name;

@@ -62,6 +62,8 @@ std::string expand_environment(const std::string& text) {
     while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
     std::string name = text.substr(start, end - start);
     const char* value = std::getenv(name.c_str());
+    if (braced && (end >= text.size() || text[end] != '}'))
+      throw std::runtime_error("unclosed ${ in " + text);
     if (name.empty() || !value) throw std::runtime_error("environment variable not set: $" + name + " in " + text);
     out += value;
     i = braced ? end + 1 : end;

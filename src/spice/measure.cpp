@@ -14,6 +14,17 @@ const std::vector<double>& Waveform::column(const std::string& name) const {
   throw std::runtime_error("waveform has no vector " + name);
 }
 
+namespace {
+long header_count(const std::string& path, const std::string& line, std::size_t from) {
+  std::istringstream field(line.substr(from));
+  long value;
+  std::string extra;
+  if (!(field >> value) || (field >> extra) || value < 0)
+    throw std::runtime_error(path + ": garbled count in raw header: " + line);
+  return value;
+}
+}  // namespace
+
 Waveform read_raw(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
   if (!in) throw std::runtime_error("cannot read waveform " + path);
@@ -27,8 +38,8 @@ Waveform read_raw(const std::string& path) {
     if (!std::getline(in, line)) throw std::runtime_error(path + ": no 'Binary:' line in the raw header");
     if (line == "Binary:") break;
     if (line.rfind("Flags:", 0) == 0) real = line.find("real") != std::string::npos;
-    if (line.rfind("No. Variables:", 0) == 0) variables = std::stol(line.substr(14));
-    if (line.rfind("No. Points:", 0) == 0) points = std::stol(line.substr(11));
+    if (line.rfind("No. Variables:", 0) == 0) variables = header_count(path, line, 14);
+    if (line.rfind("No. Points:", 0) == 0) points = header_count(path, line, 11);
     if (line == "Variables:") {
       if (variables < 1) throw std::runtime_error(path + ": variables listed before their count");
       for (long i = 0; i < variables; ++i) {

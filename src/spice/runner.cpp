@@ -11,6 +11,8 @@
 #include <stdexcept>
 #include <thread>
 
+#include <sys/wait.h>
+
 namespace fs = std::filesystem;
 
 namespace jiwear::spice {
@@ -27,14 +29,19 @@ std::string shell_quote(const std::string& text) {
   return out + "'";
 }
 
-// Lines of an ngspice log that mean the run can't be trusted.
+// Lines of an ngspice log that mean the run can't be trusted. A warning counts, because ngspice drops a line
+// that it can't read with only a warning and simulates the rest.
 std::string first_error(const std::string& log) {
   std::istringstream lines(log);
   std::string line;
-  static const std::regex bad(R"((^|\s)(error|fatal)\b|doAnalyses|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed)",
-                              std::regex::icase);
-  while (std::getline(lines, line))
+  static const std::regex bad(
+      R"((^|\s)(error|fatal|warning)\b|doAnalyses|simulation\(s\) aborted|timestep too small|no such vector|ignored|measure .* failed)",
+      std::regex::icase);
+  while (std::getline(lines, line)) {
+    // the deck title is echoed and may hold any word
+    if (line.rfind("Circuit:", 0) == 0 || line.rfind("Reset re-loads circuit", 0) == 0) continue;
     if (std::regex_search(line, bad)) return line;
+  }
   return "";
 }
 }  // namespace
@@ -112,7 +119,11 @@ void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spic
         std::string command = "cd " + shell_quote(job.folder) + " && ngspice -b deck.sp -o deck.log > /dev/null 2>&1";
         int status = std::system(command.c_str());
         std::string where = "deck " + deck.string() + ", log " + log.string();
-        if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ": " + where);
+        if (status != 0) {
+          std::string how = WIFEXITED(status) ? "exited with code " + std::to_string(WEXITSTATUS(status))
+                                              : "ended abnormally (status " + std::to_string(status) + ")";
+          throw std::runtime_error("ngspice " + how + ": " + where);
+        }
         std::string text = read_text(log.string());
         std::string bad = first_error(text);
         if (!bad.empty()) throw std::runtime_error("ngspice reported '" + bad + "': " + where);

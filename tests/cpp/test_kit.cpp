@@ -156,11 +156,14 @@ TEST(ExpandEnvironment, PlainAndBracedNames) {
 
 TEST(ExpandEnvironment, GarbledReferencesThrow) {
   ::unsetenv(kUnsetVariable.c_str());
-  for (const std::string text : {"$" + kUnsetVariable + "/x", std::string("cost $"), std::string("$/x"),
+  for (const std::string& text : {"$" + kUnsetVariable + "/x", std::string("cost $"), std::string("$/x"),
                                  std::string("${PDK_ROOT/x"), std::string("${PDK_ROOT-x}")}) {
-    SCOPED_TRACE(text);
-    std::string message = failure_of([&] { jiwear::expand_environment(text); });
-    std::cout << "  " << text << ": " << message << std::endl;
+    try {
+      std::string expanded = jiwear::expand_environment(text);
+      ADD_FAILURE() << text << " was expanded to " << expanded;
+    } catch (const std::runtime_error& error) {
+      std::cout << "  " << text << ": " << error.what() << std::endl;
+    }
   }
 }
 

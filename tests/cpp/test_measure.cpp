@@ -30,7 +30,7 @@ using jiwear::spice::value_at;
 using jiwear::spice::Waveform;
 
 // Own folder per test and process, because ctest may run tests side by side
-class MeasureFolder : public ::testing::Test {
+class RawFile : public ::testing::Test {
  protected:
   void SetUp() override {
     std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
@@ -39,7 +39,8 @@ class MeasureFolder : public ::testing::Test {
     fs::create_directories(folder);
   }
   void TearDown() override {
-    if (!HasFailure()) fs::remove_all(folder);
+    if (HasFailure()) std::cout << "  kept " << folder.string() << std::endl;
+    else fs::remove_all(folder);
   }
   fs::path folder;
 };
@@ -234,7 +235,8 @@ struct RawRows {
   std::string flags = "real";
   bool binary_line = true;
   std::vector<std::vector<double>> rows{{0.0, 0.0, 1.8}, {1e-9, 0.6, 1.7}, {2e-9, 1.2, 0.9}, {3e-9, 1.8, 0.1}};
-  long points = 4;
+  std::string points = "4";
+  std::string variables = "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(y)\tvoltage\n";
   std::size_t cut_bytes = 0;
   std::string trailing;
 };
@@ -242,8 +244,7 @@ struct RawRows {
 void write_raw(const fs::path& path, const RawRows& raw) {
   std::ostringstream text;
   text << "Title: x\nDate: x\nPlotname: Transient Analysis\nFlags: " << raw.flags << "\n";
-  text << "No. Variables: 3\nNo. Points: " << raw.points << "\nVariables:\n";
-  text << "\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(y)\tvoltage\n";
+  text << "No. Variables: 3\nNo. Points: " << raw.points << "\nVariables:\n" << raw.variables;
   if (raw.binary_line) text << "Binary:\n";
   std::string bytes = text.str();
   for (const auto& row : raw.rows)
@@ -254,7 +255,7 @@ void write_raw(const fs::path& path, const RawRows& raw) {
   out << bytes;
 }
 
-TEST_F(MeasureFolder, ReadRawReadsHandWrittenFile) {
+TEST_F(RawFile, ReadRawReadsHandWrittenFile) {
   fs::path path = folder / "good.raw";
   write_raw(path, RawRows{});
   Waveform wave = read_raw(path.string());
@@ -268,7 +269,7 @@ TEST_F(MeasureFolder, ReadRawReadsHandWrittenFile) {
   failure_of([&] { wave.column("v(b)"); });
 }
 
-TEST_F(MeasureFolder, ReadRawRefusesBrokenFiles) {
+TEST_F(RawFile, ReadRawRefusesBrokenFiles) {
   struct Broken {
     std::string name;
     RawRows raw;
@@ -296,13 +297,26 @@ TEST_F(MeasureFolder, ReadRawRefusesBrokenFiles) {
   raw.trailing = "x";
   cases.push_back({"trailing_byte", raw});
   raw = RawRows{};
-  raw.points = 5;
+  raw.points = "5";
   cases.push_back({"more_points_promised", raw});
+  raw = RawRows{};
+  raw.variables = "\t0\tv(a)\tvoltage\n\t1\ttime\ttime\n\t2\tv(y)\tvoltage\n";
+  cases.push_back({"time_not_first", raw});
+  raw = RawRows{};
+  raw.variables = "\t0\ttime\ttime\n\t2\tv(a)\tvoltage\n\t1\tv(y)\tvoltage\n";
+  cases.push_back({"variable_index_out_of_order", raw});
 
   for (const auto& broken : cases) {
     fs::path path = folder / (broken.name + ".raw");
     write_raw(path, broken.raw);
-    std::string message = failure_of([&] { read_raw(path.string()); });
+    // any exception counts, but its message must name the file
+    std::string message;
+    try {
+      read_raw(path.string());
+      ADD_FAILURE() << broken.name << " was read without an error";
+    } catch (const std::exception& error) {
+      message = error.what();
+    }
     std::cout << "  " << broken.name << ": " << message << std::endl;
     EXPECT_NE(message.find(path.string()), std::string::npos) << broken.name << ": " << message;
   }
@@ -310,7 +324,23 @@ TEST_F(MeasureFolder, ReadRawRefusesBrokenFiles) {
   std::cout << "  absent: " << missing << std::endl;
 }
 
-TEST_F(MeasureFolder, ReadRawOfNgspiceRcStep) {
+TEST_F(RawFile, GarbledPointCountNamesTheFile) {
+  RawRows raw;
+  raw.points = "four";
+  fs::path path = folder / "garbled_point_count.raw";
+  write_raw(path, raw);
+  std::string message;
+  try {
+    read_raw(path.string());
+    ADD_FAILURE() << "a point count of 'four' was read without an error";
+  } catch (const std::exception& error) {
+    message = error.what();
+  }
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find(path.string()), std::string::npos) << message;
+}
+
+TEST_F(RawFile, ReadRawOfNgspiceRcStep) {
   // 1 kOhm and 1 pF: tau = 1 ns, step of 1 V starting at 1 ns with a 1 ps edge
   std::ofstream deck(folder / "rc.sp");
   deck << "rc step for read_raw\n"
@@ -342,13 +372,13 @@ TEST_F(MeasureFolder, ReadRawOfNgspiceRcStep) {
     double simulated = value_at(wave.time, out, at);
     std::cout << "  " << after * 1e9 << " tau after the step: " << simulated << " V, exp gives " << expected << " V"
               << std::endl;
-    EXPECT_NEAR(simulated, expected, 2e-3);
+    EXPECT_NEAR(simulated, expected, 1e-4);
   }
 
   // tau itself from the 63.2 % crossing
   double crossing = crossing_time(wave.time, out, 1.0 - std::exp(-1.0), true, 0.0, 6e-9);
   std::cout << "  63.2 % at " << (crossing - 1.0005e-9) * 1e9 << " ns after the step" << std::endl;
-  EXPECT_NEAR(crossing - 1.0005e-9, 1e-9, 5e-12);
+  EXPECT_NEAR(crossing - 1.0005e-9, 1e-9, 0.5e-12);
 }
 
 }  // namespace

@@ -71,7 +71,8 @@ class RunnerFolder : public ::testing::Test {
     init << "* empty ngspice start-up file\n";
   }
   void TearDown() override {
-    if (!HasFailure()) fs::remove_all(folder);
+    if (HasFailure()) std::cout << "  kept " << folder.string() << std::endl;
+    else fs::remove_all(folder);
   }
 
   std::string run_folder(const std::string& name) const { return (folder / name).string(); }
@@ -102,7 +103,7 @@ TEST_F(RunnerFolder, GoodDeckPasses) {
 }
 
 TEST_F(RunnerFolder, SyntaxErrorThrows) {
-  Job job{run_folder("syntax"), deck("syntax error", ".param broken={1+}\n", 1), {"out.raw"}};
+  Job job{run_folder("syntax"), deck("broken parameter", ".param broken={1+}\n", 1), {"out.raw"}};
   std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
   std::cout << "  " << message << std::endl;
   expect_names_deck_and_log(message, job.folder);
@@ -117,9 +118,11 @@ TEST_F(RunnerFolder, MissingIncludeThrows) {
 
 TEST_F(RunnerFolder, IgnoredInstanceLineThrows) {
   // ngspice warns that "R3 out" is not a valid resistor line, drops it and simulates the rest
-  Job job{run_folder("ignored"), deck("ignored instance", "R3 out\n", 1), {"out.raw"}};
+  // keep the title free of words that the log check looks for, so only the dropped line can trip it
+  Job job{run_folder("dropped"), deck("dropped resistor", "R3 out\n", 1), {"out.raw"}};
   std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
   std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("r3 out"), std::string::npos) << message;
   expect_names_deck_and_log(message, job.folder);
 }
 
