@@ -5,7 +5,7 @@ BUILD := build/cmake
 PYTHON := .venv/bin/python
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps build libs test signoff samples clean
+.PHONY: all deps build libs test checks signoff samples clean
 
 all: libs
 
@@ -24,7 +24,15 @@ libs: build
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(WORKERS)
-	$(PYTHON) -m pytest -v tests/python
+	JIWEAR=$(BUILD)/jiwear $(PYTHON) -m pytest -v tests/python
+
+# project checks that signoff does not make: the shift table and the chi-square p-value
+checks: build
+	mkdir -p build/checks
+	$(PYTHON) scripts/check_shift_table.py --jiwear $(BUILD)/jiwear --cell sky130_fd_sc_hd__nand3_2 --work build/checks/shift_table
+	$(BUILD)/jiwear sample --length 150 --width 1000 --duty 0.5 --time 1e8 --count 10000 --seed 11 \
+	  --chi-json build/checks/chi_square_nand3_2_pullup.json
+	$(PYTHON) scripts/chi_square_reference.py build/checks/chi_square_nand3_2_pullup.json
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

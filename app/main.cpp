@@ -237,7 +237,8 @@ int sample(const Arguments& args) {
   double duty = parse_number(args.need("duty"), "--duty");
   double time_s = parse_number(args.need("time"), "--time");
   std::size_t count = parse_count(args.need("count"), "--count");
-  std::size_t chi_count = parse_count(args.get("chi-count", "1000"), "--chi-count");
+  std::string chi_text = args.get("chi-count", "1000");
+  std::size_t chi_count = chi_text == "0" ? 0 : parse_count(chi_text, "--chi-count");
   std::string seed_text = args.need("seed");
   double seed_value = parse_number(seed_text, "--seed");
   if (seed_value < 0.0 || seed_value != std::floor(seed_value) || seed_value > 9.0e15)
@@ -278,6 +279,12 @@ int sample(const Arguments& args) {
             << moments.sigma_mv << " mV\n";
 
   // chi-square test on a fixed-seed draw without replacement
+  if (chi_count == 0) {
+    if (args.values.count("chi-json")) throw std::invalid_argument("--chi-json needs a --chi-count above 0");
+    std::cout << "chi-square normality test: not run, because --chi-count is 0\n";
+  }
+  bti::ChiSquareResult chi;
+  if (chi_count > 0) {
   std::vector<std::size_t> order(count);
   std::iota(order.begin(), order.end(), 0);
   std::mt19937_64 draw(seed ^ 0x9e3779b97f4a7c15ULL);
@@ -287,11 +294,12 @@ int sample(const Arguments& args) {
   }
   std::vector<double> chosen;
   for (std::size_t i = 0; i < chi_count; ++i) chosen.push_back(shifts[order[i]]);
-  bti::ChiSquareResult chi = bti::chi_square_normality(chosen, 0.05);
+  chi = bti::chi_square_normality(chosen, 0.05);
   std::cout << "chi-square normality test on " << chi_count << " samples drawn at random: k " << chi.classes_k
             << " classes, m " << chi.merged_m << " after merging, phi " << chi.phi << ", chi2 " << chi.chi2 << ", p "
             << chi.p_value << ", " << (chi.normal_at_alpha ? "normal" : "not normal") << " at alpha " << chi.alpha
             << "\n";
+  }
 
   std::cout << "Tables 3 and 4 of the paper (L 45 nm, W 1000 nm, 1e8 s), for comparison only:\n";
   std::cout << "  DF    mu_mV   sigma_mV  p\n";
@@ -322,7 +330,10 @@ int sample(const Arguments& args) {
                                     {"pbar", moments.mean_capture},
                                     {"mean_mv", moments.mean_mv},
                                     {"sigma_mv", moments.sigma_mv}}},
-                       {"chi_square", {{"p_value", chi.p_value}, {"phi", chi.phi}, {"normal", chi.normal_at_alpha}}}};
+                       {"chi_square", chi_count == 0 ? nlohmann::json(nullptr)
+                                                     : nlohmann::json{{"p_value", chi.p_value},
+                                                                      {"phi", chi.phi},
+                                                                      {"normal", chi.normal_at_alpha}}}};
     std::ofstream file(args.need("json"));
     file << out.dump() << "\n";
     if (!file) throw std::runtime_error("cannot write " + args.need("json"));

@@ -234,6 +234,9 @@ std::map<std::pair<std::size_t, Point>, Measured> simulate(const CellContext& co
         m.charge_rise = charge_rise;
         m.charge_fall = charge_fall;
         results[{slice.arc, slice.points[i]}] = m;
+
+        // keep the deck and log, drop the measured waveform
+        fs::remove(file);
       } catch (const std::exception& error) {
         throw std::runtime_error(std::string(error.what()) + " (" + file + ", deck " + slice.folder + "/deck.sp, log " +
                                  slice.folder + "/deck.log)");

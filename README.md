@@ -15,7 +15,19 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | `make libs` | extracts the configured cells, writes the signoff netlists, characterises every corner and writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` |
 | `make test` | runs the GoogleTest and pytest suites |
 
-`make signoff` then signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these and prints `signoff/pending`.
+`make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these and prints `signoff/pending`.
+
+## Checks
+
+| check | reference | bound | where |
+|---|---|---|---|
+| sampler mean and sigma at L 45 nm, W 1000 nm, DF 0.1 and 1.0 | Nt·η·p̄ and η·√(2·Nt·p̄), p̄ by scipy quadrature | 3 standard errors of the run | `tests/python/test_sampler_acceptance.py` |
+| shift table of nand3_2 at DF 0, 0.5 and 1 after 10⁵ s and 10⁸ s | `scripts/reference_shifts.py` | 1% on µb and σb | `make checks` (`scripts/check_shift_table.py`) |
+| chi-square p-value of 1000 pull-up shift samples of nand3_2 | scipy on the same classes | 10⁻⁹ | `make checks` (`scripts/chi_square_reference.py`) |
+| gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
+| Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
+
+The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it.
 
 ## Sign-off
 
@@ -28,7 +40,8 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear characterise --kit kits/sky130hd.toml --corner tt [--cell NAME] [--workers N]` | runs the arc decks and writes `build/char/<corner>/<cell>.json` |
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt --out FILE.lib` | writes the library of a corner from those results |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
-| `scripts/reference_shifts.py table ...` | the same table from the independent Python reference |
+| `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
+| `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
 | `scripts/reference_shifts.py netlists --kit kits/sky130hd.toml` | writes `build/netlists/<corner>/<cell>.sp`, the netlists that signoff simulates |
 
 ## How a cell is characterised

@@ -1,0 +1,66 @@
+# BTI threshold shift
+
+jiwear gives every transistor a threshold shift from the atomistic trap-based (AT-B) model of *Timing Analysis Considering Process Corner Model and BTI Variability* (Yabuuchi and Kobayashi, section 2.1). A device of L × W nm² holds a Poisson number of traps with mean L·W·D, each trap moves the threshold by an exponential step of mean s/(L·W), and a trap is occupied with the capture probability of equations 4 to 6 of the paper. The emission time τel of each trap is log-uniform between 10⁻⁹ s and 10⁹ s, and the other three time constants are fixed multiples of it.
+
+D, s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term, so the shifts are the same at every corner temperature.
+
+## Time constants
+
+| constant | value | how it was chosen |
+|---|---|---|
+| τcl | 10⁴·τel | fixed, so that a device that is never stressed barely shifts |
+| τeh | 2.228·τel | least-squares fit to the means of Table 4 of the paper |
+| τch | 0.09155·τel | the same fit |
+
+The fit leaves 0.31 mV rms between the model means and Table 4. To see it, run:
+
+```
+python scripts/fit_time_constants.py
+```
+
+The script starts the fit from four points, prints where each one ends and then prints the comparison below. The two ratios are stated to four significant digits in `scripts/reference_shifts.py` and in the C++ sampler, and `tests/python/test_fit_time_constants.py` fails when the sampler's ratios and the fit disagree.
+
+## Model against Table 4
+
+The conditions are those of Table 4 (L = 45 nm, W = 1000 nm, stress time 10⁸ s). The model columns are the moments Nt·η·p̄ and η·√(2·Nt·p̄) as printed by `python scripts/fit_time_constants.py`. `scripts/reference_shifts.py`, which integrates p̄ numerically, gives the same values to four decimals.
+
+| DF | Table 4 mean (mV) | model mean (mV) | Table 4 sigma (mV) | model sigma (mV) |
+|---|---|---|---|---|
+| 0.1 | 19.26 | 18.74 | 2.81 | 2.74 |
+| 0.2 | 24.88 | 25.03 | 3.20 | 3.16 |
+| 0.3 | 27.95 | 28.22 | 3.37 | 3.36 |
+| 0.4 | 29.90 | 30.15 | 3.49 | 3.47 |
+| 0.5 | 31.22 | 31.45 | 3.60 | 3.55 |
+| 0.6 | 32.21 | 32.38 | 3.65 | 3.60 |
+| 0.7 | 33.00 | 33.08 | 3.65 | 3.64 |
+| 0.8 | 33.57 | 33.63 | 3.68 | 3.67 |
+| 0.9 | 34.19 | 34.07 | 3.72 | 3.69 |
+| 1.0 | 35.10 | 34.43 | 3.78 | 3.71 |
+
+The largest misses of the mean are at the ends, 0.52 mV low at DF 0.1 and 0.67 mV low at DF 1.0. The sigma was not part of the fit and comes out 0.01 mV to 0.07 mV below Table 4 at every DF. At DF 0 the model mean is 0.0034 mV, which is what an nMOS device whose gate never goes high receives.
+
+## Plots
+
+The plots and their table are written by `scripts/plot_bti.py` from `jiwear sample` runs at the conditions of Table 4, one run for each DF from 0.1 to 1.0:
+
+```
+python scripts/plot_bti.py --jiwear build/cmake/jiwear --out reports/bti --count 10000 --seed 1
+```
+
+| file | contents |
+|---|---|
+| `cdf.png` | cumulative distribution of the sampled shift for each DF, as in Fig. 2 of the paper |
+| `mean_sigma.png` | sample mean and sigma against DF, with the model moments as lines and Table 4 as markers |
+| `summary.csv` | DF, sample mean and sigma, model mean and sigma, Table 4 mean and sigma, all in mV |
+
+Every run uses the same seed. The script checks that the mean and sigma that jiwear reports agree with its own samples to 10⁻⁶ relative, and it writes nothing when a run fails or its output cannot be read. The footer of each plot and the first line of the CSV name the script, the sample count and the seed.
+
+## Per-transistor shift table
+
+`scripts/check_shift_table.py` holds jiwear's per-transistor table against the reference in `scripts/reference_shifts.py`, which computes the stress mapping and p̄ independently. For each cell, each DF of 0, 0.5 and 1 and each stress time of 10⁵ s and 10⁸ s, µb and σb of every transistor must agree within 1% relative and the device duty within 10⁻⁹.
+
+```
+python scripts/check_shift_table.py --cell sky130_fd_sc_hd__nand3_2 --jiwear build/cmake/jiwear
+```
+
+The check prints one line per value, starting with `PASS` or `FAIL`, then a summary with the largest error of each quantity, and exits with 1 on any miss. A transistor found in only one table, a repeated name, a file that does not parse, a missing field or a value that is not finite fails the check. Note that the bound stays relative for an nMOS device at DF 0, whose µb is only 0.0034 mV, because both programs evaluate the same formula.
