@@ -18,6 +18,7 @@
 
 #include "jiwear/bti.hpp"
 #include "jiwear/chi_square.hpp"
+#include "jiwear/device.hpp"
 #include "jiwear/characterise.hpp"
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
@@ -37,6 +38,7 @@ const char* usage =
     "  jiwear characterise --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--out build/char]\n"
     "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] --out FILE.lib\n"
     "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
+    "  jiwear devices --kit KIT.toml --corner NAME --out FILE.json [--work DIR] [--workers N]\n"
     "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
     "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
 
@@ -115,12 +117,16 @@ const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
 }
 
 int characterise(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "workers", "out"});
+  args.allow({"kit", "corner", "cell", "workers", "out", "devices"});
   auto started = std::chrono::steady_clock::now();
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
+  if (corner.aged())
+    throw std::invalid_argument("corner " + corner.name + " is aged; characterise its fresh corner and write its "
+                                "library with jiwear liberty");
   int workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
   std::string out = args.get("out", "build/char");
+  std::string device_fits = args.get("devices", "build/devices/" + kit.name + "_" + corner.name + ".json");
   std::vector<std::string> names = args.all("cell");
   if (names.empty())
     for (const auto& cell : kit.cells) names.push_back(cell.name);
@@ -131,26 +137,18 @@ int characterise(const Arguments& args) {
     const CellConfig& cell = kit.cell(name);
     std::string extracted = kit.path(kit.extracted, name);
     std::cout << "characterise " << name << " at " << corner.name << " from " << extracted << std::endl;
-    CellResult result;
-    if (!corner.aged()) {
-      result = characterise_cell(kit, corner, cell, extracted, extracted, {}, nullptr, options);
-    } else {
-      // shifts from the AT-B model, applied by alter through gate sources at 0 V
-      Subcircuit subcircuit = read_subcircuit(extracted, name, kit.flavours, kit.length_unit);
-      std::map<std::string, double> shifts;
-      for (const auto& row : shift_table(kit, cell, subcircuit, *corner.bti_duty, *corner.bti_stress_s))
-        shifts[row.device->name] = row.moments.mean_mv * 1e-3;
-      std::string shifted = (fs::path(out) / corner.name / (name + ".sp")).string();
-      write_shifted_netlist(extracted, subcircuit, {}, shifted,
-                            "Written by jiwear characterise: gate-series sources at 0 V, set per point by alter.");
-      const CornerConfig& fresh = fresh_twin(kit, corner);
-      std::string fresh_file = (fs::path(out) / fresh.name / (name + ".json")).string();
-      CellResult axes = cell_result_from_json(nlohmann::json::parse(spice::read_text(fresh_file)));
-      result = characterise_cell(kit, corner, cell, shifted, extracted, shifts, &axes, options);
-    }
+
+    // gate-series sources at 0 V, set per point by alter
+    Subcircuit subcircuit = read_subcircuit(extracted, name, kit.flavours, kit.length_unit);
+    std::string shifted = (fs::path(out) / corner.name / (name + ".sp")).string();
+    write_shifted_netlist(extracted, subcircuit, {}, shifted,
+                          "Written by jiwear characterise: gate-series sources at 0 V, set per point by alter.");
+    CellResult result = characterise_cell(kit, corner, cell, shifted, extracted, device_fits, options);
+
     fs::create_directories(fs::path(out) / corner.name);
     std::ofstream file(fs::path(out) / corner.name / (name + ".json"));
     file << to_json(result).dump(1) << "\n";
+    if (!file) throw std::runtime_error("cannot write the result of " + name);
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "characterise " << kit.name << " " << corner.name << ": " << spice::transient_count() << " transients, "
@@ -158,10 +156,15 @@ int characterise(const Arguments& args) {
   return 0;
 }
 
+// Mean BTI shift of every transistor of a cell, from its own stress.
+std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
+                                            double duty, double time_s);
+
 int liberty(const Arguments& args) {
   args.allow({"kit", "corner", "char", "out"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& model_corner = corner.aged() ? fresh_twin(kit, corner) : corner;
   std::string folder = args.get("char", "build/char");
   LibraryContent content;
   content.name = "jiwear_" + kit.name + "_" + corner.name;
@@ -169,8 +172,16 @@ int liberty(const Arguments& args) {
   content.corner = &corner;
   content.header = read_liberty_header(kit.process(corner).header);
   for (const auto& cell : kit.cells) {
-    std::string file = (fs::path(folder) / corner.name / (cell.name + ".json")).string();
-    content.cells.push_back(cell_result_from_json(nlohmann::json::parse(spice::read_text(file))));
+    std::string file = (fs::path(folder) / model_corner.name / (cell.name + ".json")).string();
+    CellResult result = cell_result_from_json(nlohmann::json::parse(spice::read_text(file)));
+    if (corner.aged()) {
+      // aged tables from the arc model at every transistor's mean shift
+      std::string extracted = kit.path(kit.extracted, cell.name);
+      Subcircuit subcircuit = read_subcircuit(extracted, cell.name, kit.flavours, kit.length_unit);
+      auto shifts = mean_shifts_v(kit, cell, subcircuit, *corner.bti_duty, *corner.bti_stress_s);
+      set_liberty_tables(result, group_shifts(result, shifts));
+    }
+    content.cells.push_back(result);
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
   std::string out = args.need("out");
@@ -180,6 +191,14 @@ int liberty(const Arguments& args) {
   if (!file) throw std::runtime_error("cannot write " + out);
   std::cout << "wrote " << out << " with " << content.cells.size() << " cells" << std::endl;
   return 0;
+}
+
+std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
+                                            double duty, double time_s) {
+  std::map<std::string, double> shifts;
+  for (const auto& row : shift_table(kit, cell, subcircuit, duty, time_s))
+    shifts[row.device->name] = row.moments.mean_mv * 1e-3;
+  return shifts;
 }
 
 int shifts(const Arguments& args) {
@@ -212,6 +231,29 @@ int shifts(const Arguments& args) {
     file << nlohmann::json{{"cell", cell.name}, {"duty", duty}, {"time_s", time_s}, {"transistors", rows}}.dump(1)
          << "\n";
   }
+  return 0;
+}
+
+int devices(const Arguments& args) {
+  args.allow({"kit", "corner", "out", "work", "workers"});
+  auto started = std::chrono::steady_clock::now();
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  int workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  std::string work = args.get("work", "build/work/devices/" + kit.name + "_" + corner.name);
+  std::vector<FlavourFit> fits = fit_flavours(kit, corner, work, workers);
+  for (const auto& fit : fits)
+    std::cout << "  " << fit.model << " W " << fit.width_nm << " nm L " << fit.length_nm << " nm: Vth "
+              << fit.fit.vth_v * 1e3 << " mV, alpha " << fit.fit.alpha << ", rms " << fit.fit.rms_relative * 100
+              << "%, shift slope " << fit.shift_slope << std::endl;
+  std::string out = args.need("out");
+  fs::create_directories(fs::path(out).parent_path());
+  std::ofstream file(out);
+  file << to_json(kit, corner, fits).dump(2) << "\n";
+  if (!file) throw std::runtime_error("cannot write " + out);
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  std::cout << "devices " << kit.name << " " << corner.name << ": " << fits.size() << " fits, " << std::fixed
+            << std::setprecision(1) << seconds << " s, wrote " << out << std::endl;
   return 0;
 }
 
@@ -355,6 +397,7 @@ int main(int argc, char** argv) {
     if (command == "liberty") return liberty(args);
     if (command == "shifts") return shifts(args);
     if (command == "sample") return sample(args);
+    if (command == "devices") return devices(args);
     std::cerr << "jiwear: unknown command '" << command << "'\n" << usage;
     return 2;
   } catch (const std::invalid_argument& error) {

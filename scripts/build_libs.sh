@@ -18,11 +18,10 @@ stage() {
   echo "== $kit: $name took $((SECONDS - started)) s"
 }
 
-read -r -a cells <<< "$("$python" -c 'import sys, tomllib; print(" ".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["cell"]))' "$kit_file")"
 read -r -a fresh <<< "$("$python" -c 'import sys, tomllib; k = tomllib.load(open(sys.argv[1], "rb")); print(" ".join(c["name"] for c in tomllib.load(open(k["limits"], "rb"))["corner"] if "params" not in c))' "$kit_file")"
 read -r -a aged <<< "$("$python" -c 'import sys, tomllib; k = tomllib.load(open(sys.argv[1], "rb")); print(" ".join(c["name"] for c in tomllib.load(open(k["limits"], "rb"))["corner"] if "params" in c))' "$kit_file")"
 
-stage "extraction" signoff extract "signoff/$kit.toml" "${cells[@]}"
+stage "extraction" env PYTHON="$python" bash scripts/extract_cells.sh "$kit"
 stage "reference shifts and signoff netlists" "$python" scripts/reference_shifts.py netlists --kit "$kit_file"
 
 # fresh corners first, because the aged ones take their axes

@@ -1,6 +1,7 @@
 // Direct characterisation of cell arcs in ngspice
 #pragma once
 
+#include <array>
 #include <map>
 #include <string>
 #include <vector>
@@ -9,6 +10,7 @@
 
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
+#include "jiwear/netlist.hpp"
 #include "jiwear/spice.hpp"
 
 namespace jiwear {
@@ -21,13 +23,46 @@ struct EdgeTables {
   Table transition_s;
 };
 
+// Quantities of one arc point, in this order wherever an array of four is used.
+enum Quantity { delay_rise = 0, transition_rise = 1, delay_fall = 2, transition_fall = 3 };
+constexpr int quantity_count = 4;
+
+// A transistor group: the parallel fingers of one device (one type, one gate net, one unordered pair of
+// source and drain nets).
+struct GroupInfo {
+  std::string name;  // finger names joined by '+'
+  DeviceType type;
+  std::string gate;
+  std::vector<std::string> devices;
+  std::vector<double> weights;  // W times m of each finger
+  std::string model;
+  double length_nm;
+  double width_nm;
+  double vth_v;  // alpha-power Vth of the flavour at this size
+};
+
+// Response of one arc state to one group's shift x (V) on the sensitivity grid: q(x) = q0 + a x + b x^2,
+// through the runs at 40 mV and 80 mV.
+struct Sensitivity {
+  bool zero = false;  // the 80 mV shift moved no quantity by 0.05 ps at the middle and corner points
+  std::array<Table, quantity_count> linear;
+  std::array<Table, quantity_count> quadratic;
+};
+
+struct StateTables {
+  std::map<std::string, bool> side;       // levels of the other inputs
+  bool positive;                          // output follows the related pin
+  std::array<Table, quantity_count> fresh;  // full grid
+  std::vector<Sensitivity> groups;        // aligned with CellResult::groups
+};
+
 struct ArcResult {
   std::string related;
   std::string output;
-  std::string sense;                       // positive_unate, negative_unate
-  std::map<std::string, bool> side_state;  // levels of the other inputs
-  EdgeTables rise;                         // output rising
-  EdgeTables fall;                         // output falling
+  std::string sense;  // positive_unate, negative_unate
+  std::vector<StateTables> states;
+  EdgeTables rise;  // tables written to Liberty: the slowest state at every point
+  EdgeTables fall;
 };
 
 struct PinCapacitance {
@@ -38,13 +73,16 @@ struct PinCapacitance {
 struct CellResult {
   std::string cell;
   std::string corner;
+  double vdd;
   std::vector<double> slews_s;
   std::vector<double> loads_f;
+  std::vector<std::size_t> sensitivity_slews;  // indices into slews_s
+  std::vector<std::size_t> sensitivity_loads;  // indices into loads_f
+  std::vector<GroupInfo> groups;
   std::vector<ArcResult> arcs;
   std::map<std::string, PinCapacitance> capacitance;
   std::map<std::string, std::string> functions;
-  std::map<std::string, double> shifts_v;  // per transistor, aged corners
-  double worst_between_points_pct;          // interpolation against ngspice between grid points
+  double worst_between_points_pct;  // interpolation against ngspice between grid points
   double worst_between_points_ps;
   long transients;
   std::vector<double> settle_loads_f;        // load search at the first slew point
@@ -70,11 +108,28 @@ spice::Thresholds thresholds_of(const LibertyHeader& header);
 double interpolate(const std::vector<double>& slews, const std::vector<double>& loads, const Table& table,
                    double slew, double load);
 
-// Fresh corner: finds the load axis and refines both axes. Aged corner: takes the axes of the fresh result given.
-// The logic comes from the unshifted netlist, because gate-series sources hide the gate nets.
+// Characterises a cell at a fresh corner: load search, grid refinement, transistor groups and their
+// sensitivities. The netlist must hold a VSH_<transistor> source at 0 V for every transistor; the logic comes from
+// the unshifted netlist, because gate-series sources hide the gate nets.
 CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
-                             const std::string& netlist, const std::string& logic_netlist, const std::map<std::string, double>& shifts_v,
-                             const CellResult* fresh_axes, const CharacteriseOptions& options);
+                             const std::string& netlist, const std::string& logic_netlist,
+                             const std::string& device_fits, const CharacteriseOptions& options);
+
+// Groups of a cell, with each flavour's Vth from a `jiwear devices` file.
+std::vector<GroupInfo> transistor_groups(const Subcircuit& cell, const std::string& device_fits);
+
+// Width-weighted mean shift of each group. Refuses a group shift of Vdd - Vth or more.
+std::vector<double> group_shifts(const CellResult& cell, const std::map<std::string, double>& device_shifts_v);
+
+using ArcValues = std::array<double, quantity_count>;
+
+// The arc model at a slew and load with the given group shifts: the slowest side state, quantity by quantity.
+// A slew or load outside the axes is refused.
+ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                       const std::vector<double>& group_shifts_v);
+
+// Liberty tables of every arc at the given group shifts, evaluated at the grid points.
+void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v);
 
 struct ArcPoint {
   double slew_s;

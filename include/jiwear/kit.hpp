@@ -42,6 +42,7 @@ struct Kit {
   std::string spiceinit;
   std::string lef;
   std::string extracted;     // pattern with {cell}
+  std::map<std::string, std::string> environment;  // [environment], set for every ngspice run of the kit
   Supplies supplies;
   std::vector<Flavour> flavours;
   std::map<std::string, ProcessConfig> processes;

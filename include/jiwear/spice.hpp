@@ -16,9 +16,11 @@ struct Job {
   std::string folder;                // own run folder
   std::string deck;                  // deck text
   std::vector<std::string> outputs;  // files the deck must write, relative to the folder
+  std::map<std::string, std::string> environment{};  // variables set for this run only (the kit's [environment])
 };
 
 // Runs every job with one ngspice process a worker. Throws on the first failed run, naming the deck and the log.
+// A job's environment is set on the ngspice command line, so threads never touch the process environment.
 void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spiceinit);
 
 // Total transients started by run_jobs in this process (counted from the decks' tran lines).

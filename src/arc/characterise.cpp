@@ -177,6 +177,7 @@ std::map<std::pair<std::size_t, Point>, Measured> simulate(const CellContext& co
       slice.folder = base + "/run" + std::to_string(slices.size());
       spice::Job job;
       job.folder = slice.folder;
+      job.environment = context.kit.environment;
       job.deck = deck_for(context, arcs[a], slice.points, settle_of, start);
       for (std::size_t i = 0; i < slice.points.size(); ++i) job.outputs.push_back("point" + std::to_string(i) + ".raw");
       jobs.push_back(job);
@@ -373,8 +374,9 @@ double interpolate(const std::vector<double>& slews, const std::vector<double>& 
 }
 
 CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
-                             const std::string& netlist, const std::string& logic_netlist, const std::map<std::string, double>& shifts_v,
-                             const CellResult* fresh_axes, const CharacteriseOptions& options) {
+                             const std::string& netlist, const std::string& logic_netlist,
+                             const std::string& device_fits, const CharacteriseOptions& options) {
+  if (corner.aged()) throw std::runtime_error("corner " + corner.name + " is aged; the arc model is built at fresh corners");
   LibertyHeader header = read_liberty_header(kit.process(corner).header);
   spice::Thresholds thresholds = thresholds_of(header);
   if (header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
@@ -383,8 +385,9 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
   if (logic.ports != subcircuit.ports) throw std::runtime_error(cell.name + ": shifted and unshifted netlists differ in ports");
+  std::vector<GroupInfo> transistor_sets = transistor_groups(logic, device_fits);
 
-  CellContext context{kit, corner, cell, subcircuit, netlist, {shifts_v}, thresholds, options,
+  CellContext context{kit, corner, cell, subcircuit, netlist, {{}}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
                       header.slew_derate_from_library /
                           (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
@@ -401,12 +404,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   double min_slew = header.driver_waveform_slews.front() * time_unit;
   Grid grid;
   std::vector<double> settle_loads, settle_transitions;
-  if (fresh_axes) {
-    grid.slews = fresh_axes->slews_s;
-    grid.loads = fresh_axes->loads_f;
-    settle_loads = fresh_axes->settle_loads_f;
-    settle_transitions = fresh_axes->settle_transitions_s;
-  } else {
+  {
     LoadSearch search = find_max_load(context, arcs, min_slew, max_slew);
     grid.slews = log_spaced(min_slew, max_slew, options.grid_points);
     grid.loads = log_spaced(options.min_load_f, search.max_load, options.grid_points);
@@ -418,7 +416,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   // grid, then points between grid points, splitting intervals that miss
   std::map<std::pair<std::size_t, Point>, Measured> results;
   Miss miss;
-  int rounds = fresh_axes ? 1 : options.refine_rounds;
+  int rounds = options.refine_rounds;
   for (int round = 0; round < rounds; ++round) {
     std::vector<std::vector<Point>> wanted(arcs.size());
     std::vector<Point> checks;
@@ -426,9 +424,8 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
       for (std::size_t j = 0; j < grid.loads.size(); ++j) {
         double slew_mid = i + 1 < grid.slews.size() ? 0.5 * (grid.slews[i] + grid.slews[i + 1]) : 0.0;
         double load_mid = j + 1 < grid.loads.size() ? 0.5 * (grid.loads[j] + grid.loads[j + 1]) : 0.0;
-        // the aged corner is checked at the centres only
-        if (slew_mid > 0.0 && !fresh_axes) checks.push_back({slew_mid, grid.loads[j]});
-        if (load_mid > 0.0 && !fresh_axes) checks.push_back({grid.slews[i], load_mid});
+        if (slew_mid > 0.0) checks.push_back({slew_mid, grid.loads[j]});
+        if (load_mid > 0.0) checks.push_back({grid.slews[i], load_mid});
         if (slew_mid > 0.0 && load_mid > 0.0) checks.push_back({slew_mid, load_mid});
       }
     }
@@ -480,7 +477,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
               << grid.loads.size() << " grid, worst between points " << std::fixed << std::setprecision(2) << miss.pct
               << "% (above 2 ps) and " << miss.ps << " ps" << std::defaultfloat << std::endl;
     if (!worst_where.empty()) std::cout << "    worst: " << worst_where << std::endl;
-    if (fresh_axes || (miss.slew_intervals.empty() && miss.load_intervals.empty())) break;
+    if (miss.slew_intervals.empty() && miss.load_intervals.empty()) break;
     if (round + 1 == rounds) break;
 
     // split the intervals that missed
@@ -503,45 +500,132 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
     if (!grew) break;
   }
 
-  // tables: the slowest side state at every point
+  // sensitivity grid: every other point of each axis and the last
+  auto every_other = [](std::size_t count) {
+    std::vector<std::size_t> out;
+    for (std::size_t i = 0; i < count; i += 2) out.push_back(i);
+    if (out.back() != count - 1) out.push_back(count - 1);
+    return out;
+  };
+  std::vector<std::size_t> sub_slews = every_other(grid.slews.size());
+  std::vector<std::size_t> sub_loads = every_other(grid.loads.size());
+
+  // one shift set a group and step: the group's fingers at 40 mV or 80 mV, every other device at 0 V
+  const double steps[2] = {0.04, 0.08};
+  for (const auto& group : transistor_sets)
+    for (double step : steps) {
+      std::map<std::string, double> set;
+      for (const auto& device : group.devices) set[device] = step;
+      context.shift_sets.push_back(set);
+    }
+  auto set_of = [](std::size_t group, int step) { return 1 + 2 * group + step; };
+
+  // screen every group at 80 mV at the middle and corner points
+  std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
+  std::vector<std::pair<std::size_t, std::size_t>> screen = {
+      {last_slew / 2, last_load / 2}, {0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}};
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t g = 0; g < transistor_sets.size(); ++g)
+      for (const auto& [i, j] : screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, 1)});
+  auto screened = simulate(context, arcs, wanted, settle, "screen");
+  results.insert(screened.begin(), screened.end());
+
+  static double Measured::* const fields[quantity_count] = {&Measured::delay_rise, &Measured::transition_rise,
+                                                           &Measured::delay_fall, &Measured::transition_fall};
+  std::vector<std::vector<bool>> active(arcs.size(), std::vector<bool>(transistor_sets.size(), false));
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t g = 0; g < transistor_sets.size(); ++g)
+      for (const auto& [i, j] : screen) {
+        const Measured& base = results.at({a, Point{grid.slews[i], grid.loads[j], 0}});
+        const Measured& shifted = results.at({a, Point{grid.slews[i], grid.loads[j], set_of(g, 1)}});
+        for (auto field : fields)
+          if (std::fabs(shifted.*field - base.*field) >= 0.05e-12) active[a][g] = true;
+      }
+
+  // both steps of the active groups on the sensitivity grid
+  wanted.assign(arcs.size(), {});
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
+      if (!active[a][g]) continue;
+      for (std::size_t i : sub_slews)
+        for (std::size_t j : sub_loads)
+          for (int step = 0; step < 2; ++step) {
+            Point point{grid.slews[i], grid.loads[j], set_of(g, step)};
+            if (!results.count({a, point})) wanted[a].push_back(point);
+          }
+    }
+  auto swept = simulate(context, arcs, wanted, settle, "sensitivity");
+  results.insert(swept.begin(), swept.end());
+
   CellResult result;
   result.cell = cell.name;
   result.corner = corner.name;
+  result.vdd = corner.vdd;
   result.slews_s = grid.slews;
   result.loads_f = grid.loads;
-  result.shifts_v = shifts_v;
+  result.sensitivity_slews = sub_slews;
+  result.sensitivity_loads = sub_loads;
+  result.groups = transistor_sets;
   result.settle_loads_f = settle_loads;
   result.settle_transitions_s = settle_transitions;
   result.worst_between_points_pct = miss.pct;
   result.worst_between_points_ps = miss.ps;
-  std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> groups;
-  for (std::size_t a = 0; a < arcs.size(); ++a) groups[{arcs[a].related, arcs[a].output}].push_back(a);
-  for (const auto& [key, states] : groups) {
+
+  // arcs with their side states, fresh tables and per-group responses
+  std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> arc_states;
+  for (std::size_t a = 0; a < arcs.size(); ++a) arc_states[{arcs[a].related, arcs[a].output}].push_back(a);
+  for (const auto& [key, states] : arc_states) {
     bool positive = arcs[states.front()].positive;
     for (std::size_t a : states)
       if (arcs[a].positive != positive)
         throw std::runtime_error(cell.name + " " + key.first + " to " + key.second + " is not unate, which is not built yet");
-    if (states.size() != 1)
-      throw std::runtime_error(cell.name + " " + key.first + " to " + key.second +
-                               " has several side states, which is not built yet");
     ArcResult arc;
     arc.related = key.first;
     arc.output = key.second;
     arc.sense = positive ? "positive_unate" : "negative_unate";
-    arc.side_state = arcs[states.front()].side;
-    arc.rise = {table_of(grid, results, states, &Measured::delay_rise, true),
-                table_of(grid, results, states, &Measured::transition_rise, true)};
-    arc.fall = {table_of(grid, results, states, &Measured::delay_fall, true),
-                table_of(grid, results, states, &Measured::transition_fall, true)};
+    for (std::size_t a : states) {
+      StateTables state;
+      state.side = arcs[a].side;
+      state.positive = arcs[a].positive;
+      for (int q = 0; q < quantity_count; ++q) state.fresh[q] = table_of(grid, results, {a}, fields[q], false);
+      for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
+        Sensitivity response;
+        response.zero = !active[a][g];
+        if (!response.zero) {
+          for (int q = 0; q < quantity_count; ++q) {
+            response.linear[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
+            response.quadratic[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
+            for (std::size_t i = 0; i < sub_slews.size(); ++i)
+              for (std::size_t j = 0; j < sub_loads.size(); ++j) {
+                double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
+                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
+                double first = results.at({a, Point{slew, load, set_of(g, 0)}}).*fields[q] - base;
+                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
+
+                // through (40 mV, first) and (80 mV, second)
+                double x = steps[0];
+                response.quadratic[q][i][j] = (second - 2.0 * first) / (2.0 * x * x);
+                response.linear[q][i][j] = (4.0 * first - second) / (2.0 * x);
+              }
+          }
+        }
+        state.groups.push_back(response);
+      }
+      arc.states.push_back(state);
+    }
     result.arcs.push_back(arc);
 
     // charge over swing at the first grid point
-    const Measured& m = results.at({states.front(), Point{grid.slews.front(), grid.loads.front()}});
+    const Measured& m = results.at({states.front(), Point{grid.slews.front(), grid.loads.front(), 0}});
     result.capacitance[key.first] = {m.charge_rise / corner.vdd, m.charge_fall / corner.vdd};
   }
+  set_liberty_tables(result, std::vector<double>(transistor_sets.size(), 0.0));
   for (const auto& output : cell.outputs)
     result.functions[output] = liberty_function(logic, kit.supplies, cell.inputs, output);
   result.transients = spice::transient_count() - transients_before;
+  std::cout << "  " << cell.name << ": " << transistor_sets.size() << " transistor groups, " << result.transients
+            << " transients" << std::endl;
   return result;
 }
 
@@ -578,30 +662,72 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
   return out;
 }
 
+namespace {
+
+nlohmann::json tables_json(const std::array<Table, quantity_count>& tables) {
+  return {{"cell_rise", tables[delay_rise]},
+          {"rise_transition", tables[transition_rise]},
+          {"cell_fall", tables[delay_fall]},
+          {"fall_transition", tables[transition_fall]}};
+}
+
+std::array<Table, quantity_count> tables_from(const nlohmann::json& j) {
+  return {j.at("cell_rise").get<Table>(), j.at("rise_transition").get<Table>(), j.at("cell_fall").get<Table>(),
+          j.at("fall_transition").get<Table>()};
+}
+
+}  // namespace
+
 nlohmann::json to_json(const CellResult& r) {
   nlohmann::json j;
   j["cell"] = r.cell;
   j["corner"] = r.corner;
+  j["vdd_v"] = r.vdd;
   j["slews_s"] = r.slews_s;
   j["loads_f"] = r.loads_f;
+  j["sensitivity_slews"] = r.sensitivity_slews;
+  j["sensitivity_loads"] = r.sensitivity_loads;
   j["functions"] = r.functions;
-  j["shifts_v"] = r.shifts_v;
   j["worst_between_points_pct"] = r.worst_between_points_pct;
   j["worst_between_points_ps"] = r.worst_between_points_ps;
   j["transients"] = r.transients;
   j["settle_loads_f"] = r.settle_loads_f;
   j["settle_transitions_s"] = r.settle_transitions_s;
   for (const auto& [pin, cap] : r.capacitance) j["capacitance_f"][pin] = {{"rise", cap.rise_f}, {"fall", cap.fall_f}};
+  j["groups"] = nlohmann::json::array();
+  for (const auto& g : r.groups)
+    j["groups"].push_back({{"name", g.name},
+                           {"type", g.type == DeviceType::nmos ? "nmos" : "pmos"},
+                           {"gate", g.gate},
+                           {"devices", g.devices},
+                           {"weights", g.weights},
+                           {"model", g.model},
+                           {"length_nm", g.length_nm},
+                           {"width_nm", g.width_nm},
+                           {"vth_v", g.vth_v}});
+  j["arcs"] = nlohmann::json::array();
   for (const auto& arc : r.arcs) {
     nlohmann::json a;
     a["related"] = arc.related;
     a["output"] = arc.output;
     a["sense"] = arc.sense;
-    a["side_state"] = arc.side_state;
-    a["cell_rise"] = arc.rise.delay_s;
-    a["rise_transition"] = arc.rise.transition_s;
-    a["cell_fall"] = arc.fall.delay_s;
-    a["fall_transition"] = arc.fall.transition_s;
+    a["liberty"] = tables_json({arc.rise.delay_s, arc.rise.transition_s, arc.fall.delay_s, arc.fall.transition_s});
+    for (const auto& state : arc.states) {
+      nlohmann::json st;
+      st["side_state"] = state.side;
+      st["positive"] = state.positive;
+      st["fresh"] = tables_json(state.fresh);
+      st["groups"] = nlohmann::json::array();
+      for (const auto& response : state.groups) {
+        nlohmann::json g{{"zero", response.zero}};
+        if (!response.zero) {
+          g["linear"] = tables_json(response.linear);
+          g["quadratic"] = tables_json(response.quadratic);
+        }
+        st["groups"].push_back(g);
+      }
+      a["states"].push_back(st);
+    }
     j["arcs"].push_back(a);
   }
   return j;
@@ -612,10 +738,12 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
   try {
     r.cell = j.at("cell");
     r.corner = j.at("corner");
+    r.vdd = j.at("vdd_v");
     r.slews_s = j.at("slews_s").get<std::vector<double>>();
     r.loads_f = j.at("loads_f").get<std::vector<double>>();
+    r.sensitivity_slews = j.at("sensitivity_slews").get<std::vector<std::size_t>>();
+    r.sensitivity_loads = j.at("sensitivity_loads").get<std::vector<std::size_t>>();
     r.functions = j.at("functions").get<std::map<std::string, std::string>>();
-    r.shifts_v = j.at("shifts_v").get<std::map<std::string, double>>();
     r.worst_between_points_pct = j.at("worst_between_points_pct");
     r.worst_between_points_ps = j.at("worst_between_points_ps");
     r.transients = j.at("transients");
@@ -623,14 +751,51 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();
     for (const auto& [pin, cap] : j.at("capacitance_f").items())
       r.capacitance[pin] = {cap.at("rise").get<double>(), cap.at("fall").get<double>()};
+    for (const auto& g : j.at("groups")) {
+      GroupInfo group;
+      group.name = g.at("name");
+      std::string type = g.at("type");
+      if (type != "nmos" && type != "pmos") throw std::runtime_error("group type '" + type + "'");
+      group.type = type == "nmos" ? DeviceType::nmos : DeviceType::pmos;
+      group.gate = g.at("gate");
+      group.devices = g.at("devices").get<std::vector<std::string>>();
+      group.weights = g.at("weights").get<std::vector<double>>();
+      group.model = g.at("model");
+      group.length_nm = g.at("length_nm");
+      group.width_nm = g.at("width_nm");
+      group.vth_v = g.at("vth_v");
+      if (group.devices.empty() || group.devices.size() != group.weights.size())
+        throw std::runtime_error("group " + group.name + " has no devices or unmatched weights");
+      r.groups.push_back(group);
+    }
     for (const auto& a : j.at("arcs")) {
       ArcResult arc;
       arc.related = a.at("related");
       arc.output = a.at("output");
       arc.sense = a.at("sense");
-      arc.side_state = a.at("side_state").get<std::map<std::string, bool>>();
-      arc.rise = {a.at("cell_rise").get<Table>(), a.at("rise_transition").get<Table>()};
-      arc.fall = {a.at("cell_fall").get<Table>(), a.at("fall_transition").get<Table>()};
+      auto liberty = tables_from(a.at("liberty"));
+      arc.rise = {liberty[delay_rise], liberty[transition_rise]};
+      arc.fall = {liberty[delay_fall], liberty[transition_fall]};
+      for (const auto& st : a.at("states")) {
+        StateTables state;
+        state.side = st.at("side_state").get<std::map<std::string, bool>>();
+        state.positive = st.at("positive");
+        state.fresh = tables_from(st.at("fresh"));
+        for (const auto& g : st.at("groups")) {
+          Sensitivity response;
+          response.zero = g.at("zero");
+          if (!response.zero) {
+            response.linear = tables_from(g.at("linear"));
+            response.quadratic = tables_from(g.at("quadratic"));
+          }
+          state.groups.push_back(response);
+        }
+        if (state.groups.size() != r.groups.size())
+          throw std::runtime_error("arc " + arc.related + " state has " + std::to_string(state.groups.size()) +
+                                   " group responses for " + std::to_string(r.groups.size()) + " groups");
+        arc.states.push_back(state);
+      }
+      if (arc.states.empty()) throw std::runtime_error("arc " + arc.related + " has no state");
       r.arcs.push_back(arc);
     }
   } catch (const nlohmann::json::exception& error) {

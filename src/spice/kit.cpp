@@ -3,6 +3,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <regex>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -88,6 +89,21 @@ Kit read_kit(const std::string& path, const std::string& root) {
   kit.extracted = need_string(table, "extracted", path);
   kit.supplies.power = need_strings(table, "power", path);
   kit.supplies.ground = need_strings(table, "ground", path);
+
+  // environment for ngspice
+  if (const toml::node* node = table.get("environment")) {
+    const toml::table* environment = node->as_table();
+    if (!environment) throw std::runtime_error(path + ": [environment] is not a table");
+    static const std::regex variable_name("[A-Za-z_][A-Za-z0-9_]*");
+    for (const auto& [key, value] : *environment) {
+      std::string name(key.str());
+      if (!std::regex_match(name, variable_name))
+        throw std::runtime_error(path + ": [environment] name '" + name + "' is not a shell variable name");
+      const toml::value<std::string>* text = value.as_string();
+      if (!text) throw std::runtime_error(path + ": [environment] value of '" + name + "' is not a string");
+      kit.environment[name] = expand_environment(text->get());
+    }
+  }
 
   // flavours
   const toml::array* flavours = table["flavour"].as_array();

@@ -29,6 +29,19 @@ std::string shell_quote(const std::string& text) {
   return out + "'";
 }
 
+// Assignments that put a job's variables in front of the ngspice command
+std::string environment_prefix(const Job& job) {
+  static const std::regex variable_name("[A-Za-z_][A-Za-z0-9_]*");
+  std::string out;
+  for (const auto& [name, value] : job.environment) {
+    if (!std::regex_match(name, variable_name))
+      throw std::runtime_error("environment name '" + name + "' is not a shell variable name: run folder " +
+                               job.folder);
+    out += name + "=" + shell_quote(value) + " ";
+  }
+  return out;
+}
+
 // Lines of an ngspice log that mean the run can't be trusted. A warning counts, because ngspice drops a line
 // that it can't read with only a warning and simulates the rest.
 std::string first_error(const std::string& log) {
@@ -83,6 +96,11 @@ long transient_count() { return transients.load(); }
 
 void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spiceinit) {
   if (workers < 1) workers = 1;
+
+  // check every environment before the first run
+  std::vector<std::string> prefixes;
+  for (const auto& job : jobs) prefixes.push_back(environment_prefix(job));
+
   std::atomic<std::size_t> next{0};
   std::mutex failure_lock;
   std::string failure;
@@ -116,7 +134,8 @@ void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spic
           if (line.rfind("tran ", 0) == 0) ++count;
         transients += count;
 
-        std::string command = "cd " + shell_quote(job.folder) + " && ngspice -b deck.sp -o deck.log > /dev/null 2>&1";
+        std::string command = "cd " + shell_quote(job.folder) + " && " + prefixes[index] +
+                              "ngspice -b deck.sp -o deck.log > /dev/null 2>&1";
         int status = std::system(command.c_str());
         std::string where = "deck " + deck.string() + ", log " + log.string();
         if (status != 0) {

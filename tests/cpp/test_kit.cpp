@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -83,6 +84,83 @@ TEST(ReadKit, Sky130hd) {
   EXPECT_EQ(kit.process(aged).section, "tt");
   EXPECT_EQ(kit.process(fresh).header,
             pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib");
+}
+
+TEST(ReadKit, Sg13g2) {
+  Kit kit = read_kit(kRoot + "/kits/sg13g2.toml", kRoot);
+  std::cout << "  " << kit.name << ": " << kit.flavours.size() << " flavours, " << kit.cells.size() << " cells, "
+            << kit.corners.size() << " corners, " << kit.environment.size() << " environment variables" << std::endl;
+  EXPECT_EQ(kit.name, "sg13g2");
+  EXPECT_EQ(kit.library, "sg13g2_stdcell");
+  EXPECT_EQ(kit.limits_path, "signoff/sg13g2.limits.toml");
+  EXPECT_EQ(kit.length_unit, LengthUnit::metre);
+  EXPECT_EQ(kit.models, pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
+  EXPECT_EQ(kit.spiceinit, pdk_root() + "/ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+  EXPECT_EQ(kit.lef, pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef");
+  EXPECT_EQ(kit.environment, (std::map<std::string, std::string>{{"PDK", "ihp-sg13g2"}}));
+
+  // flavours and supplies
+  ASSERT_EQ(kit.flavours.size(), 2u);
+  EXPECT_EQ(kit.flavours[0].model, "sg13_lv_nmos");
+  EXPECT_EQ(kit.flavours[0].type, DeviceType::nmos);
+  EXPECT_EQ(kit.flavours[1].model, "sg13_lv_pmos");
+  EXPECT_EQ(kit.flavours[1].type, DeviceType::pmos);
+  EXPECT_EQ(kit.supplies.power, (std::vector<std::string>{"VDD"}));
+  EXPECT_EQ(kit.supplies.ground, (std::vector<std::string>{"VSS"}));
+
+  // cells
+  ASSERT_EQ(kit.cells.size(), 4u);
+  EXPECT_EQ(kit.cell("sg13g2_nor2_1").inputs, (std::vector<std::string>{"A", "B"}));
+  EXPECT_EQ(kit.cell("sg13g2_a21oi_1").inputs, (std::vector<std::string>{"A1", "A2", "B1"}));
+  EXPECT_EQ(kit.cell("sg13g2_mux2_1").inputs, (std::vector<std::string>{"A0", "A1", "S"}));
+  EXPECT_EQ(kit.cell("sg13g2_mux2_1").outputs, (std::vector<std::string>{"X"}));
+  EXPECT_EQ(kit.cell("sg13g2_buf_4").outputs, (std::vector<std::string>{"X"}));
+  EXPECT_EQ(kit.path(kit.extracted, "sg13g2_buf_4"), kRoot + "/build/extracted/sg13g2_buf_4.spice");
+
+  // corners and the process behind them
+  const auto& fresh = kit.corner("typ");
+  EXPECT_FALSE(fresh.aged());
+  EXPECT_DOUBLE_EQ(fresh.vdd, 1.2);
+  EXPECT_DOUBLE_EQ(fresh.temp, 25.0);
+  const auto& aged = kit.corner("typ_aged");
+  ASSERT_TRUE(aged.aged());
+  EXPECT_DOUBLE_EQ(*aged.bti_duty, 0.5);
+  EXPECT_DOUBLE_EQ(*aged.bti_stress_s, 1e8);
+  EXPECT_DOUBLE_EQ(aged.vdd, 1.2);
+  EXPECT_EQ(kit.process(fresh).section, "mos_tt");
+  EXPECT_EQ(kit.process(aged).header,
+            pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib");
+}
+
+TEST(ReadKit, Sky130hdHasNoEnvironment) {
+  Kit kit = read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
+  std::cout << "  " << kit.environment.size() << " environment variables" << std::endl;
+  EXPECT_TRUE(kit.environment.empty());
+}
+
+TEST(ReadKit, EnvironmentValuesAreExpanded) {
+  Kit kit = read_kit(case_path("environment_expanded.toml"), kRoot);
+  for (const auto& [name, value] : kit.environment) std::cout << "  " << name << "=" << value << std::endl;
+  EXPECT_EQ(kit.environment, (std::map<std::string, std::string>{{"KIT_HOME", pdk_root() + "/ihp-sg13g2"},
+                                                                 {"PDK", "ihp-sg13g2"}}));
+}
+
+TEST(ReadKit, NumericEnvironmentValueThrows) {
+  std::string message = failure_of([] { read_kit(case_path("environment_number.toml"), kRoot); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("value of 'PDK' is not a string"), std::string::npos) << message;
+}
+
+TEST(ReadKit, EnvironmentOutsideATableThrows) {
+  std::string message = failure_of([] { read_kit(case_path("environment_not_table.toml"), kRoot); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("[environment] is not a table"), std::string::npos) << message;
+}
+
+TEST(ReadKit, EnvironmentNameWithASpaceThrows) {
+  std::string message = failure_of([] { read_kit(case_path("environment_bad_name.toml"), kRoot); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("'PDK NAME'"), std::string::npos) << message;
 }
 
 TEST(ReadKit, UnknownNamesThrow) {

@@ -1,6 +1,7 @@
 // Deck template and ngspice job pool tests
 #include <gtest/gtest.h>
 
+#include <stdlib.h>
 #include <unistd.h>
 
 #include <filesystem>
@@ -19,6 +20,7 @@ namespace {
 namespace fs = std::filesystem;
 using jiwear::spice::fill_template;
 using jiwear::spice::Job;
+using jiwear::spice::read_raw;
 using jiwear::spice::run_jobs;
 using jiwear::spice::transient_count;
 
@@ -172,6 +174,70 @@ TEST_F(RunnerFolder, TransientCountGrowsByTranLines) {
   long started = transient_count() - before;
   std::cout << "  " << started << " transients started" << std::endl;
   EXPECT_EQ(started, 6);
+}
+
+// The start-up file finds part.sp through a variable, as the SG13G2 .spiceinit finds its OSDI models through $PDK.
+// The variable is cleared in the test process, so only a job's environment can supply it.
+class RunnerEnvironment : public RunnerFolder {
+ protected:
+  void SetUp() override {
+    RunnerFolder::SetUp();
+    ::unsetenv(kVariable);
+    parts = (folder / "parts").string();
+    fs::create_directories(parts);
+    std::ofstream part(fs::path(parts) / "part.sp");
+    part << "R3 out 0 2k\n";
+    std::ofstream init(spiceinit);
+    init << "setcs sourcepath = ( $sourcepath $" << kVariable << " )\n";
+  }
+
+  static constexpr const char* kVariable = "JIWEAR_TEST_PARTS";
+  std::string parts;
+};
+
+TEST_F(RunnerEnvironment, VariableReachesNgspice) {
+  // add a value that breaks the command line unless it is quoted
+  Job job{run_folder("set"), deck("part through a variable", ".include \"part.sp\"\n", 1), {"out.raw"}};
+  job.environment = {{kVariable, parts}, {"JIWEAR_TEST_QUOTED", "it's $HOME; exit 3"}};
+  ASSERT_NO_THROW(run_jobs({job}, 1, spiceinit));
+
+  // check that part.sp was read: 1 V over 1k into 2k || 2k
+  jiwear::spice::Waveform wave = read_raw((fs::path(job.folder) / "out.raw").string());
+  double out = wave.column("v(out)").back();
+  std::cout << "  v(out) = " << out << " V" << std::endl;
+  EXPECT_NEAR(out, 0.5, 1e-6);
+}
+
+TEST_F(RunnerEnvironment, MissingVariableThrows) {
+  Job job{run_folder("unset"), deck("part through a variable", ".include \"part.sp\"\n", 1), {"out.raw"}};
+  std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, job.folder);
+}
+
+TEST_F(RunnerEnvironment, VariableStaysWithItsJob) {
+  std::vector<Job> jobs;
+  for (int i = 0; i < 2; ++i)
+    jobs.push_back({run_folder("own" + std::to_string(i)),
+                    deck("part through a variable " + std::to_string(i), ".include \"part.sp\"\n", 1),
+                    {"out.raw"}});
+  jobs[0].environment = {{kVariable, parts}};
+  std::string message = failure_of([&] { run_jobs(jobs, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  expect_names_deck_and_log(message, jobs[1].folder);
+  EXPECT_TRUE(fs::exists(fs::path(jobs[0].folder) / "out.raw"));
+}
+
+TEST_F(RunnerEnvironment, BadVariableNameThrowsBeforeAnyRun) {
+  std::vector<Job> jobs;
+  for (int i = 0; i < 2; ++i)
+    jobs.push_back({run_folder("named" + std::to_string(i)), deck("named " + std::to_string(i), "", 1), {"out.raw"}});
+  jobs[1].environment = {{"PDK; rm", "ihp-sg13g2"}};
+  std::string message = failure_of([&] { run_jobs(jobs, 1, spiceinit); });
+  std::cout << "  " << message << std::endl;
+  EXPECT_NE(message.find("'PDK; rm'"), std::string::npos) << message;
+  EXPECT_NE(message.find(jobs[1].folder), std::string::npos) << message;
+  EXPECT_FALSE(fs::exists(jobs[0].folder));
 }
 
 }  // namespace

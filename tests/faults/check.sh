@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Build this copy's jiwear and run one project check on it
+# signoff's faults check runs this in a clean copy and in a copy with a planted bug, so it must compile the copy's
+# own sources: a CMake tree copied from elsewhere would rebuild the original ones.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+echo "check.sh: building build/fault/jiwear"
+cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+cmake --build build/fault -j 2 --target jiwear > /dev/null
+
+check=${1:?usage: check.sh shift-table|chi-square [options]}
+shift
+case "$check" in
+  shift-table)
+    .venv/bin/python scripts/check_shift_table.py --jiwear build/fault/jiwear --cell sky130_fd_sc_hd__nand3_2 \
+      --work build/fault/shift_table "$@"
+    ;;
+  chi-square)
+    # pull-up devices of nand3_2 at the aged corner's stress
+    build/fault/jiwear sample --length 150 --width 1000 --duty 0.5 --time 1e8 --count 10000 --seed 11 \
+      --chi-json build/fault/chi_square.json > /dev/null
+    .venv/bin/python scripts/chi_square_reference.py build/fault/chi_square.json
+    ;;
+  *)
+    echo "check.sh: unknown check '$check'" >&2
+    exit 2
+    ;;
+esac
