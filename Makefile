@@ -45,6 +45,19 @@ checks: build
 	$(BUILD)/jiwear sample --length 150 --width 1000 --duty 0.5 --time 1e8 --count 10000 --seed 11 \
 	  --chi-json build/checks/chi_square_nand3_2_pullup.json
 	$(PYTHON) scripts/chi_square_reference.py build/checks/chi_square_nand3_2_pullup.json
+	$(BUILD)/jiwear step-check --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --related A --output Y
+	$(BUILD)/jiwear unseen --kit kits/sky130hd.toml --corner tt --points 6 --seed 20261219 \
+	  --csv reports/sky130hd/unseen_points.csv --workers $(WORKERS)
+	$(PYTHON) scripts/plot_errors.py reports/sky130hd/unseen_points.csv --out reports/sky130hd/errors.png --title sky130hd
+	for duty in 0 0.5 1; do $(PYTHON) scripts/reference_shifts.py table --kit kits/sky130hd.toml \
+	  --cell sky130_fd_sc_hd__nand3_2 --duty $$duty --time 1e8 --json build/checks/reference_nand3_2_$$duty.json \
+	  > /dev/null || exit 1; done
+	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
+	  --time 1e8 --reference 0=build/checks/reference_nand3_2_0.json --reference 0.5=build/checks/reference_nand3_2_0.5.json \
+	  --reference 1=build/checks/reference_nand3_2_1.json --csv reports/sky130hd/duty_time.csv --workers $(WORKERS)
+	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
+	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
+	  --related A --output Y --reference reports/sky130hd/duty_time.csv --label "DF 0.5 after 1e+08 s"
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

@@ -17,9 +17,11 @@
 #include <nlohmann/json.hpp>
 
 #include "jiwear/bti.hpp"
+#include "jiwear/calculator.hpp"
 #include "jiwear/chi_square.hpp"
 #include "jiwear/device.hpp"
 #include "jiwear/characterise.hpp"
+#include "jiwear/checks.hpp"
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
 #include "jiwear/liberty_writer.hpp"
@@ -38,6 +40,13 @@ const char* usage =
     "  jiwear characterise --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--out build/char]\n"
     "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] --out FILE.lib\n"
     "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
+    "  jiwear delay --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --edge rise|fall\n"
+    "               --slew-ps PS --load-ff FF --duty DF --time SECONDS [--char build/char]\n"
+    "  jiwear bench --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --queries N [--char build/char]\n"
+    "  jiwear step-check --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN [--char build/char]\n"
+    "  jiwear unseen --kit KIT.toml --corner NAME [--cell NAME]... --points N --seed SEED --csv FILE [--workers N]\n"
+    "  jiwear duty-time --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT... --time SECONDS\n"
+    "                   --reference DF=TABLE.json... --csv FILE [--workers N]\n"
     "  jiwear devices --kit KIT.toml --corner NAME --out FILE.json [--work DIR] [--workers N]\n"
     "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
     "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
@@ -156,10 +165,6 @@ int characterise(const Arguments& args) {
   return 0;
 }
 
-// Mean BTI shift of every transistor of a cell, from its own stress.
-std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
-                                            double duty, double time_s);
-
 int liberty(const Arguments& args) {
   args.allow({"kit", "corner", "char", "out"});
   Kit kit = read_kit(args.need("kit"));
@@ -173,7 +178,7 @@ int liberty(const Arguments& args) {
   content.header = read_liberty_header(kit.process(corner).header);
   for (const auto& cell : kit.cells) {
     std::string file = (fs::path(folder) / model_corner.name / (cell.name + ".json")).string();
-    CellResult result = cell_result_from_json(nlohmann::json::parse(spice::read_text(file)));
+    CellResult result = read_cell_result(file);
     if (corner.aged()) {
       // aged tables from the arc model at every transistor's mean shift
       std::string extracted = kit.path(kit.extracted, cell.name);
@@ -191,14 +196,6 @@ int liberty(const Arguments& args) {
   if (!file) throw std::runtime_error("cannot write " + out);
   std::cout << "wrote " << out << " with " << content.cells.size() << " cells" << std::endl;
   return 0;
-}
-
-std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
-                                            double duty, double time_s) {
-  std::map<std::string, double> shifts;
-  for (const auto& row : shift_table(kit, cell, subcircuit, duty, time_s))
-    shifts[row.device->name] = row.moments.mean_mv * 1e-3;
-  return shifts;
 }
 
 int shifts(const Arguments& args) {
@@ -234,6 +231,230 @@ int shifts(const Arguments& args) {
   return 0;
 }
 
+std::size_t parse_count(const std::string& text, const std::string& what) {
+  double value = parse_number(text, what);
+  if (!(value >= 1.0) || value != std::floor(value) || value > 1e9)
+    throw std::invalid_argument(what + " must be a whole number from 1, got '" + text + "'");
+  return static_cast<std::size_t>(value);
+}
+
+int delay(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "related", "output", "edge", "slew-ps", "load-ff", "duty", "time", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& named = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named.aged() ? fresh_twin(kit, named) : named;
+  std::string edge = args.need("edge");
+  if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall, got '" + edge + "'");
+  Query query{args.need("cell"),
+              args.need("related"),
+              args.need("output"),
+              edge == "rise",
+              parse_number(args.need("slew-ps"), "--slew-ps") * 1e-12,
+              parse_number(args.need("load-ff"), "--load-ff") * 1e-15,
+              parse_number(args.need("duty"), "--duty"),
+              parse_number(args.need("time"), "--time")};
+  Calculator calculator(kit, corner, args.get("char", "build/char"));
+  Answer answer = calculator.answer(query);
+  std::cout << std::setprecision(6);
+  std::cout << query.cell << " " << query.related << "->" << query.output << " output " << edge << ", slew "
+            << query.slew_s * 1e12 << " ps, load " << query.load_f * 1e15 << " fF, DF " << query.duty << ", "
+            << query.time_s << " s, corner " << corner.name << "\n";
+  std::cout << "fresh_delay_ps " << answer.fresh_delay_s * 1e12 << "\n";
+  std::cout << "fresh_slew_ps " << answer.fresh_slew_s * 1e12 << "\n";
+  std::cout << "aged_delay_ps " << answer.aged_delay_s * 1e12 << "\n";
+  std::cout << "aged_slew_ps " << answer.aged_slew_s * 1e12 << "\n";
+  std::cout << "plus and minus 3 sigma: not computed by this release\n";
+  std::cout << "shift table (device, device duty, mu_b mV, sigma_b mV):\n";
+  for (const auto& device : *answer.shifts)
+    std::cout << "  " << device.name << " " << device.duty << " " << device.mean_v * 1e3 << " " << device.sigma_v * 1e3
+              << "\n";
+  std::cout << "D, s and the time constants come from a high-k 45 nm study and are not calibrated for this kit; "
+               "the BTI model has no temperature term.\n";
+  return 0;
+}
+
+int bench(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "related", "output", "queries", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  std::size_t count = parse_count(args.need("queries"), "--queries");
+  std::string folder = args.get("char", "build/char");
+  Calculator calculator(kit, corner, folder);
+  std::string cell = args.need("cell");
+  CellResult model =
+      read_cell_result((fs::path(folder) / corner.name / (cell + ".json")).string());
+
+  // queries spread over the table, one stress
+  std::vector<Query> queries;
+  std::mt19937_64 engine(1);
+  auto unit = [&]() { return (engine() >> 11) * (1.0 / 9007199254740992.0); };
+  for (int k = 0; k < 1024; ++k) {
+    double slew = model.slews_s.front() + unit() * (model.slews_s.back() - model.slews_s.front());
+    double load = model.loads_f.front() + unit() * (model.loads_f.back() - model.loads_f.front());
+    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8});
+  }
+  calculator.answer(queries.front());
+
+  // library calls on this thread
+  auto started = std::chrono::steady_clock::now();
+  double checksum = 0.0;
+  for (std::size_t k = 0; k < count; ++k) checksum += calculator.answer(queries[k % queries.size()]).aged_delay_s;
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  double rate = count / seconds;
+
+  // one direct ngspice run of a point, models loaded once, for the ratio
+  const CellConfig& config = kit.cell(cell);
+  std::string base = (fs::path(folder) / corner.name / cell).string();
+  CharacteriseOptions options;
+  options.workers = 1;
+  options.work_folder = "build/work/bench";
+  auto spice_started = std::chrono::steady_clock::now();
+  simulate_arc_points(kit, corner, config, base + ".sp", kit.path(kit.extracted, cell), args.need("related"),
+                      args.need("output"), {{queries[0].slew_s, queries[0].load_f, {}}},
+                      settle_time(model, queries[0].load_f), options, "bench");
+  double spice_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - spice_started).count();
+  std::cout << std::setprecision(4) << "bench " << cell << " " << args.need("related") << "->" << args.need("output")
+            << ": " << count << " queries in " << seconds << " s on one thread, " << rate
+            << " queries a second (checksum " << checksum << "); one direct ngspice run of a point took "
+            << spice_seconds << " s with its model load, " << spice_seconds * rate << " times a query" << std::endl;
+  return 0;
+}
+
+// The same point at the 5 ps maximum step and at 1 ps: the step must move no delay by more than 0.1 ps.
+int step_check(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "related", "output", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CellConfig& cell = kit.cell(args.need("cell"));
+  std::string base = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
+  CellResult model = read_cell_result(base + ".json");
+  std::size_t i = model.slews_s.size() / 2, j = model.loads_f.size() / 2;
+  std::vector<ArcPoint> point{{model.slews_s[i], model.loads_f[j], {}}};
+  double settle = settle_time(model, model.loads_f[j]);
+  std::vector<PointResult> runs;
+  for (double step : {5e-12, 1e-12}) {
+    CharacteriseOptions options;
+    options.workers = 1;
+    options.max_step_s = step;
+    options.work_folder = "build/work/step_check";
+    runs.push_back(simulate_arc_points(kit, corner, cell, base + ".sp", kit.path(kit.extracted, cell.name),
+                                       args.need("related"), args.need("output"), point, settle, options,
+                                       step > 2e-12 ? "step_5ps" : "step_1ps")[0]);
+  }
+  double rise = std::fabs(runs[0].delay_rise_s - runs[1].delay_rise_s);
+  double fall = std::fabs(runs[0].delay_fall_s - runs[1].delay_fall_s);
+  bool pass = rise <= 0.1e-12 && fall <= 0.1e-12;
+  std::cout << std::setprecision(5) << "step check " << cell.name << " " << args.need("related") << "->"
+            << args.need("output") << " at " << model.slews_s[i] * 1e12 << " ps, " << model.loads_f[j] * 1e15
+            << " fF: cell_rise " << runs[0].delay_rise_s * 1e12 << " ps at 5 ps against " << runs[1].delay_rise_s * 1e12
+            << " ps at 1 ps, cell_fall " << runs[0].delay_fall_s * 1e12 << " against " << runs[1].delay_fall_s * 1e12
+            << " ps; largest difference " << std::max(rise, fall) * 1e12 << " ps (bound 0.1 ps) "
+            << (pass ? "PASS" : "FAIL") << std::endl;
+  return pass ? 0 : 1;
+}
+
+int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title) {
+  std::ofstream file(csv);
+  file << comparison_csv_header() << "\n";
+  int failures = 0;
+  const Comparison* worst_value = nullptr;
+  const Comparison* worst_shift = nullptr;
+  for (const auto& row : rows) {
+    file << comparison_csv_row(row) << "\n";
+    std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
+              << row.quantity << " at " << std::setprecision(4) << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15
+              << " fF (" << row.label << "): aged " << row.aged_model_s * 1e12 << " ps against ngspice "
+              << row.aged_spice_s * 1e12 << " ps, error " << row.value_error_s * 1e12 << " ps (bound "
+              << row.value_bound_s * 1e12 << "); shift " << (row.aged_model_s - row.fresh_model_s) * 1e12
+              << " ps against " << (row.aged_spice_s - row.fresh_spice_s) * 1e12 << " ps, error "
+              << row.shift_error_s * 1e12 << " ps (bound " << row.shift_bound_s * 1e12 << ")"
+              << (row.judged_shift ? "" : ", shift not judged") << "\n";
+    if (!row.pass) ++failures;
+    if (!worst_value || row.value_error_s / row.value_bound_s > worst_value->value_error_s / worst_value->value_bound_s)
+      worst_value = &row;
+    if (row.judged_shift &&
+        (!worst_shift || row.shift_error_s / row.shift_bound_s > worst_shift->shift_error_s / worst_shift->shift_bound_s))
+      worst_shift = &row;
+  }
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  if (!worst_value || !worst_shift) throw std::runtime_error(title + ": nothing was judged");
+  std::cout << title << ": " << rows.size() << " comparisons, " << failures << " failed; worst value error "
+            << worst_value->value_error_s * 1e12 << " ps of " << worst_value->value_bound_s * 1e12 << " ("
+            << worst_value->related << "->" << worst_value->output << " " << worst_value->quantity
+            << "), worst shift error " << worst_shift->shift_error_s * 1e12 << " ps of "
+            << worst_shift->shift_bound_s * 1e12 << " (" << worst_shift->related << "->" << worst_shift->output << " "
+            << worst_shift->quantity << "); wrote " << csv << "\n";
+  std::cout << title << (failures ? " FAIL" : " PASS") << std::endl;
+  return failures ? 1 : 0;
+}
+
+int unseen(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "points", "seed", "csv", "workers", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  int points = static_cast<int>(parse_count(args.need("points"), "--points"));
+  unsigned seed = static_cast<unsigned>(parse_count(args.need("seed"), "--seed"));
+  std::string folder = args.get("char", "build/char");
+  CharacteriseOptions options;
+  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  std::vector<std::string> names = args.all("cell");
+  if (names.empty())
+    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  std::vector<Comparison> rows;
+  for (const auto& name : names) {
+    const CellConfig& cell = kit.cell(name);
+    std::string base = (fs::path(folder) / corner.name / name).string();
+    CellResult model = read_cell_result(base + ".json");
+    auto cell_rows = unseen_point_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, name), points,
+                                        seed, 0.08, Bounds{}, options);
+    rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
+  }
+  return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name);
+}
+
+int duty_time(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "arc", "time", "reference", "csv", "workers", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CellConfig& cell = kit.cell(args.need("cell"));
+  double time_s = parse_number(args.need("time"), "--time");
+  std::string folder = args.get("char", "build/char");
+  CharacteriseOptions options;
+  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+
+  std::vector<NamedArc> arcs;
+  for (const auto& text : args.all("arc")) {
+    auto colon = text.find(':');
+    if (colon == std::string::npos) throw std::invalid_argument("--arc takes RELATED:OUTPUT, got '" + text + "'");
+    arcs.push_back({text.substr(0, colon), text.substr(colon + 1)});
+  }
+
+  // reference shifts written by scripts/reference_shifts.py table --json
+  std::map<double, std::map<std::string, double>> references;
+  for (const auto& text : args.all("reference")) {
+    auto equals = text.find('=');
+    if (equals == std::string::npos) throw std::invalid_argument("--reference takes DF=FILE, got '" + text + "'");
+    double duty = parse_number(text.substr(0, equals), "--reference duty");
+    std::string file = text.substr(equals + 1);
+    try {
+      nlohmann::json table = nlohmann::json::parse(spice::read_text(file));
+      if (table.at("cell").get<std::string>() != cell.name) throw std::runtime_error(file + " is not of " + cell.name);
+      if (std::fabs(table.at("duty").get<double>() - duty) > 1e-12 ||
+          std::fabs(table.at("time_s").get<double>() / time_s - 1.0) > 1e-12)
+        throw std::runtime_error(file + " was written for another duty or stress time");
+      for (const auto& row : table.at("transistors"))
+        references[duty][row.at("name").get<std::string>()] = row.at("mu_b_mv").get<double>() * 1e-3;
+    } catch (const nlohmann::json::exception& error) {
+      throw std::runtime_error(file + " does not parse: " + error.what());
+    }
+  }
+  std::string base = (fs::path(folder) / corner.name / cell.name).string();
+  CellResult model = read_cell_result(base + ".json");
+  auto rows = duty_time_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arcs,
+                              references, time_s, Bounds{}, options);
+  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name);
+}
+
 int devices(const Arguments& args) {
   args.allow({"kit", "corner", "out", "work", "workers"});
   auto started = std::chrono::steady_clock::now();
@@ -265,12 +486,6 @@ const double table4[10][3] = {{0.1, 19.26, 2.81}, {0.2, 24.88, 3.20}, {0.3, 27.9
 // Table 3 of the paper: chi-square p-values of its runs, DF 0.1 to 1.0
 const double table3[10] = {0.12, 0.18, 0.98, 0.10, 0.18, 0.65, 0.85, 0.26, 0.37, 0.48};
 
-std::size_t parse_count(const std::string& text, const std::string& what) {
-  double value = parse_number(text, what);
-  if (!(value >= 1.0) || value != std::floor(value) || value > 1e9)
-    throw std::invalid_argument(what + " must be a whole number from 1, got '" + text + "'");
-  return static_cast<std::size_t>(value);
-}
 
 int sample(const Arguments& args) {
   args.allow({"length", "width", "duty", "time", "count", "seed", "chi-count", "json", "chi-json"});
@@ -398,6 +613,11 @@ int main(int argc, char** argv) {
     if (command == "shifts") return shifts(args);
     if (command == "sample") return sample(args);
     if (command == "devices") return devices(args);
+    if (command == "unseen") return unseen(args);
+    if (command == "delay") return delay(args);
+    if (command == "step-check") return step_check(args);
+    if (command == "bench") return bench(args);
+    if (command == "duty-time") return duty_time(args);
     std::cerr << "jiwear: unknown command '" << command << "'\n" << usage;
     return 2;
   } catch (const std::invalid_argument& error) {

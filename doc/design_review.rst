@@ -21,25 +21,25 @@ First review
      - high
      - The aged-minus-fresh check gave the calculator and ngspice the same shifts, so a fault in making them moved both sides. At DF 0.5 every input-driven device has duty 0.5, so swapping the nMOS and pMOS duty changes nothing. Reading 1e8 s as ms moves nand3_2 A to Y fall by 0.7%, well inside signoff's 5%. Eta in um^2 gives a 31 kV shift, the delay model returns NaN and the fault's build crashes.
      - A shift-table check against ``scripts/reference_shifts.py`` at DF 0, 0.5 and 1 and two stress times (1%), and an aged-minus-fresh check from the reference's shifts on named arcs. The calculator refuses a shift of Vdd - Vth or more. A fault's build only recompiles.
-     - ``check:shift-table``, ``check:df-and-time`` and the four ``fault:`` rows (not built yet)
+     - the shift-table check and the DF-and-time check in ``make checks``, and the six ``[[fault]]`` entries of ``signoff/sky130hd.toml``
    * - 2
      - Grouping transistors by gate net mixed devices of different stages.
      - high
      - In sg13g2_mux2_1 S falling, XP1 alone at 80 mV adds 14.55 ps and XP0 alone 0.003 ps, but one group gives both their width-weighted mean. The model is 47% off the shift and the group's sigma 29% low. ebufn_2 TE_B and mux2i_1 S fail the same way.
      - A group is the parallel fingers of one device: one type, one gate net and one unordered pair of source and drain nets.
-     - unseen shift vectors on mux2i_1 S, ebufn_2 TE_B and sg13g2_mux2_1 S, and the Monte Carlo on those arcs (``check:unseen-points``, ``check:monte-carlo``)
+     - groups are built this way by ``transistor_groups`` (``tests/cpp/test_arc_model.cpp``); the unseen shift vectors on mux2i_1 S, ebufn_2 TE_B and sg13g2_mux2_1 S wait for those cells, and the Monte Carlo for ``check:monte-carlo``
    * - 3
      - Interpolating in log slew and log load disagreed with OpenSTA's linear reading of NLDM tables.
      - high
      - Delay is nearly affine in load, and sky130's load ratio of 2.84 puts log interpolation 10 to 14% high mid-interval (nand3_2 fall, last interval +13%).
      - Tables are read bilinearly in slew and load, as NLDM is. The characteriser checks linear interpolation against ngspice between grid points and splits intervals that miss.
-     - ``tests/cpp/test_interpolate.cpp``; the between-points check of ``jiwear characterise``; signoff's arcs check between points
+     - ``tests/cpp/test_interpolate.cpp`` and ``tests/cpp/test_arc_model.cpp``; the between-points check of ``jiwear characterise``; the unseen-point check; signoff's arcs check between points
    * - 4
      - The characterisation budget was 2.5 times too small and its time step too coarse.
      - medium
      - 34 sky130 and 22 SG13G2 arcs with 1 + 2G runs a point need 37,044 transients on 7 by 7 grids. A 20 ps step moves sg13g2_inv_1 fall by 0.96 ps and the 40 mV shift by 4 to 7%.
      - Both edges in one transient, shifted runs on every other grid point, groups without effect recorded as zero, and a 5 ps maximum step checked once against 1 ps.
-     - CI prints the transient count and the time of each stage; ``arc:step-check`` (not run yet)
+     - CI prints the transient count and the time of each stage; ``arc:step-check`` (not run yet). The sensitivities are now taken at every grid point at 80 mV and at every other point at 40 mV, because the slope missed at the points between (see the second review).
    * - 5
      - The delay-sigma check could not catch a factor of 2 at ordinary points.
      - medium
@@ -63,7 +63,7 @@ First review
      - medium
      - SG13G2's first slew point of 18.6 ps is above the 17.3 ps fall of buf_4 into 6 fF, so the calculator refuses and no SDF is written. Ports without an input transition have a slew of 0.
      - The slew axis starts at the fastest output transition that any library cell reaches at its smallest load, and the test design's ports carry an input transition.
-     - the SDF run on the test design (``views:sdf``, ``design:paths``, not built yet)
+     - not built yet: the slew axis still starts at the kit header's first driver-waveform slew (``arc:slew-axis``), and the SDF run waits for ``views:sdf`` and ``design:paths``
 
 Second review
 -------------
@@ -81,12 +81,12 @@ Each case was run as the shortest simulation that shows it, where the part exist
    * - 1
      - A power-law factor on the fresh delay cannot represent a delay that is negative or near zero.
      - ``jiwear characterise`` on sky130_fd_sc_hd__nor2_1 at tt (a scratch kit file, 1,082 transients) gives B to Y falling at a 1.5 ns input slew and 0.5 fF of -13.8 ps, rising through zero between 0.5 fF and 1.14 fF. The case holds.
-     - The arc model is not built yet. Its row ``arc:model`` says that the form must hold such arcs, for example as an added delay change per group fitted to the 40 mV and 80 mV runs.
+     - Fixed. Each group adds a delay change a x + b x^2 through its 40 mV and 80 mV runs, and each nMOS and pMOS group on one gate net adds a coupling c x_g x_h from their joint runs, so no ratio to the fresh delay is taken. The unseen-point and DF-and-time checks in ``make checks`` judge the form on nand3_2 and o21ai_1.
    * - 2
      - No check sees whether the written aged Liberty holds the right ageing.
      - Not simulated. On nand3_2 the aged library moves delay by 4 to 7% over most of the table, while signoff's arcs check allows 5% on each corner, so a wrong shift in the written tables can pass it.
-     - ``check:liberty-ageing``: aged minus fresh read by OpenSTA from both written libraries on named arcs, against ngspice with the reference's shifts, within 10% or 0.5 ps.
+     - Still open and listed as ``check:liberty-ageing``: aged minus fresh read by OpenSTA from both written libraries on named arcs, against ngspice with the reference's shifts, within 10% or 0.5 ps.
    * - 3
      - Slew sigma and the Liberty sigma tables have no reference.
      - Not simulated, because no sigma is computed yet.
-     - ``check:sigma-tables``: slew sigma measured in the Monte Carlo runs, and the sigma tables read from the written Liberty compared with them at points where the 20% term governs.
+     - Not built yet, and listed as ``check:sigma-tables``: slew sigma measured in the Monte Carlo runs, and the sigma tables read from the written Liberty compared with them at points where the 20% term governs.

@@ -24,8 +24,10 @@ read -r -a aged <<< "$("$python" -c 'import sys, tomllib; k = tomllib.load(open(
 stage "extraction" env PYTHON="$python" bash scripts/extract_cells.sh "$kit"
 stage "reference shifts and signoff netlists" "$python" scripts/reference_shifts.py netlists --kit "$kit_file"
 
-# fresh corners first, because the aged ones take their axes
-for corner in "${fresh[@]}" "${aged[@]}"; do
+# the arc model is built at the fresh corners; an aged library is the model at its corner's shifts
+for corner in "${fresh[@]}"; do
+  stage "device fits $corner" "$jiwear" devices --kit "$kit_file" --corner "$corner" \
+    --out "build/devices/${kit}_$corner.json" --workers "$workers"
   stage "characterisation $corner" "$jiwear" characterise --kit "$kit_file" --corner "$corner" --workers "$workers"
 done
 for corner in "${fresh[@]}" "${aged[@]}"; do

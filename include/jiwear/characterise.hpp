@@ -41,12 +41,23 @@ struct GroupInfo {
   double vth_v;  // alpha-power Vth of the flavour at this size
 };
 
-// Response of one arc state to one group's shift x (V) on the sensitivity grid: q(x) = q0 + a x + b x^2,
-// through the runs at 40 mV and 80 mV.
+// Response of one arc state to one group's shift x (V): q(x) = q0 + a x + b x^2. The curvature b comes from the runs
+// at 40 mV and 80 mV on the sensitivity grid. For a group on the related pin the slope a comes from the 80 mV run at
+// every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated, and a
+// slope read from every other point missed there by up to the whole bound of the aged-minus-fresh check. Other groups
+// take their slope from the sensitivity grid, written out on the full grid.
 struct Sensitivity {
   bool zero = false;  // the 80 mV shift moved no quantity by 0.05 ps at the middle and corner points
-  std::array<Table, quantity_count> linear;
-  std::array<Table, quantity_count> quadratic;
+  std::array<Table, quantity_count> linear;     // full grid
+  std::array<Table, quantity_count> quadratic;  // sensitivity grid
+};
+
+// Coupling of two groups on one gate net (an nMOS and a pMOS group that switch together): the joint runs at
+// 40 mV and 80 mV give c in c x_first x_second, the part of their joint response that their own responses miss.
+struct Coupling {
+  std::size_t first;
+  std::size_t second;
+  std::array<Table, quantity_count> product;  // sensitivity grid
 };
 
 struct StateTables {
@@ -54,6 +65,7 @@ struct StateTables {
   bool positive;                          // output follows the related pin
   std::array<Table, quantity_count> fresh;  // full grid
   std::vector<Sensitivity> groups;        // aligned with CellResult::groups
+  std::vector<Coupling> couplings;
 };
 
 struct ArcResult {
@@ -96,9 +108,10 @@ struct CharacteriseOptions {
   int grid_points = 7;
   int max_axis_points = 12;
   int refine_rounds = 3;
-  double refine_pct = 2.0;   // target for linear interpolation between points
-  double refine_ps = 1.0;
+  double refine_pct = 3.0;   // target for linear interpolation between points, below the 5% or 2 ps of the checks
+  double refine_ps = 1.5;
   double min_load_f = 0.5e-15;
+  double max_step_s = 5e-12;  // transient maximum time step
 };
 
 // Threshold fractions from a kit header.
@@ -115,6 +128,12 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
                              const std::string& netlist, const std::string& logic_netlist,
                              const std::string& device_fits, const CharacteriseOptions& options);
 
+// Coefficients (a, b) of q(x) = a x + b x^2 through (step, first) and (2 step, second).
+std::pair<double, double> quadratic_through(double first, double second, double step);
+
+// Least-squares c of excess = c x^2 over the joint runs at x = step and 2 step.
+double coupling_through(double first_excess, double second_excess, double step);
+
 // Groups of a cell, with each flavour's Vth from a `jiwear devices` file.
 std::vector<GroupInfo> transistor_groups(const Subcircuit& cell, const std::string& device_fits);
 
@@ -127,6 +146,9 @@ using ArcValues = std::array<double, quantity_count>;
 // A slew or load outside the axes is refused.
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v);
+
+// Refuses a model whose tables do not fit its axes, or whose couplings name missing groups.
+void check_model(const CellResult& cell);
 
 // Liberty tables of every arc at the given group shifts, evaluated at the grid points.
 void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v);
@@ -152,5 +174,8 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
 
 nlohmann::json to_json(const CellResult& result);
 CellResult cell_result_from_json(const nlohmann::json& json);
+
+// Reads a characterisation result file; a file that is not JSON fails naming the file.
+CellResult read_cell_result(const std::string& path);
 
 }  // namespace jiwear

@@ -129,7 +129,7 @@ std::string deck_for(const CellContext& context, const ArcSetup& arc, const std:
     block << "reset\n";
     for (const auto& [device, shift] : context.shift_sets.at(points[i].shifts))
       block << "alter @v.xdut.vsh_" << device << "[dc]=" << number(shift) << "\n";
-    block << "tran 1p " << number(stop) << " 0 5p\n";
+    block << "tran 1p " << number(stop) << " 0 " << number(context.options.max_step_s) << "\n";
     block << "write point" << i << ".raw v(" << arc.related << ") v(" << arc.output << ") i(v" << arc.related << ")\n";
   }
 
@@ -253,40 +253,76 @@ struct LoadSearch {
   std::vector<double> transitions;  // slowest output transition at the first slew point
 };
 
-// Load at which the slowest output transition of any arc reaches the last slew point.
+// Load at which the slowest output transition of any arc reaches the last slew point. Loads double from the first,
+// four a batch, and the search stops after the batch in which every edge of every arc has reached the last slew point.
+// A batch's settle time comes from the previous batch's slowest transition, scaled by the load, because a weak
+// pull-up into a far larger load than the axis needs would not settle in any fixed window of sensible length.
 LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>& arcs, double slew, double max_slew) {
   LoadSearch search;
-  for (int k = 0; k < 12; ++k) search.loads.push_back(context.options.min_load_f * std::pow(2.0, k));
-  std::vector<std::vector<Point>> points(arcs.size());
-  for (auto& list : points)
-    for (double load : search.loads) list.push_back({slew, load});
-  double long_settle = 40.0 * max_slew;
-  auto results = simulate(context, arcs, points, [=](double) { return long_settle; }, "load_search");
+  const int batches = 4, per_batch = 4;
+  std::map<std::pair<std::size_t, Point>, Measured> results;
+  std::vector<std::vector<Point>> all(arcs.size());
+  double known_load = 0.0, known_transition = 0.0;
 
-  search.transitions.assign(search.loads.size(), 0.0);
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t k = 0; k < search.loads.size(); ++k) {
-      const Measured& m = results.at({a, points[a][k]});
-      search.transitions[k] = std::max({search.transitions[k], m.transition_rise, m.transition_fall});
+  auto crossed = [&](std::size_t a, int edge) {
+    for (const auto& point : all[a]) {
+      const Measured& m = results.at({a, point});
+      if ((edge ? m.transition_fall : m.transition_rise) >= max_slew) return true;
     }
+    return false;
+  };
+
+  for (int batch = 0; batch < batches; ++batch) {
+    std::vector<std::vector<Point>> points(arcs.size());
+    std::vector<double> loads;
+    for (int k = 0; k < per_batch; ++k)
+      loads.push_back(context.options.min_load_f * std::pow(2.0, batch * per_batch + k));
+    for (auto& list : points)
+      for (double load : loads) list.push_back({slew, load});
+    SettleRule settle = [=](double load) {
+      if (known_load == 0.0) return 40.0 * max_slew;
+      return 300e-12 + 6.0 * known_transition * std::max(1.0, load / known_load);
+    };
+    auto found = simulate(context, arcs, points, settle, "load_search" + std::to_string(batch));
+    results.insert(found.begin(), found.end());
+    for (std::size_t a = 0; a < arcs.size(); ++a) all[a].insert(all[a].end(), points[a].begin(), points[a].end());
+    search.loads.insert(search.loads.end(), loads.begin(), loads.end());
+
+    // slowest transition at each load, for the settle rule of later runs
+    for (double load : loads) {
+      double slowest = 0.0;
+      for (std::size_t a = 0; a < arcs.size(); ++a) {
+        const Measured& m = results.at({a, Point{slew, load}});
+        slowest = std::max({slowest, m.transition_rise, m.transition_fall});
+      }
+      search.transitions.push_back(slowest);
+      known_load = load;
+      known_transition = slowest;
+    }
+
+    bool done = true;
+    for (std::size_t a = 0; a < arcs.size(); ++a)
+      for (int edge = 0; edge < 2; ++edge) done = done && crossed(a, edge);
+    if (done) break;
+  }
 
   search.max_load = 0.0;
   for (std::size_t a = 0; a < arcs.size(); ++a) {
     for (int edge = 0; edge < 2; ++edge) {
       double found = 0.0;
-      for (std::size_t k = 1; k < search.loads.size(); ++k) {
-        const Measured& low = results.at({a, points[a][k - 1]});
-        const Measured& high = results.at({a, points[a][k]});
+      for (std::size_t k = 1; k < all[a].size(); ++k) {
+        const Measured& low = results.at({a, all[a][k - 1]});
+        const Measured& high = results.at({a, all[a][k]});
         double t_low = edge ? low.transition_fall : low.transition_rise;
         double t_high = edge ? high.transition_fall : high.transition_rise;
         if (t_low < max_slew && t_high >= max_slew) {
-          found = search.loads[k - 1] + (search.loads[k] - search.loads[k - 1]) * (max_slew - t_low) / (t_high - t_low);
+          found = all[a][k - 1].load + (all[a][k].load - all[a][k - 1].load) * (max_slew - t_low) / (t_high - t_low);
           break;
         }
       }
       if (found <= 0.0)
         throw std::runtime_error(context.cell.name + ": output transition never reaches " + number(max_slew) +
-                                 " s within the load search");
+                                 " s within the load search, up to " + number(search.loads.back()) + " F");
       if (search.max_load == 0.0 || found < search.max_load) search.max_load = found;
     }
   }
@@ -294,6 +330,7 @@ LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>
 }
 
 // Settle time after the input ramp: five times the slowest output transition at that load, plus 300 ps.
+// Three times left the output 1% off its rail when the second edge started, which moved that edge's delay by 0.3%.
 // measure_edge still refuses an output that has not settled, so a short window is an error, never a quiet miss.
 SettleRule settle_rule(const std::vector<double>& loads, const std::vector<double>& transitions) {
   if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error("settle table is empty");
@@ -424,8 +461,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
       for (std::size_t j = 0; j < grid.loads.size(); ++j) {
         double slew_mid = i + 1 < grid.slews.size() ? 0.5 * (grid.slews[i] + grid.slews[i + 1]) : 0.0;
         double load_mid = j + 1 < grid.loads.size() ? 0.5 * (grid.loads[j] + grid.loads[j + 1]) : 0.0;
-        if (slew_mid > 0.0) checks.push_back({slew_mid, grid.loads[j]});
-        if (load_mid > 0.0) checks.push_back({grid.slews[i], load_mid});
+        // the centre of each grid cell, where bilinear interpolation leans on all four corners
         if (slew_mid > 0.0 && load_mid > 0.0) checks.push_back({slew_mid, load_mid});
       }
     }
@@ -520,6 +556,22 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
     }
   auto set_of = [](std::size_t group, int step) { return 1 + 2 * group + step; };
 
+  // pairs of an nMOS and a pMOS group on one gate net, shifted together
+  std::vector<std::pair<std::size_t, std::size_t>> pairs;
+  for (std::size_t g = 0; g < transistor_sets.size(); ++g)
+    for (std::size_t h = g + 1; h < transistor_sets.size(); ++h)
+      if (transistor_sets[g].gate == transistor_sets[h].gate && transistor_sets[g].type != transistor_sets[h].type)
+        pairs.push_back({g, h});
+  std::size_t first_pair_set = context.shift_sets.size();
+  for (const auto& [g, h] : pairs)
+    for (double step : steps) {
+      std::map<std::string, double> set;
+      for (const auto& device : transistor_sets[g].devices) set[device] = step;
+      for (const auto& device : transistor_sets[h].devices) set[device] = step;
+      context.shift_sets.push_back(set);
+    }
+  auto pair_set_of = [&](std::size_t pair, int step) { return first_pair_set + 2 * pair + step; };
+
   // screen every group at 80 mV at the middle and corner points
   std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
   std::vector<std::pair<std::size_t, std::size_t>> screen = {
@@ -543,17 +595,30 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
           if (std::fabs(shifted.*field - base.*field) >= 0.05e-12) active[a][g] = true;
       }
 
-  // both steps of the active groups on the sensitivity grid
+  // Active groups: both steps on the sensitivity grid. A group on the related pin, whose response has a kink where
+  // the arc turns from ramp-dominated to load-dominated, also takes 80 mV at every grid point for its slope.
+  auto full_slope = [&](std::size_t a, std::size_t g) { return transistor_sets[g].gate == arcs[a].related; };
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
       if (!active[a][g]) continue;
-      for (std::size_t i : sub_slews)
-        for (std::size_t j : sub_loads)
-          for (int step = 0; step < 2; ++step) {
+      for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+          bool on_sensitivity_grid = std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
+                                     std::binary_search(sub_loads.begin(), sub_loads.end(), j);
+          if (!on_sensitivity_grid && !full_slope(a, g)) continue;
+          for (int step = on_sensitivity_grid ? 0 : 1; step < 2; ++step) {
             Point point{grid.slews[i], grid.loads[j], set_of(g, step)};
             if (!results.count({a, point})) wanted[a].push_back(point);
           }
+        }
+    }
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t p = 0; p < pairs.size(); ++p) {
+      if (!active[a][pairs[p].first] || !active[a][pairs[p].second]) continue;
+      for (std::size_t i : sub_slews)
+        for (std::size_t j : sub_loads)
+          for (int step = 0; step < 2; ++step) wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, step)});
     }
   auto swept = simulate(context, arcs, wanted, settle, "sensitivity");
   results.insert(swept.begin(), swept.end());
@@ -594,7 +659,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
         response.zero = !active[a][g];
         if (!response.zero) {
           for (int q = 0; q < quantity_count; ++q) {
-            response.linear[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
+            // curvature on the sensitivity grid through both steps
             response.quadratic[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
             for (std::size_t i = 0; i < sub_slews.size(); ++i)
               for (std::size_t j = 0; j < sub_loads.size(); ++j) {
@@ -602,15 +667,62 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
                 double base = results.at({a, Point{slew, load, 0}}).*fields[q];
                 double first = results.at({a, Point{slew, load, set_of(g, 0)}}).*fields[q] - base;
                 double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
+                response.quadratic[q][i][j] = quadratic_through(first, second, steps[0]).second;
+              }
 
-                // through (40 mV, first) and (80 mV, second)
-                double x = steps[0];
-                response.quadratic[q][i][j] = (second - 2.0 * first) / (2.0 * x * x);
-                response.linear[q][i][j] = (4.0 * first - second) / (2.0 * x);
+            // slope at every grid point: from its own 80 mV run on the related pin, else read from the sensitivity grid
+            response.linear[q].assign(grid.slews.size(), std::vector<double>(grid.loads.size()));
+            std::vector<double> sub_slew_axis, sub_load_axis;
+            for (std::size_t i : sub_slews) sub_slew_axis.push_back(grid.slews[i]);
+            for (std::size_t j : sub_loads) sub_load_axis.push_back(grid.loads[j]);
+            Table sub_linear(sub_slews.size(), std::vector<double>(sub_loads.size()));
+            for (std::size_t i = 0; i < sub_slews.size(); ++i)
+              for (std::size_t j = 0; j < sub_loads.size(); ++j) {
+                double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
+                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
+                double first = results.at({a, Point{slew, load, set_of(g, 0)}}).*fields[q] - base;
+                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
+                sub_linear[i][j] = quadratic_through(first, second, steps[0]).first;
+              }
+            for (std::size_t i = 0; i < grid.slews.size(); ++i)
+              for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+                double slew = grid.slews[i], load = grid.loads[j];
+                if (!full_slope(a, g)) {
+                  response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
+                  continue;
+                }
+                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
+                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
+                double curvature = interpolate(sub_slew_axis, sub_load_axis, response.quadratic[q], slew, load);
+                double x = steps[1];
+                response.linear[q][i][j] = (second - curvature * x * x) / x;
               }
           }
         }
         state.groups.push_back(response);
+      }
+      for (std::size_t p = 0; p < pairs.size(); ++p) {
+        auto [g, h] = pairs[p];
+        if (!active[a][g] || !active[a][h]) continue;
+        Coupling coupling;
+        coupling.first = g;
+        coupling.second = h;
+        for (int q = 0; q < quantity_count; ++q) {
+          coupling.product[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
+          for (std::size_t i = 0; i < sub_slews.size(); ++i)
+            for (std::size_t j = 0; j < sub_loads.size(); ++j) {
+              double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
+              double base = results.at({a, Point{slew, load, 0}}).*fields[q];
+              double excess[2];
+              for (int step = 0; step < 2; ++step) {
+                double own = results.at({a, Point{slew, load, set_of(g, step)}}).*fields[q] +
+                             results.at({a, Point{slew, load, set_of(h, step)}}).*fields[q] - 2.0 * base;
+                excess[step] = results.at({a, Point{slew, load, pair_set_of(p, step)}}).*fields[q] - base - own;
+              }
+              coupling.product[q][i][j] = coupling_through(excess[0], excess[1], steps[0]);
+            }
+        }
+        state.couplings.push_back(coupling);
       }
       arc.states.push_back(state);
     }
@@ -642,22 +754,33 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
   for (const auto& arc : sensitised_arcs(logic, kit.supplies, cell))
     if (arc.related == related && arc.output == output) found.push_back(arc);
   if (found.empty()) throw std::runtime_error(cell.name + ": " + related + " does not switch " + output);
-  if (found.size() != 1)
-    throw std::runtime_error(cell.name + " " + related + " to " + output + " has several side states, which is not built yet");
 
   CellContext context{kit, corner, cell, subcircuit, netlist, {}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
                       header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
-  std::vector<std::vector<Point>> wanted(1);
+  // every side state at every point; the slowest state counts, quantity by quantity
+  std::vector<std::vector<Point>> wanted(found.size());
   for (const auto& point : points) {
     context.shift_sets.push_back(point.shifts_v);
-    wanted[0].push_back({point.slew_s, point.load_f, context.shift_sets.size() - 1});
+    for (auto& list : wanted) list.push_back({point.slew_s, point.load_f, context.shift_sets.size() - 1});
   }
   auto results = simulate(context, found, wanted, [=](double) { return settle_s; }, stage);
   std::vector<PointResult> out;
-  for (const auto& point : wanted[0]) {
-    const Measured& m = results.at({0, point});
-    out.push_back({m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall});
+  for (std::size_t p = 0; p < points.size(); ++p) {
+    PointResult worst{};
+    for (std::size_t a = 0; a < found.size(); ++a) {
+      const Measured& m = results.at({a, wanted[a][p]});
+      PointResult value{m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall};
+      if (a == 0) {
+        worst = value;
+        continue;
+      }
+      worst.delay_rise_s = std::max(worst.delay_rise_s, value.delay_rise_s);
+      worst.transition_rise_s = std::max(worst.transition_rise_s, value.transition_rise_s);
+      worst.delay_fall_s = std::max(worst.delay_fall_s, value.delay_fall_s);
+      worst.transition_fall_s = std::max(worst.transition_fall_s, value.transition_fall_s);
+    }
+    out.push_back(worst);
   }
   return out;
 }
@@ -726,6 +849,10 @@ nlohmann::json to_json(const CellResult& r) {
         }
         st["groups"].push_back(g);
       }
+      st["couplings"] = nlohmann::json::array();
+      for (const auto& coupling : state.couplings)
+        st["couplings"].push_back(
+            {{"first", coupling.first}, {"second", coupling.second}, {"product", tables_json(coupling.product)}});
       a["states"].push_back(st);
     }
     j["arcs"].push_back(a);
@@ -790,6 +917,15 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
           }
           state.groups.push_back(response);
         }
+        for (const auto& c : st.at("couplings")) {
+          Coupling coupling;
+          coupling.first = c.at("first");
+          coupling.second = c.at("second");
+          if (coupling.first >= r.groups.size() || coupling.second >= r.groups.size())
+            throw std::runtime_error("coupling of arc " + arc.related + " names a group that does not exist");
+          coupling.product = tables_from(c.at("product"));
+          state.couplings.push_back(coupling);
+        }
         if (state.groups.size() != r.groups.size())
           throw std::runtime_error("arc " + arc.related + " state has " + std::to_string(state.groups.size()) +
                                    " group responses for " + std::to_string(r.groups.size()) + " groups");
@@ -801,7 +937,22 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
   } catch (const nlohmann::json::exception& error) {
     throw std::runtime_error(std::string("characterisation result does not parse: ") + error.what());
   }
+  check_model(r);
   return r;
+}
+
+CellResult read_cell_result(const std::string& path) {
+  nlohmann::json json;
+  try {
+    json = nlohmann::json::parse(spice::read_text(path));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(path + " is not JSON: " + error.what());
+  }
+  try {
+    return cell_result_from_json(json);
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(path + ": " + error.what());
+  }
 }
 
 }  // namespace jiwear

@@ -31,11 +31,22 @@ std::vector<double> pick(const std::vector<double>& axis, const std::vector<std:
 
 }  // namespace
 
+std::pair<double, double> quadratic_through(double first, double second, double step) {
+  if (!(step > 0.0)) throw std::invalid_argument("shift step must be positive");
+  return {(4.0 * first - second) / (2.0 * step), (second - 2.0 * first) / (2.0 * step * step)};
+}
+
+double coupling_through(double first_excess, double second_excess, double step) {
+  if (!(step > 0.0)) throw std::invalid_argument("shift step must be positive");
+  // minimise (e1 - c s^2)^2 + (e2 - 4 c s^2)^2
+  return (first_excess + 4.0 * second_excess) / (17.0 * step * step);
+}
+
 std::vector<GroupInfo> transistor_groups(const Subcircuit& cell, const std::string& device_fits) {
   // flavour fits by model, width and length
-  nlohmann::json fits = nlohmann::json::parse(spice::read_text(device_fits));
   std::map<std::tuple<std::string, long, long>, double> vth;
   try {
+    nlohmann::json fits = nlohmann::json::parse(spice::read_text(device_fits));
     for (const auto& flavour : fits.at("flavours"))
       vth[{flavour.at("model").get<std::string>(), std::lround(flavour.at("width_nm").get<double>()),
            std::lround(flavour.at("length_nm").get<double>())}] = flavour.at("fit").at("vth_v").get<double>();
@@ -108,14 +119,108 @@ std::vector<double> group_shifts(const CellResult& cell, const std::map<std::str
   return out;
 }
 
+namespace {
+
+// Bilinear weights of one point on one pair of axes, found once and used for every table.
+struct Cursor {
+  std::size_t i, j;
+  double x, y;
+};
+
+Cursor locate(const std::vector<double>& slews, const std::vector<double>& loads, double slew, double load) {
+  auto number = [](double value) {
+    std::ostringstream out;
+    out << value;
+    return out.str();
+  };
+  if (slews.size() < 2 || loads.size() < 2) throw std::runtime_error("arc model axis with fewer than two points");
+  if (!(slew >= slews.front() && slew <= slews.back()))
+    throw std::runtime_error("slew " + number(slew) + " outside " + number(slews.front()) + " .. " + number(slews.back()));
+  if (!(load >= loads.front() && load <= loads.back()))
+    throw std::runtime_error("load " + number(load) + " outside " + number(loads.front()) + " .. " + number(loads.back()));
+  std::size_t i = std::min<std::size_t>(std::upper_bound(slews.begin(), slews.end(), slew) - slews.begin(), slews.size() - 1) - 1;
+  std::size_t j = std::min<std::size_t>(std::upper_bound(loads.begin(), loads.end(), load) - loads.begin(), loads.size() - 1) - 1;
+  return {i, j, (slew - slews[i]) / (slews[i + 1] - slews[i]), (load - loads[j]) / (loads[j + 1] - loads[j])};
+}
+
+// The same on the sensitivity grid, a subset of the full axes given by indices, without copying the axes.
+Cursor locate_subset(const std::vector<double>& slews, const std::vector<std::size_t>& slew_indices,
+                     const std::vector<double>& loads, const std::vector<std::size_t>& load_indices, double slew,
+                     double load) {
+  auto find = [](const std::vector<double>& axis, const std::vector<std::size_t>& indices, double value) {
+    std::size_t low = 0, high = indices.size() - 1;
+    while (high - low > 1) {
+      std::size_t middle = (low + high) / 2;
+      if (axis[indices[middle]] <= value) low = middle;
+      else high = middle;
+    }
+    return low;
+  };
+  std::size_t i = find(slews, slew_indices, slew), j = find(loads, load_indices, load);
+  double s0 = slews[slew_indices[i]], s1 = slews[slew_indices[i + 1]];
+  double l0 = loads[load_indices[j]], l1 = loads[load_indices[j + 1]];
+  return {i, j, (slew - s0) / (s1 - s0), (load - l0) / (l1 - l0)};
+}
+
+inline double at(const Table& t, const Cursor& c) {
+  return (1 - c.x) * (1 - c.y) * t[c.i][c.j] + c.x * (1 - c.y) * t[c.i + 1][c.j] + (1 - c.x) * c.y * t[c.i][c.j + 1] +
+         c.x * c.y * t[c.i + 1][c.j + 1];
+}
+
+void check_shape(const Table& table, std::size_t rows, std::size_t columns, const std::string& what) {
+  if (table.size() != rows) throw std::runtime_error(what + ": table rows differ from the axis");
+  for (const auto& row : table)
+    if (row.size() != columns) throw std::runtime_error(what + ": table columns differ from the axis");
+}
+
+}  // namespace
+
+void check_model(const CellResult& cell) {
+  std::size_t rows = cell.slews_s.size(), columns = cell.loads_f.size();
+  if (rows < 2 || columns < 2) throw std::runtime_error(cell.cell + ": axes with fewer than two points");
+  if (!std::is_sorted(cell.slews_s.begin(), cell.slews_s.end()) ||
+      !std::is_sorted(cell.loads_f.begin(), cell.loads_f.end()))
+    throw std::runtime_error(cell.cell + ": axes are not increasing");
+  for (const auto* indices : {&cell.sensitivity_slews, &cell.sensitivity_loads})
+    if (indices->size() < 2 || !std::is_sorted(indices->begin(), indices->end()))
+      throw std::runtime_error(cell.cell + ": sensitivity grid with fewer than two points or out of order");
+  if (cell.sensitivity_slews.front() != 0 || cell.sensitivity_slews.back() != rows - 1 ||
+      cell.sensitivity_loads.front() != 0 || cell.sensitivity_loads.back() != columns - 1)
+    throw std::runtime_error(cell.cell + ": the sensitivity grid must hold the first and last point of each axis");
+  std::size_t sub_rows = cell.sensitivity_slews.size(), sub_columns = cell.sensitivity_loads.size();
+  pick(cell.slews_s, cell.sensitivity_slews);
+  pick(cell.loads_f, cell.sensitivity_loads);
+  for (const auto& arc : cell.arcs) {
+    std::string where = cell.cell + " " + arc.related + " to " + arc.output;
+    if (arc.states.empty()) throw std::runtime_error(where + ": arc without a state");
+    for (const auto& state : arc.states) {
+      if (state.groups.size() != cell.groups.size()) throw std::runtime_error(where + ": responses do not match the groups");
+      for (int q = 0; q < quantity_count; ++q) {
+        check_shape(state.fresh[q], rows, columns, where);
+        for (const auto& response : state.groups) {
+          if (response.zero) continue;
+          check_shape(response.linear[q], rows, columns, where);
+          check_shape(response.quadratic[q], sub_rows, sub_columns, where);
+        }
+        for (const auto& coupling : state.couplings) {
+          if (coupling.first >= cell.groups.size() || coupling.second >= cell.groups.size())
+            throw std::runtime_error(where + ": coupling names a group that does not exist");
+          check_shape(coupling.product[q], sub_rows, sub_columns, where);
+        }
+      }
+    }
+  }
+}
+
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v) {
   if (group_shifts_v.size() != cell.groups.size())
     throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
                              std::to_string(cell.groups.size()) + " groups");
   if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
-  std::vector<double> sub_slews = pick(cell.slews_s, cell.sensitivity_slews);
-  std::vector<double> sub_loads = pick(cell.loads_f, cell.sensitivity_loads);
+  // the sensitivity grid shares the first and last point of each axis, so the range check of the full grid covers it
+  Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
+  Cursor sub = locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f);
 
   ArcValues worst{};
   bool first = true;
@@ -124,14 +229,17 @@ ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew
       throw std::runtime_error(cell.cell + " " + arc.related + ": sensitivities do not match the groups");
     ArcValues values;
     for (int q = 0; q < quantity_count; ++q) {
-      double value = interpolate(cell.slews_s, cell.loads_f, state.fresh[q], slew_s, load_f);
+      double value = at(state.fresh[q], full);
       for (std::size_t g = 0; g < cell.groups.size(); ++g) {
         const Sensitivity& response = state.groups[g];
         double x = group_shifts_v[g];
         if (response.zero || x == 0.0) continue;
-        double a = interpolate(sub_slews, sub_loads, response.linear[q], slew_s, load_f);
-        double b = interpolate(sub_slews, sub_loads, response.quadratic[q], slew_s, load_f);
-        value += a * x + b * x * x;
+        value += at(response.linear[q], full) * x + at(response.quadratic[q], sub) * x * x;
+      }
+      for (const auto& coupling : state.couplings) {
+        if (coupling.first >= group_shifts_v.size() || coupling.second >= group_shifts_v.size())
+          throw std::runtime_error(cell.cell + " " + arc.related + ": coupling names a group that does not exist");
+        value += at(coupling.product[q], sub) * group_shifts_v[coupling.first] * group_shifts_v[coupling.second];
       }
       values[q] = value;
     }

@@ -134,12 +134,18 @@ EdgeMeasure measure_edge(const Waveform& wave, const std::string& input, const s
   double t_first = crossing_time(wave.time, vout, output_rising ? lower : upper, output_rising, from, to);
   double t_second = crossing_time(wave.time, vout, output_rising ? upper : lower, output_rising, t_first, to);
 
-  // the output must settle near its rail before the window ends
+  // The output must have settled before the window ends: within 0.5% of its rail, or within 2% and flat to 0.1% of
+  // the swing over the last fifth of the window. A leaking side state can hold the output a few mV off the rail for
+  // good, while a residue that still moves when the next edge starts shifts that edge's delay.
   double end = value_at(wave.time, vout, to);
+  double earlier = value_at(wave.time, vout, to - 0.2 * (to - from));
   double rail = output_rising ? vdd : 0.0;
-  if (std::fabs(end - rail) > 0.02 * vdd) {
+  double off = std::fabs(end - rail);
+  bool settled = off <= 0.005 * vdd || (off <= 0.02 * vdd && std::fabs(end - earlier) <= 0.001 * vdd);
+  if (!settled) {
     std::ostringstream message;
-    message << "output " << output << " did not settle: " << end << " V at " << to << " s, rail " << rail << " V";
+    message << "output " << output << " did not settle: " << end << " V at " << to << " s and " << earlier
+            << " V a fifth of the window earlier, rail " << rail << " V";
     throw std::runtime_error(message.str());
   }
   return {t_out - t_in, (t_second - t_first) / th.slew_derate};

@@ -212,6 +212,44 @@ TEST(MeasureEdge, RisingOutputSettleLimit) {
   EXPECT_NE(message.find("settle"), std::string::npos) << message;
 }
 
+TEST(MeasureEdge, OutputStillMovingNearTheRailThrows) {
+  // within 2% of the rail at 5 ns, but 0.1% of 1.8 V is 1.8 mV of movement over the last fifth (4 to 5 ns)
+  auto tail = [](double at_four) {
+    Waveform wave = ramps(true, false, 0.0);
+    wave.time = {0.0, 1e-9, 1.5e-9, 2e-9, 3.5e-9, 4e-9, 5e-9};
+    wave.columns[0] = {0.0, 0.0, 0.9, 1.8, 1.8, 1.8, 1.8};
+    wave.columns[1] = {1.8, 1.8, 1.8, 1.35, 0.03, at_four, 0.02};
+    return wave;
+  };
+  EXPECT_NO_THROW(measure_edge(tail(0.0217), "v(a)", "v(y)", 1.8, true, false, uneven(1.0), 0.0, 5e-9));
+  std::string message =
+      failure_of([&] { measure_edge(tail(0.0219), "v(a)", "v(y)", 1.8, true, false, uneven(1.0), 0.0, 5e-9); });
+  std::cout << "  moving 1.9 mV: " << message << std::endl;
+  EXPECT_NE(message.find("settle"), std::string::npos) << message;
+}
+
+TEST(MeasureEdge, MovingWithinHalfAPercentOfTheRailPasses) {
+  // 0.5% of 1.8 V is 9 mV: a tail at 8.9 mV passes however it moves, one at 9.1 mV must be flat
+  auto tail = [](double at_end) {
+    Waveform wave = ramps(true, false, 0.0);
+    wave.time = {0.0, 1e-9, 1.5e-9, 2e-9, 3.5e-9, 4e-9, 5e-9};
+    wave.columns[0] = {0.0, 0.0, 0.9, 1.8, 1.8, 1.8, 1.8};
+    wave.columns[1] = {1.8, 1.8, 1.8, 1.35, 0.03, 0.02, at_end};
+    return wave;
+  };
+  EXPECT_NO_THROW(measure_edge(tail(0.0089), "v(a)", "v(y)", 1.8, true, false, uneven(1.0), 0.0, 5e-9));
+  std::string message =
+      failure_of([&] { measure_edge(tail(0.0091), "v(a)", "v(y)", 1.8, true, false, uneven(1.0), 0.0, 5e-9); });
+  std::cout << "  9.1 mV and moving: " << message << std::endl;
+  EXPECT_NE(message.find("settle"), std::string::npos) << message;
+}
+
+TEST(MeasureEdge, LeakingLevelOffTheRailPasses) {
+  // a side state that holds the output 10 mV below the rail is settled
+  EXPECT_NO_THROW(
+      measure_edge(ramps(false, true, 1.79), "v(a)", "v(y)", 1.8, false, true, uneven(1.0), 0.0, 5e-9));
+}
+
 TEST(MeasureEdge, WindowEndingMidRampThrows) {
   // at 3.0 ns the falling output is still at 1.8 * 0.25 = 0.45 V
   std::string message = failure_of(

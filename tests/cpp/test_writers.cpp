@@ -27,6 +27,9 @@ namespace {
 namespace fs = std::filesystem;
 using jiwear::CellResult;
 using jiwear::DeviceType;
+using jiwear::GroupInfo;
+using jiwear::Sensitivity;
+using jiwear::StateTables;
 using jiwear::Subcircuit;
 
 const std::string kRoot = JIWEAR_SOURCE_DIR;
@@ -173,24 +176,71 @@ TEST_F(WriterFolder, NetlistWithoutTheCellThrows) {
   std::cout << "  " << message << std::endl;
 }
 
-// 2 x 2 result with distinct entries in every table
+GroupInfo group_of(const std::string& name, DeviceType type, const std::vector<std::string>& devices, double width_nm,
+                   double vth_v) {
+  GroupInfo group;
+  group.name = name;
+  group.type = type;
+  group.gate = "A";
+  group.devices = devices;
+  group.weights.assign(devices.size(), width_nm);
+  group.model = type == DeviceType::nmos ? kFlavours[0].model : kFlavours[1].model;
+  group.length_nm = 150.0;
+  group.width_nm = width_nm;
+  group.vth_v = vth_v;
+  return group;
+}
+
+// Response with distinct entries, in s/V and s/V^2
+Sensitivity response_of(double linear_ps, double quadratic_ps) {
+  Sensitivity response;
+  for (int q = 0; q < jiwear::quantity_count; ++q) {
+    double linear = (linear_ps + q) * 1e-12;
+    double quadratic = (quadratic_ps + 10 * q) * 1e-12;
+    response.linear[q] = {{linear, 1.5 * linear}, {2 * linear, 2.75 * linear}};
+    response.quadratic[q] = {{quadratic, 1.25 * quadratic}, {-0.5 * quadratic, 3 * quadratic}};
+  }
+  return response;
+}
+
+// State whose fresh tables are the arc's Liberty tables
+StateTables state_of(const jiwear::ArcResult& arc, const std::map<std::string, bool>& side) {
+  StateTables state;
+  state.side = side;
+  state.positive = false;
+  state.fresh = {arc.rise.delay_s, arc.rise.transition_s, arc.fall.delay_s, arc.fall.transition_s};
+  Sensitivity zero;
+  zero.zero = true;
+  state.groups = {response_of(30, 120), zero};
+  return state;
+}
+
+// 2 x 2 result with distinct entries in every table, one responsive group and one zero group
 CellResult small_result() {
   CellResult result;
   result.cell = kCell;
   result.corner = "tt";
+  result.vdd = 1.8;
   result.slews_s = {10e-12, 100e-12};
   result.loads_f = {1e-15, 10e-15};
+  result.sensitivity_slews = {0, 1};
+  result.sensitivity_loads = {0, 1};
+
+  // Vth of the tt fits in tests/cases/arc_model
+  result.groups = {group_of("X5+X11", DeviceType::nmos, {"X5", "X11"}, 650.0, 0.7597424980217294),
+                   group_of("X4+X10", DeviceType::pmos, {"X4", "X10"}, 1000.0, 0.865648150838258)};
+
   jiwear::ArcResult arc;
   arc.related = "A";
   arc.output = "Y";
   arc.sense = "negative_unate";
-  arc.side_state = {{"B", true}, {"C", true}};
   arc.rise = {{{20e-12, 30e-12}, {40e-12, 50e-12}}, {{11e-12, 13e-12}, {17e-12, 19e-12}}};
   arc.fall = {{{21e-12, 31e-12}, {41e-12, 51e-12}}, {{12e-12, 14e-12}, {18e-12, 23e-12}}};
+  arc.states = {state_of(arc, {{"B", true}, {"C", true}})};
   result.arcs.push_back(arc);
   arc.related = "B";
-  arc.side_state = {{"A", true}, {"C", true}};
   arc.rise.delay_s[1][1] = 52e-12;
+  arc.states = {state_of(arc, {{"A", true}, {"C", true}})};
   result.arcs.push_back(arc);
   result.capacitance = {{"A", {1.5e-15, 1.25e-15}}, {"B", {1.75e-15, 2.0e-15}}, {"C", {1.125e-15, 1.375e-15}}};
   result.functions = {{"Y", "!(A&B&C)"}};
@@ -199,6 +249,14 @@ CellResult small_result() {
   result.transients = 42;
   result.settle_loads_f = {0.5e-15, 1e-15, 2e-15};
   result.settle_transitions_s = {10e-12, 15e-12, 25e-12};
+  return result;
+}
+
+// The same cell with Liberty tables from the model at 21.3 mV on X5+X11
+CellResult aged_result() {
+  CellResult result = small_result();
+  result.corner = "tt_aged";
+  jiwear::set_liberty_tables(result, {0.0213, 0.0});
   return result;
 }
 
@@ -212,7 +270,7 @@ Library library_for(const std::string& corner) {
   library.kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
   library.content.name = "jiwear_test_" + corner;
   library.content.header = jiwear::read_liberty_header(kHeader);
-  library.content.cells = {small_result()};
+  library.content.cells = {library.kit.corner(corner).aged() ? aged_result() : small_result()};
   library.content.cells.front().corner = corner;
   library.content.areas_um2 = {{kCell, 6.256}};
   return library;
@@ -261,6 +319,13 @@ TEST(WriteLiberty, AgedCornerNamesDutyAndStressTime) {
   std::cout << "  " << text.substr(at, text.find('\n', text.find('\n', at) + 1) - at) << std::endl;
   EXPECT_NE(text.find("0.5 after 1e+08 s of stress"), std::string::npos);
   EXPECT_NE(text.find("corner tt_aged"), std::string::npos);
+
+  // cell_rise of A at 10 ps, 1 fF: 20 + 30 * 0.0213 + 120 * 0.0213^2 = 20 + 0.639 + 0.0544428 = 20.6934428 ps
+  const auto& arc = library.content.cells.front().arcs.front();
+  std::cout << "  aged cell_rise corner " << arc.rise.delay_s[0][0] * 1e12 << " ps" << std::endl;
+  EXPECT_NEAR(arc.rise.delay_s[0][0], 20.6934428e-12, 1e-21);
+  EXPECT_NE(text.find("\"0.0206934, "), std::string::npos);
+  EXPECT_EQ(text.find("\"0.02, 0.03\""), std::string::npos) << "fresh cell_rise row in the aged library";
 }
 
 TEST(WriteLiberty, NotANumberThrows) {
@@ -300,7 +365,9 @@ void expect_same(const CellResult& a, const CellResult& b) {
   EXPECT_EQ(a.slews_s, b.slews_s);
   EXPECT_EQ(a.loads_f, b.loads_f);
   EXPECT_EQ(a.functions, b.functions);
-  EXPECT_EQ(a.shifts_v, b.shifts_v);
+  EXPECT_EQ(a.vdd, b.vdd);
+  EXPECT_EQ(a.sensitivity_slews, b.sensitivity_slews);
+  EXPECT_EQ(a.sensitivity_loads, b.sensitivity_loads);
   EXPECT_EQ(a.worst_between_points_pct, b.worst_between_points_pct);
   EXPECT_EQ(a.worst_between_points_ps, b.worst_between_points_ps);
   EXPECT_EQ(a.transients, b.transients);
@@ -312,25 +379,48 @@ void expect_same(const CellResult& a, const CellResult& b) {
     EXPECT_EQ(cap.rise_f, b.capacitance.at(pin).rise_f) << pin;
     EXPECT_EQ(cap.fall_f, b.capacitance.at(pin).fall_f) << pin;
   }
+  ASSERT_EQ(a.groups.size(), b.groups.size());
+  for (std::size_t g = 0; g < a.groups.size(); ++g) {
+    EXPECT_EQ(a.groups[g].name, b.groups[g].name);
+    EXPECT_EQ(a.groups[g].type, b.groups[g].type);
+    EXPECT_EQ(a.groups[g].gate, b.groups[g].gate);
+    EXPECT_EQ(a.groups[g].devices, b.groups[g].devices);
+    EXPECT_EQ(a.groups[g].weights, b.groups[g].weights);
+    EXPECT_EQ(a.groups[g].model, b.groups[g].model);
+    EXPECT_EQ(a.groups[g].length_nm, b.groups[g].length_nm);
+    EXPECT_EQ(a.groups[g].width_nm, b.groups[g].width_nm);
+    EXPECT_EQ(a.groups[g].vth_v, b.groups[g].vth_v);
+  }
   ASSERT_EQ(a.arcs.size(), b.arcs.size());
   for (std::size_t i = 0; i < a.arcs.size(); ++i) {
     EXPECT_EQ(a.arcs[i].related, b.arcs[i].related);
     EXPECT_EQ(a.arcs[i].output, b.arcs[i].output);
     EXPECT_EQ(a.arcs[i].sense, b.arcs[i].sense);
-    EXPECT_EQ(a.arcs[i].side_state, b.arcs[i].side_state);
     EXPECT_EQ(a.arcs[i].rise.delay_s, b.arcs[i].rise.delay_s);
     EXPECT_EQ(a.arcs[i].rise.transition_s, b.arcs[i].rise.transition_s);
     EXPECT_EQ(a.arcs[i].fall.delay_s, b.arcs[i].fall.delay_s);
     EXPECT_EQ(a.arcs[i].fall.transition_s, b.arcs[i].fall.transition_s);
+    ASSERT_EQ(a.arcs[i].states.size(), b.arcs[i].states.size());
+    for (std::size_t s = 0; s < a.arcs[i].states.size(); ++s) {
+      const StateTables& before = a.arcs[i].states[s];
+      const StateTables& after = b.arcs[i].states[s];
+      EXPECT_EQ(before.side, after.side);
+      EXPECT_EQ(before.positive, after.positive);
+      EXPECT_EQ(before.fresh, after.fresh);
+      ASSERT_EQ(before.groups.size(), after.groups.size());
+      for (std::size_t g = 0; g < before.groups.size(); ++g) {
+        EXPECT_EQ(before.groups[g].zero, after.groups[g].zero);
+        if (before.groups[g].zero) continue;
+        EXPECT_EQ(before.groups[g].linear, after.groups[g].linear);
+        EXPECT_EQ(before.groups[g].quadratic, after.groups[g].quadratic);
+      }
+      EXPECT_EQ(before.couplings.size(), after.couplings.size());
+    }
   }
 }
 
 TEST(ResultJson, RoundTripThroughText) {
-  CellResult fresh = small_result();
-  CellResult aged = small_result();
-  aged.corner = "tt_aged";
-  aged.shifts_v = {{"X5", 0.0213}, {"X4", 0.0371}};
-  for (const CellResult& original : {fresh, aged}) {
+  for (const CellResult& original : {small_result(), aged_result()}) {
     std::string text = jiwear::to_json(original).dump(2);
     CellResult back = jiwear::cell_result_from_json(nlohmann::json::parse(text));
     std::cout << "  " << original.corner << ": " << text.size() << " characters" << std::endl;
@@ -340,7 +430,8 @@ TEST(ResultJson, RoundTripThroughText) {
 
 TEST(ResultJson, MissingKeyThrows) {
   nlohmann::json full = jiwear::to_json(small_result());
-  for (const std::string key : {"corner", "slews_s", "shifts_v", "capacitance_f", "arcs", "settle_loads_f"}) {
+  for (const std::string key :
+       {"corner", "vdd_v", "slews_s", "sensitivity_loads", "groups", "capacitance_f", "arcs", "settle_loads_f"}) {
     nlohmann::json broken = full;
     broken.erase(key);
     SCOPED_TRACE(key);
@@ -348,8 +439,11 @@ TEST(ResultJson, MissingKeyThrows) {
     std::cout << "  without " << key << ": " << message << std::endl;
   }
   nlohmann::json broken = full;
-  broken["arcs"][0].erase("cell_fall");
+  broken["arcs"][0]["liberty"].erase("cell_fall");
   std::cout << "  without cell_fall: " << failure_of([&] { jiwear::cell_result_from_json(broken); }) << std::endl;
+  broken = full;
+  broken["arcs"][1]["states"][0].erase("side_state");
+  std::cout << "  without side_state: " << failure_of([&] { jiwear::cell_result_from_json(broken); }) << std::endl;
   broken = full;
   broken["slews_s"][0] = "ten";
   std::cout << "  garbled slew: " << failure_of([&] { jiwear::cell_result_from_json(broken); }) << std::endl;

@@ -9,7 +9,7 @@ echo "check.sh: building build/fault/jiwear"
 cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 cmake --build build/fault -j 2 --target jiwear > /dev/null
 
-check=${1:?usage: check.sh shift-table|chi-square [options]}
+check=${1:?usage: check.sh shift-table|chi-square|duty-time [options]}
 shift
 case "$check" in
   shift-table)
@@ -21,6 +21,16 @@ case "$check" in
     build/fault/jiwear sample --length 150 --width 1000 --duty 0.5 --time 1e8 --count 10000 --seed 11 \
       --chi-json build/fault/chi_square.json > /dev/null
     .venv/bin/python scripts/chi_square_reference.py build/fault/chi_square.json
+    ;;
+  duty-time)
+    # the model and its signoff netlist come from the copy's build folder, made before the bug was planted
+    for duty in 0 0.5 1; do
+      .venv/bin/python scripts/reference_shifts.py table --kit kits/sky130hd.toml --cell sky130_fd_sc_hd__nand3_2 \
+        --duty "$duty" --time 1e8 --json "build/fault/reference_$duty.json" > /dev/null
+    done
+    build/fault/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
+      --time 1e8 --reference 0=build/fault/reference_0.json --reference 0.5=build/fault/reference_0.5.json \
+      --reference 1=build/fault/reference_1.json --csv build/fault/duty_time.csv --workers 2
     ;;
   *)
     echo "check.sh: unknown check '$check'" >&2

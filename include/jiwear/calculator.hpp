@@ -1,0 +1,67 @@
+// Aged-delay calculator
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "jiwear/characterise.hpp"
+#include "jiwear/kit.hpp"
+
+namespace jiwear {
+
+struct Query {
+  std::string cell;
+  std::string related;
+  std::string output;
+  bool rising;       // output edge
+  double slew_s;
+  double load_f;
+  double duty;
+  double time_s;
+};
+
+struct DeviceShift {
+  std::string name;
+  double duty;     // device duty
+  double mean_v;   // mean BTI shift
+  double sigma_v;  // its sigma
+};
+
+struct Answer {
+  double fresh_delay_s, fresh_slew_s;
+  double aged_delay_s, aged_slew_s;
+  const std::vector<DeviceShift>* shifts;  // owned by the calculator
+};
+
+// Answers queries from the arc models of one kit and fresh corner. Models and shift tables are read and computed once
+// and kept, so repeated queries cost only the table interpolation.
+class Calculator {
+ public:
+  Calculator(const Kit& kit, const CornerConfig& corner, const std::string& char_folder);
+  Answer answer(const Query& query);
+
+ private:
+  struct CellEntry {
+    CellResult model;
+    const CellConfig* config;
+    std::map<std::string, const ArcResult*> arcs;  // related + ":" + output
+  };
+  struct ShiftEntry {
+    std::vector<DeviceShift> devices;
+    std::vector<double> groups;
+  };
+  CellEntry& cell(const std::string& name);
+  const ShiftEntry& shifts(CellEntry& entry, double duty, double time_s);
+
+  const Kit& kit_;
+  const CornerConfig& corner_;
+  std::string folder_;
+  std::map<std::string, std::unique_ptr<CellEntry>> cells_;
+  std::map<std::tuple<std::string, double, double>, ShiftEntry> shift_cache_;
+  std::vector<double> zeros_;
+};
+
+}  // namespace jiwear

@@ -1,0 +1,72 @@
+// Accuracy checks of the arc model against direct ngspice runs
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "jiwear/characterise.hpp"
+#include "jiwear/kit.hpp"
+#include "jiwear/netlist.hpp"
+
+namespace jiwear {
+
+// Mean BTI shift (V) of every transistor of a cell after its own stress mapping.
+std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
+                                            double duty, double time_s);
+
+// Settle time after the input ramp that the characterisation used at this load.
+double settle_time(const CellResult& cell, double load_f);
+
+struct Bounds {
+  double value_pct = 5.0;   // delay and slew against ngspice: the larger of these two
+  double value_ps = 2.0;
+  double shift_pct = 10.0;  // aged minus fresh against ngspice's: the larger of these two
+  double shift_ps = 0.5;
+};
+
+// One quantity at one point: the model and ngspice, fresh and aged.
+struct Comparison {
+  std::string cell;
+  std::string related;
+  std::string output;
+  std::string quantity;  // cell_rise, rise_transition, cell_fall, fall_transition
+  double slew_s;
+  double load_f;
+  std::string label;     // what was drawn or set, for the report
+  double fresh_model_s, fresh_spice_s;
+  double aged_model_s, aged_spice_s;
+  double value_error_s, value_bound_s;  // worst of fresh and aged
+  double shift_error_s, shift_bound_s;
+  bool judged_shift = true;             // false where a check leaves the shift out
+  bool pass;
+};
+
+// Judges one quantity. A check picks the worse of the fresh and the aged value.
+Comparison compare_quantity(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
+                            double aged_spice, const Bounds& bounds);
+
+// Draws points between grid points (the first in the last slew interval, the second in the last load interval) and
+// per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there.
+std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                           const CellResult& model, const std::string& shifted_netlist,
+                                           const std::string& logic_netlist, int points_per_arc, unsigned seed,
+                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options);
+
+// One named arc at its largest slew and load: ngspice with the reference's shifts against the model with jiwear's
+// own shifts, for each duty. Quantities whose shift is 5 ps or less in both are reported but not judged.
+struct NamedArc {
+  std::string related;
+  std::string output;
+};
+
+std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                        const CellResult& model, const std::string& shifted_netlist,
+                                        const std::string& logic_netlist, const std::vector<NamedArc>& arcs,
+                                        const std::map<double, std::map<std::string, double>>& reference_shifts_by_duty,
+                                        double time_s, const Bounds& bounds, const CharacteriseOptions& options);
+
+std::string comparison_csv_header();
+std::string comparison_csv_row(const Comparison& row);
+
+}  // namespace jiwear

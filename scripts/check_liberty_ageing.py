@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Aged minus fresh delay read by OpenSTA from the written libraries, against ngspice."""
+import argparse
+import csv
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+class CheckError(Exception):
+    pass
+
+
+def library_units(path):
+    text = Path(path).read_text()
+    time = re.search(r'time_unit\s*:\s*"([^"]+)"', text)
+    cap = re.search(r"capacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*(\w+)\s*\)", text)
+    if not time or time.group(1) not in TIME_UNITS:
+        raise CheckError(f"{path}: no time_unit that this check knows")
+    if not cap or cap.group(2).lower() not in CAP_UNITS:
+        raise CheckError(f"{path}: no capacitive_load_unit that this check knows")
+    return TIME_UNITS[time.group(1)], float(cap.group(1)) * CAP_UNITS[cap.group(2).lower()]
+
+
+def parse_dcalc(text, related, output):
+    """Delays (s, in library time units) of the output rising and falling, from report_dcalc."""
+    delays = {}
+    for block in text.split("\n" + "." * 10):
+        header = re.search(rf"^{re.escape(related)} ([v^]) -> {re.escape(output)} ([v^])\s*$", block, re.M)
+        delay = re.search(r"^Delay = ([-0-9.eE+]+)\s*$", block, re.M)
+        if header and delay:
+            edge = "rise" if header.group(2) == "^" else "fall"
+            if edge in delays:
+                raise CheckError(f"report_dcalc gives two {edge} arcs from {related} to {output}")
+            delays[edge] = float(delay.group(1))
+    if set(delays) != {"rise", "fall"}:
+        raise CheckError(f"report_dcalc lacks the {' and '.join(sorted({'rise', 'fall'} - set(delays)))} arc "
+                         f"from {related} to {output}")
+    return delays
+
+
+def sta_delays(sta, liberty, cell, pins, related, output, slew_s, load_f):
+    time_unit, cap_unit = library_units(liberty)
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        inputs = [pin for pin in pins if pin != output]
+        ports = ", ".join(pins)
+        connections = ", ".join(f".{pin}({pin})" for pin in pins)
+        (folder / "cell.v").write_text(
+            f"module top ({ports});\n  input {', '.join(inputs)};\n  output {output};\n"
+            f"  {cell} u ({connections});\nendmodule\n")
+        script = folder / "run.tcl"
+        script.write_text(
+            f"set liberty {{{Path(liberty).resolve()}}}\nset verilog {{{folder / 'cell.v'}}}\nset top top\n"
+            f"set instance u\nset related {related}\nset output {output}\n"
+            f"set slew {slew_s / time_unit!r}\nset load {load_f / cap_unit!r}\n"
+            f"source {{{ROOT / 'sta' / 'arc_delay.tcl'}}}\n")
+        result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        if result.returncode != 0 or "Error" in result.stdout or "Error" in result.stderr:
+            raise CheckError(f"OpenSTA failed on {liberty}: {result.stdout[-500:]} {result.stderr[-500:]}")
+        return {edge: value * time_unit for edge, value in parse_dcalc(result.stdout, related, output).items()}
+
+
+def reference_rows(path, cell, related, output, label):
+    rows = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if (row.get("cell"), row.get("related"), row.get("output"), row.get("label")) != (cell, related, output, label):
+                continue
+            if row["quantity"] in ("cell_rise", "cell_fall"):
+                rows["rise" if row["quantity"] == "cell_rise" else "fall"] = row
+    if set(rows) != {"rise", "fall"}:
+        raise CheckError(f"{path} has no cell_rise and cell_fall rows of {cell} {related} to {output} at '{label}'")
+    return rows
+
+
+def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floor_s=0.5e-12):
+    values = [sta_fresh, sta_aged, spice_fresh, spice_aged]
+    if not all(math.isfinite(v) for v in values):
+        raise CheckError(f"{edge}: non-finite delay")
+    model = sta_aged - sta_fresh
+    spice = spice_aged - spice_fresh
+    error = abs(model - spice)
+    bound = max(percent / 100.0 * abs(spice), floor_s)
+    return error <= bound, model, spice, error, bound
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fresh", required=True, help="fresh Liberty")
+    parser.add_argument("--aged", required=True, help="aged Liberty")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--pins", required=True, nargs="+", help="the cell's signal pins")
+    parser.add_argument("--related", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--reference", required=True, help="CSV of jiwear duty-time")
+    parser.add_argument("--label", required=True, help="row label of the aged corner's stress, as in the CSV")
+    parser.add_argument("--sta", default="sta")
+    arguments = parser.parse_args()
+    try:
+        if not shutil.which(arguments.sta):
+            raise CheckError(f"OpenSTA ({arguments.sta}) is not on the PATH")
+        rows = reference_rows(arguments.reference, arguments.cell, arguments.related, arguments.output, arguments.label)
+        slew_s = float(rows["rise"]["slew_ps"]) * 1e-12
+        load_f = float(rows["rise"]["load_ff"]) * 1e-15
+        print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
+              f"{slew_s * 1e12:.1f} ps and {load_f * 1e15:.2f} fF, ngspice from {arguments.reference} ({arguments.label})")
+        fresh = sta_delays(arguments.sta, arguments.fresh, arguments.cell, arguments.pins, arguments.related,
+                           arguments.output, slew_s, load_f)
+        aged = sta_delays(arguments.sta, arguments.aged, arguments.cell, arguments.pins, arguments.related,
+                          arguments.output, slew_s, load_f)
+    except (OSError, ValueError, KeyError, CheckError) as error:
+        print(f"check_liberty_ageing: {error}", file=sys.stderr)
+        print("liberty ageing FAIL")
+        return 1
+
+    failures = 0
+    for edge in ("rise", "fall"):
+        row = rows[edge]
+        ok, model, spice, error, bound = judge(edge, fresh[edge], aged[edge], float(row["fresh_ngspice_ps"]) * 1e-12,
+                                               float(row["aged_ngspice_ps"]) * 1e-12)
+        failures += not ok
+        print(f"{'PASS' if ok else 'FAIL'} cell_{edge}: OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged "
+              f"{aged[edge] * 1e12:.2f} ps, shift {model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, "
+              f"error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")
+    print(f"liberty ageing {'FAIL' if failures else 'PASS'}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,238 @@
+// Accuracy checks of the arc model against direct ngspice runs
+#include "jiwear/checks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <iostream>
+#include <random>
+#include <sstream>
+#include <stdexcept>
+
+#include "jiwear/bti.hpp"
+#include "jiwear/stress.hpp"
+
+namespace jiwear {
+
+namespace {
+
+const char* quantity_names[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+// Uniform draw in [0, 1) from the raw generator, the same on every standard library.
+double unit(std::mt19937_64& engine) { return (engine() >> 11) * (1.0 / 9007199254740992.0); }
+
+ArcValues values_of(const PointResult& point) {
+  return {point.delay_rise_s, point.transition_rise_s, point.delay_fall_s, point.transition_fall_s};
+}
+
+}  // namespace
+
+std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
+                                            double duty, double time_s) {
+  bti::TrapParameters parameters = bti::default_parameters();
+  std::map<std::string, double> shifts;
+  for (const auto& stress : device_stress(subcircuit, kit.supplies, cell.inputs, duty)) {
+    const Transistor* device = nullptr;
+    for (const auto& candidate : subcircuit.transistors)
+      if (candidate.name == stress.name) device = &candidate;
+    if (!device) throw std::runtime_error("stress mapping names an unknown transistor " + stress.name);
+    shifts[stress.name] =
+        bti::shift_moments(device->length_nm, device->width_nm, stress.duty, time_s, parameters).mean_mv * 1e-3;
+  }
+  if (shifts.size() != subcircuit.transistors.size())
+    throw std::runtime_error(cell.name + ": the stress mapping did not cover every transistor");
+  return shifts;
+}
+
+double settle_time(const CellResult& cell, double load_f) {
+  const auto& loads = cell.settle_loads_f;
+  const auto& transitions = cell.settle_transitions_s;
+  if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error(cell.cell + ": no settle table");
+  double transition = transitions.back();
+  if (load_f <= loads.front()) transition = transitions.front();
+  for (std::size_t k = 1; k < loads.size(); ++k)
+    if (load_f >= loads[k - 1] && load_f <= loads[k]) {
+      transition = transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load_f - loads[k - 1]) /
+                                            (loads[k] - loads[k - 1]);
+      break;
+    }
+  return 300e-12 + 5.0 * transition;
+}
+
+Comparison compare_quantity(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
+                            double aged_spice, const Bounds& bounds) {
+  for (double value : {fresh_model, fresh_spice, aged_model, aged_spice})
+    if (!std::isfinite(value)) throw std::runtime_error(quantity + ": non-finite value in a comparison");
+  Comparison row{};
+  row.quantity = quantity;
+  row.fresh_model_s = fresh_model;
+  row.fresh_spice_s = fresh_spice;
+  row.aged_model_s = aged_model;
+  row.aged_spice_s = aged_spice;
+
+  // value: the worse of fresh and aged, each against its own bound
+  double fresh_error = std::fabs(fresh_model - fresh_spice);
+  double fresh_bound = std::max(bounds.value_pct / 100.0 * std::fabs(fresh_spice), bounds.value_ps * 1e-12);
+  double aged_error = std::fabs(aged_model - aged_spice);
+  double aged_bound = std::max(bounds.value_pct / 100.0 * std::fabs(aged_spice), bounds.value_ps * 1e-12);
+  bool fresh_worse = fresh_error / fresh_bound > aged_error / aged_bound;
+  row.value_error_s = fresh_worse ? fresh_error : aged_error;
+  row.value_bound_s = fresh_worse ? fresh_bound : aged_bound;
+
+  // aged minus fresh
+  double spice_shift = aged_spice - fresh_spice;
+  double model_shift = aged_model - fresh_model;
+  row.shift_error_s = std::fabs(model_shift - spice_shift);
+  row.shift_bound_s = std::max(bounds.shift_pct / 100.0 * std::fabs(spice_shift), bounds.shift_ps * 1e-12);
+  row.pass = row.value_error_s <= row.value_bound_s && row.shift_error_s <= row.shift_bound_s;
+  return row;
+}
+
+std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                           const CellResult& model, const std::string& shifted_netlist,
+                                           const std::string& logic_netlist, int points_per_arc, unsigned seed,
+                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options) {
+  if (points_per_arc < 2) throw std::invalid_argument("the unseen-point check needs at least two points an arc");
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  std::mt19937_64 engine(seed);
+  std::vector<Comparison> rows;
+
+  auto draw = [&](const std::vector<double>& axis, bool last) {
+    std::size_t interval = last ? axis.size() - 2 : static_cast<std::size_t>(unit(engine) * (axis.size() - 1));
+    double fraction = 0.2 + 0.6 * unit(engine);
+    return axis[interval] + fraction * (axis[interval + 1] - axis[interval]);
+  };
+
+  for (const auto& arc : model.arcs) {
+    // points and shift vectors
+    std::vector<ArcPoint> runs;
+    std::vector<std::map<std::string, double>> vectors;
+    for (int k = 0; k < points_per_arc; ++k) {
+      double slew = draw(model.slews_s, k == 0);
+      double load = draw(model.loads_f, k == 1);
+      std::map<std::string, double> shifts;
+      for (const auto& device : logic.transistors) shifts[device.name] = max_shift_v * unit(engine);
+      vectors.push_back(shifts);
+      runs.push_back({slew, load, {}});
+      runs.push_back({slew, load, shifts});
+    }
+
+    // one deck an arc; the settle time of its largest load serves every point
+    double largest = 0.0;
+    for (const auto& run : runs) largest = std::max(largest, run.load_f);
+    std::vector<PointResult> spice =
+        simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc.related, arc.output, runs,
+                            settle_time(model, largest), options, "unseen_" + arc.related + "_" + arc.output);
+
+    for (int k = 0; k < points_per_arc; ++k) {
+      double slew = runs[2 * k].slew_s, load = runs[2 * k].load_f;
+      ArcValues fresh_model = evaluate_arc(model, arc, slew, load, std::vector<double>(model.groups.size(), 0.0));
+      ArcValues aged_model = evaluate_arc(model, arc, slew, load, group_shifts(model, vectors[k]));
+      ArcValues fresh_spice = values_of(spice[2 * k]);
+      ArcValues aged_spice = values_of(spice[2 * k + 1]);
+      double lowest = 1.0, highest = 0.0;
+      for (const auto& [name, shift] : vectors[k]) {
+        lowest = std::min(lowest, shift);
+        highest = std::max(highest, shift);
+      }
+      std::ostringstream label;
+      label << "point " << k << ", shifts " << std::fixed << std::setprecision(1) << lowest * 1e3 << " to "
+            << highest * 1e3 << " mV";
+      for (int q = 0; q < quantity_count; ++q) {
+        Comparison row =
+            compare_quantity(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q], aged_spice[q], bounds);
+        row.cell = cell.name;
+        row.related = arc.related;
+        row.output = arc.output;
+        row.slew_s = slew;
+        row.load_f = load;
+        row.label = label.str();
+
+        // the aged-minus-fresh bound is for delays; a slew is held to the value bound
+        if (q == transition_rise || q == transition_fall) {
+          row.judged_shift = false;
+          row.pass = row.value_error_s <= row.value_bound_s;
+        }
+        rows.push_back(row);
+      }
+    }
+  }
+  return rows;
+}
+
+std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                        const CellResult& model, const std::string& shifted_netlist,
+                                        const std::string& logic_netlist, const std::vector<NamedArc>& arcs,
+                                        const std::map<double, std::map<std::string, double>>& reference_shifts_by_duty,
+                                        double time_s, const Bounds& bounds, const CharacteriseOptions& options) {
+  if (arcs.empty() || reference_shifts_by_duty.empty())
+    throw std::invalid_argument("the DF-and-time check needs named arcs and reference shifts");
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  double slew = model.slews_s.back(), load = model.loads_f.back();
+  std::vector<Comparison> rows;
+  for (const auto& named : arcs) {
+    const ArcResult* arc = nullptr;
+    for (const auto& candidate : model.arcs)
+      if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
+    if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
+
+    std::vector<ArcPoint> runs{{slew, load, {}}};
+    for (const auto& [duty, shifts] : reference_shifts_by_duty) runs.push_back({slew, load, shifts});
+    std::vector<PointResult> spice = simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist,
+                                                         arc->related, arc->output, runs, settle_time(model, load),
+                                                         options, "duty_time_" + arc->related + "_" + arc->output);
+    ArcValues fresh_model = evaluate_arc(model, *arc, slew, load, std::vector<double>(model.groups.size(), 0.0));
+    std::size_t index = 1;
+    bool judged_any = false;
+    for (const auto& [duty, reference] : reference_shifts_by_duty) {
+      // the model takes jiwear's own shifts, ngspice the reference's
+      ArcValues aged_model =
+          evaluate_arc(model, *arc, slew, load, group_shifts(model, mean_shifts_v(kit, cell, logic, duty, time_s)));
+      ArcValues fresh_spice = values_of(spice[0]);
+      ArcValues aged_spice = values_of(spice[index++]);
+      for (int q = 0; q < quantity_count; ++q) {
+        Comparison row =
+            compare_quantity(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q], aged_spice[q], bounds);
+        row.cell = cell.name;
+        row.related = arc->related;
+        row.output = arc->output;
+        row.slew_s = slew;
+        row.load_f = load;
+        std::ostringstream label;
+        label << "DF " << duty << " after " << time_s << " s";
+        row.label = label.str();
+        double spice_shift = std::fabs(aged_spice[q] - fresh_spice[q]);
+        double model_shift = std::fabs(aged_model[q] - fresh_model[q]);
+        bool is_delay = q == delay_rise || q == delay_fall;
+        row.judged_shift = is_delay && std::max(spice_shift, model_shift) > 5e-12;
+        if (!row.judged_shift) row.pass = row.value_error_s <= row.value_bound_s;
+        judged_any = judged_any || row.judged_shift;
+        rows.push_back(row);
+      }
+    }
+    if (!judged_any)
+      throw std::runtime_error(cell.name + " " + arc->related + " to " + arc->output +
+                               ": no delay shift above 5 ps at any duty, so the DF-and-time check has nothing to judge");
+  }
+  return rows;
+}
+
+std::string comparison_csv_header() {
+  return "cell,related,output,quantity,slew_ps,load_ff,label,fresh_model_ps,fresh_ngspice_ps,aged_model_ps,"
+         "aged_ngspice_ps,value_error_ps,value_bound_ps,shift_model_ps,shift_ngspice_ps,shift_error_ps,shift_bound_ps,"
+         "shift_judged,pass";
+}
+
+std::string comparison_csv_row(const Comparison& r) {
+  std::ostringstream out;
+  out << std::setprecision(6) << r.cell << "," << r.related << "," << r.output << "," << r.quantity << ","
+      << r.slew_s * 1e12 << "," << r.load_f * 1e15 << ",\"" << r.label << "\"," << r.fresh_model_s * 1e12 << ","
+      << r.fresh_spice_s * 1e12 << "," << r.aged_model_s * 1e12 << "," << r.aged_spice_s * 1e12 << ","
+      << r.value_error_s * 1e12 << "," << r.value_bound_s * 1e12 << ","
+      << (r.aged_model_s - r.fresh_model_s) * 1e12 << "," << (r.aged_spice_s - r.fresh_spice_s) * 1e12 << ","
+      << r.shift_error_s * 1e12 << "," << r.shift_bound_s * 1e12 << "," << (r.judged_shift ? "yes" : "no") << ","
+      << (r.pass ? "PASS" : "FAIL");
+  return out.str();
+}
+
+}  // namespace jiwear

@@ -2,7 +2,7 @@
 
 jiwear characterises standard cells fresh and after bias temperature instability (BTI) ageing. It runs ngspice on the cells' extracted netlists, applies each transistor's threshold shift through a DC source in series with its gate, and writes Liberty that OpenSTA and Yosys read. The shifts follow the atomistic trap-based (AT-B) model of *Timing Analysis Considering Process Corner Model and BTI Variability* (Yabuuchi and Kobayashi, section 2.1), driven by a stress duty factor (DF) and a stress time.
 
-The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s). What the specification asks for and is not built yet is listed in `signoff/pending`.
+The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` and `sky130_fd_sc_hd__o21ai_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew with each transistor's shift. What the specification asks for and is not built yet, the plus and minus 3 sigma figures among it, is listed in `signoff/pending`.
 
 The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term.
 
@@ -12,7 +12,7 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 
 | command | what it does |
 |---|---|
-| `make libs` | extracts the configured cells, writes the signoff netlists, characterises every corner and writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` |
+| `make libs` | extracts the configured cells, fits the device flavours, writes the signoff netlists, builds the arc models at the fresh corners and writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` for every corner |
 | `make test` | runs the GoogleTest and pytest suites |
 
 `make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these and prints `signoff/pending`.
@@ -22,10 +22,16 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | check | reference | bound | where |
 |---|---|---|---|
 | sampler mean and sigma at L 45 nm, W 1000 nm, DF 0.1 and 1.0 | Nt·η·p̄ and η·√(2·Nt·p̄), p̄ by scipy quadrature | 3 standard errors of the run | `tests/python/test_sampler_acceptance.py` |
-| shift table of nand3_2 at DF 0, 0.5 and 1 after 10⁵ s and 10⁸ s | `scripts/reference_shifts.py` | 1% on µb and σb | `make checks` (`scripts/check_shift_table.py`) |
+| shift table of nand3_2 and sg13g2_nor2_1 at DF 0, 0.5 and 1 after 10⁵ s and 10⁸ s | `scripts/reference_shifts.py` | 1% on µb and σb | `make checks` (`scripts/check_shift_table.py`) |
 | chi-square p-value of 1000 pull-up shift samples of nand3_2 | scipy on the same classes | 10⁻⁹ | `make checks` (`scripts/chi_square_reference.py`) |
+| delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
+| aged minus fresh delay at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
+| aged minus fresh delay of nand3_2 A to Y at its largest slew and load, at DF 0, 0.5 and 1 after 10⁸ s, where either shift exceeds 5 ps | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
+| device shift slope | the fitted Vth moves by the series source's value | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
+
+The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), and the DF-and-time check `reports/sky130hd/duty_time.csv`. Both are remade by `make checks`.
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it.
 
@@ -37,8 +43,12 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 
 | command | use |
 |---|---|
-| `jiwear characterise --kit kits/sky130hd.toml --corner tt [--cell NAME] [--workers N]` | runs the arc decks and writes `build/char/<corner>/<cell>.json` |
-| `jiwear liberty --kit kits/sky130hd.toml --corner tt --out FILE.lib` | writes the library of a corner from those results |
+| `jiwear characterise --kit kits/sky130hd.toml --corner tt [--cell NAME] [--workers N]` | runs the arc decks at a fresh corner and writes the arc model, `build/char/<corner>/<cell>.json` |
+| `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time |
+| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
+| `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
+| `jiwear unseen ...`, `jiwear duty-time ...` | the accuracy checks of the arc model (see Checks) |
+| `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, against one direct ngspice run |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
@@ -46,7 +56,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 
 ## How a cell is characterised
 
-The fresh corner characterises the extracted netlist that `signoff extract` writes. For an aged corner every transistor gets its mean shift for the corner's DF and stress time, which the locked limits file sets as `bti_duty` and `bti_stress_s`.
+The arc model is built at each fresh corner, on the extracted netlist that `signoff extract` writes, with a DC source of 0 V in series with every transistor's gate. An aged library is the model evaluated at every transistor's mean shift for the corner's DF and stress time, which the locked limits file sets as `bti_duty` and `bti_stress_s`.
 
 A device's duty comes from its gate net. An nMOS device is stressed while its gate is high and a pMOS device while its gate is low. Every input is high with probability DF, independently, and internal nets follow from a switch-level evaluation of the netlist over all input vectors. The mean shift is Nt·η·p̄, where p̄ is the capture probability of equations 4 to 6 averaged over the log-uniform emission time τel, and its sigma is η·√(2·Nt·p̄).
 
@@ -58,9 +68,15 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 | τcl | 10⁴·τel | fixed, so that an unstressed device barely shifts |
 | τeh, τch | 2.228·τel and 0.09155·τel | least-squares fit to the means of Table 4 (`scripts/fit_time_constants.py`, 0.31 mV rms) |
 
-`decks/arc.sp` loads the models once per deck and runs one transient a point, with `alterparam` for the input ramp, the load and the settle time, and `alter` for the gate sources after each `reset`. The related pin rises and then falls in one transient, so each run gives both output edges. The side inputs sit at the state that sensitises the arc, the maximum time step is 5 ps, and delay and slew are measured at the thresholds of the kit's own Liberty header.
+`decks/arc.sp` loads the models once per deck and runs one transient a point, with `alterparam` for the input ramp, the load and the settle time, and `alter` for the gate sources after each `reset`. The related pin rises and then falls in one transient, so each run gives both output edges. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. The maximum time step is 5 ps, and delay and slew are measured at the thresholds of the kit's own Liberty header. After each edge the output must settle within 2% of its rail and be flat to 0.1% of the swing before the next edge starts.
 
-The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Points between grid points are simulated, and an interval whose linear interpolation misses ngspice by more than 2% and 1 ps is split, for at most three rounds and twelve points an axis. The aged corner reuses the fresh axes and is checked at the centre of every grid cell.
+The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Points between grid points are simulated, and an interval whose linear interpolation misses ngspice by more than 3% and 1.5 ps is split, for at most three rounds and twelve points an axis.
+
+The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and a group that moves no delay or slew by 0.05 ps there has no response. Every other group is shifted by 80 mV at every grid point and by 40 mV at every other point of each axis and the last. Each nMOS and pMOS group on one gate net is also shifted together. A quantity q of an arc then follows
+
+    q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g²] + Σ_pairs c_gh(S, C)·x_g·x_h
+
+where x_g is the width-weighted mean shift of group g. The curvature b and the coupling c come from the every-other grid, and the slope a from every grid point, because a group's response has a kink where the arc turns from ramp-dominated to load-dominated. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
 Pin capacitance is the charge into the pin over the swing at the first grid point.
 
@@ -68,7 +84,7 @@ Pin capacitance is the charge into the pin over the swing at the first grid poin
 
 | folder | contents |
 |---|---|
-| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model), `netlist/` (reader, stress mapping, shifted writer), `spice/` (kit configuration, job runner, measurement), `arc/` (characterisation), `views/` (Liberty header and LEF readers, Liberty writer) |
+| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (kit configuration, job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation, arc model, calculator, accuracy checks), `views/` (Liberty header and LEF readers, Liberty writer) |
 | `app/` | the `jiwear` command |
 | `decks/` | SPICE deck templates |
 | `kits/` | one TOML per kit |
