@@ -79,7 +79,7 @@ TEST(Bti, FittedRatiosAreStated) {
   EXPECT_DOUBLE_EQ(p.step_coefficient_mv_nm2, 9e3);
 }
 
-TEST(Bti, CaptureProbabilityByHand) {
+TEST(Bti, CaptureProbabilityAgainstAHandCalculation) {
   const auto p = jiwear::bti::default_parameters();
 
   // Duty 1, tau_el = t = 1e8 s: tau_c* = tau_ch = 0.09155e8 s and tau_e* = tau_eh = 2.228e8 s.

@@ -233,7 +233,7 @@ TEST(ShiftSlope, LeastSquaresOverUnevenShifts) {
   std::map<double, double> vth{{0.0, 0.70}, {0.04, 0.741}, {0.08, 0.779}, {-0.04, 0.661}};
   double slope = jiwear::shift_slope(vth);
   std::cout << "  slope " << slope << std::endl;
-  // sums by hand about the means 0.02 V and 0.72025 V
+  // least-squares sums about the means 0.02 V and 0.72025 V: Sxy = 0.0079, Sxx = 0.008
   EXPECT_NEAR(slope, 0.0079 / 0.008, 1e-12);
   EXPECT_NEAR(jiwear::shift_slope({{0.0, 0.5}, {0.08, 0.58}}), 1.0, 1e-12);
   std::string message = failure_of([] { jiwear::shift_slope({{0.0, 0.5}}); });

@@ -268,7 +268,7 @@ TEST(MeasureEdge, MissingVectorOrEdgeThrows) {
   }) << std::endl;
 }
 
-// Hand-written ngspice binary raw file
+// ngspice binary raw file written by the test
 struct RawRows {
   std::string flags = "real";
   bool binary_line = true;

@@ -90,7 +90,7 @@ def test_capture_probability_single_tau():
     assert shifts.capture_probability(1.0, 0.0, 1.0) == pytest.approx(6.320941355e-5, rel=1e-9)
 
 
-def test_mean_capture_probability_by_hand():
+def test_mean_capture_probability_against_a_hand_calculation():
     # With every time constant a multiple of tau_el, PC = c/(c+e) * (1 - exp(-u)) where
     # u = (c+e) t / tau_el, and the mean over log10(tau_el) in [-9, 9] is
     #   pbar = c/(c+e) * (1 - E1(u_low) / (18 ln 10)),  u_low = (c+e) t / 1e9 s,

@@ -70,13 +70,13 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 `decks/arc.sp` loads the models once per deck and runs one transient a point, with `alterparam` for the input ramp, the load and the settle time, and `alter` for the gate sources after each `reset`. The related pin rises and then falls in one transient, so each run gives both output edges. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. The maximum time step is 5 ps, and delay and slew are measured at the thresholds of the kit's own Liberty header. After each edge the output must settle within 2% of its rail and be flat to 0.1% of the swing before the next edge starts.
 
-The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Points between grid points are simulated, and an interval whose linear interpolation misses ngspice by more than 3% and 1.5 ps is split, for at most three rounds and twelve points an axis.
+The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis.
 
-The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and a group that moves no delay or slew by 0.05 ps there has no response. Every other group is shifted by 80 mV at every grid point and by 40 mV at every other point of each axis and the last. Each nMOS and pMOS group on one gate net is also shifted together. A quantity q of an arc then follows
+The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and a group that moves no delay or slew by 0.05 ps there has no response. Every other group is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), and a group on the related pin also by 80 mV at every remaining grid point. Each nMOS and pMOS group on one gate net is also shifted together on the sensitivity grid. A quantity q of an arc then follows
 
     q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g²] + Σ_pairs c_gh(S, C)·x_g·x_h
 
-where x_g is the width-weighted mean shift of group g. The curvature b and the coupling c come from the every-other grid, and the slope a from every grid point, because a group's response has a kink where the arc turns from ramp-dominated to load-dominated. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
+where x_g is the width-weighted mean shift of group g. The curvature b and the coupling c come from the sensitivity grid. The slope a of a group on the related pin comes from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated, and read from every other point it missed there by up to the whole bound of the aged-minus-fresh check. Other groups take their slope from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
 Pin capacitance is the charge into the pin over the swing at the first grid point.
 
