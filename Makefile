@@ -55,9 +55,14 @@ checks: build
 	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
 	  --time 1e8 --reference 0=build/checks/reference_nand3_2_0.json --reference 0.5=build/checks/reference_nand3_2_0.5.json \
 	  --reference 1=build/checks/reference_nand3_2_1.json --csv reports/sky130hd/duty_time.csv --workers $(WORKERS)
+	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
+	  --samples 100 --seed 20261219 --duty 0.5 --time 1e8 --csv reports/sky130hd/monte_carlo_nand3_2.csv --workers $(WORKERS)
+	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 --arc A1:Y \
+	  --samples 100 --seed 20261219 --duty 0.5 --time 1e8 --csv reports/sky130hd/monte_carlo_o21ai_1.csv --workers $(WORKERS)
 	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
-	  --related A --output Y --reference reports/sky130hd/duty_time.csv --label "DF 0.5 after 1e+08 s"
+	  --related A --output Y --reference reports/sky130hd/duty_time.csv --label "DF 0.5 after 1e+08 s" \
+	  --monte-carlo reports/sky130hd/monte_carlo_nand3_2.csv
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

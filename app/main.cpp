@@ -47,6 +47,8 @@ const char* usage =
     "  jiwear unseen --kit KIT.toml --corner NAME [--cell NAME]... --points N --seed SEED --csv FILE [--workers N]\n"
     "  jiwear duty-time --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT... --time SECONDS\n"
     "                   --reference DF=TABLE.json... --csv FILE [--workers N]\n"
+    "  jiwear monte-carlo --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT --samples N --seed SEED\n"
+    "                     --duty DF --time SECONDS --csv FILE [--workers N]\n"
     "  jiwear devices --kit KIT.toml --corner NAME --out FILE.json [--work DIR] [--workers N]\n"
     "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
     "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
@@ -179,13 +181,20 @@ int liberty(const Arguments& args) {
   for (const auto& cell : kit.cells) {
     std::string file = (fs::path(folder) / model_corner.name / (cell.name + ".json")).string();
     CellResult result = read_cell_result(file);
-    if (corner.aged()) {
-      // aged tables from the arc model at every transistor's mean shift
-      std::string extracted = kit.path(kit.extracted, cell.name);
-      Subcircuit subcircuit = read_subcircuit(extracted, cell.name, kit.flavours, kit.length_unit);
-      auto shifts = mean_shifts_v(kit, cell, subcircuit, *corner.bti_duty, *corner.bti_stress_s);
-      set_liberty_tables(result, group_shifts(result, shifts));
+
+    // tables from the arc model at every transistor's mean shift, sigma from process and BTI
+    std::string extracted = kit.path(kit.extracted, cell.name);
+    Subcircuit subcircuit = read_subcircuit(extracted, cell.name, kit.flavours, kit.length_unit);
+    double duty = corner.aged() ? *corner.bti_duty : 0.0;
+    double time_s = corner.aged() ? *corner.bti_stress_s : 0.0;
+    std::map<std::string, double> shifts, sigmas;
+    for (const auto& row : shift_table(kit, cell, subcircuit, duty, time_s)) {
+      double bti_sigma = row.moments.sigma_mv * 1e-3;
+      shifts[row.device->name] = corner.aged() ? row.moments.mean_mv * 1e-3 : 0.0;
+      sigmas[row.device->name] = std::sqrt(bti_sigma * bti_sigma * (corner.aged() ? 1.0 : 0.0) +
+                                           process_sigma_v * process_sigma_v);
     }
+    set_liberty_tables(result, group_shifts(result, shifts), sigmas);
     content.cells.push_back(result);
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
@@ -263,7 +272,15 @@ int delay(const Arguments& args) {
   std::cout << "fresh_slew_ps " << answer.fresh_slew_s * 1e12 << "\n";
   std::cout << "aged_delay_ps " << answer.aged_delay_s * 1e12 << "\n";
   std::cout << "aged_slew_ps " << answer.aged_slew_s * 1e12 << "\n";
-  std::cout << "plus and minus 3 sigma: not computed by this release\n";
+  std::cout << "fresh_delay_minus3_ps " << (answer.fresh_delay_s - 3 * answer.fresh_delay_sigma_s) * 1e12 << "\n";
+  std::cout << "fresh_delay_plus3_ps " << (answer.fresh_delay_s + 3 * answer.fresh_delay_sigma_s) * 1e12 << "\n";
+  std::cout << "fresh_slew_minus3_ps " << (answer.fresh_slew_s - 3 * answer.fresh_slew_sigma_s) * 1e12 << "\n";
+  std::cout << "fresh_slew_plus3_ps " << (answer.fresh_slew_s + 3 * answer.fresh_slew_sigma_s) * 1e12 << "\n";
+  std::cout << "aged_delay_minus3_ps " << (answer.aged_delay_s - 3 * answer.aged_delay_sigma_s) * 1e12 << "\n";
+  std::cout << "aged_delay_plus3_ps " << (answer.aged_delay_s + 3 * answer.aged_delay_sigma_s) * 1e12 << "\n";
+  std::cout << "aged_slew_minus3_ps " << (answer.aged_slew_s - 3 * answer.aged_slew_sigma_s) * 1e12 << "\n";
+  std::cout << "aged_slew_plus3_ps " << (answer.aged_slew_s + 3 * answer.aged_slew_sigma_s) * 1e12 << "\n";
+  std::cout << "sigma: process " << process_sigma_v * 1e3 << " mV a transistor, BTI from the AT-B model, first order\n";
   std::cout << "shift table (device, device duty, mu_b mV, sigma_b mV):\n";
   for (const auto& device : *answer.shifts)
     std::cout << "  " << device.name << " " << device.duty << " " << device.mean_v * 1e3 << " " << device.sigma_v * 1e3
@@ -291,7 +308,7 @@ int bench(const Arguments& args) {
   for (int k = 0; k < 1024; ++k) {
     double slew = model.slews_s.front() + unit() * (model.slews_s.back() - model.slews_s.front());
     double load = model.loads_f.front() + unit() * (model.loads_f.back() - model.loads_f.front());
-    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8});
+    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8, false});
   }
   calculator.answer(queries.front());
 
@@ -455,6 +472,50 @@ int duty_time(const Arguments& args) {
   return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name);
 }
 
+int monte_carlo(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "arc", "samples", "seed", "duty", "time", "csv", "workers", "char"});
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CellConfig& cell = kit.cell(args.need("cell"));
+  std::string text = args.need("arc");
+  auto colon = text.find(':');
+  if (colon == std::string::npos) throw std::invalid_argument("--arc takes RELATED:OUTPUT, got '" + text + "'");
+  NamedArc arc{text.substr(0, colon), text.substr(colon + 1)};
+  int samples = static_cast<int>(parse_count(args.need("samples"), "--samples"));
+  unsigned seed = static_cast<unsigned>(parse_count(args.need("seed"), "--seed"));
+  double duty = parse_number(args.need("duty"), "--duty");
+  double time_s = parse_number(args.need("time"), "--time");
+  CharacteriseOptions options;
+  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  std::string base = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
+  CellResult model = read_cell_result(base + ".json");
+  auto rows = monte_carlo_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arc,
+                                samples, seed, duty, time_s, options);
+  std::ofstream file(args.need("csv"));
+  file << "cell,related,output,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
+          "sample_skew,model_mean_ps,model_sigma_ps,error_ps,bound_ps,sigma_floor_met,pass\n";
+  int failures = 0;
+  for (const auto& row : rows) {
+    file << std::setprecision(6) << row.cell << "," << row.related << "," << row.output << "," << row.quantity << ","
+         << row.slew_s * 1e12 << "," << row.load_f * 1e15 << "," << duty << "," << time_s << "," << samples << ","
+         << seed << "," << row.sample_mean_s * 1e12 << "," << row.sample_sigma_s * 1e12 << "," << row.sample_skew << ","
+         << row.model_mean_s * 1e12 << "," << row.model_sigma_s * 1e12 << "," << row.error_s * 1e12 << ","
+         << row.bound_s * 1e12 << "," << (row.floor_met ? "yes" : "no") << "," << (row.pass ? "PASS" : "FAIL") << "\n";
+    std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
+              << row.quantity << " at " << std::setprecision(5) << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15
+              << " fF: " << samples << " samples, mean " << row.sample_mean_s * 1e12 << " ps (model "
+              << row.model_mean_s * 1e12 << "), sigma " << row.sample_sigma_s * 1e12 << " ps against the model's "
+              << row.model_sigma_s * 1e12 << " ps, error " << row.error_s * 1e12 << " ps (bound "
+              << row.bound_s * 1e12 << "), skew " << row.sample_skew
+              << (row.floor_met ? "" : ", model delay sigma below the 2.5 ps floor") << "\n";
+    if (!row.pass) ++failures;
+  }
+  if (!file) throw std::runtime_error("cannot write " + args.need("csv"));
+  std::cout << "Monte Carlo " << cell.name << " " << arc.related << "->" << arc.output << (failures ? " FAIL" : " PASS")
+            << std::endl;
+  return failures ? 1 : 0;
+}
+
 int devices(const Arguments& args) {
   args.allow({"kit", "corner", "out", "work", "workers"});
   auto started = std::chrono::steady_clock::now();
@@ -615,6 +676,7 @@ int main(int argc, char** argv) {
     if (command == "devices") return devices(args);
     if (command == "unseen") return unseen(args);
     if (command == "delay") return delay(args);
+    if (command == "monte-carlo") return monte_carlo(args);
     if (command == "step-check") return step_check(args);
     if (command == "bench") return bench(args);
     if (command == "duty-time") return duty_time(args);

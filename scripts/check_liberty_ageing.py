@@ -30,21 +30,22 @@ def library_units(path):
     return TIME_UNITS[time.group(1)], float(cap.group(1)) * CAP_UNITS[cap.group(2).lower()]
 
 
-def parse_dcalc(text, related, output):
-    """Delays (s, in library time units) of the output rising and falling, from report_dcalc."""
-    delays = {}
+def parse_dcalc(text, related, output, figure="Delay"):
+    """A figure (Delay, Slew, Delay sigma(late), Slew sigma(late)) of the output rising and falling, from
+    report_dcalc, in library time units."""
+    values = {}
     for block in text.split("\n" + "." * 10):
         header = re.search(rf"^{re.escape(related)} ([v^]) -> {re.escape(output)} ([v^])\s*$", block, re.M)
-        delay = re.search(r"^Delay = ([-0-9.eE+]+)\s*$", block, re.M)
-        if header and delay:
+        value = re.search(rf"^{re.escape(figure)} = ([-0-9.eE+]+)\s*$", block, re.M)
+        if header and value:
             edge = "rise" if header.group(2) == "^" else "fall"
-            if edge in delays:
+            if edge in values:
                 raise CheckError(f"report_dcalc gives two {edge} arcs from {related} to {output}")
-            delays[edge] = float(delay.group(1))
-    if set(delays) != {"rise", "fall"}:
-        raise CheckError(f"report_dcalc lacks the {' and '.join(sorted({'rise', 'fall'} - set(delays)))} arc "
-                         f"from {related} to {output}")
-    return delays
+            values[edge] = float(value.group(1))
+    if set(values) != {"rise", "fall"}:
+        raise CheckError(f"report_dcalc lacks '{figure}' of the {' and '.join(sorted({'rise', 'fall'} - set(values)))} "
+                         f"arc from {related} to {output}")
+    return values
 
 
 def sta_delays(sta, liberty, cell, pins, related, output, slew_s, load_f):
@@ -66,7 +67,15 @@ def sta_delays(sta, liberty, cell, pins, related, output, slew_s, load_f):
         result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         if result.returncode != 0 or "Error" in result.stdout or "Error" in result.stderr:
             raise CheckError(f"OpenSTA failed on {liberty}: {result.stdout[-500:]} {result.stderr[-500:]}")
-        return {edge: value * time_unit for edge, value in parse_dcalc(result.stdout, related, output).items()}
+        figures = {}
+        for figure in ("Delay", "Slew", "Delay sigma(late)", "Slew sigma(late)"):
+            try:
+                figures[figure] = {edge: value * time_unit
+                                   for edge, value in parse_dcalc(result.stdout, related, output, figure).items()}
+            except CheckError:
+                if "sigma" not in figure:
+                    raise
+        return figures
 
 
 def reference_rows(path, cell, related, output, label):
@@ -93,6 +102,26 @@ def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floo
     return error <= bound, model, spice, error, bound
 
 
+def monte_carlo_rows(path):
+    rows = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if "quantity" not in row or "sample_sigma_ps" not in row:
+                raise CheckError(f"{path}: not a Monte Carlo table")
+            rows[row["quantity"]] = row
+    if not rows:
+        raise CheckError(f"{path}: no rows")
+    return rows
+
+
+def judge_sigma(table_sigma, sample_sigma, percent=20.0, floor_s=0.5e-12):
+    if not (math.isfinite(table_sigma) and math.isfinite(sample_sigma)) or sample_sigma < 0:
+        raise CheckError("non-finite or negative sigma")
+    error = abs(table_sigma - sample_sigma)
+    bound = max(percent / 100.0 * sample_sigma, floor_s)
+    return error <= bound, table_sigma, sample_sigma, error, bound
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fresh", required=True, help="fresh Liberty")
@@ -103,6 +132,7 @@ def main():
     parser.add_argument("--output", required=True)
     parser.add_argument("--reference", required=True, help="CSV of jiwear duty-time")
     parser.add_argument("--label", required=True, help="row label of the aged corner's stress, as in the CSV")
+    parser.add_argument("--monte-carlo", help="CSV of jiwear monte-carlo at the same point, for the sigma tables")
     parser.add_argument("--sta", default="sta")
     arguments = parser.parse_args()
     try:
@@ -113,10 +143,12 @@ def main():
         load_f = float(rows["rise"]["load_ff"]) * 1e-15
         print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
               f"{slew_s * 1e12:.1f} ps and {load_f * 1e15:.2f} fF, ngspice from {arguments.reference} ({arguments.label})")
-        fresh = sta_delays(arguments.sta, arguments.fresh, arguments.cell, arguments.pins, arguments.related,
-                           arguments.output, slew_s, load_f)
-        aged = sta_delays(arguments.sta, arguments.aged, arguments.cell, arguments.pins, arguments.related,
-                          arguments.output, slew_s, load_f)
+        fresh_figures = sta_delays(arguments.sta, arguments.fresh, arguments.cell, arguments.pins, arguments.related,
+                                   arguments.output, slew_s, load_f)
+        aged_figures = sta_delays(arguments.sta, arguments.aged, arguments.cell, arguments.pins, arguments.related,
+                                  arguments.output, slew_s, load_f)
+        fresh, aged = fresh_figures["Delay"], aged_figures["Delay"]
+        sigma_rows = monte_carlo_rows(arguments.monte_carlo) if arguments.monte_carlo else None
     except (OSError, ValueError, KeyError, CheckError) as error:
         print(f"check_liberty_ageing: {error}", file=sys.stderr)
         print("liberty ageing FAIL")
@@ -131,6 +163,23 @@ def main():
         print(f"{'PASS' if ok else 'FAIL'} cell_{edge}: OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged "
               f"{aged[edge] * 1e12:.2f} ps, shift {model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, "
               f"error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")
+    # sigma tables of the aged library against the Monte Carlo sample sigma
+    if sigma_rows is not None:
+        for figure, quantity_of in (("Delay sigma(late)", "cell_{}"), ("Slew sigma(late)", "{}_transition")):
+            if figure not in aged_figures:
+                print(f"FAIL {arguments.aged} has no {figure} at this point")
+                failures += 1
+                continue
+            for edge in ("rise", "fall"):
+                row = sigma_rows.get(quantity_of.format(edge))
+                if row is None:
+                    print(f"FAIL {arguments.monte_carlo} has no {quantity_of.format(edge)} row")
+                    failures += 1
+                    continue
+                ok, table, sample, error, bound = judge_sigma(aged_figures[figure][edge], float(row["sample_sigma_ps"]) * 1e-12)
+                failures += not ok
+                print(f"{'PASS' if ok else 'FAIL'} {figure} {edge}: aged library {table * 1e12:.3f} ps against the "
+                      f"Monte Carlo's {sample * 1e12:.3f} ps, error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")
     print(f"liberty ageing {'FAIL' if failures else 'PASS'}")
     return 1 if failures else 0
 

@@ -21,6 +21,7 @@ struct Query {
   double load_f;
   double duty;
   double time_s;
+  bool with_sigma = true;  // the sigma figures; the mean-only path is the fast one
 };
 
 struct DeviceShift {
@@ -33,6 +34,8 @@ struct DeviceShift {
 struct Answer {
   double fresh_delay_s, fresh_slew_s;
   double aged_delay_s, aged_slew_s;
+  double fresh_delay_sigma_s, fresh_slew_sigma_s;  // process only
+  double aged_delay_sigma_s, aged_slew_sigma_s;    // process and BTI
   const std::vector<DeviceShift>* shifts;  // owned by the calculator
 };
 
@@ -52,6 +55,8 @@ class Calculator {
   struct ShiftEntry {
     std::vector<DeviceShift> devices;
     std::vector<double> groups;
+    std::map<std::string, double> fresh_sigmas;  // per transistor, V
+    std::map<std::string, double> aged_sigmas;
   };
   CellEntry& cell(const std::string& name);
   const ShiftEntry& shifts(CellEntry& entry, double duty, double time_s);

@@ -75,6 +75,8 @@ struct ArcResult {
   std::vector<StateTables> states;
   EdgeTables rise;  // tables written to Liberty: the slowest state at every point
   EdgeTables fall;
+  EdgeTables rise_sigma;  // their first-order sigma, empty where none is written
+  EdgeTables fall_sigma;
 };
 
 struct PinCapacitance {
@@ -147,11 +149,23 @@ using ArcValues = std::array<double, quantity_count>;
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v);
 
+// Process threshold sigma of every transistor (section 3.2 of the paper on timing analysis with process corners and
+// BTI variability).
+constexpr double process_sigma_v = 0.010;
+
+// First-order sigma of each quantity of the slowest state: the sum over transistors of (dq/dV_i)^2 sigma_i^2, where a
+// transistor's derivative is its group's derivative times its width share. device_sigmas_v holds each transistor's
+// total threshold sigma, sqrt(sigma_b^2 + sigma_p^2).
+ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                    const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v);
+
 // Refuses a model whose tables do not fit its axes, or whose couplings name missing groups.
 void check_model(const CellResult& cell);
 
-// Liberty tables of every arc at the given group shifts, evaluated at the grid points.
-void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v);
+// Liberty tables of every arc at the given group shifts, evaluated at the grid points, with their sigma tables when
+// device sigmas are given.
+void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v,
+                        const std::map<std::string, double>& device_sigmas_v = {});
 
 struct ArcPoint {
   double slew_s;

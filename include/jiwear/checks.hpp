@@ -66,6 +66,27 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
                                         const std::map<double, std::map<std::string, double>>& reference_shifts_by_duty,
                                         double time_s, const Bounds& bounds, const CharacteriseOptions& options);
 
+// Monte Carlo of one arc at its largest slew and load: every transistor's shift is an AT-B sample at its own duty
+// plus a normal process deviation, applied through the gate sources. Sample sigma against the calculator's sigma.
+struct SigmaComparison {
+  std::string cell, related, output, quantity;
+  double slew_s, load_f;
+  double sample_mean_s, sample_sigma_s, sample_skew;
+  double model_mean_s, model_sigma_s;
+  double error_s, bound_s;
+  bool floor_met;  // the model's delay sigma is at least the floor, so the 20% term governs
+  bool pass;
+};
+
+SigmaComparison compare_sigma(const std::string& quantity, const std::vector<double>& samples_s, double model_mean_s,
+                              double model_sigma_s, double percent, double floor_s, double sigma_floor_s);
+
+std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                               const CellResult& model, const std::string& shifted_netlist,
+                                               const std::string& logic_netlist, const NamedArc& arc, int samples,
+                                               unsigned seed, double duty, double time_s,
+                                               const CharacteriseOptions& options);
+
 std::string comparison_csv_header();
 std::string comparison_csv_row(const Comparison& row);
 

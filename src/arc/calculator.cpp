@@ -47,8 +47,11 @@ const Calculator::ShiftEntry& Calculator::shifts(CellEntry& entry, double duty, 
     for (const auto& device : subcircuit.transistors) {
       if (device.name != stress.name) continue;
       bti::ShiftMoments moments = bti::shift_moments(device.length_nm, device.width_nm, stress.duty, time_s, parameters);
-      shift.devices.push_back({device.name, stress.duty, moments.mean_mv * 1e-3, moments.sigma_mv * 1e-3});
+      double bti_sigma = moments.sigma_mv * 1e-3;
+      shift.devices.push_back({device.name, stress.duty, moments.mean_mv * 1e-3, bti_sigma});
       means[device.name] = moments.mean_mv * 1e-3;
+      shift.fresh_sigmas[device.name] = process_sigma_v;
+      shift.aged_sigmas[device.name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
     }
   }
   shift.groups = group_shifts(entry.model, means);
@@ -70,7 +73,17 @@ Answer Calculator::answer(const Query& query) {
   ArcValues aged = evaluate_arc(entry.model, *arc->second, query.slew_s, query.load_f, shift.groups);
   int delay = query.rising ? delay_rise : delay_fall;
   int slew = query.rising ? transition_rise : transition_fall;
-  return {fresh[delay], fresh[slew], aged[delay], aged[slew], &shift.devices};
+  Answer out{fresh[delay], fresh[slew], aged[delay], aged[slew], 0.0, 0.0, 0.0, 0.0, &shift.devices};
+  if (query.with_sigma) {
+    ArcValues fresh_sigma = sigma_arc(entry.model, *arc->second, query.slew_s, query.load_f, zeros_, shift.fresh_sigmas);
+    ArcValues aged_sigma =
+        sigma_arc(entry.model, *arc->second, query.slew_s, query.load_f, shift.groups, shift.aged_sigmas);
+    out.fresh_delay_sigma_s = fresh_sigma[delay];
+    out.fresh_slew_sigma_s = fresh_sigma[slew];
+    out.aged_delay_sigma_s = aged_sigma[delay];
+    out.aged_slew_sigma_s = aged_sigma[slew];
+  }
+  return out;
 }
 
 }  // namespace jiwear

@@ -217,6 +217,112 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
   return rows;
 }
 
+SigmaComparison compare_sigma(const std::string& quantity, const std::vector<double>& samples_s, double model_mean_s,
+                              double model_sigma_s, double percent, double floor_s, double sigma_floor_s) {
+  if (samples_s.size() < 10) throw std::runtime_error(quantity + ": fewer than 10 Monte Carlo samples");
+  for (double value : samples_s)
+    if (!std::isfinite(value)) throw std::runtime_error(quantity + ": non-finite Monte Carlo sample");
+  if (!std::isfinite(model_mean_s) || !std::isfinite(model_sigma_s) || model_sigma_s < 0.0)
+    throw std::runtime_error(quantity + ": garbled model figures");
+  double n = static_cast<double>(samples_s.size());
+  double mean = 0.0;
+  for (double value : samples_s) mean += value;
+  mean /= n;
+  double m2 = 0.0, m3 = 0.0;
+  for (double value : samples_s) {
+    double d = value - mean;
+    m2 += d * d;
+    m3 += d * d * d;
+  }
+  double sigma = std::sqrt(m2 / (n - 1.0));
+  double population = std::sqrt(m2 / n);
+  SigmaComparison row{};
+  row.quantity = quantity;
+  row.sample_mean_s = mean;
+  row.sample_sigma_s = sigma;
+  row.sample_skew = population > 0.0 ? (m3 / n) / (population * population * population) : 0.0;
+  row.model_mean_s = model_mean_s;
+  row.model_sigma_s = model_sigma_s;
+  row.error_s = std::fabs(model_sigma_s - sigma);
+  row.bound_s = std::max(percent / 100.0 * sigma, floor_s);
+  row.floor_met = model_sigma_s >= sigma_floor_s;
+  row.pass = row.error_s <= row.bound_s;
+  return row;
+}
+
+std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                               const CellResult& model, const std::string& shifted_netlist,
+                                               const std::string& logic_netlist, const NamedArc& named, int samples,
+                                               unsigned seed, double duty, double time_s,
+                                               const CharacteriseOptions& options) {
+  if (samples < 10) throw std::invalid_argument("the Monte Carlo check needs at least 10 samples");
+  const ArcResult* arc = nullptr;
+  for (const auto& candidate : model.arcs)
+    if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
+  if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  std::vector<DeviceStress> stresses = device_stress(logic, kit.supplies, cell.inputs, duty);
+  bti::TrapParameters parameters = bti::default_parameters();
+
+  // samples: AT-B draw a device and sample, plus a normal process deviation
+  std::mt19937_64 engine(seed);
+  auto normal = [&]() {
+    double u1 = (engine() >> 11) * (1.0 / 9007199254740992.0), u2 = (engine() >> 11) * (1.0 / 9007199254740992.0);
+    return std::sqrt(-2.0 * std::log(1.0 - u1)) * std::cos(6.283185307179586 * u2);
+  };
+  double slew = model.slews_s.back(), load = model.loads_f.back();
+  std::vector<ArcPoint> runs;
+  for (int k = 0; k < samples; ++k) {
+    std::map<std::string, double> shifts;
+    for (std::size_t i = 0; i < logic.transistors.size(); ++i) {
+      const Transistor& device = logic.transistors[i];
+      double device_duty = -1.0;
+      for (const auto& stress : stresses)
+        if (stress.name == device.name) device_duty = stress.duty;
+      if (device_duty < 0.0) throw std::runtime_error("no stress for transistor " + device.name);
+      std::uint64_t device_seed = engine();
+      double bti = bti::sample_shifts(device.length_nm, device.width_nm, device_duty, time_s, 1, device_seed,
+                                      parameters)[0] * 1e-3;
+      shifts[device.name] = bti + process_sigma_v * normal();
+    }
+    runs.push_back({slew, load, shifts});
+  }
+  std::vector<PointResult> spice =
+      simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc->related, arc->output, runs,
+                          settle_time(model, load), options, "monte_carlo_" + arc->related + "_" + arc->output);
+
+  // the calculator at the mean shifts, with process and BTI sigma
+  std::map<std::string, double> means, sigmas;
+  for (const auto& stress : stresses)
+    for (const auto& device : logic.transistors) {
+      if (device.name != stress.name) continue;
+      bti::ShiftMoments moments = bti::shift_moments(device.length_nm, device.width_nm, stress.duty, time_s, parameters);
+      means[device.name] = moments.mean_mv * 1e-3;
+      double bti_sigma = moments.sigma_mv * 1e-3;
+      sigmas[device.name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
+    }
+  std::vector<double> shifts = group_shifts(model, means);
+  ArcValues mean = evaluate_arc(model, *arc, slew, load, shifts);
+  ArcValues sigma = sigma_arc(model, *arc, slew, load, shifts, sigmas);
+
+  std::vector<SigmaComparison> rows;
+  for (int q = 0; q < quantity_count; ++q) {
+    std::vector<double> values;
+    for (const auto& point : spice) values.push_back(values_of(point)[q]);
+    SigmaComparison row = compare_sigma(quantity_names[q], values, mean[q], sigma[q], 20.0, 0.5e-12, 2.5e-12);
+    row.cell = cell.name;
+    row.related = arc->related;
+    row.output = arc->output;
+    row.slew_s = slew;
+    row.load_f = load;
+    bool is_delay = q == delay_rise || q == delay_fall;
+    if (is_delay && !row.floor_met) row.pass = false;
+    if (!is_delay) row.floor_met = true;
+    rows.push_back(row);
+  }
+  return rows;
+}
+
 std::string comparison_csv_header() {
   return "cell,related,output,quantity,slew_ps,load_ff,label,fresh_model_ps,fresh_ngspice_ps,aged_model_ps,"
          "aged_ngspice_ps,value_error_ps,value_bound_ps,shift_model_ps,shift_ngspice_ps,shift_error_ps,shift_bound_ps,"

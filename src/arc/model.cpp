@@ -156,6 +156,10 @@ Cursor locate_subset(const std::vector<double>& slews, const std::vector<std::si
     }
     return low;
   };
+  // the sensitivity grid must span the axes, so the full grid's range check covers it
+  if (slew_indices.size() < 2 || load_indices.size() < 2 || slew_indices.front() != 0 || load_indices.front() != 0 ||
+      slew_indices.back() != slews.size() - 1 || load_indices.back() != loads.size() - 1)
+    throw std::runtime_error("the sensitivity grid must hold the first and last point of each axis");
   std::size_t i = find(slews, slew_indices, slew), j = find(loads, load_indices, load);
   double s0 = slews[slew_indices[i]], s1 = slews[slew_indices[i + 1]];
   double l0 = loads[load_indices[j]], l1 = loads[load_indices[j + 1]];
@@ -212,12 +216,106 @@ void check_model(const CellResult& cell) {
   }
 }
 
+namespace {
+
+// Value of every quantity of one state at a located point.
+ArcValues state_values(const CellResult& cell, const StateTables& state, const Cursor& full, const Cursor& sub,
+                       const std::vector<double>& shifts) {
+  ArcValues values;
+  for (int q = 0; q < quantity_count; ++q) {
+    double value = at(state.fresh[q], full);
+    for (std::size_t g = 0; g < cell.groups.size(); ++g) {
+      const Sensitivity& response = state.groups[g];
+      double x = shifts[g];
+      if (response.zero || x == 0.0) continue;
+      value += at(response.linear[q], full) * x + at(response.quadratic[q], sub) * x * x;
+    }
+    for (const auto& coupling : state.couplings) {
+      if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
+        throw std::runtime_error(cell.cell + ": coupling names a group that does not exist");
+      value += at(coupling.product[q], sub) * shifts[coupling.first] * shifts[coupling.second];
+    }
+    values[q] = value;
+  }
+  return values;
+}
+
+// Derivative of one quantity of one state with respect to each group's shift.
+std::vector<double> state_slopes(const CellResult& cell, const StateTables& state, const Cursor& full,
+                                 const Cursor& sub, const std::vector<double>& shifts, int q) {
+  std::vector<double> slopes(cell.groups.size(), 0.0);
+  for (std::size_t g = 0; g < cell.groups.size(); ++g) {
+    const Sensitivity& response = state.groups[g];
+    if (response.zero) continue;
+    slopes[g] = at(response.linear[q], full) + 2.0 * at(response.quadratic[q], sub) * shifts[g];
+  }
+  for (const auto& coupling : state.couplings) {
+    if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
+      throw std::runtime_error(cell.cell + ": coupling names a group that does not exist");
+    double c = at(coupling.product[q], sub);
+    slopes[coupling.first] += c * shifts[coupling.second];
+    slopes[coupling.second] += c * shifts[coupling.first];
+  }
+  return slopes;
+}
+
+}  // namespace
+
+ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                    const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v) {
+  if (group_shifts_v.size() != cell.groups.size())
+    throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
+                             std::to_string(cell.groups.size()) + " groups");
+  if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
+  Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
+  Cursor sub = locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f);
+
+  // each group's fingers, their sigmas and width shares
+  std::vector<std::vector<std::pair<double, double>>> fingers(cell.groups.size());
+  std::size_t named = 0;
+  for (std::size_t g = 0; g < cell.groups.size(); ++g) {
+    const GroupInfo& group = cell.groups[g];
+    double total = 0.0;
+    for (double weight : group.weights) total += weight;
+    for (std::size_t k = 0; k < group.devices.size(); ++k) {
+      auto found = device_sigmas_v.find(group.devices[k]);
+      if (found == device_sigmas_v.end())
+        throw std::runtime_error(cell.cell + ": no threshold sigma given for transistor " + group.devices[k]);
+      if (!(found->second >= 0.0) || !std::isfinite(found->second))
+        throw std::runtime_error(cell.cell + ": threshold sigma of " + group.devices[k] + " is not a finite positive value");
+      fingers[g].push_back({found->second, group.weights[k] / total});
+      ++named;
+    }
+  }
+  if (named != device_sigmas_v.size()) throw std::runtime_error(cell.cell + ": threshold sigma given for an unknown transistor");
+
+  // the slowest state of each quantity carries the sigma
+  std::vector<ArcValues> values;
+  for (const auto& state : arc.states) values.push_back(state_values(cell, state, full, sub, group_shifts_v));
+  ArcValues sigma{};
+  for (int q = 0; q < quantity_count; ++q) {
+    std::size_t slowest = 0;
+    for (std::size_t k = 1; k < values.size(); ++k)
+      if (values[k][q] > values[slowest][q]) slowest = k;
+    std::vector<double> slopes = state_slopes(cell, arc.states[slowest], full, sub, group_shifts_v, q);
+    double variance = 0.0;
+    for (std::size_t g = 0; g < cell.groups.size(); ++g)
+      for (const auto& [device_sigma, share] : fingers[g]) {
+        double slope = slopes[g] * share;
+        variance += slope * slope * device_sigma * device_sigma;
+      }
+    sigma[q] = std::sqrt(variance);
+  }
+  return sigma;
+}
+
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v) {
   if (group_shifts_v.size() != cell.groups.size())
     throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
                              std::to_string(cell.groups.size()) + " groups");
   if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
+
   // the sensitivity grid shares the first and last point of each axis, so the range check of the full grid covers it
   Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
   Cursor sub = locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f);
@@ -227,22 +325,7 @@ ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew
   for (const auto& state : arc.states) {
     if (state.groups.size() != cell.groups.size())
       throw std::runtime_error(cell.cell + " " + arc.related + ": sensitivities do not match the groups");
-    ArcValues values;
-    for (int q = 0; q < quantity_count; ++q) {
-      double value = at(state.fresh[q], full);
-      for (std::size_t g = 0; g < cell.groups.size(); ++g) {
-        const Sensitivity& response = state.groups[g];
-        double x = group_shifts_v[g];
-        if (response.zero || x == 0.0) continue;
-        value += at(response.linear[q], full) * x + at(response.quadratic[q], sub) * x * x;
-      }
-      for (const auto& coupling : state.couplings) {
-        if (coupling.first >= group_shifts_v.size() || coupling.second >= group_shifts_v.size())
-          throw std::runtime_error(cell.cell + " " + arc.related + ": coupling names a group that does not exist");
-        value += at(coupling.product[q], sub) * group_shifts_v[coupling.first] * group_shifts_v[coupling.second];
-      }
-      values[q] = value;
-    }
+    ArcValues values = state_values(cell, state, full, sub, group_shifts_v);
     for (int q = 0; q < quantity_count; ++q)
       if (first || values[q] > worst[q]) worst[q] = values[q];
     first = false;
@@ -250,18 +333,30 @@ ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew
   return worst;
 }
 
-void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v) {
+void set_liberty_tables(CellResult& cell, const std::vector<double>& group_shifts_v,
+                        const std::map<std::string, double>& device_sigmas_v) {
   std::size_t rows = cell.slews_s.size(), columns = cell.loads_f.size();
   for (auto& arc : cell.arcs) {
-    std::array<Table, quantity_count> tables;
+    std::array<Table, quantity_count> tables, sigmas;
     for (auto& table : tables) table.assign(rows, std::vector<double>(columns));
+    for (auto& table : sigmas) table.assign(rows, std::vector<double>(columns));
     for (std::size_t i = 0; i < rows; ++i)
       for (std::size_t j = 0; j < columns; ++j) {
         ArcValues values = evaluate_arc(cell, arc, cell.slews_s[i], cell.loads_f[j], group_shifts_v);
         for (int q = 0; q < quantity_count; ++q) tables[q][i][j] = values[q];
+        if (device_sigmas_v.empty()) continue;
+        ArcValues sigma = sigma_arc(cell, arc, cell.slews_s[i], cell.loads_f[j], group_shifts_v, device_sigmas_v);
+        for (int q = 0; q < quantity_count; ++q) sigmas[q][i][j] = sigma[q];
       }
     arc.rise = {tables[delay_rise], tables[transition_rise]};
     arc.fall = {tables[delay_fall], tables[transition_fall]};
+    if (device_sigmas_v.empty()) {
+      arc.rise_sigma = {};
+      arc.fall_sigma = {};
+    } else {
+      arc.rise_sigma = {sigmas[delay_rise], sigmas[transition_rise]};
+      arc.fall_sigma = {sigmas[delay_fall], sigmas[transition_fall]};
+    }
   }
 }
 

@@ -24,9 +24,10 @@ std::string list(const std::vector<double>& values, double scale) {
 }
 
 void write_table(std::ostringstream& out, const std::string& group, const std::string& templ, const CellResult& cell,
-                 const Table& table, double time_unit, double cap_unit) {
+                 const Table& table, double time_unit, double cap_unit, bool sigma = false) {
   if (table.size() != cell.slews_s.size()) throw std::runtime_error(cell.cell + ": table rows differ from the slew axis");
   out << "        " << group << " (" << templ << ") {\n";
+  if (sigma) out << "          sigma_type : early_and_late;\n";
   out << "          index_1 (\"" << list(cell.slews_s, time_unit) << "\");\n";
   out << "          index_2 (\"" << list(cell.loads_f, cap_unit) << "\");\n";
   out << "          values ( \\\n";
@@ -148,6 +149,18 @@ std::string write_liberty(const LibraryContent& content) {
         write_table(out, "rise_transition", templ, cell, arc.rise.transition_s, time_unit, cap_unit);
         write_table(out, "cell_fall", templ, cell, arc.fall.delay_s, time_unit, cap_unit);
         write_table(out, "fall_transition", templ, cell, arc.fall.transition_s, time_unit, cap_unit);
+
+        // LVF: one sigma serves early and late
+        bool rise_sigma = !arc.rise_sigma.delay_s.empty(), fall_sigma = !arc.fall_sigma.delay_s.empty();
+        if (rise_sigma != fall_sigma) throw std::runtime_error(cell.cell + ": sigma tables for one edge only");
+        if (rise_sigma) {
+          write_table(out, "ocv_sigma_cell_rise", templ, cell, arc.rise_sigma.delay_s, time_unit, cap_unit, true);
+          write_table(out, "ocv_sigma_rise_transition", templ, cell, arc.rise_sigma.transition_s, time_unit, cap_unit,
+                      true);
+          write_table(out, "ocv_sigma_cell_fall", templ, cell, arc.fall_sigma.delay_s, time_unit, cap_unit, true);
+          write_table(out, "ocv_sigma_fall_transition", templ, cell, arc.fall_sigma.transition_s, time_unit, cap_unit,
+                      true);
+        }
         out << "      }\n";
       }
       out << "    }\n";

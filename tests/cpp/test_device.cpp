@@ -1,6 +1,8 @@
 // Alpha-power fit and device sweep tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <unistd.h>
 
 #include <cmath>
@@ -383,6 +385,12 @@ TEST_F(SweepFolder, MissingRawFails) {
 TEST(DeviceSizes, GroupsNand3ByFlavourAndSize) {
   jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
   kit.extracted = "tests/fixtures/netlist/{cell}.extracted.spice";
+
+  // nand3_2 alone, whatever else the kit file configures
+  kit.cells.erase(std::remove_if(kit.cells.begin(), kit.cells.end(),
+                                 [](const jiwear::CellConfig& cell) { return cell.name != "sky130_fd_sc_hd__nand3_2"; }),
+                  kit.cells.end());
+  ASSERT_EQ(kit.cells.size(), 1u);
   std::vector<DeviceSize> sizes = jiwear::device_sizes(kit);
   for (const auto& size : sizes)
     std::cout << "  " << size.model << " W " << size.width_nm << " nm L " << size.length_nm << " nm in "

@@ -61,3 +61,34 @@ def test_unknown_units_fail(tmp_path):
     library.write_text('library (odd) {\n  time_unit : "1fortnight";\n  capacitive_load_unit (1, pf);\n}\n')
     with pytest.raises(check.CheckError):
         check.library_units(library)
+
+
+def test_parse_dcalc_reads_sigma_figures():
+    text = (CASES / "dcalc_nand3_2_lvf.txt").read_text()
+    delay_sigma = check.parse_dcalc(text, "A", "Y", "Delay sigma(late)")
+    slew_sigma = check.parse_dcalc(text, "A", "Y", "Slew sigma(late)")
+    print(delay_sigma, slew_sigma)
+    # captured from the aged library at 1.5 ns and 278.4 fF
+    assert delay_sigma["rise"] == pytest.approx(0.015749)
+    assert delay_sigma["fall"] == pytest.approx(0.012866)
+    assert slew_sigma["rise"] == pytest.approx(0.013480)
+    with pytest.raises(check.CheckError):
+        check.parse_dcalc((CASES / "dcalc_nand3_2.txt").read_text(), "A", "Y", "Delay sigma(late)")
+
+
+def test_sigma_bound_catches_a_halved_and_a_doubled_table():
+    ps = 1e-12
+    assert check.judge_sigma(10 * ps, 10 * ps)[0]
+    assert not check.judge_sigma(5 * ps, 10 * ps)[0]
+    assert not check.judge_sigma(20 * ps, 10 * ps)[0]
+    assert check.judge_sigma(11.99 * ps, 10 * ps)[0] and not check.judge_sigma(12.01 * ps, 10 * ps)[0]
+    assert check.judge_sigma(8.01 * ps, 10 * ps)[0] and not check.judge_sigma(7.99 * ps, 10 * ps)[0]
+    with pytest.raises(check.CheckError):
+        check.judge_sigma(float("nan"), 10 * ps)
+
+
+def test_monte_carlo_table_without_sigma_fails(tmp_path):
+    table = tmp_path / "mc.csv"
+    table.write_text("cell,quantity\nc,cell_rise\n")
+    with pytest.raises(check.CheckError):
+        check.monte_carlo_rows(table)

@@ -2,7 +2,7 @@
 
 jiwear characterises standard cells fresh and after bias temperature instability (BTI) ageing. It runs ngspice on the cells' extracted netlists, applies each transistor's threshold shift through a DC source in series with its gate, and writes Liberty that OpenSTA and Yosys read. The shifts follow the atomistic trap-based (AT-B) model of *Timing Analysis Considering Process Corner Model and BTI Variability* (Yabuuchi and Kobayashi, section 2.1), driven by a stress duty factor (DF) and a stress time.
 
-The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` and `sky130_fd_sc_hd__o21ai_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew with each transistor's shift. What the specification asks for and is not built yet, the plus and minus 3 sigma figures among it, is listed in `signoff/pending`.
+The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` and `sky130_fd_sc_hd__o21ai_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
 
 The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term.
 
@@ -27,11 +27,14 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
 | aged minus fresh delay at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
 | aged minus fresh delay of nand3_2 A to Y at its largest slew and load, at DF 0, 0.5 and 1 after 10⁸ s, where either shift exceeds 5 ps | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
+| delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, seed 20261219 | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
+| aged minus fresh delay, and the aged delay and slew sigma, read by OpenSTA from the written libraries on nand3_2 A to Y | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
+| 5 ps maximum step | the same point at 1 ps | 0.1 ps | `make checks` (`jiwear step-check`) |
 | device shift slope | the fitted Vth moves by the series source's value | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
 
-The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), and the DF-and-time check `reports/sky130hd/duty_time.csv`. Both are remade by `make checks`.
+The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo_*.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it.
 
@@ -47,7 +50,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time |
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
-| `jiwear unseen ...`, `jiwear duty-time ...` | the accuracy checks of the arc model (see Checks) |
+| `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check ...` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, against one direct ngspice run |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
@@ -77,6 +80,8 @@ The transistors are grouped into the parallel fingers of one device (one type, o
     q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g²] + Σ_pairs c_gh(S, C)·x_g·x_h
 
 where x_g is the width-weighted mean shift of group g. The curvature b and the coupling c come from the sensitivity grid. The slope a of a group on the related pin comes from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated, and read from every other point it missed there by up to the whole bound of the aged-minus-fresh check. Other groups take their slope from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
+
+Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`.
 
 Pin capacitance is the charge into the pin over the swing at the first grid point.
 
