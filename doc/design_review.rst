@@ -45,7 +45,7 @@ First review
      - medium
      - sg13g2_inv_1 fall at 3 fF has a delay sigma of about 0.49 ps, under the 0.5 ps floor, so a sigma of 0 or twice the true one passes. A 100-sample sigma has a 7.1% standard error.
      - The Monte Carlo runs at the largest slew and load of named arcs with a delay sigma of at least 2.5 ps, and fails if its point drops below that.
-     - ``check:monte-carlo`` (not built yet)
+     - ``jiwear monte-carlo`` in ``make checks`` at the largest slew and load of nand3_2 A to Y and o21ai_1 A1 to Y, which fails on a model delay sigma under 2.5 ps; its tests fail a halved and a doubled sigma (``tests/cpp/test_checks.cpp``)
    * - 6
      - Table 4 does not fix tau_cl, and a free fit made an unstressed device shift by 7 mV.
      - medium
@@ -85,8 +85,8 @@ Each case was run as the shortest simulation that shows it, where the part exist
    * - 2
      - No check sees whether the written aged Liberty holds the right ageing.
      - Not simulated. On nand3_2 the aged library moves delay by 4 to 7% over most of the table, while signoff's arcs check allows 5% on each corner, so a wrong shift in the written tables can pass it.
-     - Still open and listed as ``check:liberty-ageing``: aged minus fresh read by OpenSTA from both written libraries on named arcs, against ngspice with the reference's shifts, within 10% or 0.5 ps.
+     - Fixed. ``scripts/check_liberty_ageing.py`` reads nand3_2 A to Y from both written libraries with OpenSTA at the largest slew and load and holds their difference to the DF 0.5 ngspice runs of the DF-and-time check, within 10% or 0.5 ps (``make checks``).
    * - 3
      - Slew sigma and the Liberty sigma tables have no reference.
-     - Not simulated, because no sigma is computed yet.
-     - Not built yet, and listed as ``check:sigma-tables``: slew sigma measured in the Monte Carlo runs, and the sigma tables read from the written Liberty compared with them at points where the 20% term governs.
+     - The Monte Carlo of nand3_2 A to Y and o21ai_1 A1 to Y measures the slew sigma with the delay sigma, and every sigma the calculator gives there lies within 20% (``reports/sky130hd/README.md``).
+     - Fixed. ``jiwear monte-carlo`` compares slew sigma as well as delay sigma, and ``scripts/check_liberty_ageing.py`` reads the delay and slew sigma of the aged library through OpenSTA and holds them to the Monte Carlo, within 20% or 0.5 ps (``make checks``).

@@ -40,7 +40,7 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.toml` re-simulates the written libraries in ngspice, reads them with OpenSTA and Yosys, compares the fresh corner with the kit's own tables and holds the committed samples to the rebuilt ones. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
+The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.toml` re-simulates the written libraries in ngspice, reads them with OpenSTA and Yosys, compares the fresh corner with the kit's own tables, holds the committed samples to the rebuilt ones and plants the faults of `tests/faults/` in copies of the project. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `signoff/sg13g2.toml` is written, but CI does not run it until the SG13G2 libraries exist.
 
 ## Commands
 
