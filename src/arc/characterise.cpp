@@ -637,6 +637,14 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   result.worst_between_points_pct = miss.pct;
   result.worst_between_points_ps = miss.ps;
 
+  // a quantity's change from the fresh run to a shifted run at one point
+  auto change = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
+    return results.at({a, Point{slew, load, set}}).*fields[q] - results.at({a, Point{slew, load, 0}}).*fields[q];
+  };
+  std::vector<double> sub_slew_axis, sub_load_axis;
+  for (std::size_t i : sub_slews) sub_slew_axis.push_back(grid.slews[i]);
+  for (std::size_t j : sub_loads) sub_load_axis.push_back(grid.loads[j]);
+
   // arcs with their side states, fresh tables and per-group responses
   std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> arc_states;
   for (std::size_t a = 0; a < arcs.size(); ++a) arc_states[{arcs[a].related, arcs[a].output}].push_back(a);
@@ -659,31 +667,20 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
         response.zero = !active[a][g];
         if (!response.zero) {
           for (int q = 0; q < quantity_count; ++q) {
-            // curvature on the sensitivity grid through both steps
+            // curvature and slope on the sensitivity grid, through both steps
             response.quadratic[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
-            for (std::size_t i = 0; i < sub_slews.size(); ++i)
-              for (std::size_t j = 0; j < sub_loads.size(); ++j) {
-                double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
-                double first = results.at({a, Point{slew, load, set_of(g, 0)}}).*fields[q] - base;
-                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
-                response.quadratic[q][i][j] = quadratic_through(first, second, steps[0]).second;
-              }
-
-            // slope at every grid point: from its own 80 mV run on the related pin, else read from the sensitivity grid
-            response.linear[q].assign(grid.slews.size(), std::vector<double>(grid.loads.size()));
-            std::vector<double> sub_slew_axis, sub_load_axis;
-            for (std::size_t i : sub_slews) sub_slew_axis.push_back(grid.slews[i]);
-            for (std::size_t j : sub_loads) sub_load_axis.push_back(grid.loads[j]);
             Table sub_linear(sub_slews.size(), std::vector<double>(sub_loads.size()));
             for (std::size_t i = 0; i < sub_slews.size(); ++i)
               for (std::size_t j = 0; j < sub_loads.size(); ++j) {
                 double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
-                double first = results.at({a, Point{slew, load, set_of(g, 0)}}).*fields[q] - base;
-                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
-                sub_linear[i][j] = quadratic_through(first, second, steps[0]).first;
+                auto [linear, quadratic] = quadratic_through(change(a, slew, load, set_of(g, 0), q),
+                                                             change(a, slew, load, set_of(g, 1), q), steps[0]);
+                sub_linear[i][j] = linear;
+                response.quadratic[q][i][j] = quadratic;
               }
+
+            // slope at every grid point: from its own 80 mV run on the related pin, else read from the sensitivity grid
+            response.linear[q].assign(grid.slews.size(), std::vector<double>(grid.loads.size()));
             for (std::size_t i = 0; i < grid.slews.size(); ++i)
               for (std::size_t j = 0; j < grid.loads.size(); ++j) {
                 double slew = grid.slews[i], load = grid.loads[j];
@@ -691,11 +688,9 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
                   response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
                   continue;
                 }
-                double base = results.at({a, Point{slew, load, 0}}).*fields[q];
-                double second = results.at({a, Point{slew, load, set_of(g, 1)}}).*fields[q] - base;
                 double curvature = interpolate(sub_slew_axis, sub_load_axis, response.quadratic[q], slew, load);
                 double x = steps[1];
-                response.linear[q][i][j] = (second - curvature * x * x) / x;
+                response.linear[q][i][j] = (change(a, slew, load, set_of(g, 1), q) - curvature * x * x) / x;
               }
           }
         }
@@ -712,13 +707,10 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
           for (std::size_t i = 0; i < sub_slews.size(); ++i)
             for (std::size_t j = 0; j < sub_loads.size(); ++j) {
               double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-              double base = results.at({a, Point{slew, load, 0}}).*fields[q];
               double excess[2];
-              for (int step = 0; step < 2; ++step) {
-                double own = results.at({a, Point{slew, load, set_of(g, step)}}).*fields[q] +
-                             results.at({a, Point{slew, load, set_of(h, step)}}).*fields[q] - 2.0 * base;
-                excess[step] = results.at({a, Point{slew, load, pair_set_of(p, step)}}).*fields[q] - base - own;
-              }
+              for (int step = 0; step < 2; ++step)
+                excess[step] = change(a, slew, load, pair_set_of(p, step), q) -
+                               change(a, slew, load, set_of(g, step), q) - change(a, slew, load, set_of(h, step), q);
               coupling.product[q][i][j] = coupling_through(excess[0], excess[1], steps[0]);
             }
         }

@@ -218,6 +218,17 @@ void check_model(const CellResult& cell) {
 
 namespace {
 
+// Checks a query against the model and finds its place on the full and the sensitivity grid.
+std::pair<Cursor, Cursor> locate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                                     const std::vector<double>& group_shifts_v) {
+  if (group_shifts_v.size() != cell.groups.size())
+    throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
+                             std::to_string(cell.groups.size()) + " groups");
+  if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
+  return {locate(cell.slews_s, cell.loads_f, slew_s, load_f),
+          locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f)};
+}
+
 // Value of every quantity of one state at a located point.
 ArcValues state_values(const CellResult& cell, const StateTables& state, const Cursor& full, const Cursor& sub,
                        const std::vector<double>& shifts) {
@@ -263,12 +274,7 @@ std::vector<double> state_slopes(const CellResult& cell, const StateTables& stat
 
 ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                     const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v) {
-  if (group_shifts_v.size() != cell.groups.size())
-    throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
-                             std::to_string(cell.groups.size()) + " groups");
-  if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
-  Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
-  Cursor sub = locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f);
+  auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
 
   // each group's fingers, their sigmas and width shares
   std::vector<std::vector<std::pair<double, double>>> fingers(cell.groups.size());
@@ -311,14 +317,7 @@ ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s,
 
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v) {
-  if (group_shifts_v.size() != cell.groups.size())
-    throw std::runtime_error(cell.cell + ": " + std::to_string(group_shifts_v.size()) + " group shifts for " +
-                             std::to_string(cell.groups.size()) + " groups");
-  if (arc.states.empty()) throw std::runtime_error(cell.cell + " " + arc.related + ": arc without a state");
-
-  // the sensitivity grid shares the first and last point of each axis, so the range check of the full grid covers it
-  Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
-  Cursor sub = locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f);
+  auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
 
   ArcValues worst{};
   bool first = true;

@@ -1,6 +1,8 @@
 // Arc model tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <array>
 #include <cmath>
 #include <fstream>
@@ -19,6 +21,8 @@
 #include "jiwear/netlist.hpp"
 
 namespace {
+
+using jiwear::testing::any_failure_of;
 
 using jiwear::ArcResult;
 using jiwear::ArcValues;
@@ -42,19 +46,8 @@ const char* const kQuantityNames[quantity_count] = {"delay_rise", "transition_ri
 constexpr double ps = 1e-12;
 constexpr double fF = 1e-15;
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::exception& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
 
-void expect_contains(const std::string& message, const std::string& part) {
-  EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-}
+using jiwear::testing::expect_contains;
 
 // Vth and supply of the tt fits file, which came from `jiwear devices`
 struct FitsFacts {
@@ -107,7 +100,7 @@ TEST(QuadraticThrough, StepThatIsNotPositiveThrows) {
   for (double step : {0.0, -1e-9, -0.04, std::numeric_limits<double>::quiet_NaN()}) {
     SCOPED_TRACE(step);
     EXPECT_THROW(jiwear::quadratic_through(5.6 * ps, 12.8 * ps, step), std::invalid_argument);
-    std::cout << "  step " << step << " V: " << failure_of([&] { jiwear::quadratic_through(5.6 * ps, 12.8 * ps, step); })
+    std::cout << "  step " << step << " V: " << any_failure_of([&] { jiwear::quadratic_through(5.6 * ps, 12.8 * ps, step); })
               << std::endl;
   }
 }
@@ -203,7 +196,7 @@ TEST(TransistorGroups, FitsLackingAFlavourOrSizeThrow) {
   jiwear::Subcircuit cell = jiwear::read_subcircuit(kNand3Netlist, kNand3, kFlavours, jiwear::LengthUnit::micrometre);
   for (const std::string name : {"fits_without_pmos.json", "fits_pmos_width_past.json"}) {
     SCOPED_TRACE(name);
-    std::string message = failure_of([&] { jiwear::transistor_groups(cell, kCases + name); });
+    std::string message = any_failure_of([&] { jiwear::transistor_groups(cell, kCases + name); });
     std::cout << "  " << name << ": " << message << std::endl;
     expect_contains(message, "sky130_fd_pr__pfet_01v8_hvt");
     expect_contains(message, "X1");
@@ -293,14 +286,14 @@ TEST(GroupShifts, ShiftUpToVddMinusVth) {
   EXPECT_NEAR(shifts[1], pmos_room - margin, 1e-12);
 
   // refuse the nmos group 1 uV past
-  std::string message = failure_of([&] { jiwear::group_shifts(cell, shifts_of(nmos_room + margin, 0.0)); });
+  std::string message = any_failure_of([&] { jiwear::group_shifts(cell, shifts_of(nmos_room + margin, 0.0)); });
   std::cout << "  nmos 1 uV past: " << message << std::endl;
   expect_contains(message, "X0+X1");
   expect_contains(message, "1800 mV");
   expect_contains(message, "759.742 mV");
 
   // refuse the pmos group 1 uV past, with the nmos group at the same shift well inside its headroom
-  message = failure_of([&] { jiwear::group_shifts(cell, shifts_of(pmos_room + margin, pmos_room + margin)); });
+  message = any_failure_of([&] { jiwear::group_shifts(cell, shifts_of(pmos_room + margin, pmos_room + margin)); });
   std::cout << "  pmos 1 uV past: " << message << std::endl;
   expect_contains(message, "X2+X3");
   expect_contains(message, "865.648 mV");
@@ -309,10 +302,10 @@ TEST(GroupShifts, ShiftUpToVddMinusVth) {
 
 TEST(GroupShifts, MissingOrUnknownTransistorThrows) {
   CellResult cell = finger_cell().cell;
-  std::string message = failure_of([&] { jiwear::group_shifts(cell, {{"X0", 0.01}, {"X1", 0.01}, {"X2", 0.01}}); });
+  std::string message = any_failure_of([&] { jiwear::group_shifts(cell, {{"X0", 0.01}, {"X1", 0.01}, {"X2", 0.01}}); });
   std::cout << "  without X3: " << message << std::endl;
   expect_contains(message, "X3");
-  message = failure_of(
+  message = any_failure_of(
       [&] { jiwear::group_shifts(cell, {{"X0", 0.01}, {"X1", 0.01}, {"X2", 0.01}, {"X3", 0.01}, {"X4", 0.01}}); });
   std::cout << "  with X4: " << message << std::endl;
   expect_contains(message, "X4");
@@ -570,7 +563,7 @@ TEST(EvaluateArc, CouplingAddsTheProductTerm) {
   EXPECT_NO_THROW(jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts));
   cell.arcs[0].states[0].couplings[0].second = 3;
   std::cout << "  coupling to group 3: "
-            << failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
+            << any_failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
             << std::endl;
 }
 
@@ -630,13 +623,13 @@ TEST(EvaluateArc, OutsideTheAxesThrows) {
                              Probe{"load above", 50 * ps, kLoads.back() * (1 + past)}}) {
     SCOPED_TRACE(probe.label);
     std::string message =
-        failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], probe.slew, probe.load, kShifts); });
+        any_failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], probe.slew, probe.load, kShifts); });
     std::cout << "  " << probe.label << ": " << message << std::endl;
   }
 
   // refuse it with zero shifts too
   std::string message =
-      failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kSlews.back() * (1 + past), 5 * fF, {0, 0, 0}); });
+      any_failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kSlews.back() * (1 + past), 5 * fF, {0, 0, 0}); });
   std::cout << "  slew above, no shift: " << message << std::endl;
 }
 
@@ -644,7 +637,7 @@ TEST(EvaluateArc, WrongShiftCountOrResponsesThrow) {
   CellResult cell = model_cell({low_state(), high_state()});
   for (const std::vector<double>& shifts : {std::vector<double>{0.03, 0.05}, std::vector<double>{0.03, 0.05, 0.04, 0.01},
                                             std::vector<double>{}}) {
-    std::string message = failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, shifts); });
+    std::string message = any_failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, shifts); });
     std::cout << "  " << shifts.size() << " shifts: " << message << std::endl;
     expect_contains(message, std::to_string(shifts.size()) + " group shifts for 3 groups");
   }
@@ -652,19 +645,19 @@ TEST(EvaluateArc, WrongShiftCountOrResponsesThrow) {
   CellResult short_state = cell;
   short_state.arcs[0].states[1].groups.pop_back();
   std::cout << "  state with two responses: "
-            << failure_of([&] { jiwear::evaluate_arc(short_state, short_state.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
+            << any_failure_of([&] { jiwear::evaluate_arc(short_state, short_state.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
             << std::endl;
 
   CellResult no_state = cell;
   no_state.arcs[0].states.clear();
   std::cout << "  arc without a state: "
-            << failure_of([&] { jiwear::evaluate_arc(no_state, no_state.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
+            << any_failure_of([&] { jiwear::evaluate_arc(no_state, no_state.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
             << std::endl;
 
   CellResult bad_index = cell;
   bad_index.sensitivity_loads = {0, 3};
   std::cout << "  sensitivity load index 3: "
-            << failure_of([&] { jiwear::evaluate_arc(bad_index, bad_index.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
+            << any_failure_of([&] { jiwear::evaluate_arc(bad_index, bad_index.arcs[0], kProbeSlew, kProbeLoad, kShifts); })
             << std::endl;
 }
 
@@ -714,7 +707,7 @@ TEST(SetLibertyTables, ShiftedTablesMatchTheModelAtGridPoints) {
   EXPECT_NEAR(arc.rise.delay_s[1][1], 46.396 * ps, 1e-9 * ps);
 
   // refuse a shift vector of the wrong length
-  std::cout << "  two shifts: " << failure_of([&] { jiwear::set_liberty_tables(cell, {0.03, 0.05}); }) << std::endl;
+  std::cout << "  two shifts: " << any_failure_of([&] { jiwear::set_liberty_tables(cell, {0.03, 0.05}); }) << std::endl;
 }
 
 // Result file
@@ -795,19 +788,19 @@ TEST(ModelJson, WrongResponseCountThrows) {
 
   nlohmann::json broken = full;
   broken["arcs"][0]["states"][1]["groups"].erase(2);
-  std::string message = failure_of([&] { jiwear::cell_result_from_json(broken); });
+  std::string message = any_failure_of([&] { jiwear::cell_result_from_json(broken); });
   std::cout << "  two responses: " << message << std::endl;
   expect_contains(message, "2 group responses for 3 groups");
 
   broken = full;
   broken["arcs"][0]["states"][0]["groups"].push_back({{"zero", true}});
-  message = failure_of([&] { jiwear::cell_result_from_json(broken); });
+  message = any_failure_of([&] { jiwear::cell_result_from_json(broken); });
   std::cout << "  four responses: " << message << std::endl;
   expect_contains(message, "4 group responses for 3 groups");
 
   broken = full;
   broken["groups"].erase(0);
-  message = failure_of([&] { jiwear::cell_result_from_json(broken); });
+  message = any_failure_of([&] { jiwear::cell_result_from_json(broken); });
   std::cout << "  two groups: " << message << std::endl;
   expect_contains(message, "3 group responses for 2 groups");
 }
@@ -844,7 +837,7 @@ TEST(ModelJson, MissingOrGarbledKeyThrows) {
     SCOPED_TRACE(cut.label);
     nlohmann::json broken = full;
     cut.apply(broken);
-    std::cout << "  " << cut.label << ": " << failure_of([&] { jiwear::cell_result_from_json(broken); }) << std::endl;
+    std::cout << "  " << cut.label << ": " << any_failure_of([&] { jiwear::cell_result_from_json(broken); }) << std::endl;
   }
 }
 

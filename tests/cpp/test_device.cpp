@@ -1,6 +1,8 @@
 // Alpha-power fit and device sweep tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <algorithm>
 
 #include <unistd.h>
@@ -31,19 +33,9 @@ using jiwear::fit_alpha_power;
 const std::string kRoot = JIWEAR_SOURCE_DIR;
 const double kWidthOverLength = 650.0 / 150.0;
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
-void expect_contains(const std::string& message, const std::string& part) {
-  EXPECT_NE(message.find(part), std::string::npos) << "'" << part << "' not in: " << message;
-}
+using jiwear::testing::expect_contains;
 
 struct Law {
   double vth, alpha, k;

@@ -1,6 +1,8 @@
 // Table interpolation tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <functional>
 #include <iostream>
 #include <stdexcept>
@@ -19,15 +21,7 @@ const std::vector<double> kSlews{10e-12, 20e-12, 40e-12};
 const std::vector<double> kLoads{1e-15, 2e-15, 5e-15};
 const Table kTable{{1.0, 3.0, 8.0}, {2.0, 7.0, 11.0}, {5.0, 6.0, 20.0}};
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
 TEST(Interpolate, GridPointsReturnTableValues) {
   for (std::size_t i = 0; i < kSlews.size(); ++i)

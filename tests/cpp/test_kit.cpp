@@ -1,6 +1,8 @@
 // Kit and limits reader tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <cstdlib>
 #include <functional>
 #include <iostream>
@@ -29,15 +31,7 @@ std::string pdk_root() {
   return root;
 }
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
 TEST(ReadKit, Sky130hd) {
   Kit kit = read_kit(kRoot + "/kits/sky130hd.toml", kRoot);

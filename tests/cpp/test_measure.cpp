@@ -1,6 +1,8 @@
 // Waveform and edge measurement tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <unistd.h>
 
 #include <cmath>
@@ -45,15 +47,7 @@ class RawFile : public ::testing::Test {
   fs::path folder;
 };
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
 // Rises 0 -> 1.2 over 1..2, sags to 1.0 at 3, falls to 0.2 at 4
 const std::vector<double> kTime{0.0, 1.0, 2.0, 3.0, 4.0};

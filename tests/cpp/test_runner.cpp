@@ -1,6 +1,8 @@
 // Deck template and ngspice job pool tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <stdlib.h>
 #include <unistd.h>
 
@@ -24,15 +26,7 @@ using jiwear::spice::read_raw;
 using jiwear::spice::run_jobs;
 using jiwear::spice::transient_count;
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
 TEST(FillTemplate, ReplacesEveryKey) {
   std::string text = fill_template("R{{name}} {{a}} {{b}} 1k\n* {{name}} again\n",

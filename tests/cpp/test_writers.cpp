@@ -1,6 +1,8 @@
 // Shifted netlist, Liberty and result file writer tests
 #include <gtest/gtest.h>
 
+#include "support.hpp"
+
 #include <unistd.h>
 
 #include <cmath>
@@ -39,15 +41,7 @@ const std::string kHeader = kRoot + "/tests/fixtures/liberty/sky130_fd_sc_hd__tt
 const std::vector<jiwear::Flavour> kFlavours{{"sky130_fd_pr__nfet_01v8", DeviceType::nmos},
                                              {"sky130_fd_pr__pfet_01v8_hvt", DeviceType::pmos}};
 
-std::string failure_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no error was raised";
-  return "";
-}
+using jiwear::testing::failure_of;
 
 std::string slurp(const fs::path& path) {
   std::ifstream file(path);
