@@ -22,6 +22,8 @@
 
 namespace {
 
+using jiwear::testing::expect_same_result;
+
 using jiwear::testing::any_failure_of;
 
 using jiwear::ArcResult;
@@ -712,59 +714,6 @@ TEST(SetLibertyTables, ShiftedTablesMatchTheModelAtGridPoints) {
 
 // Result file
 
-void expect_same_model(const CellResult& a, const CellResult& b) {
-  EXPECT_EQ(a.vdd, b.vdd);
-  EXPECT_EQ(a.slews_s, b.slews_s);
-  EXPECT_EQ(a.loads_f, b.loads_f);
-  EXPECT_EQ(a.sensitivity_slews, b.sensitivity_slews);
-  EXPECT_EQ(a.sensitivity_loads, b.sensitivity_loads);
-  ASSERT_EQ(a.groups.size(), b.groups.size());
-  for (std::size_t g = 0; g < a.groups.size(); ++g) {
-    SCOPED_TRACE(a.groups[g].name);
-    EXPECT_EQ(a.groups[g].name, b.groups[g].name);
-    EXPECT_EQ(a.groups[g].type, b.groups[g].type);
-    EXPECT_EQ(a.groups[g].gate, b.groups[g].gate);
-    EXPECT_EQ(a.groups[g].devices, b.groups[g].devices);
-    EXPECT_EQ(a.groups[g].weights, b.groups[g].weights);
-    EXPECT_EQ(a.groups[g].model, b.groups[g].model);
-    EXPECT_EQ(a.groups[g].length_nm, b.groups[g].length_nm);
-    EXPECT_EQ(a.groups[g].width_nm, b.groups[g].width_nm);
-    EXPECT_EQ(a.groups[g].vth_v, b.groups[g].vth_v);
-  }
-  ASSERT_EQ(a.arcs.size(), b.arcs.size());
-  for (std::size_t k = 0; k < a.arcs.size(); ++k) {
-    const ArcResult& x = a.arcs[k];
-    const ArcResult& y = b.arcs[k];
-    EXPECT_EQ(x.related, y.related);
-    EXPECT_EQ(x.output, y.output);
-    EXPECT_EQ(x.sense, y.sense);
-    EXPECT_EQ(x.rise.delay_s, y.rise.delay_s);
-    EXPECT_EQ(x.rise.transition_s, y.rise.transition_s);
-    EXPECT_EQ(x.fall.delay_s, y.fall.delay_s);
-    EXPECT_EQ(x.fall.transition_s, y.fall.transition_s);
-    ASSERT_EQ(x.states.size(), y.states.size());
-    for (std::size_t s = 0; s < x.states.size(); ++s) {
-      EXPECT_EQ(x.states[s].side, y.states[s].side);
-      EXPECT_EQ(x.states[s].positive, y.states[s].positive);
-      EXPECT_EQ(x.states[s].fresh, y.states[s].fresh);
-      ASSERT_EQ(x.states[s].groups.size(), y.states[s].groups.size());
-      for (std::size_t g = 0; g < x.states[s].groups.size(); ++g) {
-        const Sensitivity& before = x.states[s].groups[g];
-        const Sensitivity& after = y.states[s].groups[g];
-        EXPECT_EQ(before.zero, after.zero) << "state " << s << " group " << g;
-        if (before.zero) continue;
-        EXPECT_EQ(before.linear, after.linear) << "state " << s << " group " << g;
-        EXPECT_EQ(before.quadratic, after.quadratic) << "state " << s << " group " << g;
-      }
-      ASSERT_EQ(x.states[s].couplings.size(), y.states[s].couplings.size());
-      for (std::size_t c = 0; c < x.states[s].couplings.size(); ++c) {
-        EXPECT_EQ(x.states[s].couplings[c].first, y.states[s].couplings[c].first);
-        EXPECT_EQ(x.states[s].couplings[c].second, y.states[s].couplings[c].second);
-        EXPECT_EQ(x.states[s].couplings[c].product, y.states[s].couplings[c].product);
-      }
-    }
-  }
-}
 
 TEST(ModelJson, RoundTripKeepsGroupsAndStates) {
   CellResult original = model_cell({low_state(), high_state()});
@@ -774,7 +723,7 @@ TEST(ModelJson, RoundTripKeepsGroupsAndStates) {
   std::cout << "  " << text.size() << " characters, " << back.groups.size() << " groups, "
             << back.arcs[0].states.size() << " states, " << back.arcs[0].states[0].couplings.size() << " coupling"
             << std::endl;
-  expect_same_model(original, back);
+  expect_same_result(original, back);
 
   ArcValues values = jiwear::evaluate_arc(back, back.arcs[0], kProbeSlew, kProbeLoad, kShifts);
   print_values("read back at 70 ps, 10 fF", values);

@@ -250,21 +250,15 @@ TEST(ShiftSlope, BoundIsTwoPercent) {
 
 // Sweep folders written here, in the layout and raw format of the device deck
 
-class SweepFolder : public ::testing::Test {
+class SweepFolder : public jiwear::testing::FolderTest {
  protected:
+  SweepFolder() : FolderTest("jiwear_device_") {}
   void SetUp() override {
-    std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    folder = fs::temp_directory_path() / ("jiwear_device_" + test + "_" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    FolderTest::SetUp();
     corner.name = "tt";
     corner.process = "tt";
     corner.vdd = 1.8;
     corner.temp = 25;
-  }
-  void TearDown() override {
-    if (HasFailure()) std::cout << "  kept " << folder.string() << std::endl;
-    else fs::remove_all(folder);
   }
 
   static std::string text(double value) {
@@ -305,7 +299,6 @@ class SweepFolder : public ::testing::Test {
     return (folder / "deck.sp").string() + ", log " + (folder / "deck.log").string();
   }
 
-  fs::path folder;
   jiwear::CornerConfig corner;
 };
 

@@ -32,19 +32,9 @@ using jiwear::spice::value_at;
 using jiwear::spice::Waveform;
 
 // Own folder per test and process, because ctest may run tests side by side
-class RawFile : public ::testing::Test {
+class RawFile : public jiwear::testing::FolderTest {
  protected:
-  void SetUp() override {
-    std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    folder = fs::temp_directory_path() / ("jiwear_measure_" + test + "_" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-  }
-  void TearDown() override {
-    if (HasFailure()) std::cout << "  kept " << folder.string() << std::endl;
-    else fs::remove_all(folder);
-  }
-  fs::path folder;
+  RawFile() : FolderTest("jiwear_measure_") {}
 };
 
 using jiwear::testing::failure_of;

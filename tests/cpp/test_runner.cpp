@@ -55,25 +55,18 @@ TEST(FillTemplate, UnclosedBracesThrow) {
 }
 
 // Tiny decks without kit models, each in its own folder
-class RunnerFolder : public ::testing::Test {
+class RunnerFolder : public jiwear::testing::FolderTest {
  protected:
+  RunnerFolder() : FolderTest("jiwear_runner_") {}
   void SetUp() override {
-    std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    folder = fs::temp_directory_path() / ("jiwear_runner_" + test + "_" + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
+    FolderTest::SetUp();
     spiceinit = (folder / "spinit").string();
     std::ofstream init(spiceinit);
     init << "* empty ngspice start-up file\n";
   }
-  void TearDown() override {
-    if (HasFailure()) std::cout << "  kept " << folder.string() << std::endl;
-    else fs::remove_all(folder);
-  }
 
   std::string run_folder(const std::string& name) const { return (folder / name).string(); }
 
-  fs::path folder;
   std::string spiceinit;
 };
 
