@@ -34,9 +34,11 @@ devices: build
 	for pair in $(DEVICE_CORNERS); do kit=$${pair%%:*}; corner=$${pair##*:}; \
 	  $(BUILD)/jiwear devices --kit kits/$$kit.toml --corner $$corner --out build/devices/$${kit}_$$corner.json \
 	    --workers $(WORKERS) || exit 1; done
-	$(PYTHON) scripts/report_devices.py --out reports/devices.md $(foreach pair,$(DEVICE_CORNERS),build/devices/$(subst :,_,$(pair)).json)
+	$(PYTHON) scripts/report_devices.py --out reports/devices.md --commit "$$(git describe --always --dirty --abbrev=12 2>/dev/null || echo 'unknown, not a git checkout')" \
+	  $(foreach pair,$(DEVICE_CORNERS),build/devices/$(subst :,_,$(pair)).json)
 
-# project checks that signoff does not make: the shift table and the chi-square p-value
+# project checks that signoff does not make: shift tables, chi-square p-value, time step, unseen points, DF and time,
+# Monte Carlo sigma and the ageing and sigma that OpenSTA reads from the written libraries
 checks: build
 	mkdir -p build/checks
 	$(PYTHON) scripts/check_shift_table.py --jiwear $(BUILD)/jiwear --cell sky130_fd_sc_hd__nand3_2 --work build/checks/shift_table
@@ -61,7 +63,7 @@ checks: build
 	  --samples 100 --seed 20261219 --duty 0.5 --time 1e8 --csv reports/sky130hd/monte_carlo_o21ai_1.csv --workers $(WORKERS)
 	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
-	  --related A --output Y --reference reports/sky130hd/duty_time.csv --label "DF 0.5 after 1e+08 s" \
+	  --related A --output Y --reference reports/sky130hd/duty_time.csv --duty 0.5 --time 1e8 \
 	  --monte-carlo reports/sky130hd/monte_carlo_nand3_2.csv
 
 signoff:

@@ -53,6 +53,27 @@ const char* usage =
     "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
     "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
 
+// Every number on the command line is read here, so a bad value names its flag.
+double parse_number(const std::string& text, const std::string& flag) {
+  std::size_t used = 0;
+  double value = 0.0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size() || !std::isfinite(value))
+    throw std::invalid_argument(flag + " is not a finite number: '" + text + "'");
+  return value;
+}
+
+std::size_t parse_count(const std::string& text, const std::string& flag) {
+  double value = parse_number(text, flag);
+  if (!(value >= 1.0) || value != std::floor(value) || value > 1e9)
+    throw std::invalid_argument(flag + " must be a whole number from 1, got '" + text + "'");
+  return static_cast<std::size_t>(value);
+}
+
 struct Arguments {
   std::map<std::string, std::vector<std::string>> values;
 
@@ -77,6 +98,14 @@ struct Arguments {
     auto found = values.find(key);
     return found == values.end() ? std::vector<std::string>{} : found->second;
   }
+  double number(const std::string& key) const { return parse_number(need(key), "--" + key); }
+  std::size_t count(const std::string& key) const { return parse_count(need(key), "--" + key); }
+  int workers() const {
+    if (!values.count("workers")) return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+    std::size_t workers = count("workers");
+    if (workers > 4096) throw std::invalid_argument("--workers must be at most 4096, got '" + need("workers") + "'");
+    return static_cast<int>(workers);
+  }
   void allow(const std::vector<std::string>& keys) const {
     for (const auto& [key, value] : values) {
       bool known = false;
@@ -86,39 +115,6 @@ struct Arguments {
   }
 };
 
-double parse_number(const std::string& text, const std::string& what) {
-  std::size_t used = 0;
-  double value;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    throw std::invalid_argument(what + " is not a number: '" + text + "'");
-  }
-  if (used != text.size()) throw std::invalid_argument(what + " is not a number: '" + text + "'");
-  return value;
-}
-
-struct ShiftRow {
-  const Transistor* device;
-  DeviceStress stress;
-  bti::ShiftMoments moments;
-};
-
-std::vector<ShiftRow> shift_table(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit, double duty,
-                                  double time_s) {
-  std::vector<DeviceStress> stresses = device_stress(subcircuit, kit.supplies, cell.inputs, duty);
-  bti::TrapParameters parameters = bti::default_parameters();
-  std::vector<ShiftRow> rows;
-  for (const auto& device : subcircuit.transistors) {
-    const DeviceStress* stress = nullptr;
-    for (const auto& entry : stresses)
-      if (entry.name == device.name) stress = &entry;
-    if (!stress) throw std::runtime_error("no stress for transistor " + device.name);
-    rows.push_back({&device, *stress,
-                    bti::shift_moments(device.length_nm, device.width_nm, stress->duty, time_s, parameters)});
-  }
-  return rows;
-}
 
 const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
   for (const auto& corner : kit.corners)
@@ -135,7 +131,7 @@ int characterise(const Arguments& args) {
   if (corner.aged())
     throw std::invalid_argument("corner " + corner.name + " is aged; characterise its fresh corner and write its "
                                 "library with jiwear liberty");
-  int workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  int workers = args.workers();
   std::string out = args.get("out", "build/char");
   std::string device_fits = args.get("devices", "build/devices/" + kit.name + "_" + corner.name + ".json");
   std::vector<std::string> names = args.all("cell");
@@ -188,7 +184,7 @@ int liberty(const Arguments& args) {
     double duty = corner.aged() ? *corner.bti_duty : 0.0;
     double time_s = corner.aged() ? *corner.bti_stress_s : 0.0;
     std::map<std::string, double> shifts, sigmas;
-    for (const auto& row : shift_table(kit, cell, subcircuit, duty, time_s)) {
+    for (const auto& row : transistor_shifts(subcircuit, kit.supplies, cell.inputs, duty, time_s)) {
       double bti_sigma = row.moments.sigma_mv * 1e-3;
       shifts[row.device->name] = corner.aged() ? row.moments.mean_mv * 1e-3 : 0.0;
       sigmas[row.device->name] = std::sqrt(bti_sigma * bti_sigma * (corner.aged() ? 1.0 : 0.0) +
@@ -211,15 +207,15 @@ int shifts(const Arguments& args) {
   args.allow({"kit", "cell", "duty", "time", "netlist", "json"});
   Kit kit = read_kit(args.need("kit"));
   const CellConfig& cell = kit.cell(args.need("cell"));
-  double duty = parse_number(args.need("duty"), "--duty");
-  double time_s = parse_number(args.need("time"), "--time");
+  double duty = args.number("duty");
+  double time_s = args.number("time");
   std::string netlist = args.get("netlist", kit.path(kit.extracted, cell.name));
   Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
   nlohmann::json rows = nlohmann::json::array();
   std::cout << std::left << std::setw(8) << "device" << std::setw(6) << "type" << std::setw(10) << "gate"
             << std::setw(10) << "L_nm" << std::setw(10) << "W_nm" << std::setw(10) << "duty" << std::setw(12) << "pbar"
             << std::setw(12) << "mu_b_mV" << "sigma_b_mV\n";
-  for (const auto& row : shift_table(kit, cell, subcircuit, duty, time_s)) {
+  for (const auto& row : transistor_shifts(subcircuit, kit.supplies, cell.inputs, duty, time_s)) {
     const Transistor& device = *row.device;
     std::string type = device.type == DeviceType::nmos ? "nmos" : "pmos";
     std::cout << std::left << std::setw(8) << device.name << std::setw(6) << type << std::setw(10) << device.gate
@@ -240,12 +236,6 @@ int shifts(const Arguments& args) {
   return 0;
 }
 
-std::size_t parse_count(const std::string& text, const std::string& what) {
-  double value = parse_number(text, what);
-  if (!(value >= 1.0) || value != std::floor(value) || value > 1e9)
-    throw std::invalid_argument(what + " must be a whole number from 1, got '" + text + "'");
-  return static_cast<std::size_t>(value);
-}
 
 int delay(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "related", "output", "edge", "slew-ps", "load-ff", "duty", "time", "char"});
@@ -258,10 +248,10 @@ int delay(const Arguments& args) {
               args.need("related"),
               args.need("output"),
               edge == "rise",
-              parse_number(args.need("slew-ps"), "--slew-ps") * 1e-12,
-              parse_number(args.need("load-ff"), "--load-ff") * 1e-15,
-              parse_number(args.need("duty"), "--duty"),
-              parse_number(args.need("time"), "--time")};
+              args.number("slew-ps") * 1e-12,
+              args.number("load-ff") * 1e-15,
+              args.number("duty"),
+              args.number("time")};
   Calculator calculator(kit, corner, args.get("char", "build/char"));
   Answer answer = calculator.answer(query);
   std::cout << std::setprecision(6);
@@ -294,7 +284,7 @@ int bench(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "related", "output", "queries", "char"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
-  std::size_t count = parse_count(args.need("queries"), "--queries");
+  std::size_t count = args.count("queries");
   std::string folder = args.get("char", "build/char");
   Calculator calculator(kit, corner, folder);
   std::string cell = args.need("cell");
@@ -308,16 +298,23 @@ int bench(const Arguments& args) {
   for (int k = 0; k < 1024; ++k) {
     double slew = model.slews_s.front() + unit() * (model.slews_s.back() - model.slews_s.front());
     double load = model.loads_f.front() + unit() * (model.loads_f.back() - model.loads_f.front());
-    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8, false});
+    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8, true});
   }
   calculator.answer(queries.front());
 
-  // library calls on this thread
-  auto started = std::chrono::steady_clock::now();
+  // library calls on this thread: the query that jiwear delay answers, with sigma, and the mean alone
+  auto rate_of = [&](bool with_sigma, double& checksum) {
+    for (auto& query : queries) query.with_sigma = with_sigma;
+    auto started = std::chrono::steady_clock::now();
+    for (std::size_t k = 0; k < count; ++k) {
+      Answer answer = calculator.answer(queries[k % queries.size()]);
+      checksum += answer.aged_delay_s + answer.aged_delay_sigma_s;
+    }
+    return count / std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  };
   double checksum = 0.0;
-  for (std::size_t k = 0; k < count; ++k) checksum += calculator.answer(queries[k % queries.size()]).aged_delay_s;
-  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-  double rate = count / seconds;
+  double rate = rate_of(true, checksum);
+  double mean_rate = rate_of(false, checksum);
 
   // one direct ngspice run of a point, models loaded once, for the ratio
   const CellConfig& config = kit.cell(cell);
@@ -331,13 +328,16 @@ int bench(const Arguments& args) {
                       settle_time(model, queries[0].load_f), options, "bench");
   double spice_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - spice_started).count();
   std::cout << std::setprecision(4) << "bench " << cell << " " << args.need("related") << "->" << args.need("output")
-            << ": " << count << " queries in " << seconds << " s on one thread, " << rate
-            << " queries a second (checksum " << checksum << "); one direct ngspice run of a point took "
-            << spice_seconds << " s with its model load, " << spice_seconds * rate << " times a query" << std::endl;
+            << ": " << count << " queries on one thread, " << rate << " queries a second with sigma, as jiwear delay "
+            << "answers them, and " << mean_rate << " a second for the mean alone (checksum " << checksum
+            << "); one direct ngspice run of a point took " << spice_seconds << " s with its model load, "
+            << spice_seconds * rate << " times a query with sigma" << std::endl;
   return 0;
 }
 
-// The same point at the 5 ps maximum step and at 1 ps: the step must move no delay by more than 0.1 ps.
+// The same point at the 5 ps maximum step and at 1 ps
+constexpr double step_bound_s = 0.1e-12;
+
 int step_check(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "related", "output", "char"});
   Kit kit = read_kit(args.need("kit"));
@@ -358,34 +358,49 @@ int step_check(const Arguments& args) {
                                        args.need("related"), args.need("output"), point, settle, options,
                                        step > 2e-12 ? "step_5ps" : "step_1ps")[0]);
   }
-  double rise = std::fabs(runs[0].delay_rise_s - runs[1].delay_rise_s);
-  double fall = std::fabs(runs[0].delay_fall_s - runs[1].delay_fall_s);
-  bool pass = rise <= 0.1e-12 && fall <= 0.1e-12;
-  std::cout << std::setprecision(5) << "step check " << cell.name << " " << args.need("related") << "->"
-            << args.need("output") << " at " << model.slews_s[i] * 1e12 << " ps, " << model.loads_f[j] * 1e15
-            << " fF: cell_rise " << runs[0].delay_rise_s * 1e12 << " ps at 5 ps against " << runs[1].delay_rise_s * 1e12
-            << " ps at 1 ps, cell_fall " << runs[0].delay_fall_s * 1e12 << " against " << runs[1].delay_fall_s * 1e12
-            << " ps; largest difference " << std::max(rise, fall) * 1e12 << " ps (bound 0.1 ps) "
-            << (pass ? "PASS" : "FAIL") << std::endl;
-  return pass ? 0 : 1;
+  StepVerdict verdict = judge_step(runs[0], runs[1], step_bound_s);
+  std::cout << std::setprecision(5) << (verdict.pass ? "PASS " : "FAIL ") << "step " << cell.name << " "
+            << args.need("related") << "->" << args.need("output") << " " << verdict.quantity << " (bound "
+            << step_bound_s * 1e12 << " ps): 5 ps step against 1 ps differs by " << verdict.largest_s * 1e12
+            << " ps at " << model.slews_s[i] * 1e12 << " ps, " << model.loads_f[j] * 1e15 << " fF; cell_rise "
+            << runs[0].delay_rise_s * 1e12 << " against " << runs[1].delay_rise_s * 1e12 << " ps, cell_fall "
+            << runs[0].delay_fall_s * 1e12 << " against " << runs[1].delay_fall_s * 1e12 << " ps, rise_transition "
+            << runs[0].transition_rise_s * 1e12 << " against " << runs[1].transition_rise_s * 1e12
+            << " ps, fall_transition " << runs[0].transition_fall_s * 1e12 << " against "
+            << runs[1].transition_fall_s * 1e12 << " ps" << std::endl;
+  return verdict.pass ? 0 : 1;
 }
 
-int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title) {
+std::string bound_text(double percent, double ps) {
+  std::ostringstream text;
+  text << "(bound " << percent << "% or " << ps << " ps)";
+  return text.str();
+}
+
+// One verdict line a figure, with the place, the figure and its bound ahead of any number, so that a planted fault can
+// name the comparison that it pushes past its bound.
+int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title,
+                       const Bounds& bounds) {
   std::ofstream file(csv);
   file << comparison_csv_header() << "\n";
   int failures = 0;
   const Comparison* worst_value = nullptr;
   const Comparison* worst_shift = nullptr;
+  std::cout << std::setprecision(4);
   for (const auto& row : rows) {
     file << comparison_csv_row(row) << "\n";
-    std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
-              << row.quantity << " at " << std::setprecision(4) << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15
-              << " fF (" << row.label << "): aged " << row.aged_model_s * 1e12 << " ps against ngspice "
-              << row.aged_spice_s * 1e12 << " ps, error " << row.value_error_s * 1e12 << " ps (bound "
-              << row.value_bound_s * 1e12 << "); shift " << (row.aged_model_s - row.fresh_model_s) * 1e12
-              << " ps against " << (row.aged_spice_s - row.fresh_spice_s) * 1e12 << " ps, error "
-              << row.shift_error_s * 1e12 << " ps (bound " << row.shift_bound_s * 1e12 << ")"
-              << (row.judged_shift ? "" : ", shift not judged") << "\n";
+    std::string place = row.cell + " " + row.related + "->" + row.output + " " + row.quantity + " " + row.label;
+    bool value_ok = row.value_error_s <= row.value_bound_s;
+    std::cout << (value_ok ? "PASS " : "FAIL ") << place << " value " << bound_text(bounds.value_pct, bounds.value_ps)
+              << ": aged " << row.aged_model_s * 1e12 << " ps against ngspice " << row.aged_spice_s * 1e12
+              << " ps, fresh " << row.fresh_model_s * 1e12 << " against " << row.fresh_spice_s * 1e12
+              << " ps, worse error " << row.value_error_s * 1e12 << " ps of " << row.value_bound_s * 1e12 << " at "
+              << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF\n";
+    bool shift_ok = row.shift_error_s <= row.shift_bound_s;
+    std::cout << (row.judged_shift ? (shift_ok ? "PASS " : "FAIL ") : "NOT JUDGED ") << place << " shift "
+              << bound_text(bounds.shift_pct, bounds.shift_ps) << ": model " << (row.aged_model_s - row.fresh_model_s) * 1e12
+              << " ps against ngspice " << (row.aged_spice_s - row.fresh_spice_s) * 1e12 << " ps, error "
+              << row.shift_error_s * 1e12 << " ps of " << row.shift_bound_s * 1e12 << "\n";
     if (!row.pass) ++failures;
     if (!worst_value || row.value_error_s / row.value_bound_s > worst_value->value_error_s / worst_value->value_bound_s)
       worst_value = &row;
@@ -409,11 +424,11 @@ int unseen(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "points", "seed", "csv", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
-  int points = static_cast<int>(parse_count(args.need("points"), "--points"));
-  unsigned seed = static_cast<unsigned>(parse_count(args.need("seed"), "--seed"));
+  int points = static_cast<int>(args.count("points"));
+  unsigned seed = static_cast<unsigned>(args.count("seed"));
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
-  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  options.workers = args.workers();
   std::vector<std::string> names = args.all("cell");
   if (names.empty())
     for (const auto& cell : kit.cells) names.push_back(cell.name);
@@ -426,7 +441,7 @@ int unseen(const Arguments& args) {
                                         seed, 0.08, Bounds{}, options);
     rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
   }
-  return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name);
+  return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{});
 }
 
 int duty_time(const Arguments& args) {
@@ -434,10 +449,10 @@ int duty_time(const Arguments& args) {
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
   const CellConfig& cell = kit.cell(args.need("cell"));
-  double time_s = parse_number(args.need("time"), "--time");
+  double time_s = args.number("time");
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
-  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  options.workers = args.workers();
 
   std::vector<NamedArc> arcs;
   for (const auto& text : args.all("arc")) {
@@ -447,29 +462,18 @@ int duty_time(const Arguments& args) {
   }
 
   // reference shifts written by scripts/reference_shifts.py table --json
-  std::map<double, std::map<std::string, double>> references;
+  std::vector<std::pair<double, std::string>> tables;
   for (const auto& text : args.all("reference")) {
     auto equals = text.find('=');
     if (equals == std::string::npos) throw std::invalid_argument("--reference takes DF=FILE, got '" + text + "'");
-    double duty = parse_number(text.substr(0, equals), "--reference duty");
-    std::string file = text.substr(equals + 1);
-    try {
-      nlohmann::json table = nlohmann::json::parse(spice::read_text(file));
-      if (table.at("cell").get<std::string>() != cell.name) throw std::runtime_error(file + " is not of " + cell.name);
-      if (std::fabs(table.at("duty").get<double>() - duty) > 1e-12 ||
-          std::fabs(table.at("time_s").get<double>() / time_s - 1.0) > 1e-12)
-        throw std::runtime_error(file + " was written for another duty or stress time");
-      for (const auto& row : table.at("transistors"))
-        references[duty][row.at("name").get<std::string>()] = row.at("mu_b_mv").get<double>() * 1e-3;
-    } catch (const nlohmann::json::exception& error) {
-      throw std::runtime_error(file + " does not parse: " + error.what());
-    }
+    tables.push_back({parse_number(text.substr(0, equals), "--reference"), text.substr(equals + 1)});
   }
+  ReferenceShifts references = read_reference_shifts(tables, cell.name, time_s);
   std::string base = (fs::path(folder) / corner.name / cell.name).string();
   CellResult model = read_cell_result(base + ".json");
   auto rows = duty_time_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arcs,
                               references, time_s, Bounds{}, options);
-  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name);
+  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name, Bounds{});
 }
 
 int monte_carlo(const Arguments& args) {
@@ -481,12 +485,12 @@ int monte_carlo(const Arguments& args) {
   auto colon = text.find(':');
   if (colon == std::string::npos) throw std::invalid_argument("--arc takes RELATED:OUTPUT, got '" + text + "'");
   NamedArc arc{text.substr(0, colon), text.substr(colon + 1)};
-  int samples = static_cast<int>(parse_count(args.need("samples"), "--samples"));
-  unsigned seed = static_cast<unsigned>(parse_count(args.need("seed"), "--seed"));
-  double duty = parse_number(args.need("duty"), "--duty");
-  double time_s = parse_number(args.need("time"), "--time");
+  int samples = static_cast<int>(args.count("samples"));
+  unsigned seed = static_cast<unsigned>(args.count("seed"));
+  double duty = args.number("duty");
+  double time_s = args.number("time");
   CharacteriseOptions options;
-  options.workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  options.workers = args.workers();
   std::string base = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
   CellResult model = read_cell_result(base + ".json");
   auto rows = monte_carlo_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arc,
@@ -501,13 +505,16 @@ int monte_carlo(const Arguments& args) {
          << seed << "," << row.sample_mean_s * 1e12 << "," << row.sample_sigma_s * 1e12 << "," << row.sample_skew << ","
          << row.model_mean_s * 1e12 << "," << row.model_sigma_s * 1e12 << "," << row.error_s * 1e12 << ","
          << row.bound_s * 1e12 << "," << (row.floor_met ? "yes" : "no") << "," << (row.pass ? "PASS" : "FAIL") << "\n";
+    bool is_delay = row.quantity == "cell_rise" || row.quantity == "cell_fall";
     std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
-              << row.quantity << " at " << std::setprecision(5) << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15
-              << " fF: " << samples << " samples, mean " << row.sample_mean_s * 1e12 << " ps (model "
-              << row.model_mean_s * 1e12 << "), sigma " << row.sample_sigma_s * 1e12 << " ps against the model's "
-              << row.model_sigma_s * 1e12 << " ps, error " << row.error_s * 1e12 << " ps (bound "
-              << row.bound_s * 1e12 << "), skew " << row.sample_skew
-              << (row.floor_met ? "" : ", model delay sigma below the 2.5 ps floor") << "\n";
+              << row.quantity << " sigma (bound " << monte_carlo_pct << "% or " << monte_carlo_floor_s * 1e12 << " ps"
+              << (is_delay ? ", model at least " : "") << std::setprecision(5);
+    if (is_delay) std::cout << monte_carlo_sigma_floor_s * 1e12 << " ps";
+    std::cout << "): model " << row.model_sigma_s * 1e12 << " ps against " << row.sample_sigma_s * 1e12 << " ps of "
+              << samples << " samples, error " << row.error_s * 1e12 << " ps of " << row.bound_s * 1e12 << " at "
+              << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF; mean " << row.sample_mean_s * 1e12
+              << " ps (model " << row.model_mean_s * 1e12 << "), skew " << row.sample_skew
+              << (row.floor_met ? "" : ", model sigma below its floor") << "\n";
     if (!row.pass) ++failures;
   }
   if (!file) throw std::runtime_error("cannot write " + args.need("csv"));
@@ -521,7 +528,7 @@ int devices(const Arguments& args) {
   auto started = std::chrono::steady_clock::now();
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
-  int workers = std::stoi(args.get("workers", std::to_string(std::max(1u, std::thread::hardware_concurrency()))));
+  int workers = args.workers();
   std::string work = args.get("work", "build/work/devices/" + kit.name + "_" + corner.name);
   std::vector<FlavourFit> fits = fit_flavours(kit, corner, work, workers);
   for (const auto& fit : fits)
@@ -550,11 +557,11 @@ const double table3[10] = {0.12, 0.18, 0.98, 0.10, 0.18, 0.65, 0.85, 0.26, 0.37,
 
 int sample(const Arguments& args) {
   args.allow({"length", "width", "duty", "time", "count", "seed", "chi-count", "json", "chi-json"});
-  double length = parse_number(args.need("length"), "--length");
-  double width = parse_number(args.need("width"), "--width");
-  double duty = parse_number(args.need("duty"), "--duty");
-  double time_s = parse_number(args.need("time"), "--time");
-  std::size_t count = parse_count(args.need("count"), "--count");
+  double length = args.number("length");
+  double width = args.number("width");
+  double duty = args.number("duty");
+  double time_s = args.number("time");
+  std::size_t count = args.count("count");
   std::string chi_text = args.get("chi-count", "1000");
   std::size_t chi_count = chi_text == "0" ? 0 : parse_count(chi_text, "--chi-count");
   std::string seed_text = args.need("seed");

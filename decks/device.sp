@@ -1,5 +1,6 @@
 * jiwear device deck {{model}} W {{width_nm}} nm L {{length_nm}} nm at {{corner}}
 .lib "{{models}}" {{section}}
+.include "{{netlist}}"
 .temp {{temp}}
 
 * source and bulk on the rail of the device type
@@ -8,16 +9,14 @@ VB b 0 DC {{rail}}
 VD d 0 DC {{rail}}
 VG g 0 DC {{rail}}
 
-* series gate source, placed as in the shifted netlists
-VSH_DUT {{series_plus}} {{series_minus}} DC 0
-
-XDUT d gi s b {{model}} w={{width}} l={{length}}
+* one-transistor subcircuit with the gate-series source of the shifted-netlist writer
+XDUT d g s b {{subcircuit}}
 
 .control
 set num_threads=1
 set filetype=binary
 foreach shift {{shifts}}
-  alter VSH_DUT dc = $shift
+  alter @v.xdut.{{series_source}}[dc] = $shift
   foreach drain {{drains}}
     alter VD dc = $drain
     dc VG {{gate_start}} {{gate_stop}} {{gate_step}}
@@ -25,7 +24,7 @@ foreach shift {{shifts}}
     let time = v(g)
     settype time time
     setscale time
-    write sweep_{$shift}_{$drain}.raw time v(g) v(gi) v(d) i(vd)
+    write sweep_{$shift}_{$drain}.raw time v(g) v(xdut.{{inner_gate}}) v(d) i(vd)
   end
 end
 quit

@@ -33,13 +33,13 @@ First review
      - high
      - Delay is nearly affine in load, and sky130's load ratio of 2.84 puts log interpolation 10 to 14% high mid-interval (nand3_2 fall, last interval +13%).
      - Tables are read bilinearly in slew and load, as NLDM is. The characteriser checks linear interpolation against ngspice between grid points and splits intervals that miss.
-     - ``tests/cpp/test_interpolate.cpp`` and ``tests/cpp/test_arc_model.cpp``; the between-points check of ``jiwear characterise``; the unseen-point check; signoff's arcs check between points
+     - ``tests/cpp/test_interpolate.cpp`` and ``tests/cpp/test_arc_model.cpp``; ``jiwear characterise``, which fails where interpolation still misses ngspice by more than 5% or 2 ps when refinement stops (``tests/cpp/test_characterise_steps.cpp``); the unseen-point check; signoff's arcs check between points
    * - 4
      - The characterisation budget was 2.5 times too small and its time step too coarse.
      - medium
      - 34 sky130 and 22 SG13G2 arcs with 1 + 2G runs a point need 37,044 transients on 7 by 7 grids. A 20 ps step moves sg13g2_inv_1 fall by 0.96 ps and the 40 mV shift by 4 to 7%.
      - Both edges in one transient, shifted runs on every other grid point, groups without effect recorded as zero, and a 5 ps maximum step checked once against 1 ps.
-     - CI prints the transient count and the time of each stage; ``arc:step-check`` (not run yet). The sensitivities are now taken at every grid point at 80 mV and at every other point at 40 mV, because the slope missed at the points between (see the second review).
+     - CI prints the transient count and the wall and processor time of each stage. ``jiwear step-check`` in ``make checks`` holds delay and slew at the middle of nand3_2 A to Y's grid within 0.1 ps of a 1 ps run. Every active group takes 40 mV and 80 mV on the sensitivity grid (every other point of each axis and the last). A group on the related pin also takes 80 mV at every grid point, because a slope read from every other point missed by up to the whole aged-minus-fresh bound at the points between.
    * - 5
      - The delay-sigma check could not catch a factor of 2 at ordinary points.
      - medium

@@ -14,6 +14,14 @@ ROOT = Path(__file__).resolve().parents[1]
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
 CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
+# jiwear writes its CSVs with 6 significant digits
+WRITTEN_TOLERANCE = 1e-6
+
+REFERENCE_COLUMNS = ("cell", "related", "output", "quantity", "slew_ps", "load_ff", "label", "fresh_ngspice_ps",
+                     "aged_ngspice_ps")
+MONTE_CARLO_COLUMNS = ("cell", "related", "output", "quantity", "slew_ps", "load_ff", "duty", "time_s",
+                       "sample_sigma_ps")
+
 
 class CheckError(Exception):
     pass
@@ -78,16 +86,78 @@ def sta_delays(sta, liberty, cell, pins, related, output, slew_s, load_f):
         return figures
 
 
-def reference_rows(path, cell, related, output, label):
-    rows = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if (row.get("cell"), row.get("related"), row.get("output"), row.get("label")) != (cell, related, output, label):
-                continue
-            if row["quantity"] in ("cell_rise", "cell_fall"):
-                rows["rise" if row["quantity"] == "cell_rise" else "fall"] = row
+def stress_label(duty, time_s):
+    # Same text as the label that jiwear duty-time writes with the default ostream format
+    return f"DF {duty:g} after {time_s:g} s"
+
+
+def as_written(value):
+    return float(f"{value:.6g}")
+
+
+def same_value(value, wanted):
+    return math.isclose(value, wanted, rel_tol=WRITTEN_TOLERANCE, abs_tol=0.0)
+
+
+def csv_rows(path, columns):
+    """Return (line number, row) of every row of a CSV file that has all of the columns."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            header = reader.fieldnames or []
+            missing = [column for column in columns if column not in header]
+            if missing:
+                raise CheckError(f"{path}: no column {', '.join(missing)}")
+            rows = []
+            for row in reader:
+                if None in row or None in row.values():
+                    raise CheckError(f"{path} line {reader.line_num}: the row does not have the header's "
+                                     f"{len(header)} fields")
+                rows.append((reader.line_num, row))
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error.strerror}") from None
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise CheckError(f"{path} is not a readable CSV file: {error}") from None
+    return rows
+
+
+def row_number(path, line, row, field):
+    text = row[field]
+    try:
+        value = float(text)
+    except ValueError:
+        raise CheckError(f"{path} line {line}: {field} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise CheckError(f"{path} line {line}: {field} {text!r} is not a finite number")
+    return value
+
+
+def reference_rows(path, cell, related, output, duty, time_s):
+    """Return the ngspice cell_rise and cell_fall rows of one arc at the aged stress, as numbers."""
+    label = stress_label(duty, time_s)
+    rows, lines = {}, {}
+    for line, row in csv_rows(path, REFERENCE_COLUMNS):
+        if (row["cell"], row["related"], row["output"], row["label"]) != (cell, related, output, label):
+            continue
+        quantity = row["quantity"]
+        if quantity in lines:
+            raise CheckError(f"{path} line {line}: {quantity} of {cell} {related} to {output} at '{label}' "
+                             f"repeats line {lines[quantity]}")
+        lines[quantity] = line
+        if quantity in ("cell_rise", "cell_fall"):
+            rows[quantity[len("cell_"):]] = {
+                "line": line,
+                **{field: row_number(path, line, row, field)
+                   for field in ("slew_ps", "load_ff", "fresh_ngspice_ps", "aged_ngspice_ps")},
+            }
     if set(rows) != {"rise", "fall"}:
         raise CheckError(f"{path} has no cell_rise and cell_fall rows of {cell} {related} to {output} at '{label}'")
+
+    # Check that both edges were simulated at one point
+    for field in ("slew_ps", "load_ff"):
+        if not same_value(rows["fall"][field], rows["rise"][field]):
+            raise CheckError(f"{path} line {rows['fall']['line']}: {field} {rows['fall'][field]:g} of cell_fall "
+                             f"differs from {rows['rise'][field]:g} of cell_rise on line {rows['rise']['line']}")
     return rows
 
 
@@ -102,16 +172,31 @@ def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floo
     return error <= bound, model, spice, error, bound
 
 
-def monte_carlo_rows(path):
-    rows = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if "quantity" not in row or "sample_sigma_ps" not in row:
-                raise CheckError(f"{path}: not a Monte Carlo table")
-            rows[row["quantity"]] = row
-    if not rows:
+def monte_carlo_rows(path, cell, related, output, slew_ps, load_ff, duty, time_s):
+    """Return the sample sigma in s of each quantity, from a table that must be of this arc, point and stress."""
+    wanted = {"cell": cell, "related": related, "output": output}
+    numbers = {"slew_ps": slew_ps, "load_ff": load_ff, "duty": as_written(duty), "time_s": as_written(time_s)}
+    sigmas, lines = {}, {}
+    for line, row in csv_rows(path, MONTE_CARLO_COLUMNS):
+        for field, value in wanted.items():
+            if row[field] != value:
+                raise CheckError(f"{path} line {line}: {field} is {row[field]!r}, not {value}")
+        for field, value in numbers.items():
+            found = row_number(path, line, row, field)
+            if not same_value(found, value):
+                raise CheckError(f"{path} line {line}: {field} is {row[field]}, not {value:g}")
+        quantity = row["quantity"]
+        if quantity in lines:
+            raise CheckError(f"{path} line {line}: {quantity} of {cell} {related} to {output} "
+                             f"repeats line {lines[quantity]}")
+        lines[quantity] = line
+        sigma_ps = row_number(path, line, row, "sample_sigma_ps")
+        if sigma_ps < 0.0:
+            raise CheckError(f"{path} line {line}: sample_sigma_ps {row['sample_sigma_ps']} is negative")
+        sigmas[quantity] = sigma_ps * 1e-12
+    if not sigmas:
         raise CheckError(f"{path}: no rows")
-    return rows
+    return sigmas
 
 
 def judge_sigma(table_sigma, sample_sigma, percent=20.0, floor_s=0.5e-12):
@@ -131,24 +216,40 @@ def main():
     parser.add_argument("--related", required=True)
     parser.add_argument("--output", required=True)
     parser.add_argument("--reference", required=True, help="CSV of jiwear duty-time")
-    parser.add_argument("--label", required=True, help="row label of the aged corner's stress, as in the CSV")
+    parser.add_argument("--duty", required=True, type=float, help="duty factor of the aged library")
+    parser.add_argument("--time", required=True, type=float, help="stress time of the aged library in s")
     parser.add_argument("--monte-carlo", help="CSV of jiwear monte-carlo at the same point, for the sigma tables")
     parser.add_argument("--sta", default="sta")
     arguments = parser.parse_args()
     try:
         if not shutil.which(arguments.sta):
             raise CheckError(f"OpenSTA ({arguments.sta}) is not on the PATH")
-        rows = reference_rows(arguments.reference, arguments.cell, arguments.related, arguments.output, arguments.label)
-        slew_s = float(rows["rise"]["slew_ps"]) * 1e-12
-        load_f = float(rows["rise"]["load_ff"]) * 1e-15
+        if not 0.0 <= arguments.duty <= 1.0:
+            raise CheckError(f"--duty {arguments.duty:g} lies outside 0 to 1")
+        if not (math.isfinite(arguments.time) and arguments.time >= 0.0):
+            raise CheckError(f"--time {arguments.time:g} is not a stress time")
+
+        # Read both tables before OpenSTA runs
+        label = stress_label(arguments.duty, arguments.time)
+        rows = reference_rows(arguments.reference, arguments.cell, arguments.related, arguments.output,
+                              arguments.duty, arguments.time)
+        slew_ps, load_ff = rows["rise"]["slew_ps"], rows["rise"]["load_ff"]
+        slew_s, load_f = slew_ps * 1e-12, load_ff * 1e-15
         print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
-              f"{slew_s * 1e12:.1f} ps and {load_f * 1e15:.2f} fF, ngspice from {arguments.reference} ({arguments.label})")
+              f"{slew_ps:.1f} ps and {load_ff:.2f} fF, ngspice from {arguments.reference} ({label})", flush=True)
+        sigma_rows = None
+        if arguments.monte_carlo:
+            sigma_rows = monte_carlo_rows(arguments.monte_carlo, arguments.cell, arguments.related, arguments.output,
+                                          slew_ps, load_ff, arguments.duty, arguments.time)
+            print(f"check_liberty_ageing: Monte Carlo sigma of {', '.join(sigma_rows)} from {arguments.monte_carlo}",
+                  flush=True)
+
+        # Read the arc from both libraries
         fresh_figures = sta_delays(arguments.sta, arguments.fresh, arguments.cell, arguments.pins, arguments.related,
                                    arguments.output, slew_s, load_f)
         aged_figures = sta_delays(arguments.sta, arguments.aged, arguments.cell, arguments.pins, arguments.related,
                                   arguments.output, slew_s, load_f)
         fresh, aged = fresh_figures["Delay"], aged_figures["Delay"]
-        sigma_rows = monte_carlo_rows(arguments.monte_carlo) if arguments.monte_carlo else None
     except (OSError, ValueError, KeyError, CheckError) as error:
         print(f"check_liberty_ageing: {error}", file=sys.stderr)
         print("liberty ageing FAIL")
@@ -157,8 +258,8 @@ def main():
     failures = 0
     for edge in ("rise", "fall"):
         row = rows[edge]
-        ok, model, spice, error, bound = judge(edge, fresh[edge], aged[edge], float(row["fresh_ngspice_ps"]) * 1e-12,
-                                               float(row["aged_ngspice_ps"]) * 1e-12)
+        ok, model, spice, error, bound = judge(edge, fresh[edge], aged[edge], row["fresh_ngspice_ps"] * 1e-12,
+                                               row["aged_ngspice_ps"] * 1e-12)
         failures += not ok
         print(f"{'PASS' if ok else 'FAIL'} cell_{edge}: OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged "
               f"{aged[edge] * 1e12:.2f} ps, shift {model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, "
@@ -171,12 +272,12 @@ def main():
                 failures += 1
                 continue
             for edge in ("rise", "fall"):
-                row = sigma_rows.get(quantity_of.format(edge))
-                if row is None:
+                sample_sigma = sigma_rows.get(quantity_of.format(edge))
+                if sample_sigma is None:
                     print(f"FAIL {arguments.monte_carlo} has no {quantity_of.format(edge)} row")
                     failures += 1
                     continue
-                ok, table, sample, error, bound = judge_sigma(aged_figures[figure][edge], float(row["sample_sigma_ps"]) * 1e-12)
+                ok, table, sample, error, bound = judge_sigma(aged_figures[figure][edge], sample_sigma)
                 failures += not ok
                 print(f"{'PASS' if ok else 'FAIL'} {figure} {edge}: aged library {table * 1e12:.3f} ps against the "
                       f"Monte Carlo's {sample * 1e12:.3f} ps, error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")

@@ -139,17 +139,18 @@ class Comparison:
         self.problems = 0
         self.worst = {}
 
-    def verdict(self, good, line):
+    def verdict(self, good, where, bound, values):
+        # Keep the place, figure and bound ahead of the values, because signoff's planted faults match that prefix
         if good:
             self.passed += 1
-            print(f"PASS {line}", flush=True)
         else:
             self.failed += 1
-            print(f"FAIL {line}", flush=True)
+        print(f"{'PASS' if good else 'FAIL'} {where} {bound}: {values}", flush=True)
 
     def problem(self, context, message):
+        # Print ERROR, not FAIL, so that a crash cannot match a planted fault's value verdict
         self.problems += 1
-        print(f"FAIL {context}: {message}", flush=True)
+        print(f"ERROR {context}: {message}", flush=True)
 
     def track(self, quantity, error, place):
         if quantity not in self.worst or error > self.worst[quantity][0]:
@@ -194,20 +195,20 @@ class Comparison:
 
             for key in ("type", "gate"):
                 if ours[key] != theirs[key]:
-                    self.verdict(False, f"{place} {run} {key} jiwear {ours[key]} reference {theirs[key]}")
+                    self.verdict(False, f"{place} {run} {key}", "(must match)",
+                                 f"jiwear {ours[key]} reference {theirs[key]}")
 
             error = abs(ours["duty"] - theirs["duty"])
             self.track("device_duty", error, f"{place} {run}")
-            self.verdict(error <= DUTY_BOUND,
-                         f"{place} {run} device_duty jiwear {ours['duty']:.12g} reference {theirs['duty']:.12g} "
-                         f"error {error:.3g} (bound {DUTY_BOUND:g})")
+            self.verdict(error <= DUTY_BOUND, f"{place} {run} device_duty", f"(bound {DUTY_BOUND:g})",
+                         f"jiwear {ours['duty']:.12g} reference {theirs['duty']:.12g} error {error:.3g}")
 
             for key in ("mu_b", "sigma_b"):
                 error = relative_error(ours[key], theirs[key])
                 self.track(key, error, f"{place} {run}")
-                self.verdict(error <= RELATIVE_BOUND,
-                             f"{place} {run} {key} jiwear {ours[key]:.9g} mV reference {theirs[key]:.9g} mV "
-                             f"error {100.0 * error:.3g}% (bound {100.0 * RELATIVE_BOUND:g}%)")
+                self.verdict(error <= RELATIVE_BOUND, f"{place} {run} {key}",
+                             f"(bound {100.0 * RELATIVE_BOUND:g}%)",
+                             f"jiwear {ours[key]:.9g} mV reference {theirs[key]:.9g} mV error {100.0 * error:.3g}%")
 
     def summary(self):
         print(f"summary: {self.passed + self.failed} values, {self.passed} PASS, {self.failed} FAIL, "

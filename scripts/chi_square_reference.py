@@ -213,8 +213,8 @@ def main(argv=None):
 
     difference = abs(written - expected)
     verdict = "PASS" if difference <= P_VALUE_BOUND else "FAIL"
-    print(f"chi-square p-value: jiwear {written:.17g} scipy {expected:.17g} difference {difference:.4g} "
-          f"(bound {P_VALUE_BOUND:g}) {verdict}", flush=True)
+    print(f"{verdict} chi-square p-value (bound {P_VALUE_BOUND:g}): jiwear {written:.17g} scipy {expected:.17g} "
+          f"difference {difference:.4g}", flush=True)
     return 0 if verdict == "PASS" else 1
 
 

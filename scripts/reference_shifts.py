@@ -66,8 +66,8 @@ def check_stress(duty, time_s):
         raise ShiftError(f"duty {duty} lies outside 0 to 1")
     if isinstance(time_s, bool) or not isinstance(time_s, (int, float)) or not math.isfinite(time_s):
         raise ShiftError(f"stress time {time_s!r} is not a number")
-    if time_s <= 0.0:
-        raise ShiftError(f"stress time {time_s} s is not positive")
+    if time_s < 0.0:
+        raise ShiftError(f"stress time {time_s} s is negative")
 
 
 def rate_factors(duty):
@@ -86,6 +86,10 @@ def capture_probability(tau_el_s, duty, time_s):
 
 def mean_capture_probability(duty, time_s, subdivisions=QUAD_SUBDIVISIONS):
     check_stress(duty, time_s)
+
+    # Return zero at 0 s (the fresh corner) before the break points take log10 of the time
+    if time_s == 0.0:
+        return 0.0
     capture, emission = rate_factors(duty)
 
     # Break at log10(t) and at the knee where the combined rate times t is one
@@ -110,10 +114,13 @@ def mean_capture_probability(duty, time_s, subdivisions=QUAD_SUBDIVISIONS):
     return area / (LOG_TAU_HIGH - LOG_TAU_LOW)
 
 
-def shift_moments(length_nm, width_nm, pbar):
-    """Return (mu_b, sigma_b) in mV for one device of L x W nm."""
-    trap_count = length_nm * width_nm * TRAP_DENSITY_PER_NM2
-    step_mv = STEP_COEFFICIENT_MV_NM2 / (length_nm * width_nm)
+def shift_moments(length_nm, width_nm, pbar, multiplier=1):
+    """Return (mu_b, sigma_b) in mV for a device of m fingers of L x W nm each."""
+    # Use the area of all fingers. The width-weighted mean shift of m fingers in parallel has the sigma of one
+    # device of the total area and the same mean.
+    area_nm2 = length_nm * width_nm * multiplier
+    trap_count = area_nm2 * TRAP_DENSITY_PER_NM2
+    step_mv = STEP_COEFFICIENT_MV_NM2 / area_nm2
     return trap_count * step_mv * pbar, step_mv * math.sqrt(2.0 * trap_count * pbar)
 
 
@@ -245,7 +252,7 @@ class Transistor:
     model: str
     length_nm: float
     width_nm: float
-    multiplier: float
+    multiplier: int
     line: int
 
 
@@ -319,11 +326,14 @@ def parse_transistor(index, text, kit, where):
                              f"lies outside {low:g} to {high:g} nm")
         dimensions[key] = value_nm
 
-    multiplier = 1.0
+    # Refuse a multiplier that is not a whole number of fingers, as the C++ reader does
+    multiplier = 1
     if "m" in params:
-        multiplier = parse_number(params["m"], f"{where} line {index + 1} m")
-        if multiplier <= 0.0:
-            raise ShiftError(f"{where} line {index + 1}: {nodes[0]} has multiplier {multiplier:g}")
+        value = parse_number(params["m"], f"{where} line {index + 1} m")
+        if not 1.0 <= value < 2.0 ** 31 or value != math.floor(value):
+            raise ShiftError(f"{where} line {index + 1}: {nodes[0]} has multiplier m={params['m']}, "
+                             f"which is not a positive whole number")
+        multiplier = int(value)
 
     return Transistor(nodes[0], kit.flavours[model], nodes[1], nodes[2], nodes[3], nodes[5],
                       dimensions["l"], dimensions["w"], multiplier, index)
@@ -483,7 +493,7 @@ def device_table(cell, kit, inputs, duty, time_s):
         if device_duty not in pbar_by_duty:
             pbar_by_duty[device_duty] = mean_capture_probability(device_duty, time_s)
         pbar = pbar_by_duty[device_duty]
-        mean_mv, sigma_mv = shift_moments(device.length_nm, device.width_nm, pbar)
+        mean_mv, sigma_mv = shift_moments(device.length_nm, device.width_nm, pbar, device.multiplier)
         rows.append({
             "name": device.name,
             "type": device.kind,

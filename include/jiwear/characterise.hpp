@@ -96,8 +96,10 @@ struct CellResult {
   std::vector<ArcResult> arcs;
   std::map<std::string, PinCapacitance> capacitance;
   std::map<std::string, std::string> functions;
-  double worst_between_points_pct;  // interpolation against ngspice between grid points
+  double worst_between_points_pct;  // interpolation against ngspice at the grid-cell centres, misses above 2 ps
   double worst_between_points_ps;
+  double worst_between_points_of_bound = 0.0;  // largest error over the larger of 5% and 2 ps
+  std::string worst_between_points_at;         // arc, quantity and point of that error
   long transients;
   std::vector<double> settle_loads_f;        // load search at the first slew point
   std::vector<double> settle_transitions_s;  // slowest output transition there
@@ -112,6 +114,8 @@ struct CharacteriseOptions {
   int refine_rounds = 3;
   double refine_pct = 3.0;   // target for linear interpolation between points, below the 5% or 2 ps of the checks
   double refine_ps = 1.5;
+  double between_points_pct = 5.0;  // what must hold once refinement stops, the bound of the checks
+  double between_points_ps = 2.0;
   double min_load_f = 0.5e-15;
   double max_step_s = 5e-12;  // transient maximum time step
 };
@@ -129,6 +133,21 @@ double interpolate(const std::vector<double>& slews, const std::vector<double>& 
 CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                              const std::string& netlist, const std::string& logic_netlist,
                              const std::string& device_fits, const CharacteriseOptions& options);
+
+// Refuses a grid whose interpolation misses ngspice between points by more than the larger of between_points_pct
+// and between_points_ps, which can happen when refinement stops at its cap of rounds or points.
+void check_between_points(const CellResult& cell, const CharacteriseOptions& options);
+
+// Output transition against load at one slew, for one arc and edge.
+struct LoadCurve {
+  std::string name;
+  std::vector<double> loads_f;
+  std::vector<double> transitions_s;
+};
+
+// Smallest load at which any curve's transition reaches max_slew_s, by linear interpolation between the searched
+// loads. A curve that never reaches it is an error.
+double smallest_load_reaching(const std::vector<LoadCurve>& curves, double max_slew_s);
 
 // Coefficients (a, b) of q(x) = a x + b x^2 through (step, first) and (2 step, second).
 std::pair<double, double> quadratic_through(double first, double second, double step);
@@ -185,6 +204,9 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
                                              const std::string& related, const std::string& output,
                                              const std::vector<ArcPoint>& points, double settle_s,
                                              const CharacteriseOptions& options, const std::string& stage);
+
+// The slowest of the side states that sensitise an arc, quantity by quantity. Charges are the first state's.
+PointResult slowest_state(const std::vector<PointResult>& states);
 
 nlohmann::json to_json(const CellResult& result);
 CellResult cell_result_from_json(const nlohmann::json& json);

@@ -53,12 +53,28 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
                                            double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options);
 
+// A DF-and-time row: a delay's shift is judged where the model's or ngspice's shift passes 5 ps, and any other row
+// is held to the value bound alone.
+constexpr double duty_time_shift_floor_s = 5e-12;
+Comparison judge_duty_time(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
+                           double aged_spice, const Bounds& bounds);
+
 // One named arc at its largest slew and load: ngspice with the reference's shifts against the model with jiwear's
-// own shifts, for each duty. Quantities whose shift is 5 ps or less in both are reported but not judged.
+// own shifts, for each duty.
 struct NamedArc {
   std::string related;
   std::string output;
 };
+
+// Reference shifts (V) by DF, read from the tables that scripts/reference_shifts.py table --json writes. Each table
+// must be of this cell, its DF and the stress time, and name each transistor once; a DF given twice is refused.
+using ReferenceShifts = std::map<double, std::map<std::string, double>>;
+ReferenceShifts read_reference_shifts(const std::vector<std::pair<double, std::string>>& tables,
+                                      const std::string& cell, double time_s);
+
+// Refuses reference shifts whose transistors differ from the cell's, because ngspice would run an unlisted gate
+// source at 0 V.
+void check_reference_coverage(const Subcircuit& cell, const ReferenceShifts& references);
 
 std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                         const CellResult& model, const std::string& shifted_netlist,
@@ -74,10 +90,17 @@ struct SigmaComparison {
   double sample_mean_s, sample_sigma_s, sample_skew;
   double model_mean_s, model_sigma_s;
   double error_s, bound_s;
-  bool floor_met;  // the model's delay sigma is at least the floor, so the 20% term governs
+  bool floor_met;  // the model's sigma is at least the floor, so the 20% term governs
   bool pass;
 };
 
+// Bounds of the Monte Carlo check: 20% or 0.5 ps, the larger, and a delay sigma of the model of at least 2.5 ps, so
+// that the 20% term governs and a halved or doubled sigma fails.
+constexpr double monte_carlo_pct = 20.0;
+constexpr double monte_carlo_floor_s = 0.5e-12;
+constexpr double monte_carlo_sigma_floor_s = 2.5e-12;
+
+// Sample sigma against the model's. A model sigma below sigma_floor_s fails (0 for none).
 SigmaComparison compare_sigma(const std::string& quantity, const std::vector<double>& samples_s, double model_mean_s,
                               double model_sigma_s, double percent, double floor_s, double sigma_floor_s);
 
@@ -86,6 +109,14 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
                                                const std::string& logic_netlist, const NamedArc& arc, int samples,
                                                unsigned seed, double duty, double time_s,
                                                const CharacteriseOptions& options);
+
+// The same point at two maximum time steps: delay and slew must agree within bound_s.
+struct StepVerdict {
+  double largest_s;      // largest difference of the four quantities
+  std::string quantity;  // where it is
+  bool pass;
+};
+StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s);
 
 std::string comparison_csv_header();
 std::string comparison_csv_row(const Comparison& row);

@@ -71,12 +71,28 @@ struct DeviceSweeps {
   std::map<double, GateSweep> half_drain;  // |Vds| = Vdd / 2
 };
 
-std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size);
+// Run folder and netlist name of a size, e.g. sky130_fd_pr__nfet_01v8_w650_l150
+std::string device_name(const DeviceSize& size);
+
+// Writes the size as a one-transistor subcircuit in the kit's units and syntax to <folder>/<name>.spice, reads it
+// back with read_subcircuit and passes it through write_shifted_netlist at 0 V to <folder>/<name>.shifted.spice.
+// Returns the path of the shifted netlist, which the device deck includes.
+std::string write_device_netlist(const Kit& kit, const DeviceSize& size, const std::string& folder);
+
+// The deck sets the shift by altering the writer's own source in the netlist, so the shift slope checks its sign.
+std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size,
+                        const std::string& netlist);
 
 // Reads the raw files of one finished run folder. Every error names the folder's deck and log.
 DeviceSweeps read_device_sweeps(const std::string& folder, const CornerConfig& corner, const DeviceSize& size);
 
-// One deck a flavour and size, each in its own folder under work_folder
+// One deck a flavour and size, each in its own folder under work_folder, on the given shifted netlists
+std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& corner,
+                                            const std::vector<DeviceSize>& sizes,
+                                            const std::vector<std::string>& netlists, const std::string& work_folder,
+                                            int workers);
+
+// Same, on netlists written by write_device_netlist into work_folder/netlists
 std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& corner,
                                             const std::vector<DeviceSize>& sizes, const std::string& work_folder,
                                             int workers);

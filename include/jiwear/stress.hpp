@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "jiwear/bti.hpp"
 #include "jiwear/netlist.hpp"
 
 namespace jiwear {
@@ -35,6 +36,20 @@ struct DeviceStress {
 
 std::vector<DeviceStress> device_stress(const Subcircuit& cell, const Supplies& supplies,
                                         const std::vector<std::string>& inputs, double duty);
+
+// Gate width of a transistor with its multiplier: m fingers in parallel count as one device of m times the width,
+// because their width-weighted mean shift has the moments of one device of the total area.
+double total_width_nm(const Transistor& device);
+
+// Mean BTI shift and its sigma of every transistor of a cell, at its own device duty.
+struct TransistorShift {
+  const Transistor* device;  // into the subcircuit
+  DeviceStress stress;
+  bti::ShiftMoments moments;
+};
+
+std::vector<TransistorShift> transistor_shifts(const Subcircuit& cell, const Supplies& supplies,
+                                               const std::vector<std::string>& inputs, double duty, double time_s);
 
 // Liberty function of an output, as a minimal sum of products over the inputs.
 std::string liberty_function(const Subcircuit& cell, const Supplies& supplies,

@@ -5,7 +5,6 @@
 #include <filesystem>
 #include <stdexcept>
 
-#include "jiwear/bti.hpp"
 #include "jiwear/checks.hpp"
 #include "jiwear/stress.hpp"
 
@@ -40,19 +39,15 @@ const Calculator::ShiftEntry& Calculator::shifts(CellEntry& entry, double duty, 
   // device duty from the cell's logic, shift moments from the AT-B model
   std::string extracted = kit_.path(kit_.extracted, entry.config->name);
   Subcircuit subcircuit = read_subcircuit(extracted, entry.config->name, kit_.flavours, kit_.length_unit);
-  bti::TrapParameters parameters = bti::default_parameters();
   ShiftEntry shift;
   std::map<std::string, double> means;
-  for (const auto& stress : device_stress(subcircuit, kit_.supplies, entry.config->inputs, duty)) {
-    for (const auto& device : subcircuit.transistors) {
-      if (device.name != stress.name) continue;
-      bti::ShiftMoments moments = bti::shift_moments(device.length_nm, device.width_nm, stress.duty, time_s, parameters);
-      double bti_sigma = moments.sigma_mv * 1e-3;
-      shift.devices.push_back({device.name, stress.duty, moments.mean_mv * 1e-3, bti_sigma});
-      means[device.name] = moments.mean_mv * 1e-3;
-      shift.fresh_sigmas[device.name] = process_sigma_v;
-      shift.aged_sigmas[device.name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
-    }
+  for (const auto& row : transistor_shifts(subcircuit, kit_.supplies, entry.config->inputs, duty, time_s)) {
+    const std::string& name = row.device->name;
+    double bti_sigma = row.moments.sigma_mv * 1e-3;
+    shift.devices.push_back({name, row.stress.duty, row.moments.mean_mv * 1e-3, bti_sigma});
+    means[name] = row.moments.mean_mv * 1e-3;
+    shift.fresh_sigmas[name] = process_sigma_v;
+    shift.aged_sigmas[name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
   }
   shift.groups = group_shifts(entry.model, means);
   return shift_cache_.emplace(key, std::move(shift)).first->second;

@@ -306,25 +306,22 @@ LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>
     if (done) break;
   }
 
-  search.max_load = 0.0;
-  for (std::size_t a = 0; a < arcs.size(); ++a) {
+  std::vector<LoadCurve> curves;
+  for (std::size_t a = 0; a < arcs.size(); ++a)
     for (int edge = 0; edge < 2; ++edge) {
-      double found = 0.0;
-      for (std::size_t k = 1; k < all[a].size(); ++k) {
-        const Measured& low = results.at({a, all[a][k - 1]});
-        const Measured& high = results.at({a, all[a][k]});
-        double t_low = edge ? low.transition_fall : low.transition_rise;
-        double t_high = edge ? high.transition_fall : high.transition_rise;
-        if (t_low < max_slew && t_high >= max_slew) {
-          found = all[a][k - 1].load + (all[a][k].load - all[a][k - 1].load) * (max_slew - t_low) / (t_high - t_low);
-          break;
-        }
+      LoadCurve curve;
+      curve.name = arcs[a].related + " to " + arcs[a].output + (edge ? " falling" : " rising");
+      for (const auto& point : all[a]) {
+        const Measured& m = results.at({a, point});
+        curve.loads_f.push_back(point.load);
+        curve.transitions_s.push_back(edge ? m.transition_fall : m.transition_rise);
       }
-      if (found <= 0.0)
-        throw std::runtime_error(context.cell.name + ": output transition never reaches " + number(max_slew) +
-                                 " s within the load search, up to " + number(search.loads.back()) + " F");
-      if (search.max_load == 0.0 || found < search.max_load) search.max_load = found;
+      curves.push_back(curve);
     }
+  try {
+    search.max_load = smallest_load_reaching(curves, max_slew);
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(context.cell.name + ": " + error.what());
   }
   return search;
 }
@@ -372,6 +369,8 @@ Table table_of(const Grid& grid, const std::map<std::pair<std::size_t, Point>, M
 struct Miss {
   double pct = 0.0;
   double ps = 0.0;
+  double of_bound = 0.0;
+  std::string at;
   std::set<std::size_t> slew_intervals;
   std::set<std::size_t> load_intervals;
 };
@@ -492,12 +491,16 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
           double error_pct = 100.0 * error_s / std::max(std::fabs(simulated), 1e-15);
           bool fails = error_pct > options.refine_pct && error_s > options.refine_ps * 1e-12;
           double counted_pct = error_s > 2e-12 ? error_pct : 0.0;
-          if (counted_pct > miss.pct) {
-            std::ostringstream where;
-            where << arcs[a].related << " " << field_names[field_index] << " at " << point.slew * 1e12 << " ps, "
-                  << point.load * 1e15 << " fF: table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12
-                  << " ps";
-            worst_where = where.str();
+          std::ostringstream where;
+          where << arcs[a].related << " " << field_names[field_index] << " at " << point.slew * 1e12 << " ps, "
+                << point.load * 1e15 << " fF: table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12
+                << " ps";
+          if (counted_pct > miss.pct) worst_where = where.str();
+          double bound = std::max(options.between_points_pct / 100.0 * std::fabs(simulated),
+                                  options.between_points_ps * 1e-12);
+          if (error_s / bound > miss.of_bound) {
+            miss.of_bound = error_s / bound;
+            miss.at = where.str();
           }
           miss.pct = std::max(miss.pct, counted_pct);
           miss.ps = std::max(miss.ps, error_s * 1e12);
@@ -535,6 +538,18 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
     grid.loads = loads;
     if (!grew) break;
   }
+
+  // refuse a grid that refinement left short of the checks' bound
+  CellResult result;
+  result.cell = cell.name;
+  result.worst_between_points_pct = miss.pct;
+  result.worst_between_points_ps = miss.ps;
+  result.worst_between_points_of_bound = miss.of_bound;
+  result.worst_between_points_at = miss.at;
+  std::cout << "  " << cell.name << " " << corner.name << ": worst between points " << std::setprecision(3)
+            << miss.of_bound << " of the " << options.between_points_pct << "% or " << options.between_points_ps
+            << " ps bound (" << miss.at << ")" << std::endl;
+  check_between_points(result, options);
 
   // sensitivity grid: every other point of each axis and the last
   auto every_other = [](std::size_t count) {
@@ -623,8 +638,6 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   auto swept = simulate(context, arcs, wanted, settle, "sensitivity");
   results.insert(swept.begin(), swept.end());
 
-  CellResult result;
-  result.cell = cell.name;
   result.corner = corner.name;
   result.vdd = corner.vdd;
   result.slews_s = grid.slews;
@@ -634,8 +647,6 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   result.groups = transistor_sets;
   result.settle_loads_f = settle_loads;
   result.settle_transitions_s = settle_transitions;
-  result.worst_between_points_pct = miss.pct;
-  result.worst_between_points_ps = miss.ps;
 
   // a quantity's change from the fresh run to a shifted run at one point
   auto change = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
@@ -759,22 +770,65 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
   auto results = simulate(context, found, wanted, [=](double) { return settle_s; }, stage);
   std::vector<PointResult> out;
   for (std::size_t p = 0; p < points.size(); ++p) {
-    PointResult worst{};
+    std::vector<PointResult> states;
     for (std::size_t a = 0; a < found.size(); ++a) {
       const Measured& m = results.at({a, wanted[a][p]});
-      PointResult value{m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall};
-      if (a == 0) {
-        worst = value;
-        continue;
-      }
-      worst.delay_rise_s = std::max(worst.delay_rise_s, value.delay_rise_s);
-      worst.transition_rise_s = std::max(worst.transition_rise_s, value.transition_rise_s);
-      worst.delay_fall_s = std::max(worst.delay_fall_s, value.delay_fall_s);
-      worst.transition_fall_s = std::max(worst.transition_fall_s, value.transition_fall_s);
+      states.push_back({m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall});
     }
-    out.push_back(worst);
+    out.push_back(slowest_state(states));
   }
   return out;
+}
+
+PointResult slowest_state(const std::vector<PointResult>& states) {
+  if (states.empty()) throw std::runtime_error("slowest_state: no side state");
+  PointResult worst = states.front();
+  for (const auto& value : states) {
+    worst.delay_rise_s = std::max(worst.delay_rise_s, value.delay_rise_s);
+    worst.transition_rise_s = std::max(worst.transition_rise_s, value.transition_rise_s);
+    worst.delay_fall_s = std::max(worst.delay_fall_s, value.delay_fall_s);
+    worst.transition_fall_s = std::max(worst.transition_fall_s, value.transition_fall_s);
+  }
+  return worst;
+}
+
+double smallest_load_reaching(const std::vector<LoadCurve>& curves, double max_slew_s) {
+  if (curves.empty()) throw std::runtime_error("load search: no output transition to follow");
+  double smallest = 0.0;
+  for (const auto& curve : curves) {
+    const auto& loads = curve.loads_f;
+    const auto& transitions = curve.transitions_s;
+    if (loads.size() < 2 || loads.size() != transitions.size())
+      throw std::runtime_error("load search: " + curve.name + " has fewer than two points or unmatched columns");
+    double found = 0.0;
+    for (std::size_t k = 1; k < loads.size(); ++k) {
+      if (!(loads[k] > loads[k - 1])) throw std::runtime_error("load search: loads of " + curve.name + " do not rise");
+      if (!std::isfinite(transitions[k - 1]) || !std::isfinite(transitions[k]))
+        throw std::runtime_error("load search: non-finite transition on " + curve.name);
+      if (transitions[k - 1] < max_slew_s && transitions[k] >= max_slew_s) {
+        found = loads[k - 1] +
+                (loads[k] - loads[k - 1]) * (max_slew_s - transitions[k - 1]) / (transitions[k] - transitions[k - 1]);
+        break;
+      }
+    }
+    if (found <= 0.0)
+      throw std::runtime_error(curve.name + " output transition never reaches " + number(max_slew_s) +
+                               " s within the load search, up to " + number(loads.back()) + " F");
+    if (smallest == 0.0 || found < smallest) smallest = found;
+  }
+  return smallest;
+}
+
+void check_between_points(const CellResult& cell, const CharacteriseOptions& options) {
+  if (!std::isfinite(cell.worst_between_points_of_bound))
+    throw std::runtime_error(cell.cell + ": the between-points error is not finite");
+  if (cell.worst_between_points_of_bound <= 1.0) return;
+  std::ostringstream text;
+  text << cell.cell << ": refinement stopped with interpolation " << std::setprecision(3)
+       << cell.worst_between_points_of_bound << " times its bound of " << options.between_points_pct << "% or "
+       << options.between_points_ps << " ps off ngspice between grid points (" << cell.worst_between_points_at
+       << "); raise the cap of rounds or points an axis";
+  throw std::runtime_error(text.str());
 }
 
 namespace {
@@ -805,6 +859,8 @@ nlohmann::json to_json(const CellResult& r) {
   j["functions"] = r.functions;
   j["worst_between_points_pct"] = r.worst_between_points_pct;
   j["worst_between_points_ps"] = r.worst_between_points_ps;
+  j["worst_between_points_of_bound"] = r.worst_between_points_of_bound;
+  j["worst_between_points_at"] = r.worst_between_points_at;
   j["transients"] = r.transients;
   j["settle_loads_f"] = r.settle_loads_f;
   j["settle_transitions_s"] = r.settle_transitions_s;
@@ -865,6 +921,8 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.functions = j.at("functions").get<std::map<std::string, std::string>>();
     r.worst_between_points_pct = j.at("worst_between_points_pct");
     r.worst_between_points_ps = j.at("worst_between_points_ps");
+    r.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
+    r.worst_between_points_at = j.at("worst_between_points_at");
     r.transients = j.at("transients");
     r.settle_loads_f = j.at("settle_loads_f").get<std::vector<double>>();
     r.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();

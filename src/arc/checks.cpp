@@ -9,7 +9,10 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "jiwear/bti.hpp"
+#include "jiwear/spice.hpp"
 #include "jiwear/stress.hpp"
 
 namespace jiwear {
@@ -29,19 +32,65 @@ ArcValues values_of(const PointResult& point) {
 
 std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
                                             double duty, double time_s) {
-  bti::TrapParameters parameters = bti::default_parameters();
   std::map<std::string, double> shifts;
-  for (const auto& stress : device_stress(subcircuit, kit.supplies, cell.inputs, duty)) {
-    const Transistor* device = nullptr;
-    for (const auto& candidate : subcircuit.transistors)
-      if (candidate.name == stress.name) device = &candidate;
-    if (!device) throw std::runtime_error("stress mapping names an unknown transistor " + stress.name);
-    shifts[stress.name] =
-        bti::shift_moments(device->length_nm, device->width_nm, stress.duty, time_s, parameters).mean_mv * 1e-3;
-  }
-  if (shifts.size() != subcircuit.transistors.size())
-    throw std::runtime_error(cell.name + ": the stress mapping did not cover every transistor");
+  for (const auto& row : transistor_shifts(subcircuit, kit.supplies, cell.inputs, duty, time_s))
+    shifts[row.device->name] = row.moments.mean_mv * 1e-3;
   return shifts;
+}
+
+ReferenceShifts read_reference_shifts(const std::vector<std::pair<double, std::string>>& tables,
+                                      const std::string& cell, double time_s) {
+  ReferenceShifts references;
+  for (const auto& [duty, file] : tables) {
+    if (references.count(duty)) {
+      std::ostringstream text;
+      text << "DF " << duty << " is given twice (" << file << ")";
+      throw std::runtime_error(text.str());
+    }
+    std::map<std::string, double>& shifts = references[duty];
+    try {
+      nlohmann::json table = nlohmann::json::parse(spice::read_text(file));
+      if (table.at("cell").get<std::string>() != cell) throw std::runtime_error(file + " is not of " + cell);
+      double written_duty = table.at("duty").get<double>();
+      double written_time = table.at("time_s").get<double>();
+      if (std::fabs(written_duty - duty) > 1e-12 ||
+          std::fabs(written_time - time_s) > 1e-12 * std::max(std::fabs(time_s), 1.0)) {
+        std::ostringstream text;
+        text << file << " was written for DF " << written_duty << " and " << written_time << " s, not DF " << duty
+             << " and " << time_s << " s";
+        throw std::runtime_error(text.str());
+      }
+      for (const auto& row : table.at("transistors")) {
+        std::string name = row.at("name").get<std::string>();
+        double shift = row.at("mu_b_mv").get<double>() * 1e-3;
+        if (!std::isfinite(shift)) throw std::runtime_error(file + ": shift of " + name + " is not finite");
+        if (!shifts.emplace(name, shift).second) throw std::runtime_error(file + " names transistor " + name + " twice");
+      }
+    } catch (const nlohmann::json::exception& error) {
+      throw std::runtime_error(file + " does not parse: " + error.what());
+    }
+  }
+  return references;
+}
+
+void check_reference_coverage(const Subcircuit& cell, const ReferenceShifts& references) {
+  if (references.empty()) throw std::runtime_error(cell.name + ": no reference shifts");
+  for (const auto& [duty, shifts] : references) {
+    std::string missing, unknown;
+    for (const auto& device : cell.transistors)
+      if (!shifts.count(device.name)) missing += " " + device.name;
+    for (const auto& [name, shift] : shifts) {
+      bool known = false;
+      for (const auto& device : cell.transistors) known = known || device.name == name;
+      if (!known) unknown += " " + name;
+    }
+    if (missing.empty() && unknown.empty()) continue;
+    std::ostringstream text;
+    text << cell.name << ": the reference shifts at DF " << duty << " do not cover the cell's transistors";
+    if (!missing.empty()) text << " (missing" << missing << ")";
+    if (!unknown.empty()) text << " (unknown" << unknown << ")";
+    throw std::runtime_error(text.str());
+  }
 }
 
 double settle_time(const CellResult& cell, double load_f) {
@@ -160,6 +209,17 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
   return rows;
 }
 
+Comparison judge_duty_time(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
+                           double aged_spice, const Bounds& bounds) {
+  Comparison row = compare_quantity(quantity, fresh_model, fresh_spice, aged_model, aged_spice, bounds);
+  bool is_delay = quantity == "cell_rise" || quantity == "cell_fall";
+  double spice_shift = std::fabs(aged_spice - fresh_spice);
+  double model_shift = std::fabs(aged_model - fresh_model);
+  row.judged_shift = is_delay && std::max(spice_shift, model_shift) > duty_time_shift_floor_s;
+  if (!row.judged_shift) row.pass = row.value_error_s <= row.value_bound_s;
+  return row;
+}
+
 std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                         const CellResult& model, const std::string& shifted_netlist,
                                         const std::string& logic_netlist, const std::vector<NamedArc>& arcs,
@@ -168,6 +228,7 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
   if (arcs.empty() || reference_shifts_by_duty.empty())
     throw std::invalid_argument("the DF-and-time check needs named arcs and reference shifts");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  check_reference_coverage(logic, reference_shifts_by_duty);
   double slew = model.slews_s.back(), load = model.loads_f.back();
   std::vector<Comparison> rows;
   for (const auto& named : arcs) {
@@ -191,8 +252,8 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
       ArcValues fresh_spice = values_of(spice[0]);
       ArcValues aged_spice = values_of(spice[index++]);
       for (int q = 0; q < quantity_count; ++q) {
-        Comparison row =
-            compare_quantity(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q], aged_spice[q], bounds);
+        Comparison row = judge_duty_time(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q],
+                                         aged_spice[q], bounds);
         row.cell = cell.name;
         row.related = arc->related;
         row.output = arc->output;
@@ -201,11 +262,6 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
         std::ostringstream label;
         label << "DF " << duty << " after " << time_s << " s";
         row.label = label.str();
-        double spice_shift = std::fabs(aged_spice[q] - fresh_spice[q]);
-        double model_shift = std::fabs(aged_model[q] - fresh_model[q]);
-        bool is_delay = q == delay_rise || q == delay_fall;
-        row.judged_shift = is_delay && std::max(spice_shift, model_shift) > 5e-12;
-        if (!row.judged_shift) row.pass = row.value_error_s <= row.value_bound_s;
         judged_any = judged_any || row.judged_shift;
         rows.push_back(row);
       }
@@ -246,7 +302,7 @@ SigmaComparison compare_sigma(const std::string& quantity, const std::vector<dou
   row.error_s = std::fabs(model_sigma_s - sigma);
   row.bound_s = std::max(percent / 100.0 * sigma, floor_s);
   row.floor_met = model_sigma_s >= sigma_floor_s;
-  row.pass = row.error_s <= row.bound_s;
+  row.pass = row.error_s <= row.bound_s && row.floor_met;
   return row;
 }
 
@@ -261,7 +317,7 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
     if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
   if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
-  std::vector<DeviceStress> stresses = device_stress(logic, kit.supplies, cell.inputs, duty);
+  std::vector<TransistorShift> devices = transistor_shifts(logic, kit.supplies, cell.inputs, duty, time_s);
   bti::TrapParameters parameters = bti::default_parameters();
 
   // samples: AT-B draw a device and sample, plus a normal process deviation
@@ -274,15 +330,11 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
   std::vector<ArcPoint> runs;
   for (int k = 0; k < samples; ++k) {
     std::map<std::string, double> shifts;
-    for (std::size_t i = 0; i < logic.transistors.size(); ++i) {
-      const Transistor& device = logic.transistors[i];
-      double device_duty = -1.0;
-      for (const auto& stress : stresses)
-        if (stress.name == device.name) device_duty = stress.duty;
-      if (device_duty < 0.0) throw std::runtime_error("no stress for transistor " + device.name);
+    for (const auto& row : devices) {
+      const Transistor& device = *row.device;
       std::uint64_t device_seed = engine();
-      double bti = bti::sample_shifts(device.length_nm, device.width_nm, device_duty, time_s, 1, device_seed,
-                                      parameters)[0] * 1e-3;
+      double bti = bti::sample_shifts(device.length_nm, total_width_nm(device), row.stress.duty, time_s, 1,
+                                      device_seed, parameters)[0] * 1e-3;
       shifts[device.name] = bti + process_sigma_v * normal();
     }
     runs.push_back({slew, load, shifts});
@@ -293,14 +345,11 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
 
   // the calculator at the mean shifts, with process and BTI sigma
   std::map<std::string, double> means, sigmas;
-  for (const auto& stress : stresses)
-    for (const auto& device : logic.transistors) {
-      if (device.name != stress.name) continue;
-      bti::ShiftMoments moments = bti::shift_moments(device.length_nm, device.width_nm, stress.duty, time_s, parameters);
-      means[device.name] = moments.mean_mv * 1e-3;
-      double bti_sigma = moments.sigma_mv * 1e-3;
-      sigmas[device.name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
-    }
+  for (const auto& row : devices) {
+    means[row.device->name] = row.moments.mean_mv * 1e-3;
+    double bti_sigma = row.moments.sigma_mv * 1e-3;
+    sigmas[row.device->name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
+  }
   std::vector<double> shifts = group_shifts(model, means);
   ArcValues mean = evaluate_arc(model, *arc, slew, load, shifts);
   ArcValues sigma = sigma_arc(model, *arc, slew, load, shifts, sigmas);
@@ -309,18 +358,30 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
   for (int q = 0; q < quantity_count; ++q) {
     std::vector<double> values;
     for (const auto& point : spice) values.push_back(values_of(point)[q]);
-    SigmaComparison row = compare_sigma(quantity_names[q], values, mean[q], sigma[q], 20.0, 0.5e-12, 2.5e-12);
+    bool is_delay = q == delay_rise || q == delay_fall;
+    SigmaComparison row = compare_sigma(quantity_names[q], values, mean[q], sigma[q], monte_carlo_pct,
+                                        monte_carlo_floor_s, is_delay ? monte_carlo_sigma_floor_s : 0.0);
     row.cell = cell.name;
     row.related = arc->related;
     row.output = arc->output;
     row.slew_s = slew;
     row.load_f = load;
-    bool is_delay = q == delay_rise || q == delay_fall;
-    if (is_delay && !row.floor_met) row.pass = false;
-    if (!is_delay) row.floor_met = true;
     rows.push_back(row);
   }
   return rows;
+}
+
+StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s) {
+  ArcValues first = values_of(coarse), second = values_of(fine);
+  StepVerdict verdict{0.0, quantity_names[0], true};
+  for (int q = 0; q < quantity_count; ++q) {
+    if (!std::isfinite(first[q]) || !std::isfinite(second[q]))
+      throw std::runtime_error(std::string("step check: non-finite ") + quantity_names[q]);
+    double difference = std::fabs(first[q] - second[q]);
+    if (difference > verdict.largest_s) verdict = {difference, quantity_names[q], true};
+  }
+  verdict.pass = verdict.largest_s <= bound_s;
+  return verdict;
 }
 
 std::string comparison_csv_header() {

@@ -1,13 +1,16 @@
 // Device sweeps in ngspice
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iomanip>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
 
 #include "jiwear/device.hpp"
+#include "jiwear/shifted.hpp"
 #include "jiwear/spice.hpp"
 
 namespace fs = std::filesystem;
@@ -25,6 +28,13 @@ constexpr double kGateHeadroom = 0.1;
 // Bias read back from a raw file must match the deck's own to this
 constexpr double kBiasTolerance = 1e-6;
 
+// A device read back from its own netlist must keep W and L to this, the grouping step of device_sizes
+constexpr double kSizeTolerance = 1e-3;
+
+// One-transistor subcircuit that the deck places as XDUT
+const std::string kDeviceCell = "jiwear_device";
+const std::string kDeviceName = "X0";
+
 std::string text(double value) {
   std::ostringstream out;
   out << std::setprecision(10) << value;
@@ -34,6 +44,18 @@ std::string text(double value) {
 std::string size_text(const DeviceSize& size) {
   return size.model + " W " + text(size.width_nm) + " nm L " + text(size.length_nm) + " nm";
 }
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+// Names that the shifted-netlist writer gives the gate-series source and the inner gate of a transistor
+std::string series_source(const std::string& transistor) { return lower("VSH_" + transistor); }
+std::string inner_gate(const std::string& transistor) { return lower("sh_" + transistor); }
+std::string inner_column() { return "v(xdut." + inner_gate(kDeviceName) + ")"; }
+
+std::string type_text(DeviceType type) { return type == DeviceType::nmos ? "nMOS" : "pMOS"; }
 
 std::string where(const std::string& folder) {
   return "deck " + (fs::path(folder) / "deck.sp").string() + ", log " + (fs::path(folder) / "deck.log").string();
@@ -59,19 +81,21 @@ std::string length_text(double nm, LengthUnit unit) {
 GateSweep read_sweep(const std::string& path, const CornerConfig& corner, DeviceType type, double shift, double drain) {
   spice::Waveform wave = spice::read_raw(path);
   const std::vector<double>& gate = wave.column("v(g)");
-  const std::vector<double>& inner = wave.column("v(gi)");
+  const std::vector<double>& inner = wave.column(inner_column());
   const std::vector<double>& drain_node = wave.column("v(d)");
   const std::vector<double>& current = wave.column("i(vd)");
 
   // the sources must hold the values that the loop set
-  double inner_offset = type == DeviceType::nmos ? -shift : shift;
   GateSweep sweep;
   for (std::size_t i = 0; i < wave.time.size(); ++i) {
     if (std::fabs(wave.time[i] - gate[i]) > kBiasTolerance)
       throw std::runtime_error("scale and v(g) differ at point " + std::to_string(i));
-    if (std::fabs(inner[i] - gate[i] - inner_offset) > kBiasTolerance)
-      throw std::runtime_error("v(gi) - v(g) is " + text(inner[i] - gate[i]) + " V at point " + std::to_string(i) +
-                               ", the series source should give " + text(inner_offset) + " V");
+
+    // Compare magnitudes only. The sign of the source is judged by the shift slope, so that a writer with the
+    // wrong sense fails there and not here.
+    if (std::fabs(std::fabs(inner[i] - gate[i]) - std::fabs(shift)) > kBiasTolerance)
+      throw std::runtime_error(inner_column() + " - v(g) is " + text(inner[i] - gate[i]) + " V at point " +
+                               std::to_string(i) + ", but the series source was set to " + text(shift) + " V");
     if (std::fabs(drain_node[i] - drain) > kBiasTolerance)
       throw std::runtime_error("v(d) is " + text(drain_node[i]) + " V at point " + std::to_string(i) + ", not " +
                                text(drain) + " V");
@@ -94,6 +118,10 @@ GateSweep read_sweep(const std::string& path, const CornerConfig& corner, Device
 }
 
 }  // namespace
+
+std::string device_name(const DeviceSize& size) {
+  return size.model + "_w" + text(size.width_nm) + "_l" + text(size.length_nm);
+}
 
 const std::vector<double>& device_shifts() {
   static const std::vector<double> shifts{0.0, 0.04, 0.08, -0.04};
@@ -121,7 +149,43 @@ std::vector<DeviceSize> device_sizes(const Kit& kit) {
   return sizes;
 }
 
-std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size) {
+std::string write_device_netlist(const Kit& kit, const DeviceSize& size, const std::string& folder) {
+  fs::create_directories(folder);
+  fs::path plain = fs::path(folder) / (device_name(size) + ".spice");
+  fs::path shifted = fs::path(folder) / (device_name(size) + ".shifted.spice");
+
+  // write the device as the kit's extracted netlists do
+  {
+    std::ofstream out(plain);
+    out << "* " << size_text(size) << ", written by jiwear devices\n"
+        << ".subckt " << kDeviceCell << " d g s b\n"
+        << kDeviceName << " d g s b " << size.model << " w=" << length_text(size.width_nm, kit.length_unit)
+        << " l=" << length_text(size.length_nm, kit.length_unit) << "\n"
+        << ".ends " << kDeviceCell << "\n";
+    if (!out) throw std::runtime_error("cannot write " + plain.string());
+  }
+
+  // read it back as the cells are read
+  Subcircuit cell = read_subcircuit(plain.string(), kDeviceCell, kit.flavours, kit.length_unit);
+  if (cell.transistors.size() != 1)
+    throw std::runtime_error(plain.string() + " reads back with " + std::to_string(cell.transistors.size()) +
+                             " transistors, not 1");
+  const Transistor& device = cell.transistors.front();
+  if (device.model != size.model || device.type != size.type ||
+      std::fabs(device.width_nm - size.width_nm) > kSizeTolerance ||
+      std::fabs(device.length_nm - size.length_nm) > kSizeTolerance)
+    throw std::runtime_error(plain.string() + " reads back as " + type_text(device.type) + " " + device.model +
+                             " W " + text(device.width_nm) + " nm L " + text(device.length_nm) + " nm, not " +
+                             type_text(size.type) + " " + size_text(size));
+
+  // series source from the product's writer
+  write_shifted_netlist(plain.string(), cell, {}, shifted.string(),
+                        "Written by jiwear devices: gate-series source at 0 V, set per sweep by alter.");
+  return shifted.string();
+}
+
+std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size,
+                        const std::string& netlist) {
   static_assert(kGateHeadroom > 0.08, "headroom must exceed the largest positive series source value");
   bool nmos = size.type == DeviceType::nmos;
   std::string deck = spice::read_text((fs::path(kit.root) / "decks" / "device.sp").string());
@@ -132,12 +196,12 @@ std::string device_deck(const Kit& kit, const CornerConfig& corner, const Device
              {"corner", corner.name},
              {"models", kit.models},
              {"section", kit.process(corner).section},
+             {"netlist", fs::absolute(netlist).string()},
              {"temp", text(corner.temp)},
              {"rail", nmos ? "0" : text(corner.vdd)},
-             {"series_plus", nmos ? "g" : "gi"},
-             {"series_minus", nmos ? "gi" : "g"},
-             {"width", length_text(size.width_nm, kit.length_unit)},
-             {"length", length_text(size.length_nm, kit.length_unit)},
+             {"subcircuit", kDeviceCell},
+             {"series_source", series_source(kDeviceName)},
+             {"inner_gate", inner_gate(kDeviceName)},
              {"shifts", join(device_shifts())},
              {"drains", join(drain_biases(corner, size.type))},
              {"gate_start", nmos ? "0" : text(-kGateHeadroom)},
@@ -163,15 +227,20 @@ DeviceSweeps read_device_sweeps(const std::string& folder, const CornerConfig& c
 }
 
 std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& corner,
-                                            const std::vector<DeviceSize>& sizes, const std::string& work_folder,
+                                            const std::vector<DeviceSize>& sizes,
+                                            const std::vector<std::string>& netlists, const std::string& work_folder,
                                             int workers) {
+  if (netlists.size() != sizes.size())
+    throw std::runtime_error(std::to_string(netlists.size()) + " device netlists for " +
+                             std::to_string(sizes.size()) + " sizes");
+
   // one job a flavour and size
   std::vector<spice::Job> jobs;
-  for (const auto& size : sizes) {
+  for (std::size_t i = 0; i < sizes.size(); ++i) {
+    const DeviceSize& size = sizes[i];
     spice::Job job;
-    job.folder = (fs::path(work_folder) / (size.model + "_w" + text(size.width_nm) + "_l" + text(size.length_nm)))
-                     .string();
-    job.deck = device_deck(kit, corner, size);
+    job.folder = (fs::path(work_folder) / device_name(size)).string();
+    job.deck = device_deck(kit, corner, size, netlists[i]);
     for (double shift : device_shifts())
       for (double drain : drain_biases(corner, size.type)) job.outputs.push_back(sweep_file(shift, drain));
     job.environment = kit.environment;
@@ -182,6 +251,16 @@ std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& 
   std::vector<DeviceSweeps> out;
   for (std::size_t i = 0; i < sizes.size(); ++i) out.push_back(read_device_sweeps(jobs[i].folder, corner, sizes[i]));
   return out;
+}
+
+std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& corner,
+                                            const std::vector<DeviceSize>& sizes, const std::string& work_folder,
+                                            int workers) {
+  // The runner empties each job folder before its run, so the netlists are kept beside the job folders.
+  std::string netlist_folder = (fs::path(work_folder) / "netlists").string();
+  std::vector<std::string> netlists;
+  for (const auto& size : sizes) netlists.push_back(write_device_netlist(kit, size, netlist_folder));
+  return run_device_sweeps(kit, corner, sizes, netlists, work_folder, workers);
 }
 
 FlavourFit fit_flavour(const DeviceSize& size, const DeviceSweeps& sweeps, double vdd) {

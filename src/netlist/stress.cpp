@@ -418,4 +418,25 @@ std::string liberty_function(const Subcircuit& cell, const Supplies& supplies,
   return text.str();
 }
 
+double total_width_nm(const Transistor& device) { return device.width_nm * device.multiplier; }
+
+std::vector<TransistorShift> transistor_shifts(const Subcircuit& cell, const Supplies& supplies,
+                                               const std::vector<std::string>& inputs, double duty, double time_s) {
+  std::vector<DeviceStress> stresses = device_stress(cell, supplies, inputs, duty);
+  if (stresses.size() != cell.transistors.size())
+    throw std::runtime_error("cell " + cell.name + ": the stress mapping did not cover every transistor");
+  bti::TrapParameters parameters = bti::default_parameters();
+  std::vector<TransistorShift> shifts;
+  for (std::size_t i = 0; i < cell.transistors.size(); ++i) {
+    const Transistor& device = cell.transistors[i];
+    if (stresses[i].name != device.name)
+      throw std::runtime_error("cell " + cell.name + ": stress of " + stresses[i].name + " found where " +
+                               device.name + " was expected");
+    shifts.push_back({&device, stresses[i],
+                      bti::shift_moments(device.length_nm, total_width_nm(device), stresses[i].duty, time_s,
+                                         parameters)});
+  }
+  return shifts;
+}
+
 }  // namespace jiwear

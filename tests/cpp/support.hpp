@@ -3,7 +3,11 @@
 
 #include <gtest/gtest.h>
 
+#include <sys/wait.h>
 #include <unistd.h>
+
+#include <cstdio>
+#include <utility>
 
 #include <exception>
 #include <filesystem>
@@ -37,6 +41,17 @@ inline std::string any_failure_of(const std::function<void()>& action) {
   }
   ADD_FAILURE() << "no error was raised";
   return "";
+}
+
+// Runs a shell command; returns its exit status and what it printed on both streams.
+inline std::pair<int, std::string> run_command(const std::string& command) {
+  FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+  if (!pipe) throw std::runtime_error("cannot start " + command);
+  std::string output;
+  char buffer[4096];
+  while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+  int status = ::pclose(pipe);
+  return {WIFEXITED(status) ? WEXITSTATUS(status) : -1, output};
 }
 
 inline void expect_contains(const std::string& message, const std::string& part) {

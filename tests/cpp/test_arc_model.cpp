@@ -791,3 +791,32 @@ TEST(ModelJson, MissingOrGarbledKeyThrows) {
 }
 
 }  // namespace
+
+namespace {
+
+TEST(SigmaArc, SlowestStateCarriesTheSigmaInBothOrders) {
+  const std::map<std::string, double> sigmas{{"X0", 0.010}, {"X1", 0.012}, {"X2", 0.014}, {"X3", 0.011}, {"X4", 0.013}};
+  CellResult low_only = model_cell({low_state()});
+  CellResult high_only = model_cell({high_state()});
+  ArcValues low_values = jiwear::evaluate_arc(low_only, low_only.arcs[0], kProbeSlew, kProbeLoad, kShifts);
+  ArcValues high_values = jiwear::evaluate_arc(high_only, high_only.arcs[0], kProbeSlew, kProbeLoad, kShifts);
+  ArcValues low_sigma = jiwear::sigma_arc(low_only, low_only.arcs[0], kProbeSlew, kProbeLoad, kShifts, sigmas);
+  ArcValues high_sigma = jiwear::sigma_arc(high_only, high_only.arcs[0], kProbeSlew, kProbeLoad, kShifts, sigmas);
+
+  for (bool low_first : {true, false}) {
+    CellResult cell = low_first ? model_cell({low_state(), high_state()}) : model_cell({high_state(), low_state()});
+    ArcValues sigma = jiwear::sigma_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, sigmas);
+    for (int q = 0; q < quantity_count; ++q) {
+      SCOPED_TRACE(std::string(kQuantityNames[q]) + (low_first ? ", low first" : ", high first"));
+      // the two states differ in sigma, so picking the wrong one shows
+      EXPECT_GT(std::fabs(low_sigma[q] - high_sigma[q]), 0.01 * ps);
+      bool high_slower = high_values[q] > low_values[q];
+      std::cout << "  " << kQuantityNames[q] << (low_first ? " low first" : " high first") << ": slower state "
+                << (high_slower ? "high" : "low") << ", sigma " << sigma[q] / ps << " ps (low " << low_sigma[q] / ps
+                << ", high " << high_sigma[q] / ps << ")" << std::endl;
+      EXPECT_DOUBLE_EQ(sigma[q], high_slower ? high_sigma[q] : low_sigma[q]);
+    }
+  }
+}
+
+}  // namespace

@@ -2,12 +2,17 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
 #include <cmath>
 #include <vector>
 #include <iostream>
 #include <stdexcept>
 
+#include <nlohmann/json.hpp>
+
 #include "jiwear/checks.hpp"
+#include "support.hpp"
 
 namespace {
 
@@ -214,6 +219,192 @@ TEST(SigmaArc, MissingOrUnknownOrGarbledDeviceSigmaFails) {
                std::runtime_error);
   EXPECT_THROW(jiwear::sigma_arc(cell, cell.arcs[0], 101e-12, 5e-15, {0.0}, {{"X1", 0.01}, {"X2", 0.02}}),
                std::runtime_error);
+}
+
+}  // namespace
+
+namespace {
+
+namespace fs = std::filesystem;
+using jiwear::testing::expect_contains;
+using jiwear::testing::failure_of;
+
+const std::string kRoot = JIWEAR_SOURCE_DIR;
+const std::string kNand3 = "sky130_fd_sc_hd__nand3_2";
+
+// Reference tables of the DF-and-time check
+
+class ReferenceShiftsTest : public jiwear::testing::FolderTest {
+ protected:
+  ReferenceShiftsTest() : FolderTest("jiwear_reference_shifts_") {}
+
+  jiwear::Subcircuit nand3() {
+    return jiwear::read_subcircuit(kRoot + "/tests/fixtures/netlist/" + kNand3 + ".extracted.spice", kNand3,
+                                   {{"sky130_fd_pr__nfet_01v8", jiwear::DeviceType::nmos},
+                                    {"sky130_fd_pr__pfet_01v8_hvt", jiwear::DeviceType::pmos}},
+                                   jiwear::LengthUnit::micrometre);
+  }
+
+  // a table as reference_shifts.py writes it, every transistor at 10 mV but the ones left out
+  std::string table(const std::string& name, double duty, const std::vector<std::string>& left_out = {},
+                    const std::vector<std::string>& extra = {}, const std::string& cell = kNand3) {
+    nlohmann::json rows = nlohmann::json::array();
+    for (const auto& device : nand3().transistors)
+      if (std::find(left_out.begin(), left_out.end(), device.name) == left_out.end())
+        rows.push_back({{"name", device.name}, {"mu_b_mv", 10.0}});
+    for (const auto& name : extra) rows.push_back({{"name", name}, {"mu_b_mv", 10.0}});
+    fs::path path = folder / name;
+    std::ofstream(path) << nlohmann::json{{"cell", cell}, {"duty", duty}, {"time_s", 1e8}, {"transistors", rows}};
+    return path.string();
+  }
+};
+
+TEST_F(ReferenceShiftsTest, CompleteTablesAreRead) {
+  auto references = jiwear::read_reference_shifts({{0.0, table("df0.json", 0.0)}, {1.0, table("df1.json", 1.0)}},
+                                                  kNand3, 1e8);
+  ASSERT_EQ(references.size(), 2u);
+  EXPECT_EQ(references.at(1.0).size(), 12u);
+  EXPECT_NEAR(references.at(0.0).at("X5"), 0.010, 1e-15);
+  EXPECT_NO_THROW(jiwear::check_reference_coverage(nand3(), references));
+}
+
+TEST_F(ReferenceShiftsTest, TableMissingATransistorIsRefused) {
+  auto references = jiwear::read_reference_shifts({{0.5, table("missing.json", 0.5, {"X7"})}}, kNand3, 1e8);
+  std::string message = failure_of([&] { jiwear::check_reference_coverage(nand3(), references); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "missing X7");
+  expect_contains(message, "DF 0.5");
+}
+
+TEST_F(ReferenceShiftsTest, TableWithAnUnknownTransistorIsRefused) {
+  auto references = jiwear::read_reference_shifts({{0.5, table("extra.json", 0.5, {}, {"X99"})}}, kNand3, 1e8);
+  std::string message = failure_of([&] { jiwear::check_reference_coverage(nand3(), references); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "unknown X99");
+}
+
+TEST_F(ReferenceShiftsTest, DutyGivenTwiceIsRefused) {
+  std::string first = table("first.json", 0.5), second = table("second.json", 0.5);
+  std::string message = failure_of([&] { jiwear::read_reference_shifts({{0.5, first}, {0.5, second}}, kNand3, 1e8); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "given twice");
+}
+
+TEST_F(ReferenceShiftsTest, TableOfAnotherCellDutyOrTimeOrGarbledIsRefused) {
+  std::string other_cell = table("other_cell.json", 0.5, {}, {}, "sky130_fd_sc_hd__o21ai_1");
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, other_cell}}, kNand3, 1e8); }), "is not of");
+  std::string other_duty = table("other_duty.json", 0.4);
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, other_duty}}, kNand3, 1e8); }), "DF 0.4");
+  std::string right = table("right.json", 0.5);
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, right}}, kNand3, 1e5); }), "1e+08 s");
+  std::string twice = table("twice.json", 0.5, {}, {"X3"});
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, twice}}, kNand3, 1e8); }), "X3 twice");
+
+  fs::path garbled = folder / "garbled.json";
+  std::ofstream(garbled) << "{\"cell\": \"" << kNand3 << "\", \"duty\": 0.5, \"time_s\": 1e8, \"transistors\": [{\"name\"";
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, garbled.string()}}, kNand3, 1e8); }),
+                  "does not parse");
+  expect_contains(failure_of([&] { jiwear::read_reference_shifts({{0.5, (folder / "absent.json").string()}}, kNand3,
+                                                                 1e8); }),
+                  "absent.json");
+}
+
+// DF-and-time verdicts
+
+TEST(JudgeDutyTime, ShiftBoundJustInsideAndPast) {
+  // ngspice shift 20 ps: bound 2 ps, with the model high and low
+  for (double sign : {1.0, -1.0}) {
+    auto inside = jiwear::judge_duty_time("cell_fall", 1000 * ps, 1000 * ps, (1020 + sign * 1.99) * ps, 1020 * ps, Bounds{});
+    auto past = jiwear::judge_duty_time("cell_fall", 1000 * ps, 1000 * ps, (1020 + sign * 2.01) * ps, 1020 * ps, Bounds{});
+    EXPECT_TRUE(inside.judged_shift && inside.pass);
+    EXPECT_TRUE(past.judged_shift);
+    EXPECT_FALSE(past.pass);
+  }
+
+  // ngspice shift 5.2 ps: 10% is 0.52 ps, just above the 0.5 ps floor
+  auto inside = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1005.71 * ps, 1005.2 * ps, Bounds{});
+  auto past = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1005.73 * ps, 1005.2 * ps, Bounds{});
+  std::cout << "  5.2 ps shift: bound " << inside.shift_bound_s / ps << " ps" << std::endl;
+  EXPECT_NEAR(inside.shift_bound_s, 0.52 * ps, 1e-18);
+  EXPECT_TRUE(inside.pass);
+  EXPECT_FALSE(past.pass);
+}
+
+TEST(JudgeDutyTime, ShiftsOfFivePicosecondsOrLessAreNotJudged) {
+  // both shifts at most 5 ps: the shift is reported, only the value is judged
+  auto small = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1004.9 * ps, 1001 * ps, Bounds{});
+  EXPECT_FALSE(small.judged_shift);
+  EXPECT_TRUE(small.pass);
+
+  // either one past 5 ps is judged, in both orders
+  auto model_large = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1006 * ps, 1001 * ps, Bounds{});
+  auto spice_large = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1001 * ps, 1006 * ps, Bounds{});
+  EXPECT_TRUE(model_large.judged_shift && spice_large.judged_shift);
+  EXPECT_FALSE(model_large.pass);
+  EXPECT_FALSE(spice_large.pass);
+
+  // a slew is held to the value bound alone
+  auto slew = jiwear::judge_duty_time("fall_transition", 1000 * ps, 1000 * ps, 1030 * ps, 1010 * ps, Bounds{});
+  EXPECT_FALSE(slew.judged_shift);
+  EXPECT_TRUE(slew.pass);
+}
+
+// Monte Carlo verdicts at their floors
+
+TEST(CompareSigma, HalfPicosecondFloorJustInsideAndPast) {
+  // sample sigma 1 ps: 20% is 0.2 ps, so 0.5 ps governs
+  std::vector<double> samples = spread(500 * ps, 1 * ps, 100);
+  for (auto [model_ps, pass] : std::vector<std::pair<double, bool>>{{1.49, true}, {1.51, false}, {0.51, true}, {0.49, false}}) {
+    auto row = jiwear::compare_sigma("rise_transition", samples, 500 * ps, model_ps * ps, 20.0, 0.5e-12, 0.0);
+    std::cout << "  model " << model_ps << " ps: bound " << row.bound_s / ps << " ps, " << (row.pass ? "PASS" : "FAIL")
+              << std::endl;
+    EXPECT_EQ(row.pass, pass) << model_ps;
+  }
+}
+
+TEST(CompareSigma, DelaySigmaBelowItsFloorFails) {
+  // the model matches the sample, but a delay sigma under 2.5 ps cannot show a factor of 2
+  std::vector<double> samples = spread(100 * ps, 2.49 * ps, 100);
+  auto below = jiwear::compare_sigma("cell_fall", samples, 100 * ps, 2.49 * ps, 20.0, 0.5e-12, 2.5e-12);
+  auto at = jiwear::compare_sigma("cell_fall", samples, 100 * ps, 2.5 * ps, 20.0, 0.5e-12, 2.5e-12);
+  EXPECT_FALSE(below.pass);
+  EXPECT_TRUE(at.pass);
+
+  // a slew has no such floor
+  auto slew = jiwear::compare_sigma("fall_transition", samples, 100 * ps, 2.49 * ps, 20.0, 0.5e-12, 0.0);
+  EXPECT_TRUE(slew.pass && slew.floor_met);
+}
+
+// Step check
+
+TEST(JudgeStep, BoundJustInsideAndPastOnEveryQuantity) {
+  jiwear::PointResult fine{100 * ps, 50 * ps, 80 * ps, 40 * ps, 0.0, 0.0};
+  for (int q = 0; q < jiwear::quantity_count; ++q)
+    for (double sign : {1.0, -1.0}) {
+      jiwear::PointResult inside = fine, past = fine;
+      double* inside_value[] = {&inside.delay_rise_s, &inside.transition_rise_s, &inside.delay_fall_s,
+                                &inside.transition_fall_s};
+      double* past_value[] = {&past.delay_rise_s, &past.transition_rise_s, &past.delay_fall_s, &past.transition_fall_s};
+      *inside_value[q] += sign * 0.099 * ps;
+      *past_value[q] += sign * 0.101 * ps;
+      // in both orders of the two runs
+      for (bool coarse_first : {true, false}) {
+        auto good = coarse_first ? jiwear::judge_step(inside, fine, 0.1e-12) : jiwear::judge_step(fine, inside, 0.1e-12);
+        auto bad = coarse_first ? jiwear::judge_step(past, fine, 0.1e-12) : jiwear::judge_step(fine, past, 0.1e-12);
+        EXPECT_TRUE(good.pass) << q;
+        EXPECT_FALSE(bad.pass) << q;
+        EXPECT_NEAR(bad.largest_s, 0.101 * ps, 1e-18);
+      }
+    }
+  auto worst = jiwear::judge_step({100 * ps, 50.05 * ps, 80.3 * ps, 40 * ps, 0, 0}, fine, 0.1e-12);
+  EXPECT_EQ(worst.quantity, "cell_fall");
+}
+
+TEST(JudgeStep, NonFiniteRunFails) {
+  jiwear::PointResult fine{100 * ps, 50 * ps, 80 * ps, 40 * ps, 0.0, 0.0};
+  jiwear::PointResult broken = fine;
+  broken.transition_fall_s = 0.0 / 0.0;
+  EXPECT_THROW(jiwear::judge_step(broken, fine, 0.1e-12), std::runtime_error);
 }
 
 }  // namespace

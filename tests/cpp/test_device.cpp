@@ -267,17 +267,18 @@ class SweepFolder : public jiwear::testing::FolderTest {
     return out.str();
   }
 
-  // ngspice binary raw file with time, v(g), v(gi), v(d), i(vd)
+  // ngspice binary raw file with time, v(g), the inner gate, v(d), i(vd)
   void write_raw(const fs::path& path, const std::vector<std::vector<double>>& rows) const {
     std::ofstream out(path, std::ios::binary);
     out << "Title: device sweep written by test_device\nDate: none\nPlotname: DC transfer characteristic\n"
         << "Flags: real\nNo. Variables: 5\nNo. Points: " << rows.size() << "\nVariables:\n"
-        << "\t0\ttime\ttime\n\t1\tv(g)\tvoltage\n\t2\tv(gi)\tvoltage\n\t3\tv(d)\tvoltage\n\t4\ti(vd)\tcurrent\n"
-        << "Binary:\n";
+        << "\t0\ttime\ttime\n\t1\tv(g)\tvoltage\n\t2\tv(xdut.sh_x0)\tvoltage\n\t3\tv(d)\tvoltage\n"
+        << "\t4\ti(vd)\tcurrent\nBinary:\n";
     for (const auto& row : rows) out.write(reinterpret_cast<const char*>(row.data()), sizeof(double) * row.size());
   }
 
-  // Every sweep of one device of the given law; inner_sign -1 flips the series source
+  // Every sweep of one device of the given law. An inner_sign of -1 flips the series source, and 0 leaves the
+  // inner gate on the outer one, as a missed alter would.
   void write_sweeps(DeviceType type, const Law& law, double inner_sign = 1.0) const {
     bool nmos = type == DeviceType::nmos;
     std::vector<double> drains = nmos ? std::vector<double>{1.8, 0.9} : std::vector<double>{0.0, 0.9};
@@ -325,12 +326,32 @@ TEST_F(SweepFolder, ReadsAndFitsBothTypes) {
   }
 }
 
-TEST_F(SweepFolder, WrongSeriesSignFails) {
-  write_sweeps(DeviceType::nmos, {0.45, 1.3, 5e-5}, -1.0);
+TEST_F(SweepFolder, WrongSeriesSignFailsSlopeCheck) {
+  Law law{0.45, 1.3, 5e-5};
+  for (DeviceType type : {DeviceType::nmos, DeviceType::pmos}) {
+    write_sweeps(type, law, -1.0);
+    DeviceSize size{type == DeviceType::nmos ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8_hvt", type,
+                    150, 650, {}};
+
+    // the sweeps read, and the slope gives the verdict
+    jiwear::FlavourFit fit = jiwear::fit_flavour(size, jiwear::read_device_sweeps(folder.string(), corner, size),
+                                                 corner.vdd);
+    std::cout << "  " << size.model << " shift slope " << fit.shift_slope << std::endl;
+    EXPECT_NEAR(fit.shift_slope, -1.0, 1e-3);
+    std::string message = failure_of([&] { jiwear::check_shift_slope(fit); });
+    std::cout << "  " << message << std::endl;
+    expect_contains(message, "at slope -");
+    expect_contains(message, deck_and_log());
+    for (const auto& entry : fs::directory_iterator(folder)) fs::remove(entry.path());
+  }
+}
+
+TEST_F(SweepFolder, InnerGateOnOuterGateFails) {
+  write_sweeps(DeviceType::nmos, {0.45, 1.3, 5e-5}, 0.0);
   DeviceSize size{"sky130_fd_pr__nfet_01v8", DeviceType::nmos, 150, 650, {}};
   std::string message = failure_of([&] { jiwear::read_device_sweeps(folder.string(), corner, size); });
   std::cout << "  " << message << std::endl;
-  expect_contains(message, "v(gi) - v(g)");
+  expect_contains(message, "v(xdut.sh_x0) - v(g) is 0 V");
   expect_contains(message, deck_and_log());
 }
 
@@ -398,9 +419,101 @@ TEST(DeviceSizes, MissingNetlistFails) {
   expect_contains(message, "absent");
 }
 
+// One-transistor netlists through the shifted writer
+
+std::string file_text(const fs::path& path) {
+  std::ifstream in(path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+class DeviceNetlist : public jiwear::testing::FolderTest {
+ protected:
+  DeviceNetlist() : FolderTest("jiwear_device_netlist_") {}
+};
+
+TEST_F(DeviceNetlist, Sky130InMicrometres) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
+  DeviceSize size{"sky130_fd_pr__nfet_01v8", DeviceType::nmos, 150, 650, {}};
+  fs::path shifted = jiwear::write_device_netlist(kit, size, folder.string());
+  std::string plain = file_text(folder / "sky130_fd_pr__nfet_01v8_w650_l150.spice");
+  std::cout << plain << file_text(shifted);
+  EXPECT_EQ(shifted, folder / "sky130_fd_pr__nfet_01v8_w650_l150.shifted.spice");
+  expect_contains(plain, "\nX0 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n");
+  expect_contains(file_text(shifted), "\nX0 d sh_X0 s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n");
+  expect_contains(file_text(shifted), "\nVSH_X0 ");
+}
+
+TEST_F(DeviceNetlist, Sg13g2InMetres) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sg13g2.toml", kRoot);
+  DeviceSize size{"sg13_lv_pmos", DeviceType::pmos, 130, 1120, {}};
+  fs::path shifted = jiwear::write_device_netlist(kit, size, folder.string());
+  std::string plain = file_text(folder / "sg13_lv_pmos_w1120_l130.spice");
+  std::cout << plain << file_text(shifted);
+  expect_contains(plain, "\nX0 d g s b sg13_lv_pmos w=1.12u l=0.13u\n");
+  expect_contains(file_text(shifted), "\nX0 d sh_X0 s b sg13_lv_pmos w=1.12u l=0.13u\n");
+  expect_contains(file_text(shifted), "\nVSH_X0 ");
+}
+
+TEST_F(DeviceNetlist, TypeOtherThanTheKitsFails) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
+  DeviceSize size{"sky130_fd_pr__nfet_01v8", DeviceType::pmos, 150, 650, {}};
+  std::string message = failure_of([&] { jiwear::write_device_netlist(kit, size, folder.string()); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "reads back as nMOS sky130_fd_pr__nfet_01v8 W 650 nm L 150 nm, not pMOS");
+  EXPECT_FALSE(fs::exists(folder / "sky130_fd_pr__nfet_01v8_w650_l150.shifted.spice"));
+}
+
+TEST_F(DeviceNetlist, ModelOutsideTheKitFails) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
+  DeviceSize size{"sg13_lv_nmos", DeviceType::nmos, 130, 740, {}};
+  std::string message = failure_of([&] { jiwear::write_device_netlist(kit, size, folder.string()); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "not a known device flavour");
+}
+
 // ngspice runs
 
-class DeviceRun : public SweepFolder {};
+// Swaps the two nodes of the series source, as a writer with the wrong sense would place them
+void swap_series_nodes(const fs::path& netlist) {
+  std::istringstream in(file_text(netlist));
+  std::ostringstream out;
+  int swapped = 0;
+  for (std::string line; std::getline(in, line);) {
+    std::istringstream fields(line);
+    std::vector<std::string> tokens;
+    for (std::string token; fields >> token;) tokens.push_back(token);
+    if (tokens.size() >= 3 && tokens[0].rfind("VSH_", 0) == 0) {
+      std::swap(tokens[1], tokens[2]);
+      line.clear();
+      for (const auto& token : tokens) line += (line.empty() ? "" : " ") + token;
+      std::cout << "  series source now: " << line << std::endl;
+      ++swapped;
+    }
+    out << line << "\n";
+  }
+  ASSERT_EQ(swapped, 1) << netlist;
+  std::ofstream(netlist) << out.str();
+}
+
+class DeviceRun : public SweepFolder {
+ protected:
+  // Fit of one size on its shifted netlist with the series source swapped
+  jiwear::FlavourFit swapped_fit(const jiwear::Kit& kit, const jiwear::CornerConfig& corner, const DeviceSize& size) {
+    std::string netlist = jiwear::write_device_netlist(kit, size, (folder / "netlists").string());
+    swap_series_nodes(netlist);
+    std::cout << "  running " << size.model << " W " << size.width_nm << " nm L " << size.length_nm << " nm at "
+              << corner.name << " on " << netlist << std::endl;
+    std::vector<jiwear::DeviceSweeps> sweeps =
+        jiwear::run_device_sweeps(kit, corner, {size}, {netlist}, (folder / "work").string(), 1);
+    jiwear::FlavourFit fit = jiwear::fit_flavour(size, sweeps.at(0), corner.vdd);
+    for (const auto& [shift, vth] : fit.vth_by_shift)
+      std::cout << "  series source " << shift * 1e3 << " mV: Vth " << vth * 1e3 << " mV" << std::endl;
+    std::cout << "  shift slope " << std::setprecision(8) << fit.shift_slope << std::setprecision(6) << std::endl;
+    return fit;
+  }
+};
 
 TEST_F(DeviceRun, FailedRunNamesDeckAndLog) {
   jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
@@ -450,6 +563,26 @@ TEST_F(DeviceRun, Sg13g2PmosShiftSlope) {
   EXPECT_NEAR(fit.shift_slope, 1.0, 0.02);
   EXPECT_GT(fit.fit.alpha, 1.0);
   EXPECT_LT(fit.fit.alpha, 2.0);
+  EXPECT_NO_THROW(jiwear::check_shift_slope(fit));
+}
+
+TEST_F(DeviceRun, Sky130NfetSwappedSeriesSourceFails) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
+  jiwear::FlavourFit fit =
+      swapped_fit(kit, kit.corner("tt"), {"sky130_fd_pr__nfet_01v8", DeviceType::nmos, 150, 650, {}});
+  EXPECT_NEAR(fit.shift_slope, -1.0, 0.02);
+  std::string message = failure_of([&] { jiwear::check_shift_slope(fit); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "at slope -");
+}
+
+TEST_F(DeviceRun, Sg13g2PmosSwappedSeriesSourceFails) {
+  jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sg13g2.toml", kRoot);
+  jiwear::FlavourFit fit = swapped_fit(kit, kit.corner("typ"), {"sg13_lv_pmos", DeviceType::pmos, 130, 1120, {}});
+  EXPECT_NEAR(fit.shift_slope, -1.0, 0.02);
+  std::string message = failure_of([&] { jiwear::check_shift_slope(fit); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "at slope -");
 }
 
 }  // namespace

@@ -310,3 +310,58 @@ TEST(Stress, BadArgumentsFail) {
   EXPECT_THROW(jiwear::evaluate_cell(cell, crossed, {{"A", true}, {"B", true}, {"C", true}}),
                std::invalid_argument);
 }
+
+namespace {
+
+// An inverter on A into a NAND with B, and an output inverter; X1 has m = 2
+Subcircuit two_stage() {
+  const std::string root = JIWEAR_SOURCE_DIR;
+  return jiwear::read_subcircuit(root + "/tests/cases/reference_shifts/case_two_stage.spice", "case_two_stage",
+                                 {{"sky130_fd_pr__nfet_01v8", DeviceType::nmos},
+                                  {"sky130_fd_pr__pfet_01v8_hvt", DeviceType::pmos}},
+                                 jiwear::LengthUnit::micrometre);
+}
+
+TEST(TransistorShifts, MultiplierCountsAsTheTotalArea) {
+  // X1 of case_two_stage: pMOS on A, W 640 nm, L 150 nm, m = 2. At DF 0.7 its device duty is 0.3.
+  //   one finger:  Nt = 150 * 640 * 4e-3 = 384, eta = 9000 / 96000 = 0.09375 mV
+  //   total area:  Nt = 768, eta = 0.046875 mV, so sigma = eta sqrt(2 Nt pbar) is 1/sqrt(2) of one finger's
+  //   and the mean Nt eta pbar = 36 pbar mV is the same
+  Subcircuit cell = two_stage();
+  auto rows = jiwear::transistor_shifts(cell, kSky130, {"A", "B"}, 0.7, 1e8);
+  const jiwear::TransistorShift* x1 = nullptr;
+  for (const auto& row : rows)
+    if (row.device->name == "X1") x1 = &row;
+  ASSERT_NE(x1, nullptr);
+  ASSERT_EQ(x1->device->multiplier, 2);
+  EXPECT_NEAR(x1->stress.duty, 0.3, 1e-12);
+
+  double pbar = jiwear::bti::mean_capture_probability(0.3, 1e8, jiwear::bti::default_parameters());
+  double sigma_total = 0.046875 * std::sqrt(2.0 * 768.0 * pbar);
+  double sigma_finger = 0.09375 * std::sqrt(2.0 * 384.0 * pbar);
+  std::cout << "  X1 at device duty 0.3: pbar " << pbar << ", mean " << x1->moments.mean_mv << " mV (hand "
+            << 36.0 * pbar << "), sigma " << x1->moments.sigma_mv << " mV (total area " << sigma_total
+            << ", one finger " << sigma_finger << ")" << std::endl;
+  EXPECT_NEAR(x1->moments.trap_count, 768.0, 1e-9);
+  EXPECT_NEAR(x1->moments.mean_mv, 36.0 * pbar, 1e-9);
+  EXPECT_NEAR(x1->moments.sigma_mv, sigma_total, 1e-9);
+  EXPECT_NEAR(sigma_total * std::sqrt(2.0), sigma_finger, 1e-9);
+
+  // X7 has the same size and m = 1
+  for (const auto& row : rows)
+    if (row.device->name == "X7") {
+      EXPECT_NEAR(row.moments.trap_count, 384.0, 1e-9);
+    }
+  EXPECT_EQ(rows.size(), cell.transistors.size());
+}
+
+TEST(TransistorShifts, ZeroStressTimeGivesNoShift) {
+  Subcircuit cell = two_stage();
+  for (const auto& row : jiwear::transistor_shifts(cell, kSky130, {"A", "B"}, 0.5, 0.0)) {
+    EXPECT_EQ(row.moments.mean_mv, 0.0) << row.device->name;
+    EXPECT_EQ(row.moments.sigma_mv, 0.0) << row.device->name;
+  }
+  EXPECT_THROW(jiwear::transistor_shifts(cell, kSky130, {"A", "B"}, 0.5, -1.0), std::invalid_argument);
+}
+
+}  // namespace

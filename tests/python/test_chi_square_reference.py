@@ -39,8 +39,12 @@ def command(capsys):
     return call
 
 
+def verdict_lines(outcome):
+    return [line for line in outcome.stdout.splitlines() if line.startswith(("PASS ", "FAIL "))]
+
+
 def verdict(outcome):
-    lines = [line for line in outcome.stdout.splitlines() if line.startswith("chi-square p-value:")]
+    lines = verdict_lines(outcome)
     assert len(lines) == 1, outcome.stdout
     return lines[0]
 
@@ -59,8 +63,7 @@ def test_consistent_cases_pass(command, name, written):
     outcome = command(CASES / name)
     assert outcome.returncode == 0, outcome.stderr
     line = verdict(outcome)
-    assert line.startswith(f"chi-square p-value: jiwear {written} scipy ")
-    assert line.endswith("(bound 1e-09) PASS")
+    assert line.startswith(f"PASS chi-square p-value (bound 1e-09): jiwear {written} scipy ")
 
 
 def test_command_line_exit_codes():
@@ -72,25 +75,29 @@ def test_command_line_exit_codes():
                             capture_output=True, text=True)
     print(failed.stdout, end="")
     assert failed.returncode == 1
-    assert failed.stdout.rstrip().endswith("FAIL")
+    assert failed.stdout.splitlines()[-1].startswith("FAIL chi-square p-value (bound 1e-09): jiwear ")
 
 
 def test_p_value_just_past_the_bound_fails(command):
     outcome = command(CASES / "p_past_bound.json")
     assert outcome.returncode == 1
-    assert "difference 1.001e-09 (bound 1e-09) FAIL" in verdict(outcome)
+    line = verdict(outcome)
+    assert line.startswith("FAIL chi-square p-value (bound 1e-09): jiwear ")
+    assert line.endswith(" difference 1.001e-09")
 
 
 def test_p_value_just_inside_the_bound_passes(command):
     outcome = command(CASES / "p_inside_bound.json")
     assert outcome.returncode == 0, outcome.stderr
-    assert "difference 9.99e-10 (bound 1e-09) PASS" in verdict(outcome)
+    line = verdict(outcome)
+    assert line.startswith("PASS chi-square p-value (bound 1e-09): jiwear ")
+    assert line.endswith(" difference 9.99e-10")
 
 
 def test_phi_of_m_minus_one_fails(command):
     outcome = command(CASES / "phi_m_minus_1.json")
     assert outcome.returncode == 1
-    assert verdict(outcome).endswith("FAIL")
+    assert verdict(outcome).startswith("FAIL chi-square p-value (bound 1e-09): ")
     assert "phi: jiwear 7 scipy 5" in outcome.stdout
 
 
@@ -110,27 +117,30 @@ def test_variance_with_n_minus_one_fails(command, tmp_path, monkeypatch):
 
     outcome = command(write_case(tmp_path, data))
     assert outcome.returncode == 1
-    assert verdict(outcome).endswith("FAIL")
+    assert verdict(outcome).startswith("FAIL chi-square p-value (bound 1e-09): ")
 
 
 def test_missing_key_fails(command):
     outcome = command(CASES / "missing_variance.json")
     assert outcome.returncode == 1
     assert "lacks variance_binned" in outcome.stderr
-    assert "PASS" not in outcome.stdout
+    assert verdict_lines(outcome) == []
+    assert "chi-square p-value" not in outcome.stdout
 
 
 def test_garbled_json_fails(command):
     outcome = command(CASES / "garbled.json")
     assert outcome.returncode == 1
     assert "is not valid JSON" in outcome.stderr
-    assert "PASS" not in outcome.stdout
+    assert verdict_lines(outcome) == []
+    assert "chi-square p-value" not in outcome.stdout
 
 
 def test_missing_file_fails(command, tmp_path):
     outcome = command(tmp_path / "absent.json")
     assert outcome.returncode == 1
     assert "cannot read" in outcome.stderr
+    assert verdict_lines(outcome) == []
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -148,6 +158,7 @@ def test_garbled_fields_fail(command, tmp_path, key, value, message):
     outcome = command(write_case(tmp_path, data))
     assert outcome.returncode == 1
     assert message in outcome.stderr
+    assert verdict_lines(outcome) == []
 
 
 def test_shifted_centre_fails(command, tmp_path):

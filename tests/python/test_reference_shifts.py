@@ -134,8 +134,8 @@ def test_quadrature_error_above_bound_fails(monkeypatch):
         shifts.mean_capture_probability(0.5, 1e8)
 
 
-@pytest.mark.parametrize("duty, time_s", [(-1e-4, 1e8), (1.0001, 1e8), (0.5, 0.0), (0.5, -1.0),
-                                          (math.nan, 1e8), (0.5, math.inf)])
+@pytest.mark.parametrize("duty, time_s", [(-1e-4, 1e8), (1.0001, 1e8), (0.5, math.nextafter(0.0, -1.0)),
+                                          (0.5, -1.0), (math.nan, 1e8), (0.5, math.inf)])
 def test_stress_just_outside_limits_fails(duty, time_s):
     with pytest.raises(shifts.ShiftError):
         shifts.mean_capture_probability(duty, time_s)
@@ -144,6 +144,24 @@ def test_stress_just_outside_limits_fails(duty, time_s):
 def test_stress_at_limits_passes():
     assert shifts.mean_capture_probability(0.0, 1e-12) > 0.0
     assert shifts.mean_capture_probability(1.0, 1e12) < 1.0
+
+
+@pytest.mark.parametrize("duty", [0.0, 0.5, 1.0])
+def test_zero_stress_time_gives_no_shift(duty):
+    # The fresh corner asks for DF 0 after 0 s, and jiwear gives pbar = 0 there
+    print(f"DF {duty} after 0 s", flush=True)
+    assert shifts.mean_capture_probability(duty, 0.0) == 0.0
+    assert shifts.shift_moments(150.0, 640.0, 0.0, 2) == (0.0, 0.0)
+    rows = table_rows(CASE_KIT, "case_two_stage", duty, 0.0)
+    assert len(rows) == 8
+    for row in rows.values():
+        assert (row["pbar"], row["mu_b_mv"], row["sigma_b_mv"]) == (0.0, 0.0, 0.0)
+
+
+def test_zero_stress_time_command_passes(command):
+    result = command("table", "--kit", CASE_KIT, "--cell", "case_two_stage", "--duty", 0, "--time", 0)
+    assert result.returncode == 0, result.stderr
+    assert "reference_shifts: done" in result.stdout
 
 
 # Stress mapping on sky130_fd_sc_hd__nand3_2
@@ -219,6 +237,38 @@ def test_two_stage_inner_nets():
 
     assert rows["X1"]["multiplier"] == 2.0
     assert rows["X1"]["w_nm"] == pytest.approx(640.0)
+
+
+def test_multiplier_counts_total_area():
+    # X1 of case_two_stage: pmos on A, w=0.64 l=0.15 m=2. At DF 0 its gate is always low, so its
+    # device duty is 1 and pbar after 1e8 s is 0.9564725330 (test above).
+    #   area  = L W m = 150 * 640 * 2 = 192000 nm2
+    #   Nt    = area D = 192000 * 4e-3 = 768
+    #   eta   = s / area = 9e3 / 192000 = 0.046875 mV
+    #   sigma = eta sqrt(2 Nt pbar) = 0.046875 * sqrt(1536 * 0.9564725330) = 0.046875 * 38.329385 = 1.796690 mV
+    #   mu    = Nt eta pbar = 36 mV * 0.9564725330 = 34.433011 mV, the same as one finger of W = 640 nm
+    # One finger alone would give sigma = 1.796690 * sqrt(2) = 2.540903 mV.
+    rows = table_rows(CASE_KIT, "case_two_stage", 0.0, 1e8)
+    x1 = rows["X1"]
+    print(f"X1: m {x1['multiplier']}, pbar {x1['pbar']:.10f}, mu_b {x1['mu_b_mv']:.6f} mV, "
+          f"sigma_b {x1['sigma_b_mv']:.6f} mV", flush=True)
+    assert (x1["multiplier"], x1["device_duty"]) == (2, 1.0)
+    assert x1["pbar"] == pytest.approx(0.9564725330, rel=1e-9)
+    assert x1["sigma_b_mv"] == pytest.approx(1.796690, rel=1e-6)
+    assert x1["mu_b_mv"] == pytest.approx(34.433011, rel=1e-7)
+
+    single_mean, single_sigma = shifts.shift_moments(150.0, 640.0, x1["pbar"])
+    assert x1["mu_b_mv"] == pytest.approx(single_mean, rel=1e-12)
+    assert single_sigma == pytest.approx(2.540903, rel=1e-6)
+
+
+@pytest.mark.parametrize("value, multiplier", [("1", 1), ("2.0", 2), ("3", 3)])
+def test_whole_multipliers_pass(tmp_path, value, multiplier):
+    kit = two_stage_kit(tmp_path, netlist_text=two_stage_with("w=0.64 l=0.15 m=2", f"w=0.64 l=0.15 m={value}"))
+    x1 = table_rows(kit, "case_two_stage", 0.0, 1e8)["X1"]
+    assert x1["multiplier"] == multiplier
+    _, sigma_mv = shifts.shift_moments(150.0, 640.0 * multiplier, x1["pbar"])
+    assert x1["sigma_b_mv"] == pytest.approx(sigma_mv, rel=1e-12)
 
 
 def test_floating_gate_net_fails(command):
@@ -352,7 +402,7 @@ params = {params}
     ('{ bti_duty = "0.5", bti_stress_s = 1e8 }', "bti_duty = '0.5' is not a number"),
     ("{ bti_duty = true, bti_stress_s = 1e8 }", "is not a number"),
     ("{ bti_duty = 1.0001, bti_stress_s = 1e8 }", "outside 0 to 1"),
-    ("{ bti_duty = 0.5, bti_stress_s = 0.0 }", "not positive"),
+    ("{ bti_duty = 0.5, bti_stress_s = -1.0 }", "stress time -1.0 s is negative"),
     ("{ bti_duty = 0.5, bti_stress_s = 1e8", "cannot be read"),
 ])
 def test_bad_aged_params_fail(tmp_path, params, message, command):
@@ -363,12 +413,12 @@ def test_bad_aged_params_fail(tmp_path, params, message, command):
     assert not (tmp_path / "netlists" / "tt_aged").exists()
 
 
-def test_aged_params_at_limits_pass(tmp_path, command):
-    for duty in (0, 1):
-        kit = two_stage_kit(tmp_path, limits_text=AGED_LIMITS.replace(
-            "{params}", f"{{ bti_duty = {duty}, bti_stress_s = 1 }}"))
-        result = command("netlists", "--kit", kit, "--out", tmp_path / "netlists")
-        assert result.returncode == 0, result.stderr
+@pytest.mark.parametrize("duty, time_s", [(0, 1), (1, 1), (0, 0)])
+def test_aged_params_at_limits_pass(tmp_path, command, duty, time_s):
+    kit = two_stage_kit(tmp_path, limits_text=AGED_LIMITS.replace(
+        "{params}", f"{{ bti_duty = {duty}, bti_stress_s = {time_s} }}"))
+    result = command("netlists", "--kit", kit, "--out", tmp_path / "netlists")
+    assert result.returncode == 0, result.stderr
 
 
 def two_stage_with(old, new):
@@ -389,7 +439,9 @@ def two_stage_with(old, new):
      "unknown scale suffix"),
     ("X6 Z Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42", "X6 Z Y VGND VNB sky130_fd_pr__nfet_01v8 w={wn}",
      "is not a number"),
-    ("w=0.64 l=0.15 m=2", "w=0.64 l=0.15 m=0", "multiplier 0"),
+    ("w=0.64 l=0.15 m=2", "w=0.64 l=0.15 m=0", "multiplier m=0, which is not a positive whole number"),
+    ("w=0.64 l=0.15 m=2", "w=0.64 l=0.15 m=1.5", "multiplier m=1.5, which is not a positive whole number"),
+    ("w=0.64 l=0.15 m=2", "w=0.64 l=0.15 m=two", "is not a number"),
     ("X5 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15", "X5 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt "
      "w=0.42 l=0.00999", "L = 9.99 nm lies outside"),
     ("X5 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.42", "X5 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=100.001",

@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -36,27 +37,67 @@ def sample(duty, tmp_path, count=COUNT, chi_count=1000):
     return json.loads(out.read_text())
 
 
+def model_bounds(duty, count):
+    """Return (mean, sigma, mean error, sigma error) of the model for a sample of count."""
+    pbar = reference_shifts.mean_capture_probability(duty, TIME_S)
+    mean_mv, sigma_mv = reference_shifts.shift_moments(LENGTH_NM, WIDTH_NM, pbar)
+
+    # Each trap adds k mu with E[(k mu)^m] = pbar m! eta^m, so the cumulants are Nt pbar m! eta^m
+    area_nm2 = LENGTH_NM * WIDTH_NM
+    trap_count = area_nm2 * reference_shifts.TRAP_DENSITY_PER_NM2
+    step_mv = reference_shifts.STEP_COEFFICIENT_MV_NM2 / area_nm2
+    second = trap_count * pbar * 2.0 * step_mv ** 2
+    fourth = trap_count * pbar * 24.0 * step_mv ** 4
+    assert sigma_mv == pytest.approx(math.sqrt(second), rel=1e-12)
+
+    mean_error = sigma_mv / math.sqrt(count)
+    variance_error = math.sqrt((fourth + 2.0 * second ** 2) / count)
+    return mean_mv, sigma_mv, mean_error, variance_error / (2.0 * sigma_mv)
+
+
+def judge(samples, duty):
+    """Hold the sample mean and sigma to the model within 3 of the model's standard errors."""
+    n = len(samples)
+    mean = sum(samples) / n
+    sigma = math.sqrt(sum((x - mean) ** 2 for x in samples) / (n - 1))
+    mean_model, sigma_model, mean_error, sigma_error = model_bounds(duty, n)
+    print(f"DF {duty}: mean {mean:.4f} against {mean_model:.4f} mV (3 SE {3 * mean_error:.4f}), "
+          f"sigma {sigma:.4f} against {sigma_model:.4f} mV (3 SE {3 * sigma_error:.4f})", flush=True)
+    return abs(mean - mean_model) <= 3 * mean_error, abs(sigma - sigma_model) <= 3 * sigma_error
+
+
+def spread(duty, count, mean_shift=0.0, sigma_factor=1.0):
+    """Normal quantiles with the model's moments, moved by mean_shift and scaled by sigma_factor."""
+    mean_model, sigma_model, _, _ = model_bounds(duty, count)
+    quantiles = [statistics.NormalDist().inv_cdf((index + 0.5) / count) for index in range(count)]
+    scale = statistics.stdev(quantiles)
+    return [mean_model + mean_shift + sigma_factor * sigma_model * value / scale for value in quantiles]
+
+
 @pytest.mark.parametrize("duty", [0.1, 1.0])
 def test_sample_moments_within_three_standard_errors(duty, tmp_path):
     data = sample(duty, tmp_path)
-    pbar = reference_shifts.mean_capture_probability(duty, TIME_S)
-    mean_model, sigma_model = reference_shifts.shift_moments(LENGTH_NM, WIDTH_NM, pbar)
-
-    # standard errors of the run itself
     samples = data["samples_mv"]
     assert len(samples) == COUNT
-    n = len(samples)
-    mean = sum(samples) / n
-    m2 = sum((x - mean) ** 2 for x in samples) / n
-    m4 = sum((x - mean) ** 4 for x in samples) / n
-    sigma = math.sqrt(m2 * n / (n - 1))
-    mean_error = sigma / math.sqrt(n)
-    sigma_error = sigma * math.sqrt((m4 / m2 ** 2 - 1) / (4 * n))
-    print(f"DF {duty}: pbar {pbar:.6f}, mean {mean:.4f} against {mean_model:.4f} mV (3 SE {3 * mean_error:.4f}), "
-          f"sigma {sigma:.4f} against {sigma_model:.4f} mV (3 SE {3 * sigma_error:.4f})")
-    assert abs(mean - mean_model) <= 3 * mean_error
-    assert abs(sigma - sigma_model) <= 3 * sigma_error
-    assert data["mean_mv"] == pytest.approx(mean, rel=1e-9)
+    assert judge(samples, duty) == (True, True)
+    assert data["mean_mv"] == pytest.approx(sum(samples) / COUNT, rel=1e-9)
+
+
+@pytest.mark.parametrize("factor", [1.5, 1.0 / 1.5])
+def test_wrong_spread_fails_against_the_model(factor):
+    # The bound comes from the model, so a sample that spreads too wide cannot widen it
+    assert judge(spread(1.0, COUNT), 1.0) == (True, True)
+    assert judge(spread(1.0, COUNT, sigma_factor=factor), 1.0) == (True, False)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_bounds_just_past_three_standard_errors(sign):
+    _, sigma_model, mean_error, sigma_error = model_bounds(1.0, COUNT)
+    for margin, passes in ((2.99, True), (3.01, False)):
+        moved = spread(1.0, COUNT, mean_shift=sign * margin * mean_error)
+        assert judge(moved, 1.0) == (passes, True)
+        scaled = spread(1.0, COUNT, sigma_factor=1.0 + sign * margin * sigma_error / sigma_model)
+        assert judge(scaled, 1.0) == (True, passes)
 
 
 def test_unstressed_device_barely_shifts(tmp_path):

@@ -15,7 +15,7 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | `make libs` | extracts the configured cells, fits the device flavours, writes the signoff netlists, builds the arc models at the fresh corners and writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` for every corner |
 | `make test` | runs the GoogleTest and pytest suites |
 
-`make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these and prints `signoff/pending`.
+`make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these, prints the wall and processor time of each stage, and prints `signoff/pending` however the run ends.
 
 ## Checks
 
@@ -29,8 +29,9 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | aged minus fresh delay of nand3_2 A to Y at its largest slew and load, at DF 0, 0.5 and 1 after 10⁸ s, where either shift exceeds 5 ps | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
 | delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, seed 20261219 | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
 | aged minus fresh delay, and the aged delay and slew sigma, read by OpenSTA from the written libraries on nand3_2 A to Y | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
-| 5 ps maximum step | the same point at 1 ps | 0.1 ps | `make checks` (`jiwear step-check`) |
-| device shift slope | the fitted Vth moves by the series source's value | 1 within 2% | `jiwear devices` |
+| 5 ps maximum step, delay and slew at the middle of nand3_2 A to Y's grid | the same point at 1 ps | 0.1 ps | `make checks` (`jiwear step-check`) |
+| interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
+| device shift slope | the fitted Vth moves by the value of the gate-series source that the shifted-netlist writer gives a one-transistor netlist | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
 
@@ -51,7 +52,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check ...` | the accuracy checks of the arc model (see Checks) |
-| `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, against one direct ngspice run |
+| `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, against one direct ngspice run |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
@@ -61,7 +62,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 
 The arc model is built at each fresh corner, on the extracted netlist that `signoff extract` writes, with a DC source of 0 V in series with every transistor's gate. An aged library is the model evaluated at every transistor's mean shift for the corner's DF and stress time, which the locked limits file sets as `bti_duty` and `bti_stress_s`.
 
-A device's duty comes from its gate net. An nMOS device is stressed while its gate is high and a pMOS device while its gate is low. Every input is high with probability DF, independently, and internal nets follow from a switch-level evaluation of the netlist over all input vectors. The mean shift is Nt·η·p̄, where p̄ is the capture probability of equations 4 to 6 averaged over the log-uniform emission time τel, and its sigma is η·√(2·Nt·p̄).
+A device's duty comes from its gate net. An nMOS device is stressed while its gate is high and a pMOS device while its gate is low. Every input is high with probability DF, independently, and internal nets follow from a switch-level evaluation of the netlist over all input vectors. The mean shift is Nt·η·p̄, where p̄ is the capture probability of equations 4 to 6 averaged over the log-uniform emission time τel, and its sigma is η·√(2·Nt·p̄). A device with a multiplier m counts as one device of m times its width, because the width-weighted mean shift of m fingers has the moments of one device of the total area. A stress time of 0 gives no shift.
 
 | constant | value | source |
 |---|---|---|
@@ -73,7 +74,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 `decks/arc.sp` loads the models once per deck and runs one transient a point, with `alterparam` for the input ramp, the load and the settle time, and `alter` for the gate sources after each `reset`. The related pin rises and then falls in one transient, so each run gives both output edges. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. The maximum time step is 5 ps, and delay and slew are measured at the thresholds of the kit's own Liberty header. After each edge the output must settle within 2% of its rail and be flat to 0.1% of the swing before the next edge starts.
 
-The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis.
+The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis. The worst remaining miss is printed and stored in the model, and the characterisation fails where it exceeds 5% or 2 ps, the bound of the unseen-point check.
 
 The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and a group that moves no delay or slew by 0.05 ps there has no response. Every other group is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), and a group on the related pin also by 80 mV at every remaining grid point. Each nMOS and pMOS group on one gate net is also shifted together on the sensitivity grid. A quantity q of an arc then follows
 

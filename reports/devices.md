@@ -41,9 +41,11 @@ Process tt (model section tt), Vdd 1.8 V, 25 °C, made by `jiwear devices --kit 
 | flavour | type | W (nm) | L (nm) | Vth (mV) | α | K (µA/V^α) | rms (%) | points | Vth at Vdd/2 (mV) | α at Vdd/2 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_pr__nfet_01v8 | nmos | 650 | 150 | 759.7 | 1.166 | 65.985 | 0.63 | 181 | 785.3 | 1.208 |
+| sky130_fd_pr__pfet_01v8_hvt | pmos | 700 | 150 | 847.1 | 1.481 | 22.009 | 0.93 | 152 | 875.4 | 1.440 |
 | sky130_fd_pr__pfet_01v8_hvt | pmos | 1000 | 150 | 865.6 | 1.440 | 22.602 | 0.97 | 151 | 898.3 | 1.409 |
 
 | flavour | W (nm) | L (nm) | Vth at -40 mV (mV) | Vth at 0 mV (mV) | Vth at 40 mV (mV) | Vth at 80 mV (mV) | slope |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_pr__nfet_01v8 | 650 | 150 | 719.7 | 759.7 | 799.7 | 839.7 | 1.0000 |
+| sky130_fd_pr__pfet_01v8_hvt | 700 | 150 | 807.1 | 847.1 | 887.1 | 927.1 | 1.0000 |
 | sky130_fd_pr__pfet_01v8_hvt | 1000 | 150 | 825.6 | 865.6 | 905.6 | 945.6 | 1.0000 |
