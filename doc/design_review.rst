@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of jiwear went through a design review before any design work, against the requirements only, and a second set of cases came later from a reading of the plan and its specification. This page keeps each finding that held, its failing case, the change it made to the design, and the test or run that must show it fixed. Where that test is not built yet, the row in ``signoff/pending`` is named.
+The plan of jiwear went through a design review before any design work, against the requirements only, and a second set of cases came later from a reading of the plan and its specification. This page keeps each finding that held, its failing case, the change it made to the design, and the test or run that must show it fixed. Where that test is not built yet, the row in ``signoff/pending`` is named. The failing cases of the first review are quoted as *Design review of the architecture* gives them and were not rerun here. Each figure of the second review names the run that made it.
 
 First review
 ------------
@@ -80,11 +80,11 @@ Each case was run as the shortest simulation that shows it, where the part exist
      - state
    * - 1
      - A power-law factor on the fresh delay cannot represent a delay that is negative or near zero.
-     - ``jiwear characterise`` on sky130_fd_sc_hd__nor2_1 at tt (a scratch kit file, 1,082 transients) gives B to Y falling at a 1.5 ns input slew and 0.5 fF of -13.8 ps, rising through zero between 0.5 fF and 1.14 fF. The case holds.
+     - ``signoff extract signoff/sky130hd.toml sky130_fd_sc_hd__nor2_1``, then ``jiwear characterise --kit tests/cases/kit/nor2_1_probe.toml --corner tt --cell sky130_fd_sc_hd__nor2_1 --out build/probe`` (1,780 transients) and ``jiwear delay`` at a 1.5 ns input slew, with the build of commit b8a8292. B to Y falling is -13.8 ps at 0.5 fF, -1.9 ps at 0.82 fF and 9.2 ps at 1.14 fF, the first three load points, so it rises through zero between 0.82 fF and 1.14 fF. The case holds.
      - Fixed. Each group adds a delay change a x + b x^2 through its 40 mV and 80 mV runs, and each nMOS and pMOS group on one gate net adds a coupling c x_g x_h from their joint runs, so no ratio to the fresh delay is taken. The unseen-point and DF-and-time checks in ``make checks`` judge the form on nand3_2 and o21ai_1.
    * - 2
      - No check sees whether the written aged Liberty holds the right ageing.
-     - Not simulated. On nand3_2 the aged library moves delay by 4 to 7% over most of the table, while signoff's arcs check allows 5% on each corner, so a wrong shift in the written tables can pass it.
+     - Not simulated. At the largest slew and load of nand3_2 A to Y the aged library moves cell_rise by 66.1 ps (3.8%) and cell_fall by 68.2 ps (4.3%), as ``scripts/check_liberty_ageing.py`` in ``make checks`` at commit b8a8292 reads them through OpenSTA. Signoff's arcs check allows 5% on each corner, so a wrong shift in the written tables can pass it.
      - Fixed. ``scripts/check_liberty_ageing.py`` reads nand3_2 A to Y from both written libraries with OpenSTA at the largest slew and load and holds their difference to the DF 0.5 ngspice runs of the DF-and-time check, within 10% or 0.5 ps (``make checks``).
    * - 3
      - Slew sigma and the Liberty sigma tables have no reference.

@@ -1,0 +1,28 @@
+# Probe kit: sky130hd with sky130_fd_sc_hd__nor2_1 alone, for the negative-delay case of the design review
+name = "sky130hd"
+library = "sky130_fd_sc_hd"
+limits = "signoff/sky130hd.limits.toml"
+length_unit = "micrometre"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+spiceinit = "$PDK_ROOT/sky130A/libs.tech/combined/spinit"
+lef = "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+extracted = "build/extracted/{cell}.spice"
+power = ["VPWR", "VPB"]
+ground = ["VGND", "VNB"]
+
+[[flavour]]
+model = "sky130_fd_pr__nfet_01v8"
+type = "nmos"
+
+[[flavour]]
+model = "sky130_fd_pr__pfet_01v8_hvt"
+type = "pmos"
+
+[process.tt]
+section = "tt"
+header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+[[cell]]
+name = "sky130_fd_sc_hd__nor2_1"
+inputs = ["A", "B"]
+outputs = ["Y"]

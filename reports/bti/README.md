@@ -12,7 +12,7 @@ D, s and the time constants come from a high-k 45 nm study and are not calibrate
 | τeh | 2.228·τel | least-squares fit to the means of Table 4 of the paper |
 | τch | 0.09155·τel | the same fit |
 
-The fit leaves 0.31 mV rms between the model means and Table 4. To see it, run:
+The fit leaves 0.31 mV rms between the model means and Table 4 (0.3129 mV, rerun at commit b8a8292). To see it, run:
 
 ```
 python scripts/fit_time_constants.py
@@ -53,7 +53,7 @@ python scripts/plot_bti.py --jiwear build/cmake/jiwear --out reports/bti --count
 | `mean_sigma.png` | sample mean and sigma against DF, with the model moments as lines and Table 4 as markers |
 | `summary.csv` | DF, sample mean and sigma, model mean and sigma, Table 4 mean and sigma, all in mV |
 
-Every run uses the same seed. The script checks that the mean and sigma that jiwear reports agree with its own samples to 10⁻⁶ relative, and it writes nothing when a run fails or its output cannot be read. The footer of each plot and the first line of the CSV name the script, the sample count and the seed.
+The committed files were made with seed 1, and a rerun with the build of commit b8a8292 gave the same `summary.csv`. Every run uses the same seed. The script checks that the mean and sigma that jiwear reports agree with its own samples to 10⁻⁶ relative, and it writes nothing when a run fails or its output cannot be read. The footer of each plot and the first line of the CSV name the script, the sample count and the seed.
 
 ## Per-transistor shift table
 
