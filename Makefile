@@ -15,9 +15,13 @@ build/.deps: scripts/install_deps.sh requirements.txt
 	bash scripts/install_deps.sh
 	mkdir -p build && touch $@
 
+# Objects go through a compiler cache inside build/, so that a planted fault's build in a copy of the project
+# recompiles only the files that its patch touches. tests/faults/check.sh uses the same settings.
+CCACHE := CCACHE_DIR=$(CURDIR)/build/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=true
+
 build: deps
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD) -j $(WORKERS)
+	$(CCACHE) cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+	$(CCACHE) cmake --build $(BUILD) -j $(WORKERS)
 
 libs: build
 	for kit in $(KITS); do JIWEAR=$(BUILD)/jiwear PYTHON=$(PYTHON) WORKERS=$(WORKERS) bash scripts/build_libs.sh $$kit || exit 1; done
@@ -37,7 +41,7 @@ devices: build
 	$(PYTHON) scripts/report_devices.py --out reports/devices.md --commit "$$(git describe --always --dirty --abbrev=12 2>/dev/null || echo 'unknown, not a git checkout')" \
 	  $(foreach pair,$(DEVICE_CORNERS),build/devices/$(subst :,_,$(pair)).json)
 
-# project checks that signoff does not make: shift tables, chi-square p-value, time step, unseen points, DF and time,
+# project checks that signoff does not make: shift tables, chi-square p-value, time step of every arc, unseen points, DF and time,
 # Monte Carlo sigma and the ageing and sigma that OpenSTA reads from the written libraries
 checks: build
 	mkdir -p build/checks
@@ -47,7 +51,7 @@ checks: build
 	$(BUILD)/jiwear sample --length 150 --width 1000 --duty 0.5 --time 1e8 --count 10000 --seed 11 \
 	  --chi-json build/checks/chi_square_nand3_2_pullup.json
 	$(PYTHON) scripts/chi_square_reference.py build/checks/chi_square_nand3_2_pullup.json
-	$(BUILD)/jiwear step-check --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --related A --output Y
+	$(BUILD)/jiwear step-check --kit kits/sky130hd.toml --corner tt --workers $(WORKERS)
 	$(BUILD)/jiwear unseen --kit kits/sky130hd.toml --corner tt --points 6 --seed 20261219 \
 	  --csv reports/sky130hd/unseen_points.csv --workers $(WORKERS)
 	$(PYTHON) scripts/plot_errors.py reports/sky130hd/unseen_points.csv --out reports/sky130hd/errors.png --title sky130hd

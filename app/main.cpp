@@ -1,5 +1,6 @@
 // jiwear command
 #include <chrono>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
@@ -43,7 +44,7 @@ const char* usage =
     "  jiwear delay --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --edge rise|fall\n"
     "               --slew-ps PS --load-ff FF --duty DF --time SECONDS [--char build/char]\n"
     "  jiwear bench --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --queries N [--char build/char]\n"
-    "  jiwear step-check --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN [--char build/char]\n"
+    "  jiwear step-check --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--char build/char]\n"
     "  jiwear unseen --kit KIT.toml --corner NAME [--cell NAME]... --points N --seed SEED --csv FILE [--workers N]\n"
     "  jiwear duty-time --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT... --time SECONDS\n"
     "                   --reference DF=TABLE.json... --csv FILE [--workers N]\n"
@@ -322,6 +323,7 @@ int bench(const Arguments& args) {
   CharacteriseOptions options;
   options.workers = 1;
   options.work_folder = "build/work/bench";
+  options.time_step = model.time_step;
   auto spice_started = std::chrono::steady_clock::now();
   simulate_arc_points(kit, corner, config, base + ".sp", kit.path(kit.extracted, cell), args.need("related"),
                       args.need("output"), {{queries[0].slew_s, queries[0].load_f, {}}},
@@ -335,40 +337,59 @@ int bench(const Arguments& args) {
   return 0;
 }
 
-// The same point at the 5 ps maximum step and at 1 ps
-constexpr double step_bound_s = 0.1e-12;
-
+// Every arc at the points where characterisation chose its time step: the chosen setting against the reference
 int step_check(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "related", "output", "char"});
+  args.allow({"kit", "corner", "cell", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
-  const CellConfig& cell = kit.cell(args.need("cell"));
-  std::string base = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
-  CellResult model = read_cell_result(base + ".json");
-  std::size_t i = model.slews_s.size() / 2, j = model.loads_f.size() / 2;
-  std::vector<ArcPoint> point{{model.slews_s[i], model.loads_f[j], {}}};
-  double settle = settle_time(model, model.loads_f[j]);
-  std::vector<PointResult> runs;
-  for (double step : {5e-12, 1e-12}) {
-    CharacteriseOptions options;
-    options.workers = 1;
-    options.max_step_s = step;
-    options.work_folder = "build/work/step_check";
-    runs.push_back(simulate_arc_points(kit, corner, cell, base + ".sp", kit.path(kit.extracted, cell.name),
-                                       args.need("related"), args.need("output"), point, settle, options,
-                                       step > 2e-12 ? "step_5ps" : "step_1ps")[0]);
+  std::string folder = args.get("char", "build/char");
+  std::vector<std::string> names = args.all("cell");
+  if (names.empty())
+    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  CharacteriseOptions defaults;
+  int failures = 0;
+  for (const auto& name : names) {
+    const CellConfig& cell = kit.cell(name);
+    std::string base = (fs::path(folder) / corner.name / cell.name).string();
+    CellResult model = read_cell_result(base + ".json");
+    if (model.time_step_points.empty()) throw std::runtime_error(base + ".json has no time step points");
+    std::vector<ArcPoint> points;
+    double largest = 0.0;
+    for (const auto& [slew, load] : model.time_step_points) {
+      points.push_back({slew, load, {}});
+      largest = std::max(largest, load);
+    }
+    for (const auto& arc : model.arcs) {
+      std::vector<std::vector<PointResult>> runs;
+      for (bool reference : {false, true}) {
+        CharacteriseOptions options;
+        options.workers = args.workers();
+        options.time_step = reference ? defaults.reference_step : model.time_step;
+        options.work_folder = "build/work/step_check";
+        runs.push_back(simulate_arc_points(kit, corner, cell, base + ".sp", kit.path(kit.extracted, cell.name),
+                                           arc.related, arc.output, points, settle_time(model, largest), options,
+                                           "step_" + arc.related + "_" + arc.output +
+                                               (reference ? "_reference" : "_chosen")));
+      }
+      StepVerdict worst{0.0, "", true};
+      std::size_t worst_point = 0;
+      for (std::size_t p = 0; p < points.size(); ++p) {
+        StepVerdict verdict = judge_step(runs[0][p], runs[1][p], defaults.step_bound_s);
+        if (p == 0 || verdict.largest_s > worst.largest_s) {
+          worst = verdict;
+          worst_point = p;
+        }
+      }
+      std::cout << std::setprecision(5) << (worst.pass ? "PASS " : "FAIL ") << "step " << cell.name << " "
+                << arc.related << "->" << arc.output << " " << worst.quantity << " (bound "
+                << defaults.step_bound_s * 1e12 << " ps): " << describe(model.time_step) << " against "
+                << describe(defaults.reference_step) << " differs by " << worst.largest_s * 1e12 << " ps at "
+                << points[worst_point].slew_s * 1e12 << " ps, " << points[worst_point].load_f * 1e15
+                << " fF, the worst of " << points.size() << " points" << std::endl;
+      if (!worst.pass) ++failures;
+    }
   }
-  StepVerdict verdict = judge_step(runs[0], runs[1], step_bound_s);
-  std::cout << std::setprecision(5) << (verdict.pass ? "PASS " : "FAIL ") << "step " << cell.name << " "
-            << args.need("related") << "->" << args.need("output") << " " << verdict.quantity << " (bound "
-            << step_bound_s * 1e12 << " ps): 5 ps step against 1 ps differs by " << verdict.largest_s * 1e12
-            << " ps at " << model.slews_s[i] * 1e12 << " ps, " << model.loads_f[j] * 1e15 << " fF; cell_rise "
-            << runs[0].delay_rise_s * 1e12 << " against " << runs[1].delay_rise_s * 1e12 << " ps, cell_fall "
-            << runs[0].delay_fall_s * 1e12 << " against " << runs[1].delay_fall_s * 1e12 << " ps, rise_transition "
-            << runs[0].transition_rise_s * 1e12 << " against " << runs[1].transition_rise_s * 1e12
-            << " ps, fall_transition " << runs[0].transition_fall_s * 1e12 << " against "
-            << runs[1].transition_fall_s * 1e12 << " ps" << std::endl;
-  return verdict.pass ? 0 : 1;
+  return failures ? 1 : 0;
 }
 
 std::string bound_text(double percent, double ps) {
@@ -668,12 +689,25 @@ int sample(const Arguments& args) {
 
 }  // namespace
 
+// Appends the command's transient count to the file that JIWEAR_TRANSIENT_LOG names, for the CI budget
+struct TransientLog {
+  std::string command;
+  ~TransientLog() {
+    const char* path = std::getenv("JIWEAR_TRANSIENT_LOG");
+    if (!path || !*path) return;
+    std::ofstream file(path, std::ios::app);
+    file << command << " " << spice::transient_count() << "\n";
+    if (!file) std::cerr << "jiwear: cannot append to the transient log " << path << "\n";
+  }
+};
+
 int main(int argc, char** argv) {
   if (argc < 2) {
     std::cerr << usage;
     return 2;
   }
   std::string command = argv[1];
+  TransientLog log{command};
   try {
     Arguments args(argc, argv, 2);
     if (command == "characterise") return characterise(args);

@@ -90,3 +90,33 @@ Each case was run as the shortest simulation that shows it, where the part exist
      - Slew sigma and the Liberty sigma tables have no reference.
      - The Monte Carlo of nand3_2 A to Y and o21ai_1 A1 to Y measures the slew sigma with the delay sigma, and every sigma the calculator gives there lies within 20% (``reports/sky130hd/README.md``).
      - Fixed. ``jiwear monte-carlo`` compares slew sigma as well as delay sigma, and ``scripts/check_liberty_ageing.py`` reads the delay and slew sigma of the aged library through OpenSTA and holds them to the Monte Carlo, within 20% or 0.5 ps (``make checks``).
+
+Cost and edges
+--------------
+
+A later reading of the changed plan (section-only model library, ``alter`` without ``reset``, one edge a transient, a measured time step, committed arc models and ``jiwear jobs``) gave four more findings. They keep the numbers of *Design review of the architecture*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - case
+     - what was run or found
+     - state
+   * - 9
+     - A three-state enable arc cannot start from its DC state: with TE_B high, ebufn_2's Z rests at 25% of the swing before a falling edge and 75% before a rising one, a leakage balance, so neither edge crosses 50%.
+     - Not run here, because ebufn_2 is not characterised yet. The figures are the review's.
+     - Open. A source behind a switch holds the output at the other rail for the operating point and is released before the edge, and a test holds the output within 2% of that rail when each enable edge starts. Both wait for ebufn_2 (``check:three-state-enable-start`` in ``signoff/pending``).
+   * - 10
+     - A library-wide slew axis breaks when only a fixed list of cells is refitted, because a committed model whose code and decks are unchanged keeps an old axis.
+     - Not run here. CI still refits every configured cell, so every model is made on the current axis.
+     - Open. One slew axis a kit in the kit file, a digest of every input of a committed model and the axis check in CI wait for the CI-sample work (``arc:slew-axis`` and ``ci:committed-models``).
+   * - 11
+     - ``jiwear jobs`` could not print independent jobs, because a sweep job needs its cell's load axis, step choice and screen first.
+     - Not run here.
+     - Open (``jobs:phases``). The characteriser already runs in the order that the phases need: load search, grid and time step choice, then screens and sweeps.
+   * - 12
+     - The 2-core budget had no margin, and one edge a transient doubles the transient count.
+     - Measured with ``jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4``. The build of commit be7b531 ran 7,387 two-edge transients in 1,386 CPU-s. The one-edge method ran 15,178 transients in 924 CPU-s, 0.67 of that, because the measured time step (2.5 ps, the cheapest within 0.1 ps of a 1 ps run at the corners and centre of every arc's grid) is half the old 5 ps step, which missed the 1 ps runs by up to 0.40 ps at those points (o21ai_1 A1 to Y cell_rise at 10 ps and 0.5 fF).
+     - Built in part. CI fails a stage whose transient count passes its budgeted count (``.ci/budget.toml``, ``scripts/check_budget.py``, ``tests/python/test_check_budget.py``), and the README keeps the budget table of the last run. The cost target of a quarter of the old CPU is not met (``arc:characterisation-cpu``).

@@ -79,6 +79,30 @@ struct ArcResult {
   EdgeTables fall_sigma;
 };
 
+// Transient accuracy: ngspice's maximum time step and truncation options
+struct TimeStep {
+  double max_step_s = 2.5e-12;
+  double trtol = 7.0;
+  double reltol = 1e-3;
+  std::string method = "trap";
+};
+
+std::string describe(const TimeStep& step);
+
+
+// One candidate setting against the reference step at the step points: the largest difference of any delay or slew
+// and the ngspice transient iterations that it took.
+struct StepTrial {
+  TimeStep setting;
+  double worst_s;
+  std::string worst_at;
+  long iterations;
+};
+
+// The trial with the fewest iterations whose worst difference is within bound_s; of equal costs the first. A worst
+// difference that is not a number never passes, and no trial within bound is an error.
+const StepTrial& cheapest_within(const std::vector<StepTrial>& trials, double bound_s);
+
 struct PinCapacitance {
   double rise_f;
   double fall_f;
@@ -101,6 +125,10 @@ struct CellResult {
   double worst_between_points_of_bound = 0.0;  // largest error over the larger of 5% and 2 ps
   std::string worst_between_points_at;         // arc, quantity and point of that error
   long transients;
+  long iterations = 0;                       // ngspice transient iterations of the characterisation
+  TimeStep time_step;                        // the setting of every fitted run and of the checks' runs
+  std::vector<std::pair<double, double>> time_step_points;  // slew and load of the corners and centre of the grid
+  std::vector<StepTrial> time_step_trials;
   std::vector<double> settle_loads_f;        // load search at the first slew point
   std::vector<double> settle_transitions_s;  // slowest output transition there
 };
@@ -109,6 +137,7 @@ struct CharacteriseOptions {
   int workers = 2;
   std::string work_folder = "build/work";
   std::string deck_template = "decks/arc.sp";
+  std::string models;  // model library that the decks load; empty for the corner's section-only library
   int grid_points = 7;
   int max_axis_points = 12;
   int refine_rounds = 3;
@@ -117,7 +146,13 @@ struct CharacteriseOptions {
   double between_points_pct = 5.0;  // what must hold once refinement stops, the bound of the checks
   double between_points_ps = 2.0;
   double min_load_f = 0.5e-15;
-  double max_step_s = 5e-12;  // transient maximum time step
+  double resolution_s = 0.05e-12;    // a shift's change below this, at every screen point, is no response
+  double slope_points_s = 0.25e-12;  // related-pin change at 80 mV that earns a slope run at every grid point
+  TimeStep time_step;                // runs of simulate_arc_points; characterise_cell chooses its own
+  TimeStep search_step{20e-12};      // load search, which only places the end of the load axis
+  TimeStep reference_step{1e-12};
+  double step_bound_s = 0.1e-12;
+  std::vector<TimeStep> step_candidates{{5e-12}, {4e-12}, {3e-12}, {3e-12, 1.0}, {2.5e-12}, {2e-12}};
 };
 
 // Threshold fractions from a kit header.

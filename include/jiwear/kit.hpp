@@ -60,4 +60,12 @@ Kit read_kit(const std::string& path, const std::string& root = ".");
 
 std::string expand_environment(const std::string& text);
 
+// The named section of a model library alone, with every path that it includes made absolute. ngspice reads the
+// included files of every section of a library that .lib names, so sky130's combined library takes about 10 s a
+// deck where its tt section alone takes under 0.5 s.
+std::string section_library_text(const std::string& library_path, const std::string& section);
+
+// Writes the corner's section of the kit's library to build/models/<kit>/<section>.lib.spice and returns its path.
+std::string section_library(const Kit& kit, const CornerConfig& corner);
+
 }  // namespace jiwear

@@ -7,6 +7,7 @@
 #include <functional>
 #include <iomanip>
 #include <iostream>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -17,13 +18,17 @@
 namespace fs = std::filesystem;
 
 namespace jiwear {
-
 namespace {
+
+// Output edges of a run: the rising output, the falling one or both. Each edge is its own transient.
+constexpr unsigned rise_edge = 1u, fall_edge = 2u, both_edges = 3u;
 
 struct Point {
   double slew;
   double load;
-  std::size_t shifts = 0;  // index into the context's shift sets
+  std::size_t shifts = 0;      // index into the context's shift sets
+  unsigned edges = both_edges;  // what to simulate; not part of the point's identity
+  bool full_window = false;     // run to the end of the settle window, for the charge of a full edge
   bool operator<(const Point& other) const {
     if (slew != other.slew) return slew < other.slew;
     if (load != other.load) return load < other.load;
@@ -31,10 +36,13 @@ struct Point {
   }
 };
 
+constexpr double not_measured = std::numeric_limits<double>::quiet_NaN();
+
 struct Measured {
-  double delay_rise, transition_rise;  // output rising
-  double delay_fall, transition_fall;  // output falling
-  double charge_rise, charge_fall;     // into the related pin, input rising and falling
+  double delay_rise = not_measured, transition_rise = not_measured;  // output rising
+  double delay_fall = not_measured, transition_fall = not_measured;  // output falling
+  double charge_rise = not_measured, charge_fall = not_measured;     // into the related pin, input rising and falling
+  bool has(unsigned edge) const { return edge == rise_edge ? !std::isnan(delay_rise) : !std::isnan(delay_fall); }
 };
 
 // One sensitised arc: related pin, output, side state and sense.
@@ -45,10 +53,17 @@ struct ArcSetup {
   bool positive;
 };
 
+using Results = std::map<std::pair<std::size_t, Point>, Measured>;
+
 std::string number(double value) {
   std::ostringstream out;
   out << std::setprecision(10) << value;
   return out.str();
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
 }
 
 std::vector<double> log_spaced(double low, double high, int count) {
@@ -99,12 +114,26 @@ struct CellContext {
   const CharacteriseOptions& options;
   std::string deck_template;
   double ramp_per_slew;
+  std::string models;  // section-only library of the corner, or the library that the options name
+  long iterations = 0;  // ngspice transient iterations of every deck run so far
 };
 
 using SettleRule = std::function<double(double load)>;
 
-std::string deck_for(const CellContext& context, const ArcSetup& arc, const std::vector<Point>& points,
-                     const SettleRule& settle_of, double start) {
+constexpr double edge_start_s = 50e-12;
+
+// One transient: one input edge of one arc at one point, from its DC state until the output has settled
+struct Run {
+  std::size_t arc;
+  Point point;
+  bool output_rising;
+  double stop;
+};
+
+bool input_rising_of(const ArcSetup& arc, bool output_rising) { return output_rising == arc.positive; }
+
+std::string deck_for(const CellContext& context, const std::vector<ArcSetup>& arcs, const std::vector<Run>& runs,
+                     const TimeStep& step) {
   const Kit& kit = context.kit;
   double vdd = context.corner.vdd;
 
@@ -112,139 +141,163 @@ std::string deck_for(const CellContext& context, const ArcSetup& arc, const std:
   for (const auto& net : kit.supplies.power) supplies << "V" << net << " " << net << " 0 " << number(vdd) << "\n";
   for (const auto& net : kit.supplies.ground) supplies << "V" << net << " " << net << " 0 0\n";
 
-  std::ostringstream side;
-  for (const auto& [pin, high] : arc.side) side << "V" << pin << " " << pin << " 0 " << (high ? number(vdd) : "0") << "\n";
-
-  std::ostringstream ports;
+  std::ostringstream inputs, loads, ports;
+  for (const auto& pin : context.cell.inputs) inputs << "V" << pin << " " << pin << " 0 PWL(0 0 1 0)\n";
+  for (const auto& pin : context.cell.outputs) loads << "C" << pin << " " << pin << " 0 1f\n";
   for (const auto& port : context.subcircuit.ports) ports << port << " ";
 
+  // Every run sets every input, load and gate source, because alter without reset keeps the last run's values.
   std::ostringstream block;
-  for (std::size_t i = 0; i < points.size(); ++i) {
-    double ramp = points[i].slew * context.ramp_per_slew;
-    double settle = settle_of(points[i].load);
-    double stop = start + 2.0 * (ramp + settle);
-    block << "alterparam ramp=" << number(ramp) << "\n";
-    block << "alterparam settle=" << number(settle) << "\n";
-    block << "alterparam load=" << number(points[i].load) << "\n";
-    block << "reset\n";
-    for (const auto& [device, shift] : context.shift_sets.at(points[i].shifts))
-      block << "alter @v.xdut.vsh_" << device << "[dc]=" << number(shift) << "\n";
-    block << "tran 1p " << number(stop) << " 0 " << number(context.options.max_step_s) << "\n";
-    block << "write point" << i << ".raw v(" << arc.related << ") v(" << arc.output << ") i(v" << arc.related << ")\n";
+  for (std::size_t r = 0; r < runs.size(); ++r) {
+    const Run& run = runs[r];
+    const ArcSetup& arc = arcs[run.arc];
+    double ramp = run.point.slew * context.ramp_per_slew;
+    bool rising = input_rising_of(arc, run.output_rising);
+    for (const auto& pin : context.cell.inputs) {
+      std::string name = "@v" + lower(pin) + "[pwl]";
+      if (pin == arc.related) {
+        double from = rising ? 0.0 : vdd, to = rising ? vdd : 0.0;
+        block << "alter " << name << " = [ 0 " << number(from) << " " << number(edge_start_s) << " " << number(from)
+              << " " << number(edge_start_s + ramp) << " " << number(to) << " ]\n";
+      } else {
+        double level = arc.side.at(pin) ? vdd : 0.0;
+        block << "alter " << name << " = [ 0 " << number(level) << " 1 " << number(level) << " ]\n";
+      }
+    }
+    for (const auto& pin : context.cell.outputs)
+      block << "alter @c" << lower(pin) << "[capacitance] = " << number(pin == arc.output ? run.point.load : 1e-15)
+            << "\n";
+    const auto& shifts = context.shift_sets.at(run.point.shifts);
+    for (const auto& device : context.subcircuit.transistors) {
+      auto found = shifts.find(device.name);
+      block << "alter @v.xdut.vsh_" << lower(device.name)
+            << "[dc] = " << number(found == shifts.end() ? 0.0 : found->second) << "\n";
+    }
+    for (const auto& [device, shift] : shifts) {
+      bool known = false;
+      for (const auto& transistor : context.subcircuit.transistors) known = known || transistor.name == device;
+      if (!known) throw std::runtime_error(context.cell.name + " has no transistor " + device + " to shift");
+    }
+
+    // end the run once the input edge is over and the output is within 0.5% of its rail, or at the settle window
+    double rail_band = 0.005 * vdd;
+    double rail = run.output_rising ? vdd : 0.0;
+    std::string output_node = "v(" + lower(arc.output) + ")";
+    if (!run.point.full_window)
+      block << "stop when v(" << lower(arc.related) << ") " << (rising ? "ge " + number(vdd) : "le 0") << " when "
+            << output_node << " gt " << number(rail - rail_band) << " when " << output_node << " lt "
+            << number(rail + rail_band) << "\n";
+    block << "tran 1p " << number(run.stop) << " 0 " << number(step.max_step_s) << "\n";
+    block << "write run" << r << ".raw v(" << arc.related << ") v(" << arc.output << ") i(v" << arc.related << ")\n";
+    block << "delete all\n";
   }
 
+  std::ostringstream options;
+  options << "trtol=" << number(step.trtol) << " reltol=" << number(step.reltol) << " method=" << step.method;
   return spice::fill_template(context.deck_template,
                               {{"cell", context.cell.name},
-                               {"related", arc.related},
-                               {"output", arc.output},
                                {"corner", context.corner.name},
-                               {"models", kit.models},
+                               {"models", context.models},
                                {"section", kit.process(context.corner).section},
                                {"netlist", fs::absolute(context.netlist).string()},
                                {"temp", number(context.corner.temp)},
-                               {"start", number(start)},
+                               {"options", options.str()},
                                {"supplies", supplies.str()},
-                               {"side_inputs", side.str()},
-                               {"vdd", number(vdd)},
+                               {"inputs", inputs.str()},
+                               {"loads", loads.str()},
                                {"ports", ports.str()},
-                               {"points", block.str()}});
+                               {"runs", block.str()}});
 }
 
-// Simulates every point of every arc, spreading them over the workers.
-std::map<std::pair<std::size_t, Point>, Measured> simulate(const CellContext& context, const std::vector<ArcSetup>& arcs,
-                                                           const std::vector<std::vector<Point>>& points, const SettleRule& settle_of,
-                                                           const std::string& stage) {
-  const double start = 50e-12;
-  std::size_t total = 0;
-  for (const auto& list : points) total += list.size();
-  std::size_t per_job = std::max<std::size_t>(
-      8, (total + context.options.workers - 1) / std::max(1, context.options.workers));
+// Transient iterations that a deck's closing rusage printed
+long iterations_of(const std::string& log_path) {
+  std::istringstream lines(spice::read_text(log_path));
+  std::string line;
+  long found = -1;
+  const std::string key = "Transient iterations = ";
+  while (std::getline(lines, line)) {
+    std::size_t at = line.find(key);
+    if (at == std::string::npos) continue;
+    std::istringstream field(line.substr(at + key.size()));
+    if (!(field >> found)) throw std::runtime_error(log_path + ": garbled line '" + line + "'");
+  }
+  if (found < 0) throw std::runtime_error(log_path + " has no transient iteration count");
+  return found;
+}
 
-  struct Slice {
-    std::size_t arc;
-    std::vector<Point> points;
-    std::string folder;
-  };
-  std::vector<Slice> slices;
+// Simulates every edge of every point of every arc, spreading them over the workers, and keeps what was there.
+void simulate(CellContext& context, const std::vector<ArcSetup>& arcs, const std::vector<std::vector<Point>>& points,
+              const SettleRule& settle_of, const std::string& stage, Results& results, const TimeStep& step) {
+  std::vector<Run> runs;
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (const auto& point : points[a]) {
+      auto known = results.find({a, point});
+      for (unsigned edge : {rise_edge, fall_edge}) {
+        if (!(point.edges & edge)) continue;
+        if (known != results.end() && known->second.has(edge)) continue;
+        double ramp = point.slew * context.ramp_per_slew;
+        runs.push_back({a, point, edge == rise_edge, edge_start_s + ramp + settle_of(point.load)});
+      }
+    }
+  if (runs.empty()) return;
+
+  // one deck a worker, or more for a long stage, so that a model load serves many runs
+  std::size_t workers = std::max(1, context.options.workers);
+  std::size_t per_job = std::max<std::size_t>(16, (runs.size() + workers - 1) / workers);
+  std::vector<std::vector<Run>> slices;
   std::vector<spice::Job> jobs;
   std::string base = (fs::path(context.options.work_folder) / context.corner.name / context.cell.name / stage).string();
-  for (std::size_t a = 0; a < arcs.size(); ++a) {
-    for (std::size_t first = 0; first < points[a].size(); first += per_job) {
-      Slice slice;
-      slice.arc = a;
-      slice.points.assign(points[a].begin() + first,
-                          points[a].begin() + std::min(points[a].size(), first + per_job));
-      slice.folder = base + "/run" + std::to_string(slices.size());
-      spice::Job job;
-      job.folder = slice.folder;
-      job.environment = context.kit.environment;
-      job.deck = deck_for(context, arcs[a], slice.points, settle_of, start);
-      for (std::size_t i = 0; i < slice.points.size(); ++i) job.outputs.push_back("point" + std::to_string(i) + ".raw");
-      jobs.push_back(job);
-      slices.push_back(slice);
-    }
+  for (std::size_t first = 0; first < runs.size(); first += per_job) {
+    slices.emplace_back(runs.begin() + first, runs.begin() + std::min(runs.size(), first + per_job));
+    spice::Job job;
+    job.folder = base + "/run" + std::to_string(jobs.size());
+    job.environment = context.kit.environment;
+    job.deck = deck_for(context, arcs, slices.back(), step);
+    for (std::size_t r = 0; r < slices.back().size(); ++r) job.outputs.push_back("run" + std::to_string(r) + ".raw");
+    jobs.push_back(job);
   }
-  std::cout << "  " << context.cell.name << " " << context.corner.name << " " << stage << ": " << total
+  std::cout << "  " << context.cell.name << " " << context.corner.name << " " << stage << ": " << runs.size()
             << " transients in " << jobs.size() << " decks" << std::endl;
   spice::run_jobs(jobs, context.options.workers, context.kit.spiceinit);
 
-  // measure both edges of each point
-  std::map<std::pair<std::size_t, Point>, Measured> results;
+  // measure each edge
   double vdd = context.corner.vdd;
-  for (const auto& slice : slices) {
-    const ArcSetup& arc = arcs[slice.arc];
-    for (std::size_t i = 0; i < slice.points.size(); ++i) {
-      std::string file = slice.folder + "/point" + std::to_string(i) + ".raw";
+  for (std::size_t s = 0; s < slices.size(); ++s) {
+    const std::string& folder = jobs[s].folder;
+    context.iterations += iterations_of(folder + "/deck.log");
+    for (std::size_t r = 0; r < slices[s].size(); ++r) {
+      const Run& run = slices[s][r];
+      const ArcSetup& arc = arcs[run.arc];
+      std::string file = folder + "/run" + std::to_string(r) + ".raw";
       try {
         spice::Waveform wave = spice::read_raw(file);
-        double ramp = slice.points[i].slew * context.ramp_per_slew;
-        double settle = settle_of(slice.points[i].load);
-        double middle = start + ramp + settle;
-        double stop = start + 2.0 * (ramp + settle);
-        std::string in = "v(" + arc.related + ")";
-        std::string out = "v(" + arc.output + ")";
-        for (auto& name : wave.names) std::transform(name.begin(), name.end(), name.begin(), ::tolower);
-        std::transform(in.begin(), in.end(), in.begin(), ::tolower);
-        std::transform(out.begin(), out.end(), out.begin(), ::tolower);
-        std::string current = "i(v" + arc.related + ")";
-        std::transform(current.begin(), current.end(), current.begin(), ::tolower);
-        stop = std::min(stop, wave.time.back());
+        for (auto& name : wave.names) name = lower(name);
+        std::string in = lower("v(" + arc.related + ")"), out = lower("v(" + arc.output + ")");
+        bool rising = input_rising_of(arc, run.output_rising);
+        double stop = std::min(run.stop, wave.time.back());
+        spice::EdgeMeasure edge = spice::measure_edge(wave, in, out, vdd, rising, run.output_rising,
+                                                      context.thresholds, edge_start_s, stop);
+        double charge = spice::integral(wave.time, wave.column(lower("i(v" + arc.related + ")")), edge_start_s, stop);
 
-        // input rising first, then falling
-        bool first_out_rising = arc.positive;
-        spice::EdgeMeasure first =
-            spice::measure_edge(wave, in, out, vdd, true, first_out_rising, context.thresholds, start, middle);
-        spice::EdgeMeasure second =
-            spice::measure_edge(wave, in, out, vdd, false, !first_out_rising, context.thresholds, middle, stop);
-        const auto& amps = wave.column(current);
-        double charge_rise = -spice::integral(wave.time, amps, start, middle);
-        double charge_fall = spice::integral(wave.time, amps, middle, stop);
-
-        Measured m;
-        if (first_out_rising) {
-          m.delay_rise = first.delay_s;
-          m.transition_rise = first.transition_s;
-          m.delay_fall = second.delay_s;
-          m.transition_fall = second.transition_s;
+        Measured& m = results[{run.arc, run.point}];
+        if (run.output_rising) {
+          m.delay_rise = edge.delay_s;
+          m.transition_rise = edge.transition_s;
         } else {
-          m.delay_fall = first.delay_s;
-          m.transition_fall = first.transition_s;
-          m.delay_rise = second.delay_s;
-          m.transition_rise = second.transition_s;
+          m.delay_fall = edge.delay_s;
+          m.transition_fall = edge.transition_s;
         }
-        m.charge_rise = charge_rise;
-        m.charge_fall = charge_fall;
-        results[{slice.arc, slice.points[i]}] = m;
+        if (rising) m.charge_rise = -charge;
+        else m.charge_fall = charge;
 
         // keep the deck and log, drop the measured waveform
         fs::remove(file);
       } catch (const std::exception& error) {
-        throw std::runtime_error(std::string(error.what()) + " (" + file + ", deck " + slice.folder + "/deck.sp, log " +
-                                 slice.folder + "/deck.log)");
+        throw std::runtime_error(std::string(error.what()) + " (" + file + ", deck " + folder + "/deck.sp, log " +
+                                 folder + "/deck.log)");
       }
     }
   }
-  return results;
 }
 
 struct LoadSearch {
@@ -256,11 +309,12 @@ struct LoadSearch {
 // Load at which the slowest output transition of any arc reaches the last slew point. Loads double from the first,
 // four a batch, and the search stops after the batch in which every edge of every arc has reached the last slew point.
 // A batch's settle time comes from the previous batch's slowest transition, scaled by the load, because a weak
-// pull-up into a far larger load than the axis needs would not settle in any fixed window of sensible length.
-LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>& arcs, double slew, double max_slew) {
+// pull-up into a far larger load than the axis needs would not settle in any fixed window of sensible length. The
+// first batch's loads are too small to bring a transition near the last slew point.
+LoadSearch find_max_load(CellContext& context, const std::vector<ArcSetup>& arcs, double slew, double max_slew) {
   LoadSearch search;
   const int batches = 4, per_batch = 4;
-  std::map<std::pair<std::size_t, Point>, Measured> results;
+  Results results;
   std::vector<std::vector<Point>> all(arcs.size());
   double known_load = 0.0, known_transition = 0.0;
 
@@ -280,11 +334,11 @@ LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>
     for (auto& list : points)
       for (double load : loads) list.push_back({slew, load});
     SettleRule settle = [=](double load) {
-      if (known_load == 0.0) return 40.0 * max_slew;
+      if (known_load == 0.0) return 300e-12 + 6.0 * max_slew;
       return 300e-12 + 6.0 * known_transition * std::max(1.0, load / known_load);
     };
-    auto found = simulate(context, arcs, points, settle, "load_search" + std::to_string(batch));
-    results.insert(found.begin(), found.end());
+    simulate(context, arcs, points, settle, "load_search" + std::to_string(batch), results,
+             context.options.search_step);
     for (std::size_t a = 0; a < arcs.size(); ++a) all[a].insert(all[a].end(), points[a].begin(), points[a].end());
     search.loads.insert(search.loads.end(), loads.begin(), loads.end());
 
@@ -326,22 +380,23 @@ LoadSearch find_max_load(const CellContext& context, const std::vector<ArcSetup>
   return search;
 }
 
-// Settle time after the input ramp: five times the slowest output transition at that load, plus 300 ps.
-// Three times left the output 1% off its rail when the second edge started, which moved that edge's delay by 0.3%.
-// measure_edge still refuses an output that has not settled, so a short window is an error, never a quiet miss.
-SettleRule settle_rule(const std::vector<double>& loads, const std::vector<double>& transitions) {
+// Output transition at a load, linearly between the loads of the search and held beyond them
+double transition_at(const std::vector<double>& loads, const std::vector<double>& transitions, double load) {
   if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error("settle table is empty");
-  return [loads, transitions](double load) {
-    double transition = transitions.back();
-    if (load <= loads.front()) transition = transitions.front();
-    for (std::size_t k = 1; k < loads.size(); ++k)
-      if (load <= loads[k] && load >= loads[k - 1]) {
-        transition = transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load - loads[k - 1]) /
-                                              (loads[k] - loads[k - 1]);
-        break;
-      }
-    return 300e-12 + 5.0 * transition;
-  };
+  if (load <= loads.front()) return transitions.front();
+  for (std::size_t k = 1; k < loads.size(); ++k)
+    if (load <= loads[k])
+      return transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load - loads[k - 1]) / (loads[k] - loads[k - 1]);
+  return transitions.back();
+}
+
+// Settle time after the input ramp: five times the slowest output transition at that load, plus 300 ps.
+// Three times left the output 1% off its rail when the second edge of a two-edge run started, which moved that
+// edge's delay by 0.3%. measure_edge still refuses an output that has not settled, so a short window is an error,
+// never a quiet miss.
+SettleRule settle_rule(const std::vector<double>& loads, const std::vector<double>& transitions) {
+  transition_at(loads, transitions, loads.front());
+  return [loads, transitions](double load) { return 300e-12 + 5.0 * transition_at(loads, transitions, load); };
 }
 
 struct Grid {
@@ -425,8 +480,8 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
 
   CellContext context{kit, corner, cell, subcircuit, netlist, {{}}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
-                      header.slew_derate_from_library /
-                          (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
+                      header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise),
+                      options.models.empty() ? section_library(kit, corner) : options.models};
   long transients_before = spice::transient_count();
 
   std::vector<ArcSetup> arcs = sensitised_arcs(logic, kit.supplies, cell);
@@ -449,30 +504,71 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   }
   SettleRule settle = settle_rule(settle_loads, settle_transitions);
 
+  // time step: the cheapest candidate within step_bound_s of the reference step at the corners and centre of the grid
+  std::vector<std::pair<double, double>> step_points = {{grid.slews.front(), grid.loads.front()},
+                                                        {grid.slews.front(), grid.loads.back()},
+                                                        {grid.slews.back(), grid.loads.front()},
+                                                        {grid.slews.back(), grid.loads.back()},
+                                                        {grid.slews[grid.slews.size() / 2], grid.loads[grid.loads.size() / 2]}};
+  std::vector<StepTrial> trials;
+  {
+    std::vector<std::vector<Point>> wanted(arcs.size());
+    for (auto& list : wanted)
+      for (const auto& [slew, load] : step_points) list.push_back({slew, load});
+    auto run_setting = [&](const TimeStep& setting, const std::string& stage, Results& out) {
+      long before = context.iterations;
+      simulate(context, arcs, wanted, settle, stage, out, setting);
+      return context.iterations - before;
+    };
+    Results reference;
+    long reference_iterations = run_setting(options.reference_step, "step_reference", reference);
+    static double Measured::* const step_fields[quantity_count] = {
+        &Measured::delay_rise, &Measured::transition_rise, &Measured::delay_fall, &Measured::transition_fall};
+    static const char* step_names[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    for (std::size_t k = 0; k < options.step_candidates.size(); ++k) {
+      Results trial;
+      StepTrial row{options.step_candidates[k], 0.0, "", run_setting(options.step_candidates[k],
+                                                                        "step_candidate" + std::to_string(k), trial)};
+      for (const auto& [key, measured] : trial)
+        for (int q = 0; q < quantity_count; ++q) {
+          double difference = std::fabs(measured.*step_fields[q] - reference.at(key).*step_fields[q]);
+          if (!(difference <= row.worst_s) && !std::isnan(row.worst_s)) {
+            row.worst_s = difference;
+            std::ostringstream where;
+            where << arcs[key.first].related << " " << step_names[q] << " at " << key.second.slew * 1e12 << " ps, "
+                  << key.second.load * 1e15 << " fF";
+            row.worst_at = where.str();
+          }
+        }
+      trials.push_back(row);
+    }
+    trials.push_back({options.reference_step, 0.0, "the reference itself", reference_iterations});
+  }
+  const StepTrial& chosen = cheapest_within(trials, options.step_bound_s);
+  TimeStep step = chosen.setting;
+  std::cout << "  " << cell.name << " " << corner.name << ": time step " << describe(step) << ", "
+            << chosen.iterations << " iterations at the step points, " << std::setprecision(3)
+            << chosen.worst_s * 1e12 << " ps off the reference" << std::endl;
+
   // grid, then points between grid points, splitting intervals that miss
-  std::map<std::pair<std::size_t, Point>, Measured> results;
+  Results results;
   Miss miss;
   int rounds = options.refine_rounds;
   for (int round = 0; round < rounds; ++round) {
     std::vector<std::vector<Point>> wanted(arcs.size());
     std::vector<Point> checks;
-    for (std::size_t i = 0; i < grid.slews.size(); ++i) {
-      for (std::size_t j = 0; j < grid.loads.size(); ++j) {
-        double slew_mid = i + 1 < grid.slews.size() ? 0.5 * (grid.slews[i] + grid.slews[i + 1]) : 0.0;
-        double load_mid = j + 1 < grid.loads.size() ? 0.5 * (grid.loads[j] + grid.loads[j + 1]) : 0.0;
+    for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i)
+      for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j)
         // the centre of each grid cell, where bilinear interpolation leans on all four corners
-        if (slew_mid > 0.0 && load_mid > 0.0) checks.push_back({slew_mid, load_mid});
-      }
-    }
+        checks.push_back({0.5 * (grid.slews[i] + grid.slews[i + 1]), 0.5 * (grid.loads[j] + grid.loads[j + 1])});
     for (std::size_t a = 0; a < arcs.size(); ++a) {
+      // the first grid point gives the pin capacitance, from the charge of a full edge
+      wanted[a].push_back({grid.slews.front(), grid.loads.front(), 0, both_edges, true});
       for (double slew : grid.slews)
-        for (double load : grid.loads)
-          if (!results.count({a, Point{slew, load}})) wanted[a].push_back({slew, load});
-      for (const auto& point : checks)
-        if (!results.count({a, point})) wanted[a].push_back(point);
+        for (double load : grid.loads) wanted[a].push_back({slew, load});
+      for (const auto& point : checks) wanted[a].push_back(point);
     }
-    auto fresh = simulate(context, arcs, wanted, settle, "round" + std::to_string(round));
-    results.insert(fresh.begin(), fresh.end());
+    simulate(context, arcs, wanted, settle, "round" + std::to_string(round), results, step);
 
     // compare the tables with ngspice at the check points
     miss = Miss{};
@@ -505,10 +601,8 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
           miss.pct = std::max(miss.pct, counted_pct);
           miss.ps = std::max(miss.ps, error_s * 1e12);
           if (!fails) continue;
-          bool on_slew_line = std::find(grid.slews.begin(), grid.slews.end(), point.slew) != grid.slews.end();
-          bool on_load_line = std::find(grid.loads.begin(), grid.loads.end(), point.load) != grid.loads.end();
-          if (!on_slew_line) miss.slew_intervals.insert(interval_of(grid.slews, point.slew));
-          if (!on_load_line) miss.load_intervals.insert(interval_of(grid.loads, point.load));
+          miss.slew_intervals.insert(interval_of(grid.slews, point.slew));
+          miss.load_intervals.insert(interval_of(grid.loads, point.load));
         }
       }
     }
@@ -560,16 +654,20 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   };
   std::vector<std::size_t> sub_slews = every_other(grid.slews.size());
   std::vector<std::size_t> sub_loads = every_other(grid.loads.size());
+  auto on_sensitivity_grid = [&](std::size_t i, std::size_t j) {
+    return std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
+           std::binary_search(sub_loads.begin(), sub_loads.end(), j);
+  };
 
   // one shift set a group and step: the group's fingers at 40 mV or 80 mV, every other device at 0 V
   const double steps[2] = {0.04, 0.08};
   for (const auto& group : transistor_sets)
-    for (double step : steps) {
+    for (double shift : steps) {
       std::map<std::string, double> set;
-      for (const auto& device : group.devices) set[device] = step;
+      for (const auto& device : group.devices) set[device] = shift;
       context.shift_sets.push_back(set);
     }
-  auto set_of = [](std::size_t group, int step) { return 1 + 2 * group + step; };
+  auto set_of = [](std::size_t group, int step_index) { return 1 + 2 * group + step_index; };
 
   // pairs of an nMOS and a pMOS group on one gate net, shifted together
   std::vector<std::pair<std::size_t, std::size_t>> pairs;
@@ -579,15 +677,25 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
         pairs.push_back({g, h});
   std::size_t first_pair_set = context.shift_sets.size();
   for (const auto& [g, h] : pairs)
-    for (double step : steps) {
+    for (double shift : steps) {
       std::map<std::string, double> set;
-      for (const auto& device : transistor_sets[g].devices) set[device] = step;
-      for (const auto& device : transistor_sets[h].devices) set[device] = step;
+      for (const auto& device : transistor_sets[g].devices) set[device] = shift;
+      for (const auto& device : transistor_sets[h].devices) set[device] = shift;
       context.shift_sets.push_back(set);
     }
-  auto pair_set_of = [&](std::size_t pair, int step) { return first_pair_set + 2 * pair + step; };
+  auto pair_set_of = [&](std::size_t pair, int step_index) { return first_pair_set + 2 * pair + step_index; };
 
-  // screen every group at 80 mV at the middle and corner points
+  static double Measured::* const fields[quantity_count] = {&Measured::delay_rise, &Measured::transition_rise,
+                                                           &Measured::delay_fall, &Measured::transition_fall};
+  static const unsigned edge_of[quantity_count] = {rise_edge, rise_edge, fall_edge, fall_edge};
+
+  // a quantity's change from the fresh run to a shifted run at one point
+  auto change = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
+    return results.at({a, Point{slew, load, set}}).*fields[q] - results.at({a, Point{slew, load, 0}}).*fields[q];
+  };
+
+  // Screen every group at 80 mV at the middle and corner points, edge by edge, and each pair on one gate net with
+  // both groups active on an edge. An edge that a group does not move by the resolution takes no sensitivity run.
   std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
   std::vector<std::pair<std::size_t, std::size_t>> screen = {
       {last_slew / 2, last_load / 2}, {0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}};
@@ -595,48 +703,85 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < transistor_sets.size(); ++g)
       for (const auto& [i, j] : screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, 1)});
-  auto screened = simulate(context, arcs, wanted, settle, "screen");
-  results.insert(screened.begin(), screened.end());
+  simulate(context, arcs, wanted, settle, "screen", results, step);
 
-  static double Measured::* const fields[quantity_count] = {&Measured::delay_rise, &Measured::transition_rise,
-                                                           &Measured::delay_fall, &Measured::transition_fall};
-  std::vector<std::vector<bool>> active(arcs.size(), std::vector<bool>(transistor_sets.size(), false));
+  auto moves = [&](std::size_t a, std::size_t set, unsigned edge, const std::vector<std::size_t>& base_sets) {
+    for (const auto& [i, j] : screen)
+      for (int q = 0; q < quantity_count; ++q) {
+        if (edge_of[q] != edge) continue;
+        double slew = grid.slews[i], load = grid.loads[j];
+        double excess = change(a, slew, load, set, q);
+        for (std::size_t base : base_sets) excess -= change(a, slew, load, base, q);
+        if (std::fabs(excess) >= options.resolution_s) return true;
+      }
+    return false;
+  };
+  std::vector<std::vector<unsigned>> active(arcs.size(), std::vector<unsigned>(transistor_sets.size(), 0u));
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < transistor_sets.size(); ++g)
-      for (const auto& [i, j] : screen) {
-        const Measured& base = results.at({a, Point{grid.slews[i], grid.loads[j], 0}});
-        const Measured& shifted = results.at({a, Point{grid.slews[i], grid.loads[j], set_of(g, 1)}});
-        for (auto field : fields)
-          if (std::fabs(shifted.*field - base.*field) >= 0.05e-12) active[a][g] = true;
-      }
+      for (unsigned edge : {rise_edge, fall_edge})
+        if (moves(a, set_of(g, 1), edge, {})) active[a][g] |= edge;
 
-  // Active groups: both steps on the sensitivity grid. A group on the related pin, whose response has a kink where
-  // the arc turns from ramp-dominated to load-dominated, also takes 80 mV at every grid point for its slope.
-  auto full_slope = [&](std::size_t a, std::size_t g) { return transistor_sets[g].gate == arcs[a].related; };
+  wanted.assign(arcs.size(), {});
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t p = 0; p < pairs.size(); ++p) {
+      unsigned edges = active[a][pairs[p].first] & active[a][pairs[p].second];
+      if (!edges) continue;
+      for (const auto& [i, j] : screen) wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, 1), edges});
+    }
+  simulate(context, arcs, wanted, settle, "pair_screen", results, step);
+  std::vector<std::vector<unsigned>> coupled(arcs.size(), std::vector<unsigned>(pairs.size(), 0u));
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t p = 0; p < pairs.size(); ++p) {
+      auto [g, h] = pairs[p];
+      for (unsigned edge : {rise_edge, fall_edge})
+        if ((active[a][g] & active[a][h] & edge) && moves(a, pair_set_of(p, 1), edge, {set_of(g, 1), set_of(h, 1)}))
+          coupled[a][p] |= edge;
+    }
+
+  // Active groups and coupled pairs: both steps on the sensitivity grid, on the edges where they move the arc
+  wanted.assign(arcs.size(), {});
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
+      if (!active[a][g]) continue;
+      for (std::size_t i : sub_slews)
+        for (std::size_t j : sub_loads)
+          for (int step_index = 0; step_index < 2; ++step_index)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, step_index), active[a][g]});
+    }
+    for (std::size_t p = 0; p < pairs.size(); ++p) {
+      if (!coupled[a][p]) continue;
+      for (std::size_t i : sub_slews)
+        for (std::size_t j : sub_loads)
+          for (int step_index = 0; step_index < 2; ++step_index)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, step_index), coupled[a][p]});
+    }
+  }
+  simulate(context, arcs, wanted, settle, "sensitivity", results, step);
+
+  // A group on the related pin has a kink in its response where the arc turns from ramp-dominated to
+  // load-dominated, so it takes 80 mV at every grid point on each edge where its 80 mV change reaches
+  // slope_points_s somewhere on the sensitivity grid. Below that, a slope read between points cannot miss by more
+  // than a fraction of the aged-minus-fresh bound.
+  std::vector<std::vector<unsigned>> full_slope(arcs.size(), std::vector<unsigned>(transistor_sets.size(), 0u));
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
-      if (!active[a][g]) continue;
+      if (transistor_sets[g].gate != arcs[a].related) continue;
+      for (int q = 0; q < quantity_count; ++q) {
+        if (!(active[a][g] & edge_of[q])) continue;
+        for (std::size_t i : sub_slews)
+          for (std::size_t j : sub_loads)
+            if (std::fabs(change(a, grid.slews[i], grid.loads[j], set_of(g, 1), q)) >= options.slope_points_s)
+              full_slope[a][g] |= edge_of[q];
+      }
+      if (!full_slope[a][g]) continue;
       for (std::size_t i = 0; i < grid.slews.size(); ++i)
-        for (std::size_t j = 0; j < grid.loads.size(); ++j) {
-          bool on_sensitivity_grid = std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
-                                     std::binary_search(sub_loads.begin(), sub_loads.end(), j);
-          if (!on_sensitivity_grid && !full_slope(a, g)) continue;
-          for (int step = on_sensitivity_grid ? 0 : 1; step < 2; ++step) {
-            Point point{grid.slews[i], grid.loads[j], set_of(g, step)};
-            if (!results.count({a, point})) wanted[a].push_back(point);
-          }
-        }
+        for (std::size_t j = 0; j < grid.loads.size(); ++j)
+          if (!on_sensitivity_grid(i, j))
+            wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, 1), full_slope[a][g]});
     }
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t p = 0; p < pairs.size(); ++p) {
-      if (!active[a][pairs[p].first] || !active[a][pairs[p].second]) continue;
-      for (std::size_t i : sub_slews)
-        for (std::size_t j : sub_loads)
-          for (int step = 0; step < 2; ++step) wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, step)});
-    }
-  auto swept = simulate(context, arcs, wanted, settle, "sensitivity");
-  results.insert(swept.begin(), swept.end());
+  simulate(context, arcs, wanted, settle, "slope", results, step);
 
   result.corner = corner.name;
   result.vdd = corner.vdd;
@@ -647,14 +792,14 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   result.groups = transistor_sets;
   result.settle_loads_f = settle_loads;
   result.settle_transitions_s = settle_transitions;
+  result.time_step = step;
+  result.time_step_points = step_points;
+  result.time_step_trials = trials;
 
-  // a quantity's change from the fresh run to a shifted run at one point
-  auto change = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
-    return results.at({a, Point{slew, load, set}}).*fields[q] - results.at({a, Point{slew, load, 0}}).*fields[q];
-  };
   std::vector<double> sub_slew_axis, sub_load_axis;
   for (std::size_t i : sub_slews) sub_slew_axis.push_back(grid.slews[i]);
   for (std::size_t j : sub_loads) sub_load_axis.push_back(grid.loads[j]);
+  auto zero_table = [](std::size_t rows, std::size_t columns) { return Table(rows, std::vector<double>(columns, 0.0)); };
 
   // arcs with their side states, fresh tables and per-group responses
   std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> arc_states;
@@ -678,9 +823,12 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
         response.zero = !active[a][g];
         if (!response.zero) {
           for (int q = 0; q < quantity_count; ++q) {
+            response.quadratic[q] = zero_table(sub_slews.size(), sub_loads.size());
+            response.linear[q] = zero_table(grid.slews.size(), grid.loads.size());
+            if (!(active[a][g] & edge_of[q])) continue;
+
             // curvature and slope on the sensitivity grid, through both steps
-            response.quadratic[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
-            Table sub_linear(sub_slews.size(), std::vector<double>(sub_loads.size()));
+            Table sub_linear = zero_table(sub_slews.size(), sub_loads.size());
             for (std::size_t i = 0; i < sub_slews.size(); ++i)
               for (std::size_t j = 0; j < sub_loads.size(); ++j) {
                 double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
@@ -690,12 +838,11 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
                 response.quadratic[q][i][j] = quadratic;
               }
 
-            // slope at every grid point: from its own 80 mV run on the related pin, else read from the sensitivity grid
-            response.linear[q].assign(grid.slews.size(), std::vector<double>(grid.loads.size()));
+            // slope at every grid point: from its own 80 mV run where there is one, else read from the sensitivity grid
             for (std::size_t i = 0; i < grid.slews.size(); ++i)
               for (std::size_t j = 0; j < grid.loads.size(); ++j) {
                 double slew = grid.slews[i], load = grid.loads[j];
-                if (!full_slope(a, g)) {
+                if (!(full_slope[a][g] & edge_of[q]) || on_sensitivity_grid(i, j)) {
                   response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
                   continue;
                 }
@@ -709,19 +856,21 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
       }
       for (std::size_t p = 0; p < pairs.size(); ++p) {
         auto [g, h] = pairs[p];
-        if (!active[a][g] || !active[a][h]) continue;
+        if (!coupled[a][p]) continue;
         Coupling coupling;
         coupling.first = g;
         coupling.second = h;
         for (int q = 0; q < quantity_count; ++q) {
-          coupling.product[q].assign(sub_slews.size(), std::vector<double>(sub_loads.size()));
+          coupling.product[q] = zero_table(sub_slews.size(), sub_loads.size());
+          if (!(coupled[a][p] & edge_of[q])) continue;
           for (std::size_t i = 0; i < sub_slews.size(); ++i)
             for (std::size_t j = 0; j < sub_loads.size(); ++j) {
               double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
               double excess[2];
-              for (int step = 0; step < 2; ++step)
-                excess[step] = change(a, slew, load, pair_set_of(p, step), q) -
-                               change(a, slew, load, set_of(g, step), q) - change(a, slew, load, set_of(h, step), q);
+              for (int step_index = 0; step_index < 2; ++step_index)
+                excess[step_index] = change(a, slew, load, pair_set_of(p, step_index), q) -
+                                     change(a, slew, load, set_of(g, step_index), q) -
+                                     change(a, slew, load, set_of(h, step_index), q);
               coupling.product[q][i][j] = coupling_through(excess[0], excess[1], steps[0]);
             }
         }
@@ -731,7 +880,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
     }
     result.arcs.push_back(arc);
 
-    // charge over swing at the first grid point
+    // charge over swing of a full edge at the first grid point
     const Measured& m = results.at({states.front(), Point{grid.slews.front(), grid.loads.front(), 0}});
     result.capacitance[key.first] = {m.charge_rise / corner.vdd, m.charge_fall / corner.vdd};
   }
@@ -739,8 +888,9 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   for (const auto& output : cell.outputs)
     result.functions[output] = liberty_function(logic, kit.supplies, cell.inputs, output);
   result.transients = spice::transient_count() - transients_before;
+  result.iterations = context.iterations;
   std::cout << "  " << cell.name << ": " << transistor_sets.size() << " transistor groups, " << result.transients
-            << " transients" << std::endl;
+            << " transients, " << result.iterations << " ngspice transient iterations" << std::endl;
   return result;
 }
 
@@ -760,14 +910,16 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
 
   CellContext context{kit, corner, cell, subcircuit, netlist, {}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
-                      header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise)};
+                      header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise),
+                      options.models.empty() ? section_library(kit, corner) : options.models};
   // every side state at every point; the slowest state counts, quantity by quantity
   std::vector<std::vector<Point>> wanted(found.size());
   for (const auto& point : points) {
     context.shift_sets.push_back(point.shifts_v);
     for (auto& list : wanted) list.push_back({point.slew_s, point.load_f, context.shift_sets.size() - 1});
   }
-  auto results = simulate(context, found, wanted, [=](double) { return settle_s; }, stage);
+  Results results;
+  simulate(context, found, wanted, [=](double) { return settle_s; }, stage, results, options.time_step);
   std::vector<PointResult> out;
   for (std::size_t p = 0; p < points.size(); ++p) {
     std::vector<PointResult> states;
@@ -778,6 +930,25 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
     out.push_back(slowest_state(states));
   }
   return out;
+}
+
+std::string describe(const TimeStep& step) {
+  std::ostringstream text;
+  text << "maximum step " << step.max_step_s * 1e12 << " ps";
+  text << ", trtol " << step.trtol << ", reltol " << step.reltol << ", method " << step.method;
+  return text.str();
+}
+
+
+const StepTrial& cheapest_within(const std::vector<StepTrial>& trials, double bound_s) {
+  const StepTrial* best = nullptr;
+  for (const auto& trial : trials) {
+    if (trial.iterations <= 0) throw std::runtime_error("time step trial " + describe(trial.setting) + " has no cost");
+    if (!(trial.worst_s <= bound_s)) continue;
+    if (!best || trial.iterations < best->iterations) best = &trial;
+  }
+  if (!best) throw std::runtime_error("no time step setting within " + number(bound_s * 1e12) + " ps of the reference");
+  return *best;
 }
 
 PointResult slowest_state(const std::vector<PointResult>& states) {
@@ -845,6 +1016,21 @@ std::array<Table, quantity_count> tables_from(const nlohmann::json& j) {
           j.at("fall_transition").get<Table>()};
 }
 
+nlohmann::json step_json(const TimeStep& step) {
+  return {{"max_step_s", step.max_step_s},
+          {"trtol", step.trtol},
+          {"reltol", step.reltol},
+          {"method", step.method}};
+}
+
+TimeStep step_from(const nlohmann::json& j) {
+  TimeStep step{j.at("max_step_s"), j.at("trtol"), j.at("reltol"), j.at("method")};
+  if (!(step.max_step_s > 0.0) || !(step.trtol > 0.0) || !(step.reltol > 0.0) ||
+      (step.method != "trap" && step.method != "gear"))
+    throw std::runtime_error("time step " + describe(step) + " is not a setting");
+  return step;
+}
+
 }  // namespace
 
 nlohmann::json to_json(const CellResult& r) {
@@ -862,6 +1048,15 @@ nlohmann::json to_json(const CellResult& r) {
   j["worst_between_points_of_bound"] = r.worst_between_points_of_bound;
   j["worst_between_points_at"] = r.worst_between_points_at;
   j["transients"] = r.transients;
+  j["iterations"] = r.iterations;
+  j["time_step"] = step_json(r.time_step);
+  j["time_step_points"] = r.time_step_points;
+  j["time_step_trials"] = nlohmann::json::array();
+  for (const auto& trial : r.time_step_trials)
+    j["time_step_trials"].push_back({{"setting", step_json(trial.setting)},
+                                     {"worst_ps", trial.worst_s * 1e12},
+                                     {"worst_at", trial.worst_at},
+                                     {"iterations", trial.iterations}});
   j["settle_loads_f"] = r.settle_loads_f;
   j["settle_transitions_s"] = r.settle_transitions_s;
   for (const auto& [pin, cap] : r.capacitance) j["capacitance_f"][pin] = {{"rise", cap.rise_f}, {"fall", cap.fall_f}};
@@ -924,6 +1119,12 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
     r.worst_between_points_at = j.at("worst_between_points_at");
     r.transients = j.at("transients");
+    r.iterations = j.at("iterations");
+    r.time_step = step_from(j.at("time_step"));
+    r.time_step_points = j.at("time_step_points").get<std::vector<std::pair<double, double>>>();
+    for (const auto& trial : j.at("time_step_trials"))
+      r.time_step_trials.push_back({step_from(trial.at("setting")), trial.at("worst_ps").get<double>() * 1e-12,
+                                    trial.at("worst_at"), trial.at("iterations")});
     r.settle_loads_f = j.at("settle_loads_f").get<std::vector<double>>();
     r.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();
     for (const auto& [pin, cap] : j.at("capacitance_f").items())

@@ -140,7 +140,10 @@ Comparison compare_quantity(const std::string& quantity, double fresh_model, dou
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                            const CellResult& model, const std::string& shifted_netlist,
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
-                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options) {
+                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options_in) {
+  // direct runs at the time step that the characterisation chose for this cell
+  CharacteriseOptions options = options_in;
+  options.time_step = model.time_step;
   if (points_per_arc < 2) throw std::invalid_argument("the unseen-point check needs at least two points an arc");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
   std::mt19937_64 engine(seed);
@@ -224,7 +227,10 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
                                         const CellResult& model, const std::string& shifted_netlist,
                                         const std::string& logic_netlist, const std::vector<NamedArc>& arcs,
                                         const std::map<double, std::map<std::string, double>>& reference_shifts_by_duty,
-                                        double time_s, const Bounds& bounds, const CharacteriseOptions& options) {
+                                        double time_s, const Bounds& bounds, const CharacteriseOptions& options_in) {
+  // direct runs at the time step that the characterisation chose for this cell
+  CharacteriseOptions options = options_in;
+  options.time_step = model.time_step;
   if (arcs.empty() || reference_shifts_by_duty.empty())
     throw std::invalid_argument("the DF-and-time check needs named arcs and reference shifts");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
@@ -310,7 +316,10 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
                                                const CellResult& model, const std::string& shifted_netlist,
                                                const std::string& logic_netlist, const NamedArc& named, int samples,
                                                unsigned seed, double duty, double time_s,
-                                               const CharacteriseOptions& options) {
+                                               const CharacteriseOptions& options_in) {
+  // direct runs at the time step that the characterisation chose for this cell
+  CharacteriseOptions options = options_in;
+  options.time_step = model.time_step;
   if (samples < 10) throw std::invalid_argument("the Monte Carlo check needs at least 10 samples");
   const ArcResult* arc = nullptr;
   for (const auto& candidate : model.arcs)

@@ -50,9 +50,22 @@ std::string first_error(const std::string& log) {
   static const std::regex bad(
       R"((^|\s)(error|fatal|warning)\b|doAnalyses|simulation\(s\) aborted|timestep too small|no such vector|ignored|measure .* failed)",
       std::regex::icase);
+  bool stop_met = false;
   while (std::getline(lines, line)) {
     // the deck title is echoed and may hold any word
     if (line.rfind("Circuit:", 0) == 0 || line.rfind("Reset re-loads circuit", 0) == 0) continue;
+
+    // A run that a 'stop when' condition ends reports a pause and an interrupted analysis. Those two lines are
+    // accepted only right after the condition, so that no other interruption passes.
+    if (line.find("condition met: stop") != std::string::npos) {
+      stop_met = true;
+      continue;
+    }
+    if (stop_met && line == "doAnalyses: pause requested") continue;
+    if (stop_met && line == "tran simulation interrupted") {
+      stop_met = false;
+      continue;
+    }
     if (std::regex_search(line, bad)) return line;
   }
   return "";

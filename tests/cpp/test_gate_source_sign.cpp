@@ -69,7 +69,7 @@ TEST(GateSourceSign, ShiftSlowsTheMatchingEdge) {
   print("pMOS +80 mV", pmos);
   print("no shift again", none_again);
 
-  // reset must undo the earlier alters
+  // every run sets every gate source, so no shift outlasts its own run
   EXPECT_NEAR(none_again.delay_rise_s, none.delay_rise_s, 0.01e-12);
   EXPECT_NEAR(none_again.delay_fall_s, none.delay_fall_s, 0.01e-12);
 

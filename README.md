@@ -29,7 +29,9 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | aged minus fresh delay of nand3_2 A to Y at its largest slew and load, at DF 0, 0.5 and 1 after 10⁸ s, where either shift exceeds 5 ps | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
 | delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, seed 20261219 | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
 | aged minus fresh delay, and the aged delay and slew sigma, read by OpenSTA from the written libraries on nand3_2 A to Y | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
-| 5 ps maximum step, delay and slew at the middle of nand3_2 A to Y's grid | the same point at 1 ps | 0.1 ps | `make checks` (`jiwear step-check`) |
+| the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
+| section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
+| transient count of a CI stage | `.ci/budget.toml` | the budgeted count | `.ci/run` (`scripts/check_budget.py`) |
 | interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
 | device shift slope | the fitted Vth moves by the value of the gate-series source that the shifted-netlist writer gives a one-transistor netlist | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
@@ -37,7 +39,7 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 
 The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo_*.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
-The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it.
+The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
 ## Sign-off
 
@@ -51,7 +53,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time |
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
-| `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check ...` | the accuracy checks of the arc model (see Checks) |
+| `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, against one direct ngspice run |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
@@ -72,11 +74,14 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 | τcl | 10⁴·τel | fixed, so that an unstressed device barely shifts |
 | τeh, τch | 2.228·τel and 0.09155·τel | least-squares fit to the means of Table 4 (`scripts/fit_time_constants.py`, 0.31 mV rms) |
 
-`decks/arc.sp` loads the models once per deck and runs one transient a point, with `alterparam` for the input ramp, the load and the settle time, and `alter` for the gate sources after each `reset`. The related pin rises and then falls in one transient, so each run gives both output edges. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. The maximum time step is 5 ps, and delay and slew are measured at the thresholds of the kit's own Liberty header. After each edge the output must settle within 2% of its rail and be flat to 0.1% of the swing before the next edge starts.
+`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
+
+The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
 The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis. The worst remaining miss is printed and stored in the model, and the characterisation fails where it exceeds 5% or 2 ps, the bound of the unseen-point check.
 
-The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and a group that moves no delay or slew by 0.05 ps there has no response. Every other group is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), and a group on the related pin also by 80 mV at every remaining grid point. Each nMOS and pMOS group on one gate net is also shifted together on the sensitivity grid. A quantity q of an arc then follows
+The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid.
+A quantity q of an arc then follows
 
     q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g²] + Σ_pairs c_gh(S, C)·x_g·x_h
 
@@ -84,7 +89,7 @@ where x_g is the width-weighted mean shift of group g. The curvature b and the c
 
 Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`.
 
-Pin capacitance is the charge into the pin over the swing at the first grid point.
+Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point.
 
 ## Layout
 
