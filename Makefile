@@ -16,8 +16,10 @@ build/.deps: scripts/install_deps.sh requirements.txt
 	mkdir -p build && touch $@
 
 # Objects go through a compiler cache inside build/, so that a planted fault's build in a copy of the project
-# recompiles only the files that its patch touches. tests/faults/check.sh uses the same settings.
-CCACHE := CCACHE_DIR=$(CURDIR)/build/ccache CCACHE_BASEDIR=$(CURDIR) CCACHE_NOHASHDIR=true
+# recompiles only the files that its patch touches. tests/faults/check.sh uses the same settings. The cache hashes the
+# locale variables, so they are fixed here: signoff runs the faults with a locale that CI's shell may not have.
+CCACHE := env -u LC_CTYPE -u LC_MESSAGES LANG=C LC_ALL=C CCACHE_DIR=$(CURDIR)/build/ccache CCACHE_BASEDIR=$(CURDIR) \
+  CCACHE_NOHASHDIR=true
 
 build: deps
 	$(CCACHE) cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null

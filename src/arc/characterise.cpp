@@ -11,6 +11,7 @@
 #include <set>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "jiwear/netlist.hpp"
 #include "jiwear/stress.hpp"
@@ -228,32 +229,36 @@ long iterations_of(const std::string& log_path) {
 // Simulates every edge of every point of every arc, spreading them over the workers, and keeps what was there.
 void simulate(CellContext& context, const std::vector<ArcSetup>& arcs, const std::vector<std::vector<Point>>& points,
               const SettleRule& settle_of, const std::string& stage, Results& results, const TimeStep& step) {
+  // each edge of a point once, as first asked for
   std::vector<Run> runs;
+  std::set<std::tuple<std::size_t, Point, unsigned>> queued;
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (const auto& point : points[a]) {
       auto known = results.find({a, point});
       for (unsigned edge : {rise_edge, fall_edge}) {
         if (!(point.edges & edge)) continue;
         if (known != results.end() && known->second.has(edge)) continue;
+        if (!queued.insert({a, point, edge}).second) continue;
         double ramp = point.slew * context.ramp_per_slew;
         runs.push_back({a, point, edge == rise_edge, edge_start_s + ramp + settle_of(point.load)});
       }
     }
   if (runs.empty()) return;
 
-  // one deck a worker, or more for a long stage, so that a model load serves many runs
+  // One deck a worker, at least 16 runs a deck, so that a model load serves many runs. Runs are dealt out in turn,
+  // so that every deck gets its share of the long runs at large loads.
   std::size_t workers = std::max(1, context.options.workers);
-  std::size_t per_job = std::max<std::size_t>(16, (runs.size() + workers - 1) / workers);
-  std::vector<std::vector<Run>> slices;
+  std::size_t decks = std::max<std::size_t>(1, std::min(workers, runs.size() / 16));
+  std::vector<std::vector<Run>> slices(decks);
+  for (std::size_t r = 0; r < runs.size(); ++r) slices[r % decks].push_back(runs[r]);
   std::vector<spice::Job> jobs;
   std::string base = (fs::path(context.options.work_folder) / context.corner.name / context.cell.name / stage).string();
-  for (std::size_t first = 0; first < runs.size(); first += per_job) {
-    slices.emplace_back(runs.begin() + first, runs.begin() + std::min(runs.size(), first + per_job));
+  for (std::size_t d = 0; d < decks; ++d) {
     spice::Job job;
     job.folder = base + "/run" + std::to_string(jobs.size());
     job.environment = context.kit.environment;
-    job.deck = deck_for(context, arcs, slices.back(), step);
-    for (std::size_t r = 0; r < slices.back().size(); ++r) job.outputs.push_back("run" + std::to_string(r) + ".raw");
+    job.deck = deck_for(context, arcs, slices[d], step);
+    for (std::size_t r = 0; r < slices[d].size(); ++r) job.outputs.push_back("run" + std::to_string(r) + ".raw");
     jobs.push_back(job);
   }
   std::cout << "  " << context.cell.name << " " << context.corner.name << " " << stage << ": " << runs.size()

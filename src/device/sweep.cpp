@@ -194,7 +194,7 @@ std::string device_deck(const Kit& kit, const CornerConfig& corner, const Device
              {"width_nm", text(size.width_nm)},
              {"length_nm", text(size.length_nm)},
              {"corner", corner.name},
-             {"models", kit.models},
+             {"models", section_library(kit, corner)},
              {"section", kit.process(corner).section},
              {"netlist", fs::absolute(netlist).string()},
              {"temp", text(corner.temp)},

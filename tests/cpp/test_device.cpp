@@ -516,8 +516,11 @@ class DeviceRun : public SweepFolder {
 };
 
 TEST_F(DeviceRun, FailedRunNamesDeckAndLog) {
+  // a library whose tt section holds no model, so that ngspice fails on the device
   jiwear::Kit kit = jiwear::read_kit(kRoot + "/kits/sky130hd.toml", kRoot);
-  kit.models = (folder / "absent.lib.spice").string();
+  kit.name = "nokit";
+  kit.models = (folder / "empty.lib.spice").string();
+  std::ofstream(kit.models) << "* no models\n.lib tt\n.endl tt\n";
   DeviceSize size{"sky130_fd_pr__nfet_01v8", DeviceType::nmos, 150, 650, {}};
   std::string run = (folder / "work").string();
   std::string message = failure_of([&] { jiwear::run_device_sweeps(kit, kit.corner("tt"), {size}, run, 1); });

@@ -91,6 +91,23 @@ TEST_F(RunnerFolder, GoodDeckPasses) {
   std::cout << "  wrote " << fs::file_size(folder / "good" / "out.raw") << " bytes" << std::endl;
 }
 
+// A run that a stop condition ends logs a pause and an interrupted analysis, which are no error there
+TEST_F(RunnerFolder, RunEndedByItsStopConditionPasses) {
+  std::string text = "stopped charge\nV1 in 0 PWL(0 0 1n 1)\nR1 in out 1k\nC1 out 0 1p\n.control\n"
+                     "set filetype=binary\nstop when v(out) gt 0.5\ntran 10p 20n\nwrite out.raw v(out)\n"
+                     "delete all\ntran 10p 5n\nwrite again.raw v(out)\nquit\n.endc\n.end\n";
+  Job job{run_folder("stopped"), text, {"out.raw", "again.raw"}};
+  ASSERT_NO_THROW(run_jobs({job}, 1, spiceinit));
+  std::string log = jiwear::spice::read_text((folder / "stopped" / "deck.log").string());
+  EXPECT_NE(log.find("condition met: stop"), std::string::npos) << log;
+  jiwear::spice::Waveform stopped = jiwear::spice::read_raw((folder / "stopped" / "out.raw").string());
+  jiwear::spice::Waveform full = jiwear::spice::read_raw((folder / "stopped" / "again.raw").string());
+  std::cout << "  stopped at " << stopped.time.back() * 1e9 << " ns, the next run ended at " << full.time.back() * 1e9
+            << " ns" << std::endl;
+  EXPECT_LT(stopped.time.back(), 5e-9);
+  EXPECT_NEAR(full.time.back(), 5e-9, 1e-12);
+}
+
 TEST_F(RunnerFolder, SyntaxErrorThrows) {
   Job job{run_folder("syntax"), deck("broken parameter", ".param broken={1+}\n", 1), {"out.raw"}};
   std::string message = failure_of([&] { run_jobs({job}, 1, spiceinit); });

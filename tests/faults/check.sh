@@ -7,11 +7,12 @@ cd "$(dirname "$0")/../.."
 
 # The compiler cache that make build filled travels with the copy, so only what the patch touches recompiles.
 echo "check.sh: building build/fault/jiwear"
-export CCACHE_DIR=$PWD/build/ccache CCACHE_BASEDIR=$PWD CCACHE_NOHASHDIR=true
-ccache --zero-stats > /dev/null
-cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
-cmake --build build/fault -j 2 --target jiwear > /dev/null
-ccache --show-stats 2>/dev/null | grep -E "^ *(Hits|Misses):" | head -2 | sed 's/^/check.sh: compiler cache /' || true
+cached=(env -u LC_CTYPE -u LC_MESSAGES LANG=C LC_ALL=C CCACHE_DIR="$PWD/build/ccache" CCACHE_BASEDIR="$PWD"
+        CCACHE_NOHASHDIR=true)
+"${cached[@]}" ccache --zero-stats > /dev/null
+"${cached[@]}" cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+"${cached[@]}" cmake --build build/fault -j 2 --target jiwear > /dev/null
+"${cached[@]}" ccache --show-stats 2>/dev/null | grep -E "^ *(Hits|Misses):" | head -2 | sed 's/^/check.sh: compiler cache /' || true
 
 check=${1:?usage: check.sh shift-table|chi-square|duty-time [options]}
 shift
