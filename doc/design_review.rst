@@ -118,5 +118,5 @@ A later reading of the changed plan (section-only model library, ``alter`` witho
      - Open (``jobs:phases``). The characteriser already runs in the order that the phases need: load search, grid and time step choice, then screens and sweeps.
    * - 12
      - The 2-core budget had no margin, and one edge a transient doubles the transient count.
-     - Measured with ``jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4``, the two builds back to back on an idle machine (``reports/sky130hd/README.md``). The build of commit be7b531 ran 7,387 two-edge transients in 1,519 CPU-s. The one-edge method ran 15,162 transients in 819 CPU-s, 0.54 of that, because the measured time step (2.5 ps, the cheapest within 0.1 ps of a 1 ps run at the corners and centre of every arc's grid) is half the old 5 ps step, which missed the 1 ps runs by up to 0.40 ps at those points (o21ai_1 A1 to Y cell_rise at 10 ps and 0.5 fF).
+     - Measured with ``jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4``, the two builds on the same idle machine (``reports/sky130hd/README.md``). The build of commit be7b531 ran 7,387 two-edge transients in 1,533 CPU-s. The one-edge method ran 15,162 transients in 682 CPU-s, 0.44 of that, because the measured time step (2.5 ps, the cheapest within 0.1 ps of a 1 ps run at the corners and centre of every arc's grid) is half the old 5 ps step, which missed the 1 ps runs by up to 0.40 ps at those points (o21ai_1 A1 to Y cell_rise at 10 ps and 0.5 fF).
      - Built in part. CI fails a stage whose transient count passes its budgeted count (``.ci/budget.toml``, ``scripts/check_budget.py``, ``tests/python/test_check_budget.py``), and the README keeps the budget table of the last run. The cost target of a quarter of the old CPU is not met (``arc:characterisation-cpu``).

@@ -190,7 +190,10 @@ std::string deck_for(const CellContext& context, const std::vector<ArcSetup>& ar
             << number(rail + rail_band) << "\n";
     block << "tran 1p " << number(run.stop) << " 0 " << number(step.max_step_s) << "\n";
     block << "write run" << r << ".raw v(" << arc.related << ") v(" << arc.output << ") i(v" << arc.related << ")\n";
+
+    // drop the run's breakpoint and its plot: ngspice keeps every plot, and a deck of a thousand runs slows down
     block << "delete all\n";
+    block << "destroy all\n";
   }
 
   std::ostringstream options;

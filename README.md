@@ -41,6 +41,24 @@ The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
+## Budget
+
+CI must end within 60 minutes on a 2-core machine. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 901b80c, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+
+| CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
+|---|---|---|---|---|
+| install and build | 8 min with the unit tests | 193 s | 334 s | |
+| unit tests | | 75 s | 91 s | |
+| characterisation and views: extraction, device fits, both cells, Liberty | 9 min (2 for extraction and device fits, 6 for the fixed list of cells, 1 for Liberty) | 1,108 s | 2,040 s | 15,162 (18,300) |
+| device fits report | | 5 s | 7 s | |
+| project checks | 10 min | 96 s | 131 s | 760 (920) |
+| views, Yosys, OpenSTA, path runs | 4 min | not built | | |
+| signoff, planted faults included (54 s) | 12 min | 59 s | 104 s | |
+| margin | 17 min | | | |
+| whole run | 60 min | 1,539 s | | |
+
+The characterisation stage was over its 9 minutes in that run, because ngspice kept the plot of every run of a deck, and a deck of two thousand runs slowed down as it grew. The next commit frees each plot after its run is written: `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 2` pinned to two cores then took 371 s and 634 CPU-s, with byte-identical arc models. CI characterises both cells until the fixed list of cells is built (`ci:committed-models`).
+
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.toml` re-simulates the written libraries in ngspice, reads them with OpenSTA and Yosys, compares the fresh corner with the kit's own tables, holds the committed samples to the rebuilt ones and plants the faults of `tests/faults/` in copies of the project. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `signoff/sg13g2.toml` is written, but CI does not run it until the SG13G2 libraries exist.
@@ -74,7 +92,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 | τcl | 10⁴·τel | fixed, so that an unstressed device barely shifts |
 | τeh, τch | 2.228·τel and 0.09155·τel | least-squares fit to the means of Table 4 (`scripts/fit_time_constants.py`, 0.31 mV rms) |
 
-`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
+`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. After each transient its waveform is written and its plot is freed. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 

@@ -1,6 +1,6 @@
 # sky130hd accuracy report
 
-Every figure on this page comes from one run of `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4`, then `jiwear liberty` for both corners and `make checks` on 6 workers, with the build of the commit that last changed this page, on a machine with no other load. `make checks` remakes the CSV files and the histogram of this folder, and the seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
+Every figure on this page comes from one run of `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4`, then `jiwear liberty` for both corners and `make checks` on 6 workers, with the build of the commit that last changed this page, on a machine with no other load. The models of that commit are byte-identical to those of commit 901b80c, whose build made the CSV files and the histogram. `make checks` remakes the CSV files and the histogram of this folder, and the seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
 
 ## Characterisation
 
@@ -9,9 +9,9 @@ Every figure on this page comes from one run of `jiwear characterise --kit kits/
 | sky130_fd_sc_hd__nand3_2 | 5,238 | 9.13 million | 10 by 12 | 6 | 0.61 (B rise_transition at 87.8 ps, 1.20 fF) |
 | sky130_fd_sc_hd__o21ai_1 | 9,924 | 15.19 million | 12 by 12 | 6 | 0.55 (B1 cell_fall at 1288 ps, 49.7 fF) |
 
-The two cells took 258.6 s on 4 workers and 819 CPU-s (786 s user and 33 s system, ngspice included). Run just before it on the same machine, the same command with the build of commit be7b531, which ran both edges in one transient with `reset` between points, loaded the combined model library in every deck and used a 5 ps step, took 567.5 s and 1,519 CPU-s for 7,387 transients (2,511 and 4,876). The new method thus takes 0.54 of the old CPU. Processor time on this machine varies by about 10% between runs of the same command (the old build took 1,386 CPU-s in an earlier run). A one-edge transient costs 0.054 CPU-s on average, and a two-edge transient of the old method cost 0.206 CPU-s with its share of model loading and `reset`.
+The two cells took 229 s on 4 workers and 682 CPU-s (656 s user and 26 s system, ngspice included), and 371 s and 634 CPU-s on 2 workers pinned to two cores, with byte-identical models. The same command with the build of commit be7b531, which ran both edges in one transient with `reset` between points, loaded the combined model library in every deck and used a 5 ps step, took 568 s and 1,533 CPU-s on 4 workers for 7,387 transients (2,511 and 4,876), run on the same idle machine right after. The new method thus takes 0.44 of the old CPU. Processor time on this machine varies by about 10% between runs of the same command (the old build took 1,386 CPU-s and 1,519 CPU-s in two earlier runs). A one-edge transient costs 0.045 CPU-s on average, and a two-edge transient of the old method cost 0.208 CPU-s with its share of model loading and `reset`.
 
-The cuts of runs that carry no information removed little on these two cells. The groups without any response at the screen (6 of nand3_2's 18 pairs of arc state and group, 11 of o21ai_1's 30) were cut by the old method too. Screening each edge on its own removed the sweeps of two edges of o21ai_1 groups (188 transients) and none of nand3_2. The pair screen (80 transients) kept every pair, which on these cells is the related pin's nMOS and pMOS, on both edges. The rule that gives a related-pin group its own slope run at every grid point only where its 80 mV change reaches 0.25 ps removed none, because every related-pin group moves its arcs by far more than that. The saving comes from the section-only library, `alter` without `reset` and ending each run once its output has settled.
+The cuts of runs that carry no information removed little on these two cells. The groups without any response at the screen (6 of nand3_2's 18 pairs of arc state and group, 11 of o21ai_1's 30) were cut by the old method too. Screening each edge on its own removed the sweeps of two edges of o21ai_1 groups (188 transients) and none of nand3_2. The pair screen (80 transients) kept every pair, which on these cells is the related pin's nMOS and pMOS, on both edges. The rule that gives a related-pin group its own slope run at every grid point only where its 80 mV change reaches 0.25 ps removed none, because every related-pin group moves its arcs by far more than that. The saving comes from the section-only library, `alter` without `reset`, freeing each run's plot and ending each run once its output has settled.
 
 Each edge now runs alone from its DC state. `one_edge.md` gives, for every arc and table of both cells, the largest change of the fresh tables against the old method at the grid points that the two models share. The largest is o21ai_1 B1 to Y rise_transition, 9.0 ps (3.4%) at 1.5 ns and 0.5 fF, whose cause was not separated. The largest delay change is o21ai_1 A1 to Y cell_rise, 3.8 ps (1.3%) at 651 ps and 0.5 fF, on the arc whose second edge used to start from the internal charge that the first edge left. Each change also holds the effect of the smaller time step. Every nand3_2 change is under 0.32 ps.
 
