@@ -43,21 +43,21 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 901b80c, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 083ea78, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install and build | 8 min with the unit tests | 193 s | 334 s | |
-| unit tests | | 75 s | 91 s | |
-| characterisation and views: extraction, device fits, both cells, Liberty | 9 min (2 for extraction and device fits, 6 for the fixed list of cells, 1 for Liberty) | 1,108 s | 2,040 s | 15,162 (18,300) |
-| device fits report | | 5 s | 7 s | |
-| project checks | 10 min | 96 s | 131 s | 760 (920) |
+| install and build | 8 min with the unit tests | 177 s | 307 s | |
+| unit tests | | 77 s | 93 s | |
+| characterisation and views: extraction, device fits, both cells, Liberty | 9 min (2 for extraction and device fits, 6 for the fixed list of cells, 1 for Liberty) | 420 s | 728 s | 15,162 (18,300) |
+| device fits report | | 4 s | 5 s | |
+| project checks | 10 min | 73 s | 102 s | 760 (920) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (54 s) | 12 min | 59 s | 104 s | |
+| signoff, planted faults included (49 s) | 12 min | 53 s | 92 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 1,539 s | | |
+| whole run | 60 min | 807 s | | |
 
-The characterisation stage was over its 9 minutes in that run, because ngspice kept the plot of every run of a deck, and a deck of two thousand runs slowed down as it grew. The next commit frees each plot after its run is written: `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 2` pinned to two cores then took 371 s and 634 CPU-s, with byte-identical arc models. CI characterises both cells until the fixed list of cells is built (`ci:committed-models`).
+CI characterises both sky130 cells until the fixed list of cells and the committed models are built (`ci:committed-models`).
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # sky130hd accuracy report
 
-Every figure on this page comes from one run of `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4`, then `jiwear liberty` for both corners and `make checks` on 6 workers, with the build of the commit that last changed this page, on a machine with no other load. The models of that commit are byte-identical to those of commit 901b80c, whose build made the CSV files and the histogram. `make checks` remakes the CSV files and the histogram of this folder, and the seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
+Every figure on this page comes from one run of `jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4`, then `jiwear liberty` for both corners and `make checks` on 6 workers, with the build of commit 083ea78, on a machine with no other load. Its arc models are byte-identical to those of commit 901b80c, whose build made the CSV files and the histogram. `make checks` remakes the CSV files and the histogram of this folder, and the seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
 
 ## Characterisation
 
