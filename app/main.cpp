@@ -371,15 +371,8 @@ int step_check(const Arguments& args) {
                                            "step_" + arc.related + "_" + arc.output +
                                                (reference ? "_reference" : "_chosen")));
       }
-      StepVerdict worst{0.0, "", true};
-      std::size_t worst_point = 0;
-      for (std::size_t p = 0; p < points.size(); ++p) {
-        StepVerdict verdict = judge_step(runs[0][p], runs[1][p], defaults.step_bound_s);
-        if (p == 0 || verdict.largest_s > worst.largest_s) {
-          worst = verdict;
-          worst_point = p;
-        }
-      }
+      StepVerdict worst = worst_step(runs[0], runs[1], defaults.step_bound_s);
+      std::size_t worst_point = worst.point;
       std::cout << std::setprecision(5) << (worst.pass ? "PASS " : "FAIL ") << "step " << cell.name << " "
                 << arc.related << "->" << arc.output << " " << worst.quantity << " (bound "
                 << defaults.step_bound_s * 1e12 << " ps): " << describe(model.time_step) << " against "

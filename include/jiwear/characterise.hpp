@@ -155,6 +155,10 @@ struct CharacteriseOptions {
   std::vector<TimeStep> step_candidates{{5e-12}, {4e-12}, {3e-12}, {3e-12, 1.0}, {2.5e-12}, {2e-12}};
 };
 
+// Settle window after the input ramp: 300 ps plus five times the output transition at the load, read linearly
+// between the loads of the load search and held beyond them. A table of fewer than two loads is an error.
+double settle_window(const std::vector<double>& loads_f, const std::vector<double>& transitions_s, double load_f);
+
 // Threshold fractions from a kit header.
 spice::Thresholds thresholds_of(const LibertyHeader& header);
 

@@ -16,6 +16,7 @@ std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& ce
                                             double duty, double time_s);
 
 // Settle time after the input ramp that the characterisation used at this load.
+// Settle window after the input ramp at a load, from the model's settle table (settle_window)
 double settle_time(const CellResult& cell, double load_f);
 
 struct Bounds {
@@ -115,8 +116,13 @@ struct StepVerdict {
   double largest_s;      // largest difference of the four quantities
   std::string quantity;  // where it is
   bool pass;
+  std::size_t point = 0;  // index of the point, for worst_step
 };
 StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s);
+
+// The point whose delay or slew differs most between the two runs of the same points, of equal differences the
+// first. Lists of unequal length or no point are an error.
+StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s);
 
 std::string comparison_csv_header();
 std::string comparison_csv_row(const Comparison& row);

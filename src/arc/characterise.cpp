@@ -13,6 +13,7 @@
 #include <stdexcept>
 #include <tuple>
 
+#include "jiwear/checks.hpp"
 #include "jiwear/netlist.hpp"
 #include "jiwear/stress.hpp"
 
@@ -388,23 +389,9 @@ LoadSearch find_max_load(CellContext& context, const std::vector<ArcSetup>& arcs
   return search;
 }
 
-// Output transition at a load, linearly between the loads of the search and held beyond them
-double transition_at(const std::vector<double>& loads, const std::vector<double>& transitions, double load) {
-  if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error("settle table is empty");
-  if (load <= loads.front()) return transitions.front();
-  for (std::size_t k = 1; k < loads.size(); ++k)
-    if (load <= loads[k])
-      return transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load - loads[k - 1]) / (loads[k] - loads[k - 1]);
-  return transitions.back();
-}
-
-// Settle time after the input ramp: five times the slowest output transition at that load, plus 300 ps.
-// Three times left the output 1% off its rail when the second edge of a two-edge run started, which moved that
-// edge's delay by 0.3%. measure_edge still refuses an output that has not settled, so a short window is an error,
-// never a quiet miss.
 SettleRule settle_rule(const std::vector<double>& loads, const std::vector<double>& transitions) {
-  transition_at(loads, transitions, loads.front());
-  return [loads, transitions](double load) { return 300e-12 + 5.0 * transition_at(loads, transitions, load); };
+  settle_window(loads, transitions, loads.empty() ? 0.0 : loads.front());
+  return [loads, transitions](double load) { return settle_window(loads, transitions, load); };
 }
 
 struct Grid {
@@ -530,24 +517,23 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
     };
     Results reference;
     long reference_iterations = run_setting(options.reference_step, "step_reference", reference);
-    static double Measured::* const step_fields[quantity_count] = {
-        &Measured::delay_rise, &Measured::transition_rise, &Measured::delay_fall, &Measured::transition_fall};
-    static const char* step_names[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    auto as_points = [](const Results& results) {
+      std::vector<PointResult> points;
+      for (const auto& [key, m] : results)
+        points.push_back({m.delay_rise, m.transition_rise, m.delay_fall, m.transition_fall, m.charge_rise, m.charge_fall});
+      return points;
+    };
     for (std::size_t k = 0; k < options.step_candidates.size(); ++k) {
       Results trial;
       StepTrial row{options.step_candidates[k], 0.0, "", run_setting(options.step_candidates[k],
                                                                         "step_candidate" + std::to_string(k), trial)};
-      for (const auto& [key, measured] : trial)
-        for (int q = 0; q < quantity_count; ++q) {
-          double difference = std::fabs(measured.*step_fields[q] - reference.at(key).*step_fields[q]);
-          if (!(difference <= row.worst_s) && !std::isnan(row.worst_s)) {
-            row.worst_s = difference;
-            std::ostringstream where;
-            where << arcs[key.first].related << " " << step_names[q] << " at " << key.second.slew * 1e12 << " ps, "
-                  << key.second.load * 1e15 << " fF";
-            row.worst_at = where.str();
-          }
-        }
+      StepVerdict worst = worst_step(as_points(trial), as_points(reference), options.step_bound_s);
+      const auto& key = std::next(trial.begin(), worst.point)->first;
+      std::ostringstream where;
+      where << arcs[key.first].related << " " << worst.quantity << " at " << key.second.slew * 1e12 << " ps, "
+            << key.second.load * 1e15 << " fF";
+      row.worst_s = worst.largest_s;
+      row.worst_at = where.str();
       trials.push_back(row);
     }
     trials.push_back({options.reference_step, 0.0, "the reference itself", reference_iterations});
@@ -938,6 +924,22 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
     out.push_back(slowest_state(states));
   }
   return out;
+}
+
+// Three times the transition left the output 1% off its rail when the second edge of a two-edge run started, which
+// moved that edge's delay by 0.3%. measure_edge still refuses an output that has not settled, so a short window is
+// an error, never a quiet miss.
+double settle_window(const std::vector<double>& loads, const std::vector<double>& transitions, double load) {
+  if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error("settle table is empty");
+  double transition = transitions.back();
+  if (load <= loads.front()) transition = transitions.front();
+  for (std::size_t k = 1; k < loads.size(); ++k)
+    if (load >= loads[k - 1] && load <= loads[k]) {
+      transition =
+          transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load - loads[k - 1]) / (loads[k] - loads[k - 1]);
+      break;
+    }
+  return 300e-12 + 5.0 * transition;
 }
 
 std::string describe(const TimeStep& step) {

@@ -94,18 +94,11 @@ void check_reference_coverage(const Subcircuit& cell, const ReferenceShifts& ref
 }
 
 double settle_time(const CellResult& cell, double load_f) {
-  const auto& loads = cell.settle_loads_f;
-  const auto& transitions = cell.settle_transitions_s;
-  if (loads.size() < 2 || loads.size() != transitions.size()) throw std::runtime_error(cell.cell + ": no settle table");
-  double transition = transitions.back();
-  if (load_f <= loads.front()) transition = transitions.front();
-  for (std::size_t k = 1; k < loads.size(); ++k)
-    if (load_f >= loads[k - 1] && load_f <= loads[k]) {
-      transition = transitions[k - 1] + (transitions[k] - transitions[k - 1]) * (load_f - loads[k - 1]) /
-                                            (loads[k] - loads[k - 1]);
-      break;
-    }
-  return 300e-12 + 5.0 * transition;
+  try {
+    return settle_window(cell.settle_loads_f, cell.settle_transitions_s, load_f);
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(cell.cell + ": " + error.what());
+  }
 }
 
 Comparison compare_quantity(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
@@ -391,6 +384,19 @@ StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, doubl
   }
   verdict.pass = verdict.largest_s <= bound_s;
   return verdict;
+}
+
+StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s) {
+  if (coarse.empty() || coarse.size() != fine.size())
+    throw std::runtime_error("step check: " + std::to_string(coarse.size()) + " points against " +
+                             std::to_string(fine.size()));
+  StepVerdict worst = judge_step(coarse[0], fine[0], bound_s);
+  for (std::size_t p = 1; p < coarse.size(); ++p) {
+    StepVerdict verdict = judge_step(coarse[p], fine[p], bound_s);
+    verdict.point = p;
+    if (verdict.largest_s > worst.largest_s) worst = verdict;
+  }
+  return worst;
 }
 
 std::string comparison_csv_header() {

@@ -400,6 +400,26 @@ TEST(JudgeStep, BoundJustInsideAndPastOnEveryQuantity) {
   EXPECT_EQ(worst.quantity, "cell_fall");
 }
 
+TEST(WorstStep, LargestDifferenceOverPointsInBothOrders) {
+  jiwear::PointResult fine{100 * ps, 50 * ps, 80 * ps, 40 * ps, 0.0, 0.0};
+  jiwear::PointResult small = fine, large = fine;
+  small.delay_rise_s += 0.04 * ps;
+  large.transition_fall_s -= 0.101 * ps;
+  for (bool large_first : {true, false}) {
+    SCOPED_TRACE(large_first ? "large first" : "small first");
+    std::vector<jiwear::PointResult> coarse = large_first ? std::vector<jiwear::PointResult>{large, small}
+                                                          : std::vector<jiwear::PointResult>{small, large};
+    auto worst = jiwear::worst_step(coarse, {fine, fine}, 0.1e-12);
+    EXPECT_EQ(worst.point, large_first ? 0u : 1u);
+    EXPECT_EQ(worst.quantity, "fall_transition");
+    EXPECT_NEAR(worst.largest_s, 0.101 * ps, 1e-18);
+    EXPECT_FALSE(worst.pass);
+  }
+  EXPECT_TRUE(jiwear::worst_step({small}, {fine}, 0.1e-12).pass);
+  EXPECT_THROW(jiwear::worst_step({small, large}, {fine}, 0.1e-12), std::runtime_error);
+  EXPECT_THROW(jiwear::worst_step({}, {}, 0.1e-12), std::runtime_error);
+}
+
 TEST(JudgeStep, NonFiniteRunFails) {
   jiwear::PointResult fine{100 * ps, 50 * ps, 80 * ps, 40 * ps, 0.0, 0.0};
   jiwear::PointResult broken = fine;

@@ -62,6 +62,9 @@ def test_points_within_the_tolerance_are_shared(tmp_path):
     assert compare_models.compare(write(tmp_path, "b.json", before), write(tmp_path, "a.json", after))[0]["points"] == 2
     rows = compare_models.compare(write(tmp_path, "b.json", before), write(tmp_path, "a.json", after), 1e-4)
     assert rows[0]["points"] == 4
+    # just inside and just past a relative tolerance of 4.9e-5 (the loads differ by 0.0002 in 4.0002)
+    assert compare_models.compare(write(tmp_path, "b.json", before), write(tmp_path, "a.json", after), 5.0e-5)[0]["points"] == 4
+    assert compare_models.compare(write(tmp_path, "b.json", before), write(tmp_path, "a.json", after), 4.9e-5)[0]["points"] == 2
     assert rows[0]["change_ps"] == pytest.approx(2.0)
     with pytest.raises(compare_models.CompareError, match="share no point"):
         compare_models.compare(write(tmp_path, "b.json", before), write(tmp_path, "c.json",
