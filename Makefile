@@ -1,11 +1,21 @@
 # jiwear build, characterisation and tests
 
+# kits whose libraries are built, and kits whose slew axis is searched
 KITS := sky130hd
+AXIS_KITS := sky130hd sg13g2
+
+# The fixed list that make libs, and so CI, refits afresh: one cell a kit, the cheapest that runs the kit's method
+# end to end. Every other cell's library comes from its committed model in char/<kit>/.
+FIXED_CELLS := sky130hd:sky130_fd_sc_hd__nand3_2
+
+# refitted models that make place compares with their committed bytes
+REFITTED ?= $(FIXED_CELLS)
+
 BUILD := build/cmake
 PYTHON := .venv/bin/python
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps build libs devices test checks signoff samples clean
+.PHONY: all deps build libs characterise refit place axis-check devices test checks signoff samples clean
 
 all: libs
 
@@ -25,18 +35,47 @@ build: deps
 	$(CCACHE) cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 	$(CCACHE) cmake --build $(BUILD) -j $(WORKERS)
 
+BUILD_LIBS = JIWEAR=$(BUILD)/jiwear PYTHON=$(PYTHON) WORKERS=$(WORKERS) bash scripts/build_libs.sh
+
+# the libraries from a refit of the fixed list and the committed models of every other cell
 libs: build
-	for kit in $(KITS); do JIWEAR=$(BUILD)/jiwear PYTHON=$(PYTHON) WORKERS=$(WORKERS) bash scripts/build_libs.sh $$kit || exit 1; done
+	$(MAKE) devices
+	$(MAKE) refit
+	$(MAKE) place
+	$(MAKE) axis-check
+
+# every cell of every kit refitted into char/<kit>/, after a new search of each kit's slew axis; for a release, a new
+# cell or a change of method, kit or model files
+characterise: build
+	$(MAKE) devices
+	for kit in $(AXIS_KITS); do $(BUILD)/jiwear slew-axis --kit kits/$$kit.toml --write yes --workers $(WORKERS) \
+	  --work build/work/slew_axis/$$kit || exit 1; done
+	for kit in $(KITS); do $(BUILD_LIBS) $$kit characterise || exit 1; done
+	$(MAKE) place REFITTED=
+	$(MAKE) axis-check
+
+refit: build
+	for kit in $(KITS); do $(BUILD_LIBS) $$kit refit $(FIXED_CELLS) || exit 1; done
+
+place: build
+	for kit in $(KITS); do $(BUILD_LIBS) $$kit place $(REFITTED) || exit 1; done
+
+# no cell's output transition at its smallest load, driven at the axis start, lies below the start
+axis-check: build
+	for kit in $(AXIS_KITS); do $(BUILD)/jiwear axis-check --kit kits/$$kit.toml --workers $(WORKERS) \
+	  --work build/work/axis_check/$$kit || exit 1; done
 
 test: build
 	cd $(BUILD) && ctest --output-on-failure -j $(WORKERS)
 	JIWEAR=$(BUILD)/jiwear $(PYTHON) -m pytest -v tests/python
 
-# alpha-power fits of every device flavour and size that the configured cells use
+# extraction of every configured cell, the signoff netlists and the alpha-power fits of every device flavour and size
+# that the cells use
 DEVICE_CORNERS := sky130hd:tt sg13g2:typ
 devices: build
 	for kit in $(sort $(foreach pair,$(DEVICE_CORNERS),$(firstword $(subst :, ,$(pair))))); do \
 	  PYTHON=$(PYTHON) bash scripts/extract_cells.sh $$kit || exit 1; done
+	for kit in $(KITS); do $(PYTHON) scripts/reference_shifts.py netlists --kit kits/$$kit.toml || exit 1; done
 	for pair in $(DEVICE_CORNERS); do kit=$${pair%%:*}; corner=$${pair##*:}; \
 	  $(BUILD)/jiwear devices --kit kits/$$kit.toml --corner $$corner --out build/devices/$${kit}_$$corner.json \
 	    --workers $(WORKERS) || exit 1; done

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <map>
 #include <numeric>
+#include <optional>
 #include <random>
 #include <sstream>
 #include <stdexcept>
@@ -23,11 +24,13 @@
 #include "jiwear/device.hpp"
 #include "jiwear/characterise.hpp"
 #include "jiwear/checks.hpp"
+#include "jiwear/committed.hpp"
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
 #include "jiwear/liberty_writer.hpp"
 #include "jiwear/netlist.hpp"
 #include "jiwear/shifted.hpp"
+#include "jiwear/slew_axis.hpp"
 #include "jiwear/spice.hpp"
 #include "jiwear/stress.hpp"
 
@@ -39,6 +42,12 @@ namespace {
 const char* usage =
     "usage:\n"
     "  jiwear characterise --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--out build/char]\n"
+    "                      [--work build/work] [--devices FILE] [--phase setup|sweep|assemble [--related PIN]]\n"
+    "  jiwear jobs --kit KIT.toml --corner NAME [--cell NAME]... [--phase setup|sweep|assemble] [--workers 1]\n"
+    "              [--out build/char] [--work build/work] [--devices FILE] [--jiwear PATH]\n"
+    "  jiwear slew-axis --kit KIT.toml [--write yes|no] [--start-ps 1] [--workers N] [--work DIR]\n"
+    "  jiwear axis-check --kit KIT.toml [--workers N] [--work DIR]\n"
+    "  jiwear models --kit KIT.toml --corner NAME [--cell NAME]... [--refit FILE.json]... [--out build/char]\n"
     "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] --out FILE.lib\n"
     "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
     "  jiwear delay --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --edge rise|fall\n"
@@ -124,43 +133,321 @@ const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
   throw std::runtime_error("corner " + aged.name + " has no fresh corner with the same process, supply and temperature");
 }
 
+// Shifted netlist of a cell with its gate-series sources at 0 V, which each run sets by alter
+std::string write_zero_shift_netlist(const Kit& kit, const std::string& cell, const std::string& path) {
+  std::string extracted = kit.path(kit.extracted, cell);
+  Subcircuit subcircuit = read_subcircuit(extracted, cell, kit.flavours, kit.length_unit);
+  fs::create_directories(fs::path(path).parent_path());
+  write_shifted_netlist(extracted, subcircuit, {}, path,
+                        "Written by jiwear: gate-series sources at 0 V, set per point by alter.");
+  return path;
+}
+
+// Files of one cell's phases under the work folder
+struct PhaseFiles {
+  fs::path folder;
+  std::string netlist() const { return (folder / "netlist.sp").string(); }
+  std::string setup() const { return (folder / "setup.json").string(); }
+  std::string sweep(const std::string& pin) const { return (folder / ("sweep_" + pin + ".json")).string(); }
+};
+
+PhaseFiles phase_files(const std::string& work, const CornerConfig& corner, const std::string& cell) {
+  return {fs::path(work) / corner.name / cell};
+}
+
+void write_json(const std::string& path, const nlohmann::json& json) {
+  fs::create_directories(fs::path(path).parent_path());
+  std::ofstream file(path);
+  file << json.dump() << "\n";
+  if (!file) throw std::runtime_error("cannot write " + path);
+}
+
+nlohmann::json read_json(const std::string& path) {
+  if (!fs::exists(path)) throw std::runtime_error(path + " does not exist; its phase has not run");
+  try {
+    return nlohmann::json::parse(spice::read_text(path));
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(path + " is not JSON: " + error.what());
+  }
+}
+
+// The statement of a model's first line names the run without its phases or workers, so that the job list and the
+// built-in runner write the same bytes.
+std::string model_command(const Kit& kit, const CornerConfig& corner) {
+  return "jiwear characterise, kit " + kit.name + ", corner " + corner.name;
+}
+
+void write_model(const Kit& kit, const std::string& kit_file, const CornerConfig& corner, const CellResult& result,
+                 const std::string& out) {
+  std::string path = (fs::path(out) / corner.name / (result.cell + ".json")).string();
+  fs::create_directories(fs::path(path).parent_path());
+  write_committed_model(path, result, model_digest(kit, kit_file, corner, result.cell), model_command(kit, corner));
+  std::cout << "wrote " << path << std::endl;
+}
+
 int characterise(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "workers", "out", "devices"});
+  args.allow({"kit", "corner", "cell", "workers", "out", "work", "devices", "phase", "related"});
   auto started = std::chrono::steady_clock::now();
-  Kit kit = read_kit(args.need("kit"));
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
   const CornerConfig& corner = kit.corner(args.need("corner"));
   if (corner.aged())
     throw std::invalid_argument("corner " + corner.name + " is aged; characterise its fresh corner and write its "
                                 "library with jiwear liberty");
   int workers = args.workers();
   std::string out = args.get("out", "build/char");
+  std::string work = args.get("work", "build/work");
   std::string device_fits = args.get("devices", "build/devices/" + kit.name + "_" + corner.name + ".json");
+  std::string phase = args.get("phase", "all");
+  if (phase != "all" && phase != "setup" && phase != "sweep" && phase != "assemble")
+    throw std::invalid_argument("--phase must be setup, sweep or assemble, got '" + phase + "'");
+  if (phase != "sweep" && args.values.count("related")) throw std::invalid_argument("--related belongs to --phase sweep");
   std::vector<std::string> names = args.all("cell");
   if (names.empty())
     for (const auto& cell : kit.cells) names.push_back(cell.name);
 
   CharacteriseOptions options;
   options.workers = workers;
+  options.work_folder = work;
   for (const auto& name : names) {
     const CellConfig& cell = kit.cell(name);
     std::string extracted = kit.path(kit.extracted, name);
-    std::cout << "characterise " << name << " at " << corner.name << " from " << extracted << std::endl;
+    PhaseFiles files = phase_files(work, corner, name);
+    std::cout << "characterise " << name << " at " << corner.name << " from " << extracted
+              << (phase == "all" ? "" : ", phase " + phase) << std::endl;
 
-    // gate-series sources at 0 V, set per point by alter
-    Subcircuit subcircuit = read_subcircuit(extracted, name, kit.flavours, kit.length_unit);
-    std::string shifted = (fs::path(out) / corner.name / (name + ".sp")).string();
-    write_shifted_netlist(extracted, subcircuit, {}, shifted,
-                          "Written by jiwear characterise: gate-series sources at 0 V, set per point by alter.");
-    CellResult result = characterise_cell(kit, corner, cell, shifted, extracted, device_fits, options);
-
-    fs::create_directories(fs::path(out) / corner.name);
-    std::ofstream file(fs::path(out) / corner.name / (name + ".json"));
-    file << to_json(result).dump(1) << "\n";
-    if (!file) throw std::runtime_error("cannot write the result of " + name);
+    if (phase == "all") {
+      write_zero_shift_netlist(kit, name, files.netlist());
+      CellResult result = characterise_cell(kit, corner, cell, files.netlist(), extracted, device_fits, options);
+      write_model(kit, kit_file, corner, result, out);
+    } else if (phase == "setup") {
+      write_zero_shift_netlist(kit, name, files.netlist());
+      write_json(files.setup(), to_json(setup_cell(kit, corner, cell, files.netlist(), extracted, options)));
+      std::cout << "wrote " << files.setup() << std::endl;
+    } else if (phase == "sweep") {
+      std::string pin = args.need("related");
+      CellSetup setup = cell_setup_from_json(read_json(files.setup()));
+      CellSweep sweep = sweep_cell(kit, corner, cell, files.netlist(), extracted, device_fits, setup, {pin}, options);
+      write_json(files.sweep(pin), to_json(sweep));
+      std::cout << "wrote " << files.sweep(pin) << std::endl;
+    } else {
+      CellSetup setup = cell_setup_from_json(read_json(files.setup()));
+      std::vector<CellSweep> sweeps;
+      for (const auto& pin : cell.inputs) sweeps.push_back(cell_sweep_from_json(read_json(files.sweep(pin))));
+      CellResult result =
+          assemble_cell(kit, corner, cell, files.netlist(), extracted, device_fits, setup, sweeps, options);
+      write_model(kit, kit_file, corner, result, out);
+    }
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "characterise " << kit.name << " " << corner.name << ": " << spice::transient_count() << " transients, "
             << std::fixed << std::setprecision(1) << seconds << " s on " << workers << " workers" << std::endl;
+  return 0;
+}
+
+// The characterisation as phases of independent commands, one a line. Every job of a phase may run at once, and a
+// phase needs only the files of the phases before it.
+int jobs(const Arguments& args, const std::string& self) {
+  args.allow({"kit", "corner", "cell", "workers", "out", "work", "devices", "phase", "jiwear"});
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  if (corner.aged()) throw std::invalid_argument("corner " + corner.name + " is aged; list its fresh corner's jobs");
+  std::string phase = args.get("phase", "all");
+  if (phase != "all" && phase != "setup" && phase != "sweep" && phase != "assemble")
+    throw std::invalid_argument("--phase must be setup, sweep or assemble, got '" + phase + "'");
+  std::string workers = std::to_string(args.values.count("workers") ? args.workers() : 1);
+  std::string out = args.get("out", "build/char");
+  std::string work = args.get("work", "build/work");
+  std::string device_fits = args.get("devices", "build/devices/" + kit.name + "_" + corner.name + ".json");
+  std::string program = args.get("jiwear", self);
+  std::vector<std::string> names = args.all("cell");
+  if (names.empty())
+    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  for (const auto& text : {program, kit_file, out, work, device_fits})
+    if (text.find_first_of(" \t\n'\"\\$;&|<>") != std::string::npos)
+      throw std::invalid_argument("a job line cannot carry the path '" + text + "'");
+
+  std::string base = program + " characterise --kit " + kit_file + " --corner " + corner.name;
+  auto section = [&](const std::string& name, const std::string& title) {
+    if (phase == "all") std::cout << "# phase " << name << ": " << title << "\n";
+    return phase == "all" || phase == name;
+  };
+  if (section("setup", "load axis, grid and time step of each cell"))
+    for (const auto& name : names)
+      std::cout << base << " --cell " << kit.cell(name).name << " --phase setup --work " << work << " --workers "
+                << workers << "\n";
+  if (section("sweep", "screens and sensitivity runs, one job a cell and related pin"))
+    for (const auto& name : names)
+      for (const auto& pin : kit.cell(name).inputs)
+        std::cout << base << " --cell " << name << " --phase sweep --related " << pin << " --work " << work
+                  << " --devices " << device_fits << " --workers " << workers << "\n";
+  if (section("assemble", "arc models from the files of both phases"))
+    for (const auto& name : names)
+      std::cout << base << " --cell " << name << " --phase assemble --work " << work << " --devices " << device_fits
+                << " --out " << out << "\n";
+  return 0;
+}
+
+// Output transitions at the smallest load of every cell of the kit, each fresh corner, at one input slew
+std::vector<EdgeTransition> kit_transitions(const Kit& kit, double slew_s, const std::string& work,
+                                            const CharacteriseOptions& options, const std::string& stage) {
+  std::vector<EdgeTransition> rows;
+  for (const auto& corner : kit.corners) {
+    if (corner.aged()) continue;
+    for (const auto& cell : kit.cells) {
+      std::string netlist = phase_files(work, corner, cell.name).netlist();
+      if (!fs::exists(netlist)) write_zero_shift_netlist(kit, cell.name, netlist);
+      for (const auto& row : smallest_load_transitions(kit, corner, cell, netlist, kit.path(kit.extracted, cell.name),
+                                                       slew_s, options, stage))
+        rows.push_back({cell.name + (kit.corners.size() > 2 ? " " + corner.name : ""), row.arc,
+                        row.rising ? "rise" : "fall", row.transition_s});
+    }
+  }
+  if (rows.empty()) throw std::runtime_error(kit.name + " has no fresh corner or no cell");
+  return rows;
+}
+
+double axis_end(const Kit& kit) {
+  std::optional<double> last;
+  for (const auto& corner : kit.corners) {
+    if (corner.aged()) continue;
+    LibertyHeader header = read_liberty_header(kit.process(corner).header);
+    double value = header.default_max_transition * header.time_unit_s;
+    if (last && *last != value)
+      throw std::runtime_error(kit.name + ": fresh corners' headers give unequal default_max_transition");
+    last = value;
+  }
+  if (!last) throw std::runtime_error(kit.name + " has no fresh corner");
+  return *last;
+}
+
+int slew_axis(const Arguments& args) {
+  args.allow({"kit", "workers", "work", "write", "start-ps"});
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
+  std::string write = args.get("write", "no");
+  if (write != "yes" && write != "no") throw std::invalid_argument("--write takes yes or no, got '" + write + "'");
+  CharacteriseOptions options;
+  options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work/slew_axis");
+  double start_s = args.values.count("start-ps") ? args.number("start-ps") * 1e-12 : 1e-12;
+  double last_s = axis_end(kit);
+
+  int round = 0;
+  auto transitions_at = [&](double slew_s) {
+    auto rows = kit_transitions(kit, slew_s, options.work_folder, options, "round" + std::to_string(round++));
+    const EdgeTransition& fastest = fastest_transition(rows);
+    std::cout << std::setprecision(4) << "  input slew " << slew_s * 1e12 << " ps: fastest output transition "
+              << fastest.transition_s * 1e12 << " ps (" << fastest.cell << " " << fastest.arc << " " << fastest.edge
+              << ")" << std::endl;
+    return rows;
+  };
+  SlewAxisSearch search = search_slew_axis(transitions_at, start_s, last_s);
+  std::cout << std::setprecision(4) << kit.name << " slew axis: " << search.first_s * 1e12 << " ps to "
+            << last_s * 1e12 << " ps after " << search.rounds.size() << " rounds" << std::endl;
+  if (write == "yes") {
+    write_slew_axis(kit_file, {search.first_s, last_s}, slew_axis_note(search));
+    std::cout << "wrote the slew axis into " << kit_file << std::endl;
+  }
+  return 0;
+}
+
+int axis_check(const Arguments& args) {
+  args.allow({"kit", "workers", "work"});
+  Kit kit = read_kit(args.need("kit"));
+  if (!kit.slew_axis) throw std::runtime_error(kit.name + " has no [slew_axis] to check");
+  CharacteriseOptions options;
+  options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work/axis_check");
+  double first_s = kit.slew_axis->first_s;
+  double last_s = axis_end(kit);
+  if (kit.slew_axis->last_s != last_s)
+    throw std::runtime_error(kit.name + ": the stored axis ends at " + std::to_string(kit.slew_axis->last_s * 1e12) +
+                             " ps where the header's default_max_transition gives " + std::to_string(last_s * 1e12) +
+                             " ps");
+  auto rows = kit_transitions(kit, first_s, options.work_folder, options, "axis_check");
+  int below = 0;
+  for (const auto& margin : slew_axis_margins(first_s, rows)) {
+    std::cout << margin_line(margin, first_s) << "\n";
+    if (margin.below()) ++below;
+  }
+  std::cout << kit.name << " slew axis check: " << (below ? "FAIL" : "PASS") << ", " << below
+            << " cell edges below the axis start" << std::endl;
+  return below ? 1 : 0;
+}
+
+// First line at which two files differ, or none
+std::optional<std::pair<std::size_t, std::string>> first_difference(const std::string& left, const std::string& right) {
+  std::istringstream a(left), b(right);
+  std::string line_a, line_b;
+  for (std::size_t line = 1;; ++line) {
+    bool more_a = static_cast<bool>(std::getline(a, line_a));
+    bool more_b = static_cast<bool>(std::getline(b, line_b));
+    if (!more_a && !more_b) return std::nullopt;
+    if (more_a != more_b || line_a != line_b)
+      return std::make_pair(line, (more_a ? line_a.substr(0, 160) : "(end of file)") + " against " +
+                                      (more_b ? line_b.substr(0, 160) : "(end of file)"));
+  }
+}
+
+// Checks every committed model of the corner against its current inputs, compares the refitted ones with their
+// committed bytes, and places the models and their shifted netlists where the libraries and checks read them.
+int models(const Arguments& args) {
+  args.allow({"kit", "corner", "cell", "refit", "out"});
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+  if (corner.aged()) throw std::invalid_argument("corner " + corner.name + " is aged; its models are its fresh corner's");
+  std::string out = args.get("out", "build/char");
+  std::vector<std::string> refits = args.all("refit");
+  std::vector<std::string> names = args.all("cell");
+  if (names.empty())
+    for (const auto& cell : kit.cells) names.push_back(cell.name);
+
+  int failures = 0;
+  std::vector<std::string> placed;
+  for (const auto& name : names) {
+    kit.cell(name);
+    std::string committed = committed_model_path(kit, corner, name);
+    try {
+      read_current_model(kit, kit_file, corner, name);
+    } catch (const std::exception& error) {
+      std::cout << "FAIL " << error.what() << "\n";
+      ++failures;
+      continue;
+    }
+    std::cout << "PASS " << committed << ": every input digest matches\n";
+    placed.push_back(name);
+  }
+  for (const auto& refit : refits) {
+    std::string cell = fs::path(refit).stem().string();
+    std::string committed = committed_model_path(kit, corner, cell);
+    if (!fs::exists(refit)) throw std::runtime_error("refitted model " + refit + " does not exist");
+    auto difference = first_difference(spice::read_text(refit), spice::read_text(committed));
+    if (difference) {
+      std::cout << "FAIL " << refit << " differs from " << committed << " at line " << difference->first << ": "
+                << difference->second << "\n";
+      ++failures;
+    } else {
+      std::cout << "PASS " << refit << " is byte-identical to " << committed << "\n";
+    }
+  }
+  if (failures) {
+    std::cout << kit.name << " " << corner.name << " committed models: FAIL, " << failures << " of "
+              << names.size() + refits.size() << std::endl;
+    return 1;
+  }
+
+  for (const auto& name : placed) {
+    fs::path folder = fs::path(out) / corner.name;
+    fs::create_directories(folder);
+    fs::copy_file(committed_model_path(kit, corner, name), folder / (name + ".json"),
+                  fs::copy_options::overwrite_existing);
+    write_zero_shift_netlist(kit, name, (folder / (name + ".sp")).string());
+  }
+  std::cout << kit.name << " " << corner.name << " committed models: PASS, " << placed.size() << " placed in "
+            << (fs::path(out) / corner.name).string() << std::endl;
   return 0;
 }
 
@@ -704,6 +991,10 @@ int main(int argc, char** argv) {
   try {
     Arguments args(argc, argv, 2);
     if (command == "characterise") return characterise(args);
+    if (command == "jobs") return jobs(args, argv[0]);
+    if (command == "slew-axis") return slew_axis(args);
+    if (command == "axis-check") return axis_check(args);
+    if (command == "models") return models(args);
     if (command == "liberty") return liberty(args);
     if (command == "shifts") return shifts(args);
     if (command == "sample") return sample(args);

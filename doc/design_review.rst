@@ -110,12 +110,12 @@ A later reading of the changed plan (section-only model library, ``alter`` witho
      - Open. A source behind a switch holds the output at the other rail for the operating point and is released before the edge, and a test holds the output within 2% of that rail when each enable edge starts. Both wait for ebufn_2 (``check:three-state-enable-start`` in ``signoff/pending``).
    * - 10
      - A library-wide slew axis breaks when only a fixed list of cells is refitted, because a committed model whose code and decks are unchanged keeps an old axis.
-     - Not run here. CI still refits every configured cell, so every model is made on the current axis.
-     - Open. One slew axis a kit in the kit file, a digest of every input of a committed model and the axis check in CI wait for the CI-sample work (``arc:slew-axis`` and ``ci:committed-models``).
+     - ``jiwear slew-axis`` found the axis of each kit over all of its cells (sky130hd from 12.4 ps, set by o21ai_1 B1 to Y falling; sg13g2 from 8.59 ps, set by a21oi_1 B1 to Y falling) and ``make characterise`` wrote it into the kit files. Every committed model in ``char/`` carries a SHA-256 digest of its code, decks, kit file, limits file, model files, netlist, Liberty header and ngspice version, and ``tests/cpp/test_committed.cpp`` changes each of them in turn.
+     - Built. ``jiwear models`` in ``make libs`` fails on any model whose digest differs from its current inputs, naming the model and the input, and ``jiwear axis-check`` in CI drives every cell of both kits at the axis start at its smallest load.
    * - 11
      - ``jiwear jobs`` could not print independent jobs, because a sweep job needs its cell's load axis, step choice and screen first.
-     - Not run here.
-     - Open (``jobs:phases``). The characteriser already runs in the order that the phases need: load search, grid and time step choice, then screens and sweeps.
+     - ``jiwear jobs`` prints three phases: one setup job a cell (load axis, grid, time step, written to ``setup.json``), one sweep job a cell and related pin, and one assembly job a cell. ``make libs`` runs the list of the fixed cell through ``xargs``, and the model it assembles must be byte-identical to the committed one, which the built-in runner of ``make characterise`` wrote.
+     - Built. The sweep jobs screen their own arcs, and the assembly makes the same screen decisions again from the runs, so no job depends on another job of its phase.
    * - 12
      - The 2-core budget had no margin, and one edge a transient doubles the transient count.
      - Measured with ``jiwear characterise --kit kits/sky130hd.toml --corner tt --workers 4``, the two builds on the same idle machine (``reports/sky130hd/README.md``). The build of commit be7b531 ran 7,387 two-edge transients in 1,533 CPU-s. The one-edge method ran 15,162 transients in 682 CPU-s, 0.44 of that, because the measured time step (2.5 ps, the cheapest within 0.1 ps of a 1 ps run at the corners and centre of every arc's grid) is half the old 5 ps step, which missed the 1 ps runs by up to 0.40 ps at those points (o21ai_1 A1 to Y cell_rise at 10 ps and 0.5 fF).

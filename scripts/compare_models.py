@@ -23,6 +23,11 @@ def read_model(path):
         model = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise CompareError(f"cannot read the model {path}: {error}")
+    # a committed model carries the model under its statement and digest
+    if isinstance(model, dict) and "generated" in model:
+        if "model" not in model:
+            raise CompareError(f"{path} is a committed model without its model")
+        model = model["model"]
     try:
         slews, loads = model["slews_s"], model["loads_f"]
         arcs = {}

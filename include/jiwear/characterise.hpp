@@ -166,12 +166,72 @@ spice::Thresholds thresholds_of(const LibertyHeader& header);
 double interpolate(const std::vector<double>& slews, const std::vector<double>& loads, const Table& table,
                    double slew, double load);
 
-// Characterises a cell at a fresh corner: load search, grid refinement, transistor groups and their
-// sensitivities. The netlist must hold a VSH_<transistor> source at 0 V for every transistor; the logic comes from
+// Characterises a cell at a fresh corner: setup, one sweep of every input and assembly, in this process. The netlist must hold a VSH_<transistor> source at 0 V for every transistor; the logic comes from
 // the unshifted netlist, because gate-series sources hide the gate nets.
 CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                              const std::string& netlist, const std::string& logic_netlist,
                              const std::string& device_fits, const CharacteriseOptions& options);
+
+// The first phase of a cell: its grid, settle table and time step, with the fresh runs that placed them.
+struct CellSetup {
+  std::string cell;
+  std::string corner;
+  std::vector<std::string> arcs;  // sensitised arcs in run order, as "A->Y B=1 C=1"
+  std::vector<double> slews_s;
+  std::vector<double> loads_f;
+  std::vector<double> settle_loads_f;
+  std::vector<double> settle_transitions_s;
+  TimeStep time_step;
+  std::vector<std::pair<double, double>> time_step_points;
+  std::vector<StepTrial> time_step_trials;
+  double worst_between_points_pct = 0.0;
+  double worst_between_points_ps = 0.0;
+  double worst_between_points_of_bound = 0.0;
+  std::string worst_between_points_at;
+  long transients = 0;
+  long iterations = 0;
+  nlohmann::json runs;  // rows of arc, slew, load, shift set and the measured values
+};
+
+// The second phase: screens and sensitivity runs of the arcs of some related pins, on the setup's grid.
+struct CellSweep {
+  std::string cell;
+  std::string corner;
+  std::vector<std::string> related;
+  long transients = 0;
+  long iterations = 0;
+  nlohmann::json runs;
+};
+
+CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                     const std::string& logic_netlist, const CharacteriseOptions& options);
+CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                     const std::string& logic_netlist, const std::string& device_fits, const CellSetup& setup,
+                     const std::vector<std::string>& related_pins, const CharacteriseOptions& options);
+
+// The arc model from a setup and sweeps that cover every related pin once. The screen decisions are made again from
+// the runs, the same way the sweeps made them.
+CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                         const std::string& netlist, const std::string& logic_netlist, const std::string& device_fits,
+                         const CellSetup& setup, const std::vector<CellSweep>& sweeps,
+                         const CharacteriseOptions& options);
+
+nlohmann::json to_json(const CellSetup& setup);
+CellSetup cell_setup_from_json(const nlohmann::json& json);
+nlohmann::json to_json(const CellSweep& sweep);
+CellSweep cell_sweep_from_json(const nlohmann::json& json);
+
+// Output transition of every sensitised arc and edge of a cell at one input slew and the smallest load, at the
+// reference time step, for the search and the check of the kit's slew axis.
+struct ArcTransition {
+  std::string arc;
+  bool rising;
+  double transition_s;
+};
+std::vector<ArcTransition> smallest_load_transitions(const Kit& kit, const CornerConfig& corner,
+                                                     const CellConfig& cell, const std::string& netlist,
+                                                     const std::string& logic_netlist, double slew_s,
+                                                     const CharacteriseOptions& options, const std::string& stage);
 
 // Refuses a grid whose interpolation misses ngspice between points by more than the larger of between_points_pct
 // and between_points_ps, which can happen when refinement stops at its cap of rounds or points.
@@ -247,10 +307,24 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
 // The slowest of the side states that sensitise an arc, quantity by quantity. Charges are the first state's.
 PointResult slowest_state(const std::vector<PointResult>& states);
 
+// The same point at two maximum time steps: delay and slew must agree within bound_s.
+struct StepVerdict {
+  double largest_s;      // largest difference of the four quantities
+  std::string quantity;  // where it is
+  bool pass;
+  std::size_t point = 0;  // index of the point, for worst_step
+};
+StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s);
+
+// The point whose delay or slew differs most between the two runs of the same points, of equal differences the
+// first. Lists of unequal length or no point are an error.
+StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s);
+
 nlohmann::json to_json(const CellResult& result);
 CellResult cell_result_from_json(const nlohmann::json& json);
 
-// Reads a characterisation result file; a file that is not JSON fails naming the file.
+// Reads a characterisation result file, or the model of a committed one; a file that is not JSON fails naming the
+// file.
 CellResult read_cell_result(const std::string& path);
 
 }  // namespace jiwear

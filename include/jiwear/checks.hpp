@@ -111,19 +111,6 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
                                                unsigned seed, double duty, double time_s,
                                                const CharacteriseOptions& options);
 
-// The same point at two maximum time steps: delay and slew must agree within bound_s.
-struct StepVerdict {
-  double largest_s;      // largest difference of the four quantities
-  std::string quantity;  // where it is
-  bool pass;
-  std::size_t point = 0;  // index of the point, for worst_step
-};
-StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s);
-
-// The point whose delay or slew differs most between the two runs of the same points, of equal differences the
-// first. Lists of unequal length or no point are an error.
-StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s);
-
 std::string comparison_csv_header();
 std::string comparison_csv_row(const Comparison& row);
 

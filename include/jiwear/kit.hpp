@@ -32,6 +32,12 @@ struct ProcessConfig {
   std::string header;   // kit Liberty file whose header is read
 };
 
+// Input slew axis of every cell of the kit, in seconds
+struct SlewAxis {
+  double first_s;
+  double last_s;
+};
+
 struct Kit {
   std::string name;
   std::string library;
@@ -48,6 +54,7 @@ struct Kit {
   std::map<std::string, ProcessConfig> processes;
   std::vector<CellConfig> cells;
   std::vector<CornerConfig> corners;  // from the locked limits file
+  std::optional<SlewAxis> slew_axis;  // [slew_axis], written by make characterise
 
   const CornerConfig& corner(const std::string& name) const;
   const CellConfig& cell(const std::string& name) const;
@@ -59,6 +66,10 @@ struct Kit {
 Kit read_kit(const std::string& path, const std::string& root = ".");
 
 std::string expand_environment(const std::string& text);
+
+// Rewrites the kit file with its [slew_axis] block replaced, or appended where it has none, and every other byte kept.
+// The note goes in a comment above the block.
+void write_slew_axis(const std::string& kit_path, const SlewAxis& axis, const std::string& note);
 
 // The named section of a model library alone, with every path that it includes made absolute. ngspice reads the
 // included files of every section of a library that .lib names, so sky130's combined library takes about 10 s a

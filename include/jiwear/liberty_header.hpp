@@ -34,6 +34,10 @@ struct LibertyHeader {
 LibertyHeader read_liberty_header(const std::string& path);
 LibertyHeader parse_liberty_header(const std::string& text);
 
+// Text of a Liberty file up to its first library-level cell group, the whole file when it has none. This is the
+// part that read_liberty_header reads, so a cell edited further down leaves it unchanged.
+std::string liberty_header_text(const std::string& path);
+
 // Cell area from a LEF macro's SIZE, in um^2.
 double lef_cell_area(const std::string& lef_path, const std::string& cell);
 

@@ -19,6 +19,11 @@ struct Job {
   std::map<std::string, std::string> environment{};  // variables set for this run only (the kit's [environment])
 };
 
+// The first line of an ngspice log that means the run can't be trusted, or an empty string. A warning counts,
+// because ngspice drops a line that it can't read with only a warning and simulates the rest. The lines that a
+// 'stop when' condition brings are accepted only right after the condition.
+std::string first_log_error(const std::string& log);
+
 // Runs every job with one ngspice process a worker. Throws on the first failed run, naming the deck and the log.
 // A job's environment is set on the ngspice command line, so threads never touch the process environment.
 void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spiceinit);

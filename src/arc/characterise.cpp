@@ -13,7 +13,6 @@
 #include <stdexcept>
 #include <tuple>
 
-#include "jiwear/checks.hpp"
 #include "jiwear/netlist.hpp"
 #include "jiwear/stress.hpp"
 
@@ -459,35 +458,265 @@ double interpolate(const std::vector<double>& slews, const std::vector<double>& 
          x * y * table[i + 1][j + 1];
 }
 
-CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
-                             const std::string& netlist, const std::string& logic_netlist,
-                             const std::string& device_fits, const CharacteriseOptions& options) {
+namespace {
+
+// What every phase reads from the kit, its header and the two netlists of a cell
+struct Prepared {
+  LibertyHeader header;
+  spice::Thresholds thresholds;
+  Subcircuit subcircuit;
+  Subcircuit logic;
+  std::vector<ArcSetup> arcs;
+  std::string deck_template;
+  double ramp_per_slew;
+  std::string models;
+};
+
+Prepared prepare(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                 const std::string& logic_netlist, const CharacteriseOptions& options) {
   if (corner.aged()) throw std::runtime_error("corner " + corner.name + " is aged; the arc model is built at fresh corners");
-  LibertyHeader header = read_liberty_header(kit.process(corner).header);
-  spice::Thresholds thresholds = thresholds_of(header);
+  Prepared prepared;
+  prepared.header = read_liberty_header(kit.process(corner).header);
+  prepared.thresholds = thresholds_of(prepared.header);
+  const LibertyHeader& header = prepared.header;
   if (header.slew_lower_threshold_pct_rise != header.slew_lower_threshold_pct_fall ||
       header.slew_upper_threshold_pct_rise != header.slew_upper_threshold_pct_fall)
     throw std::runtime_error("kit header has unequal rise and fall slew thresholds, which the ramp cannot serve");
-  Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
-  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
-  if (logic.ports != subcircuit.ports) throw std::runtime_error(cell.name + ": shifted and unshifted netlists differ in ports");
-  std::vector<GroupInfo> transistor_sets = transistor_groups(logic, device_fits);
+  prepared.subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
+  prepared.logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  if (prepared.logic.ports != prepared.subcircuit.ports)
+    throw std::runtime_error(cell.name + ": shifted and unshifted netlists differ in ports");
+  prepared.arcs = sensitised_arcs(prepared.logic, kit.supplies, cell);
+  if (prepared.arcs.empty()) throw std::runtime_error(cell.name + ": no input switches an output");
+  prepared.deck_template = spice::read_text((fs::path(kit.root) / options.deck_template).string());
+  prepared.ramp_per_slew = header.slew_derate_from_library /
+                           (prepared.thresholds.slew_upper_rise - prepared.thresholds.slew_lower_rise);
+  prepared.models = options.models.empty() ? section_library(kit, corner) : options.models;
+  return prepared;
+}
 
-  CellContext context{kit, corner, cell, subcircuit, netlist, {{}}, thresholds, options,
-                      spice::read_text((fs::path(kit.root) / options.deck_template).string()),
-                      header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise),
-                      options.models.empty() ? section_library(kit, corner) : options.models};
+CellContext context_of(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const Prepared& prepared,
+                       const std::string& netlist, const CharacteriseOptions& options) {
+  return CellContext{kit,     corner,   cell, prepared.subcircuit, netlist, {{}}, prepared.thresholds,
+                     options, prepared.deck_template, prepared.ramp_per_slew, prepared.models};
+}
+
+std::string label_of(const ArcSetup& arc) {
+  std::string text = arc.related + "->" + arc.output;
+  for (const auto& [pin, level] : arc.side) text += " " + pin + "=" + (level ? "1" : "0");
+  return text;
+}
+
+std::vector<std::string> labels_of(const std::vector<ArcSetup>& arcs) {
+  std::vector<std::string> labels;
+  for (const auto& arc : arcs) labels.push_back(label_of(arc));
+  return labels;
+}
+
+// Measured edges as rows of arc, slew, load, shift set and the six measured values, a value not measured as null
+nlohmann::json runs_json(const Results& results, bool shifted_only) {
+  auto value = [](double v) { return std::isnan(v) ? nlohmann::json(nullptr) : nlohmann::json(v); };
+  nlohmann::json rows = nlohmann::json::array();
+  for (const auto& [key, m] : results) {
+    if (shifted_only && key.second.shifts == 0) continue;
+    rows.push_back({key.first, key.second.slew, key.second.load, key.second.shifts, value(m.delay_rise),
+                    value(m.transition_rise), value(m.delay_fall), value(m.transition_fall), value(m.charge_rise),
+                    value(m.charge_fall)});
+  }
+  return rows;
+}
+
+void add_runs(const nlohmann::json& rows, std::size_t arc_count, std::size_t set_count, const std::string& source,
+              Results& results) {
+  auto value = [](const nlohmann::json& v) { return v.is_null() ? not_measured : v.get<double>(); };
+  try {
+    for (const auto& row : rows) {
+      if (!row.is_array() || row.size() != 10) throw std::runtime_error("a run row is not ten values: " + row.dump());
+      std::size_t arc = row[0].get<std::size_t>();
+      std::size_t set = row[3].get<std::size_t>();
+      if (arc >= arc_count || set >= set_count)
+        throw std::runtime_error("a run row names arc " + std::to_string(arc) + " or shift set " + std::to_string(set) +
+                                 " past the cell's " + std::to_string(arc_count) + " arcs and " +
+                                 std::to_string(set_count) + " sets");
+      Point point{row[1].get<double>(), row[2].get<double>(), set};
+      Measured m{value(row[4]), value(row[5]), value(row[6]), value(row[7]), value(row[8]), value(row[9])};
+      if (!results.emplace(std::make_pair(arc, point), m).second)
+        throw std::runtime_error("a run row repeats arc " + std::to_string(arc) + " at " + row.dump());
+    }
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(source + ": run rows do not parse: " + error.what());
+  } catch (const std::runtime_error& error) {
+    throw std::runtime_error(source + ": " + error.what());
+  }
+}
+
+constexpr double shift_steps[2] = {0.04, 0.08};
+double Measured::* const measured_fields[quantity_count] = {&Measured::delay_rise, &Measured::transition_rise,
+                                                            &Measured::delay_fall, &Measured::transition_fall};
+constexpr unsigned edge_of_quantity[quantity_count] = {rise_edge, rise_edge, fall_edge, fall_edge};
+
+// Shift sets and points of the sweeps on a cell's grid: one set a group and step (its fingers at 40 mV or 80 mV,
+// every other device at 0 V) and one a pair of an nMOS and a pMOS group on one gate net and step
+struct SweepPlan {
+  Grid grid;
+  std::vector<std::size_t> sub_slews, sub_loads;  // sensitivity grid: every other point of each axis and the last
+  std::vector<std::pair<std::size_t, std::size_t>> pairs;
+  std::vector<std::pair<std::size_t, std::size_t>> screen;  // middle and corner points
+  std::vector<std::map<std::string, double>> shift_sets;
+  std::size_t first_pair_set = 0;
+
+  std::size_t set_of(std::size_t group, int step) const { return 1 + 2 * group + step; }
+  std::size_t pair_set_of(std::size_t pair, int step) const { return first_pair_set + 2 * pair + step; }
+  bool on_sensitivity_grid(std::size_t i, std::size_t j) const {
+    return std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
+           std::binary_search(sub_loads.begin(), sub_loads.end(), j);
+  }
+};
+
+SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& loads,
+                  const std::vector<GroupInfo>& groups) {
+  SweepPlan plan;
+  plan.grid = {slews, loads};
+  auto every_other = [](std::size_t count) {
+    std::vector<std::size_t> out;
+    for (std::size_t i = 0; i < count; i += 2) out.push_back(i);
+    if (out.back() != count - 1) out.push_back(count - 1);
+    return out;
+  };
+  plan.sub_slews = every_other(slews.size());
+  plan.sub_loads = every_other(loads.size());
+  std::size_t last_slew = slews.size() - 1, last_load = loads.size() - 1;
+  plan.screen = {{last_slew / 2, last_load / 2}, {0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}};
+
+  plan.shift_sets.push_back({});
+  for (const auto& group : groups)
+    for (double shift : shift_steps) {
+      std::map<std::string, double> set;
+      for (const auto& device : group.devices) set[device] = shift;
+      plan.shift_sets.push_back(set);
+    }
+  for (std::size_t g = 0; g < groups.size(); ++g)
+    for (std::size_t h = g + 1; h < groups.size(); ++h)
+      if (groups[g].gate == groups[h].gate && groups[g].type != groups[h].type) plan.pairs.push_back({g, h});
+  plan.first_pair_set = plan.shift_sets.size();
+  for (const auto& [g, h] : plan.pairs)
+    for (double shift : shift_steps) {
+      std::map<std::string, double> set;
+      for (const auto& device : groups[g].devices) set[device] = shift;
+      for (const auto& device : groups[h].devices) set[device] = shift;
+      plan.shift_sets.push_back(set);
+    }
+  return plan;
+}
+
+// A quantity's change from the fresh run to a shifted run at one point
+double change(const Results& results, std::size_t arc, double slew, double load, std::size_t set, int q) {
+  return results.at({arc, Point{slew, load, set}}).*measured_fields[q] -
+         results.at({arc, Point{slew, load, 0}}).*measured_fields[q];
+}
+
+// Edges on which a shift set moves an arc by the resolution at some screen point, beyond what the base sets explain
+bool moves(const SweepPlan& plan, const Results& results, double resolution_s, std::size_t arc, std::size_t set,
+           unsigned edge, const std::vector<std::size_t>& base_sets) {
+  for (const auto& [i, j] : plan.screen)
+    for (int q = 0; q < quantity_count; ++q) {
+      if (edge_of_quantity[q] != edge) continue;
+      double slew = plan.grid.slews[i], load = plan.grid.loads[j];
+      double excess = change(results, arc, slew, load, set, q);
+      for (std::size_t base : base_sets) excess -= change(results, arc, slew, load, base, q);
+      if (std::fabs(excess) >= resolution_s) return true;
+    }
+  return false;
+}
+
+using EdgeMask = std::vector<std::vector<unsigned>>;  // [arc][group or pair]
+
+EdgeMask active_groups(const SweepPlan& plan, const Results& results, const std::vector<bool>& chosen,
+                       std::size_t group_count, const CharacteriseOptions& options) {
+  EdgeMask active(chosen.size(), std::vector<unsigned>(group_count, 0u));
+  for (std::size_t a = 0; a < chosen.size(); ++a)
+    if (chosen[a])
+      for (std::size_t g = 0; g < group_count; ++g)
+        for (unsigned edge : {rise_edge, fall_edge})
+          if (moves(plan, results, options.resolution_s, a, plan.set_of(g, 1), edge, {})) active[a][g] |= edge;
+  return active;
+}
+
+EdgeMask coupled_pairs(const SweepPlan& plan, const Results& results, const std::vector<bool>& chosen,
+                       const EdgeMask& active, const CharacteriseOptions& options) {
+  EdgeMask coupled(chosen.size(), std::vector<unsigned>(plan.pairs.size(), 0u));
+  for (std::size_t a = 0; a < chosen.size(); ++a) {
+    if (!chosen[a]) continue;
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+      auto [g, h] = plan.pairs[p];
+      for (unsigned edge : {rise_edge, fall_edge})
+        if ((active[a][g] & active[a][h] & edge) &&
+            moves(plan, results, options.resolution_s, a, plan.pair_set_of(p, 1), edge,
+                  {plan.set_of(g, 1), plan.set_of(h, 1)}))
+          coupled[a][p] |= edge;
+    }
+  }
+  return coupled;
+}
+
+// A group on the related pin has a kink in its response where the arc turns from ramp-dominated to load-dominated,
+// so it takes 80 mV at every grid point on each edge where its 80 mV change reaches slope_points_s somewhere on the
+// sensitivity grid. Below that, a slope read between points cannot miss by more than a fraction of the
+// aged-minus-fresh bound.
+EdgeMask slope_groups(const SweepPlan& plan, const Results& results, const std::vector<ArcSetup>& arcs,
+                      const std::vector<bool>& chosen, const std::vector<GroupInfo>& groups, const EdgeMask& active,
+                      const CharacteriseOptions& options) {
+  EdgeMask full_slope(arcs.size(), std::vector<unsigned>(groups.size(), 0u));
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    if (!chosen[a]) continue;
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+      if (groups[g].gate != arcs[a].related) continue;
+      for (int q = 0; q < quantity_count; ++q) {
+        if (!(active[a][g] & edge_of_quantity[q])) continue;
+        for (std::size_t i : plan.sub_slews)
+          for (std::size_t j : plan.sub_loads)
+            if (std::fabs(change(results, a, plan.grid.slews[i], plan.grid.loads[j], plan.set_of(g, 1), q)) >=
+                options.slope_points_s)
+              full_slope[a][g] |= edge_of_quantity[q];
+      }
+    }
+  }
+  return full_slope;
+}
+
+std::vector<bool> arcs_of_pins(const std::vector<ArcSetup>& arcs, const CellConfig& cell,
+                               const std::vector<std::string>& pins) {
+  for (const auto& pin : pins)
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+      throw std::runtime_error(cell.name + " has no input " + pin);
+  std::vector<bool> chosen;
+  for (const auto& arc : arcs) chosen.push_back(std::find(pins.begin(), pins.end(), arc.related) != pins.end());
+  return chosen;
+}
+
+void check_setup(const CellSetup& setup, const CellConfig& cell, const CornerConfig& corner,
+                 const std::vector<ArcSetup>& arcs) {
+  if (setup.cell != cell.name || setup.corner != corner.name)
+    throw std::runtime_error("the setup of " + setup.cell + " at " + setup.corner + " does not serve " + cell.name +
+                             " at " + corner.name);
+  if (setup.arcs != labels_of(arcs))
+    throw std::runtime_error("the setup of " + cell.name + " was made for other arcs than the netlist gives now");
+}
+
+}  // namespace
+
+CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                     const std::string& logic_netlist, const CharacteriseOptions& options) {
+  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
+  CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
+  const std::vector<ArcSetup>& arcs = prepared.arcs;
   long transients_before = spice::transient_count();
 
-  std::vector<ArcSetup> arcs = sensitised_arcs(logic, kit.supplies, cell);
-  if (arcs.empty()) throw std::runtime_error(cell.name + ": no input switches an output");
-
-  // axes
-  double time_unit = header.time_unit_s;
-  double max_slew = header.default_max_transition * time_unit;
-  if (header.driver_waveform_slews.empty())
-    throw std::runtime_error(kit.name + ": the kit header has no driver waveform index to start the slew axis");
-  double min_slew = header.driver_waveform_slews.front() * time_unit;
+  // axes: the kit's slew axis and a load axis that ends where the output transition reaches its last slew
+  if (!kit.slew_axis)
+    throw std::runtime_error(kit.name + " has no [slew_axis] in its kit file; make characterise searches it");
+  double min_slew = kit.slew_axis->first_s;
+  double max_slew = kit.slew_axis->last_s;
   Grid grid;
   std::vector<double> settle_loads, settle_transitions;
   {
@@ -628,155 +857,164 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   }
 
   // refuse a grid that refinement left short of the checks' bound
-  CellResult result;
-  result.cell = cell.name;
-  result.worst_between_points_pct = miss.pct;
-  result.worst_between_points_ps = miss.ps;
-  result.worst_between_points_of_bound = miss.of_bound;
-  result.worst_between_points_at = miss.at;
+  CellSetup setup;
+  setup.cell = cell.name;
+  setup.corner = corner.name;
+  setup.arcs = labels_of(arcs);
+  setup.slews_s = grid.slews;
+  setup.loads_f = grid.loads;
+  setup.settle_loads_f = settle_loads;
+  setup.settle_transitions_s = settle_transitions;
+  setup.time_step = step;
+  setup.time_step_points = step_points;
+  setup.time_step_trials = trials;
+  setup.worst_between_points_pct = miss.pct;
+  setup.worst_between_points_ps = miss.ps;
+  setup.worst_between_points_of_bound = miss.of_bound;
+  setup.worst_between_points_at = miss.at;
   std::cout << "  " << cell.name << " " << corner.name << ": worst between points " << std::setprecision(3)
             << miss.of_bound << " of the " << options.between_points_pct << "% or " << options.between_points_ps
             << " ps bound (" << miss.at << ")" << std::endl;
-  check_between_points(result, options);
+  CellResult figures;
+  figures.cell = cell.name;
+  figures.worst_between_points_of_bound = miss.of_bound;
+  figures.worst_between_points_at = miss.at;
+  check_between_points(figures, options);
 
-  // sensitivity grid: every other point of each axis and the last
-  auto every_other = [](std::size_t count) {
-    std::vector<std::size_t> out;
-    for (std::size_t i = 0; i < count; i += 2) out.push_back(i);
-    if (out.back() != count - 1) out.push_back(count - 1);
-    return out;
-  };
-  std::vector<std::size_t> sub_slews = every_other(grid.slews.size());
-  std::vector<std::size_t> sub_loads = every_other(grid.loads.size());
-  auto on_sensitivity_grid = [&](std::size_t i, std::size_t j) {
-    return std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
-           std::binary_search(sub_loads.begin(), sub_loads.end(), j);
-  };
+  setup.runs = runs_json(results, false);
+  setup.transients = spice::transient_count() - transients_before;
+  setup.iterations = context.iterations;
+  return setup;
+}
 
-  // one shift set a group and step: the group's fingers at 40 mV or 80 mV, every other device at 0 V
-  const double steps[2] = {0.04, 0.08};
-  for (const auto& group : transistor_sets)
-    for (double shift : steps) {
-      std::map<std::string, double> set;
-      for (const auto& device : group.devices) set[device] = shift;
-      context.shift_sets.push_back(set);
-    }
-  auto set_of = [](std::size_t group, int step_index) { return 1 + 2 * group + step_index; };
+CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                     const std::string& logic_netlist, const std::string& device_fits, const CellSetup& setup,
+                     const std::vector<std::string>& related_pins, const CharacteriseOptions& options) {
+  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
+  const std::vector<ArcSetup>& arcs = prepared.arcs;
+  check_setup(setup, cell, corner, arcs);
+  std::vector<GroupInfo> groups = transistor_groups(prepared.logic, device_fits);
+  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, groups);
+  CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
+  context.shift_sets = plan.shift_sets;
+  long transients_before = spice::transient_count();
+  std::vector<bool> chosen = arcs_of_pins(arcs, cell, related_pins);
+  Results results;
+  add_runs(setup.runs, arcs.size(), plan.shift_sets.size(), "setup of " + cell.name, results);
+  SettleRule settle = settle_rule(setup.settle_loads_f, setup.settle_transitions_s);
+  const Grid& grid = plan.grid;
+  std::string label;
+  for (const auto& pin : related_pins) label += pin + "_";
 
-  // pairs of an nMOS and a pMOS group on one gate net, shifted together
-  std::vector<std::pair<std::size_t, std::size_t>> pairs;
-  for (std::size_t g = 0; g < transistor_sets.size(); ++g)
-    for (std::size_t h = g + 1; h < transistor_sets.size(); ++h)
-      if (transistor_sets[g].gate == transistor_sets[h].gate && transistor_sets[g].type != transistor_sets[h].type)
-        pairs.push_back({g, h});
-  std::size_t first_pair_set = context.shift_sets.size();
-  for (const auto& [g, h] : pairs)
-    for (double shift : steps) {
-      std::map<std::string, double> set;
-      for (const auto& device : transistor_sets[g].devices) set[device] = shift;
-      for (const auto& device : transistor_sets[h].devices) set[device] = shift;
-      context.shift_sets.push_back(set);
-    }
-  auto pair_set_of = [&](std::size_t pair, int step_index) { return first_pair_set + 2 * pair + step_index; };
-
-  static double Measured::* const fields[quantity_count] = {&Measured::delay_rise, &Measured::transition_rise,
-                                                           &Measured::delay_fall, &Measured::transition_fall};
-  static const unsigned edge_of[quantity_count] = {rise_edge, rise_edge, fall_edge, fall_edge};
-
-  // a quantity's change from the fresh run to a shifted run at one point
-  auto change = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
-    return results.at({a, Point{slew, load, set}}).*fields[q] - results.at({a, Point{slew, load, 0}}).*fields[q];
-  };
-
-  // Screen every group at 80 mV at the middle and corner points, edge by edge, and each pair on one gate net with
-  // both groups active on an edge. An edge that a group does not move by the resolution takes no sensitivity run.
-  std::size_t last_slew = grid.slews.size() - 1, last_load = grid.loads.size() - 1;
-  std::vector<std::pair<std::size_t, std::size_t>> screen = {
-      {last_slew / 2, last_load / 2}, {0, 0}, {0, last_load}, {last_slew, 0}, {last_slew, last_load}};
+  // screen every group at 80 mV at the middle and corner points, edge by edge
   std::vector<std::vector<Point>> wanted(arcs.size());
   for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t g = 0; g < transistor_sets.size(); ++g)
-      for (const auto& [i, j] : screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, 1)});
-  simulate(context, arcs, wanted, settle, "screen", results, step);
+    if (chosen[a])
+      for (std::size_t g = 0; g < groups.size(); ++g)
+        for (const auto& [i, j] : plan.screen) wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, 1)});
+  simulate(context, arcs, wanted, settle, label + "screen", results, setup.time_step);
+  EdgeMask active = active_groups(plan, results, chosen, groups.size(), options);
 
-  auto moves = [&](std::size_t a, std::size_t set, unsigned edge, const std::vector<std::size_t>& base_sets) {
-    for (const auto& [i, j] : screen)
-      for (int q = 0; q < quantity_count; ++q) {
-        if (edge_of[q] != edge) continue;
-        double slew = grid.slews[i], load = grid.loads[j];
-        double excess = change(a, slew, load, set, q);
-        for (std::size_t base : base_sets) excess -= change(a, slew, load, base, q);
-        if (std::fabs(excess) >= options.resolution_s) return true;
-      }
-    return false;
-  };
-  std::vector<std::vector<unsigned>> active(arcs.size(), std::vector<unsigned>(transistor_sets.size(), 0u));
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t g = 0; g < transistor_sets.size(); ++g)
-      for (unsigned edge : {rise_edge, fall_edge})
-        if (moves(a, set_of(g, 1), edge, {})) active[a][g] |= edge;
-
+  // screen each pair on one gate net on the edges where both of its groups move the arc
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t p = 0; p < pairs.size(); ++p) {
-      unsigned edges = active[a][pairs[p].first] & active[a][pairs[p].second];
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+      unsigned edges = active[a][plan.pairs[p].first] & active[a][plan.pairs[p].second];
       if (!edges) continue;
-      for (const auto& [i, j] : screen) wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, 1), edges});
+      for (const auto& [i, j] : plan.screen)
+        wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, 1), edges});
     }
-  simulate(context, arcs, wanted, settle, "pair_screen", results, step);
-  std::vector<std::vector<unsigned>> coupled(arcs.size(), std::vector<unsigned>(pairs.size(), 0u));
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t p = 0; p < pairs.size(); ++p) {
-      auto [g, h] = pairs[p];
-      for (unsigned edge : {rise_edge, fall_edge})
-        if ((active[a][g] & active[a][h] & edge) && moves(a, pair_set_of(p, 1), edge, {set_of(g, 1), set_of(h, 1)}))
-          coupled[a][p] |= edge;
-    }
+  simulate(context, arcs, wanted, settle, label + "pair_screen", results, setup.time_step);
+  EdgeMask coupled = coupled_pairs(plan, results, chosen, active, options);
 
-  // Active groups and coupled pairs: both steps on the sensitivity grid, on the edges where they move the arc
+  // run active groups and coupled pairs at both steps on the sensitivity grid, on the edges that they move
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a) {
-    for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
+    for (std::size_t g = 0; g < groups.size(); ++g) {
       if (!active[a][g]) continue;
-      for (std::size_t i : sub_slews)
-        for (std::size_t j : sub_loads)
+      for (std::size_t i : plan.sub_slews)
+        for (std::size_t j : plan.sub_loads)
           for (int step_index = 0; step_index < 2; ++step_index)
-            wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, step_index), active[a][g]});
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), active[a][g]});
     }
-    for (std::size_t p = 0; p < pairs.size(); ++p) {
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
       if (!coupled[a][p]) continue;
-      for (std::size_t i : sub_slews)
-        for (std::size_t j : sub_loads)
+      for (std::size_t i : plan.sub_slews)
+        for (std::size_t j : plan.sub_loads)
           for (int step_index = 0; step_index < 2; ++step_index)
-            wanted[a].push_back({grid.slews[i], grid.loads[j], pair_set_of(p, step_index), coupled[a][p]});
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, step_index), coupled[a][p]});
     }
   }
-  simulate(context, arcs, wanted, settle, "sensitivity", results, step);
+  simulate(context, arcs, wanted, settle, label + "sensitivity", results, setup.time_step);
 
-  // A group on the related pin has a kink in its response where the arc turns from ramp-dominated to
-  // load-dominated, so it takes 80 mV at every grid point on each edge where its 80 mV change reaches
-  // slope_points_s somewhere on the sensitivity grid. Below that, a slope read between points cannot miss by more
-  // than a fraction of the aged-minus-fresh bound.
-  std::vector<std::vector<unsigned>> full_slope(arcs.size(), std::vector<unsigned>(transistor_sets.size(), 0u));
+  // slope runs at every other grid point for related-pin groups whose change earns them
+  EdgeMask full_slope = slope_groups(plan, results, arcs, chosen, groups, active, options);
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
-      if (transistor_sets[g].gate != arcs[a].related) continue;
-      for (int q = 0; q < quantity_count; ++q) {
-        if (!(active[a][g] & edge_of[q])) continue;
-        for (std::size_t i : sub_slews)
-          for (std::size_t j : sub_loads)
-            if (std::fabs(change(a, grid.slews[i], grid.loads[j], set_of(g, 1), q)) >= options.slope_points_s)
-              full_slope[a][g] |= edge_of[q];
-      }
+    for (std::size_t g = 0; g < groups.size(); ++g) {
       if (!full_slope[a][g]) continue;
       for (std::size_t i = 0; i < grid.slews.size(); ++i)
         for (std::size_t j = 0; j < grid.loads.size(); ++j)
-          if (!on_sensitivity_grid(i, j))
-            wanted[a].push_back({grid.slews[i], grid.loads[j], set_of(g, 1), full_slope[a][g]});
+          if (!plan.on_sensitivity_grid(i, j))
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, 1), full_slope[a][g]});
     }
-  simulate(context, arcs, wanted, settle, "slope", results, step);
+  simulate(context, arcs, wanted, settle, label + "slope", results, setup.time_step);
 
+  CellSweep sweep;
+  sweep.cell = cell.name;
+  sweep.corner = corner.name;
+  sweep.related = related_pins;
+  sweep.runs = runs_json(results, true);
+  sweep.transients = spice::transient_count() - transients_before;
+  sweep.iterations = context.iterations;
+  return sweep;
+}
+
+CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                         const std::string& netlist, const std::string& logic_netlist, const std::string& device_fits,
+                         const CellSetup& setup, const std::vector<CellSweep>& sweeps,
+                         const CharacteriseOptions& options) {
+  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
+  const std::vector<ArcSetup>& arcs = prepared.arcs;
+  const Subcircuit& logic = prepared.logic;
+  check_setup(setup, cell, corner, arcs);
+  std::vector<GroupInfo> transistor_sets = transistor_groups(logic, device_fits);
+  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, transistor_sets);
+  const Grid& grid = plan.grid;
+  const auto& sub_slews = plan.sub_slews;
+  const auto& sub_loads = plan.sub_loads;
+
+  // every arc's related pin swept once
+  Results results;
+  add_runs(setup.runs, arcs.size(), plan.shift_sets.size(), "setup of " + cell.name, results);
+  std::set<std::string> swept;
+  long transients = setup.transients, iterations = setup.iterations;
+  for (const auto& sweep : sweeps) {
+    if (sweep.cell != cell.name || sweep.corner != corner.name)
+      throw std::runtime_error("a sweep of " + sweep.cell + " at " + sweep.corner + " does not serve " + cell.name);
+    for (const auto& pin : sweep.related)
+      if (!swept.insert(pin).second) throw std::runtime_error(cell.name + ": input " + pin + " swept twice");
+    add_runs(sweep.runs, arcs.size(), plan.shift_sets.size(), "sweep of " + cell.name, results);
+    transients += sweep.transients;
+    iterations += sweep.iterations;
+  }
+  for (const auto& arc : arcs)
+    if (!swept.count(arc.related)) throw std::runtime_error(cell.name + ": no sweep of input " + arc.related);
+
+  std::vector<bool> every(arcs.size(), true);
+  EdgeMask active = active_groups(plan, results, every, transistor_sets.size(), options);
+  EdgeMask coupled = coupled_pairs(plan, results, every, active, options);
+  EdgeMask full_slope = slope_groups(plan, results, arcs, every, transistor_sets, active, options);
+  auto change_at = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
+    return change(results, a, slew, load, set, q);
+  };
+
+  CellResult result;
+  result.cell = cell.name;
+  result.worst_between_points_pct = setup.worst_between_points_pct;
+  result.worst_between_points_ps = setup.worst_between_points_ps;
+  result.worst_between_points_of_bound = setup.worst_between_points_of_bound;
+  result.worst_between_points_at = setup.worst_between_points_at;
   result.corner = corner.name;
   result.vdd = corner.vdd;
   result.slews_s = grid.slews;
@@ -784,11 +1022,11 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   result.sensitivity_slews = sub_slews;
   result.sensitivity_loads = sub_loads;
   result.groups = transistor_sets;
-  result.settle_loads_f = settle_loads;
-  result.settle_transitions_s = settle_transitions;
-  result.time_step = step;
-  result.time_step_points = step_points;
-  result.time_step_trials = trials;
+  result.settle_loads_f = setup.settle_loads_f;
+  result.settle_transitions_s = setup.settle_transitions_s;
+  result.time_step = setup.time_step;
+  result.time_step_points = setup.time_step_points;
+  result.time_step_trials = setup.time_step_trials;
 
   std::vector<double> sub_slew_axis, sub_load_axis;
   for (std::size_t i : sub_slews) sub_slew_axis.push_back(grid.slews[i]);
@@ -811,7 +1049,7 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
       StateTables state;
       state.side = arcs[a].side;
       state.positive = arcs[a].positive;
-      for (int q = 0; q < quantity_count; ++q) state.fresh[q] = table_of(grid, results, {a}, fields[q], false);
+      for (int q = 0; q < quantity_count; ++q) state.fresh[q] = table_of(grid, results, {a}, measured_fields[q], false);
       for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
         Sensitivity response;
         response.zero = !active[a][g];
@@ -819,15 +1057,16 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
           for (int q = 0; q < quantity_count; ++q) {
             response.quadratic[q] = zero_table(sub_slews.size(), sub_loads.size());
             response.linear[q] = zero_table(grid.slews.size(), grid.loads.size());
-            if (!(active[a][g] & edge_of[q])) continue;
+            if (!(active[a][g] & edge_of_quantity[q])) continue;
 
             // curvature and slope on the sensitivity grid, through both steps
             Table sub_linear = zero_table(sub_slews.size(), sub_loads.size());
             for (std::size_t i = 0; i < sub_slews.size(); ++i)
               for (std::size_t j = 0; j < sub_loads.size(); ++j) {
                 double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-                auto [linear, quadratic] = quadratic_through(change(a, slew, load, set_of(g, 0), q),
-                                                             change(a, slew, load, set_of(g, 1), q), steps[0]);
+                auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
+                                                             change_at(a, slew, load, plan.set_of(g, 1), q),
+                                                             shift_steps[0]);
                 sub_linear[i][j] = linear;
                 response.quadratic[q][i][j] = quadratic;
               }
@@ -836,36 +1075,36 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
             for (std::size_t i = 0; i < grid.slews.size(); ++i)
               for (std::size_t j = 0; j < grid.loads.size(); ++j) {
                 double slew = grid.slews[i], load = grid.loads[j];
-                if (!(full_slope[a][g] & edge_of[q]) || on_sensitivity_grid(i, j)) {
+                if (!(full_slope[a][g] & edge_of_quantity[q]) || plan.on_sensitivity_grid(i, j)) {
                   response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
                   continue;
                 }
                 double curvature = interpolate(sub_slew_axis, sub_load_axis, response.quadratic[q], slew, load);
-                double x = steps[1];
-                response.linear[q][i][j] = (change(a, slew, load, set_of(g, 1), q) - curvature * x * x) / x;
+                double x = shift_steps[1];
+                response.linear[q][i][j] = (change_at(a, slew, load, plan.set_of(g, 1), q) - curvature * x * x) / x;
               }
           }
         }
         state.groups.push_back(response);
       }
-      for (std::size_t p = 0; p < pairs.size(); ++p) {
-        auto [g, h] = pairs[p];
+      for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+        auto [g, h] = plan.pairs[p];
         if (!coupled[a][p]) continue;
         Coupling coupling;
         coupling.first = g;
         coupling.second = h;
         for (int q = 0; q < quantity_count; ++q) {
           coupling.product[q] = zero_table(sub_slews.size(), sub_loads.size());
-          if (!(coupled[a][p] & edge_of[q])) continue;
+          if (!(coupled[a][p] & edge_of_quantity[q])) continue;
           for (std::size_t i = 0; i < sub_slews.size(); ++i)
             for (std::size_t j = 0; j < sub_loads.size(); ++j) {
               double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
               double excess[2];
               for (int step_index = 0; step_index < 2; ++step_index)
-                excess[step_index] = change(a, slew, load, pair_set_of(p, step_index), q) -
-                                     change(a, slew, load, set_of(g, step_index), q) -
-                                     change(a, slew, load, set_of(h, step_index), q);
-              coupling.product[q][i][j] = coupling_through(excess[0], excess[1], steps[0]);
+                excess[step_index] = change_at(a, slew, load, plan.pair_set_of(p, step_index), q) -
+                                     change_at(a, slew, load, plan.set_of(g, step_index), q) -
+                                     change_at(a, slew, load, plan.set_of(h, step_index), q);
+              coupling.product[q][i][j] = coupling_through(excess[0], excess[1], shift_steps[0]);
             }
         }
         state.couplings.push_back(coupling);
@@ -881,11 +1120,41 @@ CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const C
   set_liberty_tables(result, std::vector<double>(transistor_sets.size(), 0.0));
   for (const auto& output : cell.outputs)
     result.functions[output] = liberty_function(logic, kit.supplies, cell.inputs, output);
-  result.transients = spice::transient_count() - transients_before;
-  result.iterations = context.iterations;
+  result.transients = transients;
+  result.iterations = iterations;
   std::cout << "  " << cell.name << ": " << transistor_sets.size() << " transistor groups, " << result.transients
             << " transients, " << result.iterations << " ngspice transient iterations" << std::endl;
   return result;
+}
+
+CellResult characterise_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                             const std::string& netlist, const std::string& logic_netlist,
+                             const std::string& device_fits, const CharacteriseOptions& options) {
+  // Each phase reads the previous one's file form, so that this runner and the job list see the same numbers.
+  CellSetup setup = cell_setup_from_json(to_json(setup_cell(kit, corner, cell, netlist, logic_netlist, options)));
+  CellSweep sweep = cell_sweep_from_json(
+      to_json(sweep_cell(kit, corner, cell, netlist, logic_netlist, device_fits, setup, cell.inputs, options)));
+  return assemble_cell(kit, corner, cell, netlist, logic_netlist, device_fits, setup, {sweep}, options);
+}
+
+std::vector<ArcTransition> smallest_load_transitions(const Kit& kit, const CornerConfig& corner,
+                                                     const CellConfig& cell, const std::string& netlist,
+                                                     const std::string& logic_netlist, double slew_s,
+                                                     const CharacteriseOptions& options, const std::string& stage) {
+  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
+  CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
+  const std::vector<ArcSetup>& arcs = prepared.arcs;
+  std::vector<std::vector<Point>> wanted(arcs.size(), {Point{slew_s, options.min_load_f}});
+  Results results;
+  simulate(context, arcs, wanted, [=](double) { return 1e-9 + 6.0 * slew_s; }, stage, results,
+           options.reference_step);
+  std::vector<ArcTransition> out;
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    const Measured& m = results.at({a, wanted[a].front()});
+    out.push_back({label_of(arcs[a]), true, m.transition_rise});
+    out.push_back({label_of(arcs[a]), false, m.transition_fall});
+  }
+  return out;
 }
 
 std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
@@ -959,6 +1228,34 @@ const StepTrial& cheapest_within(const std::vector<StepTrial>& trials, double bo
   }
   if (!best) throw std::runtime_error("no time step setting within " + number(bound_s * 1e12) + " ps of the reference");
   return *best;
+}
+
+StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s) {
+  static const char* quantity_names[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+  ArcValues first = {coarse.delay_rise_s, coarse.transition_rise_s, coarse.delay_fall_s, coarse.transition_fall_s};
+  ArcValues second = {fine.delay_rise_s, fine.transition_rise_s, fine.delay_fall_s, fine.transition_fall_s};
+  StepVerdict verdict{0.0, quantity_names[0], true};
+  for (int q = 0; q < quantity_count; ++q) {
+    if (!std::isfinite(first[q]) || !std::isfinite(second[q]))
+      throw std::runtime_error(std::string("step check: non-finite ") + quantity_names[q]);
+    double difference = std::fabs(first[q] - second[q]);
+    if (difference > verdict.largest_s) verdict = {difference, quantity_names[q], true};
+  }
+  verdict.pass = verdict.largest_s <= bound_s;
+  return verdict;
+}
+
+StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s) {
+  if (coarse.empty() || coarse.size() != fine.size())
+    throw std::runtime_error("step check: " + std::to_string(coarse.size()) + " points against " +
+                             std::to_string(fine.size()));
+  StepVerdict worst = judge_step(coarse[0], fine[0], bound_s);
+  for (std::size_t p = 1; p < coarse.size(); ++p) {
+    StepVerdict verdict = judge_step(coarse[p], fine[p], bound_s);
+    verdict.point = p;
+    if (verdict.largest_s > worst.largest_s) worst = verdict;
+  }
+  return worst;
 }
 
 PointResult slowest_state(const std::vector<PointResult>& states) {
@@ -1041,6 +1338,25 @@ TimeStep step_from(const nlohmann::json& j) {
   return step;
 }
 
+nlohmann::json trials_json(const std::vector<StepTrial>& trials) {
+  nlohmann::json rows = nlohmann::json::array();
+  for (const auto& trial : trials)
+    rows.push_back({{"setting", step_json(trial.setting)},
+                    {"worst_ps", trial.worst_s * 1e12},
+                    {"worst_at", trial.worst_at},
+                    {"iterations", trial.iterations}});
+  return rows;
+}
+
+std::vector<StepTrial> trials_from(const nlohmann::json& rows) {
+  std::vector<StepTrial> trials;
+  for (const auto& trial : rows)
+    trials.push_back({step_from(trial.at("setting")), trial.at("worst_ps").get<double>() * 1e-12, trial.at("worst_at"),
+                      trial.at("iterations")});
+  return trials;
+}
+
+
 }  // namespace
 
 nlohmann::json to_json(const CellResult& r) {
@@ -1061,12 +1377,7 @@ nlohmann::json to_json(const CellResult& r) {
   j["iterations"] = r.iterations;
   j["time_step"] = step_json(r.time_step);
   j["time_step_points"] = r.time_step_points;
-  j["time_step_trials"] = nlohmann::json::array();
-  for (const auto& trial : r.time_step_trials)
-    j["time_step_trials"].push_back({{"setting", step_json(trial.setting)},
-                                     {"worst_ps", trial.worst_s * 1e12},
-                                     {"worst_at", trial.worst_at},
-                                     {"iterations", trial.iterations}});
+  j["time_step_trials"] = trials_json(r.time_step_trials);
   j["settle_loads_f"] = r.settle_loads_f;
   j["settle_transitions_s"] = r.settle_transitions_s;
   for (const auto& [pin, cap] : r.capacitance) j["capacitance_f"][pin] = {{"rise", cap.rise_f}, {"fall", cap.fall_f}};
@@ -1132,9 +1443,7 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.iterations = j.at("iterations");
     r.time_step = step_from(j.at("time_step"));
     r.time_step_points = j.at("time_step_points").get<std::vector<std::pair<double, double>>>();
-    for (const auto& trial : j.at("time_step_trials"))
-      r.time_step_trials.push_back({step_from(trial.at("setting")), trial.at("worst_ps").get<double>() * 1e-12,
-                                    trial.at("worst_at"), trial.at("iterations")});
+    r.time_step_trials = trials_from(j.at("time_step_trials"));
     r.settle_loads_f = j.at("settle_loads_f").get<std::vector<double>>();
     r.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();
     for (const auto& [pin, cap] : j.at("capacitance_f").items())
@@ -1202,6 +1511,85 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
   return r;
 }
 
+
+nlohmann::json to_json(const CellSetup& setup) {
+  return {{"phase", "setup"},
+          {"cell", setup.cell},
+          {"corner", setup.corner},
+          {"arcs", setup.arcs},
+          {"slews_s", setup.slews_s},
+          {"loads_f", setup.loads_f},
+          {"settle_loads_f", setup.settle_loads_f},
+          {"settle_transitions_s", setup.settle_transitions_s},
+          {"time_step", step_json(setup.time_step)},
+          {"time_step_points", setup.time_step_points},
+          {"time_step_trials", trials_json(setup.time_step_trials)},
+          {"worst_between_points_pct", setup.worst_between_points_pct},
+          {"worst_between_points_ps", setup.worst_between_points_ps},
+          {"worst_between_points_of_bound", setup.worst_between_points_of_bound},
+          {"worst_between_points_at", setup.worst_between_points_at},
+          {"transients", setup.transients},
+          {"iterations", setup.iterations},
+          {"runs", setup.runs}};
+}
+
+CellSetup cell_setup_from_json(const nlohmann::json& j) {
+  CellSetup setup;
+  try {
+    if (j.at("phase") != "setup") throw std::runtime_error("not a setup file");
+    setup.cell = j.at("cell");
+    setup.corner = j.at("corner");
+    setup.arcs = j.at("arcs").get<std::vector<std::string>>();
+    setup.slews_s = j.at("slews_s").get<std::vector<double>>();
+    setup.loads_f = j.at("loads_f").get<std::vector<double>>();
+    setup.settle_loads_f = j.at("settle_loads_f").get<std::vector<double>>();
+    setup.settle_transitions_s = j.at("settle_transitions_s").get<std::vector<double>>();
+    setup.time_step = step_from(j.at("time_step"));
+    setup.time_step_points = j.at("time_step_points").get<std::vector<std::pair<double, double>>>();
+    setup.time_step_trials = trials_from(j.at("time_step_trials"));
+    setup.worst_between_points_pct = j.at("worst_between_points_pct");
+    setup.worst_between_points_ps = j.at("worst_between_points_ps");
+    setup.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
+    setup.worst_between_points_at = j.at("worst_between_points_at");
+    setup.transients = j.at("transients");
+    setup.iterations = j.at("iterations");
+    setup.runs = j.at("runs");
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(std::string("setup does not parse: ") + error.what());
+  }
+  if (setup.slews_s.size() < 2 || setup.loads_f.size() < 2 || !setup.runs.is_array())
+    throw std::runtime_error("setup of " + setup.cell + " has an axis of fewer than two points or no runs");
+  return setup;
+}
+
+nlohmann::json to_json(const CellSweep& sweep) {
+  return {{"phase", "sweep"},
+          {"cell", sweep.cell},
+          {"corner", sweep.corner},
+          {"related", sweep.related},
+          {"transients", sweep.transients},
+          {"iterations", sweep.iterations},
+          {"runs", sweep.runs}};
+}
+
+CellSweep cell_sweep_from_json(const nlohmann::json& j) {
+  CellSweep sweep;
+  try {
+    if (j.at("phase") != "sweep") throw std::runtime_error("not a sweep file");
+    sweep.cell = j.at("cell");
+    sweep.corner = j.at("corner");
+    sweep.related = j.at("related").get<std::vector<std::string>>();
+    sweep.transients = j.at("transients");
+    sweep.iterations = j.at("iterations");
+    sweep.runs = j.at("runs");
+  } catch (const nlohmann::json::exception& error) {
+    throw std::runtime_error(std::string("sweep does not parse: ") + error.what());
+  }
+  if (sweep.related.empty() || !sweep.runs.is_array())
+    throw std::runtime_error("sweep of " + sweep.cell + " names no input or has no runs");
+  return sweep;
+}
+
 CellResult read_cell_result(const std::string& path) {
   nlohmann::json json;
   try {
@@ -1210,6 +1598,11 @@ CellResult read_cell_result(const std::string& path) {
     throw std::runtime_error(path + " is not JSON: " + error.what());
   }
   try {
+    // a committed model carries the model under its statement and digest
+    if (json.is_object() && json.contains("generated")) {
+      if (!json.contains("model")) throw std::runtime_error("a committed model without its model");
+      return cell_result_from_json(json["model"]);
+    }
     return cell_result_from_json(json);
   } catch (const std::runtime_error& error) {
     throw std::runtime_error(path + ": " + error.what());

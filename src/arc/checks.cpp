@@ -373,32 +373,6 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
   return rows;
 }
 
-StepVerdict judge_step(const PointResult& coarse, const PointResult& fine, double bound_s) {
-  ArcValues first = values_of(coarse), second = values_of(fine);
-  StepVerdict verdict{0.0, quantity_names[0], true};
-  for (int q = 0; q < quantity_count; ++q) {
-    if (!std::isfinite(first[q]) || !std::isfinite(second[q]))
-      throw std::runtime_error(std::string("step check: non-finite ") + quantity_names[q]);
-    double difference = std::fabs(first[q] - second[q]);
-    if (difference > verdict.largest_s) verdict = {difference, quantity_names[q], true};
-  }
-  verdict.pass = verdict.largest_s <= bound_s;
-  return verdict;
-}
-
-StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector<PointResult>& fine, double bound_s) {
-  if (coarse.empty() || coarse.size() != fine.size())
-    throw std::runtime_error("step check: " + std::to_string(coarse.size()) + " points against " +
-                             std::to_string(fine.size()));
-  StepVerdict worst = judge_step(coarse[0], fine[0], bound_s);
-  for (std::size_t p = 1; p < coarse.size(); ++p) {
-    StepVerdict verdict = judge_step(coarse[p], fine[p], bound_s);
-    verdict.point = p;
-    if (verdict.largest_s > worst.largest_s) worst = verdict;
-  }
-  return worst;
-}
-
 std::string comparison_csv_header() {
   return "cell,related,output,quantity,slew_ps,load_ff,label,fresh_model_ps,fresh_ngspice_ps,aged_model_ps,"
          "aged_ngspice_ps,value_error_ps,value_bound_ps,shift_model_ps,shift_ngspice_ps,shift_error_ps,shift_bound_ps,"

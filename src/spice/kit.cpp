@@ -1,9 +1,13 @@
 // Kit configuration reader
 #include "jiwear/kit.hpp"
 
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <regex>
+#include <sstream>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -45,6 +49,41 @@ toml::table parse_file(const std::string& path) {
   } catch (const toml::parse_error& error) {
     throw std::runtime_error(path + ": " + std::string(error.description()));
   }
+}
+
+void check_slew_axis(const SlewAxis& axis, const std::string& where) {
+  if (!std::isfinite(axis.first_s) || !std::isfinite(axis.last_s) || axis.first_s <= 0.0 || axis.first_s >= axis.last_s) {
+    std::ostringstream text;
+    text << where << ": [slew_axis] first_s " << axis.first_s << " s and last_s " << axis.last_s
+         << " s must be finite with 0 < first_s < last_s";
+    throw std::runtime_error(text.str());
+  }
+}
+
+std::optional<SlewAxis> read_slew_axis(const toml::table& table, const std::string& where) {
+  const toml::node* node = table.get("slew_axis");
+  if (!node) return std::nullopt;
+  const toml::table* entry = node->as_table();
+  if (!entry) throw std::runtime_error(where + ": [slew_axis] is not a table");
+  for (const auto& [key, value] : *entry)
+    if (key.str() != "first_s" && key.str() != "last_s")
+      throw std::runtime_error(where + ": [slew_axis] has an unknown key '" + std::string(key.str()) + "'");
+  std::string place = where + " [slew_axis]";
+  SlewAxis axis{need_number((*entry)["first_s"], "first_s", place), need_number((*entry)["last_s"], "last_s", place)};
+  check_slew_axis(axis, where);
+  return axis;
+}
+
+// Shortest decimal that reads back as the same double, always with a point or an exponent so that TOML sees a float.
+std::string exact_number(double value) {
+  char text[64];
+  for (int digits = 1; digits <= 17; ++digits) {
+    std::snprintf(text, sizeof text, "%.*g", digits, value);
+    if (std::strtod(text, nullptr) == value) break;
+  }
+  std::string out = text;
+  if (out.find_first_of(".e") == std::string::npos) out += ".0";
+  return out;
 }
 
 }  // namespace
@@ -133,6 +172,8 @@ Kit read_kit(const std::string& path, const std::string& root) {
                          need_strings(entry, "outputs", path)});
   }
 
+  kit.slew_axis = read_slew_axis(table, path);
+
   // corners from the locked limits
   std::string limits_file = (std::filesystem::path(root) / kit.limits_path).string();
   toml::table limits = parse_file(limits_file);
@@ -155,6 +196,103 @@ Kit read_kit(const std::string& path, const std::string& root) {
     kit.corners.push_back(corner);
   }
   return kit;
+}
+
+void write_slew_axis(const std::string& kit_path, const SlewAxis& axis, const std::string& note) {
+  check_slew_axis(axis, kit_path);
+  const std::string marker = "# Written by make characterise (jiwear slew-axis)";
+
+  // current text and its settings
+  std::string text;
+  {
+    std::ifstream in(kit_path, std::ios::binary);
+    if (!in) throw std::runtime_error("cannot read kit file " + kit_path);
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    text = buffer.str();
+  }
+  toml::table before;
+  try {
+    before = toml::parse(text, kit_path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(kit_path + ": " + std::string(error.description()));
+  }
+
+  // new block
+  std::string block = marker + "\n";
+  std::istringstream note_lines(note);
+  for (std::string line; std::getline(note_lines, line);) block += line.empty() ? "#\n" : "# " + line + "\n";
+  block += "[slew_axis]\nfirst_s = " + exact_number(axis.first_s) + "\nlast_s = " + exact_number(axis.last_s) + "\n";
+
+  // lines with their ends
+  std::vector<std::string> lines;
+  for (std::size_t at = 0; at < text.size();) {
+    std::size_t end = text.find('\n', at);
+    end = end == std::string::npos ? text.size() : end + 1;
+    lines.push_back(text.substr(at, end - at));
+    at = end;
+  }
+  static const std::regex header_line(R"([ \t]*\[[ \t]*slew_axis[ \t]*\][ \t]*(#.*)?\r?\n?)");
+  static const std::regex any_header(R"([ \t]*\[.*\r?\n?)");
+  static const std::regex quiet_line(R"([ \t]*(#.*)?\r?\n?)");
+  std::vector<std::size_t> headers;
+  for (std::size_t i = 0; i < lines.size(); ++i)
+    if (std::regex_match(lines[i], header_line)) headers.push_back(i);
+  if (headers.size() > 1) throw std::runtime_error(kit_path + ": more than one [slew_axis] header");
+
+  std::string rewritten;
+  if (headers.empty()) {
+    // append after a blank line
+    if (before.contains("slew_axis"))
+      throw std::runtime_error(kit_path + ": slew_axis is set without a [slew_axis] header, so it cannot be replaced");
+    rewritten = text;
+    if (!rewritten.empty() && rewritten.back() != '\n') rewritten += "\n";
+    if (!rewritten.empty()) rewritten += "\n";
+    rewritten += block;
+  } else {
+    // Replace from the marker comment through the last key line, and keep the comments and blank lines that follow,
+    // because they belong to the next table.
+    std::size_t first = headers.front();
+    std::size_t last = first;
+    for (std::size_t i = first + 1; i < lines.size() && !std::regex_match(lines[i], any_header); ++i)
+      if (!std::regex_match(lines[i], quiet_line)) last = i;
+    for (std::size_t i = first; i > 0 && lines[i - 1].rfind("#", 0) == 0; --i)
+      if (lines[i - 1].rfind(marker, 0) == 0) {
+        first = i - 1;
+        break;
+      }
+    for (std::size_t i = 0; i < first; ++i) rewritten += lines[i];
+    rewritten += block;
+    for (std::size_t i = last + 1; i < lines.size(); ++i) rewritten += lines[i];
+  }
+
+  // Parse the new text before writing it, so that a block that reads back differently or a change to any other
+  // setting is refused.
+  toml::table after;
+  try {
+    after = toml::parse(rewritten, kit_path);
+  } catch (const toml::parse_error& error) {
+    throw std::runtime_error(kit_path + ": the rewritten [slew_axis] does not parse: " + std::string(error.description()));
+  }
+  std::optional<SlewAxis> reread = read_slew_axis(after, kit_path);
+  if (!reread || reread->first_s != axis.first_s || reread->last_s != axis.last_s)
+    throw std::runtime_error(kit_path + ": the rewritten [slew_axis] does not read back as written");
+  before.erase("slew_axis");
+  after.erase("slew_axis");
+  if (before != after)
+    throw std::runtime_error(kit_path + ": rewriting [slew_axis] would change other settings, so the file is kept");
+
+  // replace the file through a temporary
+  std::string temporary = kit_path + ".slew_axis.tmp";
+  {
+    std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+    out << rewritten;
+    out.close();
+    if (!out) throw std::runtime_error("cannot write " + temporary);
+  }
+  std::error_code error;
+  std::filesystem::rename(temporary, kit_path, error);
+  if (error) throw std::runtime_error("cannot replace " + kit_path + ": " + error.message());
 }
 
 const CornerConfig& Kit::corner(const std::string& wanted) const {

@@ -42,9 +42,9 @@ std::string environment_prefix(const Job& job) {
   return out;
 }
 
-// Lines of an ngspice log that mean the run can't be trusted. A warning counts, because ngspice drops a line
-// that it can't read with only a warning and simulates the rest.
-std::string first_error(const std::string& log) {
+}  // namespace
+
+std::string first_log_error(const std::string& log) {
   std::istringstream lines(log);
   std::string line;
   static const std::regex bad(
@@ -62,6 +62,11 @@ std::string first_error(const std::string& log) {
       continue;
     }
     if (stop_met && line == "doAnalyses: pause requested") continue;
+
+    // With SG13G2's PSP models, loaded through OSDI, a run that its stop condition ends sometimes reports the
+    // iteration limit in place of the pause. The condition was met on an accepted time point, which is the last one
+    // written, and measure_edge still refuses an output that has not settled.
+    if (stop_met && line == "doAnalyses: Too many iterations without convergence") continue;
     if (stop_met && line == "tran simulation interrupted") {
       stop_met = false;
       continue;
@@ -70,7 +75,6 @@ std::string first_error(const std::string& log) {
   }
   return "";
 }
-}  // namespace
 
 std::string read_text(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
@@ -157,7 +161,7 @@ void run_jobs(const std::vector<Job>& jobs, int workers, const std::string& spic
           throw std::runtime_error("ngspice " + how + ": " + where);
         }
         std::string text = read_text(log.string());
-        std::string bad = first_error(text);
+        std::string bad = first_log_error(text);
         if (!bad.empty()) throw std::runtime_error("ngspice reported '" + bad + "': " + where);
         for (const auto& output : job.outputs)
           if (!fs::exists(fs::path(job.folder) / output))

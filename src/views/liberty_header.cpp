@@ -18,6 +18,7 @@ struct Token {
   enum Kind { word, string, symbol, end } kind;
   std::string text;
   int line;
+  std::size_t offset = 0;  // of the first character in the text
 };
 
 struct Simple {
@@ -35,6 +36,7 @@ struct Group {
   std::string name;
   std::vector<Token> args;
   int line = 0;
+  std::size_t first_cell = std::string::npos;  // offset of the first cell group of the library
   std::vector<Simple> simples;
   std::vector<Complex> complexes;
   std::vector<Group> groups;
@@ -71,10 +73,11 @@ class Lexer {
  private:
   Token scan() {
     skip_space();
-    if (at_ >= text_.size()) return {Token::end, "", line_};
+    if (at_ >= text_.size()) return {Token::end, "", line_, at_};
 
     char c = text_[at_];
     int line = line_;
+    std::size_t start = at_;
     if (c == '"') {
       std::string value;
       for (++at_;; ++at_) {
@@ -89,20 +92,19 @@ class Lexer {
         value += text_[at_];
       }
       ++at_;
-      return {Token::string, value, line};
+      return {Token::string, value, line, start};
     }
     if (std::string("(){}:;,").find(c) != std::string::npos) {
       ++at_;
-      return {Token::symbol, std::string(1, c), line};
+      return {Token::symbol, std::string(1, c), line, start};
     }
 
-    std::size_t start = at_;
     while (at_ < text_.size() && !std::isspace(static_cast<unsigned char>(text_[at_])) &&
            std::string("(){}:;,\"").find(text_[at_]) == std::string::npos &&
            text_.compare(at_, 2, "/*") != 0) {
       ++at_;
     }
-    return {Token::word, text_.substr(start, at_ - start), line};
+    return {Token::word, text_.substr(start, at_ - start), line, start};
   }
 
   // Skip blanks, comments and backslash line continuations
@@ -189,7 +191,10 @@ void parse_body(Lexer& lexer, Group& group, int depth) {
 
     std::vector<Token> args = arguments(lexer);
     if (lexer.peek().kind == Token::symbol && lexer.peek().text == "{") {
-      if (depth == 1 && name.text == "cell") return;
+      if (depth == 1 && name.text == "cell") {
+        group.first_cell = name.offset;
+        return;
+      }
       lexer.take();
       Group child;
       child.name = name.text;
@@ -319,9 +324,7 @@ std::vector<double> driver_slews(const Group& library, const Reader& reader) {
   return slews;
 }
 
-LibertyHeader parse_named(const std::string& text, const std::string& source) {
-  Lexer lexer(text, source);
-
+Group parse_library(Lexer& lexer) {
   // Open the library group
   Token keyword = lexer.take();
   if (keyword.kind != Token::word || keyword.text != "library") {
@@ -336,6 +339,12 @@ LibertyHeader parse_named(const std::string& text, const std::string& source) {
   if (brace.kind != Token::symbol || brace.text != "{") lexer.fail(brace.line, "expected '{' to open the library group");
   if (library.args.size() != 1) lexer.fail(keyword.line, "library group needs exactly one name");
   parse_body(lexer, library, 1);
+  return library;
+}
+
+LibertyHeader parse_named(const std::string& text, const std::string& source) {
+  Lexer lexer(text, source);
+  Group library = parse_library(lexer);
 
   Reader reader(library, source);
   LibertyHeader header;
@@ -390,16 +399,25 @@ LibertyHeader parse_named(const std::string& text, const std::string& source) {
   return header;
 }
 
-}  // namespace
-
-LibertyHeader parse_liberty_header(const std::string& text) { return parse_named(text, "Liberty text"); }
-
-LibertyHeader read_liberty_header(const std::string& path) {
+std::string read_liberty_text(const std::string& path) {
   std::ifstream file(path);
   if (!file) throw std::runtime_error("cannot open Liberty file " + path);
   std::ostringstream text;
   text << file.rdbuf();
-  return parse_named(text.str(), path);
+  return text.str();
+}
+
+}  // namespace
+
+LibertyHeader parse_liberty_header(const std::string& text) { return parse_named(text, "Liberty text"); }
+
+LibertyHeader read_liberty_header(const std::string& path) { return parse_named(read_liberty_text(path), path); }
+
+std::string liberty_header_text(const std::string& path) {
+  std::string text = read_liberty_text(path);
+  Lexer lexer(text, path);
+  Group library = parse_library(lexer);
+  return text.substr(0, library.first_cell);
 }
 
 }  // namespace jiwear

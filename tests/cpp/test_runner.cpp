@@ -28,6 +28,26 @@ using jiwear::spice::transient_count;
 
 using jiwear::testing::failure_of;
 
+TEST(LogCheck, IterationLimitRightAfterAStopConditionPasses) {
+  // as SG13G2's PSP models log a run that its stop condition ends
+  std::string log = "5 : condition met: stop  when v(a1) >= 1.2 when v(x) > 1.194 when v(x) < 1.206\n"
+                    "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+                    "binary raw file \"run4.raw\"\n";
+  EXPECT_EQ(jiwear::spice::first_log_error(log), "");
+}
+
+TEST(LogCheck, IterationLimitWithoutAStopConditionFails) {
+  std::string alone = "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n";
+  std::cout << "  " << jiwear::spice::first_log_error(alone) << std::endl;
+  EXPECT_EQ(jiwear::spice::first_log_error(alone), "doAnalyses: Too many iterations without convergence");
+
+  // a later run of the same deck that fails on its own
+  std::string later = "1 : condition met: stop  when v(a) >= 1.8\ndoAnalyses: pause requested\n"
+                      "tran simulation interrupted\ndoAnalyses: Too many iterations without convergence\n";
+  EXPECT_EQ(jiwear::spice::first_log_error(later), "doAnalyses: Too many iterations without convergence");
+  EXPECT_EQ(jiwear::spice::first_log_error("Warning: model not found\n"), "Warning: model not found");
+}
+
 TEST(FillTemplate, ReplacesEveryKey) {
   std::string text = fill_template("R{{name}} {{a}} {{b}} 1k\n* {{name}} again\n",
                                    {{"name", "1"}, {"a", "in"}, {"b", "out"}});

@@ -1,0 +1,3 @@
+* Typical parameters
+.param vth_shift = 0
+.include ../devices.spice

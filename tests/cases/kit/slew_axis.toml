@@ -1,0 +1,34 @@
+# Test kit: slew axis written by the characteriser, between the processes and the cells
+name = "sky130hd"
+library = "sky130_fd_sc_hd"
+limits = "tests/cases/kit/full_duty.limits.toml"
+length_unit = "micrometre"
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+spiceinit = "$PDK_ROOT/sky130A/libs.tech/combined/spinit"
+lef = "${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+extracted = "build/extracted/{cell}.spice"
+power = ["VPWR", "VPB"]
+ground = ["VGND", "VNB"]
+
+[[flavour]]
+model = "sky130_fd_pr__nfet_01v8"
+type = "nmos"
+
+[[flavour]]
+model = "sky130_fd_pr__pfet_01v8_hvt"
+type = "pmos"
+
+[process.tt]
+section = "tt"
+header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+# Written by make characterise (jiwear slew-axis)
+# set by sky130_fd_sc_hd__nand3_2 A to Y, B=1 C=1 fall, 14.2535 ps at an input slew of 14.1778 ps in round 5 from 1 ps
+[slew_axis]
+first_s = 1.42e-11
+last_s = 1.5e-09
+
+[[cell]]
+name = "sky130_fd_sc_hd__nand3_2"
+inputs = ["A", "B", "C"]
+outputs = ["Y"]

@@ -1,0 +1,171 @@
+// Phase files of a characterisation and the job list
+#include <gtest/gtest.h>
+
+#include "support.hpp"
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <limits>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "jiwear/characterise.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+using jiwear::CellSetup;
+using jiwear::CellSweep;
+using jiwear::testing::expect_contains;
+using jiwear::testing::failure_of;
+
+const std::string kRoot = JIWEAR_SOURCE_DIR;
+
+std::pair<int, std::string> run(const std::string& arguments) {
+  return jiwear::testing::run_command("cd '" + kRoot + "' && '" + JIWEAR_BINARY + "' " + arguments);
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  for (std::string line; std::getline(stream, line);) lines.push_back(line);
+  return lines;
+}
+
+CellSetup small_setup() {
+  CellSetup setup;
+  setup.cell = "sky130_fd_sc_hd__o21ai_1";
+  setup.corner = "tt";
+  setup.arcs = {"A1->Y A2=0 B1=1"};
+  setup.slews_s = {1.0 / 3.0 * 1e-11, 1.5e-9};
+  setup.loads_f = {0.5e-15, 0.1 / 7.0 * 1e-12};
+  setup.settle_loads_f = {0.5e-15, 1e-15};
+  setup.settle_transitions_s = {2e-11, 3e-11};
+  setup.time_step_points = {{setup.slews_s[0], setup.loads_f[0]}};
+  setup.time_step_trials = {{jiwear::TimeStep{}, 0.07e-12, "A1 cell_rise at 12.4 ps, 0.5 fF", 1234}};
+  setup.worst_between_points_of_bound = 0.5;
+  setup.transients = 10;
+  setup.iterations = 1234;
+  setup.runs = nlohmann::json::array(
+      {{0, setup.slews_s[0], setup.loads_f[0], 0, 1.0 / 3.0 * 1e-11, 2e-11, nullptr, nullptr, 1e-15, nullptr}});
+  return setup;
+}
+
+// setup and sweep files
+
+TEST(PhaseFiles, SetupRoundTripsExactly) {
+  CellSetup setup = small_setup();
+  std::string text = jiwear::to_json(setup).dump();
+  CellSetup back = jiwear::cell_setup_from_json(nlohmann::json::parse(text));
+  std::cout << "  " << text.substr(0, 120) << "..." << std::endl;
+  EXPECT_EQ(back.slews_s, setup.slews_s);
+  EXPECT_EQ(back.loads_f, setup.loads_f);
+  EXPECT_EQ(back.runs, setup.runs);
+  EXPECT_TRUE(back.runs[0][6].is_null());
+  EXPECT_EQ(back.time_step_trials.size(), 1u);
+  EXPECT_EQ(jiwear::to_json(back).dump(), text);
+}
+
+TEST(PhaseFiles, GarbledSetupFails) {
+  nlohmann::json good = jiwear::to_json(small_setup());
+  auto broken = [&](const std::function<void(nlohmann::json&)>& change) {
+    nlohmann::json copy = good;
+    change(copy);
+    return failure_of([&] { jiwear::cell_setup_from_json(copy); });
+  };
+  expect_contains(broken([](nlohmann::json& j) { j["phase"] = "sweep"; }), "not a setup file");
+  expect_contains(broken([](nlohmann::json& j) { j.erase("loads_f"); }), "setup does not parse");
+  expect_contains(broken([](nlohmann::json& j) { j["slews_s"] = {1e-11}; }), "fewer than two points");
+  expect_contains(broken([](nlohmann::json& j) { j["runs"] = "none"; }), "no runs");
+  expect_contains(broken([](nlohmann::json& j) { j["time_step"]["max_step_s"] = -1; }), "is not a setting");
+}
+
+TEST(PhaseFiles, SweepRoundTripsAndGarbledSweepFails) {
+  CellSweep sweep{"sky130_fd_sc_hd__o21ai_1", "tt", {"A1"}, 5, 600, nlohmann::json::array()};
+  CellSweep back = jiwear::cell_sweep_from_json(jiwear::to_json(sweep));
+  EXPECT_EQ(back.related, sweep.related);
+  EXPECT_EQ(back.iterations, 600);
+
+  nlohmann::json no_pin = jiwear::to_json(sweep);
+  no_pin["related"] = nlohmann::json::array();
+  expect_contains(failure_of([&] { jiwear::cell_sweep_from_json(no_pin); }), "names no input");
+  nlohmann::json setup = jiwear::to_json(small_setup());
+  expect_contains(failure_of([&] { jiwear::cell_sweep_from_json(setup); }), "not a sweep file");
+}
+
+// job list
+
+TEST(JobList, PrintsThreePhasesInOrder) {
+  auto [status, text] = run("jobs --kit kits/sky130hd.toml --corner tt --jiwear build/cmake/jiwear");
+  std::cout << text;
+  ASSERT_EQ(status, 0) << text;
+  std::vector<std::string> lines = lines_of(text);
+
+  // two cells of three inputs: two setups, six sweeps, two assemblies and three phase headers
+  ASSERT_EQ(lines.size(), 13u);
+  EXPECT_EQ(lines[0].rfind("# phase setup", 0), 0u);
+  EXPECT_EQ(lines[3].rfind("# phase sweep", 0), 0u);
+  EXPECT_EQ(lines[10].rfind("# phase assemble", 0), 0u);
+  expect_contains(lines[4], "--cell sky130_fd_sc_hd__nand3_2 --phase sweep --related A ");
+  expect_contains(lines[11], "--phase assemble");
+  for (std::size_t k : {1u, 2u, 4u, 9u, 11u, 12u}) EXPECT_EQ(lines[k].rfind("build/cmake/jiwear characterise ", 0), 0u);
+}
+
+TEST(JobList, OnePhaseHasNoHeaders) {
+  auto [status, text] = run("jobs --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 --phase sweep "
+                            "--workers 2");
+  std::cout << text;
+  ASSERT_EQ(status, 0) << text;
+  std::vector<std::string> lines = lines_of(text);
+  ASSERT_EQ(lines.size(), 3u);
+  for (const auto& line : lines) {
+    expect_contains(line, "--phase sweep --related ");
+    expect_contains(line, "--workers 2");
+  }
+}
+
+TEST(JobList, RefusesWhatALineCannotCarry) {
+  auto [aged, aged_text] = run("jobs --kit kits/sky130hd.toml --corner tt_aged");
+  EXPECT_EQ(aged, 2);
+  expect_contains(aged_text, "aged");
+  auto [phase, phase_text] = run("jobs --kit kits/sky130hd.toml --corner tt --phase fit");
+  EXPECT_EQ(phase, 2);
+  expect_contains(phase_text, "--phase must be");
+  auto [space, space_text] = run("jobs --kit kits/sky130hd.toml --corner tt --work 'build/my work'");
+  std::cout << "  " << space_text.substr(0, space_text.find('\n')) << std::endl;
+  EXPECT_EQ(space, 2);
+  expect_contains(space_text, "'build/my work'");
+}
+
+TEST(JobList, AssemblyWithoutASweepFileNamesIt) {
+  fs::path work = fs::temp_directory_path() / "jiwear_phases_missing_sweep";
+  fs::remove_all(work);
+  fs::create_directories(work / "tt" / "sky130_fd_sc_hd__o21ai_1");
+  std::ofstream(work / "tt" / "sky130_fd_sc_hd__o21ai_1" / "setup.json") << jiwear::to_json(small_setup()).dump();
+  auto [status, text] = run("characterise --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 "
+                            "--phase assemble --work " + work.string() + " --out " + (work / "out").string());
+  std::cout << text;
+  EXPECT_EQ(status, 1);
+  expect_contains(text, "sweep_A1.json does not exist");
+  EXPECT_FALSE(fs::exists(work / "out"));
+  fs::remove_all(work);
+}
+
+TEST(JobList, SweepWithoutItsSetupFails) {
+  fs::path work = fs::temp_directory_path() / "jiwear_phases_missing_setup";
+  fs::remove_all(work);
+  auto [status, text] = run("characterise --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 "
+                            "--phase sweep --related A1 --work " + work.string());
+  std::cout << text;
+  EXPECT_EQ(status, 1);
+  expect_contains(text, "setup.json does not exist");
+  auto [related, related_text] = run("characterise --kit kits/sky130hd.toml --corner tt --phase setup --related A1");
+  EXPECT_EQ(related, 2);
+  expect_contains(related_text, "--related belongs to --phase sweep");
+}
+
+}  // namespace

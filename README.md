@@ -12,10 +12,10 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 
 | command | what it does |
 |---|---|
-| `make libs` | extracts the configured cells, fits the device flavours, writes the signoff netlists, builds the arc models at the fresh corners and writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` for every corner |
+| `make libs` | extracts the configured cells, fits the device flavours, writes the signoff netlists, refits the fixed list of cells through the job list, checks every committed arc model against its inputs, writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` for every corner and checks the slew axis |
 | `make test` | runs the GoogleTest and pytest suites |
 
-`make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these, prints the wall and processor time of each stage, and prints `signoff/pending` however the run ends.
+`make characterise` refits every cell of every kit into the committed arc models in `char/<kit>/<corner>/`, after a new search of each kit's slew axis, and then does what `make libs` does after its refit. Run it for a release, a new cell, or any change of method, kit or model files, because `make libs` fails on a committed model whose inputs have changed. `make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these except `make characterise`, prints the wall and processor time of each stage, and prints `signoff/pending` however the run ends.
 
 ## Checks
 
@@ -67,7 +67,10 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 
 | command | use |
 |---|---|
-| `jiwear characterise --kit kits/sky130hd.toml --corner tt [--cell NAME] [--workers N]` | runs the arc decks at a fresh corner and writes the arc model, `build/char/<corner>/<cell>.json` |
+| `jiwear characterise --kit kits/sky130hd.toml --corner tt [--cell NAME] [--workers N] [--out DIR]` | runs the arc decks at a fresh corner and writes the arc model with its input digest, `DIR/<corner>/<cell>.json` |
+| `jiwear jobs --kit kits/sky130hd.toml --corner tt [--cell NAME] [--phase setup\|sweep\|assemble]` | prints the same characterisation as a job list in three phases, one command a line (see Job list) |
+| `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
+| `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time |
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
@@ -96,7 +99,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
-The slew axis runs from the first slew of the kit header's driver waveform to its `default_max_transition`. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis. The worst remaining miss is printed and stored in the model, and the characterisation fails where it exceeds 5% or 2 ps, the bound of the unseen-point check.
+The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (12.45 ps for sky130 o21ai_1 B1 to Y falling, driven at 1 ps or at 12.45 ps), so two rounds suffice. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis. The worst remaining miss is printed and stored in the model, and the characterisation fails where it exceeds 5% or 2 ps, the bound of the unseen-point check.
 
 The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid.
 A quantity q of an arc then follows
@@ -109,6 +112,29 @@ Each transistor also carries a process threshold deviation of sigma 10 mV (secti
 
 Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point.
 
+## Committed models and the job list
+
+An arc model is a JSON file in `char/<kit>/<corner>/<cell>.json`. Its first line says that `make characterise` generated it, every number is stored to six significant digits, and it carries a SHA-256 digest of every input that made it:
+
+| input | files |
+|---|---|
+| code | the deck templates and the characterisation code, a fixed list in `src/arc/committed.cpp` that is closed under its includes |
+| kit, limits | the kit file with its slew axis, and the locked limits file with the corners |
+| models | the kit's model library, every file that the corner's section includes, the `spiceinit` and every file that it loads (the OSDI models of SG13G2) |
+| netlist | the extracted netlist of the cell |
+| header | the kit's Liberty file up to its first cell group, which is all that is read |
+| ngspice | the version line of `ngspice -v` |
+
+`jiwear models`, which `make libs` runs, recomputes the digest of every committed model and fails with the model and the input that differ, so a change of method, kit or model files must be followed by `make characterise` before it lands. `make libs` refits the fixed list of cells that the Makefile names (one cell a kit, `FIXED_CELLS`) through the job list and requires the refitted model to be byte-identical to the committed one, which `make characterise` made with the built-in runner. signoff still re-simulates every cell of every library, and the unseen-point and DF-and-time checks run on every cell and the Monte Carlo on its named arcs, whichever cells were refitted.
+
+`jiwear jobs` prints the characterisation of a corner as independent commands in three phases, each job with its own run folder under `build/work`. A setup job finds a cell's load axis, grid and time step and writes `setup.json`. A sweep job, one for each cell and related pin, reads that file, runs the screens and sensitivity runs and writes `sweep_<pin>.json`. An assemble job reads both and writes the model. Every job of a phase can run at once, so the list runs unchanged under GNU parallel or `xargs`:
+
+    for phase in setup sweep assemble; do
+      build/cmake/jiwear jobs --kit kits/sky130hd.toml --corner tt --phase $phase | xargs -d '\n' -P 2 -I {} sh -c '{}'
+    done
+
+Under Slurm, each phase is an array job that reads its line by `SLURM_ARRAY_TASK_ID`, and the next phase waits for it with `sbatch --dependency=afterok:<job id>`.
+
 ## Layout
 
 | folder | contents |
@@ -119,6 +145,7 @@ Pin capacitance is the charge into the pin over the swing of a full edge at the 
 | `kits/` | one TOML per kit |
 | `scripts/` | the Python references and the build scripts |
 | `signoff/` | signoff configurations, the locked limits and the pending list |
+| `char/` | committed arc models, generated by `make characterise` |
 | `lib/` | committed Liberty samples, generated by `jiwear liberty` |
 | `tests/` | GoogleTest (`cpp/`) and pytest (`python/`) suites, inputs written here (`cases/`) and files from elsewhere (`fixtures/`) |
 | `doc/` | the design review table |
