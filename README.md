@@ -43,21 +43,24 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 083ea78, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit a2aef18, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install and build | 8 min with the unit tests | 177 s | 307 s | |
-| unit tests | | 77 s | 93 s | |
-| characterisation and views: extraction, device fits, both cells, Liberty | 9 min (2 for extraction and device fits, 6 for the fixed list of cells, 1 for Liberty) | 420 s | 728 s | 15,162 (18,300) |
-| device fits report | | 4 s | 5 s | |
-| project checks | 10 min | 73 s | 102 s | 760 (920) |
+| install, build | 8 min with the unit tests | 220 s | 381 s | |
+| unit tests | | 77 s | 97 s | |
+| extraction and device fits | 2 min | 5 s | 7 s | |
+| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 174 s | 310 s | 5,496 (6,600) |
+| Liberty from committed models, axis check | 1 min | 3 s | 2 s | 44 (60) |
+| project checks on every cell | 10 min | 90 s | 125 s | 760 (920) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (49 s) | 12 min | 53 s | 92 s | |
+| signoff, planted faults included (54 s) | 12 min | 59 s | 103 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 807 s | | |
+| whole run | 60 min | 632 s | | |
 
-CI characterises both sky130 cells until the fixed list of cells and the committed models are built (`ci:committed-models`).
+The fixed-list stage runs the job list with `xargs -P 2`, and its model was byte-identical to the committed one that the built-in runner of `make characterise` wrote on 8 workers.
+
+For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 21 minutes on 2 cores. The fixed list gains one SG13G2 cell: the setup phase of sg13g2_nor2_1 ran 1,348 transients in 86 CPU-s on 4 workers (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`, build of commit a2aef18), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, add about 1,600 more, so the stage grows from 174 s to about 280 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 760 to about 2,500 transients and about 300 s. signoff re-simulates six times as many cells, about 2 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 5 minutes.
 
 ## Sign-off
 
