@@ -293,6 +293,8 @@ int jobs(const Arguments& args, const std::string& self) {
 std::vector<EdgeTransition> kit_transitions(const Kit& kit, double slew_s, const std::string& work,
                                             const CharacteriseOptions& options, const std::string& stage) {
   std::vector<EdgeTransition> rows;
+  std::size_t fresh = 0;
+  for (const auto& corner : kit.corners) fresh += corner.aged() ? 0 : 1;
   for (const auto& corner : kit.corners) {
     if (corner.aged()) continue;
     for (const auto& cell : kit.cells) {
@@ -300,7 +302,7 @@ std::vector<EdgeTransition> kit_transitions(const Kit& kit, double slew_s, const
       if (!fs::exists(netlist)) write_zero_shift_netlist(kit, cell.name, netlist);
       for (const auto& row : smallest_load_transitions(kit, corner, cell, netlist, kit.path(kit.extracted, cell.name),
                                                        slew_s, options, stage))
-        rows.push_back({cell.name + (kit.corners.size() > 2 ? " " + corner.name : ""), row.arc,
+        rows.push_back({cell.name + (fresh > 1 ? " " + corner.name : ""), row.arc,
                         row.rising ? "rise" : "fall", row.transition_s});
     }
   }

@@ -65,7 +65,9 @@ struct Kit {
 // Reads kits/<kit>.toml and the limits file it names. Paths may hold $PDK_ROOT.
 Kit read_kit(const std::string& path, const std::string& root = ".");
 
-std::string expand_environment(const std::string& text);
+// Expands $NAME and ${NAME}, from the first map where it holds the name, else from the process environment. An
+// unset variable is an error.
+std::string expand_environment(const std::string& text, const std::map<std::string, std::string>& first = {});
 
 // Rewrites the kit file with its [slew_axis] block replaced, or appended where it has none, and every other byte kept.
 // The note goes in a comment above the block.

@@ -245,27 +245,11 @@ class ModelWalk {
 
   // $NAME and ${NAME}, from the kit's environment first
   std::string expand(const std::string& text, const std::string& where) const {
-    std::string out;
-    for (std::size_t i = 0; i < text.size();) {
-      if (text[i] != '$') {
-        out += text[i++];
-        continue;
-      }
-      std::size_t start = i + 1;
-      bool braced = start < text.size() && text[start] == '{';
-      if (braced) ++start;
-      std::size_t end = start;
-      while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
-      std::string name = text.substr(start, end - start);
-      if (braced && (end >= text.size() || text[end] != '}'))
-        throw std::runtime_error(where + ": unclosed ${ in " + text);
-      auto found = environment_.find(name);
-      const char* value = found != environment_.end() ? found->second.c_str() : std::getenv(name.c_str());
-      if (name.empty() || !value) throw std::runtime_error(where + ": variable $" + name + " is not set");
-      out += value;
-      i = braced ? end + 1 : end;
+    try {
+      return expand_environment(text, environment_);
+    } catch (const std::runtime_error& error) {
+      throw std::runtime_error(where + ": " + error.what());
     }
-    return out;
   }
 
   const std::map<std::string, std::string>& environment_;

@@ -88,7 +88,7 @@ std::string exact_number(double value) {
 
 }  // namespace
 
-std::string expand_environment(const std::string& text) {
+std::string expand_environment(const std::string& text, const std::map<std::string, std::string>& first) {
   std::string out;
   for (std::size_t i = 0; i < text.size();) {
     if (text[i] != '$') {
@@ -101,7 +101,8 @@ std::string expand_environment(const std::string& text) {
     std::size_t end = start;
     while (end < text.size() && (std::isalnum(static_cast<unsigned char>(text[end])) || text[end] == '_')) ++end;
     std::string name = text.substr(start, end - start);
-    const char* value = std::getenv(name.c_str());
+    auto found = first.find(name);
+    const char* value = found != first.end() ? found->second.c_str() : std::getenv(name.c_str());
     if (braced && (end >= text.size() || text[end] != '}'))
       throw std::runtime_error("unclosed ${ in " + text);
     if (name.empty() || !value) throw std::runtime_error("environment variable not set: $" + name + " in " + text);

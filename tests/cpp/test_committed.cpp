@@ -190,7 +190,7 @@ TEST_F(CommittedModelFileErrors, UnsetVariableFails) {
     jiwear::model_files((folder / "models/corners.lib").string(), "typical", (folder / "models/spiceinit").string(), {});
   });
   std::cout << "  " << message << std::endl;
-  expect_contains(message, "$DEVICE is not set");
+  expect_contains(message, "environment variable not set: $DEVICE");
 }
 
 TEST_F(CommittedModelFileErrors, RelativeOsdiPathFails) {
