@@ -1,6 +1,6 @@
 # sky130hd accuracy report
 
-The arc models are the committed ones in `char/sky130hd/tt/`, written by `make characterise` with the build of commit a2aef18 on 8 workers, and `make checks` on 8 workers with the same build remade the CSV files and the histogram of this folder. The seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
+The arc models are the committed ones in `char/sky130hd/tt/`, written by `make characterise` with the build of commit a2aef18 on 8 workers, and `make checks` on 8 workers with the same build remade the CSV files and the histogram of this folder. `make characterise` with the build of commit 73a0730 on 6 workers, after a change to the code that expands environment variables, wrote the same tables again, so only the models' code digests changed. The seeds are the ones that the Makefile passes. The trap density D, the step coefficient s and the time constants of the BTI model come from a high-k 45 nm study and are not calibrated for sky130. The BTI model has no temperature term.
 
 ## Characterisation
 
