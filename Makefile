@@ -94,7 +94,7 @@ checks: build
 	$(PYTHON) scripts/chi_square_reference.py build/checks/chi_square_nand3_2_pullup.json
 	$(BUILD)/jiwear step-check --kit kits/sky130hd.toml --corner tt --workers $(WORKERS)
 	$(BUILD)/jiwear unseen --kit kits/sky130hd.toml --corner tt --points 6 --seed 20261219 \
-	  --csv reports/sky130hd/unseen_points.csv --workers $(WORKERS)
+	  --csv reports/sky130hd/unseen_points.csv --pending signoff/pending --workers $(WORKERS)
 	$(PYTHON) scripts/plot_errors.py reports/sky130hd/unseen_points.csv --out reports/sky130hd/errors.png --title sky130hd
 	for duty in 0 0.5 1; do $(PYTHON) scripts/reference_shifts.py table --kit kits/sky130hd.toml \
 	  --cell sky130_fd_sc_hd__nand3_2 --duty $$duty --time 1e8 --json build/checks/reference_nand3_2_$$duty.json \
@@ -102,14 +102,13 @@ checks: build
 	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
 	  --time 1e8 --reference 0=build/checks/reference_nand3_2_0.json --reference 0.5=build/checks/reference_nand3_2_0.5.json \
 	  --reference 1=build/checks/reference_nand3_2_1.json --csv reports/sky130hd/duty_time.csv --workers $(WORKERS)
-	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
-	  --samples 100 --seed 20261219 --duty 0.5 --time 1e8 --csv reports/sky130hd/monte_carlo_nand3_2.csv --workers $(WORKERS)
-	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 --arc A1:Y \
-	  --samples 100 --seed 20261219 --duty 0.5 --time 1e8 --csv reports/sky130hd/monte_carlo_o21ai_1.csv --workers $(WORKERS)
+	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --arc sky130_fd_sc_hd__nand3_2:A:Y \
+	  --arc sky130_fd_sc_hd__o21ai_1:A1:Y --samples 100 --seed 20261219 --duty 0.5 --time 1e8 \
+	  --csv reports/sky130hd/monte_carlo.csv --workers $(WORKERS)
 	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
 	  --related A --output Y --reference reports/sky130hd/duty_time.csv --duty 0.5 --time 1e8 \
-	  --monte-carlo reports/sky130hd/monte_carlo_nand3_2.csv
+	  --monte-carlo reports/sky130hd/monte_carlo.csv
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

@@ -29,6 +29,7 @@
 #include "jiwear/liberty_header.hpp"
 #include "jiwear/liberty_writer.hpp"
 #include "jiwear/netlist.hpp"
+#include "jiwear/omitted.hpp"
 #include "jiwear/shifted.hpp"
 #include "jiwear/slew_axis.hpp"
 #include "jiwear/spice.hpp"
@@ -48,17 +49,20 @@ const char* usage =
     "  jiwear slew-axis --kit KIT.toml [--write yes|no] [--start-ps 1] [--workers N] [--work DIR]\n"
     "  jiwear axis-check --kit KIT.toml [--workers N] [--work DIR]\n"
     "  jiwear models --kit KIT.toml --corner NAME [--cell NAME]... [--refit FILE.json]... [--out build/char]\n"
-    "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] --out FILE.lib\n"
+    "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] [--pending signoff/pending] --out FILE.lib\n"
     "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
     "  jiwear delay --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --edge rise|fall\n"
     "               --slew-ps PS --load-ff FF --duty DF --time SECONDS [--char build/char]\n"
     "  jiwear bench --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --queries N [--char build/char]\n"
     "  jiwear step-check --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--char build/char]\n"
     "  jiwear unseen --kit KIT.toml --corner NAME [--cell NAME]... --points N --seed SEED --csv FILE [--workers N]\n"
+    "                [--pending signoff/pending]\n"
     "  jiwear duty-time --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT... --time SECONDS\n"
     "                   --reference DF=TABLE.json... --csv FILE [--workers N]\n"
-    "  jiwear monte-carlo --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT --samples N --seed SEED\n"
-    "                     --duty DF --time SECONDS --csv FILE [--workers N]\n"
+    "  jiwear monte-carlo --kit KIT.toml --corner NAME --arc CELL:RELATED:OUTPUT... [--cell NAME] --samples N\n"
+    "                     --seed BASE --duty DF --time SECONDS --csv FILE [--workers N]\n"
+    "                     (each arc's seed comes from BASE and its name; --cell names the cell of an --arc\n"
+    "                     written RELATED:OUTPUT)\n"
     "  jiwear devices --kit KIT.toml --corner NAME --out FILE.json [--work DIR] [--workers N]\n"
     "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
     "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
@@ -454,7 +458,7 @@ int models(const Arguments& args) {
 }
 
 int liberty(const Arguments& args) {
-  args.allow({"kit", "corner", "char", "out"});
+  args.allow({"kit", "corner", "char", "out", "pending"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
   const CornerConfig& model_corner = corner.aged() ? fresh_twin(kit, corner) : corner;
@@ -464,6 +468,8 @@ int liberty(const Arguments& args) {
   content.kit = &kit;
   content.corner = &corner;
   content.header = read_liberty_header(kit.process(corner).header);
+  std::vector<OmittedArc> omitted;
+  if (args.values.count("pending")) omitted = read_omitted_arcs(args.need("pending"));
   for (const auto& cell : kit.cells) {
     std::string file = (fs::path(folder) / model_corner.name / (cell.name + ".json")).string();
     CellResult result = read_cell_result(file);
@@ -481,6 +487,9 @@ int liberty(const Arguments& args) {
                                            process_sigma_v * process_sigma_v);
     }
     set_liberty_tables(result, group_shifts(result, shifts), sigmas);
+    for (const auto& arc : leave_out_arcs(result, omitted, corner.name))
+      std::cout << "left out " << cell.name << " " << arc << " at " << corner.name << ", as signoff/pending lists it"
+                << std::endl;
     content.cells.push_back(result);
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
@@ -683,10 +692,11 @@ std::string bound_text(double percent, double ps) {
 // One verdict line a figure, with the place, the figure and its bound ahead of any number, so that a planted fault can
 // name the comparison that it pushes past its bound.
 int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title,
-                       const Bounds& bounds) {
+                       const Bounds& bounds, const std::vector<OmittedArc>& omitted = {},
+                       const std::vector<std::string>& aged_corners = {}) {
   std::ofstream file(csv);
   file << comparison_csv_header() << "\n";
-  int failures = 0;
+  int failures = 0, listed = 0;
   const Comparison* worst_value = nullptr;
   const Comparison* worst_shift = nullptr;
   std::cout << std::setprecision(4);
@@ -700,11 +710,14 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
               << " ps, worse error " << row.value_error_s * 1e12 << " ps of " << row.value_bound_s * 1e12 << " at "
               << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF\n";
     bool shift_ok = row.shift_error_s <= row.shift_bound_s;
-    std::cout << (row.judged_shift ? (shift_ok ? "PASS " : "FAIL ") : "NOT JUDGED ") << place << " shift "
+    bool listed_miss = listed_shift_miss(row, omitted, aged_corners);
+    std::cout << (row.judged_shift ? (shift_ok ? "PASS " : listed_miss ? "LISTED MISS " : "FAIL ") : "NOT JUDGED ")
+              << place << " shift "
               << bound_text(bounds.shift_pct, bounds.shift_ps) << ": model " << (row.aged_model_s - row.fresh_model_s) * 1e12
               << " ps against ngspice " << (row.aged_spice_s - row.fresh_spice_s) * 1e12 << " ps, error "
               << row.shift_error_s * 1e12 << " ps of " << row.shift_bound_s * 1e12 << "\n";
-    if (!row.pass) ++failures;
+    if (listed_miss) ++listed;
+    else if (!row.pass) ++failures;
     if (!worst_value || row.value_error_s / row.value_bound_s > worst_value->value_error_s / worst_value->value_bound_s)
       worst_value = &row;
     if (row.judged_shift &&
@@ -713,6 +726,9 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
   }
   if (!file) throw std::runtime_error("cannot write " + csv);
   if (!worst_value || !worst_shift) throw std::runtime_error(title + ": nothing was judged");
+  if (listed)
+    std::cout << title << ": aged-minus-fresh misses on arcs that signoff/pending leaves out of the aged libraries, "
+              << "listed and not counted: " << listed << "\n";
   std::cout << title << ": " << rows.size() << " comparisons, " << failures << " failed; worst value error "
             << worst_value->value_error_s * 1e12 << " ps of " << worst_value->value_bound_s * 1e12 << " ("
             << worst_value->related << "->" << worst_value->output << " " << worst_value->quantity
@@ -724,7 +740,7 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
 }
 
 int unseen(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "points", "seed", "csv", "workers", "char"});
+  args.allow({"kit", "corner", "cell", "points", "seed", "csv", "workers", "char", "pending"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
   int points = static_cast<int>(args.count("points"));
@@ -744,7 +760,15 @@ int unseen(const Arguments& args) {
                                         seed, 0.08, Bounds{}, options);
     rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
   }
-  return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{});
+  std::vector<OmittedArc> omitted;
+  std::vector<std::string> aged_corners;
+  if (args.values.count("pending")) {
+    omitted = read_omitted_arcs(args.need("pending"));
+    for (const auto& other : kit.corners)
+      if (other.aged() && &fresh_twin(kit, other) == &corner) aged_corners.push_back(other.name);
+  }
+  return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{},
+                            omitted, aged_corners);
 }
 
 int duty_time(const Arguments& args) {
@@ -783,46 +807,96 @@ int monte_carlo(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "arc", "samples", "seed", "duty", "time", "csv", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = kit.corner(args.need("corner"));
-  const CellConfig& cell = kit.cell(args.need("cell"));
-  std::string text = args.need("arc");
-  auto colon = text.find(':');
-  if (colon == std::string::npos) throw std::invalid_argument("--arc takes RELATED:OUTPUT, got '" + text + "'");
-  NamedArc arc{text.substr(0, colon), text.substr(colon + 1)};
+
+  // the base seed, a whole number of 64 bits
+  std::string seed_text = args.need("seed");
+  bool digits = !seed_text.empty() && seed_text.size() <= 20 &&
+                seed_text.find_first_not_of("0123456789") == std::string::npos;
+  if (digits && seed_text.size() == 20) digits = seed_text <= "18446744073709551615";
+  if (!digits)
+    throw std::invalid_argument("--seed must be a whole number from 0 to 18446744073709551615, got '" + seed_text +
+                                "'");
+  std::uint64_t base = std::stoull(seed_text);
+
+  // arcs as CELL:RELATED:OUTPUT, or RELATED:OUTPUT of the --cell; each its own seed, refused when two share one
+  std::string default_cell = args.get("cell", "");
+  std::vector<SeededArc> arcs;
+  for (const auto& text : args.all("arc")) {
+    std::vector<std::string> parts;
+    for (std::size_t start = 0;;) {
+      std::size_t colon = text.find(':', start);
+      parts.push_back(text.substr(start, colon == std::string::npos ? std::string::npos : colon - start));
+      if (colon == std::string::npos) break;
+      start = colon + 1;
+    }
+    if (parts.size() == 2 && !default_cell.empty()) parts.insert(parts.begin(), default_cell);
+    bool empty_part = false;
+    for (const auto& part : parts) empty_part = empty_part || part.empty();
+    if (parts.size() != 3 || empty_part)
+      throw std::invalid_argument("--arc takes CELL:RELATED:OUTPUT (or RELATED:OUTPUT with --cell), got '" + text +
+                                  "'");
+    kit.cell(parts[0]);
+    arcs.push_back({parts[0], {parts[1], parts[2]}, arc_seed(base, parts[0], parts[1], parts[2])});
+  }
+  if (arcs.empty()) throw std::invalid_argument("missing --arc");
+  check_distinct_seeds(arcs);
+
   int samples = static_cast<int>(args.count("samples"));
-  unsigned seed = static_cast<unsigned>(args.count("seed"));
   double duty = args.number("duty");
   double time_s = args.number("time");
   CharacteriseOptions options;
   options.workers = args.workers();
-  std::string base = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
-  CellResult model = read_cell_result(base + ".json");
-  auto rows = monte_carlo_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arc,
-                                samples, seed, duty, time_s, options);
-  std::ofstream file(args.need("csv"));
-  file << "cell,related,output,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
-          "sample_skew,model_mean_ps,model_sigma_ps,error_ps,bound_ps,sigma_floor_met,pass\n";
-  int failures = 0;
-  for (const auto& row : rows) {
-    file << std::setprecision(6) << row.cell << "," << row.related << "," << row.output << "," << row.quantity << ","
-         << row.slew_s * 1e12 << "," << row.load_f * 1e15 << "," << duty << "," << time_s << "," << samples << ","
-         << seed << "," << row.sample_mean_s * 1e12 << "," << row.sample_sigma_s * 1e12 << "," << row.sample_skew << ","
-         << row.model_mean_s * 1e12 << "," << row.model_sigma_s * 1e12 << "," << row.error_s * 1e12 << ","
-         << row.bound_s * 1e12 << "," << (row.floor_met ? "yes" : "no") << "," << (row.pass ? "PASS" : "FAIL") << "\n";
-    bool is_delay = row.quantity == "cell_rise" || row.quantity == "cell_fall";
-    std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
-              << row.quantity << " sigma (bound " << monte_carlo_pct << "% or " << monte_carlo_floor_s * 1e12 << " ps"
-              << (is_delay ? ", model at least " : "") << std::setprecision(5);
-    if (is_delay) std::cout << monte_carlo_sigma_floor_s * 1e12 << " ps";
-    std::cout << "): model " << row.model_sigma_s * 1e12 << " ps against " << row.sample_sigma_s * 1e12 << " ps of "
-              << samples << " samples, error " << row.error_s * 1e12 << " ps of " << row.bound_s * 1e12 << " at "
-              << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF; mean " << row.sample_mean_s * 1e12
-              << " ps (model " << row.model_mean_s * 1e12 << "), skew " << row.sample_skew
-              << (row.floor_met ? "" : ", model sigma below its floor") << "\n";
-    if (!row.pass) ++failures;
+  std::string csv = args.need("csv");
+
+  struct ArcRows {
+    const SeededArc* arc;
+    std::vector<SigmaComparison> rows;
+  };
+  std::vector<ArcRows> results;
+  for (const auto& seeded : arcs) {
+    const CellConfig& cell = kit.cell(seeded.cell);
+    std::string base_path = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
+    CellResult model = read_cell_result(base_path + ".json");
+    std::cout << "Monte Carlo " << cell.name << " " << seeded.arc.related << "->" << seeded.arc.output << ": "
+              << samples << " samples, seed " << seeded.seed << std::endl;
+    results.push_back({&seeded, monte_carlo_check(kit, corner, cell, model, base_path + ".sp",
+                                                  kit.path(kit.extracted, cell.name), seeded.arc, samples,
+                                                  seeded.seed, duty, time_s, options)});
   }
-  if (!file) throw std::runtime_error("cannot write " + args.need("csv"));
-  std::cout << "Monte Carlo " << cell.name << " " << arc.related << "->" << arc.output << (failures ? " FAIL" : " PASS")
-            << std::endl;
+
+  std::ofstream file(csv);
+  file << "cell,related,output,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
+          "sample_sigma_se_ps,sample_skew,model_mean_ps,model_sigma_ps,error_ps,bound_ps,sigma_floor_met,pass\n";
+  int failures = 0;
+  for (const auto& [seeded, rows] : results) {
+    int arc_failures = 0;
+    for (const auto& row : rows) {
+      file << std::setprecision(6) << row.cell << "," << row.related << "," << row.output << "," << row.quantity
+           << "," << row.slew_s * 1e12 << "," << row.load_f * 1e15 << "," << duty << "," << time_s << "," << samples
+           << "," << seeded->seed << "," << row.sample_mean_s * 1e12 << "," << row.sample_sigma_s * 1e12 << ","
+           << row.sample_sigma_se_s * 1e12 << "," << row.sample_skew << "," << row.model_mean_s * 1e12 << ","
+           << row.model_sigma_s * 1e12 << "," << row.error_s * 1e12 << "," << row.bound_s * 1e12 << ","
+           << (row.floor_met ? "yes" : "no") << "," << (row.pass ? "PASS" : "FAIL") << "\n";
+      bool is_delay = row.quantity == "cell_rise" || row.quantity == "cell_fall";
+      std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
+                << row.quantity << " sigma (bound " << monte_carlo_pct << "% or " << monte_carlo_floor_s * 1e12
+                << " ps" << (is_delay ? ", model at least " : "") << std::setprecision(5);
+      if (is_delay) std::cout << monte_carlo_sigma_floor_s * 1e12 << " ps";
+      std::cout << "): model " << row.model_sigma_s * 1e12 << " ps against " << row.sample_sigma_s * 1e12
+                << " ps (standard error " << row.sample_sigma_se_s * 1e12 << " ps) of " << samples
+                << " samples, error " << row.error_s * 1e12 << " ps of " << row.bound_s * 1e12 << " at "
+                << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF; mean " << row.sample_mean_s * 1e12
+                << " ps (model " << row.model_mean_s * 1e12 << "), skew " << row.sample_skew
+                << (row.floor_met ? "" : ", model sigma below its floor") << "\n";
+      if (!row.pass) ++arc_failures;
+    }
+    std::cout << "Monte Carlo " << seeded->cell << " " << seeded->arc.related << "->" << seeded->arc.output
+              << (arc_failures ? " FAIL" : " PASS") << std::endl;
+    failures += arc_failures;
+  }
+  if (!file) throw std::runtime_error("cannot write " + csv);
+  std::cout << "Monte Carlo of " << arcs.size() << (arcs.size() == 1 ? " arc" : " arcs") << ": wrote " << csv
+            << (failures ? "; FAIL" : "; PASS") << std::endl;
   return failures ? 1 : 0;
 }
 

@@ -85,7 +85,7 @@ Each case was run as the shortest simulation that shows it, where the part exist
    * - 2
      - No check sees whether the written aged Liberty holds the right ageing.
      - Not simulated. At the largest slew and load of nand3_2 A to Y the aged library moves cell_rise by 66.1 ps (3.8%) and cell_fall by 68.2 ps (4.3%), as ``scripts/check_liberty_ageing.py`` in ``make checks`` at commit b8a8292 reads them through OpenSTA. Signoff's arcs check allows 5% on each corner, so a wrong shift in the written tables can pass it.
-     - Fixed. ``scripts/check_liberty_ageing.py`` reads nand3_2 A to Y from both written libraries with OpenSTA at the largest slew and load and holds their difference to the DF 0.5 ngspice runs of the DF-and-time check, within 10% or 0.5 ps (``make checks``).
+     - Fixed. ``scripts/check_liberty_ageing.py`` reads nand3_2 A to Y from both written libraries with OpenSTA at the largest slew and load, and at one point between grid points in the last interval of both axes, and holds their difference to the DF 0.5 ngspice runs of the DF-and-time check at the same points, within 10% or 0.5 ps (``make checks``).
    * - 3
      - Slew sigma and the Liberty sigma tables have no reference.
      - The Monte Carlo of nand3_2 A to Y and o21ai_1 A1 to Y measures the slew sigma with the delay sigma, and every sigma the calculator gives there lies within 20% (``reports/sky130hd/README.md``).

@@ -72,7 +72,7 @@ case "$mode" in
         --out build/char
     done
     for corner in "${fresh[@]}" "${aged[@]}"; do
-      stage "liberty $corner" "$jiwear" liberty --kit "$kit_file" --corner "$corner" \
+      stage "liberty $corner" "$jiwear" liberty --kit "$kit_file" --corner "$corner" --pending signoff/pending \
         --out "build/lib/$corner/jiwear_${kit}_$corner.lib"
     done
     ;;

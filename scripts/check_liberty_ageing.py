@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Aged minus fresh delay read by OpenSTA from the written libraries, against ngspice."""
+"""Aged minus fresh delay read by OpenSTA from the written libraries, against ngspice, at the two points of jiwear
+duty-time: the largest slew and load, and a point between grid points. The aged library's sigma tables are held to the
+Monte Carlo at the largest slew and load, where it ran."""
 import argparse
 import csv
 import math
@@ -21,6 +23,10 @@ REFERENCE_COLUMNS = ("cell", "related", "output", "quantity", "slew_ps", "load_f
                      "aged_ngspice_ps")
 MONTE_CARLO_COLUMNS = ("cell", "related", "output", "quantity", "slew_ps", "load_ff", "duty", "time_s",
                        "sample_sigma_ps")
+
+# The points of jiwear duty-time, by what follows the stress in a row's label (duty_time_label in src/arc/checks.cpp)
+LARGEST, BETWEEN = "at the largest slew and load", "between grid points"
+POINT_SUFFIXES = {"": LARGEST, ", between grid points": BETWEEN}
 
 
 class CheckError(Exception):
@@ -133,32 +139,47 @@ def row_number(path, line, row, field):
 
 
 def reference_rows(path, cell, related, output, duty, time_s):
-    """Return the ngspice cell_rise and cell_fall rows of one arc at the aged stress, as numbers."""
+    """Return the ngspice cell_rise and cell_fall rows of one arc at the aged stress, as numbers, by point (LARGEST
+    and BETWEEN) and edge."""
     label = stress_label(duty, time_s)
-    rows, lines = {}, {}
+    points, lines = {}, {}
     for line, row in csv_rows(path, REFERENCE_COLUMNS):
-        if (row["cell"], row["related"], row["output"], row["label"]) != (cell, related, output, label):
+        if (row["cell"], row["related"], row["output"]) != (cell, related, output):
             continue
+        if not row["label"].startswith(label) or row["label"][len(label):][:1] not in ("", ","):
+            continue
+        point = POINT_SUFFIXES.get(row["label"][len(label):])
+        if point is None:
+            raise CheckError(f"{path} line {line}: label '{row['label']}' names no point of jiwear duty-time")
         quantity = row["quantity"]
-        if quantity in lines:
-            raise CheckError(f"{path} line {line}: {quantity} of {cell} {related} to {output} at '{label}' "
-                             f"repeats line {lines[quantity]}")
-        lines[quantity] = line
+        if (point, quantity) in lines:
+            raise CheckError(f"{path} line {line}: {quantity} of {cell} {related} to {output} at '{row['label']}' "
+                             f"repeats line {lines[point, quantity]}")
+        lines[point, quantity] = line
         if quantity in ("cell_rise", "cell_fall"):
-            rows[quantity[len("cell_"):]] = {
+            points.setdefault(point, {})[quantity[len("cell_"):]] = {
                 "line": line,
                 **{field: row_number(path, line, row, field)
                    for field in ("slew_ps", "load_ff", "fresh_ngspice_ps", "aged_ngspice_ps")},
             }
-    if set(rows) != {"rise", "fall"}:
-        raise CheckError(f"{path} has no cell_rise and cell_fall rows of {cell} {related} to {output} at '{label}'")
+    for suffix, point in POINT_SUFFIXES.items():
+        if set(points.get(point, {})) != {"rise", "fall"}:
+            raise CheckError(f"{path} has no cell_rise and cell_fall rows of {cell} {related} to {output} at "
+                             f"'{label}{suffix}'")
 
-    # Check that both edges were simulated at one point
+    # Check that both edges of a point were simulated at one point, and that the point between grid points lies
+    # below the largest slew and load
+    for point, rows in points.items():
+        for field in ("slew_ps", "load_ff"):
+            if not same_value(rows["fall"][field], rows["rise"][field]):
+                raise CheckError(f"{path} line {rows['fall']['line']}: {field} {rows['fall'][field]:g} of cell_fall "
+                                 f"differs from {rows['rise'][field]:g} of cell_rise on line {rows['rise']['line']}")
     for field in ("slew_ps", "load_ff"):
-        if not same_value(rows["fall"][field], rows["rise"][field]):
-            raise CheckError(f"{path} line {rows['fall']['line']}: {field} {rows['fall'][field]:g} of cell_fall "
-                             f"differs from {rows['rise'][field]:g} of cell_rise on line {rows['rise']['line']}")
-    return rows
+        between, largest = points[BETWEEN]["rise"], points[LARGEST]["rise"]
+        if not 0.0 < between[field] < largest[field]:
+            raise CheckError(f"{path} line {between['line']}: {field} {between[field]:g} between grid points does not "
+                             f"lie between 0 and {largest[field]:g} {LARGEST}")
+    return {point: points[point] for point in POINT_SUFFIXES.values()}
 
 
 def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floor_s=0.5e-12):
@@ -173,14 +194,13 @@ def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floo
 
 
 def monte_carlo_rows(path, cell, related, output, slew_ps, load_ff, duty, time_s):
-    """Return the sample sigma in s of each quantity, from a table that must be of this arc, point and stress."""
-    wanted = {"cell": cell, "related": related, "output": output}
+    """Return the sample sigma in s of each quantity of one arc, from a table whose rows of that arc must be at this
+    point and stress. Rows of other arcs are passed over."""
     numbers = {"slew_ps": slew_ps, "load_ff": load_ff, "duty": as_written(duty), "time_s": as_written(time_s)}
     sigmas, lines = {}, {}
     for line, row in csv_rows(path, MONTE_CARLO_COLUMNS):
-        for field, value in wanted.items():
-            if row[field] != value:
-                raise CheckError(f"{path} line {line}: {field} is {row[field]!r}, not {value}")
+        if (row["cell"], row["related"], row["output"]) != (cell, related, output):
+            continue
         for field, value in numbers.items():
             found = row_number(path, line, row, field)
             if not same_value(found, value):
@@ -195,7 +215,7 @@ def monte_carlo_rows(path, cell, related, output, slew_ps, load_ff, duty, time_s
             raise CheckError(f"{path} line {line}: sample_sigma_ps {row['sample_sigma_ps']} is negative")
         sigmas[quantity] = sigma_ps * 1e-12
     if not sigmas:
-        raise CheckError(f"{path}: no rows")
+        raise CheckError(f"{path}: no rows of {cell} {related} to {output}")
     return sigmas
 
 
@@ -218,7 +238,8 @@ def main():
     parser.add_argument("--reference", required=True, help="CSV of jiwear duty-time")
     parser.add_argument("--duty", required=True, type=float, help="duty factor of the aged library")
     parser.add_argument("--time", required=True, type=float, help="stress time of the aged library in s")
-    parser.add_argument("--monte-carlo", help="CSV of jiwear monte-carlo at the same point, for the sigma tables")
+    parser.add_argument("--monte-carlo", help="CSV of jiwear monte-carlo, whose rows of this arc are at the largest "
+                        "slew and load, for the sigma tables")
     parser.add_argument("--sta", default="sta")
     arguments = parser.parse_args()
     try:
@@ -231,44 +252,50 @@ def main():
 
         # Read both tables before OpenSTA runs
         label = stress_label(arguments.duty, arguments.time)
-        rows = reference_rows(arguments.reference, arguments.cell, arguments.related, arguments.output,
-                              arguments.duty, arguments.time)
-        slew_ps, load_ff = rows["rise"]["slew_ps"], rows["rise"]["load_ff"]
-        slew_s, load_f = slew_ps * 1e-12, load_ff * 1e-15
-        print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
-              f"{slew_ps:.1f} ps and {load_ff:.2f} fF, ngspice from {arguments.reference} ({label})", flush=True)
+        points = reference_rows(arguments.reference, arguments.cell, arguments.related, arguments.output,
+                                arguments.duty, arguments.time)
+        for point, rows in points.items():
+            print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
+                  f"{rows['rise']['slew_ps']:.1f} ps and {rows['rise']['load_ff']:.2f} fF, {point}, ngspice from "
+                  f"{arguments.reference} ({label})", flush=True)
         sigma_rows = None
         if arguments.monte_carlo:
+            largest = points[LARGEST]["rise"]
             sigma_rows = monte_carlo_rows(arguments.monte_carlo, arguments.cell, arguments.related, arguments.output,
-                                          slew_ps, load_ff, arguments.duty, arguments.time)
+                                          largest["slew_ps"], largest["load_ff"], arguments.duty, arguments.time)
             print(f"check_liberty_ageing: Monte Carlo sigma of {', '.join(sigma_rows)} from {arguments.monte_carlo}",
                   flush=True)
 
-        # Read the arc from both libraries
-        fresh_figures = sta_delays(arguments.sta, arguments.fresh, arguments.cell, arguments.pins, arguments.related,
-                                   arguments.output, slew_s, load_f)
-        aged_figures = sta_delays(arguments.sta, arguments.aged, arguments.cell, arguments.pins, arguments.related,
-                                  arguments.output, slew_s, load_f)
-        fresh, aged = fresh_figures["Delay"], aged_figures["Delay"]
+        # Read the arc from both libraries at both points
+        figures = {}
+        for point, rows in points.items():
+            slew_s, load_f = rows["rise"]["slew_ps"] * 1e-12, rows["rise"]["load_ff"] * 1e-15
+            figures[point] = [sta_delays(arguments.sta, liberty, arguments.cell, arguments.pins, arguments.related,
+                                         arguments.output, slew_s, load_f)
+                              for liberty in (arguments.fresh, arguments.aged)]
     except (OSError, ValueError, KeyError, CheckError) as error:
         print(f"check_liberty_ageing: {error}", file=sys.stderr)
         print("liberty ageing FAIL")
         return 1
 
     failures = 0
-    for edge in ("rise", "fall"):
-        row = rows[edge]
-        ok, model, spice, error, bound = judge(edge, fresh[edge], aged[edge], row["fresh_ngspice_ps"] * 1e-12,
-                                               row["aged_ngspice_ps"] * 1e-12)
-        failures += not ok
-        print(f"{'PASS' if ok else 'FAIL'} cell_{edge}: OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged "
-              f"{aged[edge] * 1e12:.2f} ps, shift {model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, "
-              f"error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")
-    # sigma tables of the aged library against the Monte Carlo sample sigma
+    for point, rows in points.items():
+        fresh, aged = figures[point][0]["Delay"], figures[point][1]["Delay"]
+        for edge in ("rise", "fall"):
+            row = rows[edge]
+            ok, model, spice, error, bound = judge(edge, fresh[edge], aged[edge], row["fresh_ngspice_ps"] * 1e-12,
+                                                   row["aged_ngspice_ps"] * 1e-12)
+            failures += not ok
+            print(f"{'PASS' if ok else 'FAIL'} cell_{edge} {point} ({row['slew_ps']:g} ps, {row['load_ff']:g} fF): "
+                  f"OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged {aged[edge] * 1e12:.2f} ps, shift "
+                  f"{model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, error {error * 1e12:.3f} ps "
+                  f"(bound {bound * 1e12:.3f} ps)")
+    # sigma tables of the aged library against the Monte Carlo sample sigma, where the Monte Carlo ran
     if sigma_rows is not None:
+        aged_figures = figures[LARGEST][1]
         for figure, quantity_of in (("Delay sigma(late)", "cell_{}"), ("Slew sigma(late)", "{}_transition")):
             if figure not in aged_figures:
-                print(f"FAIL {arguments.aged} has no {figure} at this point")
+                print(f"FAIL {arguments.aged} has no {figure} {LARGEST}")
                 failures += 1
                 continue
             for edge in ("rise", "fall"):
@@ -279,8 +306,9 @@ def main():
                     continue
                 ok, table, sample, error, bound = judge_sigma(aged_figures[figure][edge], sample_sigma)
                 failures += not ok
-                print(f"{'PASS' if ok else 'FAIL'} {figure} {edge}: aged library {table * 1e12:.3f} ps against the "
-                      f"Monte Carlo's {sample * 1e12:.3f} ps, error {error * 1e12:.3f} ps (bound {bound * 1e12:.3f} ps)")
+                print(f"{'PASS' if ok else 'FAIL'} {figure} {edge} {LARGEST}: aged library {table * 1e12:.3f} ps "
+                      f"against the Monte Carlo's {sample * 1e12:.3f} ps, error {error * 1e12:.3f} ps "
+                      f"(bound {bound * 1e12:.3f} ps)")
     print(f"liberty ageing {'FAIL' if failures else 'PASS'}")
     return 1 if failures else 0
 

@@ -41,15 +41,24 @@ struct GroupInfo {
   double vth_v;  // alpha-power Vth of the flavour at this size
 };
 
-// Response of one arc state to one group's shift x (V): q(x) = q0 + a x + b x^2. The curvature b comes from the runs
-// at 40 mV and 80 mV on the sensitivity grid. For a group on the related pin the slope a comes from the 80 mV run at
-// every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated, and a
-// slope read from every other point missed there by up to the whole bound of the aged-minus-fresh check. Other groups
-// take their slope from the sensitivity grid, written out on the full grid.
+// Response of one arc state to one group's shift x (V): q(x) = q0 + a x + b x^2, through the runs at 40 mV and 80 mV.
+// A group on the related pin takes both runs at every grid point, because its response has a kink where the arc turns
+// from ramp-dominated to load-dominated: a slope read from every other point missed there by up to the whole bound of
+// the aged-minus-fresh check, and so did a curvature (nand3_2 B to Y rise_transition at 1.5 ns and 97 fF, 9.23 ps
+// against ngspice's 8.37 ps at 40 mV). Other groups take both from the sensitivity grid, the slope written out on the
+// full grid.
+//
+// Fingers of one group at unequal shifts x_i respond beyond the group's response at their width-weighted mean: by
+// d v, where v is the sum over fingers of width share times (x_i - mean)^2. d comes from a run with the first finger
+// alone at 80 mV, on the sensitivity grid, for a group of two or more fingers whose spread run moved the arc by
+// 0.05 ps beyond its response at the corners and middle of that grid (sky130 nand3_2 A to Y falling at 1.5 ns and
+// 34 fF: 48.6 ps with one finger at 80 mV against 53.1 ps with both at 40 mV).
 struct Sensitivity {
   bool zero = false;  // the 80 mV shift moved no quantity by 0.05 ps at the middle and corner points
   std::array<Table, quantity_count> linear;     // full grid
-  std::array<Table, quantity_count> quadratic;  // sensitivity grid
+  std::array<Table, quantity_count> quadratic;  // sensitivity grid, or the full grid where full_curvature is set
+  std::array<Table, quantity_count> spread;     // sensitivity grid; empty where the fingers were not run apart
+  bool full_curvature = false;  // a related-pin group run at both steps at every grid point
 };
 
 // Coupling of two groups on one gate net (an nMOS and a pMOS group that switch together): the joint runs at
@@ -124,6 +133,8 @@ struct CellResult {
   double worst_between_points_ps;
   double worst_between_points_of_bound = 0.0;  // largest error over the larger of 5% and 2 ps
   std::string worst_between_points_at;         // arc, quantity and point of that error
+  double worst_shift_between_points_of_bound = 0.0;  // aged minus fresh, every transistor at 80 mV, over 10% or 0.5 ps
+  std::string worst_shift_between_points_at;
   long transients;
   long iterations = 0;                       // ngspice transient iterations of the characterisation
   TimeStep time_step;                        // the setting of every fitted run and of the checks' runs
@@ -139,12 +150,16 @@ struct CharacteriseOptions {
   std::string deck_template = "decks/arc.sp";
   std::string models;  // model library that the decks load; empty for the corner's section-only library
   int grid_points = 7;
-  int max_axis_points = 12;
-  int refine_rounds = 3;
+  int max_axis_points = 16;
+  int refine_rounds = 4;
   double refine_pct = 3.0;   // target for linear interpolation between points, below the 5% or 2 ps of the checks
   double refine_ps = 1.5;
   double between_points_pct = 5.0;  // what must hold once refinement stops, the bound of the checks
   double between_points_ps = 2.0;
+  double refine_shift_pct = 6.0;    // the same for the aged-minus-fresh change with every transistor at 80 mV
+  double refine_shift_ps = 0.3;
+  double shift_between_points_pct = 10.0;
+  double shift_between_points_ps = 0.5;
   double min_load_f = 0.5e-15;
   double resolution_s = 0.05e-12;    // a shift's change below this, at every screen point, is no response
   double slope_points_s = 0.25e-12;  // related-pin change at 80 mV that earns a slope run at every grid point
@@ -188,6 +203,8 @@ struct CellSetup {
   double worst_between_points_ps = 0.0;
   double worst_between_points_of_bound = 0.0;
   std::string worst_between_points_at;
+  double worst_shift_between_points_of_bound = 0.0;
+  std::string worst_shift_between_points_at;
   long transients = 0;
   long iterations = 0;
   nlohmann::json runs;  // rows of arc, slew, load, shift set and the measured values
@@ -234,8 +251,16 @@ std::vector<ArcTransition> smallest_load_transitions(const Kit& kit, const Corne
                                                      const CharacteriseOptions& options, const std::string& stage);
 
 // Refuses a grid whose interpolation misses ngspice between points by more than the larger of between_points_pct
-// and between_points_ps, which can happen when refinement stops at its cap of rounds or points.
+// and between_points_ps, which can happen when refinement stops at its cap of rounds or points. The aged-minus-fresh
+// figure is only refused when it is not a number: with every transistor at 80 mV it has kinks along the line where
+// the output transition equals the input slew, which no grid of the cap's size follows within 10% or 0.5 ps, so the
+// unseen-point, DF-and-time and Liberty-ageing checks judge the aged tables.
 void check_between_points(const CellResult& cell, const CharacteriseOptions& options);
+
+// The axis with the midpoints of the missed intervals added, the interval that missed its target by the largest
+// factor first, until the axis holds max_points. Misses map an interval's index to that factor.
+std::vector<double> split_worst_intervals(const std::vector<double>& axis, const std::map<std::size_t, double>& misses,
+                                          int max_points);
 
 // Output transition against load at one slew, for one arc and edge.
 struct LoadCurve {
@@ -263,9 +288,14 @@ std::vector<double> group_shifts(const CellResult& cell, const std::map<std::str
 using ArcValues = std::array<double, quantity_count>;
 
 // The arc model at a slew and load with the given group shifts: the slowest side state, quantity by quantity.
-// A slew or load outside the axes is refused.
+// A slew or load outside the axes is refused. Without spreads every group's fingers are taken at its mean shift.
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v);
+ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                       const std::vector<double>& group_shifts_v, const std::vector<double>& group_spreads_v2);
+
+// Spread of each group's finger shifts (V^2): the sum over fingers of width share times (x_i - mean)^2.
+std::vector<double> group_spreads(const CellResult& cell, const std::map<std::string, double>& device_shifts_v);
 
 // Process threshold sigma of every transistor (section 3.2 of the paper on timing analysis with process corners and
 // BTI variability).

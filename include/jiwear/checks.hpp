@@ -1,6 +1,7 @@
 // Accuracy checks of the arc model against direct ngspice runs
 #pragma once
 
+#include <cstdint>
 #include <map>
 #include <string>
 #include <vector>
@@ -39,7 +40,7 @@ struct Comparison {
   double aged_model_s, aged_spice_s;
   double value_error_s, value_bound_s;  // worst of fresh and aged
   double shift_error_s, shift_bound_s;
-  bool judged_shift = true;             // false where a check leaves the shift out
+  bool judged_shift = true;             // every row of the unseen-point and DF-and-time checks judges its shift
   bool pass;
 };
 
@@ -47,25 +48,59 @@ struct Comparison {
 Comparison compare_quantity(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
                             double aged_spice, const Bounds& bounds);
 
+// The four rows (delays and slews) of one arc at one point: the model, fresh and with the given transistor shifts,
+// against ngspice's fresh and aged runs. Each row judges its value and its aged-minus-fresh change (compare_quantity).
+std::vector<Comparison> point_rows(const CellResult& model, const ArcResult& arc, double slew_s, double load_f,
+                                   const std::map<std::string, double>& model_shifts_v, const PointResult& fresh_spice,
+                                   const PointResult& aged_spice, const std::string& label, const Bounds& bounds);
+
 // Draws points between grid points (the first in the last slew interval, the second in the last load interval) and
-// per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there.
+// per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there (point_rows).
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                            const CellResult& model, const std::string& shifted_netlist,
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
                                            double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options);
 
-// A DF-and-time row: a delay's shift is judged where the model's or ngspice's shift passes 5 ps, and any other row
-// is held to the value bound alone.
-constexpr double duty_time_shift_floor_s = 5e-12;
-Comparison judge_duty_time(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
-                           double aged_spice, const Bounds& bounds);
-
-// One named arc at its largest slew and load: ngspice with the reference's shifts against the model with jiwear's
-// own shifts, for each duty.
+// One named arc at two points: ngspice with the reference's shifts against the model with jiwear's own shifts, for
+// each duty. Every row judges its value and its aged-minus-fresh change (point_rows).
 struct NamedArc {
   std::string related;
   std::string output;
 };
+
+// The two points of the DF-and-time check: the largest slew and load, which is a grid point, and one point between grid
+// points in the last interval of both axes, at fractions other than one half so that swapped interpolation weights
+// show. The Monte Carlo runs at the first.
+struct DutyTimePoint {
+  double slew_s;
+  double load_f;
+  std::string name;  // follows the DF and time in the row's label; empty at the largest slew and load
+};
+constexpr double duty_time_slew_fraction = 0.35;  // of the last slew interval
+constexpr double duty_time_load_fraction = 0.7;   // of the last load interval
+constexpr const char* duty_time_between_name = "between grid points";
+std::vector<DutyTimePoint> duty_time_points(const CellResult& model);
+
+// "DF 0.5 after 1e+08 s" at the largest slew and load, "DF 0.5 after 1e+08 s, between grid points" between them.
+// scripts/check_liberty_ageing.py matches these labels.
+std::string duty_time_label(double duty, double time_s, const DutyTimePoint& point);
+
+// ngspice's runs of one arc at one point: fresh, and aged with the reference's shifts at each DF.
+struct DutyTimeRuns {
+  DutyTimePoint point;
+  PointResult fresh;
+  std::map<double, PointResult> aged;
+};
+
+// The rows of one arc: at each point and DF, the model with jiwear's own transistor shifts at that DF against
+// ngspice's runs. Runs whose DFs differ from the model's are refused.
+std::vector<Comparison> duty_time_rows(const CellResult& model, const ArcResult& arc,
+                                       const std::map<double, std::map<std::string, double>>& model_shifts_by_duty,
+                                       const std::vector<DutyTimeRuns>& runs, double time_s, const Bounds& bounds);
+
+// Refuses the rows of one arc when no ngspice shift is large enough for the percentage term to set its bound
+// (10% of it above 0.5 ps), because the check would then hold every shift to the floor alone.
+void check_duty_time_judged(const std::vector<Comparison>& rows, const Bounds& bounds);
 
 // Reference shifts (V) by DF, read from the tables that scripts/reference_shifts.py table --json writes. Each table
 // must be of this cell, its DF and the stress time, and name each transistor once; a DF given twice is refused.
@@ -83,12 +118,29 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
                                         const std::map<double, std::map<std::string, double>>& reference_shifts_by_duty,
                                         double time_s, const Bounds& bounds, const CharacteriseOptions& options);
 
+// Seed of one Monte Carlo arc, from a fixed base and the arc's name alone: splitmix64 of the base XOR the 64-bit
+// FNV-1a hash of "cell:related:output".
+std::uint64_t fnv1a64(const std::string& text);
+std::uint64_t splitmix64(std::uint64_t value);
+std::uint64_t arc_seed(std::uint64_t base, const std::string& cell, const std::string& related,
+                       const std::string& output);
+
+struct SeededArc {
+  std::string cell;
+  NamedArc arc;
+  std::uint64_t seed;
+};
+
+// Refuses two arcs with one seed (the same arc named twice, or a hash collision), naming both.
+void check_distinct_seeds(const std::vector<SeededArc>& arcs);
+
 // Monte Carlo of one arc at its largest slew and load: every transistor's shift is an AT-B sample at its own duty
 // plus a normal process deviation, applied through the gate sources. Sample sigma against the calculator's sigma.
 struct SigmaComparison {
   std::string cell, related, output, quantity;
   double slew_s, load_f;
   double sample_mean_s, sample_sigma_s, sample_skew;
+  double sample_sigma_se_s;  // standard error of the sample sigma, from the sample's own fourth moment
   double model_mean_s, model_sigma_s;
   double error_s, bound_s;
   bool floor_met;  // the model's sigma is at least the floor, so the 20% term governs
@@ -101,14 +153,15 @@ constexpr double monte_carlo_pct = 20.0;
 constexpr double monte_carlo_floor_s = 0.5e-12;
 constexpr double monte_carlo_sigma_floor_s = 2.5e-12;
 
-// Sample sigma against the model's. A model sigma below sigma_floor_s fails (0 for none).
+// Sample sigma against the model's. A model sigma below sigma_floor_s fails (0 for none). The standard error of the
+// sample sigma s follows the delta method, sqrt((m4 - m2^2) / n) / (2 s), with m2 and m4 the central moments.
 SigmaComparison compare_sigma(const std::string& quantity, const std::vector<double>& samples_s, double model_mean_s,
                               double model_sigma_s, double percent, double floor_s, double sigma_floor_s);
 
 std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                                const CellResult& model, const std::string& shifted_netlist,
                                                const std::string& logic_netlist, const NamedArc& arc, int samples,
-                                               unsigned seed, double duty, double time_s,
+                                               std::uint64_t seed, double duty, double time_s,
                                                const CharacteriseOptions& options);
 
 std::string comparison_csv_header();

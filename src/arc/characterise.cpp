@@ -399,13 +399,14 @@ struct Grid {
 };
 
 Table table_of(const Grid& grid, const std::map<std::pair<std::size_t, Point>, Measured>& results,
-               const std::vector<std::size_t>& arc_states, double Measured::*field, bool take_max) {
+               const std::vector<std::size_t>& arc_states, double Measured::*field, bool take_max,
+               std::size_t set = 0) {
   Table table(grid.slews.size(), std::vector<double>(grid.loads.size()));
   for (std::size_t i = 0; i < grid.slews.size(); ++i) {
     for (std::size_t j = 0; j < grid.loads.size(); ++j) {
       bool first = true;
       for (std::size_t a : arc_states) {
-        double value = results.at({a, Point{grid.slews[i], grid.loads[j]}}).*field;
+        double value = results.at({a, Point{grid.slews[i], grid.loads[j], set}}).*field;
         if (first || (take_max && value > table[i][j])) table[i][j] = value;
         first = false;
       }
@@ -414,14 +415,24 @@ Table table_of(const Grid& grid, const std::map<std::pair<std::size_t, Point>, M
   return table;
 }
 
-// Worst relative and absolute error of linear interpolation at the check points.
+// Worst relative and absolute error of linear interpolation at the check points, of the fresh values and of the
+// aged-minus-fresh change, and how far past its refinement target each interval missed
 struct Miss {
   double pct = 0.0;
   double ps = 0.0;
   double of_bound = 0.0;
   std::string at;
-  std::set<std::size_t> slew_intervals;
-  std::set<std::size_t> load_intervals;
+  double shift_of_bound = 0.0;
+  std::string shift_at;
+  std::map<std::size_t, double> slew_intervals;
+  std::map<std::size_t, double> load_intervals;
+
+  void mark(std::size_t slew_interval, std::size_t load_interval, double of_target) {
+    double& slew_worst = slew_intervals[slew_interval];
+    slew_worst = std::max(slew_worst, of_target);
+    double& load_worst = load_intervals[load_interval];
+    load_worst = std::max(load_worst, of_target);
+  }
 };
 
 std::size_t interval_of(const std::vector<double>& axis, double value) {
@@ -564,6 +575,8 @@ struct SweepPlan {
   std::vector<std::pair<std::size_t, std::size_t>> screen;  // middle and corner points
   std::vector<std::map<std::string, double>> shift_sets;
   std::size_t first_pair_set = 0;
+  std::map<std::size_t, std::size_t> spread_sets;  // group of two or more fingers: its first finger alone at 80 mV
+  std::vector<std::pair<std::size_t, std::size_t>> spread_screen;  // corners and middle of the sensitivity grid
 
   std::size_t set_of(std::size_t group, int step) const { return 1 + 2 * group + step; }
   std::size_t pair_set_of(std::size_t pair, int step) const { return first_pair_set + 2 * pair + step; }
@@ -606,13 +619,46 @@ SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& l
       for (const auto& device : groups[h].devices) set[device] = shift;
       plan.shift_sets.push_back(set);
     }
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    if (groups[g].devices.size() < 2) continue;
+    plan.spread_sets[g] = plan.shift_sets.size();
+    plan.shift_sets.push_back({{groups[g].devices.front(), shift_steps[1]}});
+  }
+  std::size_t sub_last_slew = plan.sub_slews.size() - 1, sub_last_load = plan.sub_loads.size() - 1;
+  for (auto [i, j] : std::vector<std::pair<std::size_t, std::size_t>>{{sub_last_slew / 2, sub_last_load / 2},
+                                                                      {0, 0},
+                                                                      {0, sub_last_load},
+                                                                      {sub_last_slew, 0},
+                                                                      {sub_last_slew, sub_last_load}})
+    plan.spread_screen.push_back({plan.sub_slews[i], plan.sub_loads[j]});
   return plan;
 }
+
+// Width-weighted mean and spread, sum of share times (x - mean)^2, of a group's fingers when its first finger alone
+// is at the larger step
+std::pair<double, double> spread_run_shifts(const GroupInfo& group) {
+  double total = 0.0;
+  for (double weight : group.weights) total += weight;
+  double share = group.weights.front() / total;
+  double x = shift_steps[1];
+  return {share * x, share * (1.0 - share) * x * x};
+}
+
 
 // A quantity's change from the fresh run to a shifted run at one point
 double change(const Results& results, std::size_t arc, double slew, double load, std::size_t set, int q) {
   return results.at({arc, Point{slew, load, set}}).*measured_fields[q] -
          results.at({arc, Point{slew, load, 0}}).*measured_fields[q];
+}
+
+// A quantity's change in a spread run beyond what the group's response gives at the run's mean shift, on the
+// sensitivity grid
+double spread_excess(const Results& results, std::size_t arc, double slew, double load, const SweepPlan& plan,
+                     const GroupInfo& group, std::size_t g, int q) {
+  auto [linear, quadratic] = quadratic_through(change(results, arc, slew, load, plan.set_of(g, 0), q),
+                                               change(results, arc, slew, load, plan.set_of(g, 1), q), shift_steps[0]);
+  double mean = spread_run_shifts(group).first;
+  return change(results, arc, slew, load, plan.spread_sets.at(g), q) - linear * mean - quadratic * mean * mean;
 }
 
 // Edges on which a shift set moves an arc by the resolution at some screen point, beyond what the base sets explain
@@ -660,8 +706,8 @@ EdgeMask coupled_pairs(const SweepPlan& plan, const Results& results, const std:
 }
 
 // A group on the related pin has a kink in its response where the arc turns from ramp-dominated to load-dominated,
-// so it takes 80 mV at every grid point on each edge where its 80 mV change reaches slope_points_s somewhere on the
-// sensitivity grid. Below that, a slope read between points cannot miss by more than a fraction of the
+// so it takes 40 mV and 80 mV at every grid point on each edge where its 80 mV change reaches slope_points_s somewhere
+// on the sensitivity grid. Below that, a slope read between points cannot miss by more than a fraction of the
 // aged-minus-fresh bound.
 EdgeMask slope_groups(const SweepPlan& plan, const Results& results, const std::vector<ArcSetup>& arcs,
                       const std::vector<bool>& chosen, const std::vector<GroupInfo>& groups, const EdgeMask& active,
@@ -682,6 +728,25 @@ EdgeMask slope_groups(const SweepPlan& plan, const Results& results, const std::
     }
   }
   return full_slope;
+}
+
+// Edges on which unequal fingers move an active group's arc by the resolution, at some spread screen point, beyond
+// what the group's response gives at their mean shift
+EdgeMask spread_groups(const SweepPlan& plan, const Results& results, const std::vector<bool>& chosen,
+                       const std::vector<GroupInfo>& groups, const EdgeMask& active, const CharacteriseOptions& options) {
+  EdgeMask spread(chosen.size(), std::vector<unsigned>(groups.size(), 0u));
+  for (std::size_t a = 0; a < chosen.size(); ++a) {
+    if (!chosen[a]) continue;
+    for (const auto& [g, set] : plan.spread_sets)
+      for (int q = 0; q < quantity_count; ++q) {
+        if (!(active[a][g] & edge_of_quantity[q])) continue;
+        for (const auto& [i, j] : plan.spread_screen)
+          if (std::fabs(spread_excess(results, a, plan.grid.slews[i], plan.grid.loads[j], plan, groups[g], g, q)) >=
+              options.resolution_s)
+            spread[a][g] |= edge_of_quantity[q];
+      }
+  }
+  return spread;
 }
 
 std::vector<bool> arcs_of_pins(const std::vector<ArcSetup>& arcs, const CellConfig& cell,
@@ -773,12 +838,15 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
             << chosen.iterations << " iterations at the step points, " << std::setprecision(3)
             << chosen.worst_s * 1e12 << " ps off the reference" << std::endl;
 
-  // grid, then points between grid points, splitting intervals that miss
-  Results results;
+  // grid, then points between grid points, splitting intervals that miss; every point also runs with every
+  // transistor at the larger shift step, because the aged tables are read between points as the fresh ones are
+  context.shift_sets = {{}, {}};
+  for (const auto& device : context.subcircuit.transistors) context.shift_sets[1][device.name] = shift_steps[1];
+  Results results, aged;
   Miss miss;
   int rounds = options.refine_rounds;
   for (int round = 0; round < rounds; ++round) {
-    std::vector<std::vector<Point>> wanted(arcs.size());
+    std::vector<std::vector<Point>> wanted(arcs.size()), wanted_aged(arcs.size());
     std::vector<Point> checks;
     for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j)
@@ -790,30 +858,33 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
       for (double slew : grid.slews)
         for (double load : grid.loads) wanted[a].push_back({slew, load});
       for (const auto& point : checks) wanted[a].push_back(point);
+      for (const auto& point : wanted[a])
+        if (!point.full_window) wanted_aged[a].push_back({point.slew, point.load, 1});
     }
     simulate(context, arcs, wanted, settle, "round" + std::to_string(round), results, step);
+    simulate(context, arcs, wanted_aged, settle, "round" + std::to_string(round) + "_aged", aged, step);
 
-    // compare the tables with ngspice at the check points
+    // compare the tables with ngspice at the check points, fresh and aged minus fresh
     miss = Miss{};
     std::string worst_where;
     static const char* field_names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     for (std::size_t a = 0; a < arcs.size(); ++a) {
-      int field_index = -1;
-      for (auto field : {&Measured::delay_rise, &Measured::transition_rise, &Measured::delay_fall,
-                         &Measured::transition_fall}) {
-        ++field_index;
+      for (int q = 0; q < quantity_count; ++q) {
+        double Measured::*field = measured_fields[q];
         Table table = table_of(grid, results, {a}, field, false);
+        Table aged_table = table_of(grid, aged, {a}, field, false, 1);
         for (const auto& point : checks) {
           double simulated = results.at({a, point}).*field;
           double table_value = interpolate(grid.slews, grid.loads, table, point.slew, point.load);
           double error_s = std::fabs(table_value - simulated);
           double error_pct = 100.0 * error_s / std::max(std::fabs(simulated), 1e-15);
-          bool fails = error_pct > options.refine_pct && error_s > options.refine_ps * 1e-12;
+          double of_target = std::min(error_pct / options.refine_pct, error_s / (options.refine_ps * 1e-12));
           double counted_pct = error_s > 2e-12 ? error_pct : 0.0;
           std::ostringstream where;
-          where << arcs[a].related << " " << field_names[field_index] << " at " << point.slew * 1e12 << " ps, "
-                << point.load * 1e15 << " fF: table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12
-                << " ps";
+          where << arcs[a].related << " " << field_names[q] << " at " << point.slew * 1e12 << " ps, "
+                << point.load * 1e15 << " fF";
+          std::string place = where.str();
+          where << ": table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
           if (counted_pct > miss.pct) worst_where = where.str();
           double bound = std::max(options.between_points_pct / 100.0 * std::fabs(simulated),
                                   options.between_points_ps * 1e-12);
@@ -823,34 +894,43 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
           }
           miss.pct = std::max(miss.pct, counted_pct);
           miss.ps = std::max(miss.ps, error_s * 1e12);
-          if (!fails) continue;
-          miss.slew_intervals.insert(interval_of(grid.slews, point.slew));
-          miss.load_intervals.insert(interval_of(grid.loads, point.load));
+          if (of_target > 1.0)
+            miss.mark(interval_of(grid.slews, point.slew), interval_of(grid.loads, point.load), of_target);
+
+          // aged minus fresh, against the target and the bound of the aged-minus-fresh checks
+          double spice_shift = aged.at({a, Point{point.slew, point.load, 1}}).*field - simulated;
+          double table_shift = interpolate(grid.slews, grid.loads, aged_table, point.slew, point.load) - table_value;
+          double shift_error = std::fabs(table_shift - spice_shift);
+          double shift_target = std::max(options.refine_shift_pct / 100.0 * std::fabs(spice_shift),
+                                         options.refine_shift_ps * 1e-12);
+          double shift_bound = std::max(options.shift_between_points_pct / 100.0 * std::fabs(spice_shift),
+                                        options.shift_between_points_ps * 1e-12);
+          if (shift_error / shift_bound > miss.shift_of_bound) {
+            miss.shift_of_bound = shift_error / shift_bound;
+            std::ostringstream shift_where;
+            shift_where << place << ": table shift " << table_shift * 1e12 << " ps, ngspice " << spice_shift * 1e12
+                        << " ps";
+            miss.shift_at = shift_where.str();
+          }
+          if (shift_error > shift_target)
+            miss.mark(interval_of(grid.slews, point.slew), interval_of(grid.loads, point.load),
+                      shift_error / shift_target);
         }
       }
     }
     std::cout << "  " << cell.name << " " << corner.name << " round " << round << ": " << grid.slews.size() << " x "
               << grid.loads.size() << " grid, worst between points " << std::fixed << std::setprecision(2) << miss.pct
-              << "% (above 2 ps) and " << miss.ps << " ps" << std::defaultfloat << std::endl;
+              << "% (above 2 ps) and " << miss.ps << " ps, aged minus fresh " << miss.shift_of_bound
+              << " of its bound" << std::defaultfloat << std::endl;
     if (!worst_where.empty()) std::cout << "    worst: " << worst_where << std::endl;
+    if (!miss.shift_at.empty()) std::cout << "    worst aged minus fresh: " << miss.shift_at << std::endl;
     if (miss.slew_intervals.empty() && miss.load_intervals.empty()) break;
     if (round + 1 == rounds) break;
 
-    // split the intervals that missed
-    bool grew = false;
-    std::vector<double> slews = grid.slews, loads = grid.loads;
-    for (std::size_t i : miss.slew_intervals)
-      if (slews.size() < std::size_t(options.max_axis_points)) {
-        slews.push_back(0.5 * (grid.slews[i] + grid.slews[i + 1]));
-        grew = true;
-      }
-    for (std::size_t j : miss.load_intervals)
-      if (loads.size() < std::size_t(options.max_axis_points)) {
-        loads.push_back(0.5 * (grid.loads[j] + grid.loads[j + 1]));
-        grew = true;
-      }
-    std::sort(slews.begin(), slews.end());
-    std::sort(loads.begin(), loads.end());
+    // split the intervals that missed, the worst first while an axis has room
+    std::vector<double> slews = split_worst_intervals(grid.slews, miss.slew_intervals, options.max_axis_points);
+    std::vector<double> loads = split_worst_intervals(grid.loads, miss.load_intervals, options.max_axis_points);
+    bool grew = slews.size() > grid.slews.size() || loads.size() > grid.loads.size();
     grid.slews = slews;
     grid.loads = loads;
     if (!grew) break;
@@ -872,13 +952,20 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   setup.worst_between_points_ps = miss.ps;
   setup.worst_between_points_of_bound = miss.of_bound;
   setup.worst_between_points_at = miss.at;
+  setup.worst_shift_between_points_of_bound = miss.shift_of_bound;
+  setup.worst_shift_between_points_at = miss.shift_at;
   std::cout << "  " << cell.name << " " << corner.name << ": worst between points " << std::setprecision(3)
             << miss.of_bound << " of the " << options.between_points_pct << "% or " << options.between_points_ps
             << " ps bound (" << miss.at << ")" << std::endl;
+  std::cout << "  " << cell.name << " " << corner.name << ": worst aged minus fresh between points "
+            << std::setprecision(3) << miss.shift_of_bound << " of the " << options.shift_between_points_pct
+            << "% or " << options.shift_between_points_ps << " ps bound (" << miss.shift_at << ")" << std::endl;
   CellResult figures;
   figures.cell = cell.name;
   figures.worst_between_points_of_bound = miss.of_bound;
   figures.worst_between_points_at = miss.at;
+  figures.worst_shift_between_points_of_bound = miss.shift_of_bound;
+  figures.worst_shift_between_points_at = miss.shift_at;
   check_between_points(figures, options);
 
   setup.runs = runs_json(results, false);
@@ -947,16 +1034,32 @@ CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   }
   simulate(context, arcs, wanted, settle, label + "sensitivity", results, setup.time_step);
 
-  // slope runs at every other grid point for related-pin groups whose change earns them
+  // screen the fingers of each active group apart, its first finger alone at 80 mV
+  wanted.assign(arcs.size(), {});
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (const auto& [g, set] : plan.spread_sets) {
+      if (!chosen[a] || !active[a][g]) continue;
+      for (const auto& [i, j] : plan.spread_screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set, active[a][g]});
+    }
+  simulate(context, arcs, wanted, settle, label + "spread_screen", results, setup.time_step);
+  EdgeMask spread = spread_groups(plan, results, chosen, groups, active, options);
+
+  // runs at both steps at every other grid point for related-pin groups whose change earns them, and spread runs on the
+  // sensitivity grid for groups whose fingers moved the arc apart
   EdgeMask full_slope = slope_groups(plan, results, arcs, chosen, groups, active, options);
   wanted.assign(arcs.size(), {});
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < groups.size(); ++g) {
+      if (spread[a][g])
+        for (std::size_t i : plan.sub_slews)
+          for (std::size_t j : plan.sub_loads)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.spread_sets.at(g), spread[a][g]});
       if (!full_slope[a][g]) continue;
       for (std::size_t i = 0; i < grid.slews.size(); ++i)
         for (std::size_t j = 0; j < grid.loads.size(); ++j)
           if (!plan.on_sensitivity_grid(i, j))
-            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, 1), full_slope[a][g]});
+            for (int step_index = 0; step_index < 2; ++step_index)
+              wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), full_slope[a][g]});
     }
   simulate(context, arcs, wanted, settle, label + "slope", results, setup.time_step);
 
@@ -1005,6 +1108,7 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   EdgeMask active = active_groups(plan, results, every, transistor_sets.size(), options);
   EdgeMask coupled = coupled_pairs(plan, results, every, active, options);
   EdgeMask full_slope = slope_groups(plan, results, arcs, every, transistor_sets, active, options);
+  EdgeMask spread = spread_groups(plan, results, every, transistor_sets, active, options);
   auto change_at = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
     return change(results, a, slew, load, set, q);
   };
@@ -1015,6 +1119,8 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   result.worst_between_points_ps = setup.worst_between_points_ps;
   result.worst_between_points_of_bound = setup.worst_between_points_of_bound;
   result.worst_between_points_at = setup.worst_between_points_at;
+  result.worst_shift_between_points_of_bound = setup.worst_shift_between_points_of_bound;
+  result.worst_shift_between_points_at = setup.worst_shift_between_points_at;
   result.corner = corner.name;
   result.vdd = corner.vdd;
   result.slews_s = grid.slews;
@@ -1054,13 +1160,16 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
         Sensitivity response;
         response.zero = !active[a][g];
         if (!response.zero) {
+          response.full_curvature = full_slope[a][g] != 0u;
           for (int q = 0; q < quantity_count; ++q) {
-            response.quadratic[q] = zero_table(sub_slews.size(), sub_loads.size());
+            response.quadratic[q] = response.full_curvature ? zero_table(grid.slews.size(), grid.loads.size())
+                                                            : zero_table(sub_slews.size(), sub_loads.size());
             response.linear[q] = zero_table(grid.slews.size(), grid.loads.size());
             if (!(active[a][g] & edge_of_quantity[q])) continue;
 
             // curvature and slope on the sensitivity grid, through both steps
             Table sub_linear = zero_table(sub_slews.size(), sub_loads.size());
+            Table sub_quadratic = zero_table(sub_slews.size(), sub_loads.size());
             for (std::size_t i = 0; i < sub_slews.size(); ++i)
               for (std::size_t j = 0; j < sub_loads.size(); ++j) {
                 double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
@@ -1068,21 +1177,40 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
                                                              change_at(a, slew, load, plan.set_of(g, 1), q),
                                                              shift_steps[0]);
                 sub_linear[i][j] = linear;
-                response.quadratic[q][i][j] = quadratic;
+                sub_quadratic[i][j] = quadratic;
               }
+            if (!response.full_curvature) response.quadratic[q] = sub_quadratic;
 
-            // slope at every grid point: from its own 80 mV run where there is one, else read from the sensitivity grid
+            // both at every grid point: from its own runs where there are some, else read from the sensitivity grid
             for (std::size_t i = 0; i < grid.slews.size(); ++i)
               for (std::size_t j = 0; j < grid.loads.size(); ++j) {
                 double slew = grid.slews[i], load = grid.loads[j];
                 if (!(full_slope[a][g] & edge_of_quantity[q]) || plan.on_sensitivity_grid(i, j)) {
                   response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
+                  if (response.full_curvature)
+                    response.quadratic[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_quadratic, slew, load);
                   continue;
                 }
-                double curvature = interpolate(sub_slew_axis, sub_load_axis, response.quadratic[q], slew, load);
-                double x = shift_steps[1];
-                response.linear[q][i][j] = (change_at(a, slew, load, plan.set_of(g, 1), q) - curvature * x * x) / x;
+                auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
+                                                             change_at(a, slew, load, plan.set_of(g, 1), q),
+                                                             shift_steps[0]);
+                response.linear[q][i][j] = linear;
+                response.quadratic[q][i][j] = quadratic;
               }
+          }
+
+          // unequal fingers: the excess of the spread run over the group's response, per unit of finger spread
+          if (spread[a][g]) {
+            double variance = spread_run_shifts(transistor_sets[g]).second;
+            for (int q = 0; q < quantity_count; ++q) {
+              response.spread[q] = zero_table(sub_slews.size(), sub_loads.size());
+              if (!(spread[a][g] & edge_of_quantity[q])) continue;
+              for (std::size_t i = 0; i < sub_slews.size(); ++i)
+                for (std::size_t j = 0; j < sub_loads.size(); ++j)
+                  response.spread[q][i][j] = spread_excess(results, a, grid.slews[sub_slews[i]],
+                                                           grid.loads[sub_loads[j]], plan, transistor_sets[g], g, q) /
+                                             variance;
+            }
           }
         }
         state.groups.push_back(response);
@@ -1300,6 +1428,8 @@ double smallest_load_reaching(const std::vector<LoadCurve>& curves, double max_s
 void check_between_points(const CellResult& cell, const CharacteriseOptions& options) {
   if (!std::isfinite(cell.worst_between_points_of_bound))
     throw std::runtime_error(cell.cell + ": the between-points error is not finite");
+  if (!std::isfinite(cell.worst_shift_between_points_of_bound))
+    throw std::runtime_error(cell.cell + ": the between-points error of the aged-minus-fresh change is not finite");
   if (cell.worst_between_points_of_bound <= 1.0) return;
   std::ostringstream text;
   text << cell.cell << ": refinement stopped with interpolation " << std::setprecision(3)
@@ -1307,6 +1437,24 @@ void check_between_points(const CellResult& cell, const CharacteriseOptions& opt
        << options.between_points_ps << " ps off ngspice between grid points (" << cell.worst_between_points_at
        << "); raise the cap of rounds or points an axis";
   throw std::runtime_error(text.str());
+}
+
+std::vector<double> split_worst_intervals(const std::vector<double>& axis, const std::map<std::size_t, double>& misses,
+                                          int max_points) {
+  std::vector<std::pair<double, std::size_t>> order;
+  for (const auto& [interval, of_target] : misses) {
+    if (interval + 1 >= axis.size()) throw std::runtime_error("split_worst_intervals: interval past the axis");
+    if (!std::isfinite(of_target)) throw std::runtime_error("split_worst_intervals: a miss that is not a number");
+    order.push_back({of_target, interval});
+  }
+  std::stable_sort(order.begin(), order.end(), [](const auto& first, const auto& second) { return first.first > second.first; });
+  std::vector<double> out = axis;
+  for (const auto& [of_target, interval] : order) {
+    if (out.size() >= std::size_t(std::max(max_points, 0))) break;
+    out.push_back(0.5 * (axis[interval] + axis[interval + 1]));
+  }
+  std::sort(out.begin(), out.end());
+  return out;
 }
 
 namespace {
@@ -1373,6 +1521,8 @@ nlohmann::json to_json(const CellResult& r) {
   j["worst_between_points_ps"] = r.worst_between_points_ps;
   j["worst_between_points_of_bound"] = r.worst_between_points_of_bound;
   j["worst_between_points_at"] = r.worst_between_points_at;
+  j["worst_shift_between_points_of_bound"] = r.worst_shift_between_points_of_bound;
+  j["worst_shift_between_points_at"] = r.worst_shift_between_points_at;
   j["transients"] = r.transients;
   j["iterations"] = r.iterations;
   j["time_step"] = step_json(r.time_step);
@@ -1410,6 +1560,8 @@ nlohmann::json to_json(const CellResult& r) {
         if (!response.zero) {
           g["linear"] = tables_json(response.linear);
           g["quadratic"] = tables_json(response.quadratic);
+          if (response.full_curvature) g["full_curvature"] = true;
+          if (!response.spread[0].empty()) g["spread"] = tables_json(response.spread);
         }
         st["groups"].push_back(g);
       }
@@ -1439,6 +1591,8 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.worst_between_points_ps = j.at("worst_between_points_ps");
     r.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
     r.worst_between_points_at = j.at("worst_between_points_at");
+    r.worst_shift_between_points_of_bound = j.at("worst_shift_between_points_of_bound");
+    r.worst_shift_between_points_at = j.at("worst_shift_between_points_at");
     r.transients = j.at("transients");
     r.iterations = j.at("iterations");
     r.time_step = step_from(j.at("time_step"));
@@ -1484,6 +1638,8 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
           if (!response.zero) {
             response.linear = tables_from(g.at("linear"));
             response.quadratic = tables_from(g.at("quadratic"));
+            response.full_curvature = g.value("full_curvature", false);
+            if (g.contains("spread")) response.spread = tables_from(g.at("spread"));
           }
           state.groups.push_back(response);
         }
@@ -1528,6 +1684,8 @@ nlohmann::json to_json(const CellSetup& setup) {
           {"worst_between_points_ps", setup.worst_between_points_ps},
           {"worst_between_points_of_bound", setup.worst_between_points_of_bound},
           {"worst_between_points_at", setup.worst_between_points_at},
+          {"worst_shift_between_points_of_bound", setup.worst_shift_between_points_of_bound},
+          {"worst_shift_between_points_at", setup.worst_shift_between_points_at},
           {"transients", setup.transients},
           {"iterations", setup.iterations},
           {"runs", setup.runs}};
@@ -1551,6 +1709,8 @@ CellSetup cell_setup_from_json(const nlohmann::json& j) {
     setup.worst_between_points_ps = j.at("worst_between_points_ps");
     setup.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
     setup.worst_between_points_at = j.at("worst_between_points_at");
+    setup.worst_shift_between_points_of_bound = j.at("worst_shift_between_points_of_bound");
+    setup.worst_shift_between_points_at = j.at("worst_shift_between_points_at");
     setup.transients = j.at("transients");
     setup.iterations = j.at("iterations");
     setup.runs = j.at("runs");

@@ -130,6 +130,27 @@ Comparison compare_quantity(const std::string& quantity, double fresh_model, dou
   return row;
 }
 
+std::vector<Comparison> point_rows(const CellResult& model, const ArcResult& arc, double slew_s, double load_f,
+                                   const std::map<std::string, double>& model_shifts_v, const PointResult& fresh_spice,
+                                   const PointResult& aged_spice, const std::string& label, const Bounds& bounds) {
+  ArcValues fresh_model = evaluate_arc(model, arc, slew_s, load_f, std::vector<double>(model.groups.size(), 0.0));
+  ArcValues aged_model = evaluate_arc(model, arc, slew_s, load_f, group_shifts(model, model_shifts_v),
+                                      group_spreads(model, model_shifts_v));
+  ArcValues fresh = values_of(fresh_spice), aged = values_of(aged_spice);
+  std::vector<Comparison> rows;
+  for (int q = 0; q < quantity_count; ++q) {
+    Comparison row = compare_quantity(quantity_names[q], fresh_model[q], fresh[q], aged_model[q], aged[q], bounds);
+    row.cell = model.cell;
+    row.related = arc.related;
+    row.output = arc.output;
+    row.slew_s = slew_s;
+    row.load_f = load_f;
+    row.label = label;
+    rows.push_back(row);
+  }
+  return rows;
+}
+
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                            const CellResult& model, const std::string& shifted_netlist,
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
@@ -170,11 +191,6 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
                             settle_time(model, largest), options, "unseen_" + arc.related + "_" + arc.output);
 
     for (int k = 0; k < points_per_arc; ++k) {
-      double slew = runs[2 * k].slew_s, load = runs[2 * k].load_f;
-      ArcValues fresh_model = evaluate_arc(model, arc, slew, load, std::vector<double>(model.groups.size(), 0.0));
-      ArcValues aged_model = evaluate_arc(model, arc, slew, load, group_shifts(model, vectors[k]));
-      ArcValues fresh_spice = values_of(spice[2 * k]);
-      ArcValues aged_spice = values_of(spice[2 * k + 1]);
       double lowest = 1.0, highest = 0.0;
       for (const auto& [name, shift] : vectors[k]) {
         lowest = std::min(lowest, shift);
@@ -183,37 +199,65 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
       std::ostringstream label;
       label << "point " << k << ", shifts " << std::fixed << std::setprecision(1) << lowest * 1e3 << " to "
             << highest * 1e3 << " mV";
-      for (int q = 0; q < quantity_count; ++q) {
-        Comparison row =
-            compare_quantity(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q], aged_spice[q], bounds);
-        row.cell = cell.name;
-        row.related = arc.related;
-        row.output = arc.output;
-        row.slew_s = slew;
-        row.load_f = load;
-        row.label = label.str();
-
-        // the aged-minus-fresh bound is for delays; a slew is held to the value bound
-        if (q == transition_rise || q == transition_fall) {
-          row.judged_shift = false;
-          row.pass = row.value_error_s <= row.value_bound_s;
-        }
-        rows.push_back(row);
-      }
+      std::vector<Comparison> point = point_rows(model, arc, runs[2 * k].slew_s, runs[2 * k].load_f, vectors[k],
+                                                 spice[2 * k], spice[2 * k + 1], label.str(), bounds);
+      rows.insert(rows.end(), point.begin(), point.end());
     }
   }
   return rows;
 }
 
-Comparison judge_duty_time(const std::string& quantity, double fresh_model, double fresh_spice, double aged_model,
-                           double aged_spice, const Bounds& bounds) {
-  Comparison row = compare_quantity(quantity, fresh_model, fresh_spice, aged_model, aged_spice, bounds);
-  bool is_delay = quantity == "cell_rise" || quantity == "cell_fall";
-  double spice_shift = std::fabs(aged_spice - fresh_spice);
-  double model_shift = std::fabs(aged_model - fresh_model);
-  row.judged_shift = is_delay && std::max(spice_shift, model_shift) > duty_time_shift_floor_s;
-  if (!row.judged_shift) row.pass = row.value_error_s <= row.value_bound_s;
-  return row;
+std::vector<DutyTimePoint> duty_time_points(const CellResult& model) {
+  const std::vector<double>& slews = model.slews_s;
+  const std::vector<double>& loads = model.loads_f;
+  if (slews.size() < 2 || loads.size() < 2)
+    throw std::runtime_error(model.cell + ": the DF-and-time check needs two points on each axis");
+  std::size_t i = slews.size() - 2, j = loads.size() - 2;
+  return {{slews.back(), loads.back(), ""},
+          {slews[i] + duty_time_slew_fraction * (slews[i + 1] - slews[i]),
+           loads[j] + duty_time_load_fraction * (loads[j + 1] - loads[j]), duty_time_between_name}};
+}
+
+std::string duty_time_label(double duty, double time_s, const DutyTimePoint& point) {
+  std::ostringstream label;
+  label << "DF " << duty << " after " << time_s << " s";
+  if (!point.name.empty()) label << ", " << point.name;
+  return label.str();
+}
+
+std::vector<Comparison> duty_time_rows(const CellResult& model, const ArcResult& arc,
+                                       const std::map<double, std::map<std::string, double>>& model_shifts_by_duty,
+                                       const std::vector<DutyTimeRuns>& runs, double time_s, const Bounds& bounds) {
+  std::vector<Comparison> rows;
+  for (const auto& run : runs) {
+    bool same = run.aged.size() == model_shifts_by_duty.size();
+    for (const auto& [duty, shifts] : model_shifts_by_duty) same = same && run.aged.count(duty);
+    if (!same) {
+      std::ostringstream text;
+      text << model.cell << " " << arc.related << " to " << arc.output << ": the ngspice runs "
+           << (run.point.name.empty() ? "at the largest slew and load" : run.point.name)
+           << " are at other DFs than the model's shifts";
+      throw std::runtime_error(text.str());
+    }
+    for (const auto& [duty, shifts] : model_shifts_by_duty) {
+      std::vector<Comparison> point = point_rows(model, arc, run.point.slew_s, run.point.load_f, shifts, run.fresh,
+                                                 run.aged.at(duty), duty_time_label(duty, time_s, run.point), bounds);
+      rows.insert(rows.end(), point.begin(), point.end());
+    }
+  }
+  return rows;
+}
+
+void check_duty_time_judged(const std::vector<Comparison>& rows, const Bounds& bounds) {
+  double floor_s = bounds.shift_ps * 1e-12;
+  for (const auto& row : rows)
+    if (bounds.shift_pct / 100.0 * std::fabs(row.aged_spice_s - row.fresh_spice_s) > floor_s) return;
+  std::ostringstream text;
+  text << (rows.empty() ? std::string("the DF-and-time check") : rows[0].cell + " " + rows[0].related + " to " +
+                                                                     rows[0].output)
+       << ": no ngspice shift at any point and DF is large enough for " << bounds.shift_pct << "% of it to pass "
+       << bounds.shift_ps << " ps, so every shift would be held to the floor alone";
+  throw std::runtime_error(text.str());
 }
 
 std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
@@ -228,7 +272,13 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
     throw std::invalid_argument("the DF-and-time check needs named arcs and reference shifts");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
   check_reference_coverage(logic, reference_shifts_by_duty);
-  double slew = model.slews_s.back(), load = model.loads_f.back();
+  std::vector<DutyTimePoint> points = duty_time_points(model);
+
+  // the model takes jiwear's own shifts, ngspice the reference's
+  std::map<double, std::map<std::string, double>> own_shifts;
+  for (const auto& [duty, reference] : reference_shifts_by_duty)
+    own_shifts[duty] = mean_shifts_v(kit, cell, logic, duty, time_s);
+
   std::vector<Comparison> rows;
   for (const auto& named : arcs) {
     const ArcResult* arc = nullptr;
@@ -236,38 +286,26 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
       if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
     if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
 
-    std::vector<ArcPoint> runs{{slew, load, {}}};
-    for (const auto& [duty, shifts] : reference_shifts_by_duty) runs.push_back({slew, load, shifts});
-    std::vector<PointResult> spice = simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist,
-                                                         arc->related, arc->output, runs, settle_time(model, load),
-                                                         options, "duty_time_" + arc->related + "_" + arc->output);
-    ArcValues fresh_model = evaluate_arc(model, *arc, slew, load, std::vector<double>(model.groups.size(), 0.0));
-    std::size_t index = 1;
-    bool judged_any = false;
-    for (const auto& [duty, reference] : reference_shifts_by_duty) {
-      // the model takes jiwear's own shifts, ngspice the reference's
-      ArcValues aged_model =
-          evaluate_arc(model, *arc, slew, load, group_shifts(model, mean_shifts_v(kit, cell, logic, duty, time_s)));
-      ArcValues fresh_spice = values_of(spice[0]);
-      ArcValues aged_spice = values_of(spice[index++]);
-      for (int q = 0; q < quantity_count; ++q) {
-        Comparison row = judge_duty_time(quantity_names[q], fresh_model[q], fresh_spice[q], aged_model[q],
-                                         aged_spice[q], bounds);
-        row.cell = cell.name;
-        row.related = arc->related;
-        row.output = arc->output;
-        row.slew_s = slew;
-        row.load_f = load;
-        std::ostringstream label;
-        label << "DF " << duty << " after " << time_s << " s";
-        row.label = label.str();
-        judged_any = judged_any || row.judged_shift;
-        rows.push_back(row);
-      }
+    // one deck an arc: at each point the fresh run, then one a DF; the largest load's settle time serves both points
+    std::vector<ArcPoint> runs;
+    for (const auto& point : points) {
+      runs.push_back({point.slew_s, point.load_f, {}});
+      for (const auto& [duty, shifts] : reference_shifts_by_duty) runs.push_back({point.slew_s, point.load_f, shifts});
     }
-    if (!judged_any)
-      throw std::runtime_error(cell.name + " " + arc->related + " to " + arc->output +
-                               ": no delay shift above 5 ps at any duty, so the DF-and-time check has nothing to judge");
+    std::vector<PointResult> spice =
+        simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc->related, arc->output, runs,
+                            settle_time(model, model.loads_f.back()), options,
+                            "duty_time_" + arc->related + "_" + arc->output);
+    std::vector<DutyTimeRuns> results;
+    std::size_t index = 0;
+    for (const auto& point : points) {
+      DutyTimeRuns result{point, spice.at(index++), {}};
+      for (const auto& [duty, shifts] : reference_shifts_by_duty) result.aged[duty] = spice.at(index++);
+      results.push_back(result);
+    }
+    std::vector<Comparison> arc_rows = duty_time_rows(model, *arc, own_shifts, results, time_s, bounds);
+    check_duty_time_judged(arc_rows, bounds);
+    rows.insert(rows.end(), arc_rows.begin(), arc_rows.end());
   }
   return rows;
 }
@@ -283,11 +321,12 @@ SigmaComparison compare_sigma(const std::string& quantity, const std::vector<dou
   double mean = 0.0;
   for (double value : samples_s) mean += value;
   mean /= n;
-  double m2 = 0.0, m3 = 0.0;
+  double m2 = 0.0, m3 = 0.0, m4 = 0.0;
   for (double value : samples_s) {
     double d = value - mean;
     m2 += d * d;
     m3 += d * d * d;
+    m4 += d * d * d * d;
   }
   double sigma = std::sqrt(m2 / (n - 1.0));
   double population = std::sqrt(m2 / n);
@@ -296,6 +335,10 @@ SigmaComparison compare_sigma(const std::string& quantity, const std::vector<dou
   row.sample_mean_s = mean;
   row.sample_sigma_s = sigma;
   row.sample_skew = population > 0.0 ? (m3 / n) / (population * population * population) : 0.0;
+  // delta method on the central moments: Var(s^2) ~ (m4 - m2^2) / n, and SE(s) = SE(s^2) / (2 s)
+  double central2 = m2 / n, central4 = m4 / n;
+  row.sample_sigma_se_s =
+      sigma > 0.0 ? std::sqrt(std::max(central4 - central2 * central2, 0.0) / n) / (2.0 * sigma) : 0.0;
   row.model_mean_s = model_mean_s;
   row.model_sigma_s = model_sigma_s;
   row.error_s = std::fabs(model_sigma_s - sigma);
@@ -305,10 +348,44 @@ SigmaComparison compare_sigma(const std::string& quantity, const std::vector<dou
   return row;
 }
 
+std::uint64_t fnv1a64(const std::string& text) {
+  std::uint64_t hash = 0xcbf29ce484222325ULL;
+  for (unsigned char byte : text) {
+    hash ^= byte;
+    hash *= 0x100000001b3ULL;
+  }
+  return hash;
+}
+
+std::uint64_t splitmix64(std::uint64_t value) {
+  std::uint64_t z = value + 0x9e3779b97f4a7c15ULL;
+  z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ULL;
+  z = (z ^ (z >> 27)) * 0x94d049bb133111ebULL;
+  return z ^ (z >> 31);
+}
+
+std::uint64_t arc_seed(std::uint64_t base, const std::string& cell, const std::string& related,
+                       const std::string& output) {
+  return splitmix64(base ^ fnv1a64(cell + ":" + related + ":" + output));
+}
+
+void check_distinct_seeds(const std::vector<SeededArc>& arcs) {
+  for (std::size_t i = 0; i < arcs.size(); ++i)
+    for (std::size_t j = i + 1; j < arcs.size(); ++j)
+      if (arcs[i].seed == arcs[j].seed) {
+        auto name = [&](std::size_t k) {
+          return "arc " + std::to_string(k + 1) + " (" + arcs[k].cell + ":" + arcs[k].arc.related + ":" +
+                 arcs[k].arc.output + ")";
+        };
+        throw std::runtime_error(name(i) + " and " + name(j) + " have the same Monte Carlo seed " +
+                                 std::to_string(arcs[i].seed) + ", so they would draw the same samples");
+      }
+}
+
 std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                                const CellResult& model, const std::string& shifted_netlist,
                                                const std::string& logic_netlist, const NamedArc& named, int samples,
-                                               unsigned seed, double duty, double time_s,
+                                               std::uint64_t seed, double duty, double time_s,
                                                const CharacteriseOptions& options_in) {
   // direct runs at the time step that the characterisation chose for this cell
   CharacteriseOptions options = options_in;

@@ -473,7 +473,11 @@ class ModelShape {
             fail(group_at, "has no zero flag");
           if (zero->get<bool>()) continue;
           tables(groups[g], "linear", group_at, true);
-          tables(groups[g], "quadratic", group_at, false);
+          auto curvature = groups[g].find("full_curvature");
+          bool full_curvature = curvature != groups[g].end();
+          if (full_curvature && !curvature->is_boolean()) fail(group_at + "/full_curvature", "is not a flag");
+          tables(groups[g], "quadratic", group_at, full_curvature && curvature->get<bool>());
+          if (groups[g].contains("spread")) tables(groups[g], "spread", group_at, false);
         }
         const json& couplings = list(states[s], "couplings", state_at);
         for (std::size_t c = 0; c < couplings.size(); ++c) {

@@ -119,6 +119,22 @@ std::vector<double> group_shifts(const CellResult& cell, const std::map<std::str
   return out;
 }
 
+std::vector<double> group_spreads(const CellResult& cell, const std::map<std::string, double>& device_shifts_v) {
+  std::vector<double> means = group_shifts(cell, device_shifts_v);
+  std::vector<double> out;
+  for (std::size_t g = 0; g < cell.groups.size(); ++g) {
+    const GroupInfo& group = cell.groups[g];
+    double total = 0.0, sum = 0.0;
+    for (double weight : group.weights) total += weight;
+    for (std::size_t i = 0; i < group.devices.size(); ++i) {
+      double deviation = device_shifts_v.at(group.devices[i]) - means[g];
+      sum += group.weights[i] / total * deviation * deviation;
+    }
+    out.push_back(sum);
+  }
+  return out;
+}
+
 namespace {
 
 // Bilinear weights of one point on one pair of axes, found once and used for every table.
@@ -204,7 +220,9 @@ void check_model(const CellResult& cell) {
         for (const auto& response : state.groups) {
           if (response.zero) continue;
           check_shape(response.linear[q], rows, columns, where);
-          check_shape(response.quadratic[q], sub_rows, sub_columns, where);
+          check_shape(response.quadratic[q], response.full_curvature ? rows : sub_rows,
+                      response.full_curvature ? columns : sub_columns, where);
+          if (!response.spread[0].empty()) check_shape(response.spread[q], sub_rows, sub_columns, where);
         }
         for (const auto& coupling : state.couplings) {
           if (coupling.first >= cell.groups.size() || coupling.second >= cell.groups.size())
@@ -229,17 +247,20 @@ std::pair<Cursor, Cursor> locate_arc(const CellResult& cell, const ArcResult& ar
           locate_subset(cell.slews_s, cell.sensitivity_slews, cell.loads_f, cell.sensitivity_loads, slew_s, load_f)};
 }
 
-// Value of every quantity of one state at a located point.
+// Value of every quantity of one state at a located point. Spreads may be empty, for fingers at equal shifts.
 ArcValues state_values(const CellResult& cell, const StateTables& state, const Cursor& full, const Cursor& sub,
-                       const std::vector<double>& shifts) {
+                       const std::vector<double>& shifts, const std::vector<double>& spreads) {
   ArcValues values;
   for (int q = 0; q < quantity_count; ++q) {
     double value = at(state.fresh[q], full);
     for (std::size_t g = 0; g < cell.groups.size(); ++g) {
       const Sensitivity& response = state.groups[g];
       double x = shifts[g];
-      if (response.zero || x == 0.0) continue;
-      value += at(response.linear[q], full) * x + at(response.quadratic[q], sub) * x * x;
+      if (response.zero) continue;
+      if (!spreads.empty() && spreads[g] != 0.0 && !response.spread[q].empty())
+        value += at(response.spread[q], sub) * spreads[g];
+      if (x == 0.0) continue;
+      value += at(response.linear[q], full) * x + at(response.quadratic[q], response.full_curvature ? full : sub) * x * x;
     }
     for (const auto& coupling : state.couplings) {
       if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
@@ -258,7 +279,7 @@ std::vector<double> state_slopes(const CellResult& cell, const StateTables& stat
   for (std::size_t g = 0; g < cell.groups.size(); ++g) {
     const Sensitivity& response = state.groups[g];
     if (response.zero) continue;
-    slopes[g] = at(response.linear[q], full) + 2.0 * at(response.quadratic[q], sub) * shifts[g];
+    slopes[g] = at(response.linear[q], full) + 2.0 * at(response.quadratic[q], response.full_curvature ? full : sub) * shifts[g];
   }
   for (const auto& coupling : state.couplings) {
     if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
@@ -297,7 +318,7 @@ ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s,
 
   // the slowest state of each quantity carries the sigma
   std::vector<ArcValues> values;
-  for (const auto& state : arc.states) values.push_back(state_values(cell, state, full, sub, group_shifts_v));
+  for (const auto& state : arc.states) values.push_back(state_values(cell, state, full, sub, group_shifts_v, {}));
   ArcValues sigma{};
   for (int q = 0; q < quantity_count; ++q) {
     std::size_t slowest = 0;
@@ -317,14 +338,22 @@ ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s,
 
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v) {
+  return evaluate_arc(cell, arc, slew_s, load_f, group_shifts_v, {});
+}
+
+ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                       const std::vector<double>& group_shifts_v, const std::vector<double>& group_spreads_v2) {
   auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
+  if (!group_spreads_v2.empty() && group_spreads_v2.size() != cell.groups.size())
+    throw std::runtime_error(cell.cell + ": " + std::to_string(group_spreads_v2.size()) + " group spreads for " +
+                             std::to_string(cell.groups.size()) + " groups");
 
   ArcValues worst{};
   bool first = true;
   for (const auto& state : arc.states) {
     if (state.groups.size() != cell.groups.size())
       throw std::runtime_error(cell.cell + " " + arc.related + ": sensitivities do not match the groups");
-    ArcValues values = state_values(cell, state, full, sub, group_shifts_v);
+    ArcValues values = state_values(cell, state, full, sub, group_shifts_v, group_spreads_v2);
     for (int q = 0; q < quantity_count; ++q)
       if (first || values[q] > worst[q]) worst[q] = values[q];
     first = false;

@@ -90,6 +90,8 @@ inline void expect_same_result(const CellResult& a, const CellResult& b) {
   EXPECT_EQ(a.sensitivity_loads, b.sensitivity_loads);
   EXPECT_EQ(a.worst_between_points_pct, b.worst_between_points_pct);
   EXPECT_EQ(a.worst_between_points_ps, b.worst_between_points_ps);
+  EXPECT_EQ(a.worst_shift_between_points_of_bound, b.worst_shift_between_points_of_bound);
+  EXPECT_EQ(a.worst_shift_between_points_at, b.worst_shift_between_points_at);
   EXPECT_EQ(a.transients, b.transients);
   EXPECT_EQ(a.settle_loads_f, b.settle_loads_f);
   EXPECT_EQ(a.settle_transitions_s, b.settle_transitions_s);
@@ -133,6 +135,8 @@ inline void expect_same_result(const CellResult& a, const CellResult& b) {
         if (before.groups[g].zero) continue;
         EXPECT_EQ(before.groups[g].linear, after.groups[g].linear);
         EXPECT_EQ(before.groups[g].quadratic, after.groups[g].quadratic);
+        EXPECT_EQ(before.groups[g].spread, after.groups[g].spread);
+        EXPECT_EQ(before.groups[g].full_curvature, after.groups[g].full_curvature);
       }
       ASSERT_EQ(before.couplings.size(), after.couplings.size());
       for (std::size_t c = 0; c < before.couplings.size(); ++c) {

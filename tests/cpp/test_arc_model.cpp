@@ -569,6 +569,91 @@ TEST(EvaluateArc, CouplingAddsTheProductTerm) {
             << std::endl;
 }
 
+// Fingers of group 0 at 10 mV and 50 mV: mean 30 mV, as kShifts has, and spread 0.5 * 0.02^2 * 2 = 0.0004 V^2.
+// At the probe the sensitivity-grid weights are 0.125, 0.125, 0.375, 0.375 for [0][0], [1][0], [0][1], [1][1]:
+//   d = 0.125 * 2000 + 0.125 * 3000 + 0.375 * -500 + 0.375 * 7000 = 3062.5 ps/V^2, so d v = 1.225 ps
+const Table kSpread0{{2000, -500}, {3000, 7000}};  // ps/V^2
+const std::map<std::string, double> kUnequalFingers{{"X0", 0.01}, {"X1", 0.05}, {"X2", 0.05},
+                                                    {"X3", 0.05}, {"X4", 0.04}};
+
+TEST(GroupSpreads, WidthWeightedSpreadOfTheFingers) {
+  CellResult cell = model_cell({low_state()});
+  std::vector<double> spreads = jiwear::group_spreads(cell, kUnequalFingers);
+  std::cout << "  spreads " << spreads[0] << " " << spreads[1] << " " << spreads[2] << " V^2" << std::endl;
+  ASSERT_EQ(spreads.size(), 3u);
+  EXPECT_NEAR(spreads[0], 0.0004, 1e-15);
+  EXPECT_NEAR(spreads[1], 0.0, 1e-15);
+  EXPECT_NEAR(spreads[2], 0.0, 1e-15);
+
+  // unequal widths, shares 0.25 and 0.75: mean 20 mV, spread 0.25 * 0.06^2 + 0.75 * 0.02^2 = 0.0012 V^2
+  cell.groups[0].weights = {650.0, 1950.0};
+  spreads = jiwear::group_spreads(cell, {{"X0", 0.08}, {"X1", 0.0}, {"X2", 0.0}, {"X3", 0.0}, {"X4", 0.0}});
+  EXPECT_NEAR(spreads[0], 0.0012, 1e-15);
+  std::cout << "  missing transistor: "
+            << any_failure_of([&] { jiwear::group_spreads(cell, {{"X0", 0.08}}); }) << std::endl;
+}
+
+TEST(EvaluateArc, SpreadAddsItsTermOffTheGrid) {
+  CellResult cell = model_cell({low_state()});
+  cell.arcs[0].states[0].groups[0].spread = per_quantity(kSpread0);
+  std::vector<double> spreads = jiwear::group_spreads(cell, kUnequalFingers);
+  ArcValues equal = jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts);
+  ArcValues unequal = jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, spreads);
+  print_values("fingers at their mean", equal);
+  print_values("fingers at 10 and 50 mV", unequal);
+  expect_values(equal, kLowAtProbe);
+  std::array<double, quantity_count> expected;
+  for (int q = 0; q < quantity_count; ++q) expected[q] = kLowAtProbe[q] + kResponseScale[q] * 1.225;
+  expect_values(unequal, expected);
+
+  // a spread with no table, or on a group without a response, adds nothing
+  cell.arcs[0].states[0].groups[0].spread = {};
+  expect_values(jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, spreads), kLowAtProbe);
+  cell.arcs[0].states[0].groups[0].spread = per_quantity(kSpread0);
+  expect_values(jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, {0.0, 0.0, 0.0004}),
+                kLowAtProbe);
+
+  // the wrong count of spreads, and a table off the sensitivity grid
+  std::cout << "  two spreads: "
+            << any_failure_of([&] { jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, {0.0, 0.0}); })
+            << std::endl;
+  cell.arcs[0].states[0].groups[0].spread[2] = kLinear0;
+  std::cout << "  full-grid spread table: " << any_failure_of([&] { jiwear::check_model(cell); }) << std::endl;
+}
+
+// Group 0 with its curvature on the full grid: at the probe the full-grid weights are 0.28125, 0.09375, 0.46875,
+// 0.15625 for [1][1], [2][1], [1][2], [2][2], so b0 = 140.625 + 75 + 281.25 + 156.25 = 653.125 ps/V^2 in place of
+// 212.5, and group 0 adds (653.125 - 212.5) * 0.03^2 = 0.3965625 ps more
+const Table kFullQuadratic0{{1, 2, 3}, {4, 500, 600}, {7, 800, 1000}};
+
+TEST(EvaluateArc, CurvatureOnTheFullGridOffTheGridInTheLastInterval) {
+  CellResult cell = model_cell({low_state()});
+  cell.arcs[0].states[0].groups[0].quadratic = per_quantity(kFullQuadratic0);
+  cell.arcs[0].states[0].groups[0].full_curvature = true;
+  EXPECT_NO_THROW(jiwear::check_model(cell));
+  ArcValues values = jiwear::evaluate_arc(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts);
+  print_values("full-grid curvature at 70 ps, 10 fF", values);
+  std::array<double, quantity_count> expected;
+  for (int q = 0; q < quantity_count; ++q) expected[q] = kLowAtProbe[q] + kResponseScale[q] * 0.3965625;
+  expect_values(values, expected);
+
+  // round trip, and a sensitivity-grid table under the flag
+  CellResult back = jiwear::cell_result_from_json(nlohmann::json::parse(jiwear::to_json(cell).dump()));
+  expect_same_result(cell, back);
+  EXPECT_TRUE(back.arcs[0].states[0].groups[0].full_curvature);
+  cell.arcs[0].states[0].groups[0].quadratic = per_quantity(kQuadratic0);
+  std::cout << "  flag on a sensitivity-grid table: " << any_failure_of([&] { jiwear::check_model(cell); })
+            << std::endl;
+}
+
+TEST(ModelJson, SpreadTablesRoundTrip) {
+  CellResult original = model_cell({low_state(), high_state()});
+  original.arcs[0].states[0].groups[0].spread = per_quantity(kSpread0);
+  CellResult back = jiwear::cell_result_from_json(nlohmann::json::parse(jiwear::to_json(original).dump()));
+  expect_same_result(original, back);
+  EXPECT_TRUE(back.arcs[0].states[1].groups[0].spread[0].empty());
+}
+
 TEST(EvaluateArc, GroupOrderDoesNotMatter) {
   CellResult cell = model_cell({low_state(), high_state()});
   CellResult swapped = swapped_groups(cell);

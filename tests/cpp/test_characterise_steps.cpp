@@ -77,6 +77,35 @@ TEST(BetweenPoints, BoundIsTheLargerOfFivePercentAndTwoPicoseconds) {
   EXPECT_THROW(jiwear::check_between_points(cell, options), std::runtime_error);
 }
 
+TEST(BetweenPoints, AgedFigureIsReportedAndANumber) {
+  jiwear::CellResult cell{};
+  cell.cell = "grid_case";
+  jiwear::CharacteriseOptions options;
+  cell.worst_shift_between_points_of_bound = 7.5;
+  EXPECT_NO_THROW(jiwear::check_between_points(cell, options));
+  cell.worst_shift_between_points_of_bound = 0.0 / 0.0;
+  std::cout << "  " << failure_of([&] { jiwear::check_between_points(cell, options); }) << std::endl;
+}
+
+TEST(SplitWorstIntervals, WorstIntervalFirstInBothOrders) {
+  const std::vector<double> axis{1, 2, 4, 8};
+  // one point of room: the interval that missed by more is split
+  auto first = jiwear::split_worst_intervals(axis, {{0, 3.0}, {2, 5.0}}, 5);
+  auto second = jiwear::split_worst_intervals(axis, {{0, 5.0}, {2, 3.0}}, 5);
+  std::cout << "  " << first.size() << " and " << second.size() << " points" << std::endl;
+  EXPECT_EQ(first, (std::vector<double>{1, 2, 4, 6, 8}));
+  EXPECT_EQ(second, (std::vector<double>{1, 1.5, 2, 4, 8}));
+
+  // room for both, and none
+  EXPECT_EQ(jiwear::split_worst_intervals(axis, {{0, 3.0}, {2, 5.0}}, 6), (std::vector<double>{1, 1.5, 2, 4, 6, 8}));
+  EXPECT_EQ(jiwear::split_worst_intervals(axis, {{0, 3.0}, {2, 5.0}}, 4), axis);
+  EXPECT_EQ(jiwear::split_worst_intervals(axis, {}, 12), axis);
+
+  // an interval past the axis, and a miss that is not a number
+  std::cout << "  " << failure_of([&] { jiwear::split_worst_intervals(axis, {{3, 2.0}}, 12); }) << std::endl;
+  std::cout << "  " << failure_of([&] { jiwear::split_worst_intervals(axis, {{1, 0.0 / 0.0}}, 12); }) << std::endl;
+}
+
 class RefinementCap : public jiwear::testing::FolderTest {
  protected:
   RefinementCap() : FolderTest("jiwear_refinement_cap_") {}

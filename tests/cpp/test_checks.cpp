@@ -5,6 +5,9 @@
 #include <filesystem>
 #include <fstream>
 #include <cmath>
+#include <cstdint>
+#include <map>
+#include <string>
 #include <vector>
 #include <iostream>
 #include <stdexcept>
@@ -309,44 +312,275 @@ TEST_F(ReferenceShiftsTest, TableOfAnotherCellDutyOrTimeOrGarbledIsRefused) {
                   "absent.json");
 }
 
-// DF-and-time verdicts
+// Rows of the unseen-point and DF-and-time checks, from a hand-made model and given ngspice values
 
-TEST(JudgeDutyTime, ShiftBoundJustInsideAndPast) {
-  // ngspice shift 20 ps: bound 2 ps, with the model high and low
-  for (double sign : {1.0, -1.0}) {
-    auto inside = jiwear::judge_duty_time("cell_fall", 1000 * ps, 1000 * ps, (1020 + sign * 1.99) * ps, 1020 * ps, Bounds{});
-    auto past = jiwear::judge_duty_time("cell_fall", 1000 * ps, 1000 * ps, (1020 + sign * 2.01) * ps, 1020 * ps, Bounds{});
-    EXPECT_TRUE(inside.judged_shift && inside.pass);
-    EXPECT_TRUE(past.judged_shift);
-    EXPECT_FALSE(past.pass);
+// One state, one group of two fingers X1 and X2, on a 3 by 3 grid whose tables differ at every corner:
+//   slews 10, 100, 500 ps; loads 1, 10, 50 fF
+//   fresh (ps)           slope (ps/V)
+//    20   50  150         10   30   80
+//    40   80  190         20   50  120
+//    90  140  260         40   90  200
+// The same tables serve all four quantities. Both fingers at 0.1 V give a group shift of 0.1 V.
+jiwear::CellResult corner_cell() {
+  jiwear::CellResult cell{};
+  cell.cell = "corner_case";
+  cell.vdd = 1.8;
+  cell.slews_s = {10 * ps, 100 * ps, 500 * ps};
+  cell.loads_f = {1e-15, 10e-15, 50e-15};
+  cell.sensitivity_slews = {0, 1, 2};
+  cell.sensitivity_loads = {0, 1, 2};
+  jiwear::GroupInfo group{};
+  group.name = "X1+X2";
+  group.devices = {"X1", "X2"};
+  group.weights = {1.0, 3.0};
+  group.vth_v = 0.7;
+  cell.groups = {group};
+  jiwear::ArcResult arc;
+  arc.related = "A";
+  arc.output = "Y";
+  jiwear::StateTables state{};
+  jiwear::Sensitivity response{};
+  for (int q = 0; q < jiwear::quantity_count; ++q) {
+    state.fresh[q] = {{20 * ps, 50 * ps, 150 * ps}, {40 * ps, 80 * ps, 190 * ps}, {90 * ps, 140 * ps, 260 * ps}};
+    response.linear[q] = {{10 * ps, 30 * ps, 80 * ps}, {20 * ps, 50 * ps, 120 * ps}, {40 * ps, 90 * ps, 200 * ps}};
+    response.quadratic[q] = jiwear::Table(3, std::vector<double>(3, 0.0));
   }
-
-  // ngspice shift 5.2 ps: 10% is 0.52 ps, just above the 0.5 ps floor
-  auto inside = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1005.71 * ps, 1005.2 * ps, Bounds{});
-  auto past = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1005.73 * ps, 1005.2 * ps, Bounds{});
-  std::cout << "  5.2 ps shift: bound " << inside.shift_bound_s / ps << " ps" << std::endl;
-  EXPECT_NEAR(inside.shift_bound_s, 0.52 * ps, 1e-18);
-  EXPECT_TRUE(inside.pass);
-  EXPECT_FALSE(past.pass);
+  state.groups = {response};
+  arc.states = {state};
+  cell.arcs = {arc};
+  return cell;
 }
 
-TEST(JudgeDutyTime, ShiftsOfFivePicosecondsOrLessAreNotJudged) {
-  // both shifts at most 5 ps: the shift is reported, only the value is judged
-  auto small = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1004.9 * ps, 1001 * ps, Bounds{});
-  EXPECT_FALSE(small.judged_shift);
-  EXPECT_TRUE(small.pass);
+const std::map<std::string, double> kShifts{{"X1", 0.1}, {"X2", 0.1}};
 
-  // either one past 5 ps is judged, in both orders
-  auto model_large = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1006 * ps, 1001 * ps, Bounds{});
-  auto spice_large = jiwear::judge_duty_time("cell_rise", 1000 * ps, 1000 * ps, 1001 * ps, 1006 * ps, Bounds{});
-  EXPECT_TRUE(model_large.judged_shift && spice_large.judged_shift);
-  EXPECT_FALSE(model_large.pass);
-  EXPECT_FALSE(spice_large.pass);
+// The point between grid points is at 0.35 of the last slew interval and 0.7 of the last load interval, 240 ps and
+// 38 fF, where the corner weights are 0.195 (100 ps, 10 fF), 0.105 (500 ps, 10 fF), 0.455 (100 ps, 50 fF) and 0.245
+// (500 ps, 50 fF):
+//   fresh 0.195 x 80 + 0.105 x 140 + 0.455 x 190 + 0.245 x 260 = 180.45 ps
+//   shift 0.1 V x (0.195 x 50 + 0.105 x 90 + 0.455 x 120 + 0.245 x 200) ps/V = 12.28 ps
+constexpr double kBetweenFresh = 180.45 * ps, kBetweenShift = 12.28 * ps;
+// At the largest slew and load: fresh 260 ps, shift 0.1 V x 200 ps/V = 20 ps.
+constexpr double kLargestFresh = 260 * ps, kLargestShift = 20 * ps;
 
-  // a slew is held to the value bound alone
-  auto slew = jiwear::judge_duty_time("fall_transition", 1000 * ps, 1000 * ps, 1030 * ps, 1010 * ps, Bounds{});
-  EXPECT_FALSE(slew.judged_shift);
-  EXPECT_TRUE(slew.pass);
+jiwear::PointResult same_everywhere(double value) { return {value, value, value, value, 0.0, 0.0}; }
+
+TEST(PointRows, BetweenGridPointsAgainstAHandCalculation) {
+  jiwear::CellResult cell = corner_cell();
+  auto points = jiwear::duty_time_points(cell);
+  ASSERT_EQ(points.size(), 2u);
+  EXPECT_NEAR(points[0].slew_s, 500 * ps, 1e-24);
+  EXPECT_NEAR(points[0].load_f, 50e-15, 1e-27);
+  EXPECT_NEAR(points[1].slew_s, 240 * ps, 1e-24);
+  EXPECT_NEAR(points[1].load_f, 38e-15, 1e-27);
+  auto rows = jiwear::point_rows(cell, cell.arcs[0], points[1].slew_s, points[1].load_f, kShifts,
+                                 same_everywhere(kBetweenFresh), same_everywhere(kBetweenFresh + kBetweenShift), "p",
+                                 Bounds{});
+  ASSERT_EQ(rows.size(), 4u);
+  for (const auto& row : rows) {
+    std::cout << "  " << row.quantity << ": model fresh " << row.fresh_model_s / ps << " ps, aged "
+              << row.aged_model_s / ps << " ps" << std::endl;
+    EXPECT_NEAR(row.fresh_model_s, kBetweenFresh, 1e-18);
+    EXPECT_NEAR(row.aged_model_s - row.fresh_model_s, kBetweenShift, 1e-18);
+    EXPECT_TRUE(row.judged_shift && row.pass);
+    EXPECT_EQ(row.cell, "corner_case");
+    EXPECT_EQ(row.label, "p");
+  }
+}
+
+// ngspice values whose aged-minus-fresh change is the given one, fresh as the model's
+std::pair<jiwear::PointResult, jiwear::PointResult> spice_with_shift(double fresh, double shift) {
+  return {same_everywhere(fresh), same_everywhere(fresh + shift)};
+}
+
+TEST(PointRows, SlewShiftJustInsideAndPastTenPercent) {
+  // the model's shift M = 12.28 ps passes against an ngspice shift S while |M - S| <= 0.1 S: from M / 1.1 to M / 0.9
+  jiwear::CellResult cell = corner_cell();
+  auto between = jiwear::duty_time_points(cell)[1];
+  struct Case {
+    double spice_shift;
+    bool pass;
+  };
+  for (const Case& c : {Case{kBetweenShift / 1.1 + 0.01 * ps, true}, Case{kBetweenShift / 1.1 - 0.01 * ps, false},
+                        Case{kBetweenShift / 0.9 - 0.01 * ps, true}, Case{kBetweenShift / 0.9 + 0.01 * ps, false}}) {
+    auto [fresh, aged] = spice_with_shift(kBetweenFresh, c.spice_shift);
+    auto rows = jiwear::point_rows(cell, cell.arcs[0], between.slew_s, between.load_f, kShifts, fresh, aged, "p",
+                                   Bounds{});
+    for (int q : {jiwear::transition_rise, jiwear::transition_fall, jiwear::delay_rise}) {
+      const auto& row = rows[q];
+      std::cout << "  " << row.quantity << " ngspice shift " << c.spice_shift / ps << " ps: error "
+                << row.shift_error_s / ps << " ps of " << row.shift_bound_s / ps << ", "
+                << (row.pass ? "PASS" : "FAIL") << std::endl;
+      EXPECT_TRUE(row.judged_shift);
+      EXPECT_TRUE(row.value_error_s <= row.value_bound_s);
+      EXPECT_EQ(row.pass, c.pass) << row.quantity << " " << c.spice_shift / ps;
+    }
+  }
+}
+
+// The DF-and-time rows of the corner cell at DF 0.5, with ngspice as given at each point
+std::vector<jiwear::Comparison> duty_time_case(const jiwear::CellResult& cell, double between_shift,
+                                               double largest_shift,
+                                               const std::map<std::string, double>& shifts = kShifts) {
+  auto points = jiwear::duty_time_points(cell);
+  std::vector<jiwear::DutyTimeRuns> runs;
+  runs.push_back({points[0], same_everywhere(kLargestFresh), {{0.5, same_everywhere(kLargestFresh + largest_shift)}}});
+  runs.push_back({points[1], same_everywhere(kBetweenFresh), {{0.5, same_everywhere(kBetweenFresh + between_shift)}}});
+  return jiwear::duty_time_rows(cell, cell.arcs[0], {{0.5, shifts}}, runs, 1e8, Bounds{});
+}
+
+TEST(DutyTimeRows, LabelsAndPointsOfBothPoints) {
+  jiwear::CellResult cell = corner_cell();
+  auto rows = duty_time_case(cell, kBetweenShift, kLargestShift);
+  ASSERT_EQ(rows.size(), 8u);
+  for (std::size_t k = 0; k < 4; ++k) {
+    EXPECT_EQ(rows[k].label, "DF 0.5 after 1e+08 s");
+    EXPECT_EQ(rows[k + 4].label, "DF 0.5 after 1e+08 s, between grid points");
+    EXPECT_NEAR(rows[k].slew_s, 500 * ps, 1e-24);
+    EXPECT_NEAR(rows[k + 4].load_f, 38e-15, 1e-27);
+    EXPECT_NEAR(rows[k].aged_model_s - rows[k].fresh_model_s, kLargestShift, 1e-18);
+    EXPECT_TRUE(rows[k].pass && rows[k + 4].pass);
+  }
+  EXPECT_NO_THROW(jiwear::check_duty_time_judged(rows, Bounds{}));
+}
+
+TEST(DutyTimeRows, SlewShiftJustInsideAndPastTenPercent) {
+  jiwear::CellResult cell = corner_cell();
+  for (double sign : {1.0, -1.0}) {
+    // ngspice's shift S against the model's 12.28 ps: the bound 0.1 S is met from S = 12.28 / 1.1 to 12.28 / 0.9 ps
+    double limit = kBetweenShift / (1.0 - sign * 0.1);
+    double inside = limit - sign * 0.01 * ps, past = limit + sign * 0.01 * ps;
+    auto good = duty_time_case(cell, inside, kLargestShift);
+    auto bad = duty_time_case(cell, past, kLargestShift);
+    for (int q : {jiwear::transition_rise, jiwear::transition_fall}) {
+      std::cout << "  " << bad[4 + q].quantity << ": error " << good[4 + q].shift_error_s / ps << " ps of "
+                << good[4 + q].shift_bound_s / ps << ", then " << bad[4 + q].shift_error_s / ps << " ps of "
+                << bad[4 + q].shift_bound_s / ps << std::endl;
+      EXPECT_TRUE(good[4 + q].judged_shift && good[4 + q].pass);
+      EXPECT_TRUE(bad[4 + q].judged_shift);
+      EXPECT_FALSE(bad[4 + q].pass);
+      EXPECT_TRUE(bad[q].pass);  // the largest slew and load is untouched
+    }
+  }
+}
+
+TEST(DutyTimeRows, ShiftOfThreePicosecondsIsJudged) {
+  // 0.015 V gives 3 ps at the largest slew and load, where the 0.5 ps floor is the bound
+  jiwear::CellResult cell = corner_cell();
+  std::map<std::string, double> small{{"X1", 0.015}, {"X2", 0.015}};
+  double between = 0.015 * 122.8 * ps;  // 1.842 ps
+  auto inside = duty_time_case(cell, between, 3.49 * ps, small);
+  auto past = duty_time_case(cell, between, 3.51 * ps, small);
+  for (int q = 0; q < jiwear::quantity_count; ++q) {
+    EXPECT_NEAR(inside[q].aged_model_s - inside[q].fresh_model_s, 3 * ps, 1e-18);
+    EXPECT_NEAR(inside[q].shift_bound_s, 0.5 * ps, 1e-18);
+    EXPECT_TRUE(inside[q].judged_shift && inside[q].pass) << q;
+    EXPECT_TRUE(past[q].judged_shift) << q;
+    EXPECT_FALSE(past[q].pass) << q;
+    EXPECT_TRUE(past[q].value_error_s <= past[q].value_bound_s) << q;
+  }
+  // no ngspice shift reaches 5 ps, where 10% passes the floor: nothing is judged by its percentage
+  std::string message = failure_of([&] { jiwear::check_duty_time_judged(inside, Bounds{}); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "corner_case A to Y");
+  EXPECT_NO_THROW(jiwear::check_duty_time_judged(duty_time_case(cell, between, 5.01 * ps, small), Bounds{}));
+  EXPECT_THROW(jiwear::check_duty_time_judged(duty_time_case(cell, between, 4.99 * ps, small), Bounds{}),
+               std::runtime_error);
+}
+
+TEST(DutyTimeRows, OneCornerChangedFailsTheBetweenPoint) {
+  // A slope corner moved by 200 ps/V moves the between point's shift by 0.1 V x 200 ps/V x its weight, at least
+  // 2.1 ps against a bound of 1.228 ps; a fresh corner moved by 100 ps moves its value by at least 10.5 ps against
+  // 5% of 192.73 ps, 9.64 ps. Only the corner at 500 ps and 50 fF moves the largest slew and load.
+  for (bool slope : {true, false})
+    for (std::size_t i : {1u, 2u})
+      for (std::size_t j : {1u, 2u}) {
+        jiwear::CellResult cell = corner_cell();
+        for (int q = 0; q < jiwear::quantity_count; ++q) {
+          auto& state = cell.arcs[0].states[0];
+          if (slope) state.groups[0].linear[q][i][j] += 200 * ps;
+          else state.fresh[q][i][j] += 100 * ps;
+        }
+        auto rows = duty_time_case(cell, kBetweenShift, kLargestShift);
+        for (int q = 0; q < jiwear::quantity_count; ++q) {
+          SCOPED_TRACE(std::string(slope ? "slope" : "fresh") + " corner " + std::to_string(i) + "," +
+                       std::to_string(j) + " " + rows[4 + q].quantity);
+          EXPECT_FALSE(rows[4 + q].pass);
+          EXPECT_EQ(rows[q].pass, !(i == 2 && j == 2));
+        }
+      }
+  // a corner outside the last interval moves neither point
+  jiwear::CellResult cell = corner_cell();
+  for (int q = 0; q < jiwear::quantity_count; ++q) cell.arcs[0].states[0].groups[0].linear[q][0][0] += 200 * ps;
+  for (const auto& row : duty_time_case(cell, kBetweenShift, kLargestShift)) EXPECT_TRUE(row.pass) << row.label;
+}
+
+TEST(DutyTimeRows, RunsAtOtherDutiesOrGarbledValuesOrShortAxesFail) {
+  jiwear::CellResult cell = corner_cell();
+  auto points = jiwear::duty_time_points(cell);
+  std::vector<jiwear::DutyTimeRuns> runs{{points[1], same_everywhere(kBetweenFresh),
+                                          {{1.0, same_everywhere(kBetweenFresh + kBetweenShift)}}}};
+  std::string message =
+      failure_of([&] { jiwear::duty_time_rows(cell, cell.arcs[0], {{0.5, kShifts}}, runs, 1e8, Bounds{}); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "between grid points are at other DFs");
+  runs[0].aged = {{0.5, same_everywhere(0.0 / 0.0)}};
+  EXPECT_THROW(jiwear::duty_time_rows(cell, cell.arcs[0], {{0.5, kShifts}}, runs, 1e8, Bounds{}), std::runtime_error);
+  runs[0].aged = {{0.5, same_everywhere(kBetweenFresh)}};
+  EXPECT_THROW(jiwear::duty_time_rows(cell, cell.arcs[0], {{0.5, {{"X1", 0.1}}}}, runs, 1e8, Bounds{}),
+               std::runtime_error);
+  cell.loads_f = {1e-15};
+  EXPECT_THROW(jiwear::duty_time_points(cell), std::runtime_error);
+}
+
+// Monte Carlo seeds and the standard error of the sample sigma
+
+TEST(ArcSeed, FollowsTheArcAndTheBaseAlone) {
+  // published FNV-1a and splitmix64 values
+  EXPECT_EQ(jiwear::fnv1a64(""), 0xcbf29ce484222325ULL);
+  EXPECT_EQ(jiwear::fnv1a64("a"), 0xaf63dc4c8601ec8cULL);
+  EXPECT_EQ(jiwear::splitmix64(0), 0xe220a8397b1dcdafULL);
+  // the seeds of make checks, from an independent implementation
+  EXPECT_EQ(jiwear::arc_seed(20261219, kNand3, "A", "Y"), 10291277624913421849ULL);
+  EXPECT_EQ(jiwear::arc_seed(20261219, "sky130_fd_sc_hd__o21ai_1", "A1", "Y"), 16851077443547428430ULL);
+
+  std::uint64_t seed = jiwear::arc_seed(20261219, kNand3, "A", "Y");
+  EXPECT_EQ(jiwear::arc_seed(20261219, kNand3, "A", "Y"), seed);
+  EXPECT_NE(jiwear::arc_seed(20261219, kNand3, "B", "Y"), seed);
+  EXPECT_NE(jiwear::arc_seed(20261219, "sky130_fd_sc_hd__o21ai_1", "A1", "Y"), seed);
+  EXPECT_NE(jiwear::arc_seed(20261220, kNand3, "A", "Y"), seed);
+  // the separator keeps the parts apart
+  EXPECT_NE(jiwear::arc_seed(1, "c", "AB", "Y"), jiwear::arc_seed(1, "cA", "B", "Y"));
+}
+
+TEST(ArcSeed, TwoArcsWithOneSeedAreRefusedNamingBoth) {
+  std::vector<jiwear::SeededArc> arcs{{kNand3, {"A", "Y"}, 7}, {"sky130_fd_sc_hd__o21ai_1", {"A1", "Y"}, 8}};
+  EXPECT_NO_THROW(jiwear::check_distinct_seeds(arcs));
+  arcs.push_back({"sky130_fd_sc_hd__o21ai_1", {"B1", "Y"}, 7});
+  std::string message = failure_of([&] { jiwear::check_distinct_seeds(arcs); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "arc 1 (sky130_fd_sc_hd__nand3_2:A:Y)");
+  expect_contains(message, "arc 3 (sky130_fd_sc_hd__o21ai_1:B1:Y)");
+  expect_contains(message, "seed 7");
+
+  // the same arc named twice
+  std::uint64_t seed = jiwear::arc_seed(20261219, kNand3, "A", "Y");
+  expect_contains(failure_of([&] { jiwear::check_distinct_seeds({{kNand3, {"A", "Y"}, seed}, {kNand3, {"A", "Y"}, seed}}); }),
+                  "arc 2 (sky130_fd_sc_hd__nand3_2:A:Y)");
+}
+
+TEST(CompareSigma, StandardErrorOfTheSampleSigmaAgainstAHandCalculation) {
+  // 3 1 4 1 5 9 2 6 5 3 ps: mean 3.9 ps, m2 = 5.49 ps^2, m4 = 85.4697 ps^4, s = sqrt(5.49 x 10 / 9) = 2.469818 ps,
+  // SE = sqrt((85.4697 - 5.49^2) / 10) / (2 x 2.469818) = 2.352225 / 4.939636 = 0.476194 ps
+  std::vector<double> samples;
+  for (double value : {3, 1, 4, 1, 5, 9, 2, 6, 5, 3}) samples.push_back(value * ps);
+  auto row = jiwear::compare_sigma("cell_rise", samples, 3.9 * ps, 2.5 * ps, 20.0, 0.5e-12, 0.0);
+  std::cout << "  sigma " << row.sample_sigma_s / ps << " ps, standard error " << row.sample_sigma_se_s / ps << " ps"
+            << std::endl;
+  EXPECT_NEAR(row.sample_sigma_s, 2.4698178e-12, 1e-18);
+  EXPECT_NEAR(row.sample_sigma_se_s, 0.4761939e-12, 1e-18);
+  // a sample without spread has none
+  EXPECT_EQ(jiwear::compare_sigma("q", std::vector<double>(10, 1e-9), 1e-9, 0.0, 20.0, 0.5e-12, 0.0).sample_sigma_se_s,
+            0.0);
 }
 
 // Monte Carlo verdicts at their floors

@@ -1,6 +1,7 @@
 # Liberty ageing check: report parsing, table matching and bounds
 import csv
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -15,12 +16,14 @@ SCRIPT = ROOT / "scripts" / "check_liberty_ageing.py"
 CASES = ROOT / "tests" / "cases" / "liberty_ageing"
 NAND3 = "sky130_fd_sc_hd__nand3_2"
 
-# duty_time_nand3_2.csv and the two monte_carlo_*.csv are copies of the reports/sky130hd tables that jiwear
-# duty-time and jiwear monte-carlo wrote for nand3_2 A to Y and o21ai_1 A1 to Y (1500 ps, DF 0.5 after 1e8 s).
+# duty_time_nand3_2.csv and monte_carlo.csv are the tables that jiwear duty-time (nand3_2 A to Y, DF 0, 0.5 and 1
+# after 1e8 s, at 1500 ps and 278.399 fF and between grid points at 1231.71 ps and 223.998 fF) and jiwear monte-carlo
+# (nand3_2 A to Y, then o21ai_1 A1 to Y, each at its largest slew and load) wrote on the committed sky130hd tt models
+# of commit 8a056a1, whose grid is older than the current one.
 DUTY_TIME = CASES / "duty_time_nand3_2.csv"
-MONTE_CARLO = CASES / "monte_carlo_nand3_2.csv"
-OTHER_CELL = CASES / "monte_carlo_o21ai_1.csv"
-SLEW_PS, LOAD_FF = 1500.0, 278.409
+MONTE_CARLO = CASES / "monte_carlo.csv"
+SLEW_PS, LOAD_FF = 1500.0, 278.399
+BETWEEN_SLEW_PS, BETWEEN_LOAD_FF = 1231.71, 223.998
 
 
 def test_parse_dcalc_reads_both_edges():
@@ -143,33 +146,70 @@ def test_label_matches_jiwear_duty_time():
 
 
 def test_matching_tables_pass():
-    rows = reference()
-    print(rows, flush=True)
-    assert (rows["rise"]["line"], rows["fall"]["line"]) == (6, 8)
-    assert (rows["rise"]["slew_ps"], rows["rise"]["load_ff"]) == (SLEW_PS, LOAD_FF)
-    assert (rows["rise"]["fresh_ngspice_ps"], rows["rise"]["aged_ngspice_ps"]) == (1750.4, 1816.6)
-    assert (rows["fall"]["fresh_ngspice_ps"], rows["fall"]["aged_ngspice_ps"]) == (1583.58, 1652.07)
+    points = reference()
+    print(points, flush=True)
+    assert list(points) == [check.LARGEST, check.BETWEEN]
+    largest, between = points[check.LARGEST], points[check.BETWEEN]
+    assert (largest["rise"]["line"], largest["fall"]["line"]) == (6, 8)
+    assert (largest["rise"]["slew_ps"], largest["rise"]["load_ff"]) == (SLEW_PS, LOAD_FF)
+    assert (largest["rise"]["fresh_ngspice_ps"], largest["rise"]["aged_ngspice_ps"]) == (1750.36, 1816.56)
+    assert (largest["fall"]["fresh_ngspice_ps"], largest["fall"]["aged_ngspice_ps"]) == (1583.54, 1652.03)
+    assert (between["rise"]["line"], between["fall"]["line"]) == (18, 20)
+    assert (between["fall"]["slew_ps"], between["fall"]["load_ff"]) == (BETWEEN_SLEW_PS, BETWEEN_LOAD_FF)
+    assert (between["rise"]["fresh_ngspice_ps"], between["rise"]["aged_ngspice_ps"]) == (1424.23, 1477.99)
 
-    sigmas = monte_carlo(slew_ps=rows["rise"]["slew_ps"], load_ff=rows["rise"]["load_ff"])
+    sigmas = monte_carlo(slew_ps=largest["rise"]["slew_ps"], load_ff=largest["rise"]["load_ff"])
     print(sigmas, flush=True)
     assert set(sigmas) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
-    assert sigmas["cell_rise"] == pytest.approx(18.512e-12, rel=1e-12)
-    assert sigmas["fall_transition"] == pytest.approx(7.65625e-12, rel=1e-12)
+    assert sigmas["cell_rise"] == pytest.approx(18.8088e-12, rel=1e-12)
+    assert sigmas["fall_transition"] == pytest.approx(7.21104e-12, rel=1e-12)
 
 
 def test_reference_rows_follow_the_stress():
-    assert reference(duty=0.0)["rise"]["aged_ngspice_ps"] == 1823.32
-    assert reference(duty=1.0)["rise"]["line"] == 10
+    assert reference(duty=0.0)[check.LARGEST]["rise"]["aged_ngspice_ps"] == 1823.28
+    assert reference(duty=1.0)[check.LARGEST]["rise"]["line"] == 10
+    assert reference(duty=1.0)[check.BETWEEN]["fall"]["line"] == 24
     with pytest.raises(check.CheckError, match=r"at 'DF 0\.5 after 100000 s'"):
         reference(time_s=1e5)
     with pytest.raises(check.CheckError, match=r"at 'DF 0\.25 after 1e\+08 s'"):
         reference(duty=0.25)
 
 
-def test_monte_carlo_of_another_cell_fails():
-    with pytest.raises(check.CheckError, match=r"monte_carlo_o21ai_1\.csv line 2: cell is 'sky130_fd_sc_hd__o21ai_1', "
-                                               r"not sky130_fd_sc_hd__nand3_2"):
-        monte_carlo(OTHER_CELL)
+def test_reference_without_the_point_between_grid_points_fails(tmp_path):
+    # a table of the old form, with the largest slew and load alone
+    lines = DUTY_TIME.read_text().splitlines(keepends=True)
+    table = with_text(DUTY_TIME, tmp_path, lambda text: "".join(lines[:13]))
+    with pytest.raises(check.CheckError, match=r"no cell_rise and cell_fall rows of .* at "
+                                               r"'DF 0\.5 after 1e\+08 s, between grid points'"):
+        reference(table)
+    # and the other way round
+    table = with_text(DUTY_TIME, tmp_path, lambda text: lines[0] + "".join(lines[13:]))
+    with pytest.raises(check.CheckError, match=r"no cell_rise and cell_fall rows of .* at 'DF 0\.5 after 1e\+08 s'$"):
+        reference(table)
+
+
+@pytest.mark.parametrize("label", ["DF 0.5 after 1e+08 s, between points", "DF 0.5 after 1e+08 s,"])
+def test_reference_label_of_an_unknown_point_fails(tmp_path, label):
+    with pytest.raises(check.CheckError, match=rf"line 19: label '{re.escape(label)}' names no point"):
+        reference(edited(DUTY_TIME, tmp_path, 18, "label", label))
+    # another stress that only starts like this one is another stress
+    assert reference(edited(DUTY_TIME, tmp_path, 18, "label", "DF 0.5 after 1e+08 s0"))
+
+
+@pytest.mark.parametrize("field, value", [("slew_ps", "1500"), ("load_ff", "300"), ("slew_ps", "0")])
+def test_reference_point_between_not_below_the_largest_fails(tmp_path, field, value):
+    # both edges of DF 0.5 between grid points (cell_rise on line 18, cell_fall on line 20) moved together
+    table = edited(edited(DUTY_TIME, tmp_path, 17, field, value), tmp_path, 19, field, value)
+    with pytest.raises(check.CheckError, match=rf"line 18: {field} {value} between grid points does not lie"):
+        reference(table)
+
+
+def test_monte_carlo_rows_of_other_arcs_are_passed_over():
+    other = check.monte_carlo_rows(MONTE_CARLO, "sky130_fd_sc_hd__o21ai_1", "A1", "Y", 1500.0, 69.0503, 0.5, 1e8)
+    assert other["cell_fall"] == pytest.approx(13.8605e-12, rel=1e-12)
+    assert monte_carlo()["cell_fall"] == pytest.approx(13.4125e-12, rel=1e-12)
+    with pytest.raises(check.CheckError, match=r"no rows of sky130_fd_sc_hd__nand3_2 B to Y"):
+        check.monte_carlo_rows(MONTE_CARLO, NAND3, "B", "Y", SLEW_PS, LOAD_FF, 0.5, 1e8)
 
 
 @pytest.mark.parametrize("line, field, value", [
@@ -177,27 +217,29 @@ def test_monte_carlo_of_another_cell_fails():
     (1, "related", "B"),
     (4, "output", "Z"),
 ])
-def test_monte_carlo_of_another_arc_fails(tmp_path, line, field, value):
-    with pytest.raises(check.CheckError, match=rf"line {line + 1}: {field} is '{re.escape(value)}', not "):
-        monte_carlo(edited(MONTE_CARLO, tmp_path, line, field, value))
+def test_monte_carlo_row_of_another_arc_is_not_this_arcs(tmp_path, line, field, value):
+    quantity = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"][line - 1]
+    sigmas = monte_carlo(edited(MONTE_CARLO, tmp_path, line, field, value))
+    assert quantity not in sigmas and len(sigmas) == 3
 
 
 @pytest.mark.parametrize("line, field, value", [
     (1, "slew_ps", "1200"),
     (2, "slew_ps", "1500.003"),
     (2, "slew_ps", "1499.997"),
-    (3, "load_ff", "69.0535"),
-    (4, "load_ff", "278.41"),
-    (4, "load_ff", "278.408"),
+    (3, "load_ff", "69.0503"),
+    (4, "load_ff", "278.4"),
+    (4, "load_ff", "278.398"),
+    (1, "slew_ps", str(BETWEEN_SLEW_PS)),
 ])
 def test_monte_carlo_at_another_point_fails(tmp_path, line, field, value):
-    message = rf"monte_carlo_nand3_2\.csv line {line + 1}: {field} is {re.escape(value)}, not "
+    message = rf"monte_carlo\.csv line {line + 1}: {field} is {re.escape(value)}, not "
     with pytest.raises(check.CheckError, match=message):
         monte_carlo(edited(MONTE_CARLO, tmp_path, line, field, value))
 
 
 @pytest.mark.parametrize("field, value", [("slew_ps", "1500.0007"), ("slew_ps", "1499.9993"),
-                                          ("load_ff", "278.4091"), ("load_ff", "278.4089")])
+                                          ("load_ff", "278.3991"), ("load_ff", "278.3989")])
 def test_monte_carlo_within_the_written_digits_passes(tmp_path, field, value):
     # Both CSVs carry 6 significant digits, so a point is the same within 1e-6 of its value
     assert "cell_rise" in monte_carlo(edited(MONTE_CARLO, tmp_path, 1, field, value))
@@ -224,22 +266,31 @@ def test_monte_carlo_row_at_another_stress_fails(tmp_path, field, value):
 def test_duplicate_monte_carlo_row_fails(tmp_path):
     lines = MONTE_CARLO.read_text().splitlines(keepends=True)
     table = with_text(MONTE_CARLO, tmp_path, lambda text: text + lines[3])
-    with pytest.raises(check.CheckError, match=r"line 6: cell_fall of sky130_fd_sc_hd__nand3_2 A to Y repeats line 4"):
+    with pytest.raises(check.CheckError, match=r"line 10: cell_fall of sky130_fd_sc_hd__nand3_2 A to Y repeats line 4"):
         monte_carlo(table)
+    # a repeated row of another arc is that arc's to refuse
+    table = with_text(MONTE_CARLO, tmp_path, lambda text: text + lines[6])
+    assert len(monte_carlo(table)) == 4
+    with pytest.raises(check.CheckError, match=r"line 10: rise_transition of sky130_fd_sc_hd__o21ai_1 A1 to Y repeats "
+                                               r"line 7"):
+        check.monte_carlo_rows(table, "sky130_fd_sc_hd__o21ai_1", "A1", "Y", 1500.0, 69.0503, 0.5, 1e8)
 
 
 def test_duplicate_reference_row_fails(tmp_path):
     lines = DUTY_TIME.read_text().splitlines(keepends=True)
-    for copied, name, first in ((5, "cell_rise", 6), (6, "rise_transition", 7)):
+    for copied, name, first, point in ((5, "cell_rise", 6, ""), (6, "rise_transition", 7, ""),
+                                       (19, "cell_fall", 20, ", between grid points")):
         table = with_text(DUTY_TIME, tmp_path, lambda text: text + lines[copied])
-        with pytest.raises(check.CheckError, match=rf"line 14: {name} of .* at 'DF 0\.5 after 1e\+08 s' "
+        with pytest.raises(check.CheckError, match=rf"line 26: {name} of .* at 'DF 0\.5 after 1e\+08 s{point}' "
                                                    rf"repeats line {first}"):
             reference(table)
 
 
-def test_reference_edges_at_two_points_fail(tmp_path):
-    with pytest.raises(check.CheckError, match=r"line 8: slew_ps 1200 of cell_fall differs from 1500"):
-        reference(edited(DUTY_TIME, tmp_path, 7, "slew_ps", "1200"))
+@pytest.mark.parametrize("line, field, value, first", [(7, "slew_ps", "1200", 6), (19, "load_ff", "200", 18)])
+def test_reference_edges_at_two_points_fail(tmp_path, line, field, value, first):
+    with pytest.raises(check.CheckError, match=rf"line {line + 1}: {field} {value} of cell_fall differs from .* "
+                                               rf"on line {first}"):
+        reference(edited(DUTY_TIME, tmp_path, line, field, value))
 
 
 @pytest.mark.parametrize("field, value", [("sample_sigma_ps", "18.5x"), ("sample_sigma_ps", "nan"),
@@ -256,7 +307,8 @@ def test_negative_sample_sigma_fails(tmp_path):
 
 
 @pytest.mark.parametrize("line, field, value", [(5, "aged_ngspice_ps", "1816.6.0"), (7, "fresh_ngspice_ps", "nan"),
-                                                (5, "load_ff", "")])
+                                                (5, "load_ff", ""), (17, "aged_ngspice_ps", "x"),
+                                                (19, "slew_ps", "inf")])
 def test_garbled_reference_number_fails(tmp_path, line, field, value):
     message = rf"line {line + 1}: {field} '{re.escape(value)}' is not a (finite )?number"
     with pytest.raises(check.CheckError, match=message):
@@ -265,7 +317,7 @@ def test_garbled_reference_number_fails(tmp_path, line, field, value):
 
 def test_short_and_long_rows_fail(tmp_path):
     short = with_text(MONTE_CARLO, tmp_path, lambda text: text.replace(",yes,PASS\n", "\n", 1))
-    with pytest.raises(check.CheckError, match="line 2: the row does not have the header's 19 fields"):
+    with pytest.raises(check.CheckError, match="line 2: the row does not have the header's 20 fields"):
         monte_carlo(short)
     long = with_text(DUTY_TIME, tmp_path, lambda text: text.replace(",yes,PASS\n", ",yes,PASS,extra\n", 1))
     with pytest.raises(check.CheckError, match="line 2: the row does not have the header's 19 fields"):
@@ -295,62 +347,183 @@ def test_missing_or_empty_table_fails(tmp_path):
         monte_carlo(binary)
 
 
-# Whole runs, with a stand-in for OpenSTA that prints the captured reports
+# Whole runs with OpenSTA on a hand-made inverter (case_inv_*): a 3 by 3 grid, slews 10, 100 and 500 ps and loads 1,
+# 10 and 50 fF, whose tables differ at every corner. jiwear duty-time's point between grid points lies at 0.35 of the
+# last slew interval and 0.7 of the last load interval, 240 ps and 38 fF, where OpenSTA weighs the corners of the last
+# grid cell (100 or 500 ps, 10 or 50 fF) by 0.195 (100, 10), 0.105 (500, 10), 0.455 (100, 50) and 0.245 (500, 50):
+#   fresh cell_rise 0.195 x 80 + 0.105 x 140 + 0.455 x 190 + 0.245 x 260 = 180.45 ps
+#   shift cell_rise 0.195 x 5 + 0.105 x 9 + 0.455 x 12 + 0.245 x 20 = 12.28 ps, against ngspice's 12.0344 ps
+#   shift cell_fall 0.195 x 6 + 0.105 x 8 + 0.455 x 10 + 0.245 x 16 = 10.48 ps, against ngspice's 10.2704 ps
+# At the largest slew and load the library's shifts are 20 and 16 ps, against ngspice's 20.4 and 16.32 ps, and its
+# sigma tables hold 3.0, 2.8, 2.6 and 2.4 ps, against the Monte Carlo's 3.2, 2.7, 2.5 and 2.3 ps.
+
+CASE_FRESH = CASES / "case_inv_fresh.lib"
+CASE_AGED = CASES / "case_inv_aged.lib"
+CASE_DUTY_TIME = CASES / "case_inv_duty_time.csv"
+CASE_MONTE_CARLO = CASES / "case_inv_monte_carlo.csv"
+
 
 @pytest.fixture
-def fake_sta(tmp_path):
-    libraries = {}
-    for name in ("fresh", "aged"):
-        libraries[name] = tmp_path / f"{name}.lib"
-        libraries[name].write_text(f'library ({name}) {{\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n}}\n')
-    sta = tmp_path / "sta"
-    sta.write_text("#!/bin/sh\n"
-                   "for script; do :; done\n"
-                   f"if grep -q aged.lib \"$script\"; then cat {CASES / 'dcalc_nand3_2_lvf.txt'}; "
-                   f"else cat {CASES / 'dcalc_nand3_2.txt'}; fi\n")
-    sta.chmod(0o755)
-    return sta, libraries
+def sta():
+    found = shutil.which("sta")
+    assert found, "OpenSTA (sta) is not on the PATH; make deps requires it"
+    return found
 
 
-def run_check(fake_sta, *arguments, monte_carlo_table=MONTE_CARLO, reference_table=DUTY_TIME):
-    sta, libraries = fake_sta
-    command = [sys.executable, str(SCRIPT), "--fresh", str(libraries["fresh"]), "--aged", str(libraries["aged"]),
-               "--cell", NAND3, "--pins", "A", "B", "C", "Y", "--related", "A", "--output", "Y",
-               "--reference", str(reference_table), "--monte-carlo", str(monte_carlo_table), "--sta", str(sta),
+def run_case(sta, *arguments, fresh=CASE_FRESH, aged=CASE_AGED, reference_table=CASE_DUTY_TIME,
+             monte_carlo_table=CASE_MONTE_CARLO, duty=0.5, time_s=1e8):
+    command = [sys.executable, str(SCRIPT), "--fresh", str(fresh), "--aged", str(aged), "--cell", "case_inv",
+               "--pins", "A", "Y", "--related", "A", "--output", "Y", "--reference", str(reference_table),
+               "--monte-carlo", str(monte_carlo_table), "--sta", sta, "--duty", str(duty), "--time", str(time_s),
                *map(str, arguments)]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     print(result.stdout, result.stderr, flush=True)
     return result
 
 
-def test_whole_run_passes(fake_sta):
-    result = run_check(fake_sta, "--duty", 0.5, "--time", 1e8)
+def verdicts(result):
+    """The verdict lines, by what they name ahead of the colon."""
+    return {line.split(":")[0][5:]: line[:4] for line in result.stdout.splitlines() if line[:5] in ("PASS ", "FAIL ")}
+
+
+EXPECTED_LINES = [
+    "cell_rise at the largest slew and load (500 ps, 50 fF)", "cell_fall at the largest slew and load (500 ps, 50 fF)",
+    "cell_rise between grid points (240 ps, 38 fF)", "cell_fall between grid points (240 ps, 38 fF)",
+    "Delay sigma(late) rise at the largest slew and load", "Delay sigma(late) fall at the largest slew and load",
+    "Slew sigma(late) rise at the largest slew and load", "Slew sigma(late) fall at the largest slew and load"]
+
+
+def test_whole_run_passes_at_both_points(sta):
+    result = run_case(sta)
     assert result.returncode == 0, result.stderr
-    assert "(DF 0.5 after 1e+08 s)" in result.stdout
-    assert "PASS cell_rise: OpenSTA fresh 1750.37 ps, aged 1816.51 ps, shift 66.139 ps against ngspice 66.200 ps" \
-        in result.stdout
-    assert "PASS Delay sigma(late) rise: aged library 15.749 ps against the Monte Carlo's 18.512 ps" in result.stdout
+    assert verdicts(result) == {line: "PASS" for line in EXPECTED_LINES}
+    # OpenSTA's interpolation between grid points, against the hand calculation above
+    assert ("PASS cell_rise between grid points (240 ps, 38 fF): OpenSTA fresh 180.45 ps, aged 192.73 ps, shift "
+            "12.280 ps against ngspice 12.034 ps") in result.stdout
+    assert "shift 10.480 ps against ngspice 10.270 ps" in result.stdout
+    assert "PASS Delay sigma(late) rise at the largest slew and load: aged library 3.000 ps against the Monte " \
+           "Carlo's 3.200 ps" in result.stdout
     assert result.stdout.rstrip().endswith("liberty ageing PASS")
 
 
-@pytest.mark.parametrize("arguments, table, message", [
-    (("--duty", 1, "--time", 1e8), MONTE_CARLO, "line 2: duty is 0.5, not 1"),
-    (("--duty", 0.5, "--time", 1e5), MONTE_CARLO, "has no cell_rise and cell_fall rows"),
-    (("--duty", 0.5, "--time", 1e8), OTHER_CELL, "line 2: cell is 'sky130_fd_sc_hd__o21ai_1'"),
-    (("--duty", 1.01, "--time", 1e8), MONTE_CARLO, "--duty 1.01 lies outside 0 to 1"),
-    (("--duty", 0.5, "--time", -1), MONTE_CARLO, "--time -1 is not a stress time"),
+def changed_corner(source, folder, table, i, j, delta):
+    """Copy a library with one value of one table moved by delta, at slew index i and load index j."""
+    lines = source.read_text().splitlines(keepends=True)
+    start = next(k for k, line in enumerate(lines) if line.strip() == f"{table} (grid) {{")
+    first = next(k for k in range(start, len(lines)) if lines[k].strip().startswith("values ("))
+    row = lines[first + 1 + i]
+    values = re.search(r'"([^"]*)"', row).group(1).split(", ")
+    values[j] = f"{float(values[j]) + delta:.6g}"
+    lines[first + 1 + i] = row.replace(re.search(r'"([^"]*)"', row).group(1), ", ".join(values))
+    target = folder / f"corner_{table}_{i}{j}_{source.name}"
+    target.write_text("".join(lines))
+    return target
+
+
+@pytest.mark.parametrize("library", ["aged", "fresh"])
+@pytest.mark.parametrize("i, j", [(1, 1), (2, 1), (1, 2), (2, 2)])
+def test_one_corner_of_the_surrounding_table_changed_fails_between_points(sta, tmp_path, library, i, j):
+    # 20 ps on a corner moves the shift between grid points by its weight x 20 ps, at least 2.1 ps against a bound of
+    # 1.2 ps; only the corner at 500 ps and 50 fF moves the largest slew and load
+    source = CASE_AGED if library == "aged" else CASE_FRESH
+    changed = changed_corner(source, tmp_path, "cell_rise", i, j, 0.020)
+    result = run_case(sta, **{library: changed})
+    assert result.returncode == 1
+    found = verdicts(result)
+    assert found["cell_rise between grid points (240 ps, 38 fF)"] == "FAIL"
+    expected = {line: "PASS" for line in EXPECTED_LINES}
+    expected["cell_rise between grid points (240 ps, 38 fF)"] = "FAIL"
+    if (i, j) == (2, 2):
+        expected["cell_rise at the largest slew and load (500 ps, 50 fF)"] = "FAIL"
+    assert found == expected
+    assert result.stdout.rstrip().endswith("liberty ageing FAIL")
+
+
+def test_corner_outside_the_last_interval_changes_nothing(sta, tmp_path):
+    result = run_case(sta, aged=changed_corner(CASE_AGED, tmp_path, "cell_fall", 0, 0, 0.020))
+    assert result.returncode == 0
+    assert verdicts(result) == {line: "PASS" for line in EXPECTED_LINES}
+
+
+# ngspice's shift S between grid points against the library's 12.28 ps: met while |12.28 - S| <= 0.1 S, that is
+# from 12.28 / 1.1 = 11.1636 ps to 12.28 / 0.9 = 13.6444 ps
+@pytest.mark.parametrize("spice_shift_ps, passes", [(11.1736, True), (11.1536, False), (13.6344, True),
+                                                    (13.6544, False)])
+def test_shift_between_grid_points_just_inside_and_past_ten_percent(sta, tmp_path, spice_shift_ps, passes):
+    table = edited(CASE_DUTY_TIME, tmp_path, 5, "aged_ngspice_ps", f"{180.45 + spice_shift_ps:.6g}")
+    result = run_case(sta, reference_table=table)
+    assert verdicts(result)["cell_rise between grid points (240 ps, 38 fF)"] == ("PASS" if passes else "FAIL")
+    assert result.returncode == (0 if passes else 1)
+
+
+# The sample sigma against the table's 3.0 ps: met while |3.0 - s| <= 0.2 s, from 2.5 to 3.75 ps
+@pytest.mark.parametrize("sample_sigma_ps, passes", [(2.51, True), (2.49, False), (3.74, True), (3.76, False)])
+def test_sigma_at_the_largest_slew_and_load_just_inside_and_past_twenty_percent(sta, tmp_path, sample_sigma_ps,
+                                                                                 passes):
+    table = edited(CASE_MONTE_CARLO, tmp_path, 1, "sample_sigma_ps", str(sample_sigma_ps))
+    result = run_case(sta, monte_carlo_table=table)
+    assert verdicts(result)["Delay sigma(late) rise at the largest slew and load"] == ("PASS" if passes else "FAIL")
+    assert result.returncode == (0 if passes else 1)
+
+
+def test_sigma_is_read_where_the_monte_carlo_ran(sta, tmp_path):
+    # a sigma corner away from the largest slew and load changes nothing
+    result = run_case(sta, aged=changed_corner(CASE_AGED, tmp_path, "ocv_sigma_cell_rise", 1, 1, 0.010))
+    assert result.returncode == 0
+    # a Monte Carlo at the point between grid points is not where the sigma tables are held to it
+    table = CASE_MONTE_CARLO
+    for line in range(1, 5):
+        table = edited(edited(table, tmp_path, line, "slew_ps", "240"), tmp_path, line, "load_ff", "38")
+    result = run_case(sta, monte_carlo_table=table)
+    assert result.returncode == 1
+    assert "line 2: slew_ps is 240, not 500" in result.stderr
+
+
+def test_rows_of_another_arc_in_the_monte_carlo_are_passed_over(sta, tmp_path):
+    garbled = edited(CASE_MONTE_CARLO, tmp_path, 5, "sample_sigma_ps", "x")
+    assert run_case(sta, monte_carlo_table=garbled).returncode == 0
+    garbled = edited(CASE_MONTE_CARLO, tmp_path, 1, "sample_sigma_ps", "x")
+    result = run_case(sta, monte_carlo_table=garbled)
+    assert result.returncode == 1
+    assert "line 2: sample_sigma_ps 'x' is not a number" in result.stderr
+
+
+@pytest.mark.parametrize("arguments, tables, message", [
+    (("--duty", 1), {}, "line 2: duty is 0.5, not 1"),
+    (("--time", 1e5), {}, "has no cell_rise and cell_fall rows"),
+    (("--duty", 1.01), {}, "--duty 1.01 lies outside 0 to 1"),
+    (("--time", -1), {}, "--time -1 is not a stress time"),
+    ((), {"reference_table": CASES / "absent.csv"}, "cannot read"),
+    ((), {"aged": CASES / "absent.lib"}, "absent.lib"),
+    ((), {"monte_carlo_table": MONTE_CARLO}, "no rows of case_inv A to Y"),
 ])
-def test_whole_run_on_mismatched_tables_fails(fake_sta, arguments, table, message):
-    result = run_check(fake_sta, *arguments, monte_carlo_table=table)
+def test_whole_run_on_mismatched_or_missing_inputs_fails(sta, arguments, tables, message):
+    options = dict(tables)
+    if arguments:
+        options["duty" if arguments[0] == "--duty" else "time_s"] = arguments[1]
+    result = run_case(sta, **options)
     assert result.returncode == 1
     assert message in result.stderr
     assert result.stdout.rstrip().endswith("liberty ageing FAIL")
     assert not any(line.startswith("PASS ") for line in result.stdout.splitlines())
 
 
-def test_stress_arguments_are_required(fake_sta):
-    result = run_check(fake_sta, "--duty", 0.5)
+def test_garbled_library_fails(sta, tmp_path):
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(CASE_AGED.read_text()[:2000])
+    result = run_case(sta, aged=garbled)
+    assert result.returncode == 1
+    assert "OpenSTA failed on" in result.stderr
+    assert result.stdout.rstrip().endswith("liberty ageing FAIL")
+
+
+def test_stress_arguments_are_required(sta):
+    command = [sys.executable, str(SCRIPT), "--fresh", str(CASE_FRESH), "--aged", str(CASE_AGED), "--cell", "case_inv",
+               "--pins", "A", "Y", "--related", "A", "--output", "Y", "--reference", str(CASE_DUTY_TIME),
+               "--duty", "0.5", "--sta", sta]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
     assert "--time" in result.stderr
-    result = run_check(fake_sta, "--label", "DF 0.5 after 1e+08 s")
+    result = subprocess.run(command[:-4] + ["--label", "DF 0.5 after 1e+08 s"], capture_output=True, text=True,
+                            cwd=ROOT)
     assert result.returncode == 2

@@ -1,0 +1,35 @@
+// Arcs left out of a written library
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "jiwear/characterise.hpp"
+#include "jiwear/checks.hpp"
+
+namespace jiwear {
+
+// A row of signoff/pending keyed omitted:CORNER:CELL:RELATED:OUTPUT: an arc whose model misses a bound at that
+// corner, which the corner's library leaves out until it passes. The rest of the row gives the measured error.
+struct OmittedArc {
+  std::string corner;
+  std::string cell;
+  std::string related;
+  std::string output;
+  std::string reason;
+};
+
+// The omitted rows of a pending file, whose other rows are passed over. A garbled omitted key, a row without a
+// reason, a repeated row or a file that cannot be read is refused.
+std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path);
+
+// Removes the arcs that the rows leave out of this cell at this corner, and returns them as "RELATED->OUTPUT". A row of
+// this cell and corner that names an arc the cell does not have is refused.
+std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<OmittedArc>& rows,
+                                        const std::string& corner);
+
+// Whether a comparison missed only its aged-minus-fresh bound, on an arc that is left out of one of the aged corners.
+bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows,
+                       const std::vector<std::string>& aged_corners);
+
+}  // namespace jiwear

@@ -1,0 +1,73 @@
+// Arcs left out of a written library
+#include "jiwear/omitted.hpp"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+namespace jiwear {
+
+std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path) {
+  std::ifstream file(pending_path);
+  if (!file) throw std::runtime_error("cannot read " + pending_path);
+  const std::string prefix = "omitted:";
+  std::vector<OmittedArc> rows;
+  std::set<std::tuple<std::string, std::string, std::string, std::string>> seen;
+  std::string line;
+  int number = 0;
+  while (std::getline(file, line)) {
+    ++number;
+    std::string where = pending_path + " line " + std::to_string(number);
+    std::istringstream fields(line);
+    std::string key;
+    if (!(fields >> key) || key[0] == '#' || key.compare(0, prefix.size(), prefix) != 0) continue;
+
+    // omitted:CORNER:CELL:RELATED:OUTPUT
+    std::vector<std::string> parts;
+    std::istringstream pieces(key.substr(prefix.size()));
+    std::string part;
+    while (std::getline(pieces, part, ':')) parts.push_back(part);
+    if (parts.size() != 4 || key.back() == ':' ||
+        std::any_of(parts.begin(), parts.end(), [](const std::string& piece) { return piece.empty(); }))
+      throw std::runtime_error(where + ": '" + key + "' is not omitted:CORNER:CELL:RELATED:OUTPUT");
+    std::string reason;
+    std::getline(fields >> std::ws, reason);
+    if (reason.empty()) throw std::runtime_error(where + ": '" + key + "' gives no measured error");
+    if (!seen.insert({parts[0], parts[1], parts[2], parts[3]}).second)
+      throw std::runtime_error(where + ": '" + key + "' is listed twice");
+    rows.push_back({parts[0], parts[1], parts[2], parts[3], reason});
+  }
+  return rows;
+}
+
+std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<OmittedArc>& rows,
+                                        const std::string& corner) {
+  std::vector<std::string> left_out;
+  for (const auto& row : rows) {
+    if (row.corner != corner || row.cell != cell.cell) continue;
+    auto found = std::find_if(cell.arcs.begin(), cell.arcs.end(), [&](const ArcResult& arc) {
+      return arc.related == row.related && arc.output == row.output;
+    });
+    if (found == cell.arcs.end())
+      throw std::runtime_error("the pending row of " + corner + " leaves out " + row.related + " to " + row.output +
+                               ", which " + cell.cell + " does not have");
+    cell.arcs.erase(found);
+    left_out.push_back(row.related + "->" + row.output);
+  }
+  return left_out;
+}
+
+bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows,
+                       const std::vector<std::string>& aged_corners) {
+  if (!(row.value_error_s <= row.value_bound_s) || !(row.shift_error_s > row.shift_bound_s)) return false;
+  for (const auto& omitted : rows)
+    if (omitted.cell == row.cell && omitted.related == row.related && omitted.output == row.output &&
+        std::find(aged_corners.begin(), aged_corners.end(), omitted.corner) != aged_corners.end())
+      return true;
+  return false;
+}
+
+}  // namespace jiwear

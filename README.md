@@ -4,7 +4,7 @@ jiwear characterises standard cells fresh and after bias temperature instability
 
 The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` and `sky130_fd_sc_hd__o21ai_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
 
-The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term.
+The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term and no gate-voltage term, so a device gets the same shift at sky130's 1.8 V as at SG13G2's 1.2 V. D comes from trap counts in high-k pFETs and s from a TCAD study, both used in the paper's 45 nm study, and of the three time-constant ratios, which the paper does not give, τcl is this project's choice and τeh and τch its fit. The model's own 1000-sample draws fail the paper's chi-square normality test in 12.5% to 39% of runs, against 5% for a normal population, so the p-values of Table 3 are not expected to repeat (Model limits in `reports/bti/README.md`).
 
 ## Set-up and use
 
@@ -25,19 +25,20 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | shift table of nand3_2 and sg13g2_nor2_1 at DF 0, 0.5 and 1 after 10⁵ s and 10⁸ s | `scripts/reference_shifts.py` | 1% on µb and σb | `make checks` (`scripts/check_shift_table.py`) |
 | chi-square p-value of 1000 pull-up shift samples of nand3_2 | scipy on the same classes | 10⁻⁹ | `make checks` (`scripts/chi_square_reference.py`) |
 | delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
-| aged minus fresh delay at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
-| aged minus fresh delay of nand3_2 A to Y at its largest slew and load, at DF 0, 0.5 and 1 after 10⁸ s, where either shift exceeds 5 ps | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
-| delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, seed 20261219 | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
-| aged minus fresh delay, and the aged delay and slew sigma, read by OpenSTA from the written libraries on nand3_2 A to Y | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
+| aged minus fresh delay and slew at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
+| aged minus fresh delay and slew of nand3_2 A to Y at its largest slew and load and at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval), at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
+| delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, each arc seeded by base 20261219 and its own name | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
+| aged minus fresh delay read by OpenSTA from the written libraries on nand3_2 A to Y, at both points of the DF-and-time check, and the aged delay and slew sigma at the largest slew and load | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
 | the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
 | section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
 | transient count of a CI stage | `.ci/budget.toml` | the budgeted count | `.ci/run` (`scripts/check_budget.py`) |
 | interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
+| aged minus fresh interpolation between grid points, every transistor at 80 mV | ngspice at the centre of every grid cell | reported against 10% or 0.5 ps, not a gate | `jiwear characterise` (`worst_shift_between_points_of_bound` in the model) |
 | device shift slope | the fitted Vth moves by the value of the gate-series source that the shifted-netlist writer gives a one-transistor netlist | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
 
-The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo_*.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
+The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
@@ -102,14 +103,14 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
-The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (12.45 ps for sky130 o21ai_1 B1 to Y falling, driven at 1 ps or at 12.45 ps), so two rounds suffice. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. The centre of every grid cell is simulated, and where bilinear interpolation misses ngspice there by more than 3% and 1.5 ps both intervals are split, for at most three rounds and twelve points an axis. The worst remaining miss is printed and stored in the model, and the characterisation fails where it exceeds 5% or 2 ps, the bound of the unseen-point check.
+The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (12.45 ps for sky130 o21ai_1 B1 to Y falling, driven at 1 ps or at 12.45 ps), so two rounds suffice. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Every grid point and the centre of every grid cell are simulated fresh and with every transistor at 80 mV. An interval is split where bilinear interpolation misses ngspice at a centre by more than 3% and 1.5 ps, or misses the aged-minus-fresh change there by more than 6% or 0.3 ps, the larger. The intervals that missed by the largest factor are split first, for at most four rounds and sixteen points an axis. The worst remaining misses are printed and stored in the model, and the characterisation fails where the fresh one exceeds 5% or 2 ps, the bound of the unseen-point check. The aged-minus-fresh change at 80 mV has kinks along the line where the output transition equals the input slew (sky130 nand3_2 B to Y rise_transition at 984 ps changes its slope against load from about −0.07 to +0.6 ps/fF between 38 fF and 46 fF), which no grid of this size follows within 10% or 0.5 ps, so that figure is stored and reported, and the unseen-point, DF-and-time and Liberty-ageing checks judge the aged tables.
 
-The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid.
+The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 40 mV and 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid. A group of two or more fingers is run with its first finger alone at 80 mV at the corners and middle of the sensitivity grid, and on the whole sensitivity grid on an edge where that run moves the arc by 0.05 ps or more beyond the group's own response at the fingers' mean shift.
 A quantity q of an arc then follows
 
-    q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g²] + Σ_pairs c_gh(S, C)·x_g·x_h
+    q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g² + d_g(S, C)·v_g] + Σ_pairs c_gh(S, C)·x_g·x_h
 
-where x_g is the width-weighted mean shift of group g. The curvature b and the coupling c come from the sensitivity grid. The slope a of a group on the related pin comes from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated, and read from every other point it missed there by up to the whole bound of the aged-minus-fresh check. Other groups take their slope from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
+where x_g is the width-weighted mean shift of group g and v_g the spread of its fingers' shifts, the sum over fingers of width share times (x_i − x_g)². Fingers at unequal shifts respond beyond their mean (nand3_2 A to Y cell_fall at 1.5 ns and 34 fF is 48.6 ps slower with one finger of the A nMOS pair at 80 mV, against 53.1 ps with both at 40 mV, and fall_transition 4.6 ps against 1.9 ps), and the unseen-point check draws every finger's shift apart. The spread d comes from the spread runs. Every device of the aged libraries and the calculator has its group's mean shift, so v_g is zero there, and the sigma's first-order derivatives do not depend on d. The coupling c comes from the sensitivity grid. The slope a and the curvature b of a group on the related pin come from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated. Read from every other point, the slope missed there by up to the whole bound of the aged-minus-fresh check, and the curvature missed nand3_2 B to Y rise_transition at 1.5 ns and 97 fF by 0.86 ps at 40 mV. Other groups take both from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
 Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`.
 
