@@ -40,28 +40,30 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 
 The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
+An arc whose model misses a bound at a corner is left out of that corner's library. It stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT` with its measured error, and `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves it out. `jiwear unseen --pending signoff/pending` prints an aged-minus-fresh miss of such an arc as a listed miss and does not count it, while any other miss of the arc still fails the check.
+
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit a2aef18, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 3c3584c, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install, build | 8 min with the unit tests | 220 s | 381 s | |
-| unit tests | | 77 s | 97 s | |
-| extraction and device fits | 2 min | 5 s | 7 s | |
-| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 174 s | 310 s | 5,496 (6,600) |
-| Liberty from committed models, axis check | 1 min | 3 s | 2 s | 44 (60) |
-| project checks on every cell | 10 min | 90 s | 125 s | 760 (920) |
+| install, build | 8 min with the unit tests | 316 s | 548 s | |
+| unit tests | | 129 s | 154 s | |
+| extraction and device fits | 2 min | 8 s | 11 s | |
+| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 834 s | 1,589 s | 17,588 (21,100) |
+| Liberty from committed models, axis check | 1 min | 5 s | 4 s | 44 (60) |
+| project checks on every cell | 10 min | 138 s | 191 s | 768 (920) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (54 s) | 12 min | 59 s | 103 s | |
+| signoff, planted faults included (84 s) | 12 min | 92 s | 157 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 632 s | | |
+| whole run | 60 min | 1,526 s | | |
 
-The fixed-list stage runs the job list with `xargs -P 2`, and its model was byte-identical to the committed one that the built-in runner of `make characterise` wrote on 8 workers.
+The characterisation stage is over its 6 minutes, because the refit of nand3_2 now runs 17,588 transients where it ran 5,496 (see the row `arc:characterisation-cpu` in `signoff/pending`). The fixed-list stage runs the job list with `xargs -P 2`, and `make place` requires its model to be byte-identical to the committed one that the built-in runner of `make characterise` wrote on 6 workers.
 
-For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 21 minutes on 2 cores. The fixed list gains one SG13G2 cell: the setup phase of sg13g2_nor2_1 ran 1,348 transients in 86 CPU-s on 4 workers (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`, build of commit a2aef18), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, add about 1,600 more, so the stage grows from 174 s to about 280 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 760 to about 2,500 transients and about 300 s. signoff re-simulates six times as many cells, about 2 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 5 minutes.
+For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 42 minutes on 2 cores. The fixed list gains one SG13G2 cell. Its setup phase ran 1,348 transients in 86 CPU-s on 4 workers with the method of commit a2aef18 (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, added about 1,600 more. Scaled again by nand3_2's rise under the current method (17,588 against 5,496 transients) that is about 9,400 transients, so the stage grows from 834 s to about 1,130 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 768 to about 2,500 transients and about 450 s. signoff re-simulates six times as many cells, about 3 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 7.5 minutes.
 
 ## Sign-off
 
@@ -75,7 +77,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear jobs --kit kits/sky130hd.toml --corner tt [--cell NAME] [--phase setup\|sweep\|assemble]` | prints the same characterisation as a job list in three phases, one command a line (see Job list) |
 | `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
 | `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
-| `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time |
+| `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time, without the arcs that the pending list leaves out of that corner |
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
