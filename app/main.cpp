@@ -268,6 +268,13 @@ int jobs(const Arguments& args, const std::string& self) {
   std::vector<std::string> names = args.all("cell");
   if (names.empty())
     for (const auto& cell : kit.cells) names.push_back(cell.name);
+
+  // check every cell before the first line, because a cut list fed to xargs runs part of the phase
+  for (const auto& name : names) {
+    bool known = false;
+    for (const auto& cell : kit.cells) known = known || cell.name == name;
+    if (!known) throw std::invalid_argument(kit.name + " has no cell " + name + " to list jobs for");
+  }
   for (const auto& text : {program, kit_file, out, work, device_fits})
     if (text.find_first_of(" \t\n'\"\\$;&|<>") != std::string::npos)
       throw std::invalid_argument("a job line cannot carry the path '" + text + "'");
@@ -539,8 +546,12 @@ int shifts(const Arguments& args) {
 int delay(const Arguments& args) {
   args.allow({"kit", "corner", "cell", "related", "output", "edge", "slew-ps", "load-ff", "duty", "time", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& named = kit.corner(args.need("corner"));
-  const CornerConfig& corner = named.aged() ? fresh_twin(kit, named) : named;
+  const CornerConfig& corner = kit.corner(args.need("corner"));
+
+  // an aged corner's own DF and time would be silently replaced by --duty and --time
+  if (corner.aged())
+    throw std::invalid_argument("corner " + corner.name + " is aged; ask its fresh corner " +
+                                fresh_twin(kit, corner).name + " with --duty and --time for the stress");
   std::string edge = args.need("edge");
   if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall, got '" + edge + "'");
   Query query{args.need("cell"),
@@ -948,9 +959,25 @@ int sample(const Arguments& args) {
   auto seed = static_cast<std::uint64_t>(seed_value);
   if (!(duty >= 0.0 && duty <= 1.0)) throw std::invalid_argument("--duty must lie in [0, 1], got " + args.need("duty"));
   if (!(time_s >= 0.0)) throw std::invalid_argument("--time must not be negative, got " + args.need("time"));
-  if (chi_count > count) throw std::invalid_argument("--chi-count is larger than --count");
+  if (chi_count > count)
+    throw std::invalid_argument("--count " + std::to_string(count) + " is below the " + std::to_string(chi_count) +
+                                " samples of the chi-square test; raise --count or lower --chi-count");
 
+  // sizes in nm, and a device small enough that a draw ends: 100,000 traps is 25 um^2 at D = 4e-3 nm^-2, far above
+  // any standard-cell transistor
+  for (const auto& [flag, value] : {std::pair<const char*, double>{"--length", length}, {"--width", width}})
+    if (!(value >= 1.0))
+      throw std::invalid_argument(std::string(flag) + " " + args.need(flag + 2) +
+                                  " nm is under 1 nm; lengths and widths are in nm, not um");
   bti::TrapParameters parameters = bti::default_parameters();
+  constexpr double most_traps = 1e5;
+  double traps = length * width * parameters.density_per_nm2;
+  if (!(traps <= most_traps)) {
+    std::ostringstream text;
+    text << "a device of " << length << " nm by " << width << " nm holds " << traps
+         << " traps on average (L W D), more than the " << most_traps << " that jiwear sample draws";
+    throw std::invalid_argument(text.str());
+  }
   bti::ShiftMoments moments = bti::shift_moments(length, width, duty, time_s, parameters);
   std::vector<double> shifts = bti::sample_shifts(length, width, duty, time_s, count, seed, parameters);
 
@@ -986,6 +1013,11 @@ int sample(const Arguments& args) {
     std::cout << "chi-square normality test: not run, because --chi-count is 0\n";
   }
   bti::ChiSquareResult chi;
+  if (chi_count > 0 && !(sigma > 0.0)) {
+    std::cout << "chi-square normality test: not run, because the samples have no variance (every shift is "
+              << mean << " mV), and the test needs a non-zero variance\n";
+    return 1;
+  }
   if (chi_count > 0) {
   std::vector<std::size_t> order(count);
   std::iota(order.begin(), order.end(), 0);

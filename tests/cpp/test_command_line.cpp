@@ -68,6 +68,48 @@ TEST(CommandLine, BadNumbersNameTheFlag) {
   }
 }
 
+TEST(CommandLine, DelayOnAnAgedCornerNamesItsFreshCorner) {
+  auto [status, text] = run("delay --kit kits/sky130hd.toml --corner tt_aged --cell sky130_fd_sc_hd__nand3_2 "
+                            "--related A --output Y --edge rise --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8");
+  std::cout << "  exit " << status << ", " << first_line(text) << std::endl;
+  EXPECT_EQ(status, 2);
+  expect_contains(first_line(text), "corner tt_aged is aged");
+  expect_contains(first_line(text), "fresh corner tt");
+}
+
+TEST(CommandLine, SampleEdgeCases) {
+  const std::string stress = " --duty 0.5 --count 10 --chi-count 0 --seed 1";
+
+  // a stress time of 0: zero shifts, and the chi-square test says why it cannot run
+  auto [zero, zero_text] = run("sample --length 45 --width 1000 --duty 0.5 --time 0 --count 1000 --seed 1");
+  std::cout << "  time 0: exit " << zero << ", " << zero_text.substr(zero_text.find("chi-square")) << std::endl;
+  EXPECT_EQ(zero, 1);
+  expect_contains(zero_text, "needs a non-zero variance");
+  EXPECT_EQ(zero_text.find("jiwear characterise --kit"), std::string::npos);
+
+  // sizes under 1 nm are refused in nm; 1 nm is taken
+  for (std::string size : {"--length 0.9 --width 1000", "--length 150 --width 0.99"}) {
+    auto [status, text] = run("sample " + size + stress + " --time 1e8");
+    std::cout << "  " << size << ": exit " << status << ", " << first_line(text) << std::endl;
+    EXPECT_EQ(status, 2);
+    expect_contains(first_line(text), "nm is under 1 nm");
+  }
+  EXPECT_EQ(run("sample --length 1 --width 1000" + stress + " --time 1e8").first, 0);
+
+  // 100,000 traps at most: 25,000 nm by 1000 nm holds exactly that at D = 4e-3 nm^-2
+  EXPECT_EQ(run("sample --length 25000 --width 1000" + stress + " --time 1e8").first, 0);
+  auto [many, many_text] = run("sample --length 25000 --width 1001" + stress + " --time 1e8");
+  std::cout << "  one nm wider: exit " << many << ", " << first_line(many_text) << std::endl;
+  EXPECT_EQ(many, 2);
+  expect_contains(first_line(many_text), "traps on average");
+
+  // fewer samples than the chi-square test takes names --count
+  auto [few, few_text] = run("sample --length 45 --width 1000 --duty 0.5 --time 1e8 --count 2 --seed 1");
+  std::cout << "  count 2: " << first_line(few_text) << std::endl;
+  EXPECT_EQ(few, 2);
+  expect_contains(first_line(few_text), "--count 2 is below the 1000 samples");
+}
+
 TEST(CommandLine, GoodWorkerCountIsTaken) {
   // the worker count is read, and the run fails later on the missing reference table
   auto [status, text] = run(kWorkerCommands[3] + " --workers 3");

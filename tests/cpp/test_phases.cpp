@@ -141,6 +141,15 @@ TEST(JobList, RefusesWhatALineCannotCarry) {
   expect_contains(space_text, "'build/my work'");
 }
 
+TEST(JobList, UnknownCellPrintsNoLine) {
+  auto [status, text] = run("jobs --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 "
+                            "--cell nokit_cell --phase setup");
+  std::cout << "  " << text;
+  EXPECT_EQ(status, 2);
+  EXPECT_EQ(text.find("--phase setup --work"), std::string::npos);
+  expect_contains(text, "nokit_cell");
+}
+
 TEST(JobList, AssemblyWithoutASweepFileNamesIt) {
   fs::path work = fs::temp_directory_path() / "jiwear_phases_missing_sweep";
   fs::remove_all(work);

@@ -78,12 +78,12 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
 | `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time, without the arcs that the pending list leaves out of that corner |
-| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query: fresh and aged delay and slew, and the shift table |
+| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; an aged corner is refused, because `--duty` and `--time` give the stress |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, against one direct ngspice run |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
-| `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison |
+| `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison; lengths and widths are in nm, at least 1 nm, and a device may hold at most 100,000 traps on average |
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
 | `scripts/reference_shifts.py netlists --kit kits/sky130hd.toml` | writes `build/netlists/<corner>/<cell>.sp`, the netlists that signoff simulates |
 
