@@ -1,8 +1,10 @@
 // jiwear command
+#include <cerrno>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <iomanip>
 #include <iostream>
 #include <cmath>
@@ -10,12 +12,14 @@
 #include <numeric>
 #include <optional>
 #include <random>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <thread>
 #include <vector>
 
+#include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
 
 #include "jiwear/bti.hpp"
@@ -30,6 +34,7 @@
 #include "jiwear/liberty_writer.hpp"
 #include "jiwear/netlist.hpp"
 #include "jiwear/omitted.hpp"
+#include "jiwear/phases.hpp"
 #include "jiwear/shifted.hpp"
 #include "jiwear/slew_axis.hpp"
 #include "jiwear/spice.hpp"
@@ -40,44 +45,18 @@ using namespace jiwear;
 
 namespace {
 
-const char* usage =
-    "usage:\n"
-    "  jiwear characterise --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--out build/char]\n"
-    "                      [--work build/work] [--devices FILE] [--phase setup|sweep|assemble [--related PIN]]\n"
-    "  jiwear jobs --kit KIT.toml --corner NAME [--cell NAME]... [--phase setup|sweep|assemble] [--workers 1]\n"
-    "              [--out build/char] [--work build/work] [--devices FILE] [--jiwear PATH]\n"
-    "  jiwear slew-axis --kit KIT.toml [--write yes|no] [--start-ps 1] [--workers N] [--work DIR]\n"
-    "  jiwear axis-check --kit KIT.toml [--workers N] [--work DIR]\n"
-    "  jiwear models --kit KIT.toml --corner NAME [--cell NAME]... [--refit FILE.json]... [--out build/char]\n"
-    "  jiwear liberty --kit KIT.toml --corner NAME [--char build/char] [--pending signoff/pending] --out FILE.lib\n"
-    "  jiwear shifts --kit KIT.toml --cell NAME --duty DF --time SECONDS [--netlist FILE] [--json FILE]\n"
-    "  jiwear delay --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --edge rise|fall\n"
-    "               --slew-ps PS --load-ff FF --duty DF --time SECONDS [--char build/char]\n"
-    "  jiwear bench --kit KIT.toml --corner NAME --cell NAME --related PIN --output PIN --queries N [--char build/char]\n"
-    "  jiwear step-check --kit KIT.toml --corner NAME [--cell NAME]... [--workers N] [--char build/char]\n"
-    "  jiwear unseen --kit KIT.toml --corner NAME [--cell NAME]... --points N --seed SEED --csv FILE [--workers N]\n"
-    "                [--pending signoff/pending]\n"
-    "  jiwear duty-time --kit KIT.toml --corner NAME --cell NAME --arc RELATED:OUTPUT... --time SECONDS\n"
-    "                   --reference DF=TABLE.json... --csv FILE [--workers N]\n"
-    "  jiwear monte-carlo --kit KIT.toml --corner NAME --arc CELL:RELATED:OUTPUT... [--cell NAME] --samples N\n"
-    "                     --seed BASE --duty DF --time SECONDS --csv FILE [--workers N]\n"
-    "                     (each arc's seed comes from BASE and its name; --cell names the cell of an --arc\n"
-    "                     written RELATED:OUTPUT)\n"
-    "  jiwear devices --kit KIT.toml --corner NAME --out FILE.json [--work DIR] [--workers N]\n"
-    "  jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED\n"
-    "                [--chi-count 1000] [--json FILE] [--chi-json FILE]\n";
-
-// Every number on the command line is read here, so a bad value names its flag.
+// Every number on the command line is read here, in plain decimal or exponent form only, so that a bad value names
+// its flag and 0x10, inf or nan are refused.
 double parse_number(const std::string& text, const std::string& flag) {
-  std::size_t used = 0;
+  static const std::regex plain(R"([+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?)");
   double value = 0.0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception&) {
-    used = 0;
+  bool read = std::regex_match(text, plain);
+  if (read) {
+    errno = 0;
+    value = std::strtod(text.c_str(), nullptr);
+    read = errno == 0 && std::isfinite(value);
   }
-  if (used == 0 || used != text.size() || !std::isfinite(value))
-    throw std::invalid_argument(flag + " is not a finite number: '" + text + "'");
+  if (!read) throw std::invalid_argument(flag + " is not a finite number in decimal or exponent form: '" + text + "'");
   return value;
 }
 
@@ -88,17 +67,10 @@ std::size_t parse_count(const std::string& text, const std::string& flag) {
   return static_cast<std::size_t>(value);
 }
 
+// Values of one command's flags, as the command-line parser leaves them
 struct Arguments {
   std::map<std::string, std::vector<std::string>> values;
 
-  Arguments(int argc, char** argv, int first) {
-    for (int i = first; i < argc; ++i) {
-      std::string key = argv[i];
-      if (key.rfind("--", 0) != 0) throw std::invalid_argument("unexpected argument '" + key + "'");
-      if (i + 1 >= argc) throw std::invalid_argument("missing value for " + key);
-      values[key.substr(2)].push_back(argv[++i]);
-    }
-  }
   std::string need(const std::string& key) const {
     auto found = values.find(key);
     if (found == values.end()) throw std::invalid_argument("missing --" + key);
@@ -120,15 +92,31 @@ struct Arguments {
     if (workers > 4096) throw std::invalid_argument("--workers must be at most 4096, got '" + need("workers") + "'");
     return static_cast<int>(workers);
   }
-  void allow(const std::vector<std::string>& keys) const {
-    for (const auto& [key, value] : values) {
-      bool known = false;
-      for (const auto& allowed : keys) known = known || key == allowed;
-      if (!known) throw std::invalid_argument("unknown option --" + key);
-    }
-  }
 };
 
+// A cell or corner that the command line names, refused as a usage error when the kit has none of that name
+const CornerConfig& named_corner(const Kit& kit, const std::string& name) {
+  for (const auto& corner : kit.corners)
+    if (corner.name == name) return corner;
+  std::string known;
+  for (const auto& corner : kit.corners) known += (known.empty() ? "" : ", ") + corner.name;
+  throw std::invalid_argument(kit.name + " has no corner " + name + " (it has " + known + ")");
+}
+
+const CellConfig& named_cell(const Kit& kit, const std::string& name) {
+  for (const auto& cell : kit.cells)
+    if (cell.name == name) return cell;
+  throw std::invalid_argument(kit.name + " has no cell " + name);
+}
+
+// The cells that --cell names, each checked before any runs, or every cell of the kit
+std::vector<std::string> cell_names(const Kit& kit, const Arguments& args) {
+  std::vector<std::string> names = args.all("cell");
+  for (const auto& name : names) named_cell(kit, name);
+  if (names.empty())
+    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  return names;
+}
 
 const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
   for (const auto& corner : kit.corners)
@@ -137,64 +125,11 @@ const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
   throw std::runtime_error("corner " + aged.name + " has no fresh corner with the same process, supply and temperature");
 }
 
-// Shifted netlist of a cell with its gate-series sources at 0 V, which each run sets by alter
-std::string write_zero_shift_netlist(const Kit& kit, const std::string& cell, const std::string& path) {
-  std::string extracted = kit.path(kit.extracted, cell);
-  Subcircuit subcircuit = read_subcircuit(extracted, cell, kit.flavours, kit.length_unit);
-  fs::create_directories(fs::path(path).parent_path());
-  write_shifted_netlist(extracted, subcircuit, {}, path,
-                        "Written by jiwear: gate-series sources at 0 V, set per point by alter.");
-  return path;
-}
-
-// Files of one cell's phases under the work folder
-struct PhaseFiles {
-  fs::path folder;
-  std::string netlist() const { return (folder / "netlist.sp").string(); }
-  std::string setup() const { return (folder / "setup.json").string(); }
-  std::string sweep(const std::string& pin) const { return (folder / ("sweep_" + pin + ".json")).string(); }
-};
-
-PhaseFiles phase_files(const std::string& work, const CornerConfig& corner, const std::string& cell) {
-  return {fs::path(work) / corner.name / cell};
-}
-
-void write_json(const std::string& path, const nlohmann::json& json) {
-  fs::create_directories(fs::path(path).parent_path());
-  std::ofstream file(path);
-  file << json.dump() << "\n";
-  if (!file) throw std::runtime_error("cannot write " + path);
-}
-
-nlohmann::json read_json(const std::string& path) {
-  if (!fs::exists(path)) throw std::runtime_error(path + " does not exist; its phase has not run");
-  try {
-    return nlohmann::json::parse(spice::read_text(path));
-  } catch (const nlohmann::json::exception& error) {
-    throw std::runtime_error(path + " is not JSON: " + error.what());
-  }
-}
-
-// The statement of a model's first line names the run without its phases or workers, so that the job list and the
-// built-in runner write the same bytes.
-std::string model_command(const Kit& kit, const CornerConfig& corner) {
-  return "jiwear characterise, kit " + kit.name + ", corner " + corner.name;
-}
-
-void write_model(const Kit& kit, const std::string& kit_file, const CornerConfig& corner, const CellResult& result,
-                 const std::string& out) {
-  std::string path = (fs::path(out) / corner.name / (result.cell + ".json")).string();
-  fs::create_directories(fs::path(path).parent_path());
-  write_committed_model(path, result, model_digest(kit, kit_file, corner, result.cell), model_command(kit, corner));
-  std::cout << "wrote " << path << std::endl;
-}
-
 int characterise(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "workers", "out", "work", "devices", "phase", "related"});
   auto started = std::chrono::steady_clock::now();
   std::string kit_file = args.need("kit");
   Kit kit = read_kit(kit_file);
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   if (corner.aged())
     throw std::invalid_argument("corner " + corner.name + " is aged; characterise its fresh corner and write its "
                                 "library with jiwear liberty");
@@ -206,42 +141,25 @@ int characterise(const Arguments& args) {
   if (phase != "all" && phase != "setup" && phase != "sweep" && phase != "assemble")
     throw std::invalid_argument("--phase must be setup, sweep or assemble, got '" + phase + "'");
   if (phase != "sweep" && args.values.count("related")) throw std::invalid_argument("--related belongs to --phase sweep");
-  std::vector<std::string> names = args.all("cell");
-  if (names.empty())
-    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  std::vector<std::string> names = cell_names(kit, args);
+
+  if (phase == "sweep") args.need("related");
 
   CharacteriseOptions options;
   options.workers = workers;
   options.work_folder = work;
   for (const auto& name : names) {
-    const CellConfig& cell = kit.cell(name);
-    std::string extracted = kit.path(kit.extracted, name);
-    PhaseFiles files = phase_files(work, corner, name);
-    std::cout << "characterise " << name << " at " << corner.name << " from " << extracted
+    const CellConfig& cell = named_cell(kit, name);
+    std::cout << "characterise " << name << " at " << corner.name << " from " << kit.path(kit.extracted, name)
               << (phase == "all" ? "" : ", phase " + phase) << std::endl;
-
-    if (phase == "all") {
-      write_zero_shift_netlist(kit, name, files.netlist());
-      CellResult result = characterise_cell(kit, corner, cell, files.netlist(), extracted, device_fits, options);
-      write_model(kit, kit_file, corner, result, out);
-    } else if (phase == "setup") {
-      write_zero_shift_netlist(kit, name, files.netlist());
-      write_json(files.setup(), to_json(setup_cell(kit, corner, cell, files.netlist(), extracted, options)));
-      std::cout << "wrote " << files.setup() << std::endl;
-    } else if (phase == "sweep") {
-      std::string pin = args.need("related");
-      CellSetup setup = cell_setup_from_json(read_json(files.setup()));
-      CellSweep sweep = sweep_cell(kit, corner, cell, files.netlist(), extracted, device_fits, setup, {pin}, options);
-      write_json(files.sweep(pin), to_json(sweep));
-      std::cout << "wrote " << files.sweep(pin) << std::endl;
-    } else {
-      CellSetup setup = cell_setup_from_json(read_json(files.setup()));
-      std::vector<CellSweep> sweeps;
-      for (const auto& pin : cell.inputs) sweeps.push_back(cell_sweep_from_json(read_json(files.sweep(pin))));
-      CellResult result =
-          assemble_cell(kit, corner, cell, files.netlist(), extracted, device_fits, setup, sweeps, options);
-      write_model(kit, kit_file, corner, result, out);
-    }
+    if (phase == "all")
+      run_all_phases(kit, kit_file, corner, cell, work, device_fits, out, options);
+    else if (phase == "setup")
+      run_setup_phase(kit, kit_file, corner, cell, work, options);
+    else if (phase == "sweep")
+      run_sweep_phase(kit, kit_file, corner, cell, args.need("related"), work, device_fits, options);
+    else
+      run_assemble_phase(kit, kit_file, corner, cell, work, device_fits, out, options);
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "characterise " << kit.name << " " << corner.name << ": " << spice::transient_count() << " transients, "
@@ -252,10 +170,9 @@ int characterise(const Arguments& args) {
 // The characterisation as phases of independent commands, one a line. Every job of a phase may run at once, and a
 // phase needs only the files of the phases before it.
 int jobs(const Arguments& args, const std::string& self) {
-  args.allow({"kit", "corner", "cell", "workers", "out", "work", "devices", "phase", "jiwear"});
   std::string kit_file = args.need("kit");
   Kit kit = read_kit(kit_file);
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   if (corner.aged()) throw std::invalid_argument("corner " + corner.name + " is aged; list its fresh corner's jobs");
   std::string phase = args.get("phase", "all");
   if (phase != "all" && phase != "setup" && phase != "sweep" && phase != "assemble")
@@ -265,16 +182,9 @@ int jobs(const Arguments& args, const std::string& self) {
   std::string work = args.get("work", "build/work");
   std::string device_fits = args.get("devices", "build/devices/" + kit.name + "_" + corner.name + ".json");
   std::string program = args.get("jiwear", self);
-  std::vector<std::string> names = args.all("cell");
-  if (names.empty())
-    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  // every cell is checked before the first line, because a cut list fed to xargs runs part of the phase
+  std::vector<std::string> names = cell_names(kit, args);
 
-  // check every cell before the first line, because a cut list fed to xargs runs part of the phase
-  for (const auto& name : names) {
-    bool known = false;
-    for (const auto& cell : kit.cells) known = known || cell.name == name;
-    if (!known) throw std::invalid_argument(kit.name + " has no cell " + name + " to list jobs for");
-  }
   for (const auto& text : {program, kit_file, out, work, device_fits})
     if (text.find_first_of(" \t\n'\"\\$;&|<>") != std::string::npos)
       throw std::invalid_argument("a job line cannot carry the path '" + text + "'");
@@ -309,8 +219,7 @@ std::vector<EdgeTransition> kit_transitions(const Kit& kit, double slew_s, const
   for (const auto& corner : kit.corners) {
     if (corner.aged()) continue;
     for (const auto& cell : kit.cells) {
-      std::string netlist = phase_files(work, corner, cell.name).netlist();
-      if (!fs::exists(netlist)) write_zero_shift_netlist(kit, cell.name, netlist);
+      std::string netlist = write_zero_shift_netlist(kit, cell.name, phase_files(work, corner, cell.name).netlist());
       for (const auto& row : smallest_load_transitions(kit, corner, cell, netlist, kit.path(kit.extracted, cell.name),
                                                        slew_s, options, stage))
         rows.push_back({cell.name + (fresh > 1 ? " " + corner.name : ""), row.arc,
@@ -336,7 +245,6 @@ double axis_end(const Kit& kit) {
 }
 
 int slew_axis(const Arguments& args) {
-  args.allow({"kit", "workers", "work", "write", "start-ps"});
   std::string kit_file = args.need("kit");
   Kit kit = read_kit(kit_file);
   std::string write = args.get("write", "no");
@@ -367,7 +275,6 @@ int slew_axis(const Arguments& args) {
 }
 
 int axis_check(const Arguments& args) {
-  args.allow({"kit", "workers", "work"});
   Kit kit = read_kit(args.need("kit"));
   if (!kit.slew_axis) throw std::runtime_error(kit.name + " has no [slew_axis] to check");
   CharacteriseOptions options;
@@ -390,38 +297,21 @@ int axis_check(const Arguments& args) {
   return below ? 1 : 0;
 }
 
-// First line at which two files differ, or none
-std::optional<std::pair<std::size_t, std::string>> first_difference(const std::string& left, const std::string& right) {
-  std::istringstream a(left), b(right);
-  std::string line_a, line_b;
-  for (std::size_t line = 1;; ++line) {
-    bool more_a = static_cast<bool>(std::getline(a, line_a));
-    bool more_b = static_cast<bool>(std::getline(b, line_b));
-    if (!more_a && !more_b) return std::nullopt;
-    if (more_a != more_b || line_a != line_b)
-      return std::make_pair(line, (more_a ? line_a.substr(0, 160) : "(end of file)") + " against " +
-                                      (more_b ? line_b.substr(0, 160) : "(end of file)"));
-  }
-}
-
 // Checks every committed model of the corner against its current inputs, compares the refitted ones with their
 // committed bytes, and places the models and their shifted netlists where the libraries and checks read them.
 int models(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "refit", "out"});
   std::string kit_file = args.need("kit");
   Kit kit = read_kit(kit_file);
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   if (corner.aged()) throw std::invalid_argument("corner " + corner.name + " is aged; its models are its fresh corner's");
   std::string out = args.get("out", "build/char");
   std::vector<std::string> refits = args.all("refit");
-  std::vector<std::string> names = args.all("cell");
-  if (names.empty())
-    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  std::vector<std::string> names = cell_names(kit, args);
 
   int failures = 0;
   std::vector<std::string> placed;
   for (const auto& name : names) {
-    kit.cell(name);
+    named_cell(kit, name);
     std::string committed = committed_model_path(kit, corner, name);
     try {
       read_current_model(kit, kit_file, corner, name);
@@ -454,9 +344,7 @@ int models(const Arguments& args) {
 
   for (const auto& name : placed) {
     fs::path folder = fs::path(out) / corner.name;
-    fs::create_directories(folder);
-    fs::copy_file(committed_model_path(kit, corner, name), folder / (name + ".json"),
-                  fs::copy_options::overwrite_existing);
+    spice::write_text((folder / (name + ".json")).string(), spice::read_text(committed_model_path(kit, corner, name)));
     write_zero_shift_netlist(kit, name, (folder / (name + ".sp")).string());
   }
   std::cout << kit.name << " " << corner.name << " committed models: PASS, " << placed.size() << " placed in "
@@ -465,9 +353,8 @@ int models(const Arguments& args) {
 }
 
 int liberty(const Arguments& args) {
-  args.allow({"kit", "corner", "char", "out", "pending"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   const CornerConfig& model_corner = corner.aged() ? fresh_twin(kit, corner) : corner;
   std::string folder = args.get("char", "build/char");
   LibraryContent content;
@@ -501,18 +388,14 @@ int liberty(const Arguments& args) {
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
   std::string out = args.need("out");
-  fs::create_directories(fs::path(out).parent_path());
-  std::ofstream file(out);
-  file << write_liberty(content);
-  if (!file) throw std::runtime_error("cannot write " + out);
+  spice::write_text(out, write_liberty(content));
   std::cout << "wrote " << out << " with " << content.cells.size() << " cells" << std::endl;
   return 0;
 }
 
 int shifts(const Arguments& args) {
-  args.allow({"kit", "cell", "duty", "time", "netlist", "json"});
   Kit kit = read_kit(args.need("kit"));
-  const CellConfig& cell = kit.cell(args.need("cell"));
+  const CellConfig& cell = named_cell(kit, args.need("cell"));
   double duty = args.number("duty");
   double time_s = args.number("time");
   std::string netlist = args.get("netlist", kit.path(kit.extracted, cell.name));
@@ -535,18 +418,19 @@ int shifts(const Arguments& args) {
                     {"sigma_b_mv", row.moments.sigma_mv}});
   }
   if (args.values.count("json")) {
-    std::ofstream file(args.need("json"));
-    file << nlohmann::json{{"cell", cell.name}, {"duty", duty}, {"time_s", time_s}, {"transistors", rows}}.dump(1)
-         << "\n";
+    spice::write_text(args.need("json"),
+                      nlohmann::json{{"cell", cell.name}, {"duty", duty}, {"time_s", time_s}, {"transistors", rows}}
+                              .dump(1) +
+                          "\n");
+    std::cout << "wrote " << args.need("json") << std::endl;
   }
   return 0;
 }
 
 
 int delay(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "related", "output", "edge", "slew-ps", "load-ff", "duty", "time", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
 
   // an aged corner's own DF and time would be silently replaced by --duty and --time
   if (corner.aged())
@@ -591,9 +475,8 @@ int delay(const Arguments& args) {
 }
 
 int bench(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "related", "output", "queries", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   std::size_t count = args.count("queries");
   std::string folder = args.get("char", "build/char");
   Calculator calculator(kit, corner, folder);
@@ -627,7 +510,7 @@ int bench(const Arguments& args) {
   double mean_rate = rate_of(false, checksum);
 
   // one direct ngspice run of a point, models loaded once, for the ratio
-  const CellConfig& config = kit.cell(cell);
+  const CellConfig& config = named_cell(kit, cell);
   std::string base = (fs::path(folder) / corner.name / cell).string();
   CharacteriseOptions options;
   options.workers = 1;
@@ -640,25 +523,22 @@ int bench(const Arguments& args) {
   double spice_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - spice_started).count();
   std::cout << std::setprecision(4) << "bench " << cell << " " << args.need("related") << "->" << args.need("output")
             << ": " << count << " queries on one thread, " << rate << " queries a second with sigma, as jiwear delay "
-            << "answers them, and " << mean_rate << " a second for the mean alone (checksum " << checksum
-            << "); one direct ngspice run of a point took " << spice_seconds << " s with its model load, "
+            << "answers them, and " << mean_rate << " a second for the mean alone, a ratio of " << rate / mean_rate
+            << " (checksum " << checksum << "); one direct ngspice run of a point took " << spice_seconds << " s with its model load, "
             << spice_seconds * rate << " times a query with sigma" << std::endl;
   return 0;
 }
 
 // Every arc at the points where characterisation chose its time step: the chosen setting against the reference
 int step_check(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   std::string folder = args.get("char", "build/char");
-  std::vector<std::string> names = args.all("cell");
-  if (names.empty())
-    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  std::vector<std::string> names = cell_names(kit, args);
   CharacteriseOptions defaults;
   int failures = 0;
   for (const auto& name : names) {
-    const CellConfig& cell = kit.cell(name);
+    const CellConfig& cell = named_cell(kit, name);
     std::string base = (fs::path(folder) / corner.name / cell.name).string();
     CellResult model = read_cell_result(base + ".json");
     if (model.time_step_points.empty()) throw std::runtime_error(base + ".json has no time step points");
@@ -705,7 +585,7 @@ std::string bound_text(double percent, double ps) {
 int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title,
                        const Bounds& bounds, const std::vector<OmittedArc>& omitted = {},
                        const std::vector<std::string>& aged_corners = {}) {
-  std::ofstream file(csv);
+  std::ostringstream file;
   file << comparison_csv_header() << "\n";
   int failures = 0, listed = 0;
   const Comparison* worst_value = nullptr;
@@ -735,8 +615,8 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
         (!worst_shift || row.shift_error_s / row.shift_bound_s > worst_shift->shift_error_s / worst_shift->shift_bound_s))
       worst_shift = &row;
   }
-  if (!file) throw std::runtime_error("cannot write " + csv);
   if (!worst_value || !worst_shift) throw std::runtime_error(title + ": nothing was judged");
+  spice::write_text(csv, file.str());
   if (listed)
     std::cout << title << ": aged-minus-fresh misses on arcs that signoff/pending leaves out of the aged libraries, "
               << "listed and not counted: " << listed << "\n";
@@ -751,20 +631,17 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
 }
 
 int unseen(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "points", "seed", "csv", "workers", "char", "pending"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   int points = static_cast<int>(args.count("points"));
   unsigned seed = static_cast<unsigned>(args.count("seed"));
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
   options.workers = args.workers();
-  std::vector<std::string> names = args.all("cell");
-  if (names.empty())
-    for (const auto& cell : kit.cells) names.push_back(cell.name);
+  std::vector<std::string> names = cell_names(kit, args);
   std::vector<Comparison> rows;
   for (const auto& name : names) {
-    const CellConfig& cell = kit.cell(name);
+    const CellConfig& cell = named_cell(kit, name);
     std::string base = (fs::path(folder) / corner.name / name).string();
     CellResult model = read_cell_result(base + ".json");
     auto cell_rows = unseen_point_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, name), points,
@@ -783,10 +660,9 @@ int unseen(const Arguments& args) {
 }
 
 int duty_time(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "arc", "time", "reference", "csv", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
-  const CellConfig& cell = kit.cell(args.need("cell"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
+  const CellConfig& cell = named_cell(kit, args.need("cell"));
   double time_s = args.number("time");
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
@@ -815,9 +691,8 @@ int duty_time(const Arguments& args) {
 }
 
 int monte_carlo(const Arguments& args) {
-  args.allow({"kit", "corner", "cell", "arc", "samples", "seed", "duty", "time", "csv", "workers", "char"});
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
 
   // the base seed, a whole number of 64 bits
   std::string seed_text = args.need("seed");
@@ -846,7 +721,7 @@ int monte_carlo(const Arguments& args) {
     if (parts.size() != 3 || empty_part)
       throw std::invalid_argument("--arc takes CELL:RELATED:OUTPUT (or RELATED:OUTPUT with --cell), got '" + text +
                                   "'");
-    kit.cell(parts[0]);
+    named_cell(kit, parts[0]);
     arcs.push_back({parts[0], {parts[1], parts[2]}, arc_seed(base, parts[0], parts[1], parts[2])});
   }
   if (arcs.empty()) throw std::invalid_argument("missing --arc");
@@ -865,7 +740,7 @@ int monte_carlo(const Arguments& args) {
   };
   std::vector<ArcRows> results;
   for (const auto& seeded : arcs) {
-    const CellConfig& cell = kit.cell(seeded.cell);
+    const CellConfig& cell = named_cell(kit, seeded.cell);
     std::string base_path = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
     CellResult model = read_cell_result(base_path + ".json");
     std::cout << "Monte Carlo " << cell.name << " " << seeded.arc.related << "->" << seeded.arc.output << ": "
@@ -875,7 +750,7 @@ int monte_carlo(const Arguments& args) {
                                                   seeded.seed, duty, time_s, options)});
   }
 
-  std::ofstream file(csv);
+  std::ostringstream file;
   file << "cell,related,output,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
           "sample_sigma_se_ps,sample_skew,model_mean_ps,model_sigma_ps,error_ps,bound_ps,sigma_floor_met,pass\n";
   int failures = 0;
@@ -905,17 +780,16 @@ int monte_carlo(const Arguments& args) {
               << (arc_failures ? " FAIL" : " PASS") << std::endl;
     failures += arc_failures;
   }
-  if (!file) throw std::runtime_error("cannot write " + csv);
+  spice::write_text(csv, file.str());
   std::cout << "Monte Carlo of " << arcs.size() << (arcs.size() == 1 ? " arc" : " arcs") << ": wrote " << csv
             << (failures ? "; FAIL" : "; PASS") << std::endl;
   return failures ? 1 : 0;
 }
 
 int devices(const Arguments& args) {
-  args.allow({"kit", "corner", "out", "work", "workers"});
   auto started = std::chrono::steady_clock::now();
   Kit kit = read_kit(args.need("kit"));
-  const CornerConfig& corner = kit.corner(args.need("corner"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
   int workers = args.workers();
   std::string work = args.get("work", "build/work/devices/" + kit.name + "_" + corner.name);
   std::vector<FlavourFit> fits = fit_flavours(kit, corner, work, workers);
@@ -924,10 +798,7 @@ int devices(const Arguments& args) {
               << fit.fit.vth_v * 1e3 << " mV, alpha " << fit.fit.alpha << ", rms " << fit.fit.rms_relative * 100
               << "%, shift slope " << fit.shift_slope << std::endl;
   std::string out = args.need("out");
-  fs::create_directories(fs::path(out).parent_path());
-  std::ofstream file(out);
-  file << to_json(kit, corner, fits).dump(2) << "\n";
-  if (!file) throw std::runtime_error("cannot write " + out);
+  spice::write_text(out, to_json(kit, corner, fits).dump(2) + "\n");
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "devices " << kit.name << " " << corner.name << ": " << fits.size() << " fits, " << std::fixed
             << std::setprecision(1) << seconds << " s, wrote " << out << std::endl;
@@ -944,7 +815,6 @@ const double table3[10] = {0.12, 0.18, 0.98, 0.10, 0.18, 0.65, 0.85, 0.26, 0.37,
 
 
 int sample(const Arguments& args) {
-  args.allow({"length", "width", "duty", "time", "count", "seed", "chi-count", "json", "chi-json"});
   double length = args.number("length");
   double width = args.number("width");
   double duty = args.number("duty");
@@ -1043,9 +913,9 @@ int sample(const Arguments& args) {
   std::cout << std::defaultfloat;
 
   if (args.values.count("chi-json")) {
-    std::ofstream file(args.need("chi-json"));
-    file << bti::chi_square_json(chi) << "\n";
-    if (!file) throw std::runtime_error("cannot write " + args.need("chi-json"));
+    std::ostringstream text;
+    text << bti::chi_square_json(chi) << "\n";
+    spice::write_text(args.need("chi-json"), text.str());
   }
   if (args.values.count("json")) {
     nlohmann::json out{{"length_nm", length},
@@ -1068,58 +938,193 @@ int sample(const Arguments& args) {
                                                      : nlohmann::json{{"p_value", chi.p_value},
                                                                       {"phi", chi.phi},
                                                                       {"normal", chi.normal_at_alpha}}}};
-    std::ofstream file(args.need("json"));
-    file << out.dump() << "\n";
-    if (!file) throw std::runtime_error("cannot write " + args.need("json"));
+    spice::write_text(args.need("json"), out.dump() + "\n");
   }
   return 0;
 }
 
-}  // namespace
-
-// Appends the command's transient count to the file that JIWEAR_TRANSIENT_LOG names, for the CI budget
-struct TransientLog {
-  std::string command;
-  ~TransientLog() {
-    const char* path = std::getenv("JIWEAR_TRANSIENT_LOG");
-    if (!path || !*path) return;
-    std::ofstream file(path, std::ios::app);
-    file << command << " " << spice::transient_count() << "\n";
-    if (!file) std::cerr << "jiwear: cannot append to the transient log " << path << "\n";
-  }
+// One flag of a command, for the parser and its help
+struct Flag {
+  std::string name;
+  std::string value;
+  std::string help;
+  bool required = false;
+  bool repeated = false;
 };
 
+struct Command {
+  std::string name;
+  std::string help;
+  std::vector<Flag> flags;
+  std::function<int(const Arguments&)> run;
+};
+
+Flag kit_flag() { return {"kit", "KIT.toml", "kit file (kits/sky130hd.toml); its paths are relative to the working folder", true}; }
+Flag corner_flag(const std::string& help = "corner of the kit's limits file (tt)") { return {"corner", "NAME", help, true}; }
+Flag workers_flag() { return {"workers", "N", "ngspice runs at once, one thread each (default: every core)"}; }
+Flag char_flag() { return {"char", "DIR", "folder of placed models, <DIR>/<corner>/<cell>.json (default build/char)"}; }
+
+std::vector<Command> commands(const std::string& self) {
+  return {
+      {"characterise", "fit the arc models of a kit's cells at a fresh corner, whole or one phase at a time",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell to fit (default: every cell)", false, true},
+        workers_flag(), {"out", "DIR", "model folder (default build/char)"},
+        {"work", "DIR", "run folders and phase files (default build/work)"},
+        {"devices", "FILE", "device fits (default build/devices/<kit>_<corner>.json)"},
+        {"phase", "PHASE", "setup, sweep or assemble (default: all three in one run)"},
+        {"related", "PIN", "input pin that a sweep phase runs"}},
+       characterise},
+      {"jobs", "print the characterisation as independent commands, one a line, phase by phase",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell (default: every cell)", false, true},
+        {"phase", "PHASE", "setup, sweep or assemble (default: all three, each under a header line)"},
+        {"workers", "N", "workers of each job (default 1)"}, {"out", "DIR", "model folder (default build/char)"},
+        {"work", "DIR", "run folders and phase files (default build/work)"},
+        {"devices", "FILE", "device fits (default build/devices/<kit>_<corner>.json)"},
+        {"jiwear", "PATH", "program that each line runs (default: this one)"}},
+       [self](const Arguments& args) { return jobs(args, self); }},
+      {"slew-axis", "search the kit's slew axis start over every cell's fastest output transition",
+       {kit_flag(), {"write", "yes|no", "write the axis into the kit file (default no)"},
+        {"start-ps", "PS", "input slew of the first round (default 1 ps)"}, workers_flag(),
+        {"work", "DIR", "run folders (default build/work/slew_axis)"}},
+       slew_axis},
+      {"axis-check", "check that no cell's output transition at its smallest load lies below the axis start",
+       {kit_flag(), workers_flag(), {"work", "DIR", "run folders (default build/work/axis_check)"}}, axis_check},
+      {"models", "check the committed models against their inputs and place them with their netlists",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell (default: every cell)", false, true},
+        {"refit", "FILE.json", "refitted model to compare with its committed bytes", false, true},
+        {"out", "DIR", "where the models are placed (default build/char)"}},
+       models},
+      {"liberty", "write a corner's Liberty library from the placed models",
+       {kit_flag(), corner_flag("corner, fresh or aged"), char_flag(),
+        {"pending", "FILE", "pending list whose omitted: rows leave arcs out (signoff/pending)"},
+        {"out", "FILE.lib", "library to write", true}},
+       liberty},
+      {"shifts", "print each transistor's duty and AT-B threshold shift in a cell",
+       {kit_flag(), {"cell", "NAME", "cell", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
+        {"time", "SECONDS", "stress time in s", true}, {"netlist", "FILE", "netlist (default: the extracted one)"},
+        {"json", "FILE", "also write the table as JSON"}},
+       shifts},
+      {"delay", "fresh and aged delay and slew of one arc, mean and plus and minus 3 sigma",
+       {kit_flag(), corner_flag("fresh corner; --duty and --time give the stress"), {"cell", "NAME", "cell", true},
+        {"related", "PIN", "input pin of the arc", true}, {"output", "PIN", "output pin of the arc", true},
+        {"edge", "rise|fall", "edge of the output pin", true}, {"slew-ps", "PS", "input slew in ps", true},
+        {"load-ff", "FF", "output load in fF", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
+        {"time", "SECONDS", "stress time in s", true}, char_flag()},
+       delay},
+      {"bench", "time the calculator's queries on one thread against one direct ngspice run",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
+        {"related", "PIN", "input pin", true}, {"output", "PIN", "output pin", true},
+        {"queries", "N", "queries of each kind", true}, char_flag()},
+       bench},
+      {"step-check", "every arc at its chosen time step against the reference step",
+       {kit_flag(), corner_flag(), {"cell", "NAME", "cell (default: every cell)", false, true}, workers_flag(),
+        char_flag()},
+       step_check},
+      {"unseen", "models against ngspice at random points between grid points, fresh and aged",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell (default: every cell)", false, true},
+        {"points", "N", "points a cell", true}, {"seed", "SEED", "seed of the draw", true},
+        {"csv", "FILE", "table to write", true}, workers_flag(), char_flag(),
+        {"pending", "FILE", "pending list whose omitted: rows turn a shift miss into a listed miss"}},
+       unseen},
+      {"duty-time", "models against ngspice at three DFs and one stress time, with reference shift tables",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
+        {"arc", "RELATED:OUTPUT", "arc to check", true, true}, {"time", "SECONDS", "stress time in s", true},
+        {"reference", "DF=FILE", "reference shift table of one DF", true, true},
+        {"csv", "FILE", "table to write", true}, workers_flag(), char_flag()},
+       duty_time},
+      {"monte-carlo", "calculator sigma against a Monte Carlo of ngspice runs, a seed an arc",
+       {kit_flag(), corner_flag("fresh corner"),
+        {"arc", "CELL:RELATED:OUTPUT", "arc (RELATED:OUTPUT with --cell); its seed comes from --seed and its name",
+         true, true},
+        {"cell", "NAME", "cell of an --arc written RELATED:OUTPUT"}, {"samples", "N", "samples an arc", true},
+        {"seed", "BASE", "base seed", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
+        {"time", "SECONDS", "stress time in s", true}, {"csv", "FILE", "table to write", true}, workers_flag(),
+        char_flag()},
+       monte_carlo},
+      {"devices", "alpha-power fits of every device flavour and size that the cells use",
+       {kit_flag(), corner_flag("fresh corner"), {"out", "FILE.json", "fits to write", true},
+        {"work", "DIR", "run folders (default build/work/devices/<kit>_<corner>)"}, workers_flag()},
+       devices},
+      {"sample", "draw AT-B threshold shifts of one device, with their moments and a chi-square normality test",
+       {{"length", "NM", "gate length in nm", true}, {"width", "NM", "gate width in nm", true},
+        {"duty", "DF", "duty factor, 0 to 1", true}, {"time", "SECONDS", "stress time in s", true},
+        {"count", "N", "samples", true}, {"seed", "SEED", "seed", true},
+        {"chi-count", "N", "samples of the chi-square test, 0 for none (default 1000)"},
+        {"json", "FILE", "write the samples and moments"}, {"chi-json", "FILE", "write the chi-square result"}},
+       sample},
+  };
+}
+
+// Appends the command's transient count to the file that JIWEAR_TRANSIENT_LOG names, for the CI budget. A line that
+// cannot be written fails the command, because the stage total would miss its transients.
+int log_transients(const std::string& command, int status) {
+  const char* path = std::getenv("JIWEAR_TRANSIENT_LOG");
+  if (!path || !*path) return status;
+  std::ofstream file(path, std::ios::app);
+  file << command << " " << spice::transient_count() << "\n";
+  file.close();
+  if (file) return status;
+  std::cerr << "jiwear " << command << ": cannot append to the transient log " << path << "\n";
+  return status ? status : 1;
+}
+
+}  // namespace
+
 int main(int argc, char** argv) {
-  if (argc < 2) {
-    std::cerr << usage;
+  CLI::App app{"jiwear: fresh and BTI-aged delay, slew and sigma of standard cells, and their Liberty libraries",
+               "jiwear"};
+  app.require_subcommand(1, 1);
+  app.footer("Run jiwear COMMAND --help for a command's flags. Exit status: 0 done, 1 failed run, 2 usage error.");
+
+  // a subcommand a command, every flag taking one value an occurrence
+  std::vector<Command> table = commands(argv[0]);
+  std::map<std::string, Arguments> arguments;
+  for (const auto& command : table) {
+    CLI::App* sub = app.add_subcommand(command.name, command.help);
+    Arguments& args = arguments[command.name];
+    for (const auto& flag : command.flags) {
+      CLI::Option* option = sub->add_option("--" + flag.name, args.values[flag.name], flag.help);
+      option->type_name(flag.value)->expected(1)->allow_extra_args(false);
+      option->multi_option_policy(flag.repeated ? CLI::MultiOptionPolicy::TakeAll : CLI::MultiOptionPolicy::Throw);
+      if (flag.required) option->required();
+    }
+  }
+
+  std::string name = argc > 1 ? argv[1] : "";
+  bool known = false;
+  for (const auto& command : table) known = known || command.name == name;
+  if (!name.empty() && name[0] != '-' && !known) {
+    std::cerr << "jiwear: unknown command '" << name << "'\nRun jiwear --help for the commands.\n";
     return 2;
   }
-  std::string command = argv[1];
-  TransientLog log{command};
   try {
-    Arguments args(argc, argv, 2);
-    if (command == "characterise") return characterise(args);
-    if (command == "jobs") return jobs(args, argv[0]);
-    if (command == "slew-axis") return slew_axis(args);
-    if (command == "axis-check") return axis_check(args);
-    if (command == "models") return models(args);
-    if (command == "liberty") return liberty(args);
-    if (command == "shifts") return shifts(args);
-    if (command == "sample") return sample(args);
-    if (command == "devices") return devices(args);
-    if (command == "unseen") return unseen(args);
-    if (command == "delay") return delay(args);
-    if (command == "monte-carlo") return monte_carlo(args);
-    if (command == "step-check") return step_check(args);
-    if (command == "bench") return bench(args);
-    if (command == "duty-time") return duty_time(args);
-    std::cerr << "jiwear: unknown command '" << command << "'\n" << usage;
+    app.parse(argc, argv);
+  } catch (const CLI::CallForHelp& help) {
+    return app.exit(help);
+  } catch (const CLI::ParseError& error) {
+    std::cerr << (known ? "jiwear " + name : std::string("jiwear")) << ": " << error.what() << "\n"
+              << "Run jiwear " << (known ? name + " " : "") << "--help for the flags.\n";
     return 2;
-  } catch (const std::invalid_argument& error) {
-    std::cerr << "jiwear " << command << ": " << error.what() << "\n" << usage;
-    return 2;
-  } catch (const std::exception& error) {
-    std::cerr << "jiwear " << command << ": " << error.what() << "\n";
-    return 1;
   }
+
+  // the chosen command, with the flags that were given
+  const Command* chosen = nullptr;
+  for (const auto& command : table)
+    if (app.got_subcommand(command.name)) chosen = &command;
+  Arguments& args = arguments[chosen->name];
+  for (auto value = args.values.begin(); value != args.values.end();)
+    value = value->second.empty() ? args.values.erase(value) : std::next(value);
+
+  int status = 0;
+  try {
+    status = chosen->run(args);
+  } catch (const std::invalid_argument& error) {
+    std::cerr << "jiwear " << chosen->name << ": " << error.what() << "\n"
+              << "Run jiwear " << chosen->name << " --help for the flags.\n";
+    status = 2;
+  } catch (const std::exception& error) {
+    std::cerr << "jiwear " << chosen->name << ": " << error.what() << "\n";
+    status = 1;
+  }
+  return log_transients(chosen->name, status);
 }

@@ -120,3 +120,37 @@ A later reading of the changed plan (section-only model library, ``alter`` witho
      - The 2-core budget had no margin, and one edge a transient doubles the transient count.
      - ``.ci/run`` on a clean clone of commit a2aef18, pinned to two cores: 632 s in all, with 174 s for the fixed list (nand3_2 through the job list, 5,496 transients), 3 s for the libraries and the axis check, 90 s for the checks on every cell and 59 s for signoff. On an idle machine the one-edge method takes 0.41 of the old CPU for both cells (632 CPU-s against 1,533 CPU-s on 4 workers, ``reports/sky130hd/README.md``).
      - Built. CI refits one cell a kit, fails a stage whose transient count passes its budgeted count (``.ci/budget.toml``), and prints each stage's wall and processor time, which the README's budget table keeps. The cost target of a quarter of the old CPU is not met (``arc:characterisation-cpu``).
+
+Third review
+------------
+
+A reading of the committed-model design and a try of every light command gave the findings below, each with the test that fails on its defect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - case
+     - what was run or found
+     - state
+   * - 1
+     - A committed model's own numbers were not checked, so a hand edit or a merge of two refits reached the libraries.
+     - A copy of the nand3_2 model with ``cell_fall`` at 12.4 ps and 0.5 fF changed from 28.17 ps to 99.9999 ps passed ``jiwear models``, and ``jiwear delay`` answered 99.9999 ps. A second ``"cell_fall"`` key was taken silently, and a table under a group marked ``"zero": true`` was ignored.
+     - Fixed. The second line of a model holds the SHA-256 of the rest of its text, and every reader goes through ``read_committed_model``, which checks it, prints the parsed model again and requires the same bytes, and refuses a model whose cell is not its file name. ``tests/cpp/test_committed.cpp`` (``CommittedFile.ChangedValueFails``, ``DuplicateTableKeyFails``, ``TableUnderZeroGroupFails``, ``CellOtherThanItsFileNameFails``, ``MissingSelfDigestFails``), and ``tests/cpp/test_calculator.cpp`` (``ModelReaders.*``), which runs ``jiwear models``, ``jiwear liberty`` and ``jiwear delay`` on each of the four defects.
+   * - 2
+     - Phase files were not tied to their inputs or to each other, so a sweep could run a new netlist on an old grid and an assembly could read a sweep made at other shift steps.
+     - ``check_setup`` compared only cell, corner and arc labels, and the assembly checked a sweep only for its cell, corner and pins.
+     - Fixed. ``setup.json`` holds the digest of the model's inputs and each sweep file the SHA-256 of the ``setup.json`` that it read. Sweep and assembly refuse a mismatch, naming both files, and the README's job loop stops at the first failed phase. ``tests/cpp/test_phases.cpp`` (``PhaseInputs.SetupFromOtherInputsIsRefused``, ``SweepFromAnotherSetupIsRefused``, ``SetupWithoutInputsIsRefused``, ``SweepWithoutItsSetupDigestIsRefused``).
+   * - 3
+     - The code list missed code that characterisation runs.
+     - ``write_zero_shift_netlist`` and the phase plumbing lived in ``app/main.cpp``, which the list leaves out, so an edit there changed no digest.
+     - Fixed. Both are in ``src/arc/phases.cpp``, which is listed, and ``app/main.cpp`` holds the command line. ``CommittedCode.CoversTheModelFolders`` in ``tests/cpp/test_committed.cpp`` requires ``src/arc/phases.cpp`` in the list and ``app/main.cpp`` out of it.
+   * - 4
+     - The axis search and the axis check could simulate a stale netlist, because each wrote the zero-shift netlist only when it did not exist.
+     - After a new extraction both simulated the old netlist in their work folders.
+     - Fixed. Both write the netlist afresh on every run. ``AxisCheckNetlist.ChangedExtractionIsSimulated`` in ``tests/cpp/test_slew_axis.cpp`` runs ``jiwear axis-check`` twice around an added output load and requires the load in the simulated netlist and other transitions in the output.
+   * - 5
+     - A lost transient-log line exited 0, so a full disk dropped a command's transients from its stage's total.
+     - The line was written when the stream closed, after the error check.
+     - Fixed. The line is appended and closed after the command's runs, and a failed write fails the command. ``CommandFiles.TransientLogInAMissingFolderFailsTheCommand`` in ``tests/cpp/test_command_line.cpp``.

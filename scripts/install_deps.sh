@@ -3,7 +3,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-packages=(ccache cmake g++ make pkg-config libeigen3-dev libboost-dev libgtest-dev libssl-dev
+packages=(ccache cmake g++ make pkg-config libeigen3-dev libboost-dev libgtest-dev libssl-dev libcli11-dev
           libtomlplusplus-dev nlohmann-json3-dev python3 python3-venv)
 
 # install missing Debian packages

@@ -4,10 +4,15 @@
 import argparse
 import json
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Stands for the commit while reports are compared. NUL is used because no name in the JSON files carries it.
+BLANK = "\0"
 
 
 class ReportError(Exception):
@@ -208,6 +213,30 @@ def report(runs, commit):
     return "\n".join(lines) + "\n"
 
 
+def named_commit(out, blanked, commit):
+    # The existing report is kept only if it matches the blanked text outside the commit, so any other edit
+    # or an unreadable file is rewritten. Its commit must be one word, the same wherever the report names it.
+    try:
+        old = out.read_bytes().decode("utf-8")
+    except (FileNotFoundError, UnicodeDecodeError):
+        return None
+    if old == blanked.replace(BLANK, commit):
+        return commit
+    first, *rest = map(re.escape, blanked.split(BLANK))
+    pattern = first + r"(?P<commit>\S+)" + "(?P=commit)".join(rest)
+    match = re.fullmatch(pattern, old)
+    return match["commit"] if match else None
+
+
+def replace(out, text):
+    partial = out.with_name(f".{out.name}.partial")
+    try:
+        partial.write_bytes(text.encode("utf-8"))
+        os.replace(partial, out)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the device fit report from jiwear devices JSON files.")
     parser.add_argument("files", nargs="+", help="JSON files written by jiwear devices, one a kit and corner")
@@ -224,16 +253,23 @@ def main(argv=None):
         repeated = sorted({pair for pair in seen if seen.count(pair) > 1})
         if repeated:
             raise ReportError(f"kit and corner given twice: {repeated}")
-        if not arguments.commit.strip():
+        commit = arguments.commit.strip()
+        if not commit:
             raise ReportError("--commit is empty")
-        text = report(runs, arguments.commit.strip())
+        blanked = report(runs, BLANK)
     except ReportError as error:
         print(f"report_devices: error: {error}", file=sys.stderr, flush=True)
         return 1
 
     out = Path(arguments.out)
+    kept = named_commit(out, blanked, commit)
+    if kept is not None:
+        progress(f"figures unchanged, kept {out} as written by the build of commit {kept}")
+        return 0
+
+    # write beside the report and rename
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text, encoding="utf-8")
+    replace(out, blanked.replace(BLANK, commit))
     progress(f"wrote {out} from {len(runs)} file(s)")
     return 0
 

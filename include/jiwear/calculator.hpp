@@ -39,6 +39,11 @@ struct Answer {
   const std::vector<DeviceShift>* shifts;  // owned by the calculator
 };
 
+// A slew or load within half a unit of the sixth significant digit of an axis end, as Liberty prints the end, is
+// taken as that end; any other value outside the axis is refused with a message in the given unit (ps or fF).
+double onto_axis(double value, const std::vector<double>& axis, const std::string& quantity, double unit,
+                 const std::string& unit_name, const std::string& cell);
+
 // Answers queries from the arc models of one kit and fresh corner. Models and shift tables are read and computed once
 // and kept, so repeated queries cost only the table interpolation.
 class Calculator {
@@ -52,17 +57,28 @@ class Calculator {
     const CellConfig* config;
     std::map<std::string, const ArcResult*> arcs;  // related + ":" + output
   };
+  // each finger's sigma and width share, resolved when the shifts of a stress are first asked for
   struct ShiftEntry {
     std::vector<DeviceShift> devices;
     std::vector<double> groups;
-    std::map<std::string, double> fresh_sigmas;  // per transistor, V
-    std::map<std::string, double> aged_sigmas;
+    FingerSigmas fresh_sigmas;
+    FingerSigmas aged_sigmas;
   };
   CellEntry& cell(const std::string& name);
   const ShiftEntry& shifts(CellEntry& entry, double duty, double time_s);
 
+  // the arc and stress of the last query, so that a run of queries on one arc skips the map lookups
+  struct Resolved {
+    CellEntry* entry = nullptr;
+    const ArcResult* arc = nullptr;
+    const ShiftEntry* shift = nullptr;
+    std::string cell, related, output;
+    double duty = 0.0, time_s = 0.0;
+  };
+
   const Kit& kit_;
   const CornerConfig& corner_;
+  Resolved last_;
   std::string folder_;
   std::map<std::string, std::unique_ptr<CellEntry>> cells_;
   std::map<std::tuple<std::string, double, double>, ShiftEntry> shift_cache_;

@@ -307,6 +307,20 @@ constexpr double process_sigma_v = 0.010;
 ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                     const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v);
 
+// Each group's fingers as (threshold sigma, width share), resolved once from each transistor's sigma. Refuses a
+// transistor without a sigma, a sigma for an unknown transistor and a sigma that is negative or not finite.
+using FingerSigmas = std::vector<std::vector<std::pair<double, double>>>;
+FingerSigmas finger_sigmas(const CellResult& cell, const std::map<std::string, double>& device_sigmas_v);
+
+// The worst value of each quantity, as evaluate_arc gives it, and its first-order sigma, as sigma_arc gives it, from
+// one pass over the states.
+struct ArcSigmaValues {
+  ArcValues values;
+  ArcValues sigma;
+};
+ArcSigmaValues evaluate_arc_sigma(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                                  const std::vector<double>& group_shifts_v, const FingerSigmas& fingers);
+
 // Refuses a model whose tables do not fit its axes, or whose couplings name missing groups.
 void check_model(const CellResult& cell);
 
@@ -352,9 +366,5 @@ StepVerdict worst_step(const std::vector<PointResult>& coarse, const std::vector
 
 nlohmann::json to_json(const CellResult& result);
 CellResult cell_result_from_json(const nlohmann::json& json);
-
-// Reads a characterisation result file, or the model of a committed one; a file that is not JSON fails naming the
-// file.
-CellResult read_cell_result(const std::string& path);
 
 }  // namespace jiwear

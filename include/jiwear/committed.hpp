@@ -2,8 +2,12 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
+
+#include <nlohmann/json.hpp>
 
 #include "jiwear/characterise.hpp"
 #include "jiwear/kit.hpp"
@@ -61,6 +65,11 @@ std::vector<DigestEntry> model_digest(const Kit& kit, const std::string& kit_fil
 std::vector<std::string> digest_differences(const std::string& model_path, const std::vector<DigestEntry>& stored,
                                             const std::vector<DigestEntry>& current);
 
+// A digest as a JSON list of input, file and sha256 objects, and back. The reader refuses a garbled list, naming
+// the file.
+nlohmann::json digest_json(const std::vector<DigestEntry>& digest);
+std::vector<DigestEntry> digest_from_json(const nlohmann::json& list, const std::string& file);
+
 // Throws with every message of digest_differences when there is any.
 void check_digest(const std::string& model_path, const std::vector<DigestEntry>& stored,
                   const std::vector<DigestEntry>& current);
@@ -68,8 +77,9 @@ void check_digest(const std::string& model_path, const std::vector<DigestEntry>&
 // char/<kit>/<corner>/<cell>.json under the repository root
 std::string committed_model_path(const Kit& kit, const CornerConfig& corner, const std::string& cell);
 
-// Text of a committed model: the generated statement, the digest an entry a line, then the model with every
-// floating-point number at six significant digits and a table row a line. The same arguments give the same bytes.
+// Text of a committed model: the generated statement, the SHA-256 of the file's own text, the digest an entry a
+// line, then the model with every floating-point number at six significant digits and a table row a line. The same
+// arguments give the same bytes.
 std::string committed_model_text(const CellResult& result, const std::vector<DigestEntry>& digest,
                                  const std::string& command);
 
@@ -83,9 +93,22 @@ struct CommittedModel {
   std::string command;    // the command that it names
 };
 
-// Refuses a missing file, a file that is not JSON or was not generated, a missing or garbled digest, a number of
-// more than six significant digits and a missing or misshapen table. Every message names the file.
+// SHA-256 of a committed model's text without its second line, the line that holds it.
+std::string committed_self_digest(const std::string& text);
+
+// First line at which two texts differ, with both lines, or none.
+std::optional<std::pair<std::size_t, std::string>> first_difference(const std::string& left,
+                                                                    const std::string& right);
+
+// Refuses a missing file, a file that is not JSON or was not generated, a text whose SHA-256 differs from the one it
+// holds, a missing or garbled digest, a number of more than six significant digits, a missing or misshapen table, a
+// model that prints to other bytes than the file's (a duplicated key, or a table that the model does not read) and
+// a model whose cell is not its file name. Every message names the file.
 CommittedModel read_committed_model(const std::string& path);
+
+// The model of a committed model file, read through read_committed_model. Every command that reads a model goes
+// through here.
+CellResult read_cell_result(const std::string& path);
 
 // Reads a cell's committed model and refuses it when its digest differs from the current inputs or it holds another
 // cell or corner.

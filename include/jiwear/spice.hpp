@@ -12,6 +12,10 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 
 std::string read_text(const std::string& path);
 
+// Writes a file beside its target and renames it on success, so that a failed write leaves an existing file as it
+// was. A missing folder is created; a target that is a folder is refused.
+void write_text(const std::string& path, const std::string& text);
+
 struct Job {
   std::string folder;                // own run folder
   std::string deck;                  // deck text

@@ -3,9 +3,12 @@
 
 #include <cmath>
 #include <filesystem>
+#include <iomanip>
+#include <sstream>
 #include <stdexcept>
 
 #include "jiwear/checks.hpp"
+#include "jiwear/committed.hpp"
 #include "jiwear/stress.hpp"
 
 namespace fs = std::filesystem;
@@ -40,45 +43,81 @@ const Calculator::ShiftEntry& Calculator::shifts(CellEntry& entry, double duty, 
   std::string extracted = kit_.path(kit_.extracted, entry.config->name);
   Subcircuit subcircuit = read_subcircuit(extracted, entry.config->name, kit_.flavours, kit_.length_unit);
   ShiftEntry shift;
-  std::map<std::string, double> means;
+  std::map<std::string, double> means, fresh_sigmas, aged_sigmas;
   for (const auto& row : transistor_shifts(subcircuit, kit_.supplies, entry.config->inputs, duty, time_s)) {
     const std::string& name = row.device->name;
     double bti_sigma = row.moments.sigma_mv * 1e-3;
     shift.devices.push_back({name, row.stress.duty, row.moments.mean_mv * 1e-3, bti_sigma});
     means[name] = row.moments.mean_mv * 1e-3;
-    shift.fresh_sigmas[name] = process_sigma_v;
-    shift.aged_sigmas[name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
+    fresh_sigmas[name] = process_sigma_v;
+    aged_sigmas[name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
   }
   shift.groups = group_shifts(entry.model, means);
+  shift.fresh_sigmas = finger_sigmas(entry.model, fresh_sigmas);
+  shift.aged_sigmas = finger_sigmas(entry.model, aged_sigmas);
   return shift_cache_.emplace(key, std::move(shift)).first->second;
+}
+
+namespace {
+
+std::string printed(double value, int digits = 6) {
+  std::ostringstream text;
+  text << std::setprecision(digits) << value;
+  return text.str();
+}
+
+}  // namespace
+
+double onto_axis(double value, const std::vector<double>& axis, const std::string& quantity, double unit,
+                 const std::string& unit_name, const std::string& cell) {
+  if (axis.empty()) throw std::runtime_error(cell + " has an empty " + quantity + " axis");
+  for (double end : {axis.front(), axis.back()}) {
+    double digit = std::pow(10.0, std::floor(std::log10(std::fabs(end))) - 5);
+    if (std::fabs(value - end) <= 0.5 * digit) return end;
+  }
+  if (!(value >= axis.front() && value <= axis.back()))
+    throw std::invalid_argument(quantity + " " + printed(value / unit, 8) + " " + unit_name + " is outside the " +
+                                quantity + " axis of " + cell + ", " + printed(axis.front() / unit) + " " + unit_name +
+                                " to " + printed(axis.back() / unit) + " " + unit_name);
+  return value;
 }
 
 Answer Calculator::answer(const Query& query) {
   if (!(query.duty >= 0.0 && query.duty <= 1.0)) throw std::invalid_argument("duty factor must lie in [0, 1]");
   if (!(query.time_s >= 0.0) || !std::isfinite(query.time_s))
     throw std::invalid_argument("stress time must be finite and not negative");
-  CellEntry& entry = cell(query.cell);
-  auto arc = entry.arcs.find(query.related + ":" + query.output);
-  if (arc == entry.arcs.end())
-    throw std::invalid_argument(query.cell + " has no arc from " + query.related + " to " + query.output);
-  const ShiftEntry& shift = shifts(entry, query.duty, query.time_s);
+  if (!last_.entry || query.cell != last_.cell || query.related != last_.related || query.output != last_.output ||
+      query.duty != last_.duty || query.time_s != last_.time_s) {
+    CellEntry& found = cell(query.cell);
+    auto arc = found.arcs.find(query.related + ":" + query.output);
+    if (arc == found.arcs.end())
+      throw std::invalid_argument(query.cell + " has no arc from " + query.related + " to " + query.output);
+    const ShiftEntry& shift = shifts(found, query.duty, query.time_s);
+    last_ = {&found, arc->second, &shift, query.cell, query.related, query.output, query.duty, query.time_s};
+  }
+  CellEntry& entry = *last_.entry;
+  const ArcResult& arc = *last_.arc;
+  const ShiftEntry& shift = *last_.shift;
+  double slew_s = onto_axis(query.slew_s, entry.model.slews_s, "slew", 1e-12, "ps", query.cell);
+  double load_f = onto_axis(query.load_f, entry.model.loads_f, "load", 1e-15, "fF", query.cell);
   if (zeros_.size() != entry.model.groups.size()) zeros_.assign(entry.model.groups.size(), 0.0);
 
-  ArcValues fresh = evaluate_arc(entry.model, *arc->second, query.slew_s, query.load_f, zeros_);
-  ArcValues aged = evaluate_arc(entry.model, *arc->second, query.slew_s, query.load_f, shift.groups);
   int delay = query.rising ? delay_rise : delay_fall;
   int slew = query.rising ? transition_rise : transition_fall;
-  Answer out{fresh[delay], fresh[slew], aged[delay], aged[slew], 0.0, 0.0, 0.0, 0.0, &shift.devices};
-  if (query.with_sigma) {
-    ArcValues fresh_sigma = sigma_arc(entry.model, *arc->second, query.slew_s, query.load_f, zeros_, shift.fresh_sigmas);
-    ArcValues aged_sigma =
-        sigma_arc(entry.model, *arc->second, query.slew_s, query.load_f, shift.groups, shift.aged_sigmas);
-    out.fresh_delay_sigma_s = fresh_sigma[delay];
-    out.fresh_slew_sigma_s = fresh_sigma[slew];
-    out.aged_delay_sigma_s = aged_sigma[delay];
-    out.aged_slew_sigma_s = aged_sigma[slew];
+  if (!query.with_sigma) {
+    ArcValues fresh = evaluate_arc(entry.model, arc, slew_s, load_f, zeros_);
+    ArcValues aged = evaluate_arc(entry.model, arc, slew_s, load_f, shift.groups);
+    return {fresh[delay], fresh[slew], aged[delay], aged[slew], 0.0, 0.0, 0.0, 0.0, &shift.devices};
   }
-  return out;
+
+  // values and sigma in one pass a stress
+  ArcSigmaValues fresh =
+      evaluate_arc_sigma(entry.model, arc, slew_s, load_f, zeros_, shift.fresh_sigmas);
+  ArcSigmaValues aged =
+      evaluate_arc_sigma(entry.model, arc, slew_s, load_f, shift.groups, shift.aged_sigmas);
+  return {fresh.values[delay], fresh.values[slew], aged.values[delay], aged.values[slew],
+          fresh.sigma[delay],  fresh.sigma[slew],  aged.sigma[delay],  aged.sigma[slew],
+          &shift.devices};
 }
 
 }  // namespace jiwear

@@ -1750,23 +1750,4 @@ CellSweep cell_sweep_from_json(const nlohmann::json& j) {
   return sweep;
 }
 
-CellResult read_cell_result(const std::string& path) {
-  nlohmann::json json;
-  try {
-    json = nlohmann::json::parse(spice::read_text(path));
-  } catch (const nlohmann::json::exception& error) {
-    throw std::runtime_error(path + " is not JSON: " + error.what());
-  }
-  try {
-    // a committed model carries the model under its statement and digest
-    if (json.is_object() && json.contains("generated")) {
-      if (!json.contains("model")) throw std::runtime_error("a committed model without its model");
-      return cell_result_from_json(json["model"]);
-    }
-    return cell_result_from_json(json);
-  } catch (const std::runtime_error& error) {
-    throw std::runtime_error(path + ": " + error.what());
-  }
-}
-
 }  // namespace jiwear

@@ -73,12 +73,14 @@ const std::vector<std::string>& characterisation_code() {
       "include/jiwear/kit.hpp",
       "include/jiwear/liberty_header.hpp",
       "include/jiwear/netlist.hpp",
+      "include/jiwear/phases.hpp",
       "include/jiwear/shifted.hpp",
       "include/jiwear/spice.hpp",
       "include/jiwear/stress.hpp",
       "src/arc/characterise.cpp",
       "src/arc/committed.cpp",
       "src/arc/model.cpp",
+      "src/arc/phases.cpp",
       "src/device/alpha_power.cpp",
       "src/device/sweep.cpp",
       "src/netlist/reader.cpp",
@@ -581,7 +583,10 @@ std::string committed_model_text(const CellResult& result, const std::vector<Dig
   out += " ],\n \"model\": ";
   print(out, model, 1);
   out += "\n}\n";
-  return out;
+
+  // the SHA-256 of the text goes in as its second line
+  std::size_t first_end = out.find('\n');
+  return out.substr(0, first_end + 1) + " \"sha256\": \"" + sha256_of_text(out) + "\",\n" + out.substr(first_end + 1);
 }
 
 void write_committed_model(const std::string& path, const CellResult& result, const std::vector<DigestEntry>& digest,
@@ -593,23 +598,18 @@ void write_committed_model(const std::string& path, const CellResult& result, co
     throw std::runtime_error(path + ": " + error.what());
   }
 
-  // write beside and rename, so that a reader never sees half a file
-  fs::path target(path);
-  if (target.has_parent_path()) fs::create_directories(target.parent_path());
-  std::string partial = path + "." + std::to_string(::getpid());
-  {
-    std::ofstream file(partial, std::ios::binary);
-    file << text;
-    if (!file) throw std::runtime_error("cannot write " + partial);
-  }
-  fs::rename(partial, target);
+  spice::write_text(path, text);
 }
 
 // Reading
 
-namespace {
+json digest_json(const std::vector<DigestEntry>& digest) {
+  json list = json::array();
+  for (const auto& entry : digest) list.push_back({{"input", entry.input}, {"file", entry.file}, {"sha256", entry.sha256}});
+  return list;
+}
 
-std::vector<DigestEntry> digest_from(const json& list, const std::string& file) {
+std::vector<DigestEntry> digest_from_json(const json& list, const std::string& file) {
   if (!list.is_array()) throw std::runtime_error(file + ": the digest is not a list");
   std::vector<DigestEntry> digest;
   for (std::size_t i = 0; i < list.size(); ++i) {
@@ -630,7 +630,26 @@ std::vector<DigestEntry> digest_from(const json& list, const std::string& file) 
   return digest;
 }
 
-}  // namespace
+std::string committed_self_digest(const std::string& text) {
+  std::size_t first = text.find('\n');
+  std::size_t second = first == std::string::npos ? std::string::npos : text.find('\n', first + 1);
+  if (second == std::string::npos) return sha256_of_text(text);
+  return sha256_of_text(text.substr(0, first + 1) + text.substr(second + 1));
+}
+
+std::optional<std::pair<std::size_t, std::string>> first_difference(const std::string& left,
+                                                                    const std::string& right) {
+  std::istringstream a(left), b(right);
+  std::string line_a, line_b;
+  for (std::size_t line = 1;; ++line) {
+    bool more_a = static_cast<bool>(std::getline(a, line_a));
+    bool more_b = static_cast<bool>(std::getline(b, line_b));
+    if (!more_a && !more_b) return std::nullopt;
+    if (more_a != more_b || line_a != line_b)
+      return std::make_pair(line, (more_a ? line_a.substr(0, 160) : "(end of file)") + " against " +
+                                      (more_b ? line_b.substr(0, 160) : "(end of file)"));
+  }
+}
 
 CommittedModel read_committed_model(const std::string& path) {
   if (!fs::is_regular_file(path)) throw std::runtime_error("committed model " + path + " does not exist");
@@ -643,7 +662,7 @@ CommittedModel read_committed_model(const std::string& path) {
   }
   if (!file.is_object()) throw std::runtime_error(path + " is not a JSON object");
   for (auto item = file.begin(); item != file.end(); ++item)
-    if (item.key() != "generated" && item.key() != "digest" && item.key() != "model")
+    if (item.key() != "generated" && item.key() != "sha256" && item.key() != "digest" && item.key() != "model")
       throw std::runtime_error(path + " holds the unknown key '" + item.key() + "'");
 
   // the first line states that make characterise wrote the file
@@ -661,10 +680,24 @@ CommittedModel read_committed_model(const std::string& path) {
   committed.command = committed.generated.substr(
       generated_prefix.size(), committed.generated.size() - generated_prefix.size() - generated_suffix.size());
 
+  // the second line holds the SHA-256 of the rest of the text
+  std::size_t first_end = text.find('\n');
+  std::size_t second_end = text.find('\n', first_end + 1);
+  std::string second = second_end == std::string::npos ? "" : text.substr(first_end + 1, second_end - first_end - 1);
+  auto held = file.find("sha256");
+  if (held == file.end() || !held->is_string() || !is_sha256(held->get<std::string>()) ||
+      second != " \"sha256\": " + held->dump() + ",")
+    throw std::runtime_error(path + ": the second line does not hold the SHA-256 of the file's text");
+  std::string computed = committed_self_digest(text);
+  if (computed != held->get<std::string>())
+    throw std::runtime_error(path + ": the text hashes to sha256 " + computed.substr(0, 12) + " where the file holds " +
+                             held->get<std::string>().substr(0, 12) +
+                             "; it was changed after make characterise wrote it, so refit it");
+
   // digest and model
   auto digest = file.find("digest");
   if (digest == file.end()) throw std::runtime_error(path + " has no digest");
-  committed.digest = digest_from(*digest, path);
+  committed.digest = digest_from_json(*digest, path);
   auto model = file.find("model");
   if (model == file.end()) throw std::runtime_error(path + " has no model");
   ModelShape(path).check(*model);
@@ -674,8 +707,33 @@ CommittedModel read_committed_model(const std::string& path) {
   } catch (const std::runtime_error& error) {
     throw std::runtime_error(path + ": " + error.what());
   }
+
+  // the parsed model printed again gives the file's bytes, so nothing in the file went unread
+  std::string again;
+  try {
+    again = committed_model_text(committed.model, committed.digest, committed.command);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(path + ": the parsed model does not print again: " + error.what());
+  }
+  // compared without the second lines, whose digests differ whenever the rest does
+  auto without_digest = [](const std::string& whole) {
+    std::size_t first = whole.find('\n');
+    std::size_t second = whole.find('\n', first + 1);
+    return whole.substr(0, first + 1) + " \"sha256\"\n" + whole.substr(second + 1);
+  };
+  if (auto difference = first_difference(without_digest(text), without_digest(again)))
+    throw std::runtime_error(path + ": the parsed model prints differently at line " +
+                             std::to_string(difference->first) + " (" + difference->second +
+                             "); a key is repeated, out of order or not read");
+
+  std::string stem = fs::path(path).stem().string();
+  if (committed.model.cell != stem)
+    throw std::runtime_error(path + " holds the model of " + committed.model.cell + ", not of " + stem +
+                             " that its file name names");
   return committed;
 }
+
+CellResult read_cell_result(const std::string& path) { return read_committed_model(path).model; }
 
 CommittedModel read_current_model(const Kit& kit, const std::string& kit_file, const CornerConfig& corner,
                                   const std::string& cell) {

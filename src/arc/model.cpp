@@ -272,33 +272,10 @@ ArcValues state_values(const CellResult& cell, const StateTables& state, const C
   return values;
 }
 
-// Derivative of one quantity of one state with respect to each group's shift.
-std::vector<double> state_slopes(const CellResult& cell, const StateTables& state, const Cursor& full,
-                                 const Cursor& sub, const std::vector<double>& shifts, int q) {
-  std::vector<double> slopes(cell.groups.size(), 0.0);
-  for (std::size_t g = 0; g < cell.groups.size(); ++g) {
-    const Sensitivity& response = state.groups[g];
-    if (response.zero) continue;
-    slopes[g] = at(response.linear[q], full) + 2.0 * at(response.quadratic[q], response.full_curvature ? full : sub) * shifts[g];
-  }
-  for (const auto& coupling : state.couplings) {
-    if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
-      throw std::runtime_error(cell.cell + ": coupling names a group that does not exist");
-    double c = at(coupling.product[q], sub);
-    slopes[coupling.first] += c * shifts[coupling.second];
-    slopes[coupling.second] += c * shifts[coupling.first];
-  }
-  return slopes;
-}
-
 }  // namespace
 
-ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
-                    const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v) {
-  auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
-
-  // each group's fingers, their sigmas and width shares
-  std::vector<std::vector<std::pair<double, double>>> fingers(cell.groups.size());
+FingerSigmas finger_sigmas(const CellResult& cell, const std::map<std::string, double>& device_sigmas_v) {
+  FingerSigmas fingers(cell.groups.size());
   std::size_t named = 0;
   for (std::size_t g = 0; g < cell.groups.size(); ++g) {
     const GroupInfo& group = cell.groups[g];
@@ -315,25 +292,78 @@ ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s,
     }
   }
   if (named != device_sigmas_v.size()) throw std::runtime_error(cell.cell + ": threshold sigma given for an unknown transistor");
+  return fingers;
+}
 
-  // the slowest state of each quantity carries the sigma
-  std::vector<ArcValues> values;
-  for (const auto& state : arc.states) values.push_back(state_values(cell, state, full, sub, group_shifts_v, {}));
-  ArcValues sigma{};
-  for (int q = 0; q < quantity_count; ++q) {
-    std::size_t slowest = 0;
-    for (std::size_t k = 1; k < values.size(); ++k)
-      if (values[k][q] > values[slowest][q]) slowest = k;
-    std::vector<double> slopes = state_slopes(cell, arc.states[slowest], full, sub, group_shifts_v, q);
-    double variance = 0.0;
-    for (std::size_t g = 0; g < cell.groups.size(); ++g)
-      for (const auto& [device_sigma, share] : fingers[g]) {
-        double slope = slopes[g] * share;
-        variance += slope * slope * device_sigma * device_sigma;
+ArcSigmaValues evaluate_arc_sigma(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                                  const std::vector<double>& group_shifts_v, const FingerSigmas& fingers) {
+  auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
+  if (fingers.size() != cell.groups.size())
+    throw std::runtime_error(cell.cell + ": finger sigmas of " + std::to_string(fingers.size()) + " groups for " +
+                             std::to_string(cell.groups.size()) + " groups");
+
+  // The slowest state of each quantity gives the value and carries the sigma. A state's values and slopes share
+  // their table lookups, and the buffers are kept a thread, because the calculator calls this on every query.
+  const std::size_t groups = cell.groups.size();
+  const std::vector<double>& shifts = group_shifts_v;
+  thread_local std::vector<double> slopes, slowest_slopes;
+  slopes.assign(quantity_count * groups, 0.0);
+  slowest_slopes.assign(quantity_count * groups, 0.0);
+  ArcSigmaValues out{};
+  for (std::size_t k = 0; k < arc.states.size(); ++k) {
+    const StateTables& state = arc.states[k];
+    if (state.groups.size() != groups)
+      throw std::runtime_error(cell.cell + " " + arc.related + ": sensitivities do not match the groups");
+    for (const auto& coupling : state.couplings)
+      if (coupling.first >= groups || coupling.second >= groups)
+        throw std::runtime_error(cell.cell + ": coupling names a group that does not exist");
+    for (int q = 0; q < quantity_count; ++q) {
+      double* slope = slopes.data() + q * groups;
+      double value = at(state.fresh[q], full);
+      for (std::size_t g = 0; g < groups; ++g) {
+        const Sensitivity& response = state.groups[g];
+        slope[g] = 0.0;
+        if (response.zero) continue;
+        double x = shifts[g];
+        double linear = at(response.linear[q], full);
+        if (x == 0.0) {
+          slope[g] = linear;
+          continue;
+        }
+        double quadratic = at(response.quadratic[q], response.full_curvature ? full : sub);
+        value += linear * x + quadratic * x * x;
+        slope[g] = linear + 2.0 * quadratic * x;
       }
-    sigma[q] = std::sqrt(variance);
+      for (const auto& coupling : state.couplings) {
+        double product = at(coupling.product[q], sub);
+        value += product * shifts[coupling.first] * shifts[coupling.second];
+        slope[coupling.first] += product * shifts[coupling.second];
+        slope[coupling.second] += product * shifts[coupling.first];
+      }
+      if (k == 0 || value > out.values[q]) {
+        out.values[q] = value;
+        std::copy(slope, slope + groups, slowest_slopes.data() + q * groups);
+      }
+    }
   }
-  return sigma;
+
+  // first-order variance over every finger
+  for (int q = 0; q < quantity_count; ++q) {
+    const double* slope = slowest_slopes.data() + q * groups;
+    double variance = 0.0;
+    for (std::size_t g = 0; g < groups; ++g)
+      for (const auto& [device_sigma, share] : fingers[g]) {
+        double finger = slope[g] * share;
+        variance += finger * finger * device_sigma * device_sigma;
+      }
+    out.sigma[q] = std::sqrt(variance);
+  }
+  return out;
+}
+
+ArcValues sigma_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
+                    const std::vector<double>& group_shifts_v, const std::map<std::string, double>& device_sigmas_v) {
+  return evaluate_arc_sigma(cell, arc, slew_s, load_f, group_shifts_v, finger_sigmas(cell, device_sigmas_v)).sigma;
 }
 
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,

@@ -155,15 +155,13 @@ std::string write_device_netlist(const Kit& kit, const DeviceSize& size, const s
   fs::path shifted = fs::path(folder) / (device_name(size) + ".shifted.spice");
 
   // write the device as the kit's extracted netlists do
-  {
-    std::ofstream out(plain);
-    out << "* " << size_text(size) << ", written by jiwear devices\n"
-        << ".subckt " << kDeviceCell << " d g s b\n"
-        << kDeviceName << " d g s b " << size.model << " w=" << length_text(size.width_nm, kit.length_unit)
-        << " l=" << length_text(size.length_nm, kit.length_unit) << "\n"
-        << ".ends " << kDeviceCell << "\n";
-    if (!out) throw std::runtime_error("cannot write " + plain.string());
-  }
+  std::ostringstream out;
+  out << "* " << size_text(size) << ", written by jiwear devices\n"
+      << ".subckt " << kDeviceCell << " d g s b\n"
+      << kDeviceName << " d g s b " << size.model << " w=" << length_text(size.width_nm, kit.length_unit)
+      << " l=" << length_text(size.length_nm, kit.length_unit) << "\n"
+      << ".ends " << kDeviceCell << "\n";
+  spice::write_text(plain.string(), out.str());
 
   // read it back as the cells are read
   Subcircuit cell = read_subcircuit(plain.string(), kDeviceCell, kit.flavours, kit.length_unit);

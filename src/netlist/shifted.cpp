@@ -79,10 +79,7 @@ void write_shifted_netlist(const std::string& source, const Subcircuit& cell, co
   }
   if (done.size() != devices.size()) throw std::runtime_error(source + ": not every transistor of " + cell.name + " was found");
 
-  std::filesystem::create_directories(std::filesystem::path(destination).parent_path());
-  std::ofstream file(destination);
-  if (!file) throw std::runtime_error("cannot write " + destination);
-  file << out.str();
+  spice::write_text(destination, out.str());
 }
 
 }  // namespace jiwear

@@ -12,6 +12,7 @@
 #include <thread>
 
 #include <sys/wait.h>
+#include <unistd.h>
 
 namespace fs = std::filesystem;
 
@@ -82,6 +83,33 @@ std::string read_text(const std::string& path) {
   std::ostringstream text;
   text << in.rdbuf();
   return text.str();
+}
+
+void write_text(const std::string& path, const std::string& text) {
+  fs::path target(path);
+  if (path.empty() || target.filename().empty()) throw std::runtime_error("cannot write '" + path + "': no file name");
+  if (fs::is_directory(target)) throw std::runtime_error("cannot write " + path + ": it is a folder");
+  std::error_code error;
+  if (target.has_parent_path()) fs::create_directories(target.parent_path(), error);
+  if (error) throw std::runtime_error("cannot write " + path + ": cannot make its folder (" + error.message() + ")");
+
+  // write beside and rename
+  std::string partial = path + ".partial." + std::to_string(::getpid());
+  {
+    std::ofstream out(partial, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.close();
+    if (!out) {
+      fs::remove(partial, error);
+      throw std::runtime_error("cannot write " + path);
+    }
+  }
+  fs::rename(partial, target, error);
+  if (error) {
+    std::string reason = error.message();
+    fs::remove(partial, error);
+    throw std::runtime_error("cannot write " + path + ": " + reason);
+  }
 }
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values) {

@@ -3,17 +3,22 @@
 
 #include "support.hpp"
 
+#include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <map>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "jiwear/calculator.hpp"
 #include "jiwear/characterise.hpp"
+#include "jiwear/committed.hpp"
 #include "jiwear/kit.hpp"
+#include "jiwear/spice.hpp"
 #include "jiwear/stress.hpp"
 
 namespace {
@@ -74,7 +79,7 @@ jiwear::CellResult model_of(const std::vector<jiwear::StateTables>& states) {
   arc.sense = "negative_unate";
   arc.states = states;
   cell.arcs = {arc};
-  cell.capacitance = {{"A", {2 * fF, 2 * fF}}};
+  cell.capacitance = {{"A", {2 * fF, 2 * fF}}, {"B", {2 * fF, 2 * fF}}, {"C", {2 * fF, 2 * fF}}};
   cell.functions = {{"Y", "!(A&B&C)"}};
   cell.worst_between_points_pct = 1.0;
   cell.worst_between_points_ps = 1.0;
@@ -100,9 +105,9 @@ class CalculatorTest : public FolderTest {
 
   // writes the model where the calculator and jiwear delay look for it
   void write_model(const jiwear::CellResult& cell) {
-    fs::create_directories(folder / "tt");
-    std::ofstream file(folder / "tt" / (kCell + ".json"));
-    file << jiwear::to_json(cell).dump(1) << "\n";
+    jiwear::write_committed_model((folder / "tt" / (kCell + ".json")).string(), cell,
+                                  {{"code", "decks/arc.sp", jiwear::sha256_of_text("calculator test")}},
+                                  "calculator test model, written by the test");
   }
 
   jiwear::Answer ask(bool rising, double slew, double load) {
@@ -155,33 +160,59 @@ TEST_F(CalculatorTest, SlowestOfTwoSideStatesInBothOrders) {
   }
 }
 
+// A unit of the sixth significant digit of a value
+double sixth_digit(double value) { return std::pow(10.0, std::floor(std::log10(value)) - 5); }
+
 TEST_F(CalculatorTest, QueryJustPastEachAxisEndIsRefused) {
   std::size_t groups = nand3_groups();
   write_model(model_of({state_of(100.0, 50.0, groups)}));
-  const double past = 1e-6;
   struct Probe {
     std::string label;
     double slew, load;
+    std::string unit;
   };
-  for (const Probe& probe : {Probe{"slew below", kSlews.front() * (1 - past), 10 * fF},
-                             Probe{"slew above", kSlews.back() * (1 + past), 10 * fF},
-                             Probe{"load below", 100 * ps, kLoads.front() * (1 - past)},
-                             Probe{"load above", 100 * ps, kLoads.back() * (1 + past)}}) {
+  auto past = [](double end, double sign) { return end + sign * 0.6 * sixth_digit(end); };
+  for (const Probe& probe : {Probe{"slew below", past(kSlews.front(), -1), 10 * fF, "ps"},
+                             Probe{"slew above", past(kSlews.back(), 1), 10 * fF, "ps"},
+                             Probe{"load below", 100 * ps, past(kLoads.front(), -1), "fF"},
+                             Probe{"load above", 100 * ps, past(kLoads.back(), 1), "fF"}}) {
     SCOPED_TRACE(probe.label);
     std::string message = jiwear::testing::any_failure_of([&] { ask(true, probe.slew, probe.load); });
     std::cout << "  calculator, " << probe.label << ": " << message << std::endl;
     expect_contains(message, "outside");
+    expect_contains(message, " " + probe.unit + " to ");
 
     auto [status, text] = delay_command("rise", probe.slew / ps, probe.load / fF);
     std::cout << "  jiwear delay, " << probe.label << ": exit " << status << ", " << text.substr(0, text.find('\n'))
               << std::endl;
-    EXPECT_NE(status, 0);
+    EXPECT_EQ(status, 2);
     expect_contains(text, "outside");
   }
 
-  // the ends themselves are answered
+  // the ends themselves are answered, and so is a value within half a unit of their sixth digit, as the end
   EXPECT_NO_THROW(ask(true, kSlews.back(), kLoads.back()));
   EXPECT_EQ(delay_command("fall", kSlews.front() / ps, kLoads.front() / fF).first, 0);
+  jiwear::Answer end = ask(true, kSlews.back(), kLoads.front());
+  jiwear::Answer near = ask(true, kSlews.back() + 0.4 * sixth_digit(kSlews.back()),
+                            kLoads.front() - 0.4 * sixth_digit(kLoads.front()));
+  EXPECT_EQ(near.fresh_delay_s, end.fresh_delay_s);
+  EXPECT_EQ(near.aged_slew_s, end.aged_slew_s);
+}
+
+TEST(OntoAxis, PrintedEndIsTakenAndJustPastHalfAUnitIsRefused) {
+  // the load axis of the example, whose end Liberty prints as 278.399 fF
+  const std::vector<double> loads{0.5 * fF, 2.78399e-13};
+  auto onto = [&](double load_ff) { return jiwear::onto_axis(load_ff * fF, loads, "load", fF, "fF", "cell"); };
+  EXPECT_EQ(onto(278.399), loads.back());
+  EXPECT_EQ(onto(278.39944), loads.back());
+  EXPECT_EQ(onto(278.39856), loads.back());
+  EXPECT_EQ(onto(0.4999996), loads.front());
+  EXPECT_EQ(onto(100.0), 100.0 * fF);
+  for (double load_ff : {278.39956, 0.4999994}) {
+    std::string message = jiwear::testing::any_failure_of([&] { onto(load_ff); });
+    std::cout << "  " << load_ff << " fF: " << message << std::endl;
+    expect_contains(message, "fF is outside the load axis of cell, 0.5 fF to 278.399 fF");
+  }
 }
 
 TEST_F(CalculatorTest, ShiftJustPastVddMinusVthIsRefused) {
@@ -202,13 +233,16 @@ TEST_F(CalculatorTest, ShiftJustPastVddMinusVthIsRefused) {
   std::cout << "  " << cell.groups[pull_up].name << " shift at DF 0.5 after 1e8 s: " << shift * 1e3 << " mV"
             << std::endl;
 
-  // headroom just above the shift is answered, just below it refused
-  cell.groups[pull_up].vth_v = cell.vdd - shift - 1e-7;
+  // headroom just above the shift is answered, just below it refused; the committed model holds six digits, so the
+  // threshold steps by a unit of the sixth digit on either side of Vdd - shift
+  double limit = cell.vdd - shift;
+  double unit = std::pow(10.0, std::floor(std::log10(limit)) - 5);
+  cell.groups[pull_up].vth_v = std::floor(limit / unit) * unit;
   write_model(cell);
   EXPECT_NO_THROW(ask(true, 100 * ps, 10 * fF));
   EXPECT_EQ(delay_command("rise", 100.0, 10.0).first, 0);
 
-  cell.groups[pull_up].vth_v = cell.vdd - shift + 1e-7;
+  cell.groups[pull_up].vth_v = std::ceil(limit / unit) * unit;
   write_model(cell);
   std::string message = jiwear::testing::failure_of([&] { ask(true, 100 * ps, 10 * fF); });
   std::cout << "  " << message << std::endl;
@@ -217,6 +251,170 @@ TEST_F(CalculatorTest, ShiftJustPastVddMinusVthIsRefused) {
   auto [status, text] = delay_command("rise", 100.0, 10.0);
   EXPECT_NE(status, 0);
   expect_contains(text, "Vdd - Vth");
+}
+
+// Every command that reads a model refuses one whose own numbers were changed
+
+// The text with its second line holding the SHA-256 of the rest, as the writer leaves it
+std::string resealed(const std::string& text) {
+  std::size_t first = text.find('\n');
+  std::size_t second = text.find('\n', first + 1);
+  return text.substr(0, first + 1) + " \"sha256\": \"" + jiwear::committed_self_digest(text) + "\",\n" +
+         text.substr(second + 1);
+}
+
+std::string with_first(const std::string& text, const std::string& from, const std::string& to) {
+  std::size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the model");
+  return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+class ModelReaders : public CalculatorTest {
+ protected:
+  std::string model_path() const { return (folder / "tt" / (kCell + ".json")).string(); }
+  std::string good_text() {
+    write_model(model_of({state_of(100.0, 50.0, nand3_groups())}));
+    return jiwear::spice::read_text(model_path());
+  }
+
+  // jiwear models reads char/<kit>/<corner>/ under the working folder, so it runs in a root of the test's own
+  std::pair<int, std::string> models_command() const {
+    fs::path root = folder / "root";
+    fs::create_directories(root / "char" / "sky130hd" / "tt");
+    for (const char* linked : {"decks", "include", "signoff", "src", "tests"})
+      if (!fs::exists(root / linked)) fs::create_directory_symlink(kRoot + "/" + linked, root / linked);
+    fs::copy_file(model_path(), root / "char" / "sky130hd" / "tt" / (kCell + ".json"),
+                  fs::copy_options::overwrite_existing);
+    return jiwear::testing::run_command("cd '" + root.string() + "' && '" + JIWEAR_BINARY + "' models --kit '" +
+                                        kRoot + "/" + kKit + "' --corner tt --out '" + (folder / "placed").string() +
+                                        "'");
+  }
+  std::pair<int, std::string> liberty_command(const std::string& out) const {
+    return jiwear::testing::run_command("cd '" + kRoot + "' && '" + JIWEAR_BINARY + "' liberty --kit " + kKit +
+                                        " --corner tt --char '" + folder.string() + "' --out '" + out + "'");
+  }
+
+  // the three readers each refuse the model, naming the file and the defect
+  void expect_refused(const std::string& defect) {
+    auto [models, models_text] = models_command();
+    auto [liberty, liberty_text] = liberty_command((folder / "lib" / "test.lib").string());
+    auto [delay, delay_text] = delay_command("rise", 100.0, 10.0);
+    for (const auto& [status, text, name] : {std::tuple{models, models_text, "models"},
+                                             std::tuple{liberty, liberty_text, "liberty"},
+                                             std::tuple{delay, delay_text, "delay"}}) {
+      SCOPED_TRACE(name);
+      std::string line = text.substr(text.find(kCell + ".json"));
+      std::cout << "  jiwear " << name << ": exit " << status << ", " << line.substr(0, line.find('\n')) << std::endl;
+      EXPECT_EQ(status, 1);
+      expect_contains(text, kCell + ".json");
+      expect_contains(text, defect);
+    }
+  }
+};
+
+TEST_F(ModelReaders, GoodModelIsRead) {
+  good_text();
+  auto [delay, delay_text] = delay_command("rise", 100.0, 10.0);
+  EXPECT_EQ(delay, 0) << delay_text;
+  auto [liberty, liberty_text] = liberty_command((folder / "lib" / "test.lib").string());
+  EXPECT_EQ(liberty, 0) << liberty_text;
+
+  // jiwear models reads it and then refuses the test digest, which names no kit input
+  auto [models, models_text] = models_command();
+  std::cout << "  " << models_text.substr(0, models_text.find('\n')) << std::endl;
+  EXPECT_EQ(models, 1);
+  expect_contains(models_text, "differ from those it was made from");
+}
+
+TEST_F(ModelReaders, ChangedTableValueIsRefused) {
+  std::string text = good_text();
+  jiwear::spice::write_text(model_path(), with_first(text, "1e-10", "9.99999e-10"));
+  expect_refused("it was changed after make characterise wrote it");
+}
+
+TEST_F(ModelReaders, DuplicateTableKeyIsRefused) {
+  std::string text = good_text();
+  jiwear::spice::write_text(model_path(),
+                            resealed(with_first(text, "\"cell_fall\": [", "\"cell_fall\": [[1e-10]],\n\"cell_fall\": [")));
+  expect_refused("a key is repeated, out of order or not read");
+}
+
+TEST_F(ModelReaders, TableUnderAZeroGroupIsRefused) {
+  std::string text = good_text();
+  jiwear::spice::write_text(model_path(), resealed(with_first(text, "{\"zero\": true}",
+                                                              "{\"linear\": {\"cell_fall\": [[1e-10]]}, \"zero\": true}")));
+  expect_refused("the parsed model prints differently");
+}
+
+TEST_F(ModelReaders, CellOtherThanItsFileNameIsRefused) {
+  jiwear::CellResult other = model_of({state_of(100.0, 50.0, nand3_groups())});
+  other.cell = "sky130_fd_sc_hd__nand3_1";
+  write_model(other);
+  expect_refused("holds the model of sky130_fd_sc_hd__nand3_1, not of " + kCell);
+}
+
+TEST_F(ModelReaders, FailedLibraryLeavesTheOldOneAsItWas) {
+  good_text();
+  std::string out = (folder / "lib" / "test.lib").string();
+  ASSERT_EQ(liberty_command(out).first, 0);
+  std::string before = jiwear::spice::read_text(out);
+
+  jiwear::CellResult other = model_of({state_of(100.0, 50.0, nand3_groups())});
+  other.cell = "sky130_fd_sc_hd__nand3_1";
+  write_model(other);
+  auto [status, text] = liberty_command(out);
+  std::cout << "  exit " << status << ", " << text.substr(text.rfind("jiwear liberty")) << std::endl;
+  EXPECT_EQ(status, 1);
+  EXPECT_EQ(jiwear::spice::read_text(out), before);
+  EXPECT_EQ(text.find("wrote"), std::string::npos);
+}
+
+TEST_F(CalculatorTest, OneCalculatorAnswersAlternatingQueriesAsFreshOnes) {
+  std::size_t groups = nand3_groups();
+  jiwear::CellResult cell = model_of({state_of(100.0, 50.0, groups)});
+  jiwear::ArcResult second = cell.arcs[0];
+  second.related = "B";
+  for (auto& state : second.states) state.fresh = {ramp(140.0), ramp(25.0), ramp(90.0), ramp(18.0)};
+  cell.arcs.push_back(second);
+  jiwear::set_liberty_tables(cell, std::vector<double>(cell.groups.size(), 0.0));
+  write_model(cell);
+
+  jiwear::Kit kit = test_kit();
+  jiwear::Calculator shared(kit, kit.corner("tt"), folder.string());
+  std::vector<jiwear::Query> queries{{kCell, "A", "Y", true, 300 * ps, 30 * fF, 0.5, 1e8, true},
+                                     {kCell, "B", "Y", true, 300 * ps, 30 * fF, 0.5, 1e8, true},
+                                     {kCell, "B", "Y", false, 60 * ps, 5 * fF, 1.0, 1e8, true},
+                                     {kCell, "A", "Y", false, 60 * ps, 5 * fF, 1.0, 1e5, true},
+                                     {kCell, "A", "Y", true, 300 * ps, 30 * fF, 0.5, 1e8, true}};
+  for (std::size_t k = 0; k < queries.size(); ++k) {
+    SCOPED_TRACE(k);
+    jiwear::Calculator alone(kit, kit.corner("tt"), folder.string());
+    jiwear::Answer expected = alone.answer(queries[k]);
+    jiwear::Answer answer = shared.answer(queries[k]);
+    std::cout << "  " << queries[k].related << " DF " << queries[k].duty << ": fresh " << answer.fresh_delay_s / ps
+              << " ps, aged sigma " << answer.aged_delay_sigma_s / ps << " ps" << std::endl;
+    EXPECT_EQ(answer.fresh_delay_s, expected.fresh_delay_s);
+    EXPECT_EQ(answer.aged_delay_s, expected.aged_delay_s);
+    EXPECT_EQ(answer.aged_slew_sigma_s, expected.aged_slew_sigma_s);
+    EXPECT_EQ(answer.shifts->size(), expected.shifts->size());
+    for (std::size_t d = 0; d < answer.shifts->size(); ++d)
+      EXPECT_EQ((*answer.shifts)[d].mean_v, (*expected.shifts)[d].mean_v);
+
+    // an arc that does not exist is refused, and the next query is answered as before
+    EXPECT_THROW(shared.answer({kCell, "C", "Y", true, 300 * ps, 30 * fF, 0.5, 1e8, true}), std::invalid_argument);
+  }
+  EXPECT_NEAR(shared.answer(queries[1]).fresh_delay_s, (140.0 + 4.5 + 16.5) * ps, 1e-6 * ps);
+}
+
+TEST_F(CalculatorTest, UnknownPinIsAUsageError) {
+  write_model(model_of({state_of(100.0, 50.0, nand3_groups())}));
+  auto [status, text] = jiwear::testing::run_command(
+      "cd '" + kRoot + "' && '" + JIWEAR_BINARY + "' delay --kit " + kKit + " --corner tt --cell " + kCell +
+      " --related D --output Y --edge rise --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8 --char '" +
+      folder.string() + "'");
+  std::cout << "  exit " << status << ", " << text.substr(0, text.find('\n')) << std::endl;
+  EXPECT_EQ(status, 2);
+  expect_contains(text, "has no arc from D to Y");
 }
 
 }  // namespace

@@ -1,6 +1,8 @@
 // Command-line numbers
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <string>
 #include <utility>
@@ -10,6 +12,7 @@
 
 namespace {
 
+namespace fs = std::filesystem;
 using jiwear::testing::expect_contains;
 
 const std::string kRoot = JIWEAR_SOURCE_DIR;
@@ -116,6 +119,120 @@ TEST(CommandLine, GoodWorkerCountIsTaken) {
   std::cout << "  exit " << status << ", " << first_line(text) << std::endl;
   EXPECT_EQ(status, 1);
   expect_contains(text, "/nonexistent/reference.json");
+}
+
+// Help, exit status and number forms
+
+const std::vector<std::string> kCommands{"characterise", "jobs",   "slew-axis",  "axis-check",  "models",
+                                         "liberty",      "shifts", "delay",      "bench",       "step-check",
+                                         "unseen",       "duty-time", "monte-carlo", "devices", "sample"};
+
+TEST(CommandLine, HelpOnEveryCommandExitsZero) {
+  auto [status, text] = run("--help");
+  EXPECT_EQ(status, 0) << text;
+  for (const auto& command : kCommands) expect_contains(text, "  " + command + " ");
+  for (const auto& command : kCommands) {
+    SCOPED_TRACE(command);
+    auto [help, help_text] = run(command + " --help");
+    std::cout << "  " << command << " --help: exit " << help << ", " << help_text.substr(0, help_text.find('\n'))
+              << std::endl;
+    EXPECT_EQ(help, 0);
+    expect_contains(help_text, "Usage: jiwear " + command + " [OPTIONS]");
+    expect_contains(help_text, "--");
+  }
+}
+
+TEST(CommandLine, UsageErrorsExitTwo) {
+  const std::string sample = "sample --length 45 --width 1000 --duty 0.5 --time 1e8 --count 10 --chi-count 0 --seed 1";
+  struct Case {
+    std::string arguments, expected;
+  };
+  for (const Case& bad : {Case{"", "A subcommand is required"}, Case{"nocommand", "nocommand"},
+                          Case{sample + " --colour red", "--colour"}, Case{sample + " extra", "extra"},
+                          Case{"sample --length 45 --width 1000 --duty 0.5 --time 1e8 --count 10", "--seed"},
+                          Case{sample + " --seed 2", "--seed"},
+                          Case{"shifts --kit tests/cases/kit/calculator.toml --cell nokit_cell --duty 0.5 --time 1e8",
+                               "has no cell nokit_cell"},
+                          Case{"delay --kit tests/cases/kit/calculator.toml --corner nokit_corner --cell "
+                               "sky130_fd_sc_hd__nand3_2 --related A --output Y --edge rise --slew-ps 100 --load-ff 10 "
+                               "--duty 0.5 --time 1e8",
+                               "has no corner nokit_corner"}}) {
+    SCOPED_TRACE(bad.arguments);
+    auto [status, text] = run(bad.arguments);
+    std::cout << "  '" << bad.arguments.substr(0, 60) << "': exit " << status << ", " << first_line(text) << std::endl;
+    EXPECT_EQ(status, 2);
+    expect_contains(first_line(text), bad.expected);
+    expect_contains(text, "--help");
+  }
+}
+
+TEST(CommandLine, FailedRunExitsOne) {
+  auto [status, text] = run("delay --kit tests/cases/kit/calculator.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 "
+                            "--related A --output Y --edge rise --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8 "
+                            "--char /nonexistent/char");
+  std::cout << "  " << first_line(text) << std::endl;
+  EXPECT_EQ(status, 1);
+  expect_contains(first_line(text), "/nonexistent/char/tt/sky130_fd_sc_hd__nand3_2.json does not exist");
+  EXPECT_EQ(text.find("--help"), std::string::npos);
+}
+
+TEST(CommandLine, NumbersInDecimalOrExponentFormOnly) {
+  const std::string sample = "sample --width 1000 --duty 0.5 --time 1e8 --count 10 --chi-count 0 --seed 1 --length ";
+  for (const std::string bad : {"0x10", "0x1p4", "1e", "1,5", "16nm", " 16", "infinity", "1e999"}) {
+    SCOPED_TRACE(bad);
+    auto [status, text] = run(sample + "'" + bad + "'");
+    std::cout << "  --length '" << bad << "': exit " << status << ", " << first_line(text) << std::endl;
+    EXPECT_EQ(status, 2);
+    expect_contains(first_line(text), "--length is not a finite number in decimal or exponent form: '" + bad + "'");
+  }
+  for (const std::string good : {"16", "16.", "+16", "1.6e1", ".16E2", "1600e-2"}) {
+    SCOPED_TRACE(good);
+    auto [status, text] = run(sample + good);
+    EXPECT_EQ(status, 0) << text;
+    expect_contains(text, "L 16 nm");
+  }
+}
+
+// Transient log and written files
+
+class CommandFiles : public jiwear::testing::FolderTest {
+ protected:
+  CommandFiles() : FolderTest("jiwear_command_files_") {}
+};
+
+TEST_F(CommandFiles, TransientLogInAMissingFolderFailsTheCommand) {
+  const std::string sample = "sample --length 45 --width 1000 --duty 0.5 --time 1e8 --count 10 --chi-count 0 --seed 1";
+  std::string missing = (folder / "missing" / "transients.log").string();
+  auto [status, text] = jiwear::testing::run_command("cd '" + kRoot + "' && JIWEAR_TRANSIENT_LOG='" + missing + "' '" +
+                                                     JIWEAR_BINARY + "' " + sample);
+  std::cout << "  exit " << status << ", " << text.substr(text.rfind("jiwear sample")) << std::endl;
+  EXPECT_EQ(status, 1);
+  expect_contains(text, "cannot append to the transient log " + missing);
+
+  // a log in a folder that exists gets the command's line
+  std::string present = (folder / "transients.log").string();
+  auto [good, good_text] = jiwear::testing::run_command("cd '" + kRoot + "' && JIWEAR_TRANSIENT_LOG='" + present +
+                                                        "' '" + JIWEAR_BINARY + "' " + sample);
+  EXPECT_EQ(good, 0) << good_text;
+  std::ifstream log(present);
+  std::string line;
+  std::getline(log, line);
+  EXPECT_EQ(line, "sample 0");
+}
+
+TEST_F(CommandFiles, ShiftsJsonIntoAMissingFolderIsWrittenAndOntoAFolderFails) {
+  const std::string shifts =
+      "shifts --kit tests/cases/kit/calculator.toml --cell sky130_fd_sc_hd__nand3_2 --duty 0.5 --time 1e8 --json ";
+  std::string missing = (folder / "new" / "shifts.json").string();
+  auto [status, text] = run(shifts + "'" + missing + "'");
+  EXPECT_EQ(status, 0) << text;
+  EXPECT_TRUE(fs::is_regular_file(missing));
+  expect_contains(text, "wrote " + missing);
+
+  auto [onto, onto_text] = run(shifts + "'" + folder.string() + "'");
+  std::cout << "  onto a folder: exit " << onto << ", " << onto_text.substr(onto_text.rfind("jiwear")) << std::endl;
+  EXPECT_EQ(onto, 1);
+  expect_contains(onto_text, "cannot write " + folder.string() + ": it is a folder");
 }
 
 }  // namespace

@@ -14,6 +14,8 @@
 #include <nlohmann/json.hpp>
 
 #include "jiwear/characterise.hpp"
+#include "jiwear/committed.hpp"
+#include "jiwear/phases.hpp"
 
 namespace {
 
@@ -150,18 +152,103 @@ TEST(JobList, UnknownCellPrintsNoLine) {
   expect_contains(text, "nokit_cell");
 }
 
-TEST(JobList, AssemblyWithoutASweepFileNamesIt) {
-  fs::path work = fs::temp_directory_path() / "jiwear_phases_missing_sweep";
-  fs::remove_all(work);
-  fs::create_directories(work / "tt" / "sky130_fd_sc_hd__o21ai_1");
-  std::ofstream(work / "tt" / "sky130_fd_sc_hd__o21ai_1" / "setup.json") << jiwear::to_json(small_setup()).dump();
-  auto [status, text] = run("characterise --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 "
-                            "--phase assemble --work " + work.string() + " --out " + (work / "out").string());
+// Phase files tied to their inputs, on the calculator's test kit, whose netlist is a committed fixture
+
+const std::string kKit = "tests/cases/kit/calculator.toml";
+const std::string kCell = "sky130_fd_sc_hd__nand3_2";
+
+class PhaseInputs : public jiwear::testing::FolderTest {
+ protected:
+  PhaseInputs() : FolderTest("jiwear_phase_inputs_") {}
+
+  jiwear::Kit kit() const { return jiwear::read_kit(kRoot + "/" + kKit, kRoot); }
+  std::vector<jiwear::DigestEntry> inputs() const {
+    jiwear::Kit test_kit = kit();
+    return jiwear::model_digest(test_kit, kRoot + "/" + kKit, test_kit.corner("tt"), kCell);
+  }
+  jiwear::PhaseFiles files() const { return jiwear::phase_files(folder.string(), kit().corner("tt"), kCell); }
+  CellSetup setup() const {
+    CellSetup made = small_setup();
+    made.cell = kCell;
+    return made;
+  }
+  std::pair<int, std::string> phase(const std::string& arguments) const {
+    return run("characterise --kit " + kKit + " --corner tt --cell " + kCell + " " + arguments + " --work " +
+               folder.string() + " --out " + (folder / "out").string());
+  }
+};
+
+TEST_F(PhaseInputs, AssemblyWithoutASweepFileNamesIt) {
+  jiwear::write_setup_file(files().setup(), setup(), inputs());
+  auto [status, text] = phase("--phase assemble");
   std::cout << text;
   EXPECT_EQ(status, 1);
-  expect_contains(text, "sweep_A1.json does not exist");
-  EXPECT_FALSE(fs::exists(work / "out"));
-  fs::remove_all(work);
+  expect_contains(text, "sweep_A.json does not exist");
+  EXPECT_FALSE(fs::exists(folder / "out"));
+}
+
+TEST_F(PhaseInputs, SetupFromOtherInputsIsRefused) {
+  std::vector<jiwear::DigestEntry> other = inputs();
+  for (auto& entry : other)
+    if (entry.input == "netlist") entry.sha256 = jiwear::sha256_of_text("an earlier extraction");
+  jiwear::write_setup_file(files().setup(), setup(), other);
+
+  std::string message = failure_of([&] { jiwear::read_setup_file(files().setup(), inputs()); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, files().setup() + " was made from other inputs than the current ones");
+  expect_contains(message, "netlist input tests/fixtures/netlist/" + kCell + ".extracted.spice has changed");
+
+  for (const std::string arguments : {"--phase sweep --related A", "--phase assemble"}) {
+    auto [status, text] = phase(arguments);
+    std::cout << "  " << arguments << ": exit " << status << ", " << text.substr(0, text.find('\n', 200)) << std::endl;
+    EXPECT_EQ(status, 1);
+    expect_contains(text, "setup.json was made from other inputs than the current ones");
+  }
+}
+
+TEST_F(PhaseInputs, SetupFromTheCurrentInputsIsRead) {
+  jiwear::write_setup_file(files().setup(), setup(), inputs());
+  jiwear::SetupFile read = jiwear::read_setup_file(files().setup(), inputs());
+  EXPECT_EQ(read.setup.cell, kCell);
+  EXPECT_EQ(read.sha256, jiwear::sha256_of_file(files().setup()));
+}
+
+TEST_F(PhaseInputs, SetupWithoutInputsIsRefused) {
+  fs::create_directories(files().folder);
+  std::ofstream(files().setup()) << jiwear::to_json(setup()).dump();
+  std::string message = failure_of([&] { jiwear::read_setup_file(files().setup(), inputs()); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, files().setup() + " names no inputs that it was made from");
+}
+
+TEST_F(PhaseInputs, SweepFromAnotherSetupIsRefused) {
+  jiwear::write_setup_file(files().setup(), setup(), inputs());
+  jiwear::SetupFile current = jiwear::read_setup_file(files().setup(), inputs());
+  CellSweep sweep{kCell, "tt", {"A"}, 5, 600, nlohmann::json::array()};
+  jiwear::write_sweep_file(files().sweep("A"), sweep, jiwear::sha256_of_text("an earlier setup.json"));
+
+  std::string message = failure_of([&] { jiwear::read_sweep_file(files().sweep("A"), files().setup(), current); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, files().sweep("A") + " was made from another " + files().setup());
+
+  auto [status, text] = phase("--phase assemble");
+  std::cout << "  " << text.substr(0, text.find('\n', 200)) << std::endl;
+  EXPECT_EQ(status, 1);
+  expect_contains(text, "sweep_A.json was made from another");
+  expect_contains(text, "setup.json than the one there now");
+
+  // the sweep of the setup there now is read
+  jiwear::write_sweep_file(files().sweep("A"), sweep, current.sha256);
+  EXPECT_EQ(jiwear::read_sweep_file(files().sweep("A"), files().setup(), current).related, sweep.related);
+}
+
+TEST_F(PhaseInputs, SweepWithoutItsSetupDigestIsRefused) {
+  jiwear::write_setup_file(files().setup(), setup(), inputs());
+  jiwear::SetupFile current = jiwear::read_setup_file(files().setup(), inputs());
+  std::ofstream(files().sweep("A")) << jiwear::to_json(CellSweep{kCell, "tt", {"A"}, 5, 600, nlohmann::json::array()});
+  std::string message = failure_of([&] { jiwear::read_sweep_file(files().sweep("A"), files().setup(), current); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "names no setup file that it was made from");
 }
 
 TEST(JobList, SweepWithoutItsSetupFails) {

@@ -20,6 +20,7 @@
 
 namespace {
 
+namespace fs = std::filesystem;
 using jiwear::EdgeTransition;
 using jiwear::Kit;
 using jiwear::SlewAxis;
@@ -500,6 +501,62 @@ TEST_F(KitSlewAxisFile, AxisWithoutAHeaderIsNotRewritten) {
   std::cout << "  " << message << std::endl;
   expect_contains(message, "without a [slew_axis] header");
   EXPECT_EQ(read_text(kit_file), original);
+}
+
+// The axis check writes each cell's netlist afresh, so that a new extraction is what it simulates
+
+class AxisCheckNetlist : public jiwear::testing::FolderTest {
+ protected:
+  AxisCheckNetlist() : FolderTest("jiwear_axis_check_netlist_") {}
+};
+
+TEST_F(AxisCheckNetlist, ChangedExtractionIsSimulated) {
+  const std::string cell = "sky130_fd_sc_hd__nand3_2";
+  fs::create_directories(folder / "cells");
+  fs::path netlist = folder / "cells" / (cell + ".extracted.spice");
+  fs::copy_file(kRoot + "/tests/fixtures/netlist/" + cell + ".extracted.spice", netlist);
+
+  // the calculator's test kit with its netlist in the test folder and an axis to check
+  std::ifstream base(kRoot + "/tests/cases/kit/calculator.toml");
+  std::ostringstream kit;
+  for (std::string line; std::getline(base, line);)
+    kit << (line.rfind("extracted = ", 0) == 0 ? "extracted = \"" + (folder / "cells").string() +
+                                                      "/{cell}.extracted.spice\""
+                                                : line)
+        << "\n";
+  kit << "\n[slew_axis]\nfirst_s = 1.24e-11\nlast_s = 1.5000000000000002e-09\n";
+  std::ofstream(folder / "kit.toml") << kit.str();
+
+  auto check = [&]() {
+    auto [status, text] = jiwear::testing::run_command("cd '" + kRoot + "' && '" + JIWEAR_BINARY +
+                                                       "' axis-check --kit '" + (folder / "kit.toml").string() +
+                                                       "' --workers 2 --work '" + (folder / "work").string() + "'");
+    std::cout << text;
+    EXPECT_TRUE(status == 0 || status == 1) << text;
+    expect_contains(text, "sky130hd slew axis check: ");
+    return text;
+  };
+  std::string before = check();
+  fs::path written = folder / "work" / "tt" / cell / "netlist.sp";
+  ASSERT_TRUE(fs::exists(written));
+  EXPECT_EQ(jiwear::testing::run_command("grep -c Cw_axis_test '" + written.string() + "'").second, "0\n");
+
+  // a load on the output, as a new extraction might bring, moves every output transition
+  std::string text;
+  {
+    std::ifstream in(netlist);
+    std::ostringstream all;
+    all << in.rdbuf();
+    text = all.str();
+  }
+  std::size_t ends = text.find(".ends");
+  ASSERT_NE(ends, std::string::npos);
+  text.insert(ends, "Cw_axis_test Y VGND 5e-15\n");
+  std::ofstream(netlist) << text;
+
+  std::string after = check();
+  EXPECT_EQ(jiwear::testing::run_command("grep -c Cw_axis_test '" + written.string() + "'").second, "1\n");
+  EXPECT_NE(before, after) << "the axis check printed the same transitions for the changed netlist";
 }
 
 }  // namespace

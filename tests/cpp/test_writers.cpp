@@ -279,6 +279,7 @@ TEST(WriteLiberty, FreshCorner) {
   EXPECT_NE(text.find("45 nm study"), std::string::npos);
   EXPECT_NE(text.find("not calibrated"), std::string::npos);
   EXPECT_NE(text.find("no temperature term"), std::string::npos);
+  EXPECT_NE(text.find("rebuild with make libs."), std::string::npos);
   EXPECT_EQ(text.find("duty factor"), std::string::npos);
   EXPECT_NE(text.find("nom_voltage : 1.8;"), std::string::npos);
   EXPECT_NE(text.find("area : 6.256;"), std::string::npos);

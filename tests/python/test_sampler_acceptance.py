@@ -115,7 +115,7 @@ def test_unstressed_device_barely_shifts(tmp_path):
     (["--time", "-1"], "--time"),
     (["--count", "0"], "--count"),
     (["--count", "many"], "--count"),
-    (["--seed"], "missing value"),
+    (["--seed"], "--seed: 1 required SEED missing"),
 ])
 def test_bad_arguments_fail(arguments, complaint):
     base = {"--length": "45", "--width": "1000", "--duty": "0.5", "--time": "1e8", "--count": "100", "--seed": "1"}

@@ -15,6 +15,8 @@ On a fresh machine with the process kits in `$PDK_ROOT`, two commands do all the
 | `make libs` | extracts the configured cells, fits the device flavours, writes the signoff netlists, refits the fixed list of cells through the job list, checks every committed arc model against its inputs, writes `build/lib/<corner>/jiwear_<kit>_<corner>.lib` for every corner and checks the slew axis |
 | `make test` | runs the GoogleTest and pytest suites |
 
+Run every command from the repository root. The paths in a kit file, the default model folder `build/char` of `--char` and the other default folders are relative to the working folder, and the Python scripts run with the project's venv (`.venv/bin/python scripts/...`). A written library names `make libs` as the command that remakes it.
+
 `make characterise` refits every cell of every kit into the committed arc models in `char/<kit>/<corner>/`, after a new search of each kit's slew axis, and then does what `make libs` does after its refit. Run it for a release, a new cell, or any change of method, kit or model files, because `make libs` fails on a committed model whose inputs have changed. `make checks` runs the project's own checks that signoff does not make, `make signoff` signs off the written libraries, and `make samples` copies them over the committed samples in `lib/`. CI runs `.ci/run`, which does all of these except `make characterise`, prints the wall and processor time of each stage, and prints `signoff/pending` however the run ends.
 
 ## Checks
@@ -78,7 +80,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
 | `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time, without the arcs that the pending list leaves out of that corner |
-| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; an aged corner is refused, because `--duty` and `--time` give the stress |
+| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin; an aged corner is refused, because `--duty` and `--time` give the stress |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, against one direct ngspice run |
@@ -86,6 +88,10 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison; lengths and widths are in nm, at least 1 nm, and a device may hold at most 100,000 traps on average |
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
 | `scripts/reference_shifts.py netlists --kit kits/sky130hd.toml` | writes `build/netlists/<corner>/<cell>.sp`, the netlists that signoff simulates |
+
+`jiwear --help` lists the commands, and `jiwear COMMAND --help` gives a command's flags. A command exits with 0 when it is done, 1 when the run failed and 2 on a usage error (an unknown flag, cell, corner or pin, a missing flag, or a bad value). Numbers are written in plain decimal or exponent form (`1500`, `1.5e3`), and a slew or load within half a unit of the sixth significant digit of an axis end, as the library prints it, is taken as that end. Every file that a command writes, the transient log aside, is written beside its target and renamed once it is complete, so a failed command leaves an existing file as it was, and a missing folder is created. A command whose line cannot be appended to the transient log that `JIWEAR_TRANSIENT_LOG` names fails, because CI counts each stage's transients from that log.
+
+The aged delay can be below the fresh one. An aged device is weaker, so it fights the opposite device less while a slow input ramp leaves both on, and at DF 0, where only the pMOS devices are stressed, a falling output can get faster.
 
 ## How a cell is characterised
 
@@ -120,7 +126,7 @@ Pin capacitance is the charge into the pin over the swing of a full edge at the 
 
 ## Committed models and the job list
 
-An arc model is a JSON file in `char/<kit>/<corner>/<cell>.json`. Its first line says that `make characterise` generated it, every number is stored to six significant digits, and it carries a SHA-256 digest of every input that made it:
+An arc model is a JSON file in `char/<kit>/<corner>/<cell>.json`. Its first line says that `make characterise` generated it, its second line holds the SHA-256 of the rest of its text, every number is stored to six significant digits, and it carries a SHA-256 digest of every input that made it:
 
 | input | files |
 |---|---|
@@ -131,13 +137,14 @@ An arc model is a JSON file in `char/<kit>/<corner>/<cell>.json`. Its first line
 | header | the kit's Liberty file up to its first cell group, which is all that is read |
 | ngspice | the version line of `ngspice -v` |
 
-`jiwear models`, which `make libs` runs, recomputes the digest of every committed model and fails with the model and the input that differ, so a change of method, kit or model files must be followed by `make characterise` before it lands. `make libs` refits the fixed list of cells that the Makefile names (one cell a kit, `FIXED_CELLS`) through the job list and requires the refitted model to be byte-identical to the committed one, which `make characterise` made with the built-in runner. signoff still re-simulates every cell of every library, and the unseen-point and DF-and-time checks run on every cell and the Monte Carlo on its named arcs, whichever cells were refitted.
+Every command that reads a model (`models`, `liberty`, `delay`, `bench` and the checks) refuses a file whose text no longer hashes to its second line, a file that does not print back to the same bytes from the model read out of it (a repeated key, or a table under a group marked `"zero": true`), and a model whose cell is not its file name. `jiwear models`, which `make libs` runs, also recomputes the digest of every committed model and fails with the model and the input that differ, so a change of method, kit or model files must be followed by `make characterise` before it lands. `make libs` refits the fixed list of cells that the Makefile names (one cell a kit, `FIXED_CELLS`) through the job list and requires the refitted model to be byte-identical to the committed one, which `make characterise` made with the built-in runner. signoff still re-simulates every cell of every library, and the unseen-point and DF-and-time checks run on every cell and the Monte Carlo on its named arcs, whichever cells were refitted.
 
-`jiwear jobs` prints the characterisation of a corner as independent commands in three phases, each job with its own run folder under `build/work`. A setup job finds a cell's load axis, grid and time step and writes `setup.json`. A sweep job, one for each cell and related pin, reads that file, runs the screens and sensitivity runs and writes `sweep_<pin>.json`. An assemble job reads both and writes the model. Every job of a phase can run at once, so the list runs unchanged under GNU parallel or `xargs`:
+`jiwear jobs` prints the characterisation of a corner as independent commands in three phases, each job with its own run folder under `build/work`. A setup job writes the cell's zero-shift netlist afresh, finds its load axis, grid and time step and writes `setup.json` with the digest of the model's inputs. A sweep job, one for each cell and related pin, reads that file, runs the screens and sensitivity runs and writes `sweep_<pin>.json` with the SHA-256 of the `setup.json` that it read. An assemble job reads both and writes the model. A sweep or assemble job refuses a `setup.json` made from other inputs than the current ones, and an assemble job refuses a sweep file made from another `setup.json`, naming both files. Every job of a phase can run at once, so the list runs unchanged under GNU parallel or `xargs`. The loop must stop at the first failed phase, because the next phase would read the files of an earlier run:
 
-    for phase in setup sweep assemble; do
-      build/cmake/jiwear jobs --kit kits/sky130hd.toml --corner tt --phase $phase | xargs -d '\n' -P 2 -I {} sh -c '{}'
-    done
+    ( set -eo pipefail
+      for phase in setup sweep assemble; do
+        build/cmake/jiwear jobs --kit kits/sky130hd.toml --corner tt --phase $phase | xargs -d '\n' -P 2 -I {} sh -c '{}'
+      done )
 
 Under Slurm, each phase is an array job that reads its line by `SLURM_ARRAY_TASK_ID`, and the next phase waits for it with `sbatch --dependency=afterok:<job id>`.
 
@@ -145,8 +152,8 @@ Under Slurm, each phase is an array job that reads its line by `SLURM_ARRAY_TASK
 
 | folder | contents |
 |---|---|
-| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (kit configuration, job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation, arc model, calculator, accuracy checks), `views/` (Liberty header and LEF readers, Liberty writer) |
-| `app/` | the `jiwear` command |
+| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (kit configuration, job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation and its phase files, committed models, arc model, calculator, accuracy checks), `views/` (Liberty header and LEF readers, Liberty writer) |
+| `app/` | the `jiwear` command line (CLI11) |
 | `decks/` | SPICE deck templates |
 | `kits/` | one TOML per kit |
 | `scripts/` | the Python references and the build scripts |
