@@ -83,7 +83,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin; an aged corner is refused, because `--duty` and `--time` give the stress |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
-| `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, against one direct ngspice run |
+| `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, their ratio, and one direct ngspice run; three runs on nand3_2 A to Y with the build of commit 06d2520, pinned to one core of an otherwise idle machine, gave 4.7e5 to 4.9e5 queries a second with sigma and 7.3e5 to 7.5e5 for the mean alone, a ratio of 0.63 to 0.66 |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison; lengths and widths are in nm, at least 1 nm, and a device may hold at most 100,000 traps on average |
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
@@ -91,7 +91,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 
 `jiwear --help` lists the commands, and `jiwear COMMAND --help` gives a command's flags. A command exits with 0 when it is done, 1 when the run failed and 2 on a usage error (an unknown flag, cell, corner or pin, a missing flag, or a bad value). Numbers are written in plain decimal or exponent form (`1500`, `1.5e3`), and a slew or load within half a unit of the sixth significant digit of an axis end, as the library prints it, is taken as that end. Every file that a command writes, the transient log aside, is written beside its target and renamed once it is complete, so a failed command leaves an existing file as it was, and a missing folder is created. A command whose line cannot be appended to the transient log that `JIWEAR_TRANSIENT_LOG` names fails, because CI counts each stage's transients from that log.
 
-The aged delay can be below the fresh one. An aged device is weaker, so it fights the opposite device less while a slow input ramp leaves both on, and at DF 0, where only the pMOS devices are stressed, a falling output can get faster.
+The aged delay can be below the fresh one. An aged device is weaker, so it fights the opposite device less while a slow input ramp leaves both on, and at DF 0, where only the pMOS devices are stressed, a falling output can get faster. `jiwear delay` on nand3_2 A to Y with the models of commit 06d2520, output falling at a 1.5 ns input slew and 0.5 fF after 10⁸ s at DF 0, gives 42.0 ps fresh and 31.6 ps aged.
 
 ## How a cell is characterised
 
