@@ -83,7 +83,7 @@ devices: build
 	  $(foreach pair,$(DEVICE_CORNERS),build/devices/$(subst :,_,$(pair)).json)
 
 # project checks that signoff does not make: shift tables, chi-square p-value, time step of every arc, unseen points, DF and time,
-# Monte Carlo sigma and the ageing and sigma that OpenSTA reads from the written libraries
+# Monte Carlo sigma, the ageing and sigma that OpenSTA reads from the written libraries and its POCV path sigma
 checks: build
 	mkdir -p build/checks
 	$(PYTHON) scripts/check_shift_table.py --jiwear $(BUILD)/jiwear --cell sky130_fd_sc_hd__nand3_2 --work build/checks/shift_table
@@ -109,6 +109,8 @@ checks: build
 	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
 	  --related A --output Y --reference reports/sky130hd/duty_time.csv --duty 0.5 --time 1e8 \
 	  --monte-carlo reports/sky130hd/monte_carlo.csv
+	for corner in tt tt_aged; do $(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
+	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

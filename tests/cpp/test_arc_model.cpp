@@ -904,4 +904,64 @@ TEST(SigmaArc, SlowestStateCarriesTheSigmaInBothOrders) {
   }
 }
 
+TEST(OnePassSigma, GivesTheValuesAndSigmaOfTheSeparateCalls) {
+  const std::map<std::string, double> sigmas{{"X0", 0.010}, {"X1", 0.012}, {"X2", 0.014}, {"X3", 0.011}, {"X4", 0.013}};
+  const std::vector<double> zeros(kShifts.size(), 0.0);
+  for (bool low_first : {true, false}) {
+    CellResult cell = low_first ? model_cell({low_state(), high_state()}) : model_cell({high_state(), low_state()});
+    jiwear::FingerSigmas fingers = jiwear::finger_sigmas(cell, sigmas);
+
+    // grid points, a point off the grid in both axes, and one in the last interval of both
+    for (const auto& [slew, load] : std::vector<std::pair<double, double>>{
+             {kSlews[0], kLoads[0]}, {kSlews[2], kLoads[2]}, {kProbeSlew, kProbeLoad}, {110 * ps, 11 * fF}})
+      for (const auto* shifts : {&kShifts, &zeros}) {
+        SCOPED_TRACE(std::to_string(slew / ps) + " ps, " + std::to_string(load / fF) + " fF" +
+                     (shifts == &zeros ? ", fresh" : ", aged") + (low_first ? ", low first" : ", high first"));
+        jiwear::ArcSigmaValues both = jiwear::evaluate_arc_sigma(cell, cell.arcs[0], slew, load, *shifts, fingers);
+        ArcValues values = jiwear::evaluate_arc(cell, cell.arcs[0], slew, load, *shifts);
+        ArcValues sigma = jiwear::sigma_arc(cell, cell.arcs[0], slew, load, *shifts, sigmas);
+        for (int q = 0; q < quantity_count; ++q) {
+          EXPECT_EQ(both.values[q], values[q]) << kQuantityNames[q];
+          EXPECT_EQ(both.sigma[q], sigma[q]) << kQuantityNames[q];
+        }
+      }
+  }
+  CellResult cell = model_cell({low_state(), high_state()});
+  jiwear::ArcSigmaValues probe = jiwear::evaluate_arc_sigma(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts,
+                                                            jiwear::finger_sigmas(cell, sigmas));
+  std::cout << "  at 70 ps, 10 fF: cell_rise " << probe.values[0] / ps << " ps, sigma " << probe.sigma[0] / ps << " ps"
+            << std::endl;
+  EXPECT_GT(probe.sigma[0], 0.0);
+}
+
+TEST(FingerSigmas, RefusesAMissingAnUnknownAndANegativeSigma) {
+  CellResult cell = model_cell({low_state()});
+  const std::map<std::string, double> good{{"X0", 0.010}, {"X1", 0.012}, {"X2", 0.014}, {"X3", 0.011}, {"X4", 0.013}};
+  jiwear::FingerSigmas fingers = jiwear::finger_sigmas(cell, good);
+  ASSERT_EQ(fingers.size(), cell.groups.size());
+  double shares = 0.0;
+  for (const auto& [sigma, share] : fingers[0]) shares += share;
+  EXPECT_NEAR(shares, 1.0, 1e-12);
+
+  std::map<std::string, double> missing = good;
+  missing.erase("X3");
+  expect_contains(any_failure_of([&] { jiwear::finger_sigmas(cell, missing); }), "no threshold sigma given for transistor X3");
+  std::map<std::string, double> unknown = good;
+  unknown["X9"] = 0.01;
+  expect_contains(any_failure_of([&] { jiwear::finger_sigmas(cell, unknown); }), "threshold sigma given for an unknown transistor");
+  std::map<std::string, double> negative = good;
+  negative["X1"] = -1e-6;
+  expect_contains(any_failure_of([&] { jiwear::finger_sigmas(cell, negative); }), "threshold sigma of X1 is not a finite positive value");
+  std::map<std::string, double> nan = good;
+  nan["X2"] = std::nan("");
+  expect_contains(any_failure_of([&] { jiwear::finger_sigmas(cell, nan); }), "threshold sigma of X2");
+
+  // finger sigmas of another cell's grouping are refused by the one-pass evaluation
+  jiwear::FingerSigmas short_list(fingers.begin(), fingers.end() - 1);
+  expect_contains(any_failure_of([&] {
+                    jiwear::evaluate_arc_sigma(cell, cell.arcs[0], kProbeSlew, kProbeLoad, kShifts, short_list);
+                  }),
+                  "finger sigmas of");
+}
+
 }  // namespace

@@ -254,8 +254,8 @@ TEST_F(PhaseInputs, SweepWithoutItsSetupDigestIsRefused) {
 TEST(JobList, SweepWithoutItsSetupFails) {
   fs::path work = fs::temp_directory_path() / "jiwear_phases_missing_setup";
   fs::remove_all(work);
-  auto [status, text] = run("characterise --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__o21ai_1 "
-                            "--phase sweep --related A1 --work " + work.string());
+  auto [status, text] = run("characterise --kit tests/cases/kit/calculator.toml --corner tt --cell "
+                            "sky130_fd_sc_hd__nand3_2 --phase sweep --related A --work " + work.string());
   std::cout << text;
   EXPECT_EQ(status, 1);
   expect_contains(text, "setup.json does not exist");
