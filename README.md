@@ -49,24 +49,24 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 3c3584c, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit a37de08, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install, build | 8 min with the unit tests | 316 s | 548 s | |
-| unit tests | | 129 s | 154 s | |
-| extraction and device fits | 2 min | 8 s | 11 s | |
-| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 834 s | 1,589 s | 17,588 (21,100) |
-| Liberty from committed models, axis check | 1 min | 5 s | 4 s | 44 (60) |
-| project checks on every cell | 10 min | 138 s | 191 s | 768 (920) |
+| install, build | 8 min with the unit tests | 251 s | 419 s | |
+| unit tests | | 89 s | 112 s | |
+| extraction and device fits | 2 min | 5 s | 7 s | |
+| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 607 s | 1,164 s | 17,588 (21,100) |
+| Liberty from committed models, axis check | 1 min | 6 s | 5 s | 44 (60) |
+| project checks on every cell | 10 min | 108 s | 144 s | 768 (920) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (84 s) | 12 min | 92 s | 157 s | |
+| signoff, planted faults included (61 s) | 12 min | 67 s | 119 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 1,526 s | | |
+| whole run | 60 min | 1,137 s | | |
 
 The characterisation stage is over its 6 minutes, because the refit of nand3_2 now runs 17,588 transients where it ran 5,496 (see the row `arc:characterisation-cpu` in `signoff/pending`). The fixed-list stage runs the job list with `xargs -P 2`, and `make place` requires its model to be byte-identical to the committed one that the built-in runner of `make characterise` wrote on 6 workers.
 
-For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 42 minutes on 2 cores. The fixed list gains one SG13G2 cell. Its setup phase ran 1,348 transients in 86 CPU-s on 4 workers with the method of commit a2aef18 (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, added about 1,600 more. Scaled again by nand3_2's rise under the current method (17,588 against 5,496 transients) that is about 9,400 transients, so the stage grows from 834 s to about 1,130 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 768 to about 2,500 transients and about 450 s. signoff re-simulates six times as many cells, about 3 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 7.5 minutes.
+The same stage took 834 s for the same 17,588 transients in the run of commit 3c3584c, so the machine's load moves it by about a quarter, and the projection below keeps the slower run. For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 42 minutes on 2 cores. The fixed list gains one SG13G2 cell. Its setup phase ran 1,348 transients in 86 CPU-s on 4 workers with the method of commit a2aef18 (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, added about 1,600 more. Scaled again by nand3_2's rise under the current method (17,588 against 5,496 transients) that is about 9,400 transients, so the stage grows from 834 s to about 1,130 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 768 to about 2,500 transients and about 450 s. signoff re-simulates six times as many cells, about 3 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 7.5 minutes.
 
 ## Sign-off
 
