@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """POCV path sigma of a chain of one cell arc, read by OpenSTA from a written library, against the root-sum-square of
-the stage sigmas worked by hand from the library's own ocv_sigma tables at each stage's slew and load."""
+the stage sigmas that this script reads from the library's own ocv_sigma tables at each stage's slew and load."""
 import argparse
 import math
 import re
@@ -176,11 +176,11 @@ def stages(rows, cell, related, output):
     return found
 
 
-def judge(sta_sigma, hand_sigma, percent=BOUND_PCT):
-    if not (math.isfinite(sta_sigma) and math.isfinite(hand_sigma)) or hand_sigma <= 0 or sta_sigma < 0:
-        raise CheckError(f"path sigma {sta_sigma} against {hand_sigma} cannot be judged")
-    error = abs(sta_sigma - hand_sigma)
-    bound = percent / 100.0 * hand_sigma
+def judge(sta_sigma, table_sigma, percent=BOUND_PCT):
+    if not (math.isfinite(sta_sigma) and math.isfinite(table_sigma)) or table_sigma <= 0 or sta_sigma < 0:
+        raise CheckError(f"path sigma {sta_sigma} against {table_sigma} cannot be judged")
+    error = abs(sta_sigma - table_sigma)
+    bound = percent / 100.0 * table_sigma
     return error <= bound, error, bound
 
 
@@ -259,19 +259,19 @@ def main(argv=None):
             if len(found) != arguments.stages:
                 raise CheckError(f"the path report holds {len(found)} stages, not {arguments.stages}")
 
-            # stage sigmas by hand from the tables, summed as variances
+            # stage sigmas read from the tables here, summed as variances
             sigmas = []
             for stage in found:
                 sigma = bilinear(tables[stage["edge"]], stage["slew"], stage["load"])
                 sigmas.append(sigma)
                 progress(f"  {stage['instance']} output {stage['edge']}: slew {stage['slew']}, load {stage['load']}, "
-                         f"ocv_sigma_cell_{stage['edge']} by hand {sigma:.7g}")
-            hand = math.sqrt(sum(sigma * sigma for sigma in sigmas))
+                         f"ocv_sigma_cell_{stage['edge']} read here {sigma:.7g}")
+            tables_rss = math.sqrt(sum(sigma * sigma for sigma in sigmas))
             sta_sigma = (late_arrival - mean_arrival) / QUANTILE
-            passed, error, bound = judge(sta_sigma, hand)
+            passed, error, bound = judge(sta_sigma, tables_rss)
             print(f"{'PASS' if passed else 'FAIL'} POCV path sigma of {arguments.stages} stages from a {edge} input "
                   f"(bound {BOUND_PCT:g}%): OpenSTA {sta_sigma:.7g} (late arrival {late_arrival:.7g}, mean "
-                  f"{mean_arrival:.7g}) against the root-sum-square by hand {hand:.7g}, error {error:.3g} of "
+                  f"{mean_arrival:.7g}) against the root-sum-square of the table sigmas {tables_rss:.7g}, error {error:.3g} of "
                   f"{bound:.3g}; the stage sigmas summed would give {sum(sigmas):.7g}", flush=True)
             failures += 0 if passed else 1
     except CheckError as error:

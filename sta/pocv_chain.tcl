@@ -1,11 +1,6 @@
 # POCV path of a chain of one cell arc, at the late quantile and at the mean
 # Set by the caller: liberty, verilog, top, input, output, slew, load (library units), edge (rise or fall)
-sta::set_pocv_mode normal
-read_liberty $liberty
-read_verilog $verilog
-link_design $top
-set_input_transition $slew [get_ports $input]
-set_load $load [get_ports $output]
+source [file join [file dirname [info script]] read_design.tcl]
 
 # the same path twice: its late arrival, then its mean
 foreach quantile {3 0} {

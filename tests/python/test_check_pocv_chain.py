@@ -45,7 +45,7 @@ def test_bilinear_off_the_grid_in_both_axes_and_in_the_last_interval():
     x, y = 0.25, 0.75
     corners = rows[1][1], rows[2][1], rows[1][2], rows[2][2]
     expected = (1 - x) * (1 - y) * corners[0] + x * (1 - y) * corners[1] + (1 - x) * y * corners[2] + x * y * corners[3]
-    print(f"by hand {expected}, read {check.bilinear(table, slew, load)}")
+    print(f"expected {expected}, read {check.bilinear(table, slew, load)}")
     assert check.bilinear(table, slew, load) == pytest.approx(expected, rel=1e-12)
     assert check.bilinear(table, 0.5, 0.05) == rows[2][2]
     assert check.bilinear(table, 0.01, 0.001) == rows[0][0]
@@ -62,25 +62,25 @@ def test_bilinear_outside_the_table_fails(slew, load):
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_bound_is_one_percent_in_both_orders(sign):
-    hand = 2.0e-3
-    inside = hand * (1 + sign * 0.0099)
-    past = hand * (1 + sign * 0.0101)
-    assert check.judge(inside, hand)[0]
-    assert not check.judge(past, hand)[0]
+    tables = 2.0e-3
+    inside = tables * (1 + sign * 0.0099)
+    past = tables * (1 + sign * 0.0101)
+    assert check.judge(inside, tables)[0]
+    assert not check.judge(past, tables)[0]
 
 
 def test_summed_and_doubled_sigmas_fail():
     sigmas = [0.7e-3, 0.55e-3, 0.88e-3]
-    hand = math.sqrt(sum(sigma * sigma for sigma in sigmas))
-    assert not check.judge(sum(sigmas), hand)[0]
-    assert not check.judge(2 * hand, hand)[0]
-    assert not check.judge(hand / 2, hand)[0]
+    tables = math.sqrt(sum(sigma * sigma for sigma in sigmas))
+    assert not check.judge(sum(sigmas), tables)[0]
+    assert not check.judge(2 * tables, tables)[0]
+    assert not check.judge(tables / 2, tables)[0]
 
 
-@pytest.mark.parametrize("sta_sigma, hand", [(math.nan, 1e-3), (1e-3, math.inf), (1e-3, 0.0), (-1e-4, 1e-3)])
-def test_sigma_that_cannot_be_judged_fails(sta_sigma, hand):
+@pytest.mark.parametrize("sta_sigma, tables", [(math.nan, 1e-3), (1e-3, math.inf), (1e-3, 0.0), (-1e-4, 1e-3)])
+def test_sigma_that_cannot_be_judged_fails(sta_sigma, tables):
     with pytest.raises(check.CheckError, match="cannot be judged"):
-        check.judge(sta_sigma, hand)
+        check.judge(sta_sigma, tables)
 
 
 def test_sigma_tables_of_the_case_library():
