@@ -82,6 +82,17 @@ devices: build
 	$(PYTHON) scripts/report_devices.py --out reports/devices.md --commit "$$(git describe --always --dirty --abbrev=12 2>/dev/null || echo 'unknown, not a git checkout')" \
 	  $(foreach pair,$(DEVICE_CORNERS),build/devices/$(subst :,_,$(pair)).json)
 
+# the DF-and-time check of every arc of one cell: reference tables at DF 0, 0.5 and 1 after 1e8 s, then the check
+# (cell without its library prefix, arcs as RELATED:OUTPUT or RELATED:OUTPUT:WHEN)
+define duty_time_cell
+	for duty in 0 0.5 1; do $(PYTHON) scripts/reference_shifts.py table --kit kits/sky130hd.toml \
+	  --cell sky130_fd_sc_hd__$(1) --duty $$duty --time 1e8 --json build/checks/reference_$(1)_$$duty.json \
+	  > /dev/null || exit 1; done
+	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__$(1) $(2) --time 1e8 \
+	  --reference 0=build/checks/reference_$(1)_0.json --reference 0.5=build/checks/reference_$(1)_0.5.json \
+	  --reference 1=build/checks/reference_$(1)_1.json --csv reports/sky130hd/duty_time_$(1).csv --workers $(WORKERS)
+endef
+
 # project checks that signoff does not make: shift tables, chi-square p-value, time step of every arc, unseen points, DF and time,
 # Monte Carlo sigma, the ageing and sigma that OpenSTA reads from the written libraries and its POCV path sigma
 checks: build
@@ -102,8 +113,12 @@ checks: build
 	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
 	  --time 1e8 --reference 0=build/checks/reference_nand3_2_0.json --reference 0.5=build/checks/reference_nand3_2_0.5.json \
 	  --reference 1=build/checks/reference_nand3_2_1.json --csv reports/sky130hd/duty_time.csv --workers $(WORKERS)
+	$(call duty_time_cell,inv_1,--arc A:Y)
+	$(call duty_time_cell,nand2_1,--arc A:Y --arc B:Y)
+	$(call duty_time_cell,buf_8,--arc A:X)
+	$(call duty_time_cell,mux2i_1,--arc A0:Y --arc A1:Y --arc 'S:Y:!A0&A1' --arc 'S:Y:A0&!A1')
 	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --arc sky130_fd_sc_hd__nand3_2:A:Y \
-	  --arc sky130_fd_sc_hd__o21ai_1:A1:Y --samples 100 --seed 20261219 --duty 0.5 --time 1e8 \
+	  --arc sky130_fd_sc_hd__o21ai_1:A1:Y --arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1' --samples 100 --seed 20261219 --duty 0.5 --time 1e8 \
 	  --csv reports/sky130hd/monte_carlo.csv --workers $(WORKERS)
 	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
@@ -111,6 +126,10 @@ checks: build
 	  --monte-carlo reports/sky130hd/monte_carlo.csv
 	for corner in tt tt_aged; do $(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
 	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
+	$(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
+	  --liberty build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --out build/checks/smoke
+	for corner in tt tt_aged; do $(PYTHON) scripts/check_non_unate.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
+	  --cell sky130_fd_sc_hd__mux2i_1 --related S --output Y --slew 0.1 --load 0.005 || exit 1; done
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

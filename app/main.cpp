@@ -22,6 +22,8 @@
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
 
+#include <sys/resource.h>
+
 #include "jiwear/bti.hpp"
 #include "jiwear/calculator.hpp"
 #include "jiwear/chi_square.hpp"
@@ -39,6 +41,7 @@
 #include "jiwear/slew_axis.hpp"
 #include "jiwear/spice.hpp"
 #include "jiwear/stress.hpp"
+#include "jiwear/thresholds.hpp"
 
 namespace fs = std::filesystem;
 using namespace jiwear;
@@ -125,6 +128,14 @@ const CornerConfig& fresh_twin(const Kit& kit, const CornerConfig& aged) {
   throw std::runtime_error("corner " + aged.name + " has no fresh corner with the same process, supply and temperature");
 }
 
+// User and system time of every child process that has ended and been waited for
+double children_cpu_seconds() {
+  rusage usage{};
+  if (getrusage(RUSAGE_CHILDREN, &usage) != 0) throw std::runtime_error("getrusage of the ngspice runs failed");
+  auto seconds = [](const timeval& value) { return value.tv_sec + value.tv_usec * 1e-6; };
+  return seconds(usage.ru_utime) + seconds(usage.ru_stime);
+}
+
 int characterise(const Arguments& args) {
   auto started = std::chrono::steady_clock::now();
   std::string kit_file = args.need("kit");
@@ -152,6 +163,9 @@ int characterise(const Arguments& args) {
     const CellConfig& cell = named_cell(kit, name);
     std::cout << "characterise " << name << " at " << corner.name << " from " << kit.path(kit.extracted, name)
               << (phase == "all" ? "" : ", phase " + phase) << std::endl;
+    auto cell_started = std::chrono::steady_clock::now();
+    long transients_before = spice::transient_count();
+    double cpu_before = children_cpu_seconds();
     if (phase == "all")
       run_all_phases(kit, kit_file, corner, cell, work, device_fits, out, options);
     else if (phase == "setup")
@@ -160,6 +174,13 @@ int characterise(const Arguments& args) {
       run_sweep_phase(kit, kit_file, corner, cell, args.need("related"), work, device_fits, options);
     else
       run_assemble_phase(kit, kit_file, corner, cell, work, device_fits, out, options);
+
+    // the cell's own cost: its ngspice runs are the children that ended during it
+    std::cout << "characterise " << name << " at " << corner.name << ": "
+              << spice::transient_count() - transients_before << " transients, " << std::fixed
+              << std::setprecision(1)
+              << std::chrono::duration<double>(std::chrono::steady_clock::now() - cell_started).count() << " s, "
+              << children_cpu_seconds() - cpu_before << " CPU-s of ngspice" << std::defaultfloat << std::endl;
   }
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::cout << "characterise " << kit.name << " " << corner.name << ": " << spice::transient_count() << " transients, "
@@ -373,14 +394,9 @@ int liberty(const Arguments& args) {
     Subcircuit subcircuit = read_subcircuit(extracted, cell.name, kit.flavours, kit.length_unit);
     double duty = corner.aged() ? *corner.bti_duty : 0.0;
     double time_s = corner.aged() ? *corner.bti_stress_s : 0.0;
-    std::map<std::string, double> shifts, sigmas;
-    for (const auto& row : transistor_shifts(subcircuit, kit.supplies, cell.inputs, duty, time_s)) {
-      double bti_sigma = row.moments.sigma_mv * 1e-3;
-      shifts[row.device->name] = corner.aged() ? row.moments.mean_mv * 1e-3 : 0.0;
-      sigmas[row.device->name] = std::sqrt(bti_sigma * bti_sigma * (corner.aged() ? 1.0 : 0.0) +
-                                           process_sigma_v * process_sigma_v);
-    }
-    set_liberty_tables(result, group_shifts(result, shifts), sigmas);
+    std::vector<TransistorThreshold> thresholds = transistor_thresholds(kit, cell, subcircuit, duty, time_s);
+    set_liberty_tables(result, group_shifts(result, mean_shifts(thresholds)),
+                       threshold_sigmas(thresholds, corner.aged()));
     for (const auto& arc : leave_out_arcs(result, omitted, corner.name))
       std::cout << "left out " << cell.name << " " << arc << " at " << corner.name << ", as signoff/pending lists it"
                 << std::endl;
@@ -445,11 +461,14 @@ int delay(const Arguments& args) {
               args.number("slew-ps") * 1e-12,
               args.number("load-ff") * 1e-15,
               args.number("duty"),
-              args.number("time")};
+              args.number("time"),
+              true,
+              args.get("when", "")};
   Calculator calculator(kit, corner, args.get("char", "build/char"));
   Answer answer = calculator.answer(query);
   std::cout << std::setprecision(6);
-  std::cout << query.cell << " " << query.related << "->" << query.output << " output " << edge << ", slew "
+  std::cout << query.cell << " " << query.related << "->" << query.output
+            << (query.when.empty() ? "" : " when " + query.when) << " output " << edge << ", slew "
             << query.slew_s * 1e12 << " ps, load " << query.load_f * 1e15 << " fF, DF " << query.duty << ", "
             << query.time_s << " s, corner " << corner.name << "\n";
   std::cout << "fresh_delay_ps " << answer.fresh_delay_s * 1e12 << "\n";
@@ -491,7 +510,8 @@ int bench(const Arguments& args) {
   for (int k = 0; k < 1024; ++k) {
     double slew = model.slews_s.front() + unit() * (model.slews_s.back() - model.slews_s.front());
     double load = model.loads_f.front() + unit() * (model.loads_f.back() - model.loads_f.front());
-    queries.push_back({cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8, true});
+    queries.push_back(
+        {cell, args.need("related"), args.need("output"), (k & 1) == 0, slew, load, 0.5, 1e8, true, args.get("when", "")});
   }
   calculator.answer(queries.front());
 
@@ -517,11 +537,12 @@ int bench(const Arguments& args) {
   options.work_folder = "build/work/bench";
   options.time_step = model.time_step;
   auto spice_started = std::chrono::steady_clock::now();
-  simulate_arc_points(kit, corner, config, base + ".sp", kit.path(kit.extracted, cell), args.need("related"),
-                      args.need("output"), {{queries[0].slew_s, queries[0].load_f, {}}},
-                      settle_time(model, queries[0].load_f), options, "bench");
+  const ArcResult& arc = find_arc(model, {args.need("related"), args.need("output"), args.get("when", "")});
+  simulate_arc_points(kit, corner, config, base + ".sp", kit.path(kit.extracted, cell), arc.related, arc.output,
+                      {{queries[0].slew_s, queries[0].load_f, {}}}, settle_time(model, queries[0].load_f), options,
+                      "bench", sides_of(arc));
   double spice_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - spice_started).count();
-  std::cout << std::setprecision(4) << "bench " << cell << " " << args.need("related") << "->" << args.need("output")
+  std::cout << std::setprecision(4) << "bench " << cell << " " << arc_label(arc)
             << ": " << count << " queries on one thread, " << rate << " queries a second with sigma, as jiwear delay "
             << "answers them, and " << mean_rate << " a second for the mean alone, a ratio of " << rate / mean_rate
             << " (checksum " << checksum << "); one direct ngspice run of a point took " << spice_seconds << " s with its model load, "
@@ -557,13 +578,13 @@ int step_check(const Arguments& args) {
         options.work_folder = "build/work/step_check";
         runs.push_back(simulate_arc_points(kit, corner, cell, base + ".sp", kit.path(kit.extracted, cell.name),
                                            arc.related, arc.output, points, settle_time(model, largest), options,
-                                           "step_" + arc.related + "_" + arc.output +
-                                               (reference ? "_reference" : "_chosen")));
+                                           "step_" + arc_folder(arc) + (reference ? "_reference" : "_chosen"),
+                                           sides_of(arc)));
       }
       StepVerdict worst = worst_step(runs[0], runs[1], defaults.step_bound_s);
       std::size_t worst_point = worst.point;
       std::cout << std::setprecision(5) << (worst.pass ? "PASS " : "FAIL ") << "step " << cell.name << " "
-                << arc.related << "->" << arc.output << " " << worst.quantity << " (bound "
+                << arc_label(arc) << " " << worst.quantity << " (bound "
                 << defaults.step_bound_s * 1e12 << " ps): " << describe(model.time_step) << " against "
                 << describe(defaults.reference_step) << " differs by " << worst.largest_s * 1e12 << " ps at "
                 << points[worst_point].slew_s * 1e12 << " ps, " << points[worst_point].load_f * 1e15
@@ -593,7 +614,7 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
   std::cout << std::setprecision(4);
   for (const auto& row : rows) {
     file << comparison_csv_row(row) << "\n";
-    std::string place = row.cell + " " + row.related + "->" + row.output + " " + row.quantity + " " + row.label;
+    std::string place = row.cell + " " + arc_label(row.related, row.output, row.when) + " " + row.quantity + " " + row.label;
     bool value_ok = row.value_error_s <= row.value_bound_s;
     std::cout << (value_ok ? "PASS " : "FAIL ") << place << " value " << bound_text(bounds.value_pct, bounds.value_ps)
               << ": aged " << row.aged_model_s * 1e12 << " ps against ngspice " << row.aged_spice_s * 1e12
@@ -622,10 +643,11 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
               << "listed and not counted: " << listed << "\n";
   std::cout << title << ": " << rows.size() << " comparisons, " << failures << " failed; worst value error "
             << worst_value->value_error_s * 1e12 << " ps of " << worst_value->value_bound_s * 1e12 << " ("
-            << worst_value->related << "->" << worst_value->output << " " << worst_value->quantity
+            << arc_label(worst_value->related, worst_value->output, worst_value->when) << " " << worst_value->quantity
             << "), worst shift error " << worst_shift->shift_error_s * 1e12 << " ps of "
-            << worst_shift->shift_bound_s * 1e12 << " (" << worst_shift->related << "->" << worst_shift->output << " "
-            << worst_shift->quantity << "); wrote " << csv << "\n";
+            << worst_shift->shift_bound_s * 1e12 << " ("
+            << arc_label(worst_shift->related, worst_shift->output, worst_shift->when) << " " << worst_shift->quantity
+            << "); wrote " << csv << "\n";
   std::cout << title << (failures ? " FAIL" : " PASS") << std::endl;
   return failures ? 1 : 0;
 }
@@ -669,11 +691,7 @@ int duty_time(const Arguments& args) {
   options.workers = args.workers();
 
   std::vector<NamedArc> arcs;
-  for (const auto& text : args.all("arc")) {
-    auto colon = text.find(':');
-    if (colon == std::string::npos) throw std::invalid_argument("--arc takes RELATED:OUTPUT, got '" + text + "'");
-    arcs.push_back({text.substr(0, colon), text.substr(colon + 1)});
-  }
+  for (const auto& text : args.all("arc")) arcs.push_back(parse_named_arc(text));
 
   // reference shifts written by scripts/reference_shifts.py table --json
   std::vector<std::pair<double, std::string>> tables;
@@ -704,25 +722,28 @@ int monte_carlo(const Arguments& args) {
                                 "'");
   std::uint64_t base = std::stoull(seed_text);
 
-  // arcs as CELL:RELATED:OUTPUT, or RELATED:OUTPUT of the --cell; each its own seed, refused when two share one
+  // arcs as CELL:RELATED:OUTPUT[:WHEN], or RELATED:OUTPUT of the --cell; each its own seed, refused when two share one
   std::string default_cell = args.get("cell", "");
   std::vector<SeededArc> arcs;
   for (const auto& text : args.all("arc")) {
-    std::vector<std::string> parts;
-    for (std::size_t start = 0;;) {
-      std::size_t colon = text.find(':', start);
-      parts.push_back(text.substr(start, colon == std::string::npos ? std::string::npos : colon - start));
-      if (colon == std::string::npos) break;
-      start = colon + 1;
+    std::string cell_name = default_cell, rest = text;
+    std::size_t colon = text.find(':');
+    if (colon != std::string::npos && (default_cell.empty() || text.find(':', colon + 1) != std::string::npos)) {
+      cell_name = text.substr(0, colon);
+      rest = text.substr(colon + 1);
     }
-    if (parts.size() == 2 && !default_cell.empty()) parts.insert(parts.begin(), default_cell);
-    bool empty_part = false;
-    for (const auto& part : parts) empty_part = empty_part || part.empty();
-    if (parts.size() != 3 || empty_part)
-      throw std::invalid_argument("--arc takes CELL:RELATED:OUTPUT (or RELATED:OUTPUT with --cell), got '" + text +
-                                  "'");
-    named_cell(kit, parts[0]);
-    arcs.push_back({parts[0], {parts[1], parts[2]}, arc_seed(base, parts[0], parts[1], parts[2])});
+    if (cell_name.empty())
+      throw std::invalid_argument("--arc takes CELL:RELATED:OUTPUT[:WHEN] (or RELATED:OUTPUT with --cell), got '" +
+                                  text + "'");
+    NamedArc named;
+    try {
+      named = parse_named_arc(rest);
+    } catch (const std::invalid_argument&) {
+      throw std::invalid_argument("--arc takes CELL:RELATED:OUTPUT[:WHEN] (or RELATED:OUTPUT with --cell), got '" +
+                                  text + "'");
+    }
+    named_cell(kit, cell_name);
+    arcs.push_back({cell_name, named, arc_seed(base, cell_name, named.related, named.output, named.when)});
   }
   if (arcs.empty()) throw std::invalid_argument("missing --arc");
   check_distinct_seeds(arcs);
@@ -743,7 +764,7 @@ int monte_carlo(const Arguments& args) {
     const CellConfig& cell = named_cell(kit, seeded.cell);
     std::string base_path = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
     CellResult model = read_cell_result(base_path + ".json");
-    std::cout << "Monte Carlo " << cell.name << " " << seeded.arc.related << "->" << seeded.arc.output << ": "
+    std::cout << "Monte Carlo " << cell.name << " " << arc_label(seeded.arc.related, seeded.arc.output, seeded.arc.when) << ": "
               << samples << " samples, seed " << seeded.seed << std::endl;
     results.push_back({&seeded, monte_carlo_check(kit, corner, cell, model, base_path + ".sp",
                                                   kit.path(kit.extracted, cell.name), seeded.arc, samples,
@@ -751,21 +772,22 @@ int monte_carlo(const Arguments& args) {
   }
 
   std::ostringstream file;
-  file << "cell,related,output,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
+  file << "cell,related,output,when,quantity,slew_ps,load_ff,duty,time_s,samples,seed,sample_mean_ps,sample_sigma_ps,"
           "sample_sigma_se_ps,sample_skew,model_mean_ps,model_sigma_ps,error_ps,bound_ps,sigma_floor_met,pass\n";
   int failures = 0;
   for (const auto& [seeded, rows] : results) {
     int arc_failures = 0;
     for (const auto& row : rows) {
-      file << std::setprecision(6) << row.cell << "," << row.related << "," << row.output << "," << row.quantity
+      file << std::setprecision(6) << row.cell << "," << row.related << "," << row.output << "," << row.when << ","
+           << row.quantity
            << "," << row.slew_s * 1e12 << "," << row.load_f * 1e15 << "," << duty << "," << time_s << "," << samples
            << "," << seeded->seed << "," << row.sample_mean_s * 1e12 << "," << row.sample_sigma_s * 1e12 << ","
            << row.sample_sigma_se_s * 1e12 << "," << row.sample_skew << "," << row.model_mean_s * 1e12 << ","
            << row.model_sigma_s * 1e12 << "," << row.error_s * 1e12 << "," << row.bound_s * 1e12 << ","
            << (row.floor_met ? "yes" : "no") << "," << (row.pass ? "PASS" : "FAIL") << "\n";
       bool is_delay = row.quantity == "cell_rise" || row.quantity == "cell_fall";
-      std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << row.related << "->" << row.output << " "
-                << row.quantity << " sigma (bound " << monte_carlo_pct << "% or " << monte_carlo_floor_s * 1e12
+      std::cout << (row.pass ? "PASS " : "FAIL ") << row.cell << " " << arc_label(row.related, row.output, row.when)
+                << " " << row.quantity << " sigma (bound " << monte_carlo_pct << "% or " << monte_carlo_floor_s * 1e12
                 << " ps" << (is_delay ? ", model at least " : "") << std::setprecision(5);
       if (is_delay) std::cout << monte_carlo_sigma_floor_s * 1e12 << " ps";
       std::cout << "): model " << row.model_sigma_s * 1e12 << " ps against " << row.sample_sigma_s * 1e12
@@ -776,7 +798,7 @@ int monte_carlo(const Arguments& args) {
                 << (row.floor_met ? "" : ", model sigma below its floor") << "\n";
       if (!row.pass) ++arc_failures;
     }
-    std::cout << "Monte Carlo " << seeded->cell << " " << seeded->arc.related << "->" << seeded->arc.output
+    std::cout << "Monte Carlo " << seeded->cell << " " << arc_label(seeded->arc.related, seeded->arc.output, seeded->arc.when)
               << (arc_failures ? " FAIL" : " PASS") << std::endl;
     failures += arc_failures;
   }
@@ -1007,6 +1029,7 @@ std::vector<Command> commands(const std::string& self) {
       {"delay", "fresh and aged delay and slew of one arc, mean and plus and minus 3 sigma",
        {kit_flag(), corner_flag("fresh corner; --duty and --time give the stress"), {"cell", "NAME", "cell", true},
         {"related", "PIN", "input pin of the arc", true}, {"output", "PIN", "output pin of the arc", true},
+        {"when", "COND", "state of a non-unate arc, as its Liberty when (!A0&A1)"},
         {"edge", "rise|fall", "edge of the output pin", true}, {"slew-ps", "PS", "input slew in ps", true},
         {"load-ff", "FF", "output load in fF", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
         {"time", "SECONDS", "stress time in s", true}, char_flag()},
@@ -1014,6 +1037,7 @@ std::vector<Command> commands(const std::string& self) {
       {"bench", "time the calculator's queries on one thread against one direct ngspice run",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
         {"related", "PIN", "input pin", true}, {"output", "PIN", "output pin", true},
+        {"when", "COND", "state of a non-unate arc, as its Liberty when"},
         {"queries", "N", "queries of each kind", true}, char_flag()},
        bench},
       {"step-check", "every arc at its chosen time step against the reference step",

@@ -22,6 +22,7 @@ struct Query {
   double duty;
   double time_s;
   bool with_sigma = true;  // the sigma figures; the mean-only path is the fast one
+  std::string when{};      // the state of a non-unate arc, as its Liberty when; empty for a unate arc
 };
 
 struct DeviceShift {
@@ -55,7 +56,7 @@ class Calculator {
   struct CellEntry {
     CellResult model;
     const CellConfig* config;
-    std::map<std::string, const ArcResult*> arcs;  // related + ":" + output
+    std::map<std::string, std::vector<const ArcResult*>> arcs;  // related + ":" + output, a timing group each
   };
   // each finger's sigma and width share, resolved when the shifts of a stress are first asked for
   struct ShiftEntry {
@@ -72,7 +73,7 @@ class Calculator {
     CellEntry* entry = nullptr;
     const ArcResult* arc = nullptr;
     const ShiftEntry* shift = nullptr;
-    std::string cell, related, output;
+    std::string cell, related, output, when;
     double duty = 0.0, time_s = 0.0;
   };
 

@@ -77,16 +77,45 @@ struct StateTables {
   std::vector<Coupling> couplings;
 };
 
+// Kinds of arc between one input and one output, by how their sensitising side states switch the output
+enum class ArcKind {
+  unate,      // every state has the same sense: one timing group, the slowest state at every point
+  non_unate,  // states of both senses: one timing group a state, each with its own when and sense
+};
+
 struct ArcResult {
   std::string related;
   std::string output;
-  std::string sense;  // positive_unate, negative_unate
+  std::string sense;     // positive_unate, negative_unate
+  std::string when;      // Liberty condition of a non-unate arc's state, empty for a unate arc
+  std::string sdf_cond;  // the same condition as SDF writes it
   std::vector<StateTables> states;
   EdgeTables rise;  // tables written to Liberty: the slowest state at every point
   EdgeTables fall;
   EdgeTables rise_sigma;  // their first-order sigma, empty where none is written
   EdgeTables fall_sigma;
 };
+
+// An arc as messages and checks name it: "A->Y", or "S->Y when !A0&A1" for one state of a non-unate arc
+std::string arc_label(const ArcResult& arc);
+std::string arc_label(const std::string& related, const std::string& output, const std::string& when);
+
+// The same as a run folder may name it: "A_Y", or "S_Y_nA0_A1"
+std::string arc_folder(const ArcResult& arc);
+
+// The side states of an arc's timing group, for simulate_arc_points
+std::vector<std::map<std::string, bool>> sides_of(const ArcResult& arc);
+
+// The kind of an arc from the senses of its side states. Refuses an arc without a state.
+ArcKind arc_kind(const std::vector<bool>& state_positive);
+
+// The states of each timing group of an arc, as indices into its states: all of a unate arc's in one group, one group
+// a state for a non-unate arc
+std::vector<std::vector<std::size_t>> timing_groups(const std::vector<bool>& state_positive);
+
+// Liberty's when and SDF's COND of one side state: "!A0&A1" and "A0 == 1'b0 && A1 == 1'b1"
+std::string when_of(const std::map<std::string, bool>& side);
+std::string sdf_cond_of(const std::map<std::string, bool>& side);
 
 // Transient accuracy: ngspice's maximum time step and truncation options
 struct TimeStep {
@@ -341,12 +370,14 @@ struct PointResult {
   double charge_rise_c, charge_fall_c;     // into the related pin
 };
 
-// Direct ngspice runs of one arc at the given points, each with its own gate shifts, in one deck.
+// Direct ngspice runs of one arc at the given points, each with its own gate shifts, in one deck. Sides, when given,
+// are the side states to run (a model arc's states); a side that does not sensitise the arc is refused.
 std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                              const std::string& netlist, const std::string& logic_netlist,
                                              const std::string& related, const std::string& output,
                                              const std::vector<ArcPoint>& points, double settle_s,
-                                             const CharacteriseOptions& options, const std::string& stage);
+                                             const CharacteriseOptions& options, const std::string& stage,
+                                             const std::vector<std::map<std::string, bool>>& sides = {});
 
 // The slowest of the side states that sensitise an arc, quantity by quantity. Charges are the first state's.
 PointResult slowest_state(const std::vector<PointResult>& states);

@@ -32,6 +32,7 @@ struct Comparison {
   std::string cell;
   std::string related;
   std::string output;
+  std::string when;      // the state of a non-unate arc
   std::string quantity;  // cell_rise, rise_transition, cell_fall, fall_transition
   double slew_s;
   double load_f;
@@ -66,7 +67,14 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
 struct NamedArc {
   std::string related;
   std::string output;
+  std::string when{};  // the state of a non-unate arc, as its Liberty when
 };
+
+// The model's timing group that a name gives. A non-unate arc needs its state's when, and a unate arc takes none.
+const ArcResult& find_arc(const CellResult& model, const NamedArc& named);
+
+// A named arc from RELATED:OUTPUT or RELATED:OUTPUT:WHEN
+NamedArc parse_named_arc(const std::string& text);
 
 // The two points of the DF-and-time check: the largest slew and load, which is a grid point, and one point between grid
 // points in the last interval of both axes, at fractions other than one half so that swapped interpolation weights
@@ -119,11 +127,11 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
                                         double time_s, const Bounds& bounds, const CharacteriseOptions& options);
 
 // Seed of one Monte Carlo arc, from a fixed base and the arc's name alone: splitmix64 of the base XOR the 64-bit
-// FNV-1a hash of "cell:related:output".
+// FNV-1a hash of "cell:related:output", with ":when" after it for a state of a non-unate arc.
 std::uint64_t fnv1a64(const std::string& text);
 std::uint64_t splitmix64(std::uint64_t value);
 std::uint64_t arc_seed(std::uint64_t base, const std::string& cell, const std::string& related,
-                       const std::string& output);
+                       const std::string& output, const std::string& when = "");
 
 struct SeededArc {
   std::string cell;
@@ -137,7 +145,7 @@ void check_distinct_seeds(const std::vector<SeededArc>& arcs);
 // Monte Carlo of one arc at its largest slew and load: every transistor's shift is an AT-B sample at its own duty
 // plus a normal process deviation, applied through the gate sources. Sample sigma against the calculator's sigma.
 struct SigmaComparison {
-  std::string cell, related, output, quantity;
+  std::string cell, related, output, when, quantity;
   double slew_s, load_f;
   double sample_mean_s, sample_sigma_s, sample_skew;
   double sample_sigma_se_s;  // standard error of the sample sigma, from the sample's own fourth moment

@@ -23,8 +23,9 @@ struct OmittedArc {
 // reason, a repeated row or a file that cannot be read is refused.
 std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path);
 
-// Removes the arcs that the rows leave out of this cell at this corner, and returns them as "RELATED->OUTPUT". A row of
-// this cell and corner that names an arc the cell does not have is refused.
+// Removes the arcs that the rows leave out of this cell at this corner, every timing group of the pin pair, and returns
+// their labels ("RELATED->OUTPUT", with " when ..." for a non-unate arc). A row of this cell and corner that names an
+// arc the cell does not have is refused.
 std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<OmittedArc>& rows,
                                         const std::string& corner);
 

@@ -9,7 +9,7 @@
 
 #include "jiwear/checks.hpp"
 #include "jiwear/committed.hpp"
-#include "jiwear/stress.hpp"
+#include "jiwear/thresholds.hpp"
 
 namespace fs = std::filesystem;
 
@@ -28,7 +28,7 @@ Calculator::CellEntry& Calculator::cell(const std::string& name) {
   entry->config = &kit_.cell(name);
   std::string file = (fs::path(folder_) / corner_.name / (name + ".json")).string();
   entry->model = read_cell_result(file);
-  for (const auto& arc : entry->model.arcs) entry->arcs[arc.related + ":" + arc.output] = &arc;
+  for (const auto& arc : entry->model.arcs) entry->arcs[arc.related + ":" + arc.output].push_back(&arc);
   CellEntry& result = *entry;
   cells_[name] = std::move(entry);
   return result;
@@ -42,19 +42,13 @@ const Calculator::ShiftEntry& Calculator::shifts(CellEntry& entry, double duty, 
   // device duty from the cell's logic, shift moments from the AT-B model
   std::string extracted = kit_.path(kit_.extracted, entry.config->name);
   Subcircuit subcircuit = read_subcircuit(extracted, entry.config->name, kit_.flavours, kit_.length_unit);
+  std::vector<TransistorThreshold> thresholds =
+      transistor_thresholds(kit_, *entry.config, subcircuit, duty, time_s);
   ShiftEntry shift;
-  std::map<std::string, double> means, fresh_sigmas, aged_sigmas;
-  for (const auto& row : transistor_shifts(subcircuit, kit_.supplies, entry.config->inputs, duty, time_s)) {
-    const std::string& name = row.device->name;
-    double bti_sigma = row.moments.sigma_mv * 1e-3;
-    shift.devices.push_back({name, row.stress.duty, row.moments.mean_mv * 1e-3, bti_sigma});
-    means[name] = row.moments.mean_mv * 1e-3;
-    fresh_sigmas[name] = process_sigma_v;
-    aged_sigmas[name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
-  }
-  shift.groups = group_shifts(entry.model, means);
-  shift.fresh_sigmas = finger_sigmas(entry.model, fresh_sigmas);
-  shift.aged_sigmas = finger_sigmas(entry.model, aged_sigmas);
+  for (const auto& row : thresholds) shift.devices.push_back({row.device->name, row.duty, row.mean_v, row.bti_sigma_v});
+  shift.groups = group_shifts(entry.model, mean_shifts(thresholds));
+  shift.fresh_sigmas = finger_sigmas(entry.model, threshold_sigmas(thresholds, false));
+  shift.aged_sigmas = finger_sigmas(entry.model, threshold_sigmas(thresholds, true));
   return shift_cache_.emplace(key, std::move(shift)).first->second;
 }
 
@@ -64,6 +58,20 @@ std::string printed(double value, int digits = 6) {
   std::ostringstream text;
   text << std::setprecision(digits) << value;
   return text.str();
+}
+
+// The timing group that a query names: a unate arc's only group, or the non-unate state whose when it gives
+const ArcResult* pick_state(const std::vector<const ArcResult*>& groups, const Query& query) {
+  std::string whens;
+  for (const ArcResult* arc : groups) {
+    if (arc->when == query.when) return arc;
+    whens += (whens.empty() ? "" : ", ") + arc->when;
+  }
+  std::string arc = query.cell + " " + query.related + " to " + query.output;
+  if (groups.front()->when.empty())
+    throw std::invalid_argument(arc + " is unate and takes no state, but " + query.when + " was given");
+  if (query.when.empty()) throw std::invalid_argument(arc + " is non-unate: name its state, one of " + whens);
+  throw std::invalid_argument(arc + " has no state " + query.when + ": its states are " + whens);
 }
 
 }  // namespace
@@ -87,13 +95,14 @@ Answer Calculator::answer(const Query& query) {
   if (!(query.time_s >= 0.0) || !std::isfinite(query.time_s))
     throw std::invalid_argument("stress time must be finite and not negative");
   if (!last_.entry || query.cell != last_.cell || query.related != last_.related || query.output != last_.output ||
-      query.duty != last_.duty || query.time_s != last_.time_s) {
+      query.when != last_.when || query.duty != last_.duty || query.time_s != last_.time_s) {
     CellEntry& found = cell(query.cell);
-    auto arc = found.arcs.find(query.related + ":" + query.output);
-    if (arc == found.arcs.end())
+    auto pins = found.arcs.find(query.related + ":" + query.output);
+    if (pins == found.arcs.end())
       throw std::invalid_argument(query.cell + " has no arc from " + query.related + " to " + query.output);
+    const ArcResult* arc = pick_state(pins->second, query);
     const ShiftEntry& shift = shifts(found, query.duty, query.time_s);
-    last_ = {&found, arc->second, &shift, query.cell, query.related, query.output, query.duty, query.time_s};
+    last_ = {&found, arc, &shift, query.cell, query.related, query.output, query.when, query.duty, query.time_s};
   }
   CellEntry& entry = *last_.entry;
   const ArcResult& arc = *last_.arc;

@@ -95,7 +95,9 @@ std::vector<ArcSetup> sensitised_arcs(const Subcircuit& subcircuit, const Suppli
         high[related] = true;
         int out_low = level_of(evaluate_cell(subcircuit, supplies, low), output);
         int out_high = level_of(evaluate_cell(subcircuit, supplies, high), output);
-        if (out_low < 0 || out_high < 0) throw std::runtime_error(cell.name + ": output " + output + " floats");
+        if (out_low < 0 || out_high < 0)
+          throw std::runtime_error(cell.name + ": output " + output + " floats or fights in some input state, so it is " +
+                                   "a three-state output, a kind of arc that is not built yet");
         if (out_low == out_high) continue;
         arcs.push_back({related, output, levels, out_high == 1});
       }
@@ -443,6 +445,64 @@ std::size_t interval_of(const std::vector<double>& axis, double value) {
 
 }  // namespace
 
+std::string arc_label(const std::string& related, const std::string& output, const std::string& when) {
+  return related + "->" + output + (when.empty() ? "" : " when " + when);
+}
+
+std::string arc_label(const ArcResult& arc) { return arc_label(arc.related, arc.output, arc.when); }
+
+std::string arc_folder(const ArcResult& arc) {
+  std::string name = arc.related + "_" + arc.output;
+  if (!arc.when.empty()) name += "_" + arc.when;
+  for (char& c : name) {
+    if (c == '!') c = 'n';
+    else if (c == '&') c = '_';
+  }
+  return name;
+}
+
+std::vector<std::map<std::string, bool>> sides_of(const ArcResult& arc) {
+  std::vector<std::map<std::string, bool>> sides;
+  for (const auto& state : arc.states) sides.push_back(state.side);
+  return sides;
+}
+
+ArcKind arc_kind(const std::vector<bool>& state_positive) {
+  if (state_positive.empty()) throw std::runtime_error("an arc without a sensitising state has no kind");
+  for (bool positive : state_positive)
+    if (positive != state_positive.front()) return ArcKind::non_unate;
+  return ArcKind::unate;
+}
+
+std::vector<std::vector<std::size_t>> timing_groups(const std::vector<bool>& state_positive) {
+  std::vector<std::vector<std::size_t>> groups;
+  switch (arc_kind(state_positive)) {
+    case ArcKind::unate:
+      groups.emplace_back();
+      for (std::size_t k = 0; k < state_positive.size(); ++k) groups.back().push_back(k);
+      break;
+    case ArcKind::non_unate:
+      for (std::size_t k = 0; k < state_positive.size(); ++k) groups.push_back({k});
+      break;
+  }
+  return groups;
+}
+
+std::string when_of(const std::map<std::string, bool>& side) {
+  if (side.empty()) throw std::runtime_error("a state without side inputs has no when");
+  std::string text;
+  for (const auto& [pin, level] : side) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+  return text;
+}
+
+std::string sdf_cond_of(const std::map<std::string, bool>& side) {
+  if (side.empty()) throw std::runtime_error("a state without side inputs has no sdf_cond");
+  std::string text;
+  for (const auto& [pin, level] : side)
+    text += (text.empty() ? "" : " && ") + pin + " == 1'b" + (level ? "1" : "0");
+  return text;
+}
+
 spice::Thresholds thresholds_of(const LibertyHeader& header) {
   return {header.input_threshold_pct_rise / 100.0,      header.input_threshold_pct_fall / 100.0,
           header.output_threshold_pct_rise / 100.0,     header.output_threshold_pct_fall / 100.0,
@@ -768,22 +828,36 @@ void check_setup(const CellSetup& setup, const CellConfig& cell, const CornerCon
     throw std::runtime_error("the setup of " + cell.name + " was made for other arcs than the netlist gives now");
 }
 
-}  // namespace
+struct Axes {
+  Grid grid;
+  std::vector<double> settle_loads;
+  std::vector<double> settle_transitions;
+};
 
-CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
-                     const std::string& logic_netlist, const CharacteriseOptions& options) {
-  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
-  CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
-  const std::vector<ArcSetup>& arcs = prepared.arcs;
-  long transients_before = spice::transient_count();
+struct StepChoice {
+  TimeStep step;
+  std::vector<std::pair<double, double>> points;
+  std::vector<StepTrial> trials;
+};
 
-  // axes: the kit's slew axis and a load axis that ends where the output transition reaches its last slew
+struct Refinement {
+  Grid grid;
+  Results results;
+  Miss miss;
+};
+
+// Axes: the kit's slew axis and a load axis that ends where the slowest output transition reaches the last slew point
+Axes search_axes(CellContext& context, const std::vector<ArcSetup>& arcs) {
+  const Kit& kit = context.kit;
+  const CharacteriseOptions& options = context.options;
   if (!kit.slew_axis)
     throw std::runtime_error(kit.name + " has no [slew_axis] in its kit file; make characterise searches it");
   double min_slew = kit.slew_axis->first_s;
   double max_slew = kit.slew_axis->last_s;
-  Grid grid;
-  std::vector<double> settle_loads, settle_transitions;
+  Axes axes;
+  Grid& grid = axes.grid;
+  std::vector<double>& settle_loads = axes.settle_loads;
+  std::vector<double>& settle_transitions = axes.settle_transitions;
   {
     LoadSearch search = find_max_load(context, arcs, min_slew, max_slew);
     grid.slews = log_spaced(min_slew, max_slew, options.grid_points);
@@ -791,9 +865,15 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
     settle_loads = search.loads;
     settle_transitions = search.transitions;
   }
-  SettleRule settle = settle_rule(settle_loads, settle_transitions);
+  return axes;
+}
 
-  // time step: the cheapest candidate within step_bound_s of the reference step at the corners and centre of the grid
+// Time step: the cheapest candidate within step_bound_s of the reference step at the corners and centre of the grid
+StepChoice choose_time_step(CellContext& context, const std::vector<ArcSetup>& arcs, const Grid& grid,
+                            const SettleRule& settle) {
+  const CornerConfig& corner = context.corner;
+  const CellConfig& cell = context.cell;
+  const CharacteriseOptions& options = context.options;
   std::vector<std::pair<double, double>> step_points = {{grid.slews.front(), grid.loads.front()},
                                                         {grid.slews.front(), grid.loads.back()},
                                                         {grid.slews.back(), grid.loads.front()},
@@ -837,9 +917,16 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   std::cout << "  " << cell.name << " " << corner.name << ": time step " << describe(step) << ", "
             << chosen.iterations << " iterations at the step points, " << std::setprecision(3)
             << chosen.worst_s * 1e12 << " ps off the reference" << std::endl;
+  return {step, step_points, trials};
+}
 
-  // grid, then points between grid points, splitting intervals that miss; every point also runs with every
-  // transistor at the larger shift step, because the aged tables are read between points as the fresh ones are
+// Grid refinement: the grid and the centre of every grid cell, fresh and with every transistor at the larger shift
+// step, splitting the intervals that miss their target until none does or the cap is reached
+Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, Grid grid, const SettleRule& settle,
+                       const TimeStep& step) {
+  const CornerConfig& corner = context.corner;
+  const CellConfig& cell = context.cell;
+  const CharacteriseOptions& options = context.options;
   context.shift_sets = {{}, {}};
   for (const auto& device : context.subcircuit.transistors) context.shift_sets[1][device.name] = shift_steps[1];
   Results results, aged;
@@ -935,6 +1022,137 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
     grid.loads = loads;
     if (!grew) break;
   }
+  return {grid, results, miss};
+}
+
+// The sweep steps of one set of related pins, on the setup's grid
+struct SweepState {
+  CellContext& context;
+  const std::vector<ArcSetup>& arcs;
+  const std::vector<bool>& chosen;
+  const std::vector<GroupInfo>& groups;
+  const SweepPlan& plan;
+  const SettleRule& settle;
+  const std::string& label;
+  const TimeStep& step;
+  Results& results;
+  const Grid& grid = plan.grid;
+  const CharacteriseOptions& options = context.options;
+
+  std::pair<EdgeMask, EdgeMask> screen_groups();
+  void run_sensitivities(const EdgeMask& active, const EdgeMask& coupled);
+  EdgeMask screen_spreads(const EdgeMask& active);
+  void run_slopes(const EdgeMask& active, const EdgeMask& spread);
+  void run(const std::vector<std::vector<Point>>& wanted, const std::string& stage) {
+    simulate(context, arcs, wanted, settle, label + stage, results, step);
+  }
+};
+
+// Screening: every group at 80 mV at the middle and corner points, then each pair on one gate net where both of its
+// groups move the arc
+std::pair<EdgeMask, EdgeMask> SweepState::screen_groups() {
+  // screen every group at 80 mV at the middle and corner points, edge by edge
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    if (chosen[a])
+      for (std::size_t g = 0; g < groups.size(); ++g)
+        for (const auto& [i, j] : plan.screen) wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, 1)});
+  run(wanted, "screen");
+  EdgeMask active = active_groups(plan, results, chosen, groups.size(), options);
+
+  // screen each pair on one gate net on the edges where both of its groups move the arc
+  wanted.assign(arcs.size(), {});
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+      unsigned edges = active[a][plan.pairs[p].first] & active[a][plan.pairs[p].second];
+      if (!edges) continue;
+      for (const auto& [i, j] : plan.screen)
+        wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, 1), edges});
+    }
+  run(wanted, "pair_screen");
+  EdgeMask coupled = coupled_pairs(plan, results, chosen, active, options);
+  return {active, coupled};
+}
+
+// Sensitivities: active groups and coupled pairs at both steps on the sensitivity grid, on the edges that they move
+void SweepState::run_sensitivities(const EdgeMask& active, const EdgeMask& coupled) {
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+      if (!active[a][g]) continue;
+      for (std::size_t i : plan.sub_slews)
+        for (std::size_t j : plan.sub_loads)
+          for (int step_index = 0; step_index < 2; ++step_index)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), active[a][g]});
+    }
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+      if (!coupled[a][p]) continue;
+      for (std::size_t i : plan.sub_slews)
+        for (std::size_t j : plan.sub_loads)
+          for (int step_index = 0; step_index < 2; ++step_index)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, step_index), coupled[a][p]});
+    }
+  }
+  run(wanted, "sensitivity");
+}
+
+// Finger spreads: each active group with its first finger alone at 80 mV at the spread screen points
+EdgeMask SweepState::screen_spreads(const EdgeMask& active) {
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (const auto& [g, set] : plan.spread_sets) {
+      if (!chosen[a] || !active[a][g]) continue;
+      for (const auto& [i, j] : plan.spread_screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set, active[a][g]});
+    }
+  run(wanted, "spread_screen");
+  return spread_groups(plan, results, chosen, groups, active, options);
+}
+
+// Slopes and spreads: related-pin groups whose change earns them at both steps at every other grid point, and spread
+// runs on the sensitivity grid for groups whose fingers moved the arc apart
+void SweepState::run_slopes(const EdgeMask& active, const EdgeMask& spread) {
+  EdgeMask full_slope = slope_groups(plan, results, arcs, chosen, groups, active, options);
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+      if (spread[a][g])
+        for (std::size_t i : plan.sub_slews)
+          for (std::size_t j : plan.sub_loads)
+            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.spread_sets.at(g), spread[a][g]});
+      if (!full_slope[a][g]) continue;
+      for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (std::size_t j = 0; j < grid.loads.size(); ++j)
+          if (!plan.on_sensitivity_grid(i, j))
+            for (int step_index = 0; step_index < 2; ++step_index)
+              wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), full_slope[a][g]});
+    }
+  run(wanted, "slope");
+}
+
+}  // namespace
+
+CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfig& cell, const std::string& netlist,
+                     const std::string& logic_netlist, const CharacteriseOptions& options) {
+  Prepared prepared = prepare(kit, corner, cell, netlist, logic_netlist, options);
+  CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
+  const std::vector<ArcSetup>& arcs = prepared.arcs;
+  long transients_before = spice::transient_count();
+
+  Axes axes = search_axes(context, arcs);
+  Grid grid = axes.grid;
+  const std::vector<double>& settle_loads = axes.settle_loads;
+  const std::vector<double>& settle_transitions = axes.settle_transitions;
+  SettleRule settle = settle_rule(settle_loads, settle_transitions);
+
+  StepChoice choice = choose_time_step(context, arcs, grid, settle);
+  const TimeStep& step = choice.step;
+  const auto& step_points = choice.points;
+  const auto& trials = choice.trials;
+
+  Refinement refinement = refine_grid(context, arcs, grid, settle, step);
+  grid = refinement.grid;
+  const Results& results = refinement.results;
+  const Miss& miss = refinement.miss;
 
   // refuse a grid that refinement left short of the checks' bound
   CellSetup setup;
@@ -989,79 +1207,14 @@ CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   Results results;
   add_runs(setup.runs, arcs.size(), plan.shift_sets.size(), "setup of " + cell.name, results);
   SettleRule settle = settle_rule(setup.settle_loads_f, setup.settle_transitions_s);
-  const Grid& grid = plan.grid;
   std::string label;
   for (const auto& pin : related_pins) label += pin + "_";
 
-  // screen every group at 80 mV at the middle and corner points, edge by edge
-  std::vector<std::vector<Point>> wanted(arcs.size());
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    if (chosen[a])
-      for (std::size_t g = 0; g < groups.size(); ++g)
-        for (const auto& [i, j] : plan.screen) wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, 1)});
-  simulate(context, arcs, wanted, settle, label + "screen", results, setup.time_step);
-  EdgeMask active = active_groups(plan, results, chosen, groups.size(), options);
-
-  // screen each pair on one gate net on the edges where both of its groups move the arc
-  wanted.assign(arcs.size(), {});
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
-      unsigned edges = active[a][plan.pairs[p].first] & active[a][plan.pairs[p].second];
-      if (!edges) continue;
-      for (const auto& [i, j] : plan.screen)
-        wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, 1), edges});
-    }
-  simulate(context, arcs, wanted, settle, label + "pair_screen", results, setup.time_step);
-  EdgeMask coupled = coupled_pairs(plan, results, chosen, active, options);
-
-  // run active groups and coupled pairs at both steps on the sensitivity grid, on the edges that they move
-  wanted.assign(arcs.size(), {});
-  for (std::size_t a = 0; a < arcs.size(); ++a) {
-    for (std::size_t g = 0; g < groups.size(); ++g) {
-      if (!active[a][g]) continue;
-      for (std::size_t i : plan.sub_slews)
-        for (std::size_t j : plan.sub_loads)
-          for (int step_index = 0; step_index < 2; ++step_index)
-            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), active[a][g]});
-    }
-    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
-      if (!coupled[a][p]) continue;
-      for (std::size_t i : plan.sub_slews)
-        for (std::size_t j : plan.sub_loads)
-          for (int step_index = 0; step_index < 2; ++step_index)
-            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.pair_set_of(p, step_index), coupled[a][p]});
-    }
-  }
-  simulate(context, arcs, wanted, settle, label + "sensitivity", results, setup.time_step);
-
-  // screen the fingers of each active group apart, its first finger alone at 80 mV
-  wanted.assign(arcs.size(), {});
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (const auto& [g, set] : plan.spread_sets) {
-      if (!chosen[a] || !active[a][g]) continue;
-      for (const auto& [i, j] : plan.spread_screen) wanted[a].push_back({grid.slews[i], grid.loads[j], set, active[a][g]});
-    }
-  simulate(context, arcs, wanted, settle, label + "spread_screen", results, setup.time_step);
-  EdgeMask spread = spread_groups(plan, results, chosen, groups, active, options);
-
-  // runs at both steps at every other grid point for related-pin groups whose change earns them, and spread runs on the
-  // sensitivity grid for groups whose fingers moved the arc apart
-  EdgeMask full_slope = slope_groups(plan, results, arcs, chosen, groups, active, options);
-  wanted.assign(arcs.size(), {});
-  for (std::size_t a = 0; a < arcs.size(); ++a)
-    for (std::size_t g = 0; g < groups.size(); ++g) {
-      if (spread[a][g])
-        for (std::size_t i : plan.sub_slews)
-          for (std::size_t j : plan.sub_loads)
-            wanted[a].push_back({grid.slews[i], grid.loads[j], plan.spread_sets.at(g), spread[a][g]});
-      if (!full_slope[a][g]) continue;
-      for (std::size_t i = 0; i < grid.slews.size(); ++i)
-        for (std::size_t j = 0; j < grid.loads.size(); ++j)
-          if (!plan.on_sensitivity_grid(i, j))
-            for (int step_index = 0; step_index < 2; ++step_index)
-              wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), full_slope[a][g]});
-    }
-  simulate(context, arcs, wanted, settle, label + "slope", results, setup.time_step);
+  SweepState steps{context, arcs, chosen, groups, plan, settle, label, setup.time_step, results};
+  auto [active, coupled] = steps.screen_groups();
+  steps.run_sensitivities(active, coupled);
+  EdgeMask spread = steps.screen_spreads(active);
+  steps.run_slopes(active, spread);
 
   CellSweep sweep;
   sweep.cell = cell.name;
@@ -1139,107 +1292,119 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   for (std::size_t j : sub_loads) sub_load_axis.push_back(grid.loads[j]);
   auto zero_table = [](std::size_t rows, std::size_t columns) { return Table(rows, std::vector<double>(columns, 0.0)); };
 
-  // arcs with their side states, fresh tables and per-group responses
+  // side states of each arc
   std::map<std::pair<std::string, std::string>, std::vector<std::size_t>> arc_states;
   for (std::size_t a = 0; a < arcs.size(); ++a) arc_states[{arcs[a].related, arcs[a].output}].push_back(a);
-  for (const auto& [key, states] : arc_states) {
-    bool positive = arcs[states.front()].positive;
-    for (std::size_t a : states)
-      if (arcs[a].positive != positive)
-        throw std::runtime_error(cell.name + " " + key.first + " to " + key.second + " is not unate, which is not built yet");
-    ArcResult arc;
-    arc.related = key.first;
-    arc.output = key.second;
-    arc.sense = positive ? "positive_unate" : "negative_unate";
-    for (std::size_t a : states) {
-      StateTables state;
-      state.side = arcs[a].side;
-      state.positive = arcs[a].positive;
-      for (int q = 0; q < quantity_count; ++q) state.fresh[q] = table_of(grid, results, {a}, measured_fields[q], false);
-      for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
-        Sensitivity response;
-        response.zero = !active[a][g];
-        if (!response.zero) {
-          response.full_curvature = full_slope[a][g] != 0u;
-          for (int q = 0; q < quantity_count; ++q) {
-            response.quadratic[q] = response.full_curvature ? zero_table(grid.slews.size(), grid.loads.size())
-                                                            : zero_table(sub_slews.size(), sub_loads.size());
-            response.linear[q] = zero_table(grid.slews.size(), grid.loads.size());
-            if (!(active[a][g] & edge_of_quantity[q])) continue;
 
-            // curvature and slope on the sensitivity grid, through both steps
-            Table sub_linear = zero_table(sub_slews.size(), sub_loads.size());
-            Table sub_quadratic = zero_table(sub_slews.size(), sub_loads.size());
-            for (std::size_t i = 0; i < sub_slews.size(); ++i)
-              for (std::size_t j = 0; j < sub_loads.size(); ++j) {
-                double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-                auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
-                                                             change_at(a, slew, load, plan.set_of(g, 1), q),
-                                                             shift_steps[0]);
-                sub_linear[i][j] = linear;
-                sub_quadratic[i][j] = quadratic;
-              }
-            if (!response.full_curvature) response.quadratic[q] = sub_quadratic;
-
-            // both at every grid point: from its own runs where there are some, else read from the sensitivity grid
-            for (std::size_t i = 0; i < grid.slews.size(); ++i)
-              for (std::size_t j = 0; j < grid.loads.size(); ++j) {
-                double slew = grid.slews[i], load = grid.loads[j];
-                if (!(full_slope[a][g] & edge_of_quantity[q]) || plan.on_sensitivity_grid(i, j)) {
-                  response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
-                  if (response.full_curvature)
-                    response.quadratic[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_quadratic, slew, load);
-                  continue;
-                }
-                auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
-                                                             change_at(a, slew, load, plan.set_of(g, 1), q),
-                                                             shift_steps[0]);
-                response.linear[q][i][j] = linear;
-                response.quadratic[q][i][j] = quadratic;
-              }
-          }
-
-          // unequal fingers: the excess of the spread run over the group's response, per unit of finger spread
-          if (spread[a][g]) {
-            double variance = spread_run_shifts(transistor_sets[g]).second;
-            for (int q = 0; q < quantity_count; ++q) {
-              response.spread[q] = zero_table(sub_slews.size(), sub_loads.size());
-              if (!(spread[a][g] & edge_of_quantity[q])) continue;
-              for (std::size_t i = 0; i < sub_slews.size(); ++i)
-                for (std::size_t j = 0; j < sub_loads.size(); ++j)
-                  response.spread[q][i][j] = spread_excess(results, a, grid.slews[sub_slews[i]],
-                                                           grid.loads[sub_loads[j]], plan, transistor_sets[g], g, q) /
-                                             variance;
-            }
-          }
-        }
-        state.groups.push_back(response);
-      }
-      for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
-        auto [g, h] = plan.pairs[p];
-        if (!coupled[a][p]) continue;
-        Coupling coupling;
-        coupling.first = g;
-        coupling.second = h;
+  // fit one side state's fresh tables and per-group responses
+  auto fit_state = [&](std::size_t a) {
+    StateTables state;
+    state.side = arcs[a].side;
+    state.positive = arcs[a].positive;
+    for (int q = 0; q < quantity_count; ++q) state.fresh[q] = table_of(grid, results, {a}, measured_fields[q], false);
+    for (std::size_t g = 0; g < transistor_sets.size(); ++g) {
+      Sensitivity response;
+      response.zero = !active[a][g];
+      if (!response.zero) {
+        response.full_curvature = full_slope[a][g] != 0u;
         for (int q = 0; q < quantity_count; ++q) {
-          coupling.product[q] = zero_table(sub_slews.size(), sub_loads.size());
-          if (!(coupled[a][p] & edge_of_quantity[q])) continue;
+          response.quadratic[q] = response.full_curvature ? zero_table(grid.slews.size(), grid.loads.size())
+                                                          : zero_table(sub_slews.size(), sub_loads.size());
+          response.linear[q] = zero_table(grid.slews.size(), grid.loads.size());
+          if (!(active[a][g] & edge_of_quantity[q])) continue;
+
+          // curvature and slope on the sensitivity grid, through both steps
+          Table sub_linear = zero_table(sub_slews.size(), sub_loads.size());
+          Table sub_quadratic = zero_table(sub_slews.size(), sub_loads.size());
           for (std::size_t i = 0; i < sub_slews.size(); ++i)
             for (std::size_t j = 0; j < sub_loads.size(); ++j) {
               double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
-              double excess[2];
-              for (int step_index = 0; step_index < 2; ++step_index)
-                excess[step_index] = change_at(a, slew, load, plan.pair_set_of(p, step_index), q) -
-                                     change_at(a, slew, load, plan.set_of(g, step_index), q) -
-                                     change_at(a, slew, load, plan.set_of(h, step_index), q);
-              coupling.product[q][i][j] = coupling_through(excess[0], excess[1], shift_steps[0]);
+              auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
+                                                           change_at(a, slew, load, plan.set_of(g, 1), q),
+                                                           shift_steps[0]);
+              sub_linear[i][j] = linear;
+              sub_quadratic[i][j] = quadratic;
+            }
+          if (!response.full_curvature) response.quadratic[q] = sub_quadratic;
+
+          // both at every grid point: from its own runs where there are some, else read from the sensitivity grid
+          for (std::size_t i = 0; i < grid.slews.size(); ++i)
+            for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+              double slew = grid.slews[i], load = grid.loads[j];
+              if (!(full_slope[a][g] & edge_of_quantity[q]) || plan.on_sensitivity_grid(i, j)) {
+                response.linear[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_linear, slew, load);
+                if (response.full_curvature)
+                  response.quadratic[q][i][j] = interpolate(sub_slew_axis, sub_load_axis, sub_quadratic, slew, load);
+                continue;
+              }
+              auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
+                                                           change_at(a, slew, load, plan.set_of(g, 1), q),
+                                                           shift_steps[0]);
+              response.linear[q][i][j] = linear;
+              response.quadratic[q][i][j] = quadratic;
             }
         }
-        state.couplings.push_back(coupling);
+
+        // unequal fingers: the excess of the spread run over the group's response, per unit of finger spread
+        if (spread[a][g]) {
+          double variance = spread_run_shifts(transistor_sets[g]).second;
+          for (int q = 0; q < quantity_count; ++q) {
+            response.spread[q] = zero_table(sub_slews.size(), sub_loads.size());
+            if (!(spread[a][g] & edge_of_quantity[q])) continue;
+            for (std::size_t i = 0; i < sub_slews.size(); ++i)
+              for (std::size_t j = 0; j < sub_loads.size(); ++j)
+                response.spread[q][i][j] = spread_excess(results, a, grid.slews[sub_slews[i]],
+                                                         grid.loads[sub_loads[j]], plan, transistor_sets[g], g, q) /
+                                           variance;
+          }
+        }
       }
-      arc.states.push_back(state);
+      state.groups.push_back(response);
     }
-    result.arcs.push_back(arc);
+    for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
+      auto [g, h] = plan.pairs[p];
+      if (!coupled[a][p]) continue;
+      Coupling coupling;
+      coupling.first = g;
+      coupling.second = h;
+      for (int q = 0; q < quantity_count; ++q) {
+        coupling.product[q] = zero_table(sub_slews.size(), sub_loads.size());
+        if (!(coupled[a][p] & edge_of_quantity[q])) continue;
+        for (std::size_t i = 0; i < sub_slews.size(); ++i)
+          for (std::size_t j = 0; j < sub_loads.size(); ++j) {
+            double slew = grid.slews[sub_slews[i]], load = grid.loads[sub_loads[j]];
+            double excess[2];
+            for (int step_index = 0; step_index < 2; ++step_index)
+              excess[step_index] = change_at(a, slew, load, plan.pair_set_of(p, step_index), q) -
+                                   change_at(a, slew, load, plan.set_of(g, step_index), q) -
+                                   change_at(a, slew, load, plan.set_of(h, step_index), q);
+            coupling.product[q][i][j] = coupling_through(excess[0], excess[1], shift_steps[0]);
+          }
+      }
+      state.couplings.push_back(coupling);
+    }
+    return state;
+  };
+
+  // timing groups of each arc by its kind: a unate arc's states together, a non-unate arc's one a state
+  for (const auto& [key, states] : arc_states) {
+    std::vector<bool> senses;
+    for (std::size_t a : states) senses.push_back(arcs[a].positive);
+    ArcKind kind = arc_kind(senses);
+    for (const auto& members : timing_groups(senses)) {
+      std::vector<std::size_t> group;
+      for (std::size_t member : members) group.push_back(states[member]);
+      ArcResult arc;
+      arc.related = key.first;
+      arc.output = key.second;
+      arc.sense = arcs[group.front()].positive ? "positive_unate" : "negative_unate";
+      if (kind == ArcKind::non_unate) {
+        arc.when = when_of(arcs[group.front()].side);
+        arc.sdf_cond = sdf_cond_of(arcs[group.front()].side);
+      }
+      for (std::size_t a : group) arc.states.push_back(fit_state(a));
+      result.arcs.push_back(arc);
+    }
 
     // charge over swing of a full edge at the first grid point
     const Measured& m = results.at({states.front(), Point{grid.slews.front(), grid.loads.front(), 0}});
@@ -1289,7 +1454,8 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
                                              const std::string& netlist, const std::string& logic_netlist,
                                              const std::string& related, const std::string& output,
                                              const std::vector<ArcPoint>& points, double settle_s,
-                                             const CharacteriseOptions& options, const std::string& stage) {
+                                             const CharacteriseOptions& options, const std::string& stage,
+                                             const std::vector<std::map<std::string, bool>>& sides) {
   LibertyHeader header = read_liberty_header(kit.process(corner).header);
   spice::Thresholds thresholds = thresholds_of(header);
   Subcircuit subcircuit = read_subcircuit(netlist, cell.name, kit.flavours, kit.length_unit);
@@ -1298,6 +1464,19 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
   for (const auto& arc : sensitised_arcs(logic, kit.supplies, cell))
     if (arc.related == related && arc.output == output) found.push_back(arc);
   if (found.empty()) throw std::runtime_error(cell.name + ": " + related + " does not switch " + output);
+
+  // keep the states asked for
+  if (!sides.empty()) {
+    std::vector<ArcSetup> kept;
+    for (const auto& side : sides) {
+      auto state = std::find_if(found.begin(), found.end(), [&](const ArcSetup& arc) { return arc.side == side; });
+      if (state == found.end())
+        throw std::runtime_error(cell.name + ": " + related + " does not switch " + output + " when " +
+                                 (side.empty() ? std::string("no side input is set") : when_of(side)));
+      kept.push_back(*state);
+    }
+    found = kept;
+  }
 
   CellContext context{kit, corner, cell, subcircuit, netlist, {}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
@@ -1548,6 +1727,10 @@ nlohmann::json to_json(const CellResult& r) {
     a["related"] = arc.related;
     a["output"] = arc.output;
     a["sense"] = arc.sense;
+    if (!arc.when.empty()) {
+      a["when"] = arc.when;
+      a["sdf_cond"] = arc.sdf_cond;
+    }
     a["liberty"] = tables_json({arc.rise.delay_s, arc.rise.transition_s, arc.fall.delay_s, arc.fall.transition_s});
     for (const auto& state : arc.states) {
       nlohmann::json st;
@@ -1624,6 +1807,10 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
       arc.related = a.at("related");
       arc.output = a.at("output");
       arc.sense = a.at("sense");
+      arc.when = a.value("when", "");
+      arc.sdf_cond = a.value("sdf_cond", "");
+      if (arc.when.empty() != arc.sdf_cond.empty())
+        throw std::runtime_error("arc " + arc.related + " to " + arc.output + " has a when without an sdf_cond");
       auto liberty = tables_from(a.at("liberty"));
       arc.rise = {liberty[delay_rise], liberty[transition_rise]};
       arc.fall = {liberty[delay_fall], liberty[transition_fall]};

@@ -14,6 +14,7 @@
 #include "jiwear/bti.hpp"
 #include "jiwear/spice.hpp"
 #include "jiwear/stress.hpp"
+#include "jiwear/thresholds.hpp"
 
 namespace jiwear {
 
@@ -32,10 +33,7 @@ ArcValues values_of(const PointResult& point) {
 
 std::map<std::string, double> mean_shifts_v(const Kit& kit, const CellConfig& cell, const Subcircuit& subcircuit,
                                             double duty, double time_s) {
-  std::map<std::string, double> shifts;
-  for (const auto& row : transistor_shifts(subcircuit, kit.supplies, cell.inputs, duty, time_s))
-    shifts[row.device->name] = row.moments.mean_mv * 1e-3;
-  return shifts;
+  return mean_shifts(transistor_thresholds(kit, cell, subcircuit, duty, time_s));
 }
 
 ReferenceShifts read_reference_shifts(const std::vector<std::pair<double, std::string>>& tables,
@@ -143,12 +141,40 @@ std::vector<Comparison> point_rows(const CellResult& model, const ArcResult& arc
     row.cell = model.cell;
     row.related = arc.related;
     row.output = arc.output;
+    row.when = arc.when;
     row.slew_s = slew_s;
     row.load_f = load_f;
     row.label = label;
     rows.push_back(row);
   }
   return rows;
+}
+
+const ArcResult& find_arc(const CellResult& model, const NamedArc& named) {
+  std::string whens;
+  for (const auto& arc : model.arcs) {
+    if (arc.related != named.related || arc.output != named.output) continue;
+    if (arc.when == named.when) return arc;
+    whens += (whens.empty() ? "" : ", ") + (arc.when.empty() ? std::string("no state") : arc.when);
+  }
+  std::string name = model.cell + " " + arc_label(named.related, named.output, named.when);
+  if (whens.empty()) throw std::runtime_error(model.cell + " has no arc " + named.related + " to " + named.output);
+  throw std::runtime_error(name + " is not an arc of the model, whose states of that pin pair are " + whens);
+}
+
+NamedArc parse_named_arc(const std::string& text) {
+  std::vector<std::string> parts;
+  for (std::size_t start = 0;;) {
+    std::size_t colon = text.find(':', start);
+    parts.push_back(text.substr(start, colon == std::string::npos ? std::string::npos : colon - start));
+    if (colon == std::string::npos) break;
+    start = colon + 1;
+  }
+  bool empty_part = false;
+  for (const auto& part : parts) empty_part = empty_part || part.empty();
+  if (parts.size() < 2 || parts.size() > 3 || empty_part)
+    throw std::invalid_argument("an arc is RELATED:OUTPUT or RELATED:OUTPUT:WHEN, got '" + text + "'");
+  return {parts[0], parts[1], parts.size() == 3 ? parts[2] : ""};
 }
 
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
@@ -188,7 +214,7 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
     for (const auto& run : runs) largest = std::max(largest, run.load_f);
     std::vector<PointResult> spice =
         simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc.related, arc.output, runs,
-                            settle_time(model, largest), options, "unseen_" + arc.related + "_" + arc.output);
+                            settle_time(model, largest), options, "unseen_" + arc_folder(arc), sides_of(arc));
 
     for (int k = 0; k < points_per_arc; ++k) {
       double lowest = 1.0, highest = 0.0;
@@ -281,10 +307,7 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
 
   std::vector<Comparison> rows;
   for (const auto& named : arcs) {
-    const ArcResult* arc = nullptr;
-    for (const auto& candidate : model.arcs)
-      if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
-    if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
+    const ArcResult* arc = &find_arc(model, named);
 
     // one deck an arc: at each point the fresh run, then one a DF; the largest load's settle time serves both points
     std::vector<ArcPoint> runs;
@@ -294,8 +317,8 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
     }
     std::vector<PointResult> spice =
         simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc->related, arc->output, runs,
-                            settle_time(model, model.loads_f.back()), options,
-                            "duty_time_" + arc->related + "_" + arc->output);
+                            settle_time(model, model.loads_f.back()), options, "duty_time_" + arc_folder(*arc),
+                            sides_of(*arc));
     std::vector<DutyTimeRuns> results;
     std::size_t index = 0;
     for (const auto& point : points) {
@@ -365,8 +388,8 @@ std::uint64_t splitmix64(std::uint64_t value) {
 }
 
 std::uint64_t arc_seed(std::uint64_t base, const std::string& cell, const std::string& related,
-                       const std::string& output) {
-  return splitmix64(base ^ fnv1a64(cell + ":" + related + ":" + output));
+                       const std::string& output, const std::string& when) {
+  return splitmix64(base ^ fnv1a64(cell + ":" + related + ":" + output + (when.empty() ? "" : ":" + when)));
 }
 
 void check_distinct_seeds(const std::vector<SeededArc>& arcs) {
@@ -375,7 +398,7 @@ void check_distinct_seeds(const std::vector<SeededArc>& arcs) {
       if (arcs[i].seed == arcs[j].seed) {
         auto name = [&](std::size_t k) {
           return "arc " + std::to_string(k + 1) + " (" + arcs[k].cell + ":" + arcs[k].arc.related + ":" +
-                 arcs[k].arc.output + ")";
+                 arcs[k].arc.output + (arcs[k].arc.when.empty() ? "" : ":" + arcs[k].arc.when) + ")";
         };
         throw std::runtime_error(name(i) + " and " + name(j) + " have the same Monte Carlo seed " +
                                  std::to_string(arcs[i].seed) + ", so they would draw the same samples");
@@ -391,12 +414,9 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
   CharacteriseOptions options = options_in;
   options.time_step = model.time_step;
   if (samples < 10) throw std::invalid_argument("the Monte Carlo check needs at least 10 samples");
-  const ArcResult* arc = nullptr;
-  for (const auto& candidate : model.arcs)
-    if (candidate.related == named.related && candidate.output == named.output) arc = &candidate;
-  if (!arc) throw std::runtime_error(cell.name + " has no arc " + named.related + " to " + named.output);
+  const ArcResult* arc = &find_arc(model, named);
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
-  std::vector<TransistorShift> devices = transistor_shifts(logic, kit.supplies, cell.inputs, duty, time_s);
+  std::vector<TransistorThreshold> devices = transistor_thresholds(kit, cell, logic, duty, time_s);
   bti::TrapParameters parameters = bti::default_parameters();
 
   // samples: AT-B draw a device and sample, plus a normal process deviation
@@ -412,7 +432,7 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
     for (const auto& row : devices) {
       const Transistor& device = *row.device;
       std::uint64_t device_seed = engine();
-      double bti = bti::sample_shifts(device.length_nm, total_width_nm(device), row.stress.duty, time_s, 1,
+      double bti = bti::sample_shifts(device.length_nm, total_width_nm(device), row.duty, time_s, 1,
                                       device_seed, parameters)[0] * 1e-3;
       shifts[device.name] = bti + process_sigma_v * normal();
     }
@@ -420,18 +440,12 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
   }
   std::vector<PointResult> spice =
       simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc->related, arc->output, runs,
-                          settle_time(model, load), options, "monte_carlo_" + arc->related + "_" + arc->output);
+                          settle_time(model, load), options, "monte_carlo_" + arc_folder(*arc), sides_of(*arc));
 
   // the calculator at the mean shifts, with process and BTI sigma
-  std::map<std::string, double> means, sigmas;
-  for (const auto& row : devices) {
-    means[row.device->name] = row.moments.mean_mv * 1e-3;
-    double bti_sigma = row.moments.sigma_mv * 1e-3;
-    sigmas[row.device->name] = std::sqrt(bti_sigma * bti_sigma + process_sigma_v * process_sigma_v);
-  }
-  std::vector<double> shifts = group_shifts(model, means);
+  std::vector<double> shifts = group_shifts(model, mean_shifts(devices));
   ArcValues mean = evaluate_arc(model, *arc, slew, load, shifts);
-  ArcValues sigma = sigma_arc(model, *arc, slew, load, shifts, sigmas);
+  ArcValues sigma = sigma_arc(model, *arc, slew, load, shifts, threshold_sigmas(devices, true));
 
   std::vector<SigmaComparison> rows;
   for (int q = 0; q < quantity_count; ++q) {
@@ -443,6 +457,7 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
     row.cell = cell.name;
     row.related = arc->related;
     row.output = arc->output;
+    row.when = arc->when;
     row.slew_s = slew;
     row.load_f = load;
     rows.push_back(row);
@@ -451,14 +466,14 @@ std::vector<SigmaComparison> monte_carlo_check(const Kit& kit, const CornerConfi
 }
 
 std::string comparison_csv_header() {
-  return "cell,related,output,quantity,slew_ps,load_ff,label,fresh_model_ps,fresh_ngspice_ps,aged_model_ps,"
+  return "cell,related,output,when,quantity,slew_ps,load_ff,label,fresh_model_ps,fresh_ngspice_ps,aged_model_ps,"
          "aged_ngspice_ps,value_error_ps,value_bound_ps,shift_model_ps,shift_ngspice_ps,shift_error_ps,shift_bound_ps,"
          "shift_judged,pass";
 }
 
 std::string comparison_csv_row(const Comparison& r) {
   std::ostringstream out;
-  out << std::setprecision(6) << r.cell << "," << r.related << "," << r.output << "," << r.quantity << ","
+  out << std::setprecision(6) << r.cell << "," << r.related << "," << r.output << "," << r.when << "," << r.quantity << ","
       << r.slew_s * 1e12 << "," << r.load_f * 1e15 << ",\"" << r.label << "\"," << r.fresh_model_s * 1e12 << ","
       << r.fresh_spice_s * 1e12 << "," << r.aged_model_s * 1e12 << "," << r.aged_spice_s * 1e12 << ","
       << r.value_error_s * 1e12 << "," << r.value_bound_s * 1e12 << ","

@@ -79,6 +79,8 @@ const std::vector<std::string>& characterisation_code() {
       "include/jiwear/stress.hpp",
       "src/arc/characterise.cpp",
       "src/arc/committed.cpp",
+      "src/arc/kit/kit.cpp",
+      "src/arc/kit/liberty_header.cpp",
       "src/arc/model.cpp",
       "src/arc/phases.cpp",
       "src/device/alpha_power.cpp",
@@ -86,11 +88,9 @@ const std::vector<std::string>& characterisation_code() {
       "src/netlist/reader.cpp",
       "src/netlist/shifted.cpp",
       "src/netlist/stress.cpp",
-      "src/spice/kit.cpp",
       "src/spice/measure.cpp",
       "src/spice/models.cpp",
       "src/spice/runner.cpp",
-      "src/views/liberty_header.cpp",
   };
   return files;
 }

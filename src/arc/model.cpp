@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -210,9 +211,21 @@ void check_model(const CellResult& cell) {
   std::size_t sub_rows = cell.sensitivity_slews.size(), sub_columns = cell.sensitivity_loads.size();
   pick(cell.slews_s, cell.sensitivity_slews);
   pick(cell.loads_f, cell.sensitivity_loads);
+  std::set<std::string> labels, unate_pins;
   for (const auto& arc : cell.arcs) {
-    std::string where = cell.cell + " " + arc.related + " to " + arc.output;
+    std::string where = cell.cell + " " + arc_label(arc);
     if (arc.states.empty()) throw std::runtime_error(where + ": arc without a state");
+
+    // one timing group a pin pair, or one a state of a non-unate arc with that state's when
+    if (!labels.insert(arc_label(arc)).second) throw std::runtime_error(where + ": arc given twice");
+    if (arc.when.empty()) unate_pins.insert(arc.related + "->" + arc.output);
+    for (const auto& state : arc.states) {
+      if (state.positive != (arc.sense == "positive_unate"))
+        throw std::runtime_error(where + ": a state's sense differs from the arc's " + arc.sense);
+      if (!arc.when.empty() && (arc.states.size() != 1 || when_of(state.side) != arc.when ||
+                                sdf_cond_of(state.side) != arc.sdf_cond))
+        throw std::runtime_error(where + ": the when or sdf_cond is not that of the arc's one state");
+    }
     for (const auto& state : arc.states) {
       if (state.groups.size() != cell.groups.size()) throw std::runtime_error(where + ": responses do not match the groups");
       for (int q = 0; q < quantity_count; ++q) {
@@ -232,6 +245,9 @@ void check_model(const CellResult& cell) {
       }
     }
   }
+  for (const auto& arc : cell.arcs)
+    if (!arc.when.empty() && unate_pins.count(arc.related + "->" + arc.output))
+      throw std::runtime_error(cell.cell + " " + arc_label(arc) + ": a conditional arc beside an unconditional one");
 }
 
 namespace {

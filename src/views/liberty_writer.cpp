@@ -144,6 +144,10 @@ std::string write_liberty(const LibraryContent& content) {
         out << "      timing () {\n";
         out << "        related_pin : \"" << arc.related << "\";\n";
         out << "        timing_sense : " << arc.sense << ";\n";
+        if (!arc.when.empty()) {
+          out << "        when : \"" << arc.when << "\";\n";
+          out << "        sdf_cond : \"" << arc.sdf_cond << "\";\n";
+        }
         out << "        timing_type : combinational;\n";
         write_table(out, "cell_rise", templ, cell, arc.rise.delay_s, time_unit, cap_unit);
         write_table(out, "rise_transition", templ, cell, arc.rise.transition_s, time_unit, cap_unit);

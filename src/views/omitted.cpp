@@ -48,14 +48,15 @@ std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<Omit
   std::vector<std::string> left_out;
   for (const auto& row : rows) {
     if (row.corner != corner || row.cell != cell.cell) continue;
-    auto found = std::find_if(cell.arcs.begin(), cell.arcs.end(), [&](const ArcResult& arc) {
-      return arc.related == row.related && arc.output == row.output;
-    });
-    if (found == cell.arcs.end())
+    auto named = [&](const ArcResult& arc) { return arc.related == row.related && arc.output == row.output; };
+    auto kept = std::stable_partition(cell.arcs.begin(), cell.arcs.end(), [&](const ArcResult& arc) { return !named(arc); });
+    if (kept == cell.arcs.end())
       throw std::runtime_error("the pending row of " + corner + " leaves out " + row.related + " to " + row.output +
                                ", which " + cell.cell + " does not have");
-    cell.arcs.erase(found);
-    left_out.push_back(row.related + "->" + row.output);
+
+    // every timing group of the pin pair, both states of a non-unate arc
+    for (auto arc = kept; arc != cell.arcs.end(); ++arc) left_out.push_back(arc_label(*arc));
+    cell.arcs.erase(kept, cell.arcs.end());
   }
   return left_out;
 }

@@ -118,6 +118,8 @@ inline void expect_same_result(const CellResult& a, const CellResult& b) {
     EXPECT_EQ(a.arcs[i].related, b.arcs[i].related);
     EXPECT_EQ(a.arcs[i].output, b.arcs[i].output);
     EXPECT_EQ(a.arcs[i].sense, b.arcs[i].sense);
+    EXPECT_EQ(a.arcs[i].when, b.arcs[i].when);
+    EXPECT_EQ(a.arcs[i].sdf_cond, b.arcs[i].sdf_cond);
     EXPECT_EQ(a.arcs[i].rise.delay_s, b.arcs[i].rise.delay_s);
     EXPECT_EQ(a.arcs[i].rise.transition_s, b.arcs[i].rise.transition_s);
     EXPECT_EQ(a.arcs[i].fall.delay_s, b.arcs[i].fall.delay_s);

@@ -965,3 +965,130 @@ TEST(FingerSigmas, RefusesAMissingAnUnknownAndANegativeSigma) {
 }
 
 }  // namespace
+
+// Non-unate arcs
+
+// Splits the model cell's arc into two states of opposite sense, as a mux select with its two data levels
+CellResult select_cell(bool low_first) {
+  StateTables low = low_state(), high = high_state();
+  low.side = {{"A0", false}, {"A1", true}};
+  low.positive = false;
+  high.side = {{"A0", true}, {"A1", false}};
+  high.positive = true;
+  CellResult cell = model_cell({});
+  cell.arcs.clear();
+  for (const StateTables& state : low_first ? std::vector<StateTables>{low, high} : std::vector<StateTables>{high, low}) {
+    ArcResult arc;
+    arc.related = "S";
+    arc.output = "Y";
+    arc.sense = state.positive ? "positive_unate" : "negative_unate";
+    arc.when = jiwear::when_of(state.side);
+    arc.sdf_cond = jiwear::sdf_cond_of(state.side);
+    arc.states = {state};
+    cell.arcs.push_back(arc);
+  }
+  return cell;
+}
+
+TEST(NonUnate, KindAndTimingGroupsFromTheStateSenses) {
+  EXPECT_EQ(jiwear::arc_kind({true, true, true}), jiwear::ArcKind::unate);
+  EXPECT_EQ(jiwear::arc_kind({false}), jiwear::ArcKind::unate);
+  EXPECT_EQ(jiwear::arc_kind({false, true}), jiwear::ArcKind::non_unate);
+  EXPECT_EQ(jiwear::arc_kind({true, false}), jiwear::ArcKind::non_unate);
+
+  // a unate arc's states in one group, a non-unate arc's one a group
+  using Groups = std::vector<std::vector<std::size_t>>;
+  EXPECT_EQ(jiwear::timing_groups({false, false, false}), (Groups{{0, 1, 2}}));
+  EXPECT_EQ(jiwear::timing_groups({true, false}), (Groups{{0}, {1}}));
+  EXPECT_EQ(jiwear::timing_groups({false, true, false}), (Groups{{0}, {1}, {2}}));
+  std::cout << "  no state: " << any_failure_of([] { jiwear::timing_groups({}); }) << std::endl;
+}
+
+TEST(NonUnate, WhenAndSdfCondOfAState) {
+  std::map<std::string, bool> side{{"A1", true}, {"A0", false}};
+  EXPECT_EQ(jiwear::when_of(side), "!A0&A1");
+  EXPECT_EQ(jiwear::sdf_cond_of(side), "A0 == 1'b0 && A1 == 1'b1");
+  EXPECT_EQ(jiwear::when_of({{"B", true}}), "B");
+  EXPECT_EQ(jiwear::sdf_cond_of({{"B", false}}), "B == 1'b0");
+  std::cout << "  no side input: " << any_failure_of([] { jiwear::when_of({}); }) << std::endl;
+  std::cout << "  no side input: " << any_failure_of([] { jiwear::sdf_cond_of({}); }) << std::endl;
+
+  ArcResult arc;
+  arc.related = "S";
+  arc.output = "Y";
+  EXPECT_EQ(jiwear::arc_label(arc), "S->Y");
+  arc.when = "!A0&A1";
+  EXPECT_EQ(jiwear::arc_label(arc), "S->Y when !A0&A1");
+}
+
+TEST(NonUnate, EachWhenGetsItsOwnStateTableInBothOrders) {
+  for (bool low_first : {true, false}) {
+    SCOPED_TRACE(low_first ? "low first" : "high first");
+    CellResult cell = select_cell(low_first);
+    jiwear::check_model(cell);
+    jiwear::set_liberty_tables(cell, {0.0, 0.0, 0.0});
+
+    // the high state is slower on three quantities, but each when keeps its own state's table
+    StateTables low = low_state(), high = high_state();
+    for (const ArcResult& arc : cell.arcs) {
+      const StateTables& own = arc.when == "!A0&A1" ? low : high;
+      EXPECT_EQ(arc.sense, arc.when == "!A0&A1" ? "negative_unate" : "positive_unate");
+      std::array<const Table*, quantity_count> written{&arc.rise.delay_s, &arc.rise.transition_s, &arc.fall.delay_s,
+                                                       &arc.fall.transition_s};
+      for (int q = 0; q < quantity_count; ++q)
+        for (std::size_t i = 0; i < kSlews.size(); ++i)
+          for (std::size_t j = 0; j < kLoads.size(); ++j)
+            EXPECT_DOUBLE_EQ((*written[q])[i][j], own.fresh[q][i][j]) << arc.when << " " << kQuantityNames[q];
+      std::cout << "  " << jiwear::arc_label(arc) << " cell_rise corner " << arc.rise.delay_s[0][0] / ps << " ps"
+                << std::endl;
+    }
+    EXPECT_NE(cell.arcs[0].rise.delay_s[0][0], cell.arcs[1].rise.delay_s[0][0]);
+  }
+}
+
+TEST(NonUnate, ModelJsonKeepsWhenAndSdfCond) {
+  CellResult cell = select_cell(true);
+  CellResult back = jiwear::cell_result_from_json(nlohmann::json::parse(jiwear::to_json(cell).dump()));
+  expect_same_result(cell, back);
+  EXPECT_EQ(back.arcs[1].when, "A0&!A1");
+  EXPECT_EQ(back.arcs[1].sdf_cond, "A0 == 1'b1 && A1 == 1'b0");
+
+  // a when without its sdf_cond does not read
+  nlohmann::json garbled = jiwear::to_json(cell);
+  garbled["arcs"][0].erase("sdf_cond");
+  std::cout << "  when without sdf_cond: "
+            << any_failure_of([&] { jiwear::cell_result_from_json(garbled); }) << std::endl;
+  EXPECT_THROW(jiwear::cell_result_from_json(garbled), std::runtime_error);
+}
+
+TEST(NonUnate, ModelCheckRefusesAMismatchedWhen) {
+  auto refused = [](const std::string& label, CellResult cell) {
+    SCOPED_TRACE(label);
+    std::cout << "  " << label << ": " << any_failure_of([&] { jiwear::check_model(cell); }) << std::endl;
+  };
+
+  CellResult cell = select_cell(true);
+  cell.arcs[0].when = "A0&!A1";
+  refused("when of the other state", cell);
+
+  cell = select_cell(true);
+  cell.arcs[0].sdf_cond = cell.arcs[1].sdf_cond;
+  refused("sdf_cond of the other state", cell);
+
+  cell = select_cell(true);
+  cell.arcs[0].sense = "positive_unate";
+  refused("sense unlike the state's", cell);
+
+  cell = select_cell(true);
+  cell.arcs[1] = cell.arcs[0];
+  refused("one when twice", cell);
+
+  cell = select_cell(true);
+  cell.arcs[0].states.push_back(cell.arcs[1].states[0]);
+  refused("two states under one when", cell);
+
+  cell = select_cell(true);
+  cell.arcs[1].when.clear();
+  cell.arcs[1].sdf_cond.clear();
+  refused("a conditional arc beside an unconditional one", cell);
+}

@@ -160,6 +160,79 @@ TEST_F(CalculatorTest, SlowestOfTwoSideStatesInBothOrders) {
   }
 }
 
+// Two timing groups of A to Y with their own whens, as a non-unate arc has them: each query names its state and gets
+// that state's table, not the slower one
+jiwear::CellResult two_state_model(bool slow_first, std::size_t groups) {
+  jiwear::StateTables slow = state_of(100.0, 50.0, groups), fast = state_of(80.0, 70.0, groups);
+  fast.side = {{"B", true}, {"C", false}};
+  fast.positive = true;
+  jiwear::CellResult cell = model_of({slow});
+  jiwear::ArcResult first = cell.arcs[0], second = cell.arcs[0];
+  first.when = jiwear::when_of(slow.side);
+  first.sdf_cond = jiwear::sdf_cond_of(slow.side);
+  second.sense = "positive_unate";
+  second.states = {fast};
+  second.when = jiwear::when_of(fast.side);
+  second.sdf_cond = jiwear::sdf_cond_of(fast.side);
+  cell.arcs = slow_first ? std::vector<jiwear::ArcResult>{first, second} : std::vector<jiwear::ArcResult>{second, first};
+  jiwear::set_liberty_tables(cell, std::vector<double>(cell.groups.size(), 0.0));
+  jiwear::check_model(cell);
+  return cell;
+}
+
+TEST_F(CalculatorTest, EachStateOfANonUnateArcInBothOrders) {
+  std::size_t groups = nand3_groups();
+  for (bool slow_first : {true, false}) {
+    SCOPED_TRACE(slow_first ? "slow first" : "fast first");
+    write_model(two_state_model(slow_first, groups));
+    jiwear::Kit kit = test_kit();
+    jiwear::Calculator calculator(kit, kit.corner("tt"), folder.string());
+    auto ask_state = [&](const std::string& when, bool rising) {
+      return calculator.answer({kCell, "A", "Y", rising, 300 * ps, 30 * fF, 0.5, 1e8, true, when}).fresh_delay_s;
+    };
+
+    // off the grid in the last interval of both axes: base + 3 x 1.5 + 11 x 1.5
+    EXPECT_NEAR(ask_state("B&C", true), 121.0 * ps, 1e-6 * ps);
+    EXPECT_NEAR(ask_state("B&!C", true), 101.0 * ps, 1e-6 * ps);
+    EXPECT_NEAR(ask_state("B&C", false), 71.0 * ps, 1e-6 * ps);
+    EXPECT_NEAR(ask_state("B&!C", false), 91.0 * ps, 1e-6 * ps);
+    std::cout << "  B&C rise " << ask_state("B&C", true) / ps << " ps, B&!C rise " << ask_state("B&!C", true) / ps
+              << " ps" << std::endl;
+
+    // a missing state and one that the model does not have
+    std::string missing = jiwear::testing::any_failure_of([&] { ask_state("", true); });
+    std::cout << "  no state: " << missing << std::endl;
+    expect_contains(missing, "is non-unate: name its state, one of ");
+    std::string unknown = jiwear::testing::any_failure_of([&] { ask_state("!B&C", true); });
+    std::cout << "  other state: " << unknown << std::endl;
+    expect_contains(unknown, "has no state !B&C");
+    EXPECT_THROW(ask_state("!B&C", true), std::invalid_argument);
+  }
+
+  // jiwear delay takes the state with --when
+  std::ostringstream command;
+  command << "cd '" << kRoot << "' && '" << JIWEAR_BINARY << "' delay --kit " << kKit << " --corner tt --cell " << kCell
+          << " --related A --output Y --when 'B&!C' --edge rise --slew-ps 300 --load-ff 30 --duty 0.5 --time 1e8 "
+          << "--char '" << folder.string() << "'";
+  auto [status, text] = jiwear::testing::run_command(command.str());
+  ASSERT_EQ(status, 0) << text;
+  expect_contains(text, "A->Y when B&!C output rise");
+  EXPECT_NEAR(printed(text, "fresh_delay_ps"), 101.0, 1e-3);
+  auto [refused, message] = delay_command("rise", 300.0, 30.0);
+  std::cout << "  jiwear delay without --when: exit " << refused << ", " << message;
+  EXPECT_EQ(refused, 2);
+}
+
+TEST_F(CalculatorTest, UnateArcTakesNoState) {
+  write_model(model_of({state_of(100.0, 50.0, nand3_groups())}));
+  jiwear::Kit kit = test_kit();
+  jiwear::Calculator calculator(kit, kit.corner("tt"), folder.string());
+  std::string message = jiwear::testing::any_failure_of(
+      [&] { calculator.answer({kCell, "A", "Y", true, 300 * ps, 30 * fF, 0.5, 1e8, true, "B&C"}); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "is unate and takes no state");
+}
+
 // A unit of the sixth significant digit of a value
 double sixth_digit(double value) { return std::pow(10.0, std::floor(std::log10(value)) - 5); }
 

@@ -138,4 +138,43 @@ TEST_F(RefinementCap, MissAboveTheBoundAtTheCapFails) {
   EXPECT_FALSE(fs::exists(folder / "work" / "tt" / cell_name / "screen")) << "the sensitivity runs started";
 }
 
+// Cell kinds: a three-state output is refused by name before any run, and a select state that does not switch the
+// output is refused for a non-unate arc
+TEST_F(RefinementCap, ThreeStateOutputIsRefusedByName) {
+  const std::string root = JIWEAR_SOURCE_DIR;
+  const std::string cell_name = "sky130_fd_sc_hd__ebufn_2";
+  jiwear::Kit kit = jiwear::read_kit(root + "/kits/sky130hd.toml", root);
+  jiwear::CellConfig config{cell_name, {"A", "TE_B"}, {"Z"}};
+  std::string netlist = root + "/tests/fixtures/" + cell_name + ".spice";
+  jiwear::CharacteriseOptions options;
+  options.work_folder = (folder / "work").string();
+  std::string message = failure_of([&] {
+    jiwear::setup_cell(kit, kit.corner("tt"), config, netlist, netlist, options);
+  });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, cell_name + ": output Z");
+  expect_contains(message, "three-state output, a kind of arc that is not built yet");
+  EXPECT_FALSE(fs::exists(folder / "work")) << "a run started";
+}
+
+TEST_F(RefinementCap, SelectStateThatDoesNotSwitchTheOutputIsRefused) {
+  const std::string root = JIWEAR_SOURCE_DIR;
+  const std::string cell_name = "sky130_fd_sc_hd__mux2i_1";
+  jiwear::Kit kit = jiwear::read_kit(root + "/kits/sky130hd.toml", root);
+  jiwear::CellConfig config{cell_name, {"A0", "A1", "S"}, {"Y"}};
+  std::string netlist = root + "/tests/fixtures/" + cell_name + ".spice";
+  jiwear::CharacteriseOptions options;
+  options.work_folder = (folder / "work").string();
+  std::vector<jiwear::ArcPoint> points{{100 * ps, 5 * fF, {}}};
+  for (bool level : {false, true}) {
+    std::string message = failure_of([&] {
+      jiwear::simulate_arc_points(kit, kit.corner("tt"), config, netlist, netlist, "S", "Y", points, 1e-9, options,
+                                  "select", {{{"A0", level}, {"A1", level}}});
+    });
+    std::cout << "  " << message << std::endl;
+    expect_contains(message, std::string("S does not switch Y when ") + (level ? "A0&A1" : "!A0&!A1"));
+  }
+  EXPECT_FALSE(fs::exists(folder / "work")) << "a run started";
+}
+
 }  // namespace

@@ -550,6 +550,51 @@ TEST(ArcSeed, FollowsTheArcAndTheBaseAlone) {
   EXPECT_NE(jiwear::arc_seed(20261220, kNand3, "A", "Y"), seed);
   // the separator keeps the parts apart
   EXPECT_NE(jiwear::arc_seed(1, "c", "AB", "Y"), jiwear::arc_seed(1, "cA", "B", "Y"));
+
+  // a state of a non-unate arc hashes "cell:related:output:when", and a unate arc keeps its seed
+  EXPECT_EQ(jiwear::arc_seed(20261219, kNand3, "A", "Y", ""), seed);
+  EXPECT_EQ(jiwear::arc_seed(7, "m", "S", "Y", "!A0&A1"), jiwear::splitmix64(7 ^ jiwear::fnv1a64("m:S:Y:!A0&A1")));
+  EXPECT_NE(jiwear::arc_seed(7, "m", "S", "Y", "!A0&A1"), jiwear::arc_seed(7, "m", "S", "Y", "A0&!A1"));
+}
+
+TEST(NamedArcs, ParsedWithAndWithoutAState) {
+  jiwear::NamedArc unate = jiwear::parse_named_arc("A:Y");
+  EXPECT_EQ(unate.related, "A");
+  EXPECT_EQ(unate.output, "Y");
+  EXPECT_EQ(unate.when, "");
+  jiwear::NamedArc state = jiwear::parse_named_arc("S:Y:!A0&A1");
+  EXPECT_EQ(state.related, "S");
+  EXPECT_EQ(state.when, "!A0&A1");
+  for (const char* garbled : {"A", "A:", ":Y", "A:Y:", "S:Y:!A0:A1", ""}) {
+    SCOPED_TRACE(garbled);
+    EXPECT_THROW(jiwear::parse_named_arc(garbled), std::invalid_argument);
+  }
+}
+
+TEST(NamedArcs, FoundByPinsAndState) {
+  jiwear::CellResult model;
+  model.cell = "mux";
+  for (const char* when : {"!A0&A1", "A0&!A1"}) {
+    jiwear::ArcResult arc;
+    arc.related = "S";
+    arc.output = "Y";
+    arc.when = when;
+    model.arcs.push_back(arc);
+  }
+  jiwear::ArcResult unate;
+  unate.related = "A0";
+  unate.output = "Y";
+  model.arcs.push_back(unate);
+
+  EXPECT_EQ(&jiwear::find_arc(model, {"S", "Y", "A0&!A1"}), &model.arcs[1]);
+  EXPECT_EQ(&jiwear::find_arc(model, {"S", "Y", "!A0&A1"}), &model.arcs[0]);
+  EXPECT_EQ(&jiwear::find_arc(model, {"A0", "Y", ""}), &model.arcs[2]);
+  std::string no_state = failure_of([&] { jiwear::find_arc(model, {"S", "Y", ""}); });
+  std::cout << "  " << no_state << std::endl;
+  EXPECT_NE(no_state.find("whose states of that pin pair are !A0&A1, A0&!A1"), std::string::npos);
+  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"S", "Y", "A0&A1"}); }) << std::endl;
+  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"A0", "Y", "S"}); }) << std::endl;
+  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"A1", "Y", ""}); }) << std::endl;
 }
 
 TEST(ArcSeed, TwoArcsWithOneSeedAreRefusedNamingBoth) {

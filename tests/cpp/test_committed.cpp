@@ -113,12 +113,14 @@ TEST(CommittedCode, CoversTheModelFolders) {
       std::string file = std::string(folder) + "/" + entry.path().filename().string();
       EXPECT_TRUE(listed.count(file)) << file << " is not listed";
     }
-  for (const char* file : {"src/arc/characterise.cpp", "src/arc/model.cpp",
-                           "src/arc/committed.cpp", "src/views/liberty_header.cpp", "decks/arc.sp", "decks/device.sp"})
+  for (const char* file : {"src/arc/characterise.cpp", "src/arc/model.cpp", "src/arc/committed.cpp",
+                           "src/arc/kit/kit.cpp", "src/arc/kit/liberty_header.cpp", "decks/arc.sp", "decks/device.sp"})
     EXPECT_TRUE(listed.count(file)) << file << " is not listed";
   EXPECT_TRUE(listed.count("src/arc/phases.cpp")) << "the phases and the zero-shift netlist writer are not listed";
   EXPECT_FALSE(listed.count("app/main.cpp"));
   EXPECT_FALSE(listed.count("src/arc/checks.cpp"));
+  EXPECT_FALSE(listed.count("src/arc/kit/lef.cpp"));
+  EXPECT_FALSE(listed.count("src/arc/thresholds.cpp")) << "the shifts of a stress serve the libraries, not the models";
 }
 
 // Model files

@@ -1,13 +1,16 @@
 // Cell logic and device stress tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
+#include "jiwear/characterise.hpp"
 #include "jiwear/stress.hpp"
 
 namespace {
@@ -362,6 +365,169 @@ TEST(TransistorShifts, ZeroStressTimeGivesNoShift) {
     EXPECT_EQ(row.moments.sigma_mv, 0.0) << row.device->name;
   }
   EXPECT_THROW(jiwear::transistor_shifts(cell, kSky130, {"A", "B"}, 0.5, -1.0), std::invalid_argument);
+}
+
+}  // namespace
+
+namespace {
+
+const std::string kRoot = JIWEAR_SOURCE_DIR;
+const std::vector<jiwear::Flavour> kSky130Flavours{{"sky130_fd_pr__nfet_01v8", DeviceType::nmos},
+                                                   {"sky130_fd_pr__pfet_01v8_hvt", DeviceType::pmos}};
+const std::vector<std::string> kMuxInputs = {"A0", "A1", "S"};
+
+Subcircuit kit_cell(const std::string& path, const std::string& name) {
+  return jiwear::read_subcircuit(kRoot + "/" + path, name, kSky130Flavours, jiwear::LengthUnit::micrometre);
+}
+
+Subcircuit buf8() { return kit_cell("tests/fixtures/sky130_fd_sc_hd__buf_8.spice", "sky130_fd_sc_hd__buf_8"); }
+
+Subcircuit mux2i1() {
+  return kit_cell("tests/fixtures/sky130_fd_sc_hd__mux2i_1.spice", "sky130_fd_sc_hd__mux2i_1");
+}
+
+std::size_t group_holding(const std::vector<jiwear::GroupInfo>& groups, const std::string& device) {
+  for (std::size_t index = 0; index < groups.size(); ++index) {
+    const auto& names = groups[index].devices;
+    if (std::find(names.begin(), names.end(), device) != names.end()) return index;
+  }
+  throw std::runtime_error("no group holds " + device);
+}
+
+TEST(Stress, Buf8StagesAtDutyPointThree) {
+  // a_27_47# = !A, so P(a_27_47# high) = 1 - 0.3 = 0.7 and P(X high) = 1 - 0.7 = 0.3.
+  // Output stage (gate a_27_47#): nMOS 0.7, pMOS 1 - 0.7 = 0.3. Input stage (gate A): nMOS 0.3, pMOS 0.7.
+  const Subcircuit cell = buf8();
+  ASSERT_EQ(cell.transistors.size(), 22U);
+  const auto probability = jiwear::net_high_probability(cell, kSky130, {"A"}, 0.3);
+  std::cout << "  P(a_27_47#) = " << probability.at("a_27_47#") << ", P(X) = " << probability.at("X") << std::endl;
+  EXPECT_NEAR(probability.at("a_27_47#"), 0.7, 1e-15);
+  EXPECT_NEAR(probability.at("X"), 0.3, 1e-15);
+
+  // Count the stages by gate and type
+  const auto stresses = jiwear::device_stress(cell, kSky130, {"A"}, 0.3);
+  std::map<std::string, int> count;
+  for (const auto& stress : stresses) {
+    const bool nmos = stress.type == DeviceType::nmos;
+    ++count[stress.gate + (nmos ? " nmos" : " pmos")];
+    if (stress.gate == "a_27_47#") {
+      EXPECT_NEAR(stress.duty, nmos ? 0.7 : 0.3, 1e-15) << stress.name;
+    } else {
+      EXPECT_EQ(stress.gate, "A") << stress.name;
+      EXPECT_NEAR(stress.duty, nmos ? 0.3 : 0.7, 1e-15) << stress.name;
+    }
+  }
+  for (const auto& [key, devices] : count) std::cout << "  " << key << ": " << devices << std::endl;
+  EXPECT_EQ(count["a_27_47# nmos"], 8);
+  EXPECT_EQ(count["a_27_47# pmos"], 8);
+  EXPECT_EQ(count["A nmos"], 3);
+  EXPECT_EQ(count["A pmos"], 3);
+
+  // Check that the shift rows carry the same device duty
+  for (const auto& row : jiwear::transistor_shifts(cell, kSky130, {"A"}, 0.3, 1e8)) {
+    EXPECT_NEAR(row.stress.duty, find_device(stresses, row.device->name).duty, 1e-15) << row.device->name;
+  }
+}
+
+TEST(Stress, Mux2i1SelectInverterAtDutyPointThree) {
+  // a_283_205# = !S, so P(a_283_205# high) = 1 - 0.3 = 0.7.
+  // X4 pMOS on a_283_205#: 1 - 0.7 = 0.3. X5 nMOS on a_283_205#: 0.7.
+  // X0, X1 pMOS on S: 1 - 0.3 = 0.7. X3, X6 nMOS on S: 0.3.
+  // Y = !(S ? A1 : A0): P(Y high) = P(S=0) P(A0=0) + P(S=1) P(A1=0) = 0.7 * 0.7 + 0.3 * 0.7 = 0.49 + 0.21 = 0.7.
+  const Subcircuit cell = mux2i1();
+  for (int vector = 0; vector < 8; ++vector) {
+    const bool a0 = (vector & 1) != 0;
+    const bool a1 = (vector & 2) != 0;
+    const bool s = (vector & 4) != 0;
+    const auto levels = jiwear::evaluate_cell(cell, kSky130, {{"A0", a0}, {"A1", a1}, {"S", s}});
+    EXPECT_EQ(levels.at("a_283_205#"), s ? 0 : 1);
+    EXPECT_EQ(levels.at("Y"), (s ? a1 : a0) ? 0 : 1) << "A0=" << a0 << " A1=" << a1 << " S=" << s;
+  }
+
+  const auto probability = jiwear::net_high_probability(cell, kSky130, kMuxInputs, 0.3);
+  std::cout << "  P(a_283_205#) = " << probability.at("a_283_205#") << ", P(Y) = " << probability.at("Y")
+            << std::endl;
+  EXPECT_NEAR(probability.at("a_283_205#"), 0.7, 1e-15);
+  EXPECT_NEAR(probability.at("Y"), 0.7, 1e-15);
+
+  const auto stresses = jiwear::device_stress(cell, kSky130, kMuxInputs, 0.3);
+  std::cout << "  duty 0.3:";
+  for (const auto& stress : stresses) std::cout << " " << stress.name << "=" << stress.duty;
+  std::cout << std::endl;
+  const std::map<std::string, double> expected = {{"X0", 0.7}, {"X1", 0.7}, {"X3", 0.3},
+                                                  {"X4", 0.3}, {"X5", 0.7}, {"X6", 0.3}};
+  for (const auto& [name, duty] : expected) EXPECT_NEAR(find_device(stresses, name).duty, duty, 1e-15) << name;
+  EXPECT_EQ(find_device(stresses, "X4").gate, "a_283_205#");
+  EXPECT_EQ(find_device(stresses, "X5").gate, "a_283_205#");
+}
+
+TEST(Stress, Mux2i1SelectInverterAndSwitchShiftApart) {
+  // Every mux2i_1 device is a single finger, so each group mean is its own device's shift.
+  const Subcircuit netlist = mux2i1();
+  jiwear::CellResult cell;
+  cell.cell = netlist.name;
+  cell.vdd = 1.8;
+  cell.groups = jiwear::transistor_groups(netlist, kRoot + "/tests/cases/arc_model/sky130hd_tt_fits.json");
+  ASSERT_EQ(cell.groups.size(), netlist.transistors.size());
+
+  // Split the select inverter from the select switches on gate S
+  const std::size_t inverter_pmos = group_holding(cell.groups, "X0");
+  const std::size_t inverter_nmos = group_holding(cell.groups, "X6");
+  const std::size_t switch_pmos = group_holding(cell.groups, "X1");
+  const std::size_t switch_nmos = group_holding(cell.groups, "X3");
+  for (std::size_t index : {inverter_pmos, inverter_nmos, switch_pmos, switch_nmos}) {
+    std::cout << "  group " << cell.groups[index].name << ": gate " << cell.groups[index].gate << std::endl;
+    EXPECT_EQ(cell.groups[index].gate, "S");
+    EXPECT_EQ(cell.groups[index].devices.size(), 1U);
+  }
+  EXPECT_NE(inverter_pmos, switch_pmos);
+  EXPECT_NE(inverter_nmos, switch_nmos);
+  EXPECT_EQ(cell.groups[inverter_pmos].type, DeviceType::pmos);
+  EXPECT_EQ(cell.groups[switch_pmos].type, DeviceType::pmos);
+  EXPECT_EQ(cell.groups[inverter_nmos].type, DeviceType::nmos);
+  EXPECT_EQ(cell.groups[switch_nmos].type, DeviceType::nmos);
+
+  // Read the means in both orders
+  for (const auto& [inverter_v, switch_v] : {std::pair{0.03, 0.05}, std::pair{0.05, 0.03}}) {
+    std::map<std::string, double> shifts;
+    for (const auto& device : netlist.transistors) shifts[device.name] = 0.0;
+    shifts["X0"] = inverter_v;
+    shifts["X1"] = switch_v;
+    const std::vector<double> means = jiwear::group_shifts(cell, shifts);
+    ASSERT_EQ(means.size(), cell.groups.size());
+    std::cout << "  X0 " << inverter_v * 1e3 << " mV, X1 " << switch_v * 1e3 << " mV -> "
+              << means[inverter_pmos] * 1e3 << " mV, " << means[switch_pmos] * 1e3 << " mV" << std::endl;
+    EXPECT_NEAR(means[inverter_pmos], inverter_v, 1e-15);
+    EXPECT_NEAR(means[switch_pmos], switch_v, 1e-15);
+    EXPECT_EQ(means[inverter_nmos], 0.0);
+    EXPECT_EQ(means[switch_nmos], 0.0);
+  }
+}
+
+TEST(Stress, Mux2i1WithoutSelectPullUpFails) {
+  const Subcircuit cell = kit_cell("tests/cases/stress/mux2i_1_no_x0.spice", "sky130_fd_sc_hd__mux2i_1");
+  ASSERT_EQ(cell.transistors.size(), 9U);
+
+  // a_283_205# floats for S = 0 and is pulled low for S = 1
+  EXPECT_EQ(jiwear::evaluate_cell(cell, kSky130, {{"A0", false}, {"A1", false}, {"S", false}}).at("a_283_205#"), -1);
+  EXPECT_EQ(jiwear::evaluate_cell(cell, kSky130, {{"A0", false}, {"A1", false}, {"S", true}}).at("a_283_205#"), 0);
+
+  // Refuse the floating gate net of X4 and X5
+  try {
+    jiwear::net_high_probability(cell, kSky130, kMuxInputs, 0.3);
+    ADD_FAILURE() << "a floating gate net was accepted";
+  } catch (const std::runtime_error& error) {
+    const std::string message = error.what();
+    std::cout << "  " << message << std::endl;
+    EXPECT_NE(message.find("gate net a_283_205#"), std::string::npos) << message;
+    EXPECT_NE(message.find("S=0"), std::string::npos) << message;
+  }
+  EXPECT_THROW(jiwear::device_stress(cell, kSky130, kMuxInputs, 0.3), std::runtime_error);
+  EXPECT_THROW(jiwear::transistor_shifts(cell, kSky130, kMuxInputs, 0.3, 1e8), std::runtime_error);
+
+  // At duty 1 the vectors with S = 0 have no weight.
+  const auto probability = jiwear::net_high_probability(cell, kSky130, kMuxInputs, 1.0);
+  EXPECT_EQ(probability.at("a_283_205#"), 0.0);
 }
 
 }  // namespace

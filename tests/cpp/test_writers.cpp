@@ -298,6 +298,35 @@ TEST(WriteLiberty, FreshCorner) {
   EXPECT_EQ(text.find("e-"), std::string::npos) << "a value was written in seconds or farads";
 }
 
+// Two timing groups of one pin pair, each with its state's when and sdf_cond and its own sense
+TEST(WriteLiberty, NonUnateArcWritesAGroupAState) {
+  Library library = library_for("tt");
+  CellResult& cell = library.content.cells.front();
+  jiwear::ArcResult positive = cell.arcs[1];
+  positive.sense = "positive_unate";
+  positive.states.front().positive = true;
+  positive.states.front().side = {{"A", false}, {"C", true}};
+  positive.when = jiwear::when_of(positive.states.front().side);
+  positive.sdf_cond = jiwear::sdf_cond_of(positive.states.front().side);
+  cell.arcs[1].when = jiwear::when_of(cell.arcs[1].states.front().side);
+  cell.arcs[1].sdf_cond = jiwear::sdf_cond_of(cell.arcs[1].states.front().side);
+  cell.arcs.push_back(positive);
+  jiwear::check_model(cell);
+  std::string text = write(library, "tt");
+
+  // the unate arc A has no condition; B has one group a state
+  std::size_t first_b = text.find("related_pin : \"B\";");
+  ASSERT_NE(first_b, std::string::npos);
+  std::size_t second_b = text.find("related_pin : \"B\";", first_b + 1);
+  ASSERT_NE(second_b, std::string::npos);
+  std::string before_b = text.substr(0, first_b), first_group = text.substr(first_b, second_b - first_b),
+              second_group = text.substr(second_b);
+  EXPECT_EQ(before_b.find("when :"), std::string::npos) << "the unate arc got a when";
+  jiwear::testing::expect_contains(first_group, "timing_sense : negative_unate;\n        when : \"A&C\";\n        sdf_cond : \"A == 1'b1 && C == 1'b1\";");
+  jiwear::testing::expect_contains(second_group, "timing_sense : positive_unate;\n        when : \"!A&C\";\n        sdf_cond : \"A == 1'b0 && C == 1'b1\";");
+  std::cout << "  " << second_group.substr(0, 160) << std::endl;
+}
+
 TEST(WriteLiberty, AgedCornerNamesDutyAndStressTime) {
   Library library = library_for("tt_aged");
   std::string text = write(library, "tt_aged");

@@ -2,7 +2,7 @@
 
 jiwear characterises standard cells fresh and after bias temperature instability (BTI) ageing. It runs ngspice on the cells' extracted netlists, applies each transistor's threshold shift through a DC source in series with its gate, and writes Liberty that OpenSTA and Yosys read. The shifts follow the atomistic trap-based (AT-B) model of *Timing Analysis Considering Process Corner Model and BTI Variability* (Yabuuchi and Kobayashi, section 2.1), driven by a stress duty factor (DF) and a stress time.
 
-The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2` and `sky130_fd_sc_hd__o21ai_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
+The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2`, `sky130_fd_sc_hd__o21ai_1`, `sky130_fd_sc_hd__mux2i_1` (whose select is a non-unate arc), `sky130_fd_sc_hd__buf_8` and the mapping cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
 
 The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term and no gate-voltage term, so a device gets the same shift at sky130's 1.8 V as at SG13G2's 1.2 V. D comes from trap counts in high-k pFETs and s from a TCAD study, both used in the paper's 45 nm study, and of the three time-constant ratios, which the paper does not give, τcl is this project's choice and τeh and τch its fit. The model's own 1000-sample draws fail the paper's chi-square normality test in 12.5% to 39% of runs, against 5% for a normal population, so the p-values of Table 3 are not expected to repeat (Model limits in `reports/bti/README.md`).
 
@@ -28,11 +28,12 @@ Run every command from the repository root. The paths in a kit file, the default
 | chi-square p-value of 1000 pull-up shift samples of nand3_2 | scipy on the same classes | 10⁻⁹ | `make checks` (`scripts/chi_square_reference.py`) |
 | delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
 | aged minus fresh delay and slew at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
-| aged minus fresh delay and slew of nand3_2 A to Y at its largest slew and load and at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval), at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
-| delay and slew sigma of nand3_2 A to Y and o21ai_1 A1 to Y at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, each arc seeded by base 20261219 and its own name | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
+| aged minus fresh delay and slew of nand3_2 A to Y and of every arc of inv_1, nand2_1, buf_8 and mux2i_1 (each state of the select), at the largest slew and load and at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval), at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
+| delay and slew sigma of nand3_2 A to Y, o21ai_1 A1 to Y and mux2i_1 S to Y when `!A0&A1` at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, each arc seeded by base 20261219 and its own name | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
 | aged minus fresh delay read by OpenSTA from the written libraries on nand3_2 A to Y, at both points of the DF-and-time check, and the aged delay and slew sigma at the largest slew and load | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
 | POCV path sigma that OpenSTA reads from both written libraries on a chain of three nand3_2 A to Y stages, from a rising and a falling input at 100 ps and into 20 fF | the root-sum-square of the stage sigmas, each read by `scripts/check_pocv_chain.py` from the library's `ocv_sigma_cell_rise` or `ocv_sigma_cell_fall` table at the slew and load that OpenSTA gives the stage | 1% | `make checks` (`scripts/check_pocv_chain.py`) |
 | the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
+| Yosys maps a small combinational module (`synth/smoke.v`) onto both written libraries | Yosys `synth`, `dfflibmap` and `abc -liberty` | no error and no warning but ABC's note that the network is combinational, and no Yosys cell left unmapped | `make checks` (`scripts/smoke_map.py`) |
 | section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
 | transient count of a CI stage | `.ci/budget.toml` | the budgeted count | `.ci/run` (`scripts/check_budget.py`) |
 | interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
@@ -41,7 +42,7 @@ Run every command from the repository root. The paths in a kit file, the default
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
 
-The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
+The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv` (nand3_2) and `reports/sky130hd/duty_time_<cell>.csv` (the other cells), and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
 An arc whose model misses a bound at a corner is left out of that corner's library. It stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT` with its measured error, and `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves it out. `jiwear unseen --pending signoff/pending` prints an aged-minus-fresh miss of such an arc as a listed miss and does not count it, while any other miss of the arc still fails the check.
 
@@ -81,7 +82,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
 | `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time, without the arcs that the pending list leaves out of that corner |
-| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin; an aged corner is refused, because `--duty` and `--time` give the stress |
+| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y [--when COND] --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin, and `--when` names the state of a non-unate arc as its Liberty `when`; an aged corner is refused, because `--duty` and `--time` give the stress |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, their ratio, and one direct ngspice run; three runs on nand3_2 A to Y with the build of commit 06d2520, pinned to one core of an otherwise idle machine, gave 4.7e5 to 4.9e5 queries a second with sigma and 7.3e5 to 7.5e5 for the mean alone, a ratio of 0.63 to 0.66 |
@@ -108,7 +109,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 | τcl | 10⁴·τel | fixed, so that an unstressed device barely shifts |
 | τeh, τch | 2.228·τel and 0.09155·τel | least-squares fit to the means of Table 4 (`scripts/fit_time_constants.py`, 0.31 mV rms) |
 
-`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. After each transient its waveform is written and its plot is freed. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc, and a table holds the slowest state at every point. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
+`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. After each transient its waveform is written and its plot is freed. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc. A unate arc has one timing group whose tables hold the slowest state at every point. A non-unate arc, such as `sky130_fd_sc_hd__mux2i_1` S to Y, which falls when A0=0 and A1=1 and rises when A0=1 and A1=0, has one timing group a sensitising state, each with its own `timing_sense`, its `when` (`!A0&A1`) and its `sdf_cond` (`A0 == 1'b0 && A1 == 1'b1`). `jiwear delay --when '!A0&A1'` answers for one state, and a query on a non-unate arc without `--when`, or with a state that does not switch the output, is refused. A cell whose output floats in some input state is a three-state cell, which is not built yet, and the characteriser refuses it by name. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
@@ -153,7 +154,7 @@ Under Slurm, each phase is an array job that reads its line by `SLURM_ARRAY_TASK
 
 | folder | contents |
 |---|---|
-| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (kit configuration, job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation and its phase files, committed models, arc model, calculator, accuracy checks), `views/` (Liberty header and LEF readers, Liberty writer) |
+| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation and its phase files, committed models, arc model, transistor thresholds under stress, calculator, accuracy checks), `arc/kit/` (kit configuration, Liberty header reader, LEF reader), `views/` (Liberty writer, arcs left out of a library) |
 | `app/` | the `jiwear` command line (CLI11) |
 | `decks/` | SPICE deck templates |
 | `kits/` | one TOML per kit |
