@@ -652,6 +652,19 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
   return failures ? 1 : 0;
 }
 
+// The arcs that --pending leaves out, and the aged corners of this fresh corner that leave them out
+std::pair<std::vector<OmittedArc>, std::vector<std::string>> omitted_of(const Kit& kit, const CornerConfig& corner,
+                                                                        const Arguments& args) {
+  std::vector<OmittedArc> omitted;
+  std::vector<std::string> aged_corners;
+  if (args.values.count("pending")) {
+    omitted = read_omitted_arcs(args.need("pending"));
+    for (const auto& other : kit.corners)
+      if (other.aged() && &fresh_twin(kit, other) == &corner) aged_corners.push_back(other.name);
+  }
+  return {omitted, aged_corners};
+}
+
 int unseen(const Arguments& args) {
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = named_corner(kit, args.need("corner"));
@@ -670,13 +683,7 @@ int unseen(const Arguments& args) {
                                         seed, 0.08, Bounds{}, options);
     rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
   }
-  std::vector<OmittedArc> omitted;
-  std::vector<std::string> aged_corners;
-  if (args.values.count("pending")) {
-    omitted = read_omitted_arcs(args.need("pending"));
-    for (const auto& other : kit.corners)
-      if (other.aged() && &fresh_twin(kit, other) == &corner) aged_corners.push_back(other.name);
-  }
+  auto [omitted, aged_corners] = omitted_of(kit, corner, args);
   return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{},
                             omitted, aged_corners);
 }
@@ -705,7 +712,8 @@ int duty_time(const Arguments& args) {
   CellResult model = read_cell_result(base + ".json");
   auto rows = duty_time_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arcs,
                               references, time_s, Bounds{}, options);
-  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name, Bounds{});
+  auto [omitted, aged_corners] = omitted_of(kit, corner, args);
+  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name, Bounds{}, omitted, aged_corners);
 }
 
 int monte_carlo(const Arguments& args) {
@@ -1052,13 +1060,16 @@ std::vector<Command> commands(const std::string& self) {
        unseen},
       {"duty-time", "models against ngspice at three DFs and one stress time, with reference shift tables",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
-        {"arc", "RELATED:OUTPUT", "arc to check", true, true}, {"time", "SECONDS", "stress time in s", true},
+        {"arc", "RELATED:OUTPUT[:WHEN]", "arc to check, with the state of a non-unate arc", true, true},
+        {"time", "SECONDS", "stress time in s", true},
         {"reference", "DF=FILE", "reference shift table of one DF", true, true},
-        {"csv", "FILE", "table to write", true}, workers_flag(), char_flag()},
+        {"csv", "FILE", "table to write", true},
+        {"pending", "FILE", "pending list: an aged-minus-fresh miss of an arc that it leaves out is listed"},
+        workers_flag(), char_flag()},
        duty_time},
       {"monte-carlo", "calculator sigma against a Monte Carlo of ngspice runs, a seed an arc",
        {kit_flag(), corner_flag("fresh corner"),
-        {"arc", "CELL:RELATED:OUTPUT", "arc (RELATED:OUTPUT with --cell); its seed comes from --seed and its name",
+        {"arc", "CELL:RELATED:OUTPUT[:WHEN]", "arc (RELATED:OUTPUT with --cell); its seed comes from --seed and its name",
          true, true},
         {"cell", "NAME", "cell of an --arc written RELATED:OUTPUT"}, {"samples", "N", "samples an arc", true},
         {"seed", "BASE", "base seed", true}, {"duty", "DF", "input duty factor, 0 to 1", true},

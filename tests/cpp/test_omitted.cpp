@@ -89,6 +89,23 @@ TEST(LeaveOutArcs, OnlyTheListedArcAtItsCorner) {
   expect_contains(message, "C to Y");
 }
 
+TEST(LeaveOutArcs, EveryStateOfANonUnateArc) {
+  jiwear::CellResult cell = two_arc_cell();
+  for (const char* when : {"!A0&A1", "A0&!A1"}) {
+    jiwear::ArcResult arc;
+    arc.related = "S";
+    arc.output = "Y";
+    arc.when = when;
+    cell.arcs.insert(cell.arcs.begin() + 1, arc);
+  }
+  std::vector<jiwear::OmittedArc> rows{{"tt_aged", "cell_a", "S", "Y", "shift miss"}};
+  EXPECT_EQ(jiwear::leave_out_arcs(cell, rows, "tt_aged"),
+            (std::vector<std::string>{"S->Y when A0&!A1", "S->Y when !A0&A1"}));
+  ASSERT_EQ(cell.arcs.size(), 2u);
+  EXPECT_EQ(cell.arcs[0].related, "A");
+  EXPECT_EQ(cell.arcs[1].related, "B");
+}
+
 jiwear::Comparison row_of(const std::string& related, double value_error, double shift_error) {
   jiwear::Comparison row{};
   row.cell = "cell_a";

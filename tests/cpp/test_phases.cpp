@@ -102,19 +102,20 @@ TEST(PhaseFiles, SweepRoundTripsAndGarbledSweepFails) {
 // job list
 
 TEST(JobList, PrintsThreePhasesInOrder) {
-  auto [status, text] = run("jobs --kit kits/sky130hd.toml --corner tt --jiwear build/cmake/jiwear");
+  auto [status, text] = run("jobs --kit tests/cases/kit/calculator.toml --corner tt --jiwear build/cmake/jiwear");
   std::cout << text;
   ASSERT_EQ(status, 0) << text;
   std::vector<std::string> lines = lines_of(text);
 
-  // two cells of three inputs: two setups, six sweeps, two assemblies and three phase headers
-  ASSERT_EQ(lines.size(), 13u);
+  // the test kit's one cell of three inputs: a setup, three sweeps, an assembly and three phase headers
+  ASSERT_EQ(lines.size(), 8u);
   EXPECT_EQ(lines[0].rfind("# phase setup", 0), 0u);
-  EXPECT_EQ(lines[3].rfind("# phase sweep", 0), 0u);
-  EXPECT_EQ(lines[10].rfind("# phase assemble", 0), 0u);
-  expect_contains(lines[4], "--cell sky130_fd_sc_hd__nand3_2 --phase sweep --related A ");
-  expect_contains(lines[11], "--phase assemble");
-  for (std::size_t k : {1u, 2u, 4u, 9u, 11u, 12u}) EXPECT_EQ(lines[k].rfind("build/cmake/jiwear characterise ", 0), 0u);
+  EXPECT_EQ(lines[2].rfind("# phase sweep", 0), 0u);
+  EXPECT_EQ(lines[6].rfind("# phase assemble", 0), 0u);
+  expect_contains(lines[3], "--cell sky130_fd_sc_hd__nand3_2 --phase sweep --related A ");
+  expect_contains(lines[5], "--phase sweep --related C ");
+  expect_contains(lines[7], "--phase assemble");
+  for (std::size_t k : {1u, 3u, 4u, 5u, 7u}) EXPECT_EQ(lines[k].rfind("build/cmake/jiwear characterise ", 0), 0u);
 }
 
 TEST(JobList, OnePhaseHasNoHeaders) {
