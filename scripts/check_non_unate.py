@@ -9,6 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from check_pocv_chain import CheckError, bilinear
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # OpenSTA prints 6 decimals here and the library holds 6 significant digits, so 0.5% only leaves room for rounding
@@ -27,10 +29,6 @@ SENSE_TABLES = {
     "positive_unate": {("rise", "rise"): "cell_rise", ("fall", "fall"): "cell_fall"},
     "negative_unate": {("rise", "fall"): "cell_fall", ("fall", "rise"): "cell_rise"},
 }
-
-
-class CheckError(Exception):
-    pass
 
 
 def progress(message):
@@ -236,20 +234,6 @@ def table_of(library, group, kind, where):
     if any(b <= a for a, b in zip(slews, slews[1:])) or any(b <= a for a, b in zip(loads, loads[1:])):
         raise CheckError(f"{where}: indices do not rise")
     return slews, loads, rows
-
-
-def bilinear(table, slew, load):
-    """The table read as OpenSTA reads an NLDM table between its points; a point outside it is refused."""
-    slews, loads, rows = table
-    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
-        raise CheckError(f"slew {slew} and load {load} lie outside the table ({slews[0]} to {slews[-1]}, "
-                         f"{loads[0]} to {loads[-1]})")
-    i = min(max(k for k in range(len(slews)) if slews[k] <= slew), len(slews) - 2)
-    j = min(max(k for k in range(len(loads)) if loads[k] <= load), len(loads) - 2)
-    x = (slew - slews[i]) / (slews[i + 1] - slews[i])
-    y = (load - loads[j]) / (loads[j + 1] - loads[j])
-    return ((1 - x) * (1 - y) * rows[i][j] + x * (1 - y) * rows[i + 1][j] + (1 - x) * y * rows[i][j + 1]
-            + x * y * rows[i + 1][j + 1])
 
 
 def cell_of(library, cell):

@@ -27,7 +27,7 @@ Library with only 2 cell classes cannot be used.
 """
 
 CLEAN_LOG = """4. Executing ABC pass (technology mapping using ABC).
-ABC: + read_lib -w /work/Error/cells.lib 
+ABC: + read_lib -w build/Error/cells.lib 
 ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").
 ABC: + write_blif <abc-temp-dir>/output.blif 
    Chip area for module '\\smoke': 61.000000
@@ -128,7 +128,7 @@ def test_refused_library_log_lines_are_faults():
 
 
 def test_clean_log_has_no_faults():
-    assert smoke_map.log_faults(CLEAN_LOG, ["/work/Error/cells.lib"]) == []
+    assert smoke_map.log_faults(CLEAN_LOG, ["build/Error/cells.lib"]) == []
     # the folder name alone is a fault when its path is not blanked
     assert [number for number, _ in smoke_map.log_faults(CLEAN_LOG)] == [2]
 
@@ -141,7 +141,7 @@ def test_clean_log_has_no_faults():
     "Segmentation fault (core dumped)",
 ])
 def test_error_and_unknown_warning_lines_are_faults(line):
-    assert smoke_map.log_faults(CLEAN_LOG + line + "\n", ["/work/Error/cells.lib"]) == [(7, line)]
+    assert smoke_map.log_faults(CLEAN_LOG + line + "\n", ["build/Error/cells.lib"]) == [(7, line)]
 
 
 @pytest.mark.parametrize("counts, message", [

@@ -50,24 +50,37 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit a37de08, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit bdb06bd, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install, build | 8 min with the unit tests | 251 s | 419 s | |
-| unit tests | | 89 s | 112 s | |
-| extraction and device fits | 2 min | 5 s | 7 s | |
-| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 607 s | 1,164 s | 17,588 (21,100) |
-| Liberty from committed models, axis check | 1 min | 6 s | 5 s | 44 (60) |
-| project checks on every cell | 10 min | 108 s | 144 s | 768 (920) |
+| install, build | 8 min with the unit tests | 372 s | 638 s | |
+| unit tests | | 149 s | 183 s | |
+| extraction and device fits | 2 min | 10 s | 14 s | |
+| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 982 s | 1,821 s | 17,588 (21,100) |
+| Liberty from committed models, axis check | 1 min | 9 s | 9 s | 64 (77) |
+| project checks on every cell | 10 min | 308 s | 394 s | 1,568 (1,880) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (61 s) | 12 min | 67 s | 119 s | |
+| signoff, planted faults included (121 s) | 12 min | 139 s | 215 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 1,137 s | | |
+| whole run | 60 min | 1,973 s | | |
 
-The characterisation stage is over its 6 minutes, because the refit of nand3_2 now runs 17,588 transients where it ran 5,496 (see the row `arc:characterisation-cpu` in `signoff/pending`). The fixed-list stage runs the job list with `xargs -P 2`, and `make place` requires its model to be byte-identical to the committed one that the built-in runner of `make characterise` wrote on 6 workers.
+The characterisation stage is over its 6 minutes, because the refit of nand3_2 runs 17,588 transients where it ran 5,496 (see the row `arc:characterisation-cpu` in `signoff/pending`). The fixed-list stage runs the job list with `xargs -P 2`, and `make place` requires its model to be byte-identical to the committed one that the built-in runner of `make characterise` wrote on 6 workers. The same stage took 607 s, 834 s and 904 s for the same transients in earlier runs on this machine, so its load moves it by up to a third.
 
-The same stage took 834 s for the same 17,588 transients in the run of commit 3c3584c, so the machine's load moves it by about a quarter, and the projection below keeps the slower run. For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 42 minutes on 2 cores. The fixed list gains one SG13G2 cell. Its setup phase ran 1,348 transients in 86 CPU-s on 4 workers with the method of commit a2aef18 (`jiwear characterise --kit kits/sg13g2.toml --corner typ --cell sg13g2_nor2_1 --phase setup`), and its sweeps, scaled from nand3_2's by its 8 pairs of arc and transistor group against 18, added about 1,600 more. Scaled again by nand3_2's rise under the current method (17,588 against 5,496 transients) that is about 9,400 transients, so the stage grows from 834 s to about 1,130 s. The checks grow with the arcs (about 27 against 6) and with two more Monte Carlo arcs, from 768 to about 2,500 transients and about 450 s. signoff re-simulates six times as many cells, about 3 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 7.5 minutes.
+Six sky130 cells now run through the checks: 14 timing groups in the unseen-point and step checks, every arc of the four new cells and nand3_2 A to Y in the DF-and-time check, and three Monte Carlo arcs. For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 53 minutes on 2 cores, inside the 60 minutes but past the plan's margin. The fixed list gains one SG13G2 cell of about 9,400 transients (scaled from nand3_2 by its 8 pairs of arc and transistor group against 18), which brings the characterisation stage from 982 s to about 1,500 s. ebufn_2 and the five SG13G2 cells add about 16 timing groups to the checks, which grow from 308 s to about 650 s. signoff re-simulates twice as many cells, about 4 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 9 minutes.
+
+`jiwear characterise` prints each cell's transients, wall time and the processor time of its ngspice runs. Each cell alone on 6 workers, with the build of commit bdb06bd:
+
+| cell | transients | wall | ngspice processor time |
+|---|---|---|---|
+| sky130_fd_sc_hd__nand3_2 | 17,588 | 382 s | 1,688 s |
+| sky130_fd_sc_hd__o21ai_1 | 25,948 | 310 s | 1,318 s |
+| sky130_fd_sc_hd__inv_1 | 4,644 | 48 s | 157 s |
+| sky130_fd_sc_hd__nand2_1 | 9,960 | 107 s | 435 s |
+| sky130_fd_sc_hd__buf_8 | 4,360 | 141 s | 531 s |
+| sky130_fd_sc_hd__mux2i_1 | 38,500 | 795 s | 3,576 s |
+
+The four new models that these runs wrote are byte-identical to the committed ones.
 
 ## Sign-off
 
@@ -113,7 +126,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
-The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (12.45 ps for sky130 o21ai_1 B1 to Y falling, driven at 1 ps or at 12.45 ps), so two rounds suffice. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Every grid point and the centre of every grid cell are simulated fresh and with every transistor at 80 mV. An interval is split where bilinear interpolation misses ngspice at a centre by more than 3% and 1.5 ps, or misses the aged-minus-fresh change there by more than 6% or 0.3 ps, the larger. The intervals that missed by the largest factor are split first, for at most four rounds and sixteen points an axis. The worst remaining misses are printed and stored in the model, and the characterisation fails where the fresh one exceeds 5% or 2 ps, the bound of the unseen-point check. The aged-minus-fresh change at 80 mV has kinks along the line where the output transition equals the input slew (sky130 nand3_2 B to Y rise_transition at 984 ps changes its slope against load from about −0.07 to +0.6 ps/fF between 38 fF and 46 fF), which no grid of this size follows within 10% or 0.5 ps, so that figure is stored and reported, and the unseen-point, DF-and-time and Liberty-ageing checks judge the aged tables.
+The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (8.10 ps for sky130 inv_1 A to Y falling driven at 1 ps, and 8.11 ps driven at 8.1 ps), so two rounds suffice, and the sky130 axis starts at 8.1 ps. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Every grid point and the centre of every grid cell are simulated fresh and with every transistor at 80 mV. An interval is split where bilinear interpolation misses ngspice at a centre by more than 3% and 1.5 ps, or misses the aged-minus-fresh change there by more than 6% or 0.3 ps, the larger. The intervals that missed by the largest factor are split first, for at most four rounds and sixteen points an axis. The worst remaining misses are printed and stored in the model, and the characterisation fails where the fresh one exceeds 5% or 2 ps, the bound of the unseen-point check. The aged-minus-fresh change at 80 mV has kinks along the line where the output transition equals the input slew (sky130 nand3_2 B to Y rise_transition at 984 ps changes its slope against load from about −0.07 to +0.6 ps/fF between 38 fF and 46 fF), which no grid of this size follows within 10% or 0.5 ps, so that figure is stored and reported, and the unseen-point, DF-and-time and Liberty-ageing checks judge the aged tables.
 
 The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 40 mV and 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid. A group of two or more fingers is run with its first finger alone at 80 mV at the corners and middle of the sensitivity grid, and on the whole sensitivity grid on an edge where that run moves the arc by 0.05 ps or more beyond the group's own response at the fingers' mean shift.
 A quantity q of an arc then follows
