@@ -44,7 +44,7 @@ Run every command from the repository root. The paths in a kit file, the default
 
 The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv` (nand3_2) and `reports/sky130hd/duty_time_<cell>.csv` (the other cells), and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
-An arc whose model misses a bound at a corner is left out of that corner's library. It stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT` with its measured error, and `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves it out. `jiwear unseen --pending signoff/pending` prints an aged-minus-fresh miss of such an arc as a listed miss and does not count it, while any other miss of the arc still fails the check.
+An arc whose model misses a bound at a corner is left out of that corner's library. It stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT` with its measured error, and `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves it out. A row leaves out every timing group of its pin pair, so both states of a non-unate arc. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print an aged-minus-fresh miss of such an arc as a listed miss and do not count it, while any other miss of the arc still fails the check. `jiwear duty-time` and `jiwear monte-carlo` name a state of a non-unate arc after its pins (`--arc 'S:Y:!A0&A1'`, or `--arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1'` for the Monte Carlo).
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
