@@ -22,7 +22,7 @@ struct DigestEntry {
 };
 
 // Files of the characterisation code, relative to the repository root, sorted. The list is closed under the
-// jiwear headers that its files include.
+// jiwear headers that its files include and the private headers beside them (src/arc/runs.hpp).
 const std::vector<std::string>& characterisation_code();
 
 std::string sha256_of_text(const std::string& text);

@@ -86,8 +86,9 @@ TEST(CommittedCode, ListIsSortedAndClosedUnderIncludes) {
   EXPECT_EQ(std::adjacent_find(files.begin(), files.end()), files.end()) << "a file is listed twice";
 
   std::set<std::string> listed(files.begin(), files.end());
-  const std::regex include("#include\\s+\"(jiwear/[^\"]+\\.hpp)\"");
-  std::size_t includes = 0;
+  // a jiwear header under include/, any other quoted header beside the file that includes it (src/arc/runs.hpp)
+  const std::regex include("#include\\s+\"([^\"]+)\"");
+  std::size_t includes = 0, private_includes = 0;
   for (const auto& file : files) {
     if (!fs::is_regular_file(kRoot + "/" + file)) {
       ADD_FAILURE() << file << " does not exist, so its includes cannot be checked";
@@ -95,13 +96,18 @@ TEST(CommittedCode, ListIsSortedAndClosedUnderIncludes) {
     }
     std::string text = slurp(kRoot + "/" + file);
     for (std::sregex_iterator match(text.begin(), text.end(), include), end; match != end; ++match) {
-      ++includes;
-      std::string header = "include/" + (*match)[1].str();
+      std::string name = (*match)[1].str();
+      bool public_header = name.rfind("jiwear/", 0) == 0;
+      std::string header = public_header ? "include/" + name
+                                         : (fs::path(file).parent_path() / name).lexically_normal().generic_string();
+      ++(public_header ? includes : private_includes);
       EXPECT_TRUE(listed.count(header)) << file << " includes " << header << ", which is not listed";
     }
   }
-  std::cout << "  " << includes << " jiwear includes, every one listed" << std::endl;
+  std::cout << "  " << includes << " jiwear includes and " << private_includes << " private includes, every one listed"
+            << std::endl;
   EXPECT_GT(includes, 0u);
+  EXPECT_GT(private_includes, 0u) << "no listed file includes src/arc/runs.hpp, so the scan no longer sees it";
 }
 
 TEST(CommittedCode, CoversTheModelFolders) {
@@ -113,13 +119,27 @@ TEST(CommittedCode, CoversTheModelFolders) {
       std::string file = std::string(folder) + "/" + entry.path().filename().string();
       EXPECT_TRUE(listed.count(file)) << file << " is not listed";
     }
-  for (const char* file : {"src/arc/characterise.cpp", "src/arc/model.cpp", "src/arc/committed.cpp",
-                           "src/arc/kit/kit.cpp", "src/arc/kit/liberty_header.cpp", "decks/arc.sp", "decks/device.sp"})
+  for (const char* file :
+       {"src/arc/characterise.cpp", "src/arc/runs.hpp", "src/arc/runs.cpp", "src/arc/setup.cpp", "src/arc/sweep.cpp",
+        "src/arc/assemble.cpp", "src/arc/model.cpp", "src/arc/committed.cpp", "src/kit/kit.cpp",
+        "src/kit/liberty_header.cpp", "decks/arc.sp", "decks/device.sp"})
     EXPECT_TRUE(listed.count(file)) << file << " is not listed";
   EXPECT_TRUE(listed.count("src/arc/phases.cpp")) << "the phases and the zero-shift netlist writer are not listed";
+
+  // a file that shares the characteriser's internals is part of it
+  const std::regex runs_include("#include\\s+\"runs\\.hpp\"");
+  std::size_t sharing = 0;
+  for (const auto& entry : fs::directory_iterator(kRoot + "/src/arc")) {
+    if (entry.path().extension() != ".cpp" || !std::regex_search(slurp(entry.path()), runs_include)) continue;
+    ++sharing;
+    std::string file = "src/arc/" + entry.path().filename().string();
+    EXPECT_TRUE(listed.count(file)) << file << " includes src/arc/runs.hpp but is not listed";
+  }
+  EXPECT_GE(sharing, 5u) << "fewer files of src/arc share runs.hpp than the five of the characteriser";
+
   EXPECT_FALSE(listed.count("app/main.cpp"));
   EXPECT_FALSE(listed.count("src/arc/checks.cpp"));
-  EXPECT_FALSE(listed.count("src/arc/kit/lef.cpp"));
+  EXPECT_FALSE(listed.count("src/kit/lef.cpp"));
   EXPECT_FALSE(listed.count("src/arc/thresholds.cpp")) << "the shifts of a stress serve the libraries, not the models";
 }
 

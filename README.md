@@ -167,7 +167,7 @@ Under Slurm, each phase is an array job that reads its line by `SLURM_ARRAY_TASK
 
 | folder | contents |
 |---|---|
-| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation and its phase files, committed models, arc model, transistor thresholds under stress, calculator, accuracy checks), `arc/kit/` (kit configuration, Liberty header reader, LEF reader), `views/` (Liberty writer, arcs left out of a library) |
+| `include/jiwear/`, `src/` | the C++ library: `bti/` (AT-B model, chi-square test), `netlist/` (reader, stress mapping, shifted writer), `spice/` (job runner, measurement), `device/` (alpha-power fits), `arc/` (characterisation, a file a phase: `setup.cpp`, `sweep.cpp` and `assemble.cpp` over the runs, decks and measurement that they share in `runs.hpp` and `runs.cpp`; its phase files, committed models, arc model, transistor thresholds under stress, calculator, accuracy checks), `kit/` (kit configuration, Liberty header reader, LEF reader), `views/` (Liberty writer, arcs left out of a library) |
 | `app/` | the `jiwear` command line (CLI11) |
 | `decks/` | SPICE deck templates |
 | `kits/` | one TOML per kit |
