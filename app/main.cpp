@@ -400,6 +400,7 @@ int liberty(const Arguments& args) {
     for (const auto& arc : leave_out_arcs(result, omitted, corner.name))
       std::cout << "left out " << cell.name << " " << arc << " at " << corner.name << ", as signoff/pending lists it"
                 << std::endl;
+    if (corner.aged()) check_centre_figures(result, corner.name);
     content.cells.push_back(result);
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
@@ -675,14 +676,18 @@ int unseen(const Arguments& args) {
   options.workers = args.workers();
   std::vector<std::string> names = cell_names(kit, args);
   std::vector<Comparison> rows;
+  std::vector<std::string> no_corner;
   for (const auto& name : names) {
     const CellConfig& cell = named_cell(kit, name);
     std::string base = (fs::path(folder) / corner.name / name).string();
     CellResult model = read_cell_result(base + ".json");
     auto cell_rows = unseen_point_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, name), points,
-                                        seed, 0.08, Bounds{}, options);
+                                        seed, 0.08, Bounds{}, options, &no_corner);
     rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
   }
+  std::cout << "unseen points " << kit.name << " " << corner.name << ": " << no_corner.size()
+            << " ramp-end corner points could not be placed" << (no_corner.empty() ? "" : ":") << "\n";
+  for (const auto& line : no_corner) std::cout << "  " << line << "\n";
   auto [omitted, aged_corners] = omitted_of(kit, corner, args);
   return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{},
                             omitted, aged_corners);

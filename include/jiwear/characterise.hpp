@@ -11,7 +11,9 @@
 #include "jiwear/kit.hpp"
 #include "jiwear/liberty_header.hpp"
 #include "jiwear/netlist.hpp"
+#include "jiwear/ramp_end.hpp"
 #include "jiwear/spice.hpp"
+#include "jiwear/stress.hpp"
 
 namespace jiwear {
 
@@ -69,12 +71,17 @@ struct Coupling {
   std::array<Table, quantity_count> product;  // sensitivity grid
 };
 
+// Output edges in the order of a state's ramp-end tables
+constexpr int edge_rise = 0, edge_fall = 1;
+
 struct StateTables {
   std::map<std::string, bool> side;       // levels of the other inputs
   bool positive;                          // output follows the related pin
   std::array<Table, quantity_count> fresh;  // full grid
+  std::array<Table, 2> ramp_end;          // fresh last slew crossing less the end of the input ramp, full grid
   std::vector<Sensitivity> groups;        // aligned with CellResult::groups
   std::vector<Coupling> couplings;
+  std::vector<RampResponse> ramp;         // switching groups' delay and slew on ramp-end knots, in place of their tables
 };
 
 // Kinds of arc between one input and one output, by how their sensitising side states switch the output
@@ -94,6 +101,10 @@ struct ArcResult {
   EdgeTables fall;
   EdgeTables rise_sigma;  // their first-order sigma, empty where none is written
   EdgeTables fall_sigma;
+  // worst aged-minus-fresh delay or slew error at the centre of every grid cell, every transistor at 30, 50 and 70 mV
+  // and at one fixed vector of unequal shifts, over the larger of 10% and 0.5 ps
+  double centre_of_bound = 0.0;
+  std::string centre_at;
 };
 
 // An arc as messages and checks name it: "A->Y", or "S->Y when !A0&A1" for one state of a non-unate arc
@@ -150,6 +161,7 @@ struct CellResult {
   std::string cell;
   std::string corner;
   double vdd;
+  double ramp_per_slew = 0.0;  // full duration of the input ramp over the slew that Liberty states
   std::vector<double> slews_s;
   std::vector<double> loads_f;
   std::vector<std::size_t> sensitivity_slews;  // indices into slews_s
@@ -162,7 +174,7 @@ struct CellResult {
   double worst_between_points_ps;
   double worst_between_points_of_bound = 0.0;  // largest error over the larger of 5% and 2 ps
   std::string worst_between_points_at;         // arc, quantity and point of that error
-  double worst_shift_between_points_of_bound = 0.0;  // aged minus fresh, every transistor at 80 mV, over 10% or 0.5 ps
+  double worst_shift_between_points_of_bound = 0.0;  // the worst centre figure of the cell's arcs
   std::string worst_shift_between_points_at;
   long transients;
   long iterations = 0;                       // ngspice transient iterations of the characterisation
@@ -232,8 +244,6 @@ struct CellSetup {
   double worst_between_points_ps = 0.0;
   double worst_between_points_of_bound = 0.0;
   std::string worst_between_points_at;
-  double worst_shift_between_points_of_bound = 0.0;
-  std::string worst_shift_between_points_at;
   long transients = 0;
   long iterations = 0;
   nlohmann::json runs;  // rows of arc, slew, load, shift set and the measured values
@@ -310,6 +320,19 @@ double coupling_through(double first_excess, double second_excess, double step);
 
 // Groups of a cell, with each flavour's Vth from a `jiwear devices` file.
 std::vector<GroupInfo> transistor_groups(const Subcircuit& cell, const std::string& device_fits);
+
+// Switching groups of one edge of an arc state: the groups on the related pin that drive the output net itself,
+// through the nets that the output reaches over source and drain without crossing a supply, and that the input edge
+// turns on towards the output's new rail (an nMOS group for a falling output from a rising input, a pMOS group for a
+// rising output from a falling input). A positive-unate edge has none, because the input edge then reaches the output
+// through an inner stage (buf_8, mux2i_1 S to Y when A0&!A1). Indices into groups, which must be the subcircuit's.
+std::vector<std::size_t> switching_groups(const Subcircuit& cell, const Supplies& supplies,
+                                          const std::vector<GroupInfo>& groups, const std::string& related,
+                                          const std::string& output, bool output_rising, bool input_rising);
+
+// A state's fresh ramp-end margin v_f (V of the ramp) of one edge at a slew and load, read bilinearly from its
+// ramp-end table. A state without that table, or a point outside the axes, is refused.
+double fresh_margin_v(const CellResult& cell, const StateTables& state, int edge, double slew_s, double load_f);
 
 // Width-weighted mean shift of each group. Refuses a group shift of Vdd - Vth or more.
 std::vector<double> group_shifts(const CellResult& cell, const std::map<std::string, double>& device_shifts_v);

@@ -55,12 +55,32 @@ std::vector<Comparison> point_rows(const CellResult& model, const ArcResult& arc
                                    const std::map<std::string, double>& model_shifts_v, const PointResult& fresh_spice,
                                    const PointResult& aged_spice, const std::string& label, const Bounds& bounds);
 
+// A point on the ramp-end corner of an arc's switching group on one output edge: a slew at slew_fraction of the given
+// slew interval, the group's shift at shift_fraction of the span of -v_f that this slew holds inside the load axis
+// (from corner_shift_floor_v up to max_shift_v, because a corner at a smaller shift lies on the fresh table), and the load where the fresh margin v_f equals minus that shift, found by
+// bisection to within corner_tolerance_v. The first state with knots of that edge gives the group and the margins.
+// Where the arc has no switching group on the edge, or the slew holds no span, found is false and reason says why.
+constexpr double corner_tolerance_v = 1e-4;
+constexpr double corner_shift_floor_v = 0.010;
+struct CornerPoint {
+  bool found = false;
+  double slew_s = 0.0, load_f = 0.0, shift_v = 0.0;
+  std::size_t group = 0;
+  std::string reason;
+};
+CornerPoint corner_point(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                         double slew_fraction, double shift_fraction, double max_shift_v);
+
 // Draws points between grid points (the first in the last slew interval, the second in the last load interval) and
-// per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there (point_rows).
+// per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there (point_rows). Two more
+// points of each arc lie on the ramp-end corner of its switching group (corner_point), the first in the last slew
+// interval on the falling edge, the second in the middle slew interval on the rising edge, each on the other edge
+// where its own has no span; an arc with neither names itself on standard output and in the returned misses.
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                            const CellResult& model, const std::string& shifted_netlist,
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
-                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options);
+                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options,
+                                           std::vector<std::string>* no_corner = nullptr);
 
 // One named arc at two points: ngspice with the reference's shifts against the model with jiwear's own shifts, for
 // each duty. Every row judges its value and its aged-minus-fresh change (point_rows).

@@ -29,6 +29,11 @@ std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path);
 std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<OmittedArc>& rows,
                                         const std::string& corner);
 
+// Refuses a cell bound for an aged library that still holds an arc whose stored centre figure (the worst
+// aged-minus-fresh error at the grid-cell centres over its bound) is past 1, naming the arc, the figure and where it
+// was measured. Such an arc must be left out by a pending row.
+void check_centre_figures(const CellResult& cell, const std::string& corner);
+
 // Whether a comparison missed only its aged-minus-fresh bound, on an arc that is left out of one of the aged corners.
 bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows,
                        const std::vector<std::string>& aged_corners);

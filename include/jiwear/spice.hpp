@@ -65,7 +65,8 @@ struct Thresholds {
 
 struct EdgeMeasure {
   double delay_s;
-  double transition_s;  // as written in Liberty: time between the slew thresholds over slew_derate
+  double transition_s;     // as written in Liberty: time between the slew thresholds over slew_derate
+  double last_crossing_s;  // time of the output's second slew threshold crossing
 };
 
 // Delay and output transition of one input edge inside [from, to]. Throws when the output does not cross or settle.

@@ -1,8 +1,11 @@
 // Assembly of a characterisation: the arc model from the setup and sweeps, and the whole run in one process
 #include "jiwear/characterise.hpp"
 
+#include <cmath>
+#include <iomanip>
 #include <iostream>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include "jiwear/stress.hpp"
@@ -46,7 +49,9 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   std::vector<bool> every(arcs.size(), true);
   EdgeMask active = active_groups(plan, results, every, transistor_sets.size(), options);
   EdgeMask coupled = coupled_pairs(plan, results, every, active, options);
-  EdgeMask full_slope = slope_groups(plan, results, arcs, every, transistor_sets, active, options);
+  EdgeMask switching = switching_mask(arcs, every, transistor_sets, logic, kit.supplies, active);
+  EdgeMask full_slope =
+      with_switching(slope_groups(plan, results, arcs, every, transistor_sets, active, options), switching);
   EdgeMask spread = spread_groups(plan, results, every, transistor_sets, active, options);
   auto change_at = [&](std::size_t a, double slew, double load, std::size_t set, int q) {
     return change(results, a, slew, load, set, q);
@@ -58,10 +63,9 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   result.worst_between_points_ps = setup.worst_between_points_ps;
   result.worst_between_points_of_bound = setup.worst_between_points_of_bound;
   result.worst_between_points_at = setup.worst_between_points_at;
-  result.worst_shift_between_points_of_bound = setup.worst_shift_between_points_of_bound;
-  result.worst_shift_between_points_at = setup.worst_shift_between_points_at;
   result.corner = corner.name;
   result.vdd = corner.vdd;
+  result.ramp_per_slew = prepared.ramp_per_slew;
   result.slews_s = grid.slews;
   result.loads_f = grid.loads;
   result.sensitivity_slews = sub_slews;
@@ -169,7 +173,91 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
       }
       state.couplings.push_back(coupling);
     }
+
+    // fresh ramp-end margins, and each switching group's delay and slew on the ramp-end knots of its edge
+    state.ramp_end[edge_rise] = table_of(grid, results, {a}, &Measured::ramp_end_rise, false);
+    state.ramp_end[edge_fall] = table_of(grid, results, {a}, &Measured::ramp_end_fall, false);
+    for (unsigned edge : {rise_edge, fall_edge}) {
+      std::vector<std::size_t> switching_here;
+      for (std::size_t g = 0; g < transistor_sets.size(); ++g)
+        if (switching[a][g] & edge) switching_here.push_back(g);
+      if (switching_here.empty()) continue;
+      auto margins = grid_margins(results, grid, a, edge, corner.vdd, prepared.ramp_per_slew);
+      auto knots = place_knots(grid.loads, margins);
+      for (std::size_t g : switching_here)
+        for (int q = 0; q < quantity_count; ++q) {
+          if (edge_of_quantity[q] != edge) continue;
+          RampResponse ramp;
+          ramp.group = g;
+          ramp.quantity = q;
+          auto knot_at = [&](double slew, double load, double margin) {
+            auto [linear, quadratic] = quadratic_through(change_at(a, slew, load, plan.set_of(g, 0), q),
+                                                         change_at(a, slew, load, plan.set_of(g, 1), q), shift_steps[0]);
+            return RampKnot{load, margin, linear, quadratic};
+          };
+          for (std::size_t i = 0; i < grid.slews.size(); ++i) {
+            std::vector<RampKnot> on_grid, placed;
+            for (std::size_t j = 0; j < grid.loads.size(); ++j)
+              on_grid.push_back(knot_at(grid.slews[i], grid.loads[j], margins[i][j]));
+            for (const auto& knot : knots[i]) {
+              const Measured& fresh = results.at({a, Point{grid.slews[i], knot.load_f, 0}});
+              double seconds = edge == rise_edge ? fresh.ramp_end_rise : fresh.ramp_end_fall;
+              double margin = ramp_margin_v(seconds, corner.vdd, grid.slews[i], prepared.ramp_per_slew);
+              placed.push_back(knot_at(grid.slews[i], knot.load_f, margin));
+            }
+            ramp.rows.push_back(build_row(on_grid, placed));
+          }
+          state.ramp.push_back(ramp);
+        }
+    }
     return state;
+  };
+
+  // The stored between-points figure of one timing group: its aged-minus-fresh delay and slew against ngspice's at
+  // the centre of every grid cell, at each centre shift set, over the larger of 10% and 0.5 ps, the slowest state of
+  // each side
+  auto centre_figure = [&](ArcResult& arc, const std::vector<std::size_t>& members) {
+    static const char* names[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    std::vector<double> zeros(transistor_sets.size(), 0.0);
+    auto slowest = [&](double slew, double load, std::size_t set, int q) {
+      double worst = 0.0;
+      for (std::size_t k = 0; k < members.size(); ++k) {
+        double value = results.at({members[k], Point{slew, load, set}}).*measured_fields[q];
+        if (k == 0 || value > worst) worst = value;
+      }
+      return worst;
+    };
+    arc.centre_of_bound = 0.0;
+    arc.centre_at.clear();
+    for (const auto& [slew, load] : cell_centres(grid)) {
+      ArcValues fresh_model = evaluate_arc(result, arc, slew, load, zeros);
+      for (std::size_t k = 0; k < plan.centre_names.size(); ++k) {
+        const auto& shifts = plan.shift_sets[plan.first_centre_set + k];
+        ArcValues aged_model = evaluate_arc(result, arc, slew, load, group_shifts(result, shifts),
+                                            group_spreads(result, shifts));
+        for (int q = 0; q < quantity_count; ++q) {
+          double spice_shift = slowest(slew, load, plan.first_centre_set + k, q) - slowest(slew, load, 0, q);
+          double model_shift = aged_model[q] - fresh_model[q];
+          double bound = std::max(options.shift_between_points_pct / 100.0 * std::fabs(spice_shift),
+                                  options.shift_between_points_ps * 1e-12);
+          double of_bound = std::fabs(model_shift - spice_shift) / bound;
+          if (!std::isfinite(of_bound))
+            throw std::runtime_error(cell.name + " " + arc_label(arc) + ": the centre figure is not a number");
+          if (of_bound <= arc.centre_of_bound && !arc.centre_at.empty()) continue;
+          std::ostringstream where;
+          where << names[q] << " at " << slew * 1e12 << " ps, " << load * 1e15 << " fF, " << plan.centre_names[k]
+                << ": model " << model_shift * 1e12 << " ps, ngspice " << spice_shift * 1e12 << " ps";
+          arc.centre_of_bound = of_bound;
+          arc.centre_at = where.str();
+        }
+      }
+    }
+    std::cout << "  " << cell.name << " " << arc_label(arc) << ": worst aged minus fresh at the cell centres "
+              << std::setprecision(3) << arc.centre_of_bound << " of its bound (" << arc.centre_at << ")" << std::endl;
+    if (arc.centre_of_bound >= result.worst_shift_between_points_of_bound) {
+      result.worst_shift_between_points_of_bound = arc.centre_of_bound;
+      result.worst_shift_between_points_at = arc_label(arc) + " " + arc.centre_at;
+    }
   };
 
   // timing groups of each arc by its kind: a unate arc's states together, a non-unate arc's one a state
@@ -189,6 +277,7 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
         arc.sdf_cond = sdf_cond_of(arcs[group.front()].side);
       }
       for (std::size_t a : group) arc.states.push_back(fit_state(a));
+      centre_figure(arc, group);
       result.arcs.push_back(arc);
     }
 

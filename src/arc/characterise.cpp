@@ -357,11 +357,49 @@ std::vector<StepTrial> trials_from(const nlohmann::json& rows) {
 
 }  // namespace
 
+namespace {
+
+const char* const quantity_keys[quantity_count] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+nlohmann::json ramp_json(const RampResponse& response) {
+  nlohmann::json rows = nlohmann::json::array();
+  for (const auto& row : response.rows) {
+    nlohmann::json knots = nlohmann::json::array();
+    for (const auto& knot : row.knots) knots.push_back({knot.load_f, knot.margin_v, knot.linear, knot.quadratic});
+    nlohmann::json entry{{"knots", knots}};
+    if (row.by_load) entry["by_load"] = true;
+    rows.push_back(entry);
+  }
+  return {{"group", response.group}, {"quantity", quantity_keys[response.quantity]}, {"rows", rows}};
+}
+
+RampResponse ramp_from(const nlohmann::json& j) {
+  RampResponse response;
+  response.group = j.at("group").get<std::size_t>();
+  std::string quantity = j.at("quantity");
+  auto found = std::find(std::begin(quantity_keys), std::end(quantity_keys), quantity);
+  if (found == std::end(quantity_keys)) throw std::runtime_error("ramp-end knots of the unknown quantity " + quantity);
+  response.quantity = static_cast<int>(found - std::begin(quantity_keys));
+  for (const auto& entry : j.at("rows")) {
+    RampRow row;
+    row.by_load = entry.value("by_load", false);
+    for (const auto& knot : entry.at("knots")) {
+      if (!knot.is_array() || knot.size() != 4) throw std::runtime_error("a ramp-end knot is not four numbers");
+      row.knots.push_back({knot[0].get<double>(), knot[1].get<double>(), knot[2].get<double>(), knot[3].get<double>()});
+    }
+    response.rows.push_back(row);
+  }
+  return response;
+}
+
+}  // namespace
+
 nlohmann::json to_json(const CellResult& r) {
   nlohmann::json j;
   j["cell"] = r.cell;
   j["corner"] = r.corner;
   j["vdd_v"] = r.vdd;
+  j["ramp_per_slew"] = r.ramp_per_slew;
   j["slews_s"] = r.slews_s;
   j["loads_f"] = r.loads_f;
   j["sensitivity_slews"] = r.sensitivity_slews;
@@ -402,6 +440,8 @@ nlohmann::json to_json(const CellResult& r) {
       a["when"] = arc.when;
       a["sdf_cond"] = arc.sdf_cond;
     }
+    a["centre_of_bound"] = arc.centre_of_bound;
+    a["centre_at"] = arc.centre_at;
     a["liberty"] = tables_json({arc.rise.delay_s, arc.rise.transition_s, arc.fall.delay_s, arc.fall.transition_s});
     for (const auto& state : arc.states) {
       nlohmann::json st;
@@ -419,6 +459,10 @@ nlohmann::json to_json(const CellResult& r) {
         }
         st["groups"].push_back(g);
       }
+      if (!state.ramp_end[edge_rise].empty() || !state.ramp_end[edge_fall].empty())
+        st["ramp_end"] = {{"rise", state.ramp_end[edge_rise]}, {"fall", state.ramp_end[edge_fall]}};
+      st["ramp"] = nlohmann::json::array();
+      for (const auto& response : state.ramp) st["ramp"].push_back(ramp_json(response));
       st["couplings"] = nlohmann::json::array();
       for (const auto& coupling : state.couplings)
         st["couplings"].push_back(
@@ -436,6 +480,7 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
     r.cell = j.at("cell");
     r.corner = j.at("corner");
     r.vdd = j.at("vdd_v");
+    r.ramp_per_slew = j.at("ramp_per_slew");
     r.slews_s = j.at("slews_s").get<std::vector<double>>();
     r.loads_f = j.at("loads_f").get<std::vector<double>>();
     r.sensitivity_slews = j.at("sensitivity_slews").get<std::vector<std::size_t>>();
@@ -482,6 +527,8 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
       arc.sdf_cond = a.value("sdf_cond", "");
       if (arc.when.empty() != arc.sdf_cond.empty())
         throw std::runtime_error("arc " + arc.related + " to " + arc.output + " has a when without an sdf_cond");
+      arc.centre_of_bound = a.at("centre_of_bound");
+      arc.centre_at = a.at("centre_at");
       auto liberty = tables_from(a.at("liberty"));
       arc.rise = {liberty[delay_rise], liberty[transition_rise]};
       arc.fall = {liberty[delay_fall], liberty[transition_fall]};
@@ -501,6 +548,11 @@ CellResult cell_result_from_json(const nlohmann::json& j) {
           }
           state.groups.push_back(response);
         }
+        if (st.contains("ramp_end")) {
+          state.ramp_end[edge_rise] = st.at("ramp_end").at("rise").get<Table>();
+          state.ramp_end[edge_fall] = st.at("ramp_end").at("fall").get<Table>();
+        }
+        for (const auto& response : st.at("ramp")) state.ramp.push_back(ramp_from(response));
         for (const auto& c : st.at("couplings")) {
           Coupling coupling;
           coupling.first = c.at("first");
@@ -542,8 +594,6 @@ nlohmann::json to_json(const CellSetup& setup) {
           {"worst_between_points_ps", setup.worst_between_points_ps},
           {"worst_between_points_of_bound", setup.worst_between_points_of_bound},
           {"worst_between_points_at", setup.worst_between_points_at},
-          {"worst_shift_between_points_of_bound", setup.worst_shift_between_points_of_bound},
-          {"worst_shift_between_points_at", setup.worst_shift_between_points_at},
           {"transients", setup.transients},
           {"iterations", setup.iterations},
           {"runs", setup.runs}};
@@ -567,8 +617,6 @@ CellSetup cell_setup_from_json(const nlohmann::json& j) {
     setup.worst_between_points_ps = j.at("worst_between_points_ps");
     setup.worst_between_points_of_bound = j.at("worst_between_points_of_bound");
     setup.worst_between_points_at = j.at("worst_between_points_at");
-    setup.worst_shift_between_points_of_bound = j.at("worst_shift_between_points_of_bound");
-    setup.worst_shift_between_points_at = j.at("worst_shift_between_points_at");
     setup.transients = j.at("transients");
     setup.iterations = j.at("iterations");
     setup.runs = j.at("runs");

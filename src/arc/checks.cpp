@@ -177,10 +177,65 @@ NamedArc parse_named_arc(const std::string& text) {
   return {parts[0], parts[1], parts.size() == 3 ? parts[2] : ""};
 }
 
+CornerPoint corner_point(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                         double slew_fraction, double shift_fraction, double max_shift_v) {
+  CornerPoint point;
+  const char* edge_name = edge == edge_rise ? "rising" : "falling";
+  if (slew_interval + 1 >= model.slews_s.size()) throw std::runtime_error(model.cell + ": slew interval past the axis");
+  int quantity = edge == edge_rise ? transition_rise : transition_fall;
+  const StateTables* state = nullptr;
+  const RampResponse* ramp = nullptr;
+  for (const auto& candidate : arc.states)
+    for (const auto& response : candidate.ramp)
+      if (!ramp && response.quantity == quantity) {
+        state = &candidate;
+        ramp = &response;
+      }
+  if (!ramp) {
+    point.reason = std::string("no switching group on the ") + edge_name + " edge";
+    return point;
+  }
+
+  // the span of -v_f that this slew holds inside the load axis
+  point.slew_s = model.slews_s[slew_interval] +
+                 slew_fraction * (model.slews_s[slew_interval + 1] - model.slews_s[slew_interval]);
+  double first = fresh_margin_v(model, *state, edge, point.slew_s, model.loads_f.front());
+  double last = fresh_margin_v(model, *state, edge, point.slew_s, model.loads_f.back());
+  double low = std::max(-std::max(first, last), corner_shift_floor_v), high = std::min(-std::min(first, last), max_shift_v);
+  if (!(high > low)) {
+    std::ostringstream text;
+    text << "no span of the ramp-end corner on the " << edge_name << " edge at " << std::setprecision(4)
+         << point.slew_s * 1e12 << " ps, where v_f runs from " << first * 1e3 << " to " << last * 1e3 << " mV";
+    point.reason = text.str();
+    return point;
+  }
+  point.shift_v = low + shift_fraction * (high - low);
+
+  // the load where v_f = -x, by bisection in log load
+  double below = std::log(model.loads_f.front()), above = std::log(model.loads_f.back());
+  bool rising = last > first;
+  double found = 0.5 * (below + above);
+  for (int step = 0; step < 200; ++step) {
+    found = 0.5 * (below + above);
+    double margin = fresh_margin_v(model, *state, edge, point.slew_s, std::exp(found));
+    if (std::fabs(margin + point.shift_v) < 0.1 * corner_tolerance_v) break;
+    if ((margin < -point.shift_v) == rising) below = found;
+    else above = found;
+  }
+  point.load_f = std::clamp(std::exp(found), model.loads_f.front(), model.loads_f.back());
+  double reached = fresh_margin_v(model, *state, edge, point.slew_s, point.load_f);
+  if (std::fabs(reached + point.shift_v) > corner_tolerance_v)
+    throw std::runtime_error(model.cell + " " + arc_label(arc) + ": the corner search ended off v_f = -x");
+  point.group = ramp->group;
+  point.found = true;
+  return point;
+}
+
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
                                            const CellResult& model, const std::string& shifted_netlist,
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
-                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options_in) {
+                                           double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options_in,
+                                           std::vector<std::string>* no_corner) {
   // direct runs at the time step that the characterisation chose for this cell
   CharacteriseOptions options = options_in;
   options.time_step = model.time_step;
@@ -199,6 +254,7 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
     // points and shift vectors
     std::vector<ArcPoint> runs;
     std::vector<std::map<std::string, double>> vectors;
+    std::vector<std::string> names;
     for (int k = 0; k < points_per_arc; ++k) {
       double slew = draw(model.slews_s, k == 0);
       double load = draw(model.loads_f, k == 1);
@@ -207,6 +263,46 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
       vectors.push_back(shifts);
       runs.push_back({slew, load, {}});
       runs.push_back({slew, load, shifts});
+      names.push_back("point " + std::to_string(k));
+    }
+
+    // two points on the ramp-end corner of the switching group's own shift, the interval chosen first
+    struct Place {
+      std::size_t interval;
+      int edges[2];
+      const char* name;
+    };
+    std::size_t last_interval = model.slews_s.size() - 2;
+    for (const Place& place : {Place{last_interval, {edge_fall, edge_rise}, "last slew interval"},
+                               Place{last_interval / 2, {edge_rise, edge_fall}, "middle slew interval"}}) {
+      double slew_fraction = 0.2 + 0.6 * unit(engine), shift_fraction = unit(engine);
+      std::map<std::string, double> shifts;
+      for (const auto& device : logic.transistors) shifts[device.name] = max_shift_v * unit(engine);
+      CornerPoint point;
+      std::string reasons;
+      int edge = place.edges[0];
+      for (int candidate : place.edges) {
+        point = corner_point(model, arc, place.interval, candidate, slew_fraction, shift_fraction, max_shift_v);
+        if (point.found) {
+          edge = candidate;
+          break;
+        }
+        reasons += (reasons.empty() ? "" : "; ") + point.reason;
+      }
+      if (!point.found) {
+        std::string text = cell.name + " " + arc_label(arc) + ": no corner point in the " + place.name + " (" + reasons + ")";
+        std::cout << "  unseen: " << text << std::endl;
+        if (no_corner) no_corner->push_back(text);
+        continue;
+      }
+      for (const auto& device : model.groups[point.group].devices) shifts[device] = point.shift_v;
+      vectors.push_back(shifts);
+      runs.push_back({point.slew_s, point.load_f, {}});
+      runs.push_back({point.slew_s, point.load_f, shifts});
+      std::ostringstream name;
+      name << "corner of " << model.groups[point.group].name << " at " << std::fixed << std::setprecision(1)
+           << point.shift_v * 1e3 << " mV, " << (edge == edge_rise ? "rising" : "falling") << ", " << place.name;
+      names.push_back(name.str());
     }
 
     // one deck an arc; the settle time of its largest load serves every point
@@ -216,14 +312,14 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
         simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc.related, arc.output, runs,
                             settle_time(model, largest), options, "unseen_" + arc_folder(arc), sides_of(arc));
 
-    for (int k = 0; k < points_per_arc; ++k) {
+    for (std::size_t k = 0; k < vectors.size(); ++k) {
       double lowest = 1.0, highest = 0.0;
       for (const auto& [name, shift] : vectors[k]) {
         lowest = std::min(lowest, shift);
         highest = std::max(highest, shift);
       }
       std::ostringstream label;
-      label << "point " << k << ", shifts " << std::fixed << std::setprecision(1) << lowest * 1e3 << " to "
+      label << names[k] << ", shifts " << std::fixed << std::setprecision(1) << lowest * 1e3 << " to "
             << highest * 1e3 << " mV";
       std::vector<Comparison> point = point_rows(model, arc, runs[2 * k].slew_s, runs[2 * k].load_f, vectors[k],
                                                  spice[2 * k], spice[2 * k + 1], label.str(), bounds);

@@ -93,6 +93,35 @@ std::vector<GroupInfo> transistor_groups(const Subcircuit& cell, const std::stri
   return groups;
 }
 
+std::vector<std::size_t> switching_groups(const Subcircuit& cell, const Supplies& supplies,
+                                          const std::vector<GroupInfo>& groups, const std::string& related,
+                                          const std::string& output, bool output_rising, bool input_rising) {
+  // nets that the output reaches over source and drain, stopping at the supplies
+  std::set<std::string> rails(supplies.power.begin(), supplies.power.end());
+  rails.insert(supplies.ground.begin(), supplies.ground.end());
+  std::set<std::string> reached{output};
+  for (bool grew = true; grew;) {
+    grew = false;
+    for (const auto& device : cell.transistors)
+      for (const auto& [from, to] : {std::make_pair(device.source, device.drain), std::make_pair(device.drain, device.source)})
+        if (reached.count(from) && !rails.count(from) && !rails.count(to) && reached.insert(to).second) grew = true;
+  }
+
+  // the related pin's groups in that stage that the edge turns on towards the new rail
+  std::vector<std::size_t> out;
+  if (output_rising == input_rising) return out;
+  DeviceType wanted = output_rising ? DeviceType::pmos : DeviceType::nmos;
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    if (groups[g].gate != related || groups[g].type != wanted) continue;
+    bool in_stage = false;
+    for (const auto& device : cell.transistors)
+      if (std::find(groups[g].devices.begin(), groups[g].devices.end(), device.name) != groups[g].devices.end())
+        in_stage = in_stage || reached.count(device.source) || reached.count(device.drain);
+    if (in_stage) out.push_back(g);
+  }
+  return out;
+}
+
 std::vector<double> group_shifts(const CellResult& cell, const std::map<std::string, double>& device_shifts_v) {
   std::map<std::string, bool> used;
   for (const auto& [name, shift] : device_shifts_v) used[name] = false;
@@ -188,6 +217,30 @@ inline double at(const Table& t, const Cursor& c) {
          c.x * c.y * t[c.i + 1][c.j + 1];
 }
 
+// A group's slope and curvature of one quantity at a located point: on the ramp-end knots of a switching group, read
+// at the state's fresh margin there, else from its (S, C) tables
+struct Located {
+  Cursor full, sub;
+  double slew, load;
+};
+
+const RampResponse* ramp_of(const StateTables& state, std::size_t group, int quantity) {
+  for (const auto& response : state.ramp)
+    if (response.group == group && response.quantity == quantity) return &response;
+  return nullptr;
+}
+
+std::pair<double, double> coefficients(const CellResult& cell, const StateTables& state, const Sensitivity& response,
+                                       std::size_t group, int quantity, const Located& point) {
+  if (const RampResponse* ramp = ramp_of(state, group, quantity)) {
+    int edge = quantity < 2 ? edge_rise : edge_fall;
+    double margin = ramp_margin_v(at(state.ramp_end[edge], point.full), cell.vdd, point.slew, cell.ramp_per_slew);
+    return ramp_coefficients(*ramp, point.full.i, point.full.x, point.load, margin);
+  }
+  return {at(response.linear[quantity], point.full),
+          at(response.quadratic[quantity], response.full_curvature ? point.full : point.sub)};
+}
+
 void check_shape(const Table& table, std::size_t rows, std::size_t columns, const std::string& what) {
   if (table.size() != rows) throw std::runtime_error(what + ": table rows differ from the axis");
   for (const auto& row : table)
@@ -228,6 +281,22 @@ void check_model(const CellResult& cell) {
     }
     for (const auto& state : arc.states) {
       if (state.groups.size() != cell.groups.size()) throw std::runtime_error(where + ": responses do not match the groups");
+      // a hand-made model may leave out the ramp-end tables, but not while it holds knots
+      bool has_ramp_end = !state.ramp_end[edge_rise].empty() || !state.ramp_end[edge_fall].empty();
+      if (has_ramp_end)
+        for (const auto& table : state.ramp_end) check_shape(table, rows, columns, where + " ramp end");
+      if (!has_ramp_end && !state.ramp.empty())
+        throw std::runtime_error(where + ": ramp-end knots without the ramp-end tables");
+      std::set<std::pair<std::size_t, int>> ramped;
+      for (const auto& ramp : state.ramp) {
+        check_ramp_response(ramp, cell.slews_s, cell.loads_f, cell.groups.size(), where);
+        if (!ramped.insert({ramp.group, ramp.quantity}).second)
+          throw std::runtime_error(where + ": ramp-end knots given twice for one group and quantity");
+        if (state.groups[ramp.group].zero)
+          throw std::runtime_error(where + ": ramp-end knots of a group without a response");
+      }
+      if (!state.ramp.empty() && !(cell.ramp_per_slew > 0.0))
+        throw std::runtime_error(where + ": ramp-end knots without the ramp's duration over the slew");
       for (int q = 0; q < quantity_count; ++q) {
         check_shape(state.fresh[q], rows, columns, where);
         for (const auto& response : state.groups) {
@@ -264,24 +333,25 @@ std::pair<Cursor, Cursor> locate_arc(const CellResult& cell, const ArcResult& ar
 }
 
 // Value of every quantity of one state at a located point. Spreads may be empty, for fingers at equal shifts.
-ArcValues state_values(const CellResult& cell, const StateTables& state, const Cursor& full, const Cursor& sub,
+ArcValues state_values(const CellResult& cell, const StateTables& state, const Located& point,
                        const std::vector<double>& shifts, const std::vector<double>& spreads) {
   ArcValues values;
   for (int q = 0; q < quantity_count; ++q) {
-    double value = at(state.fresh[q], full);
+    double value = at(state.fresh[q], point.full);
     for (std::size_t g = 0; g < cell.groups.size(); ++g) {
       const Sensitivity& response = state.groups[g];
       double x = shifts[g];
       if (response.zero) continue;
       if (!spreads.empty() && spreads[g] != 0.0 && !response.spread[q].empty())
-        value += at(response.spread[q], sub) * spreads[g];
+        value += at(response.spread[q], point.sub) * spreads[g];
       if (x == 0.0) continue;
-      value += at(response.linear[q], full) * x + at(response.quadratic[q], response.full_curvature ? full : sub) * x * x;
+      auto [linear, quadratic] = coefficients(cell, state, response, g, q, point);
+      value += linear * x + quadratic * x * x;
     }
     for (const auto& coupling : state.couplings) {
       if (coupling.first >= shifts.size() || coupling.second >= shifts.size())
         throw std::runtime_error(cell.cell + ": coupling names a group that does not exist");
-      value += at(coupling.product[q], sub) * shifts[coupling.first] * shifts[coupling.second];
+      value += at(coupling.product[q], point.sub) * shifts[coupling.first] * shifts[coupling.second];
     }
     values[q] = value;
   }
@@ -289,6 +359,13 @@ ArcValues state_values(const CellResult& cell, const StateTables& state, const C
 }
 
 }  // namespace
+
+double fresh_margin_v(const CellResult& cell, const StateTables& state, int edge, double slew_s, double load_f) {
+  if (edge != edge_rise && edge != edge_fall) throw std::runtime_error(cell.cell + ": no output edge " + std::to_string(edge));
+  if (state.ramp_end[edge].empty()) throw std::runtime_error(cell.cell + ": a state without ramp-end tables");
+  Cursor full = locate(cell.slews_s, cell.loads_f, slew_s, load_f);
+  return ramp_margin_v(at(state.ramp_end[edge], full), cell.vdd, slew_s, cell.ramp_per_slew);
+}
 
 FingerSigmas finger_sigmas(const CellResult& cell, const std::map<std::string, double>& device_sigmas_v) {
   FingerSigmas fingers(cell.groups.size());
@@ -314,6 +391,7 @@ FingerSigmas finger_sigmas(const CellResult& cell, const std::map<std::string, d
 ArcSigmaValues evaluate_arc_sigma(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                                   const std::vector<double>& group_shifts_v, const FingerSigmas& fingers) {
   auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
+  Located point{full, sub, slew_s, load_f};
   if (fingers.size() != cell.groups.size())
     throw std::runtime_error(cell.cell + ": finger sigmas of " + std::to_string(fingers.size()) + " groups for " +
                              std::to_string(cell.groups.size()) + " groups");
@@ -341,12 +419,11 @@ ArcSigmaValues evaluate_arc_sigma(const CellResult& cell, const ArcResult& arc, 
         slope[g] = 0.0;
         if (response.zero) continue;
         double x = shifts[g];
-        double linear = at(response.linear[q], full);
+        auto [linear, quadratic] = coefficients(cell, state, response, g, q, point);
         if (x == 0.0) {
           slope[g] = linear;
           continue;
         }
-        double quadratic = at(response.quadratic[q], response.full_curvature ? full : sub);
         value += linear * x + quadratic * x * x;
         slope[g] = linear + 2.0 * quadratic * x;
       }
@@ -390,6 +467,7 @@ ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew
 ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew_s, double load_f,
                        const std::vector<double>& group_shifts_v, const std::vector<double>& group_spreads_v2) {
   auto [full, sub] = locate_arc(cell, arc, slew_s, load_f, group_shifts_v);
+  Located point{full, sub, slew_s, load_f};
   if (!group_spreads_v2.empty() && group_spreads_v2.size() != cell.groups.size())
     throw std::runtime_error(cell.cell + ": " + std::to_string(group_spreads_v2.size()) + " group spreads for " +
                              std::to_string(cell.groups.size()) + " groups");
@@ -399,7 +477,7 @@ ArcValues evaluate_arc(const CellResult& cell, const ArcResult& arc, double slew
   for (const auto& state : arc.states) {
     if (state.groups.size() != cell.groups.size())
       throw std::runtime_error(cell.cell + " " + arc.related + ": sensitivities do not match the groups");
-    ArcValues values = state_values(cell, state, full, sub, group_shifts_v, group_spreads_v2);
+    ArcValues values = state_values(cell, state, point, group_shifts_v, group_spreads_v2);
     for (int q = 0; q < quantity_count; ++q)
       if (first || values[q] > worst[q]) worst[q] = values[q];
     first = false;

@@ -227,12 +227,15 @@ void simulate(CellContext& context, const std::vector<ArcSetup>& arcs, const std
         double charge = spice::integral(wave.time, wave.column(lower("i(v" + arc.related + ")")), edge_start_s, stop);
 
         Measured& m = results[{run.arc, run.point}];
+        double ramp_end = edge.last_crossing_s - (edge_start_s + run.point.slew * context.ramp_per_slew);
         if (run.output_rising) {
           m.delay_rise = edge.delay_s;
           m.transition_rise = edge.transition_s;
+          m.ramp_end_rise = ramp_end;
         } else {
           m.delay_fall = edge.delay_s;
           m.transition_fall = edge.transition_s;
+          m.ramp_end_fall = ramp_end;
         }
         if (rising) m.charge_rise = -charge;
         else m.charge_fall = charge;
@@ -322,7 +325,7 @@ nlohmann::json runs_json(const Results& results, bool shifted_only) {
     if (shifted_only && key.second.shifts == 0) continue;
     rows.push_back({key.first, key.second.slew, key.second.load, key.second.shifts, value(m.delay_rise),
                     value(m.transition_rise), value(m.delay_fall), value(m.transition_fall), value(m.charge_rise),
-                    value(m.charge_fall)});
+                    value(m.charge_fall), value(m.ramp_end_rise), value(m.ramp_end_fall)});
   }
   return rows;
 }
@@ -332,7 +335,7 @@ void add_runs(const nlohmann::json& rows, std::size_t arc_count, std::size_t set
   auto value = [](const nlohmann::json& v) { return v.is_null() ? not_measured : v.get<double>(); };
   try {
     for (const auto& row : rows) {
-      if (!row.is_array() || row.size() != 10) throw std::runtime_error("a run row is not ten values: " + row.dump());
+      if (!row.is_array() || row.size() != 12) throw std::runtime_error("a run row is not twelve values: " + row.dump());
       std::size_t arc = row[0].get<std::size_t>();
       std::size_t set = row[3].get<std::size_t>();
       if (arc >= arc_count || set >= set_count)
@@ -340,7 +343,8 @@ void add_runs(const nlohmann::json& rows, std::size_t arc_count, std::size_t set
                                  " past the cell's " + std::to_string(arc_count) + " arcs and " +
                                  std::to_string(set_count) + " sets");
       Point point{row[1].get<double>(), row[2].get<double>(), set};
-      Measured m{value(row[4]), value(row[5]), value(row[6]), value(row[7]), value(row[8]), value(row[9])};
+      Measured m{value(row[4]), value(row[5]),  value(row[6]), value(row[7]),
+                 value(row[8]), value(row[9]), value(row[10]), value(row[11])};
       if (!results.emplace(std::make_pair(arc, point), m).second)
         throw std::runtime_error("a run row repeats arc " + std::to_string(arc) + " at " + row.dump());
     }
@@ -389,6 +393,16 @@ SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& l
     plan.spread_sets[g] = plan.shift_sets.size();
     plan.shift_sets.push_back({{groups[g].devices.front(), shift_steps[1]}});
   }
+  plan.first_centre_set = plan.shift_sets.size();
+  for (double shift : centre_shifts_v) {
+    std::map<std::string, double> set;
+    for (const auto& group : groups)
+      for (const auto& device : group.devices) set[device] = shift;
+    plan.shift_sets.push_back(set);
+    plan.centre_names.push_back("every transistor at " + number(shift * 1e3) + " mV");
+  }
+  plan.shift_sets.push_back(unequal_centre_shifts(groups));
+  plan.centre_names.push_back("the unequal vector");
   std::size_t sub_last_slew = plan.sub_slews.size() - 1, sub_last_load = plan.sub_loads.size() - 1;
   for (auto [i, j] : std::vector<std::pair<std::size_t, std::size_t>>{{sub_last_slew / 2, sub_last_load / 2},
                                                                       {0, 0},
@@ -397,6 +411,60 @@ SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& l
                                                                       {sub_last_slew, sub_last_load}})
     plan.spread_screen.push_back({plan.sub_slews[i], plan.sub_loads[j]});
   return plan;
+}
+
+std::map<std::string, double> unequal_centre_shifts(const std::vector<GroupInfo>& groups) {
+  std::map<std::string, double> set;
+  std::size_t k = 0;
+  for (const auto& group : groups)
+    for (const auto& device : group.devices) {
+      double golden = 0.6180339887498949 * static_cast<double>(k++);
+      set[device] = 0.010 + 0.070 * (golden - std::floor(golden));
+    }
+  return set;
+}
+
+std::vector<std::pair<double, double>> cell_centres(const Grid& grid) {
+  std::vector<std::pair<double, double>> centres;
+  for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i)
+    for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j)
+      centres.push_back({0.5 * (grid.slews[i] + grid.slews[i + 1]), 0.5 * (grid.loads[j] + grid.loads[j + 1])});
+  return centres;
+}
+
+EdgeMask switching_mask(const std::vector<ArcSetup>& arcs, const std::vector<bool>& chosen,
+                        const std::vector<GroupInfo>& groups, const Subcircuit& logic, const Supplies& supplies,
+                        const EdgeMask& active) {
+  EdgeMask mask(arcs.size(), std::vector<unsigned>(groups.size(), 0u));
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    if (!chosen[a]) continue;
+    for (unsigned edge : {rise_edge, fall_edge}) {
+      bool output_rising = edge == rise_edge;
+      bool input_rising = output_rising == arcs[a].positive;
+      for (std::size_t g : switching_groups(logic, supplies, groups, arcs[a].related, arcs[a].output, output_rising,
+                                            input_rising))
+        if (active[a][g] & edge) mask[a][g] |= edge;
+    }
+  }
+  return mask;
+}
+
+EdgeMask with_switching(EdgeMask mask, const EdgeMask& switching) {
+  for (std::size_t a = 0; a < mask.size() && a < switching.size(); ++a)
+    for (std::size_t g = 0; g < mask[a].size() && g < switching[a].size(); ++g) mask[a][g] |= switching[a][g];
+  return mask;
+}
+
+std::vector<std::vector<double>> grid_margins(const Results& results, const Grid& grid, std::size_t arc,
+                                              unsigned edge, double vdd, double ramp_per_slew) {
+  std::vector<std::vector<double>> margins(grid.slews.size(), std::vector<double>(grid.loads.size()));
+  for (std::size_t i = 0; i < grid.slews.size(); ++i)
+    for (std::size_t j = 0; j < grid.loads.size(); ++j) {
+      const Measured& m = results.at({arc, Point{grid.slews[i], grid.loads[j], 0}});
+      double seconds = edge == rise_edge ? m.ramp_end_rise : m.ramp_end_fall;
+      margins[i][j] = ramp_margin_v(seconds, vdd, grid.slews[i], ramp_per_slew);
+    }
+  return margins;
 }
 
 std::pair<double, double> spread_run_shifts(const GroupInfo& group) {

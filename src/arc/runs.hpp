@@ -39,6 +39,7 @@ struct Measured {
   double delay_rise = not_measured, transition_rise = not_measured;  // output rising
   double delay_fall = not_measured, transition_fall = not_measured;  // output falling
   double charge_rise = not_measured, charge_fall = not_measured;     // into the related pin, input rising and falling
+  double ramp_end_rise = not_measured, ramp_end_fall = not_measured;  // last slew crossing less the end of the ramp
   bool has(unsigned edge) const { return edge == rise_edge ? !std::isnan(delay_rise) : !std::isnan(delay_fall); }
 };
 
@@ -128,7 +129,7 @@ CellContext context_of(const Kit& kit, const CornerConfig& corner, const CellCon
 std::string label_of(const ArcSetup& arc);
 std::vector<std::string> labels_of(const std::vector<ArcSetup>& arcs);
 
-// Measured edges as rows of arc, slew, load, shift set and the six measured values, a value not measured as null
+// Measured edges as rows of arc, slew, load, shift set and the eight measured values, a value not measured as null
 nlohmann::json runs_json(const Results& results, bool shifted_only);
 
 void add_runs(const nlohmann::json& rows, std::size_t arc_count, std::size_t set_count, const std::string& source,
@@ -143,6 +144,8 @@ inline constexpr unsigned edge_of_quantity[quantity_count] = {rise_edge, rise_ed
 // every other device at 0 V) and one a pair of an nMOS and a pMOS group on one gate net and step
 struct SweepPlan {
   Grid grid;
+  std::size_t first_centre_set = 0;       // every transistor at 30, 50 and 70 mV, then the unequal vector
+  std::vector<std::string> centre_names;  // one a centre set, for messages
   std::vector<std::size_t> sub_slews, sub_loads;  // sensitivity grid: every other point of each axis and the last
   std::vector<std::pair<std::size_t, std::size_t>> pairs;
   std::vector<std::pair<std::size_t, std::size_t>> screen;  // middle and corner points
@@ -200,5 +203,26 @@ std::vector<bool> arcs_of_pins(const std::vector<ArcSetup>& arcs, const CellConf
 
 void check_setup(const CellSetup& setup, const CellConfig& cell, const CornerConfig& corner,
                  const std::vector<ArcSetup>& arcs);
+
+
+// Shifts of the stored between-points figure: every transistor at each of these, then one fixed vector of unequal
+// shifts, device k of the groups in order at 10 mV plus 70 mV times the fractional part of k times the golden ratio
+inline constexpr double centre_shifts_v[] = {0.03, 0.05, 0.07};
+std::map<std::string, double> unequal_centre_shifts(const std::vector<GroupInfo>& groups);
+
+// The centre of every grid cell
+std::vector<std::pair<double, double>> cell_centres(const Grid& grid);
+
+// Switching groups of each arc and edge (switching_groups) that respond on that edge
+EdgeMask switching_mask(const std::vector<ArcSetup>& arcs, const std::vector<bool>& chosen,
+                        const std::vector<GroupInfo>& groups, const Subcircuit& logic, const Supplies& supplies,
+                        const EdgeMask& active);
+
+// A mask with the switching groups' edges added, because a switching group takes both steps at every grid point
+EdgeMask with_switching(EdgeMask mask, const EdgeMask& switching);
+
+// Fresh ramp-end margins of one arc and edge on the grid [row][load], in volts of the ramp
+std::vector<std::vector<double>> grid_margins(const Results& results, const Grid& grid, std::size_t arc,
+                                              unsigned edge, double vdd, double ramp_per_slew);
 
 }  // namespace jiwear::detail

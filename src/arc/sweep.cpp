@@ -20,6 +20,9 @@ struct SweepState {
   const std::string& label;
   const TimeStep& step;
   Results& results;
+  const EdgeMask& switching;
+  double vdd;
+  double ramp_per_slew;
   const Grid& grid = plan.grid;
   const CharacteriseOptions& options = context.options;
 
@@ -27,6 +30,8 @@ struct SweepState {
   void run_sensitivities(const EdgeMask& active, const EdgeMask& coupled);
   EdgeMask screen_spreads(const EdgeMask& active);
   void run_slopes(const EdgeMask& active, const EdgeMask& spread);
+  void run_knots();
+  void run_centres();
   void run(const std::vector<std::vector<Point>>& wanted, const std::string& stage) {
     simulate(context, arcs, wanted, settle, label + stage, results, step);
   }
@@ -95,7 +100,7 @@ EdgeMask SweepState::screen_spreads(const EdgeMask& active) {
 // Slopes and spreads: related-pin groups whose change earns them at both steps at every other grid point, and spread
 // runs on the sensitivity grid for groups whose fingers moved the arc apart
 void SweepState::run_slopes(const EdgeMask& active, const EdgeMask& spread) {
-  EdgeMask full_slope = slope_groups(plan, results, arcs, chosen, groups, active, options);
+  EdgeMask full_slope = with_switching(slope_groups(plan, results, arcs, chosen, groups, active, options), switching);
   std::vector<std::vector<Point>> wanted(arcs.size());
   for (std::size_t a = 0; a < arcs.size(); ++a)
     for (std::size_t g = 0; g < groups.size(); ++g) {
@@ -111,6 +116,39 @@ void SweepState::run_slopes(const EdgeMask& active, const EdgeMask& spread) {
               wanted[a].push_back({grid.slews[i], grid.loads[j], plan.set_of(g, step_index), full_slope[a][g]});
     }
   run(wanted, "slope");
+}
+
+// Ramp-end knots: each switching group fresh and at both steps at the knot loads of every slew row, on its own edge
+void SweepState::run_knots() {
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a)
+    for (unsigned edge : {rise_edge, fall_edge}) {
+      std::vector<std::size_t> switching_here;
+      for (std::size_t g = 0; g < groups.size(); ++g)
+        if (switching[a][g] & edge) switching_here.push_back(g);
+      if (switching_here.empty()) continue;
+      auto knots = place_knots(grid.loads, grid_margins(results, grid, a, edge, vdd, ramp_per_slew));
+      for (std::size_t i = 0; i < grid.slews.size(); ++i)
+        for (const auto& knot : knots[i]) {
+          wanted[a].push_back({grid.slews[i], knot.load_f, 0, edge});
+          for (std::size_t g : switching_here)
+            for (int step_index = 0; step_index < 2; ++step_index)
+              wanted[a].push_back({grid.slews[i], knot.load_f, plan.set_of(g, step_index), edge});
+        }
+    }
+  run(wanted, "knots");
+}
+
+// The stored figure's runs: every grid-cell centre at each centre shift set, both edges
+void SweepState::run_centres() {
+  std::vector<std::vector<Point>> wanted(arcs.size());
+  for (std::size_t a = 0; a < arcs.size(); ++a) {
+    if (!chosen[a]) continue;
+    for (const auto& [slew, load] : cell_centres(grid))
+      for (std::size_t k = 0; k < plan.centre_names.size(); ++k)
+        wanted[a].push_back({slew, load, plan.first_centre_set + k});
+  }
+  run(wanted, "centres");
 }
 
 }  // namespace
@@ -133,17 +171,27 @@ CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   std::string label;
   for (const auto& pin : related_pins) label += pin + "_";
 
-  SweepState steps{context, arcs, chosen, groups, plan, settle, label, setup.time_step, results};
+  EdgeMask switching;
+  SweepState steps{context, arcs,    chosen,    groups,        plan, settle, label, setup.time_step,
+                   results, switching, corner.vdd, prepared.ramp_per_slew};
   auto [active, coupled] = steps.screen_groups();
+  switching = switching_mask(arcs, chosen, groups, prepared.logic, kit.supplies, active);
   steps.run_sensitivities(active, coupled);
   EdgeMask spread = steps.screen_spreads(active);
   steps.run_slopes(active, spread);
+  steps.run_knots();
+  steps.run_centres();
+
+  // every run that the setup does not hold, the knots' fresh runs included
+  Results setup_runs;
+  add_runs(setup.runs, arcs.size(), plan.shift_sets.size(), "setup of " + cell.name, setup_runs);
+  for (const auto& [key, measured] : setup_runs) results.erase(key);
 
   CellSweep sweep;
   sweep.cell = cell.name;
   sweep.corner = corner.name;
   sweep.related = related_pins;
-  sweep.runs = runs_json(results, true);
+  sweep.runs = runs_json(results, false);
   sweep.transients = spice::transient_count() - transients_before;
   sweep.iterations = context.iterations;
   return sweep;

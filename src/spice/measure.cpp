@@ -148,7 +148,7 @@ EdgeMeasure measure_edge(const Waveform& wave, const std::string& input, const s
             << " V a fifth of the window earlier, rail " << rail << " V";
     throw std::runtime_error(message.str());
   }
-  return {t_out - t_in, (t_second - t_first) / th.slew_derate};
+  return {t_out - t_in, (t_second - t_first) / th.slew_derate, t_second};
 }
 
 }  // namespace jiwear::spice

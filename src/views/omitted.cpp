@@ -2,7 +2,9 @@
 #include "jiwear/omitted.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
+#include <iomanip>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -59,6 +61,19 @@ std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<Omit
     cell.arcs.erase(kept, cell.arcs.end());
   }
   return left_out;
+}
+
+void check_centre_figures(const CellResult& cell, const std::string& corner) {
+  for (const auto& arc : cell.arcs) {
+    if (!std::isfinite(arc.centre_of_bound))
+      throw std::runtime_error(cell.cell + " " + arc_label(arc) + ": the stored centre figure is not a number");
+    if (arc.centre_of_bound <= 1.0) continue;
+    std::ostringstream text;
+    text << "the " << corner << " library would hold " << cell.cell << " " << arc_label(arc)
+         << ", whose aged-minus-fresh change at the grid-cell centres misses its bound by " << std::setprecision(4)
+         << arc.centre_of_bound << " times (" << arc.centre_at << "); list it in signoff/pending to leave it out";
+    throw std::runtime_error(text.str());
+  }
 }
 
 bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows,

@@ -712,7 +712,7 @@ TEST_F(CommittedFile, StatementOffTheFirstLineFails) {
 
 TEST_F(CommittedFile, ChangedValueFails) {
   std::string message = refusal("[1.43e-10, 1.47943e-10],", "[1.43e-10, 9.99999e-10],", false);
-  expect_contains(message, "where the file holds 839597e34118; it was changed after make characterise wrote it");
+  expect_contains(message, "where the file holds 74e285fb0a79; it was changed after make characterise wrote it");
 }
 
 TEST_F(CommittedFile, ChangedValueWithItsDigestResealedIsRead) {

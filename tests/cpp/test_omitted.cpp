@@ -1,6 +1,7 @@
 // Arcs left out of a written library
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <fstream>
 #include <iostream>
 #include <string>
@@ -129,6 +130,32 @@ TEST(ListedShiftMiss, OnlyAShiftMissOfAListedArcAtAnAgedCorner) {
   EXPECT_FALSE(jiwear::listed_shift_miss(row_of("B", 1e-12, 0.6e-12), rows, {"ss_aged"}));
   EXPECT_FALSE(jiwear::listed_shift_miss(row_of("B", 1e-12, 0.0 / 0.0), rows, aged));
   EXPECT_FALSE(jiwear::listed_shift_miss(row_of("B", 0.0 / 0.0, 0.6e-12), rows, aged));
+}
+
+TEST(CentreFigure, JustPastTheBoundIsRefusedAndAListedArcIsWritten) {
+  jiwear::CellResult cell = two_arc_cell();
+  cell.arcs[0].centre_of_bound = 0.99;
+  cell.arcs[1].centre_of_bound = 1.01;
+  cell.arcs[1].centre_at = "fall_transition at 1400 ps, 110 fF";
+  std::string message = failure_of([&] { jiwear::check_centre_figures(cell, "tt_aged"); });
+  std::cout << "  " << message << std::endl;
+  expect_contains(message, "cell_a B->Y");
+  expect_contains(message, "1.01 times");
+
+  // 0.99 alone is written
+  jiwear::CellResult inside = two_arc_cell();
+  inside.arcs[0].centre_of_bound = 0.99;
+  EXPECT_NO_THROW(jiwear::check_centre_figures(inside, "tt_aged"));
+
+  // the arc past its bound, left out by a pending row, leaves the rest to be written
+  std::vector<jiwear::OmittedArc> rows{{"tt_aged", "cell_a", "B", "Y", "centre figure 1.01"}};
+  jiwear::leave_out_arcs(cell, rows, "tt_aged");
+  EXPECT_NO_THROW(jiwear::check_centre_figures(cell, "tt_aged"));
+  ASSERT_EQ(cell.arcs.size(), 1u);
+  EXPECT_EQ(cell.arcs[0].related, "A");
+
+  cell.arcs[0].centre_of_bound = std::nan("");
+  expect_contains(failure_of([&] { jiwear::check_centre_figures(cell, "tt_aged"); }), "not a number");
 }
 
 }  // namespace
