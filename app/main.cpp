@@ -624,9 +624,16 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
               << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF\n";
     bool shift_ok = row.shift_error_s <= row.shift_bound_s;
     bool listed_miss = listed_shift_miss(row, omitted, aged_corners);
+    // a row judged to a bound of its own (the knot check's) names that bound
+    double usual = std::max(bounds.shift_pct / 100.0 * std::fabs(row.aged_spice_s - row.fresh_spice_s),
+                            bounds.shift_ps * 1e-12);
+    std::ostringstream own_bound;
+    own_bound << "(bound " << row.shift_bound_s * 1e12 << " ps)";
     std::cout << (row.judged_shift ? (shift_ok ? "PASS " : listed_miss ? "LISTED MISS " : "FAIL ") : "NOT JUDGED ")
               << place << " shift "
-              << bound_text(bounds.shift_pct, bounds.shift_ps) << ": model " << (row.aged_model_s - row.fresh_model_s) * 1e12
+              << (std::fabs(usual - row.shift_bound_s) <= 1e-18 ? bound_text(bounds.shift_pct, bounds.shift_ps)
+                                                                  : own_bound.str())
+              << ": model " << (row.aged_model_s - row.fresh_model_s) * 1e12
               << " ps against ngspice " << (row.aged_spice_s - row.fresh_spice_s) * 1e12 << " ps, error "
               << row.shift_error_s * 1e12 << " ps of " << row.shift_bound_s * 1e12 << "\n";
     if (listed_miss) ++listed;
@@ -691,6 +698,21 @@ int unseen(const Arguments& args) {
   auto [omitted, aged_corners] = omitted_of(kit, corner, args);
   return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{},
                             omitted, aged_corners);
+}
+
+int knot_check(const Arguments& args) {
+  Kit kit = read_kit(args.need("kit"));
+  const CornerConfig& corner = named_corner(kit, args.need("corner"));
+  const CellConfig& cell = named_cell(kit, args.need("cell"));
+  std::string folder = args.get("char", "build/char");
+  CharacteriseOptions options;
+  options.workers = args.workers();
+  std::string base = (fs::path(folder) / corner.name / cell.name).string();
+  CellResult model = read_cell_result(base + ".json");
+  const ArcResult& arc = find_arc(model, parse_named_arc(args.need("arc")));
+  auto rows = knot_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arc, Bounds{},
+                         options);
+  return report_comparisons(rows, args.need("csv"), "ramp-end knots " + cell.name, Bounds{});
 }
 
 int duty_time(const Arguments& args) {
@@ -1063,6 +1085,11 @@ std::vector<Command> commands(const std::string& self) {
         {"csv", "FILE", "table to write", true}, workers_flag(), char_flag(),
         {"pending", "FILE", "pending list whose omitted: rows turn a shift miss into a listed miss"}},
        unseen},
+      {"knot-check", "one ramp-end knot and both ends of the axes of one arc against direct ngspice runs",
+       {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
+        {"arc", "RELATED:OUTPUT[:WHEN]", "arc to check", true}, {"csv", "FILE", "table to write", true},
+        workers_flag(), char_flag()},
+       knot_check},
       {"duty-time", "models against ngspice at three DFs and one stress time, with reference shift tables",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
         {"arc", "RELATED:OUTPUT[:WHEN]", "arc to check, with the state of a non-unate arc", true, true},

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Aged minus fresh delay read by OpenSTA from the written libraries, against ngspice, at the two points of jiwear
-duty-time: the largest slew and load, and a point between grid points. The aged library's sigma tables are held to the
-Monte Carlo at the largest slew and load, where it ran."""
+"""Aged minus fresh delay read by OpenSTA from the written libraries, against ngspice, at the points of jiwear
+duty-time: the largest slew and load, a point between grid points, and the ramp-end corner points placed for the aged
+library's DF. The aged minus fresh output slew is reported at the same points without being judged. The aged library's
+sigma tables are held to the Monte Carlo at the largest slew and load, where it ran."""
 import argparse
 import csv
 import math
@@ -27,6 +28,10 @@ MONTE_CARLO_COLUMNS = ("cell", "related", "output", "quantity", "slew_ps", "load
 # The points of jiwear duty-time, by what follows the stress in a row's label (duty_time_label in src/arc/checks.cpp)
 LARGEST, BETWEEN = "at the largest slew and load", "between grid points"
 POINT_SUFFIXES = {"": LARGEST, ", between grid points": BETWEEN}
+CORNER_SUFFIX = re.compile(r", ramp-end corner at DF (\S+), (last slew interval|middle slew interval)")
+CORNER_PLACES = ("last slew interval", "middle slew interval")
+QUANTITY_KEYS = {"cell_rise": "rise", "cell_fall": "fall", "rise_transition": "rise_transition",
+                 "fall_transition": "fall_transition"}
 
 
 class CheckError(Exception):
@@ -97,6 +102,19 @@ def stress_label(duty, time_s):
     return f"DF {duty:g} after {time_s:g} s"
 
 
+def corner_name(duty_text, place):
+    return f"on the ramp-end corner at DF {duty_text}, {place}"
+
+
+def printed_duty(text):
+    """Whether a DF in a label is a duty factor as the default ostream format prints it."""
+    try:
+        value = float(text)
+    except ValueError:
+        return False
+    return math.isfinite(value) and 0.0 <= value <= 1.0 and f"{value:g}" == text
+
+
 def as_written(value):
     return float(f"{value:.6g}")
 
@@ -139,47 +157,73 @@ def row_number(path, line, row, field):
 
 
 def reference_rows(path, cell, related, output, duty, time_s):
-    """Return the ngspice cell_rise and cell_fall rows of one arc at the aged stress, as numbers, by point (LARGEST
-    and BETWEEN) and edge."""
+    """Return the ngspice rows of one arc at the aged stress, as numbers, by point (LARGEST, BETWEEN, then the
+    ramp-end corner points placed for this DF) and by quantity: "rise" and "fall" hold cell_rise and cell_fall,
+    "rise_transition" and "fall_transition" the output slews."""
     label = stress_label(duty, time_s)
-    points, lines = {}, {}
+    duty_text = f"{duty:g}"
+    points, lines, suffixes = {}, {}, {point: suffix for suffix, point in POINT_SUFFIXES.items()}
     for line, row in csv_rows(path, REFERENCE_COLUMNS):
         if (row["cell"], row["related"], row["output"]) != (cell, related, output):
             continue
         if not row["label"].startswith(label) or row["label"][len(label):][:1] not in ("", ","):
             continue
-        point = POINT_SUFFIXES.get(row["label"][len(label):])
+        suffix = row["label"][len(label):]
+        point = POINT_SUFFIXES.get(suffix)
         if point is None:
-            raise CheckError(f"{path} line {line}: label '{row['label']}' names no point of jiwear duty-time")
+            corner = CORNER_SUFFIX.fullmatch(suffix)
+            if corner is None:
+                raise CheckError(f"{path} line {line}: label '{row['label']}' names no point of jiwear duty-time")
+            if not printed_duty(corner.group(1)):
+                raise CheckError(f"{path} line {line}: label '{row['label']}' places its ramp-end corner at DF "
+                                 f"'{corner.group(1)}', which is not a duty factor as jiwear prints it")
+            if corner.group(1) != duty_text:
+                continue
+            point = corner_name(corner.group(1), corner.group(2))
+            suffixes[point] = suffix
         quantity = row["quantity"]
         if (point, quantity) in lines:
             raise CheckError(f"{path} line {line}: {quantity} of {cell} {related} to {output} at '{row['label']}' "
                              f"repeats line {lines[point, quantity]}")
         lines[point, quantity] = line
-        if quantity in ("cell_rise", "cell_fall"):
-            points.setdefault(point, {})[quantity[len("cell_"):]] = {
+        if quantity in QUANTITY_KEYS:
+            points.setdefault(point, {})[QUANTITY_KEYS[quantity]] = {
                 "line": line,
                 **{field: row_number(path, line, row, field)
                    for field in ("slew_ps", "load_ff", "fresh_ngspice_ps", "aged_ngspice_ps")},
             }
-    for suffix, point in POINT_SUFFIXES.items():
-        if set(points.get(point, {})) != {"rise", "fall"}:
-            raise CheckError(f"{path} has no cell_rise and cell_fall rows of {cell} {related} to {output} at "
-                             f"'{label}{suffix}'")
 
-    # Check that both edges of a point were simulated at one point, and that the point between grid points lies
-    # below the largest slew and load
-    for point, rows in points.items():
-        for field in ("slew_ps", "load_ff"):
-            if not same_value(rows["fall"][field], rows["rise"][field]):
-                raise CheckError(f"{path} line {rows['fall']['line']}: {field} {rows['fall'][field]:g} of cell_fall "
-                                 f"differs from {rows['rise'][field]:g} of cell_rise on line {rows['rise']['line']}")
+    # Check that every point has all four quantities, fixed points first
+    order = list(POINT_SUFFIXES.values()) + [point for point in points if point not in POINT_SUFFIXES.values()]
+    for point in order:
+        found = points.get(point, {})
+        for pair in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+            if not all(QUANTITY_KEYS[quantity] in found for quantity in pair):
+                raise CheckError(f"{path} has no {' and '.join(pair)} rows of {cell} {related} to {output} at "
+                                 f"'{label}{suffixes[point]}'")
+
+    # Check that every quantity of a point was simulated at one point, that the point between grid points lies
+    # below the largest slew and load, and that corner points lie inside the grid
+    for point in order:
+        rows = points[point]
+        for quantity in ("rise_transition", "cell_fall", "fall_transition"):
+            key = QUANTITY_KEYS[quantity]
+            for field in ("slew_ps", "load_ff"):
+                if not same_value(rows[key][field], rows["rise"][field]):
+                    raise CheckError(f"{path} line {rows[key]['line']}: {field} {rows[key][field]:g} of {quantity} "
+                                     f"differs from {rows['rise'][field]:g} of cell_rise on line {rows['rise']['line']}")
+    largest = points[LARGEST]["rise"]
     for field in ("slew_ps", "load_ff"):
-        between, largest = points[BETWEEN]["rise"], points[LARGEST]["rise"]
+        between = points[BETWEEN]["rise"]
         if not 0.0 < between[field] < largest[field]:
             raise CheckError(f"{path} line {between['line']}: {field} {between[field]:g} between grid points does not "
                              f"lie between 0 and {largest[field]:g} {LARGEST}")
-    return {point: points[point] for point in POINT_SUFFIXES.values()}
+        for point in order[len(POINT_SUFFIXES):]:
+            corner = points[point]["rise"]
+            if not 0.0 < corner[field] <= largest[field]:
+                raise CheckError(f"{path} line {corner['line']}: {field} {corner[field]:g} {point} does not lie "
+                                 f"above 0 and up to {largest[field]:g} {LARGEST}")
+    return {point: points[point] for point in order}
 
 
 def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floor_s=0.5e-12):
@@ -191,6 +235,13 @@ def judge(edge, sta_fresh, sta_aged, spice_fresh, spice_aged, percent=10.0, floo
     error = abs(model - spice)
     bound = max(percent / 100.0 * abs(spice), floor_s)
     return error <= bound, model, spice, error, bound
+
+
+def worst_report(reports):
+    """The (ratio, place) of largest ratio, the first of equal ones."""
+    if not reports:
+        raise CheckError("no output slew was reported")
+    return max(reports, key=lambda report: report[0])
 
 
 def monte_carlo_rows(path, cell, related, output, slew_ps, load_ff, duty, time_s):
@@ -258,6 +309,11 @@ def main():
             print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} at "
                   f"{rows['rise']['slew_ps']:.1f} ps and {rows['rise']['load_ff']:.2f} fF, {point}, ngspice from "
                   f"{arguments.reference} ({label})", flush=True)
+        for place in CORNER_PLACES:
+            if corner_name(f"{arguments.duty:g}", place) not in points:
+                print(f"check_liberty_ageing: {arguments.cell} {arguments.related}->{arguments.output} has no "
+                      f"ramp-end corner point at DF {arguments.duty:g} in the {place} in {arguments.reference}",
+                      flush=True)
         sigma_rows = None
         if arguments.monte_carlo:
             largest = points[LARGEST]["rise"]
@@ -266,7 +322,7 @@ def main():
             print(f"check_liberty_ageing: Monte Carlo sigma of {', '.join(sigma_rows)} from {arguments.monte_carlo}",
                   flush=True)
 
-        # Read the arc from both libraries at both points
+        # Read the arc from both libraries at every point
         figures = {}
         for point, rows in points.items():
             slew_s, load_f = rows["rise"]["slew_ps"] * 1e-12, rows["rise"]["load_ff"] * 1e-15
@@ -279,6 +335,7 @@ def main():
         return 1
 
     failures = 0
+    slew_reports = []
     for point, rows in points.items():
         fresh, aged = figures[point][0]["Delay"], figures[point][1]["Delay"]
         for edge in ("rise", "fall"):
@@ -290,6 +347,21 @@ def main():
                   f"OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged {aged[edge] * 1e12:.2f} ps, shift "
                   f"{model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, error {error * 1e12:.3f} ps "
                   f"(bound {bound * 1e12:.3f} ps)")
+
+        # Report the output slew shift against the same bound but never fail on it. NLDM tables read bilinearly
+        # cannot follow the ramp-end corner of the slew change, and the fresh library's own interpolation error (up
+        # to 2 ps at signoff's bound) enters any difference of two libraries.
+        fresh, aged = figures[point][0]["Slew"], figures[point][1]["Slew"]
+        for edge in ("rise", "fall"):
+            quantity = f"{edge}_transition"
+            row = rows[quantity]
+            _, model, spice, error, bound = judge(quantity, fresh[edge], aged[edge], row["fresh_ngspice_ps"] * 1e-12,
+                                                  row["aged_ngspice_ps"] * 1e-12)
+            place = f"{quantity} {point} ({row['slew_ps']:g} ps, {row['load_ff']:g} fF)"
+            slew_reports.append((error / bound, place))
+            print(f"REPORT {place}: OpenSTA fresh {fresh[edge] * 1e12:.2f} ps, aged {aged[edge] * 1e12:.2f} ps, "
+                  f"shift {model * 1e12:.3f} ps against ngspice {spice * 1e12:.3f} ps, error {error * 1e12:.3f} ps, "
+                  f"{error / bound:.2f} of the bound {bound * 1e12:.3f} ps (not judged)")
     # sigma tables of the aged library against the Monte Carlo sample sigma, where the Monte Carlo ran
     if sigma_rows is not None:
         aged_figures = figures[LARGEST][1]
@@ -309,6 +381,8 @@ def main():
                 print(f"{'PASS' if ok else 'FAIL'} {figure} {edge} {LARGEST}: aged library {table * 1e12:.3f} ps "
                       f"against the Monte Carlo's {sample * 1e12:.3f} ps, error {error * 1e12:.3f} ps "
                       f"(bound {bound * 1e12:.3f} ps)")
+    ratio, place = worst_report(slew_reports)
+    print(f"REPORT worst output slew shift: {ratio:.2f} of the bound at {place} (not judged)")
     print(f"liberty ageing {'FAIL' if failures else 'PASS'}")
     return 1 if failures else 0
 

@@ -71,6 +71,11 @@ struct CornerPoint {
 CornerPoint corner_point(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
                          double slew_fraction, double shift_fraction, double max_shift_v);
 
+// The same at a given shift of the switching group, where a stress sets it; found is false where the slew's span of
+// -v_f does not hold it, or the shift lies below corner_shift_floor_v.
+CornerPoint corner_point_at(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                            double slew_fraction, double shift_v);
+
 // Draws points between grid points (the first in the last slew interval, the second in the last load interval) and
 // per-transistor shifts uniform in [0, max_shift_v], and compares the model with ngspice there (point_rows). Two more
 // points of each arc lie on the ramp-end corner of its switching group (corner_point), the first in the last slew
@@ -81,6 +86,27 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
                                            const std::string& logic_netlist, int points_per_arc, unsigned seed,
                                            double max_shift_v, const Bounds& bounds, const CharacteriseOptions& options,
                                            std::vector<std::string>* no_corner = nullptr);
+
+// The second simulation of an arc's ramp-end knots and the two ends of its axes, each against a direct ngspice run:
+// one placed knot of the switching group's output slew (the one nearest -40 mV in the last slew row that has one),
+// fresh and with that group at the 80 mV step, whose delay and slew change of that edge must lie within
+// knot_bound_s; and the middle of the last slew interval at the largest load and of the first at the smallest load,
+// with every transistor at its own shift (device k at 10 mV plus 70 mV times the fractional part of k times the golden
+// ratio), judged as unseen points are.
+constexpr double knot_bound_s = 0.05e-12;
+
+// The knot that knot_check runs: its switching response, its slew row and the knot. Refuses an arc without knots or
+// without a placed knot inside its load axis.
+struct CheckedKnot {
+  const RampResponse* ramp;
+  std::size_t row;
+  RampKnot knot;
+};
+CheckedKnot knot_to_check(const CellResult& model, const ArcResult& arc);
+std::vector<Comparison> knot_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                   const CellResult& model, const std::string& shifted_netlist,
+                                   const std::string& logic_netlist, const ArcResult& arc, const Bounds& bounds,
+                                   const CharacteriseOptions& options);
 
 // One named arc at two points: ngspice with the reference's shifts against the model with jiwear's own shifts, for
 // each duty. Every row judges its value and its aged-minus-fresh change (point_rows).
@@ -108,6 +134,14 @@ constexpr double duty_time_slew_fraction = 0.35;  // of the last slew interval
 constexpr double duty_time_load_fraction = 0.7;   // of the last load interval
 constexpr const char* duty_time_between_name = "between grid points";
 std::vector<DutyTimePoint> duty_time_points(const CellResult& model);
+
+// Points on the ramp-end corner of an arc's switching group at the mean shift of each DF: in the middle of the last
+// slew interval on the falling edge and of the middle slew interval on the rising edge, each on the other edge where
+// its own has no such point, named "ramp-end corner at DF d, last slew interval" and so on. A DF whose shift has no
+// corner in an interval gives no point there; what was not placed is added to missing.
+std::vector<DutyTimePoint> duty_time_corner_points(const CellResult& model, const ArcResult& arc,
+                                                   const std::map<double, std::vector<double>>& group_shifts_by_duty,
+                                                   std::vector<std::string>& missing);
 
 // "DF 0.5 after 1e+08 s" at the largest slew and load, "DF 0.5 after 1e+08 s, between grid points" between them.
 // scripts/check_liberty_ageing.py matches these labels.

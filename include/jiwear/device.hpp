@@ -79,8 +79,9 @@ std::string device_name(const DeviceSize& size);
 // Returns the path of the shifted netlist, which the device deck includes.
 std::string write_device_netlist(const Kit& kit, const DeviceSize& size, const std::string& folder);
 
-// The deck sets the shift by altering the writer's own source in the netlist, so the shift slope checks its sign.
-std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size,
+// The deck sets the shift by altering the writer's own source in the netlist, so the shift slope checks its sign. Models
+// is the section-only library that the deck loads.
+std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size, const std::string& models,
                         const std::string& netlist);
 
 // Reads the raw files of one finished run folder. Every error names the folder's deck and log.

@@ -78,7 +78,8 @@ void write_slew_axis(const std::string& kit_path, const SlewAxis& axis, const st
 // deck where its tt section alone takes under 0.5 s.
 std::string section_library_text(const std::string& library_path, const std::string& section);
 
-// Writes the corner's section of the kit's library to build/models/<kit>/<section>.lib.spice and returns its path.
-std::string section_library(const Kit& kit, const CornerConfig& corner);
+// Writes the corner's section of the kit's library to <work_folder>/models/<kit>/<section>.lib.spice and returns its
+// absolute path, so that a run writes it under its own work folder only.
+std::string section_library(const Kit& kit, const CornerConfig& corner, const std::string& work_folder);
 
 }  // namespace jiwear

@@ -21,12 +21,15 @@ constexpr double corner_band_high_v = 0.040;
 // A knot closer than this in log load to a grid load or to another knot is merged into it
 constexpr double knot_merge_log_load = 0.02;
 
-// A query is read in margin while its margin lies inside the corner band widened by blend_inside_v, at its own load
-// once it lies farther than blend_outside_v from the band, and by a linear blend of the two between. Far from the
-// corner the margin varies steeply with slew (+1384 mV at 8.1 ps and 0.5 fF against +298 mV at 19.3 ps), so reading
-// the next row at the query's margin there would take it at another load.
-constexpr double blend_inside_v = 0.040;
-constexpr double blend_outside_v = 0.120;
+// A query is read in margin where the 40 mV and 80 mV responses that the knots hold have their corners, from -160 mV
+// (the 80 mV corner and one ramp delay below it) to 0 mV, where the fresh output ends with the ramp. Above it the
+// switching group is fully on when the output ends, so the response follows the load, and the margin varies steeply
+// with slew (+1384 mV at 8.1 ps and 0.5 fF against +298 mV at 19.3 ps), so a row read at the query's margin there
+// would be read at another load. Outside the span by more than margin_blend_v a row is read at the query's load, and
+// in between by a linear blend of the two.
+constexpr double margin_read_low_v = -0.160;
+constexpr double margin_read_high_v = 0.0;
+constexpr double margin_blend_v = 0.040;
 
 // Knots past an end of the load axis lie within this factor of the end
 constexpr double past_end_factor = 4.0;

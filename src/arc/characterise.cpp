@@ -152,7 +152,7 @@ std::vector<PointResult> simulate_arc_points(const Kit& kit, const CornerConfig&
   CellContext context{kit, corner, cell, subcircuit, netlist, {}, thresholds, options,
                       spice::read_text((fs::path(kit.root) / options.deck_template).string()),
                       header.slew_derate_from_library / (thresholds.slew_upper_rise - thresholds.slew_lower_rise),
-                      options.models.empty() ? section_library(kit, corner) : options.models};
+                      options.models.empty() ? section_library(kit, corner, options.work_folder) : options.models};
   // every side state at every point; the slowest state counts, quantity by quantity
   std::vector<std::vector<Point>> wanted(found.size());
   for (const auto& point : points) {

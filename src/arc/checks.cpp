@@ -177,58 +177,103 @@ NamedArc parse_named_arc(const std::string& text) {
   return {parts[0], parts[1], parts.size() == 3 ? parts[2] : ""};
 }
 
-CornerPoint corner_point(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
-                         double slew_fraction, double shift_fraction, double max_shift_v) {
-  CornerPoint point;
+namespace {
+
+// The switching group of an edge and the first state whose knots hold it, and the span of -v_f at a slew
+struct CornerSpan {
+  const StateTables* state = nullptr;
+  const RampResponse* ramp = nullptr;
+  double slew_s = 0.0, low_v = 0.0, high_v = 0.0, first_v = 0.0, last_v = 0.0;
+  std::string reason;
+};
+
+CornerSpan corner_span(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                       double slew_fraction, double max_shift_v) {
+  CornerSpan span;
   const char* edge_name = edge == edge_rise ? "rising" : "falling";
   if (slew_interval + 1 >= model.slews_s.size()) throw std::runtime_error(model.cell + ": slew interval past the axis");
   int quantity = edge == edge_rise ? transition_rise : transition_fall;
-  const StateTables* state = nullptr;
-  const RampResponse* ramp = nullptr;
   for (const auto& candidate : arc.states)
     for (const auto& response : candidate.ramp)
-      if (!ramp && response.quantity == quantity) {
-        state = &candidate;
-        ramp = &response;
+      if (!span.ramp && response.quantity == quantity) {
+        span.state = &candidate;
+        span.ramp = &response;
       }
-  if (!ramp) {
-    point.reason = std::string("no switching group on the ") + edge_name + " edge";
-    return point;
+  if (!span.ramp) {
+    span.reason = std::string("no switching group on the ") + edge_name + " edge";
+    return span;
   }
-
-  // the span of -v_f that this slew holds inside the load axis
-  point.slew_s = model.slews_s[slew_interval] +
-                 slew_fraction * (model.slews_s[slew_interval + 1] - model.slews_s[slew_interval]);
-  double first = fresh_margin_v(model, *state, edge, point.slew_s, model.loads_f.front());
-  double last = fresh_margin_v(model, *state, edge, point.slew_s, model.loads_f.back());
-  double low = std::max(-std::max(first, last), corner_shift_floor_v), high = std::min(-std::min(first, last), max_shift_v);
-  if (!(high > low)) {
+  span.slew_s = model.slews_s[slew_interval] +
+                slew_fraction * (model.slews_s[slew_interval + 1] - model.slews_s[slew_interval]);
+  span.first_v = fresh_margin_v(model, *span.state, edge, span.slew_s, model.loads_f.front());
+  span.last_v = fresh_margin_v(model, *span.state, edge, span.slew_s, model.loads_f.back());
+  span.low_v = std::max(-std::max(span.first_v, span.last_v), corner_shift_floor_v);
+  span.high_v = std::min(-std::min(span.first_v, span.last_v), max_shift_v);
+  if (!(span.high_v > span.low_v)) {
     std::ostringstream text;
     text << "no span of the ramp-end corner on the " << edge_name << " edge at " << std::setprecision(4)
-         << point.slew_s * 1e12 << " ps, where v_f runs from " << first * 1e3 << " to " << last * 1e3 << " mV";
-    point.reason = text.str();
-    return point;
+         << span.slew_s * 1e12 << " ps, where v_f runs from " << span.first_v * 1e3 << " to " << span.last_v * 1e3
+         << " mV";
+    span.reason = text.str();
   }
-  point.shift_v = low + shift_fraction * (high - low);
+  return span;
+}
 
-  // the load where v_f = -x, by bisection in log load
+// The load where v_f = -x on a span, by bisection in log load
+CornerPoint place_on_span(const CellResult& model, const ArcResult& arc, const CornerSpan& span, int edge,
+                          double shift_v) {
+  CornerPoint point;
+  point.slew_s = span.slew_s;
+  point.shift_v = shift_v;
   double below = std::log(model.loads_f.front()), above = std::log(model.loads_f.back());
-  bool rising = last > first;
+  bool rising = span.last_v > span.first_v;
   double found = 0.5 * (below + above);
   for (int step = 0; step < 200; ++step) {
     found = 0.5 * (below + above);
-    double margin = fresh_margin_v(model, *state, edge, point.slew_s, std::exp(found));
-    if (std::fabs(margin + point.shift_v) < 0.1 * corner_tolerance_v) break;
-    if ((margin < -point.shift_v) == rising) below = found;
+    double margin = fresh_margin_v(model, *span.state, edge, point.slew_s, std::exp(found));
+    if (std::fabs(margin + shift_v) < 0.1 * corner_tolerance_v) break;
+    if ((margin < -shift_v) == rising) below = found;
     else above = found;
   }
   point.load_f = std::clamp(std::exp(found), model.loads_f.front(), model.loads_f.back());
-  double reached = fresh_margin_v(model, *state, edge, point.slew_s, point.load_f);
-  if (std::fabs(reached + point.shift_v) > corner_tolerance_v)
+  double reached = fresh_margin_v(model, *span.state, edge, point.slew_s, point.load_f);
+  if (std::fabs(reached + shift_v) > corner_tolerance_v)
     throw std::runtime_error(model.cell + " " + arc_label(arc) + ": the corner search ended off v_f = -x");
-  point.group = ramp->group;
+  point.group = span.ramp->group;
   point.found = true;
   return point;
+}
+
+}  // namespace
+
+CornerPoint corner_point(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                         double slew_fraction, double shift_fraction, double max_shift_v) {
+  CornerSpan span = corner_span(model, arc, slew_interval, edge, slew_fraction, max_shift_v);
+  if (!span.reason.empty()) {
+    CornerPoint point;
+    point.reason = span.reason;
+    return point;
+  }
+  return place_on_span(model, arc, span, edge, span.low_v + shift_fraction * (span.high_v - span.low_v));
+}
+
+CornerPoint corner_point_at(const CellResult& model, const ArcResult& arc, std::size_t slew_interval, int edge,
+                            double slew_fraction, double shift_v) {
+  CornerSpan span = corner_span(model, arc, slew_interval, edge, slew_fraction, 1.0);
+  CornerPoint point;
+  if (!span.reason.empty()) {
+    point.reason = span.reason;
+    return point;
+  }
+  if (!(shift_v >= span.low_v && shift_v <= span.high_v)) {
+    std::ostringstream text;
+    text << "the switching group's shift of " << std::setprecision(4) << shift_v * 1e3 << " mV lies outside the "
+         << (edge == edge_rise ? "rising" : "falling") << " edge's corner span of " << span.low_v * 1e3 << " to "
+         << span.high_v * 1e3 << " mV at " << span.slew_s * 1e12 << " ps";
+    point.reason = text.str();
+    return point;
+  }
+  return place_on_span(model, arc, span, edge, shift_v);
 }
 
 std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
@@ -329,6 +374,83 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
   return rows;
 }
 
+CheckedKnot knot_to_check(const CellResult& model, const ArcResult& arc) {
+  // the placed knot nearest -40 mV in the last slew row that has one
+  const RampResponse* ramp = nullptr;
+  for (const auto& state : arc.states)
+    for (const auto& response : state.ramp)
+      if (!ramp && (response.quantity == transition_fall || response.quantity == transition_rise)) ramp = &response;
+  if (!ramp) throw std::runtime_error(model.cell + " " + arc_label(arc) + " has no ramp-end knots to check");
+  std::size_t row = model.slews_s.size();
+  const RampKnot* knot = nullptr;
+  for (std::size_t i = model.slews_s.size(); i-- > 0 && !knot;)
+    for (const auto& candidate : ramp->rows[i].knots) {
+      bool on_grid = std::find(model.loads_f.begin(), model.loads_f.end(), candidate.load_f) != model.loads_f.end();
+      bool inside = candidate.load_f >= model.loads_f.front() && candidate.load_f <= model.loads_f.back();
+      if (on_grid || !inside) continue;
+      if (!knot || std::fabs(candidate.margin_v + 0.04) < std::fabs(knot->margin_v + 0.04)) {
+        knot = &candidate;
+        row = i;
+      }
+    }
+  if (!knot) throw std::runtime_error(model.cell + " " + arc_label(arc) + " has no placed knot inside its load axis");
+
+  return {ramp, row, *knot};
+}
+
+std::vector<Comparison> knot_check(const Kit& kit, const CornerConfig& corner, const CellConfig& cell,
+                                   const CellResult& model, const std::string& shifted_netlist,
+                                   const std::string& logic_netlist, const ArcResult& arc, const Bounds& bounds,
+                                   const CharacteriseOptions& options_in) {
+  CharacteriseOptions options = options_in;
+  options.time_step = model.time_step;
+  Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
+  CheckedKnot checked = knot_to_check(model, arc);
+  const RampResponse* ramp = checked.ramp;
+  std::size_t row = checked.row;
+  const RampKnot* knot = &checked.knot;
+
+  // the two ends, every transistor at its own shift
+  std::map<std::string, double> unequal;
+  for (std::size_t k = 0; k < logic.transistors.size(); ++k) {
+    double golden = 0.6180339887498949 * static_cast<double>(k);
+    unequal[logic.transistors[k].name] = 0.010 + 0.070 * (golden - std::floor(golden));
+  }
+  std::map<std::string, double> knot_shift;
+  for (const auto& device : model.groups[ramp->group].devices) knot_shift[device] = 0.08;
+  const auto& slews = model.slews_s;
+  const auto& loads = model.loads_f;
+  double last_slew = 0.5 * (slews[slews.size() - 2] + slews.back());
+  double first_slew = 0.5 * (slews[0] + slews[1]);
+  std::vector<ArcPoint> runs{{slews[row], knot->load_f, {}},     {slews[row], knot->load_f, knot_shift},
+                             {last_slew, loads.back(), {}},       {last_slew, loads.back(), unequal},
+                             {first_slew, loads.front(), {}},     {first_slew, loads.front(), unequal}};
+  std::vector<PointResult> spice =
+      simulate_arc_points(kit, corner, cell, shifted_netlist, logic_netlist, arc.related, arc.output, runs,
+                          settle_time(model, std::max(loads.back(), knot->load_f)), options,
+                          "knot_" + arc_folder(arc), sides_of(arc));
+
+  // the knot's own edge, to the knot bound
+  std::vector<Comparison> rows;
+  std::ostringstream label;
+  label << "knot at " << std::setprecision(4) << knot->margin_v * 1e3 << " mV, " << model.groups[ramp->group].name
+        << " at 80 mV";
+  Bounds knot_bounds = bounds;
+  knot_bounds.shift_pct = 0.0;
+  knot_bounds.shift_ps = knot_bound_s * 1e12;
+  bool rising = ramp->quantity == transition_rise;
+  for (const auto& row_result : point_rows(model, arc, slews[row], knot->load_f, knot_shift, spice[0], spice[1],
+                                           label.str(), knot_bounds))
+    if ((row_result.quantity.find("rise") != std::string::npos) == rising) rows.push_back(row_result);
+  for (std::size_t k : {2u, 4u}) {
+    std::string name = k == 2 ? "middle of the last slew interval at the largest load, unequal shifts"
+                              : "middle of the first slew interval at the smallest load, unequal shifts";
+    auto point = point_rows(model, arc, runs[k].slew_s, runs[k].load_f, unequal, spice[k], spice[k + 1], name, bounds);
+    rows.insert(rows.end(), point.begin(), point.end());
+  }
+  return rows;
+}
+
 std::vector<DutyTimePoint> duty_time_points(const CellResult& model) {
   const std::vector<double>& slews = model.slews_s;
   const std::vector<double>& loads = model.loads_f;
@@ -338,6 +460,54 @@ std::vector<DutyTimePoint> duty_time_points(const CellResult& model) {
   return {{slews.back(), loads.back(), ""},
           {slews[i] + duty_time_slew_fraction * (slews[i + 1] - slews[i]),
            loads[j] + duty_time_load_fraction * (loads[j + 1] - loads[j]), duty_time_between_name}};
+}
+
+std::vector<DutyTimePoint> duty_time_corner_points(const CellResult& model, const ArcResult& arc,
+                                                   const std::map<double, std::vector<double>>& group_shifts_by_duty,
+                                                   std::vector<std::string>& missing) {
+  struct Place {
+    std::size_t interval;
+    int edges[2];
+    const char* name;
+  };
+  std::size_t last_interval = model.slews_s.size() - 2;
+  std::vector<DutyTimePoint> points;
+  for (const auto& [duty, shifts] : group_shifts_by_duty) {
+    if (shifts.size() != model.groups.size())
+      throw std::runtime_error(model.cell + ": group shifts of a DF do not match the groups");
+    for (const Place& place : {Place{last_interval, {edge_fall, edge_rise}, "last slew interval"},
+                               Place{last_interval / 2, {edge_rise, edge_fall}, "middle slew interval"}}) {
+      std::string reasons;
+      bool placed = false;
+      for (int edge : place.edges) {
+        // the switching group of this edge, from the first state that holds its knots
+        int quantity = edge == edge_rise ? transition_rise : transition_fall;
+        std::size_t group = model.groups.size();
+        for (const auto& state : arc.states)
+          for (const auto& ramp : state.ramp)
+            if (group == model.groups.size() && ramp.quantity == quantity) group = ramp.group;
+        CornerPoint point = group == model.groups.size()
+                                ? corner_point(model, arc, place.interval, edge, 0.5, 0.0, 0.0)
+                                : corner_point_at(model, arc, place.interval, edge, 0.5, shifts[group]);
+        if (!point.found) {
+          reasons += (reasons.empty() ? "" : "; ") + point.reason;
+          continue;
+        }
+        std::ostringstream name;
+        name << "ramp-end corner at DF " << duty << ", " << place.name;
+        points.push_back({point.slew_s, point.load_f, name.str()});
+        placed = true;
+        break;
+      }
+      if (!placed) {
+        std::ostringstream text;
+        text << model.cell << " " << arc_label(arc) << ": no ramp-end corner point at DF " << duty << " in the "
+             << place.name << " (" << reasons << ")";
+        missing.push_back(text.str());
+      }
+    }
+  }
+  return points;
 }
 
 std::string duty_time_label(double duty, double time_s, const DutyTimePoint& point) {
@@ -394,18 +564,26 @@ std::vector<Comparison> duty_time_check(const Kit& kit, const CornerConfig& corn
     throw std::invalid_argument("the DF-and-time check needs named arcs and reference shifts");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
   check_reference_coverage(logic, reference_shifts_by_duty);
-  std::vector<DutyTimePoint> points = duty_time_points(model);
 
   // the model takes jiwear's own shifts, ngspice the reference's
   std::map<double, std::map<std::string, double>> own_shifts;
   for (const auto& [duty, reference] : reference_shifts_by_duty)
     own_shifts[duty] = mean_shifts_v(kit, cell, logic, duty, time_s);
 
+  std::map<double, std::vector<double>> own_group_shifts;
+  for (const auto& [duty, shifts] : own_shifts) own_group_shifts[duty] = group_shifts(model, shifts);
+
   std::vector<Comparison> rows;
   for (const auto& named : arcs) {
     const ArcResult* arc = &find_arc(model, named);
 
-    // one deck an arc: at each point the fresh run, then one a DF; the largest load's settle time serves both points
+    // the two fixed points and the ramp-end corner points of each DF's own switching shift
+    std::vector<DutyTimePoint> points = duty_time_points(model);
+    std::vector<std::string> missing;
+    for (const auto& point : duty_time_corner_points(model, *arc, own_group_shifts, missing)) points.push_back(point);
+    for (const auto& line : missing) std::cout << "  duty-time: " << line << std::endl;
+
+    // one deck an arc: at each point the fresh run, then one a DF; the largest load's settle time serves every point
     std::vector<ArcPoint> runs;
     for (const auto& point : points) {
       runs.push_back({point.slew_s, point.load_f, {}});

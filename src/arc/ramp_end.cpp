@@ -134,10 +134,9 @@ RampRow build_row(const std::vector<RampKnot>& grid, const std::vector<RampKnot>
 }
 
 double margin_weight(double margin_v) {
-  double distance = std::max({corner_band_low_v - margin_v, margin_v - corner_band_high_v, 0.0});
-  if (distance <= blend_inside_v) return 1.0;
-  if (distance >= blend_outside_v) return 0.0;
-  return (blend_outside_v - distance) / (blend_outside_v - blend_inside_v);
+  double distance = std::max({margin_read_low_v - margin_v, margin_v - margin_read_high_v, 0.0});
+  if (distance >= margin_blend_v) return 0.0;
+  return 1.0 - distance / margin_blend_v;
 }
 
 namespace {
@@ -174,8 +173,10 @@ std::pair<double, double> row_coefficients(const RampRow& row, double load_f, do
     std::pair<double, double> by_margin{lerp(knots[k].linear, knots[k + 1].linear, fraction),
                                        lerp(knots[k].quadratic, knots[k + 1].quadratic, fraction)};
     if (weight == 1.0) return by_margin;
+    // this form gives a knot's own value where both readings meet at a knot
     auto by_load = at_load(knots, load_f);
-    return {lerp(by_load.first, by_margin.first, weight), lerp(by_load.second, by_margin.second, weight)};
+    return {by_load.first + weight * (by_margin.first - by_load.first),
+            by_load.second + weight * (by_margin.second - by_load.second)};
   }
 
   // else at the query's own load

@@ -296,7 +296,7 @@ Prepared prepare(const Kit& kit, const CornerConfig& corner, const CellConfig& c
   prepared.deck_template = spice::read_text((fs::path(kit.root) / options.deck_template).string());
   prepared.ramp_per_slew = header.slew_derate_from_library /
                            (prepared.thresholds.slew_upper_rise - prepared.thresholds.slew_lower_rise);
-  prepared.models = options.models.empty() ? section_library(kit, corner) : options.models;
+  prepared.models = options.models.empty() ? section_library(kit, corner, options.work_folder) : options.models;
   return prepared;
 }
 

@@ -96,13 +96,15 @@ LoadSearch find_max_load(CellContext& context, const std::vector<ArcSetup>& arcs
   return search;
 }
 
-// Worst relative and absolute error of linear interpolation of the fresh values at the check points, and how far past
-// its refinement target each interval missed
+// Worst relative and absolute error of linear interpolation at the check points, of the fresh values and of the
+// aged-minus-fresh change, and how far past its refinement target each interval missed
 struct Miss {
   double pct = 0.0;
   double ps = 0.0;
   double of_bound = 0.0;
   std::string at;
+  double shift_of_bound = 0.0;
+  std::string shift_at;
   std::map<std::size_t, double> slew_intervals;
   std::map<std::size_t, double> load_intervals;
 
@@ -206,20 +208,22 @@ StepChoice choose_time_step(CellContext& context, const std::vector<ArcSetup>& a
   return {step, step_points, trials};
 }
 
-// Grid refinement: the grid and the centre of every grid cell, fresh, splitting the intervals that miss their target
-// until none does or the cap is reached. The aged-minus-fresh change is judged at the cell centres once the model is
-// assembled (the stored centre figure), because the ramp-end knots, not grid points, follow its corner.
+// Grid refinement: the grid and the centre of every grid cell, fresh and with every transistor at the larger shift
+// step, splitting the intervals that miss their target until none does or the cap is reached. The aged-minus-fresh
+// figure of this bilinear reading is printed and steers the splits, and the stored centre figure of the assembled
+// model, which reads the switching groups on their ramp-end knots, is the one that judges the model.
 Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, Grid grid, const SettleRule& settle,
                        const TimeStep& step) {
   const CornerConfig& corner = context.corner;
   const CellConfig& cell = context.cell;
   const CharacteriseOptions& options = context.options;
-  context.shift_sets = {{}};
-  Results results;
+  context.shift_sets = {{}, {}};
+  for (const auto& device : context.subcircuit.transistors) context.shift_sets[1][device.name] = shift_steps[1];
+  Results results, aged;
   Miss miss;
   int rounds = options.refine_rounds;
   for (int round = 0; round < rounds; ++round) {
-    std::vector<std::vector<Point>> wanted(arcs.size());
+    std::vector<std::vector<Point>> wanted(arcs.size()), wanted_aged(arcs.size());
     std::vector<Point> checks;
     for (std::size_t i = 0; i + 1 < grid.slews.size(); ++i)
       for (std::size_t j = 0; j + 1 < grid.loads.size(); ++j)
@@ -231,10 +235,13 @@ Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, 
       for (double slew : grid.slews)
         for (double load : grid.loads) wanted[a].push_back({slew, load});
       for (const auto& point : checks) wanted[a].push_back(point);
+      for (const auto& point : wanted[a])
+        if (!point.full_window) wanted_aged[a].push_back({point.slew, point.load, 1});
     }
     simulate(context, arcs, wanted, settle, "round" + std::to_string(round), results, step);
+    simulate(context, arcs, wanted_aged, settle, "round" + std::to_string(round) + "_aged", aged, step);
 
-    // compare the tables with ngspice at the check points
+    // compare the tables with ngspice at the check points, fresh and aged minus fresh
     miss = Miss{};
     std::string worst_where;
     static const char* field_names[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
@@ -242,6 +249,7 @@ Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, 
       for (int q = 0; q < quantity_count; ++q) {
         double Measured::*field = measured_fields[q];
         Table table = table_of(grid, results, {a}, field, false);
+        Table aged_table = table_of(grid, aged, {a}, field, false, 1);
         for (const auto& point : checks) {
           double simulated = results.at({a, point}).*field;
           double table_value = interpolate(grid.slews, grid.loads, table, point.slew, point.load);
@@ -252,6 +260,7 @@ Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, 
           std::ostringstream where;
           where << arcs[a].related << " " << field_names[q] << " at " << point.slew * 1e12 << " ps, "
                 << point.load * 1e15 << " fF";
+          std::string place = where.str();
           where << ": table " << table_value * 1e12 << " ps, ngspice " << simulated * 1e12 << " ps";
           if (counted_pct > miss.pct) worst_where = where.str();
           double bound = std::max(options.between_points_pct / 100.0 * std::fabs(simulated),
@@ -264,13 +273,34 @@ Refinement refine_grid(CellContext& context, const std::vector<ArcSetup>& arcs, 
           miss.ps = std::max(miss.ps, error_s * 1e12);
           if (of_target > 1.0)
             miss.mark(interval_of(grid.slews, point.slew), interval_of(grid.loads, point.load), of_target);
+
+          // aged minus fresh, against the target and the bound of the aged-minus-fresh checks
+          double spice_shift = aged.at({a, Point{point.slew, point.load, 1}}).*field - simulated;
+          double table_shift = interpolate(grid.slews, grid.loads, aged_table, point.slew, point.load) - table_value;
+          double shift_error = std::fabs(table_shift - spice_shift);
+          double shift_target = std::max(options.refine_shift_pct / 100.0 * std::fabs(spice_shift),
+                                         options.refine_shift_ps * 1e-12);
+          double shift_bound = std::max(options.shift_between_points_pct / 100.0 * std::fabs(spice_shift),
+                                        options.shift_between_points_ps * 1e-12);
+          if (shift_error / shift_bound > miss.shift_of_bound) {
+            miss.shift_of_bound = shift_error / shift_bound;
+            std::ostringstream shift_where;
+            shift_where << place << ": table shift " << table_shift * 1e12 << " ps, ngspice " << spice_shift * 1e12
+                        << " ps";
+            miss.shift_at = shift_where.str();
+          }
+          if (shift_error > shift_target)
+            miss.mark(interval_of(grid.slews, point.slew), interval_of(grid.loads, point.load),
+                      shift_error / shift_target);
         }
       }
     }
     std::cout << "  " << cell.name << " " << corner.name << " round " << round << ": " << grid.slews.size() << " x "
               << grid.loads.size() << " grid, worst between points " << std::fixed << std::setprecision(2) << miss.pct
-              << "% (above 2 ps) and " << miss.ps << " ps" << std::defaultfloat << std::endl;
+              << "% (above 2 ps) and " << miss.ps << " ps, aged minus fresh " << miss.shift_of_bound
+              << " of its bound" << std::defaultfloat << std::endl;
     if (!worst_where.empty()) std::cout << "    worst: " << worst_where << std::endl;
+    if (!miss.shift_at.empty()) std::cout << "    worst aged minus fresh: " << miss.shift_at << std::endl;
     if (miss.slew_intervals.empty() && miss.load_intervals.empty()) break;
     if (round + 1 == rounds) break;
 
@@ -329,10 +359,15 @@ CellSetup setup_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   std::cout << "  " << cell.name << " " << corner.name << ": worst between points " << std::setprecision(3)
             << miss.of_bound << " of the " << options.between_points_pct << "% or " << options.between_points_ps
             << " ps bound (" << miss.at << ")" << std::endl;
+  std::cout << "  " << cell.name << " " << corner.name << ": worst aged minus fresh between points "
+            << std::setprecision(3) << miss.shift_of_bound << " of the " << options.shift_between_points_pct
+            << "% or " << options.shift_between_points_ps << " ps bound (" << miss.shift_at << ")" << std::endl;
   CellResult figures;
   figures.cell = cell.name;
   figures.worst_between_points_of_bound = miss.of_bound;
   figures.worst_between_points_at = miss.at;
+  figures.worst_shift_between_points_of_bound = miss.shift_of_bound;
+  figures.worst_shift_between_points_at = miss.shift_at;
   check_between_points(figures, options);
 
   setup.runs = runs_json(results, false);

@@ -182,7 +182,7 @@ std::string write_device_netlist(const Kit& kit, const DeviceSize& size, const s
   return shifted.string();
 }
 
-std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size,
+std::string device_deck(const Kit& kit, const CornerConfig& corner, const DeviceSize& size, const std::string& models,
                         const std::string& netlist) {
   static_assert(kGateHeadroom > 0.08, "headroom must exceed the largest positive series source value");
   bool nmos = size.type == DeviceType::nmos;
@@ -192,7 +192,7 @@ std::string device_deck(const Kit& kit, const CornerConfig& corner, const Device
              {"width_nm", text(size.width_nm)},
              {"length_nm", text(size.length_nm)},
              {"corner", corner.name},
-             {"models", section_library(kit, corner)},
+             {"models", models},
              {"section", kit.process(corner).section},
              {"netlist", fs::absolute(netlist).string()},
              {"temp", text(corner.temp)},
@@ -233,12 +233,13 @@ std::vector<DeviceSweeps> run_device_sweeps(const Kit& kit, const CornerConfig& 
                              std::to_string(sizes.size()) + " sizes");
 
   // one job a flavour and size
+  std::string models = section_library(kit, corner, work_folder);
   std::vector<spice::Job> jobs;
   for (std::size_t i = 0; i < sizes.size(); ++i) {
     const DeviceSize& size = sizes[i];
     spice::Job job;
     job.folder = (fs::path(work_folder) / device_name(size)).string();
-    job.deck = device_deck(kit, corner, size, netlists[i]);
+    job.deck = device_deck(kit, corner, size, models, netlists[i]);
     for (double shift : device_shifts())
       for (double drain : drain_biases(corner, size.type)) job.outputs.push_back(sweep_file(shift, drain));
     job.environment = kit.environment;

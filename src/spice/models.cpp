@@ -93,9 +93,9 @@ std::string section_library_text(const std::string& library_path, const std::str
   return out.str();
 }
 
-std::string section_library(const Kit& kit, const CornerConfig& corner) {
+std::string section_library(const Kit& kit, const CornerConfig& corner, const std::string& work_folder) {
   const std::string& section = kit.process(corner).section;
-  fs::path folder = fs::path(kit.root) / "build" / "models" / kit.name;
+  fs::path folder = fs::path(work_folder) / "models" / kit.name;
   fs::path path = folder / (section + ".lib.spice");
   std::string text = section_library_text(kit.models, section);
 

@@ -74,22 +74,22 @@ TEST(RampEnd, OffTheKnotsInMarginAndSlew) {
   EXPECT_NEAR(quadratic, 32.5, 1e-12);
 }
 
-TEST(RampEnd, MarginReadingBlendsIntoLoadReadingAwayFromTheBand) {
-  // 1 inside the band and up to 40 mV past it, 0 from 120 mV past it, linear between
-  EXPECT_EQ(jiwear::margin_weight(-0.080), 1.0);
-  EXPECT_EQ(jiwear::margin_weight(0.040 + 0.040), 1.0);
-  EXPECT_NEAR(jiwear::margin_weight(0.040 + 0.080), 0.5, 1e-12);
-  EXPECT_NEAR(jiwear::margin_weight(-0.080 - 0.100), 0.25, 1e-12);
-  EXPECT_EQ(jiwear::margin_weight(0.040 + 0.120), 0.0);
-  EXPECT_EQ(jiwear::margin_weight(-0.080 - 0.130), 0.0);
+TEST(RampEnd, MarginReadingBlendsIntoLoadReadingAwayFromTheCorners) {
+  // 1 from -160 mV to 0 mV, 0 from 40 mV past either end, linear between
+  EXPECT_EQ(jiwear::margin_weight(-0.160), 1.0);
+  EXPECT_EQ(jiwear::margin_weight(0.0), 1.0);
+  EXPECT_NEAR(jiwear::margin_weight(0.010), 0.75, 1e-12);
+  EXPECT_NEAR(jiwear::margin_weight(-0.190), 0.25, 1e-12);
+  EXPECT_EQ(jiwear::margin_weight(0.040), 0.0);
+  EXPECT_EQ(jiwear::margin_weight(-0.201), 0.0);
 
-  // row 1 at 0.12 V and 1.25 fF: by margin between 0 and 0.3 V, fraction 0.4, a = 5.4; by load between 1 and 1.5 fF,
-  // a = 5; weight 0.5, so a = 5.2 and b = 52
+  // row 1 at 0.02 V and 1.25 fF: by margin between 0 and 0.3 V, fraction 1/15, a = 5 + 1/15 = 5.0667; by load
+  // between 1 and 1.5 fF, a = 5; weight 0.5, so a = 5.0333 and b = 50.333
   RampResponse r = response();
-  auto [linear, quadratic] = jiwear::row_coefficients(r.rows[1], 1.25e-15, 0.12);
+  auto [linear, quadratic] = jiwear::row_coefficients(r.rows[1], 1.25e-15, 0.02);
   std::cout << "  blend: a " << linear << ", b " << quadratic << std::endl;
-  EXPECT_NEAR(linear, 5.2, 1e-12);
-  EXPECT_NEAR(quadratic, 52.0, 1e-12);
+  EXPECT_NEAR(linear, 5.0 + 1.0 / 30.0, 1e-12);
+  EXPECT_NEAR(quadratic, 50.0 + 10.0 / 30.0, 1e-12);
 }
 
 TEST(RampEnd, LastSlewIntervalAndLastKnotInterval) {
@@ -400,6 +400,33 @@ TEST(CornerPoint, NoSpanOrNoSwitchingGroupIsNamed) {
   jiwear::CellResult bare = margin_cell(false);
   EXPECT_FALSE(jiwear::corner_point(bare, bare.arcs[0], 1, jiwear::edge_fall, 0.5, 0.5, 0.08).found);
   std::cout << "  " << none.reason << std::endl;
+}
+
+TEST(KnotCheck, PicksThePlacedKnotNearestMinusFortyInTheLastRowThatHasOne) {
+  jiwear::CellResult cell = margin_cell(true);
+  auto& rows = cell.arcs[0].states[0].ramp[0].rows;
+  // row 1 gets -0.05 V and -0.02 V knots, row 2 only a knot past the axis, so row 1 is the last with a placed knot
+  rows[1].knots.insert(rows[1].knots.begin() + 1, {{1.5e-15, -0.05, 1e-10, 0.0}, {1.8e-15, -0.02, 1e-10, 0.0}});
+  rows[2].knots.push_back({6e-15, 0.05, 1e-10, 0.0});
+  auto checked = jiwear::knot_to_check(cell, cell.arcs[0]);
+  EXPECT_EQ(checked.row, 1u);
+  EXPECT_EQ(checked.knot.load_f, 1.5e-15);
+  // the other order of the two distances: -0.035 V is then the nearer
+  rows[1].knots[2].margin_v = -0.035;
+  EXPECT_EQ(jiwear::knot_to_check(cell, cell.arcs[0]).knot.load_f, 1.8e-15);
+  // a placed knot in the last row wins over the nearer one before it
+  rows[2].knots.insert(rows[2].knots.begin() + 1, {1.2e-15, -0.25, 1e-10, 0.0});
+  checked = jiwear::knot_to_check(cell, cell.arcs[0]);
+  EXPECT_EQ(checked.row, 2u);
+  EXPECT_EQ(checked.knot.load_f, 1.2e-15);
+  std::cout << "  row " << checked.row << ", " << checked.knot.load_f * 1e15 << " fF" << std::endl;
+}
+
+TEST(KnotCheck, GridKnotsAloneOrNoKnotsAreRefused) {
+  jiwear::CellResult grid_only = margin_cell(true);
+  expect_contains(failure_of([&] { jiwear::knot_to_check(grid_only, grid_only.arcs[0]); }), "no placed knot");
+  jiwear::CellResult bare = margin_cell(false);
+  expect_contains(failure_of([&] { jiwear::knot_to_check(bare, bare.arcs[0]); }), "no ramp-end knots");
 }
 
 }  // namespace

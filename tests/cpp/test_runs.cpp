@@ -74,7 +74,7 @@ TEST_F(ArcRuns, SectionOnlyLibraryGivesTheFullLibrarysDelaysAndSlews) {
   auto full = run("A", points, options, "full");
   for (std::size_t p = 0; p < points.size(); ++p) expect_same(section[p], full[p], "point " + std::to_string(p));
 
-  std::string text = jiwear::spice::read_text(kRoot + "/build/models/sky130hd/tt.lib.spice");
+  std::string text = jiwear::spice::read_text((folder / "work" / "models" / "sky130hd" / "tt.lib.spice").string());
   expect_contains(text, "Written by jiwear");
   EXPECT_EQ(text.find(".lib ss"), std::string::npos) << "another section was copied";
 }

@@ -193,13 +193,18 @@ def test_reference_label_of_an_unknown_point_fails(tmp_path, label):
     with pytest.raises(check.CheckError, match=rf"line 19: label '{re.escape(label)}' names no point"):
         reference(edited(DUTY_TIME, tmp_path, 18, "label", label))
     # another stress that only starts like this one is another stress
-    assert reference(edited(DUTY_TIME, tmp_path, 18, "label", "DF 0.5 after 1e+08 s0"))
+    line = DUTY_TIME.read_text().splitlines(keepends=True)[19]
+    other = line.replace('"DF 0.5 after 1e+08 s, between grid points"', '"DF 0.5 after 1e+08 s0"')
+    assert other != line
+    assert reference(with_text(DUTY_TIME, tmp_path, lambda text: text + other))
 
 
 @pytest.mark.parametrize("field, value", [("slew_ps", "1500"), ("load_ff", "300"), ("slew_ps", "0")])
 def test_reference_point_between_not_below_the_largest_fails(tmp_path, field, value):
-    # both edges of DF 0.5 between grid points (cell_rise on line 18, cell_fall on line 20) moved together
-    table = edited(edited(DUTY_TIME, tmp_path, 17, field, value), tmp_path, 19, field, value)
+    # every quantity of DF 0.5 between grid points (lines 18 to 21) moved together
+    table = DUTY_TIME
+    for line in range(17, 21):
+        table = edited(table, tmp_path, line, field, value)
     with pytest.raises(check.CheckError, match=rf"line 18: {field} {value} between grid points does not lie"):
         reference(table)
 
@@ -527,3 +532,236 @@ def test_stress_arguments_are_required(sta):
     result = subprocess.run(command[:-4] + ["--label", "DF 0.5 after 1e+08 s"], capture_output=True, text=True,
                             cwd=ROOT)
     assert result.returncode == 2
+
+
+# Ramp-end corner points. case_inv_duty_time_corner.csv adds to case_inv_duty_time.csv the rows of three corner
+# points, each at DF 0.5 and DF 1: two placed for DF 0.5, in the last slew interval at 300 ps and 20 fF (lines 18 to 25)
+# and in the middle slew interval at 55 ps and 30 fF (lines 26 to 33), and one placed for DF 1, in the last slew
+# interval at 300 ps and 40 fF (lines 34 to 41). At 300 ps and 20 fF OpenSTA weighs the corners (100, 10), (500, 10),
+# (100, 50) and (500, 50) by 0.375, 0.375, 0.125 and 0.125:
+#   fresh cell_rise 0.375 x 80 + 0.375 x 140 + 0.125 x 190 + 0.125 x 260 = 138.75 ps, shift 9.25 ps
+#   fresh cell_fall 124.875 ps, shift 8.5 ps, and rise_transition 205 ps, shift 7.125 ps
+# At 55 ps and 30 fF it weighs (10, 10), (100, 10), (10, 50) and (100, 50) by 0.25 each: fresh cell_fall 105.75 ps,
+# shift 6.5 ps. ngspice's DF 0.5 shifts are 1.02 times the library's, except rise_transition at 300 ps and 20 fF,
+# whose 9.975 ps is 1.4 times the library's 7.125 ps, 2.86 times the bound of 0.9975 ps.
+
+CASE_CORNER = CASES / "case_inv_duty_time_corner.csv"
+CORNER_LAST = check.corner_name("0.5", "last slew interval")
+CORNER_MIDDLE = check.corner_name("0.5", "middle slew interval")
+
+
+def case_reference(path=CASE_CORNER, duty=0.5):
+    return check.reference_rows(path, "case_inv", "A", "Y", duty, 1e8)
+
+
+def without_lines(source, folder, numbers):
+    """Copy a table without some of its lines, numbered from 1 at the header."""
+    lines = source.read_text().splitlines(keepends=True)
+    target = folder / f"cut_{source.name}"
+    target.write_text("".join(line for number, line in enumerate(lines, 1) if number not in numbers))
+    return target
+
+
+def test_corner_points_placed_for_the_aged_duty_are_read():
+    points = case_reference()
+    print(list(points), flush=True)
+    assert list(points) == [check.LARGEST, check.BETWEEN, CORNER_LAST, CORNER_MIDDLE]
+    last, middle = points[CORNER_LAST], points[CORNER_MIDDLE]
+    assert [last[key]["line"] for key in ("rise", "rise_transition", "fall", "fall_transition")] == [18, 19, 20, 21]
+    assert (last["rise"]["slew_ps"], last["rise"]["load_ff"]) == (300.0, 20.0)
+    assert (last["rise"]["fresh_ngspice_ps"], last["rise"]["aged_ngspice_ps"]) == (138.75, 148.185)
+    assert (last["rise_transition"]["fresh_ngspice_ps"], last["rise_transition"]["aged_ngspice_ps"]) == (205.0, 214.975)
+    assert (middle["fall"]["line"], middle["fall"]["slew_ps"], middle["fall"]["load_ff"]) == (28, 55.0, 30.0)
+
+    # at DF 1 the point placed for DF 1 is read, and those placed for DF 0.5 are passed over
+    points = case_reference(duty=1.0)
+    print(list(points), flush=True)
+    corner = check.corner_name("1", "last slew interval")
+    assert list(points) == [check.LARGEST, check.BETWEEN, corner]
+    assert (points[corner]["rise"]["line"], points[corner]["rise"]["load_ff"]) == (38, 40.0)
+    assert points[corner]["rise"]["aged_ngspice_ps"] == 216.463
+
+
+def test_corner_point_of_another_duty_is_passed_over(tmp_path):
+    # a garbled row of the point placed for DF 1 at DF 0.5's stress (line 34) matters at DF 1 alone
+    table = edited(CASE_CORNER, tmp_path, 33, "aged_ngspice_ps", "x")
+    assert list(case_reference(table)) == [check.LARGEST, check.BETWEEN, CORNER_LAST, CORNER_MIDDLE]
+    table = edited(CASE_CORNER, tmp_path, 37, "aged_ngspice_ps", "x")
+    assert CORNER_LAST in case_reference(table)
+    with pytest.raises(check.CheckError, match=r"line 38: aged_ngspice_ps 'x' is not a number"):
+        case_reference(table, duty=1.0)
+    # a table without corner points gives the two fixed points alone
+    assert list(case_reference(CASE_DUTY_TIME)) == [check.LARGEST, check.BETWEEN]
+
+
+@pytest.mark.parametrize("suffix", [
+    "ramp-end corner at DF 0.5, first slew interval",
+    "ramp-end corner at DF 0.5",
+    "ramp-end corner at DF 0.5, last slew interval ",
+    "ramp-end corner at DF 0.5,last slew interval",
+    "ramp-end corner DF 0.5, last slew interval",
+    "ramp-end corner at DF , middle slew interval",
+    "ramp-end corner at DF 0.5, middle slew interval, last slew interval",
+])
+def test_garbled_corner_label_fails(tmp_path, suffix):
+    label = f"DF 0.5 after 1e+08 s, {suffix}"
+    with pytest.raises(check.CheckError, match=rf"line 18: label '{re.escape(label)}' names no point"):
+        case_reference(edited(CASE_CORNER, tmp_path, 17, "label", label))
+
+
+@pytest.mark.parametrize("duty_text", ["half", "nan", "inf", "1.5", "0.50", "5e-01", "1.0"])
+def test_corner_label_whose_duty_is_not_a_printed_number_fails(tmp_path, duty_text):
+    # a DF that jiwear would print otherwise fails rather than being passed over as another DF's point
+    label = f"DF 0.5 after 1e+08 s, ramp-end corner at DF {duty_text}, last slew interval"
+    for line in (17, 33):
+        with pytest.raises(check.CheckError, match=rf"line {line + 1}: label .* places its ramp-end corner at DF "
+                                                   rf"'{re.escape(duty_text)}', which is not a duty factor"):
+            case_reference(edited(CASE_CORNER, tmp_path, line, "label", label))
+
+
+@pytest.mark.parametrize("line, missing", [(18, "cell_rise and cell_fall"), (19, "rise_transition and fall_transition"),
+                                           (20, "cell_rise and cell_fall"), (21, "rise_transition and fall_transition"),
+                                           (29, "rise_transition and fall_transition")])
+def test_corner_point_with_a_missing_quantity_fails(tmp_path, line, missing):
+    place = "last" if line < 26 else "middle"
+    message = (rf"has no {missing} rows of case_inv A to Y at 'DF 0\.5 after 1e\+08 s, ramp-end corner at DF 0\.5, "
+               rf"{place} slew interval'")
+    with pytest.raises(check.CheckError, match=message):
+        case_reference(without_lines(CASE_CORNER, tmp_path, {line}))
+
+
+def test_fixed_point_without_its_output_slews_fails(tmp_path):
+    with pytest.raises(check.CheckError, match=r"has no rise_transition and fall_transition rows of case_inv A to Y at "
+                                               r"'DF 0\.5 after 1e\+08 s, between grid points'"):
+        case_reference(without_lines(CASE_CORNER, tmp_path, {9}))
+
+
+@pytest.mark.parametrize("line, field, value, quantity", [(19, "slew_ps", "250", "cell_fall"),
+                                                           (20, "load_ff", "25", "fall_transition"),
+                                                           (18, "load_ff", "20.1", "rise_transition"),
+                                                           (27, "slew_ps", "60", "cell_fall")])
+def test_corner_point_quantities_at_two_points_fail(tmp_path, line, field, value, quantity):
+    first = 18 if line < 25 else 26
+    with pytest.raises(check.CheckError, match=rf"line {line + 1}: {field} {value} of {quantity} differs from .* of "
+                                               rf"cell_rise on line {first}"):
+        case_reference(edited(CASE_CORNER, tmp_path, line, field, value))
+
+
+@pytest.mark.parametrize("field, value", [("slew_ps", "500.01"), ("load_ff", "50.01"), ("slew_ps", "0"),
+                                          ("load_ff", "-1")])
+def test_corner_point_outside_the_grid_fails(tmp_path, field, value):
+    table = CASE_CORNER
+    for line in range(17, 21):
+        table = edited(table, tmp_path, line, field, value)
+    with pytest.raises(check.CheckError, match=rf"line 18: {field} {value} on the ramp-end corner at DF 0\.5, last slew "
+                                               rf"interval does not lie above 0"):
+        case_reference(table)
+    # the largest slew and load itself is inside
+    table = CASE_CORNER
+    for line in range(17, 21):
+        table = edited(table, tmp_path, line, field, "500" if field == "slew_ps" else "50")
+    assert CORNER_LAST in case_reference(table)
+
+
+def test_duplicate_corner_row_fails(tmp_path):
+    lines = CASE_CORNER.read_text().splitlines(keepends=True)
+    table = with_text(CASE_CORNER, tmp_path, lambda text: text + lines[27])
+    with pytest.raises(check.CheckError, match=r"line 42: cell_fall of case_inv A to Y at 'DF 0\.5 after 1e\+08 s, "
+                                               r"ramp-end corner at DF 0\.5, middle slew interval' repeats line 28"):
+        case_reference(table)
+
+
+def test_worst_report_is_the_largest_ratio_in_either_order():
+    reports = [(0.8, "rise_transition between grid points"), (2.5, "fall_transition on the ramp-end corner")]
+    assert check.worst_report(reports) == reports[1]
+    assert check.worst_report(reports[::-1]) == reports[1]
+    assert check.worst_report([(0.3, "first"), (0.3, "second")])[1] == "first"
+    with pytest.raises(check.CheckError):
+        check.worst_report([])
+
+
+def reports(result):
+    """The ratio of each REPORT line to its bound, by what it names ahead of the colon."""
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"REPORT (.*?): .*, ([0-9.]+) of the bound", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+CORNER_LINES = [
+    f"cell_rise {CORNER_LAST} (300 ps, 20 fF)", f"cell_fall {CORNER_LAST} (300 ps, 20 fF)",
+    f"cell_rise {CORNER_MIDDLE} (55 ps, 30 fF)", f"cell_fall {CORNER_MIDDLE} (55 ps, 30 fF)"]
+
+
+def test_whole_run_judges_delay_and_reports_slew_at_corner_points(sta):
+    result = run_case(sta, reference_table=CASE_CORNER)
+    assert result.returncode == 0, result.stderr
+    assert verdicts(result) == {line: "PASS" for line in EXPECTED_LINES + CORNER_LINES}
+    assert "case_inv A->Y at 300.0 ps and 20.00 fF, on the ramp-end corner at DF 0.5, last slew interval" in result.stdout
+    assert "case_inv A->Y at 55.0 ps and 30.00 fF, on the ramp-end corner at DF 0.5, middle slew interval" in result.stdout
+    assert "has no ramp-end corner point" not in result.stdout
+    assert (f"PASS cell_rise {CORNER_LAST} (300 ps, 20 fF): OpenSTA fresh 138.75 ps, aged 148.00 ps, shift 9.250 ps "
+            f"against ngspice 9.435 ps") in result.stdout
+
+    # every point reports both output slews, and the one far past its bound is the worst
+    found = reports(result)
+    far = f"rise_transition {CORNER_LAST} (300 ps, 20 fF)"
+    assert len(found) == 8
+    assert found[far] == 2.86
+    assert all(ratio < 0.25 for place, ratio in found.items() if place != far)
+    assert f"REPORT worst output slew shift: 2.86 of the bound at rise_transition {CORNER_LAST} (300 ps, 20 fF)" \
+           in result.stdout
+    assert result.stdout.rstrip().endswith("liberty ageing PASS")
+
+
+def test_whole_run_names_the_corner_points_it_lacks(sta):
+    result = run_case(sta)
+    assert result.returncode == 0, result.stderr
+    for place in ("last", "middle"):
+        assert f"case_inv A->Y has no ramp-end corner point at DF 0.5 in the {place} slew interval" in result.stdout
+
+
+@pytest.mark.parametrize("line, fresh_ps, spice_shift_ps, place", [
+    (19, 205.0, 500.0, f"rise_transition {CORNER_LAST} (300 ps, 20 fF)"),
+    (3, 400.0, 0.0, "rise_transition at the largest slew and load (500 ps, 50 fF)"),
+    (9, 231.55, -200.0, "fall_transition between grid points (240 ps, 38 fF)")])
+def test_slew_report_far_past_its_bound_never_fails(sta, tmp_path, line, fresh_ps, spice_shift_ps, place):
+    # ngspice's output slew shift moved far from the library's at a corner point (line 19) or a fixed point (3 and 9)
+    table = edited(CASE_CORNER, tmp_path, line - 1, "aged_ngspice_ps", f"{fresh_ps + spice_shift_ps:.6g}")
+    result = run_case(sta, reference_table=table)
+    assert result.returncode == 0
+    assert verdicts(result) == {line: "PASS" for line in EXPECTED_LINES + CORNER_LINES}
+    found = reports(result)
+    worst = max(found, key=found.get)
+    print(f"worst {worst}: {found[worst]}", flush=True)
+    assert worst == place and found[worst] > 5.0
+    assert f"REPORT worst output slew shift: {found[worst]:.2f} of the bound at {worst} (not judged)" in result.stdout
+    assert result.stdout.rstrip().endswith("liberty ageing PASS")
+
+
+# ngspice's shift S at a corner point against the library's: met while |shift - S| <= 0.1 S, from 9.25 / 1.1 = 8.4091
+# to 9.25 / 0.9 = 10.2778 ps for cell_rise in the last slew interval (line 18), from 6.5 / 1.1 = 5.9091 to
+# 6.5 / 0.9 = 7.2222 ps for cell_fall in the middle slew interval (line 28)
+@pytest.mark.parametrize("line, fresh_ps, spice_shift_ps, passes", [
+    (18, 138.75, 8.42, True), (18, 138.75, 8.40, False), (18, 138.75, 10.27, True), (18, 138.75, 10.29, False),
+    (28, 105.75, 5.92, True), (28, 105.75, 5.90, False), (28, 105.75, 7.22, True), (28, 105.75, 7.23, False)])
+def test_shift_at_a_corner_point_just_inside_and_past_ten_percent(sta, tmp_path, line, fresh_ps, spice_shift_ps,
+                                                                  passes):
+    table = edited(CASE_CORNER, tmp_path, line - 1, "aged_ngspice_ps", f"{fresh_ps + spice_shift_ps:.6g}")
+    result = run_case(sta, reference_table=table)
+    judged = CORNER_LINES[0] if line == 18 else CORNER_LINES[3]
+    expected = {name: "PASS" for name in EXPECTED_LINES + CORNER_LINES}
+    expected[judged] = "PASS" if passes else "FAIL"
+    assert verdicts(result) == expected
+    assert result.returncode == (0 if passes else 1)
+    assert result.stdout.rstrip().endswith(f"liberty ageing {'PASS' if passes else 'FAIL'}")
+
+
+def test_delay_past_its_bound_at_a_corner_point_of_another_duty_changes_nothing(sta, tmp_path):
+    # cell_rise of the point placed for DF 1, at DF 0.5's stress (line 34), 50 ps off
+    table = edited(CASE_CORNER, tmp_path, 33, "aged_ngspice_ps", "260")
+    result = run_case(sta, reference_table=table)
+    assert result.returncode == 0
+    assert verdicts(result) == {line: "PASS" for line in EXPECTED_LINES + CORNER_LINES}

@@ -122,7 +122,7 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 | τcl | 10⁴·τel | fixed, so that an unstressed device barely shifts |
 | τeh, τch | 2.228·τel and 0.09155·τel | least-squares fit to the means of Table 4 (`scripts/fit_time_constants.py`, 0.31 mV rms) |
 
-`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`build/models/<kit>/<section>.lib.spice`, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. After each transient its waveform is written and its plot is freed. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc. A unate arc has one timing group whose tables hold the slowest state at every point. A non-unate arc, such as `sky130_fd_sc_hd__mux2i_1` S to Y, which falls when A0=0 and A1=1 and rises when A0=1 and A1=0, has one timing group a sensitising state, each with its own `timing_sense`, its `when` (`!A0&A1`) and its `sdf_cond` (`A0 == 1'b0 && A1 == 1'b1`). `jiwear delay --when '!A0&A1'` answers for one state, and a query on a non-unate arc without `--when`, or with a state that does not switch the output, is refused. A cell whose output floats in some input state is a three-state cell, which is not built yet, and the characteriser refuses it by name. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
+`decks/arc.sp` loads the models once per deck from a library file that holds only the corner's section of the kit's own library (`models/<kit>/<section>.lib.spice` under the run's work folder, written by `jiwear` with absolute include paths), because ngspice reads the included files of every section of sky130's combined library. A deck runs many transients, and before each one it sets the input waveforms, the loads and every gate source with `alter`, with no `reset`. After each transient its waveform is written and its plot is freed. Each output edge is its own transient from the DC state that its input level gives, and the run stops once the input ramp is over and the output is within 0.5% of its rail, or at the end of the settle window (five times the slowest output transition at that load, plus 300 ps). The first grid point runs to the end of its window, because the pin capacitance is the charge into the pin over a full edge. The side inputs sit at each state that sensitises the arc. A unate arc has one timing group whose tables hold the slowest state at every point. A non-unate arc, such as `sky130_fd_sc_hd__mux2i_1` S to Y, which falls when A0=0 and A1=1 and rises when A0=1 and A1=0, has one timing group a sensitising state, each with its own `timing_sense`, its `when` (`!A0&A1`) and its `sdf_cond` (`A0 == 1'b0 && A1 == 1'b1`). `jiwear delay --when '!A0&A1'` answers for one state, and a query on a non-unate arc without `--when`, or with a state that does not switch the output, is refused. A cell whose output floats in some input state is a three-state cell, which is not built yet, and the characteriser refuses it by name. Delay and slew are measured at the thresholds of the kit's own Liberty header, and the output must have settled within 0.5% of its rail, or within 2% and flat to 0.1% of the swing, when the run ends.
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
