@@ -120,23 +120,48 @@ def bilinear(table, slew, load):
 # OpenSTA report
 
 ROW = re.compile(r"^\s*((?:-?[0-9]+\.[0-9]+\s+){1,4})([v^])\s+(\S+)(?:\s+\((\S+)\))?\s*$")
+CLOCK_ROW = re.compile(r"^\s*(?:-?[0-9]+\.[0-9]+\s+){1,3}clock (?:\S+ \((?:rise|fall) edge\)|network delay \(\w+\))$")
+
+
+def check_constrained(text):
+    """Refuses a report that found no path, and a path whose endpoint is unconstrained. The chain is timed against a
+    virtual clock, so its path must end at an endpoint clocked by it, with a required time and a slack."""
+    if re.search(r"^No paths found\.?\s*$", text, flags=re.M):
+        raise CheckError("OpenSTA found no path from the input to the output ('No paths found.'); a stage of the chain "
+                         "has no timing arc of that edge in the library")
+    endpoint = re.search(r"^Endpoint: (.*)$", text, flags=re.M)
+    if not endpoint:
+        raise CheckError("the path report names no endpoint")
+    unconstrained = (re.search(r"^\(Path is unconstrained\)", text, flags=re.M)
+                     or re.search(r"^Path Group: unconstrained\s*$", text, flags=re.M)
+                     or "clocked by" not in endpoint.group(1))
+    if unconstrained:
+        raise CheckError(f"the path ends at an unconstrained endpoint ({endpoint.group(1).strip()}), where the chain's "
+                         "virtual clock should time it")
+    if not (re.search(r"^\s*-?[0-9.]+\s+data required time\s*$", text, flags=re.M)
+            and re.search(r"^\s*-?[0-9.]+\s+slack \((MET|VIOLATED)\)\s*$", text, flags=re.M)):
+        raise CheckError(f"the path to {endpoint.group(1).strip()} has no required time and slack, so its endpoint is "
+                         "not constrained")
 
 
 def path_rows(text):
-    """Rows of one report_checks path with the fields cap, slew and input pins: the numbers before the edge, the
-    edge, the pin and its cell."""
+    """Rows of one report_checks path with the fields cap, slew and input pins, up to its data arrival time: the
+    numbers before the edge, the edge, the pin and its cell."""
+    check_constrained(text)
     rows, arrival = [], None
     body = text.split("-" * 20, 1)
     if len(body) != 2:
         raise CheckError("the path report has no table")
     for line in body[1].splitlines():
-        if not line.strip() or line.startswith("---"):
+        if line.startswith("---"):
             continue
+        if not line.strip():
+            break
         if line.strip().endswith("data arrival time"):
             arrival = float(line.split()[0])
-            continue
-        if line.startswith("(Path is unconstrained)"):
             break
+        if CLOCK_ROW.match(line):
+            continue
         match = ROW.match(line)
         if not match:
             if re.search(r"input external delay$", line):

@@ -14,8 +14,39 @@ CASE = ROOT / "tests" / "cases" / "liberty_ageing" / "case_inv_aged.lib"
 CASE_ARGUMENTS = ["--liberty", str(CASE), "--cell", "case_inv", "--related", "A", "--output", "Y", "--slew", "0.05",
                   "--load", "0.03"]
 
-# a path report as pocv_chain.tcl prints it, with the fields cap, slew and input pins
-REPORT = """Startpoint: a (input port)
+# a path report as pocv_chain.tcl prints it, with the fields cap, slew and input pins, timed by the chain's clock
+REPORT = """Startpoint: a (input port clocked by chain_clock)
+Endpoint: y (output port clocked by chain_clock)
+Path Group: chain_clock
+Path Type: max
+
+         Cap         Slew        Delay         Time   Description
+-------------------------------------------------------------------------------------------
+                0.0000000    0.0000000    0.0000000   clock chain_clock (rise edge)
+                             0.0000000    0.0000000   clock network delay (ideal)
+                             0.0000000    0.0000000 ^ input external delay
+   0.0020000    0.0500000    0.0000000    0.0000000 ^ a (in)
+                0.0500000    0.0000000    0.0000000 ^ u1/A (case_inv)
+   0.0020000    0.0300000    0.0300000    0.0300000 v u1/Y (case_inv)
+                0.0300000    0.0000000    0.0300000 v u2/A (case_inv)
+   0.0300000    0.1000000    0.1000000    0.1300000 ^ u2/Y (case_inv)
+                0.1000000    0.0000000    0.1300000 ^ y (out)
+                                          0.1300000   data arrival time
+
+                0.0000000 1000.0000000 1000.0000000   clock chain_clock (rise edge)
+                             0.0000000 1000.0000000   clock network delay (ideal)
+                             0.0000000 1000.0000000   clock reconvergence pessimism
+                             0.0000000 1000.0000000   output external delay
+                                       1000.0000000   data required time
+-------------------------------------------------------------------------------------------
+                                       1000.0000000   data required time
+                                         -0.1300000   data arrival time
+-------------------------------------------------------------------------------------------
+                                        999.8699951   slack (MET)
+"""
+
+# the same path reported without a clock: every endpoint is unconstrained
+UNCONSTRAINED = """Startpoint: a (input port)
 Endpoint: y (output port)
 Path Group: unconstrained
 Path Type: max
@@ -118,13 +149,49 @@ def test_report_stages_and_arrival():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (("0.1300000   data arrival time", ""), "no data arrival time"),
+    (("          0.1300000   data arrival time\n\n", "\n"), "no data arrival time"),
     (("v u1/Y (case_inv)", "v u1/Y [case_inv]"), "unread line"),
+    (("clock chain_clock (rise edge)\n                             0.0000000    0.0000000   clock network",
+      "clock chain_clock (rise edge)\n                             0.0000000    0.0000000   clock netwrk"),
+     "unread line"),
     (("-" * 91, "=" * 91), "has no table"),
 ])
 def test_garbled_report_fails(edit, message):
+    assert REPORT.count(edit[0]) >= 1
     with pytest.raises(check.CheckError, match=message):
         check.path_rows(REPORT.replace(edit[0], edit[1]))
+
+
+def test_no_paths_found_fails():
+    # OpenSTA's whole answer when a stage has a function and no arc of the edge, with exit status 0
+    for text in ("No paths found.\n", "\nNo paths found.\n"):
+        with pytest.raises(check.CheckError, match="No paths found"):
+            check.path_rows(text)
+    with pytest.raises(check.CheckError, match="No paths found"):
+        check.path_rows(f"{REPORT}No paths found.\n")
+
+
+@pytest.mark.parametrize("report", [
+    UNCONSTRAINED,
+    UNCONSTRAINED.replace("(Path is unconstrained)\n", ""),
+    REPORT.replace("Endpoint: y (output port clocked by chain_clock)", "Endpoint: y (output port)"),
+    REPORT.replace("Path Group: chain_clock", "Path Group: unconstrained"),
+])
+def test_unconstrained_endpoint_fails(report):
+    with pytest.raises(check.CheckError, match="unconstrained endpoint"):
+        check.path_rows(report)
+
+
+@pytest.mark.parametrize("line", ["999.8699951   slack (MET)", "1000.0000000   data required time"])
+def test_report_without_a_required_time_or_a_slack_fails(line):
+    report = REPORT.replace(line, "")
+    with pytest.raises(check.CheckError, match="no required time and slack"):
+        check.path_rows(report)
+
+
+def test_violated_slack_is_read():
+    rows, arrival = check.path_rows(REPORT.replace("slack (MET)", "slack (VIOLATED)"))
+    assert arrival == 0.13 and len(rows) == 6
 
 
 def test_report_without_an_input_slew_fails():
@@ -173,3 +240,19 @@ def test_opensta_warning_fails(capsys, tmp_path):
     arguments[1] = str(library)
     assert check.main(arguments) == 1
     assert "did not read" in capsys.readouterr().err
+
+
+def test_library_without_the_arc_gives_no_paths_found(tmp_path):
+    # the cell keeps its function and loses its timing group, as an aged library with a left-out arc held it
+    text = CASE.read_text()
+    start = text.index("      timing () {")
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    library = tmp_path / "no_arc.lib"
+    library.write_text(text[:start] + text[end:])
+    assert "related_pin" not in library.read_text()
+    verilog = check.chain_verilog("case_inv", "A", "Y", [], 3)
+    late, mean = check.split_reports(check.run_sta("sta", library, verilog, 0.05, 0.03, "rise"))
+    print(late)
+    for report in (late, mean):
+        with pytest.raises(check.CheckError, match="No paths found"):
+            check.path_rows(report)

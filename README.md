@@ -31,7 +31,7 @@ Run every command from the repository root. The paths in a kit file, the default
 | aged minus fresh delay and slew of nand3_2 A to Y and of every arc of inv_1, nand2_1, buf_8 and mux2i_1 (each state of the select), at the largest slew and load and at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval), at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
 | delay and slew sigma of nand3_2 A to Y, o21ai_1 A1 to Y and mux2i_1 S to Y when `!A0&A1` at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, each arc seeded by base 20261219 and its own name | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
 | aged minus fresh delay read by OpenSTA from the written libraries on nand3_2 A to Y, at both points of the DF-and-time check, and the aged delay and slew sigma at the largest slew and load | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
-| POCV path sigma that OpenSTA reads from both written libraries on a chain of three nand3_2 A to Y stages, from a rising and a falling input at 100 ps and into 20 fF | the root-sum-square of the stage sigmas, each read by `scripts/check_pocv_chain.py` from the library's `ocv_sigma_cell_rise` or `ocv_sigma_cell_fall` table at the slew and load that OpenSTA gives the stage | 1% | `make checks` (`scripts/check_pocv_chain.py`) |
+| POCV path sigma that OpenSTA reads from both written libraries on a chain of three nand3_2 A to Y stages, from a rising and a falling input at 100 ps and into 20 fF, timed by a virtual clock with no input or output delay (a report of "No paths found." or of an unconstrained endpoint fails the check) | the root-sum-square of the stage sigmas, each read by `scripts/check_pocv_chain.py` from the library's `ocv_sigma_cell_rise` or `ocv_sigma_cell_fall` table at the slew and load that OpenSTA gives the stage | 1% | `make checks` (`scripts/check_pocv_chain.py`) |
 | the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
 | Yosys maps a small combinational module (`synth/smoke.v`) onto both written libraries | Yosys `synth`, `dfflibmap` and `abc -liberty` | no error and no warning but ABC's note that the network is combinational, and no Yosys cell left unmapped | `make checks` (`scripts/smoke_map.py`) |
 | section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
