@@ -130,7 +130,7 @@ checks: build
 	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
 	$(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --liberty build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --out build/checks/smoke
-	# the tt_aged library leaves mux2i_1 S to Y out while signoff/pending lists it, so only tt has its two states
+	# the tt_aged library leaves mux2i_1 out while signoff/pending lists an arc of it, so only tt has its two states
 	$(PYTHON) scripts/check_non_unate.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --cell sky130_fd_sc_hd__mux2i_1 --related S --output Y --slew 0.1 --load 0.005
 

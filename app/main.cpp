@@ -37,6 +37,7 @@
 #include "jiwear/netlist.hpp"
 #include "jiwear/omitted.hpp"
 #include "jiwear/phases.hpp"
+#include "jiwear/placed.hpp"
 #include "jiwear/shifted.hpp"
 #include "jiwear/slew_axis.hpp"
 #include "jiwear/spice.hpp"
@@ -374,7 +375,8 @@ int models(const Arguments& args) {
 }
 
 int liberty(const Arguments& args) {
-  Kit kit = read_kit(args.need("kit"));
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
   const CornerConfig& corner = named_corner(kit, args.need("corner"));
   const CornerConfig& model_corner = corner.aged() ? fresh_twin(kit, corner) : corner;
   std::string folder = args.get("char", "build/char");
@@ -383,11 +385,28 @@ int liberty(const Arguments& args) {
   content.kit = &kit;
   content.corner = &corner;
   content.header = read_liberty_header(kit.process(corner).header);
+  std::string pending = args.get("pending", "");
   std::vector<OmittedArc> omitted;
-  if (args.values.count("pending")) omitted = read_omitted_arcs(args.need("pending"));
+  if (!pending.empty()) {
+    omitted = read_omitted_arcs(pending);
+    check_omitted_corners(omitted, kit, pending);
+  }
+  std::size_t cells_left_out = 0;
   for (const auto& cell : kit.cells) {
     std::string file = (fs::path(folder) / model_corner.name / (cell.name + ".json")).string();
-    CellResult result = read_cell_result(file);
+    CellResult result = read_placed_model(kit, kit_file, model_corner, cell.name, file);
+
+    // a cell with a listed arc leaves every aged library, so that a netlist mapped on the fresh library fails to link
+    std::vector<ListedArc> listed = listed_arcs(result, omitted, model_corner.name);
+    if (corner.aged() && !listed.empty()) {
+      for (const auto& arc : listed)
+        std::cout << "left out " << cell.name << " " << arc.label << " of " << corner.name << ", listed in " << pending
+                  << " as " << arc.row->key() << std::endl;
+      std::cout << "left out cell " << cell.name << " of " << corner.name << ", because " << pending << " lists "
+                << listed.size() << " of its " << result.arcs.size() << " timing groups" << std::endl;
+      ++cells_left_out;
+      continue;
+    }
 
     // tables from the arc model at every transistor's mean shift, sigma from process and BTI
     std::string extracted = kit.path(kit.extracted, cell.name);
@@ -397,16 +416,15 @@ int liberty(const Arguments& args) {
     std::vector<TransistorThreshold> thresholds = transistor_thresholds(kit, cell, subcircuit, duty, time_s);
     set_liberty_tables(result, group_shifts(result, mean_shifts(thresholds)),
                        threshold_sigmas(thresholds, corner.aged()));
-    for (const auto& arc : leave_out_arcs(result, omitted, corner.name))
-      std::cout << "left out " << cell.name << " " << arc << " at " << corner.name << ", as signoff/pending lists it"
-                << std::endl;
     if (corner.aged()) check_centre_figures(result, corner.name);
     content.cells.push_back(result);
     content.areas_um2[cell.name] = lef_cell_area(kit.lef, cell.name);
   }
   std::string out = args.need("out");
   spice::write_text(out, write_liberty(content));
-  std::cout << "wrote " << out << " with " << content.cells.size() << " cells" << std::endl;
+  std::cout << "wrote " << out << " with " << content.cells.size() << " cells";
+  if (cells_left_out) std::cout << ", " << cells_left_out << " left out";
+  std::cout << std::endl;
   return 0;
 }
 
@@ -446,16 +464,18 @@ int shifts(const Arguments& args) {
 
 
 int delay(const Arguments& args) {
-  Kit kit = read_kit(args.need("kit"));
+  std::string kit_file = args.need("kit");
+  Kit kit = read_kit(kit_file);
   const CornerConfig& corner = named_corner(kit, args.need("corner"));
 
   // an aged corner's own DF and time would be silently replaced by --duty and --time
   if (corner.aged())
     throw std::invalid_argument("corner " + corner.name + " is aged; ask its fresh corner " +
                                 fresh_twin(kit, corner).name + " with --duty and --time for the stress");
+  const CellConfig& cell = named_cell(kit, args.need("cell"));
   std::string edge = args.need("edge");
   if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall, got '" + edge + "'");
-  Query query{args.need("cell"),
+  Query query{cell.name,
               args.need("related"),
               args.need("output"),
               edge == "rise",
@@ -465,8 +485,20 @@ int delay(const Arguments& args) {
               args.number("time"),
               true,
               args.get("when", "")};
-  Calculator calculator(kit, corner, args.get("char", "build/char"));
+
+  // the pending rows and the model's inputs, checked once before the query
+  std::string pending = args.get("pending", "signoff/pending");
+  std::vector<OmittedArc> omitted = read_omitted_arcs(pending);
+  check_omitted_corners(omitted, kit, pending);
+  std::string folder = args.get("char", "build/char");
+  read_placed_model(kit, kit_file, corner, cell.name, (fs::path(folder) / corner.name / (cell.name + ".json")).string());
+  Calculator calculator(kit, corner, folder);
   Answer answer = calculator.answer(query);
+
+  // the aged figures of an arc that the aged libraries leave out
+  if (const OmittedArc* row = omitted_row(omitted, corner.name, query.cell, query.related, query.output))
+    std::cerr << "jiwear delay: the aged libraries of " << corner.name << " leave this arc out, as " << pending
+              << " lists it:\n  " << row->key() << "  " << row->reason << std::endl;
   std::cout << std::setprecision(6);
   std::cout << query.cell << " " << query.related << "->" << query.output
             << (query.when.empty() ? "" : " when " + query.when) << " output " << edge << ", slew "
@@ -497,10 +529,10 @@ int delay(const Arguments& args) {
 int bench(const Arguments& args) {
   Kit kit = read_kit(args.need("kit"));
   const CornerConfig& corner = named_corner(kit, args.need("corner"));
+  std::string cell = named_cell(kit, args.need("cell")).name;
   std::size_t count = args.count("queries");
   std::string folder = args.get("char", "build/char");
   Calculator calculator(kit, corner, folder);
-  std::string cell = args.need("cell");
   CellResult model =
       read_cell_result((fs::path(folder) / corner.name / (cell + ".json")).string());
 
@@ -531,7 +563,7 @@ int bench(const Arguments& args) {
   double mean_rate = rate_of(false, checksum);
 
   // one direct ngspice run of a point, models loaded once, for the ratio
-  const CellConfig& config = named_cell(kit, cell);
+  const CellConfig& config = kit.cell(cell);
   std::string base = (fs::path(folder) / corner.name / cell).string();
   CharacteriseOptions options;
   options.workers = 1;
@@ -606,7 +638,7 @@ std::string bound_text(double percent, double ps) {
 // name the comparison that it pushes past its bound.
 int report_comparisons(const std::vector<Comparison>& rows, const std::string& csv, const std::string& title,
                        const Bounds& bounds, const std::vector<OmittedArc>& omitted = {},
-                       const std::vector<std::string>& aged_corners = {}) {
+                       const std::string& fresh_corner = "") {
   std::ostringstream file;
   file << comparison_csv_header() << "\n";
   int failures = 0, listed = 0;
@@ -623,7 +655,7 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
               << " ps, worse error " << row.value_error_s * 1e12 << " ps of " << row.value_bound_s * 1e12 << " at "
               << row.slew_s * 1e12 << " ps, " << row.load_f * 1e15 << " fF\n";
     bool shift_ok = row.shift_error_s <= row.shift_bound_s;
-    bool listed_miss = listed_shift_miss(row, omitted, aged_corners);
+    bool listed_miss = listed_shift_miss(row, omitted, fresh_corner);
     std::cout << (row.judged_shift ? (shift_ok ? "PASS " : listed_miss ? "LISTED MISS " : "FAIL ") : "NOT JUDGED ")
               << place << " shift "
               << bound_text(bounds.shift_pct, bounds.shift_ps) << ": model " << (row.aged_model_s - row.fresh_model_s) * 1e12
@@ -653,17 +685,12 @@ int report_comparisons(const std::vector<Comparison>& rows, const std::string& c
   return failures ? 1 : 0;
 }
 
-// The arcs that --pending leaves out, and the aged corners of this fresh corner that leave them out
-std::pair<std::vector<OmittedArc>, std::vector<std::string>> omitted_of(const Kit& kit, const CornerConfig& corner,
-                                                                        const Arguments& args) {
-  std::vector<OmittedArc> omitted;
-  std::vector<std::string> aged_corners;
-  if (args.values.count("pending")) {
-    omitted = read_omitted_arcs(args.need("pending"));
-    for (const auto& other : kit.corners)
-      if (other.aged() && &fresh_twin(kit, other) == &corner) aged_corners.push_back(other.name);
-  }
-  return {omitted, aged_corners};
+// The arcs that --pending leaves out of the aged libraries
+std::vector<OmittedArc> omitted_of(const Kit& kit, const Arguments& args) {
+  if (!args.values.count("pending")) return {};
+  std::vector<OmittedArc> omitted = read_omitted_arcs(args.need("pending"));
+  check_omitted_corners(omitted, kit, args.need("pending"));
+  return omitted;
 }
 
 int unseen(const Arguments& args) {
@@ -688,9 +715,8 @@ int unseen(const Arguments& args) {
   std::cout << "unseen points " << kit.name << " " << corner.name << ": " << no_corner.size()
             << " ramp-end corner points could not be placed" << (no_corner.empty() ? "" : ":") << "\n";
   for (const auto& line : no_corner) std::cout << "  " << line << "\n";
-  auto [omitted, aged_corners] = omitted_of(kit, corner, args);
   return report_comparisons(rows, args.need("csv"), "unseen points " + kit.name + " " + corner.name, Bounds{},
-                            omitted, aged_corners);
+                            omitted_of(kit, args), corner.name);
 }
 
 int duty_time(const Arguments& args) {
@@ -715,10 +741,11 @@ int duty_time(const Arguments& args) {
   ReferenceShifts references = read_reference_shifts(tables, cell.name, time_s);
   std::string base = (fs::path(folder) / corner.name / cell.name).string();
   CellResult model = read_cell_result(base + ".json");
+  for (const auto& named : arcs) find_arc(model, named);
   auto rows = duty_time_check(kit, corner, cell, model, base + ".sp", kit.path(kit.extracted, cell.name), arcs,
                               references, time_s, Bounds{}, options);
-  auto [omitted, aged_corners] = omitted_of(kit, corner, args);
-  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name, Bounds{}, omitted, aged_corners);
+  return report_comparisons(rows, args.need("csv"), "DF and time " + cell.name, Bounds{}, omitted_of(kit, args),
+                            corner.name);
 }
 
 int monte_carlo(const Arguments& args) {
@@ -767,6 +794,9 @@ int monte_carlo(const Arguments& args) {
   CharacteriseOptions options;
   options.workers = args.workers();
   std::string csv = args.need("csv");
+  std::string folder = args.get("char", "build/char");
+  for (const auto& seeded : arcs)
+    find_arc(read_cell_result((fs::path(folder) / corner.name / (seeded.cell + ".json")).string()), seeded.arc);
 
   struct ArcRows {
     const SeededArc* arc;
@@ -775,7 +805,7 @@ int monte_carlo(const Arguments& args) {
   std::vector<ArcRows> results;
   for (const auto& seeded : arcs) {
     const CellConfig& cell = named_cell(kit, seeded.cell);
-    std::string base_path = (fs::path(args.get("char", "build/char")) / corner.name / cell.name).string();
+    std::string base_path = (fs::path(folder) / corner.name / cell.name).string();
     CellResult model = read_cell_result(base_path + ".json");
     std::cout << "Monte Carlo " << cell.name << " " << arc_label(seeded.arc.related, seeded.arc.output, seeded.arc.when) << ": "
               << samples << " samples, seed " << seeded.seed << std::endl;
@@ -1031,7 +1061,7 @@ std::vector<Command> commands(const std::string& self) {
        models},
       {"liberty", "write a corner's Liberty library from the placed models",
        {kit_flag(), corner_flag("corner, fresh or aged"), char_flag(),
-        {"pending", "FILE", "pending list whose omitted: rows leave arcs out (signoff/pending)"},
+        {"pending", "FILE", "pending list whose omitted: rows leave cells out of the aged libraries (signoff/pending)"},
         {"out", "FILE.lib", "library to write", true}},
        liberty},
       {"shifts", "print each transistor's duty and AT-B threshold shift in a cell",
@@ -1045,7 +1075,9 @@ std::vector<Command> commands(const std::string& self) {
         {"when", "COND", "state of a non-unate arc, as its Liberty when (!A0&A1)"},
         {"edge", "rise|fall", "edge of the output pin", true}, {"slew-ps", "PS", "input slew in ps", true},
         {"load-ff", "FF", "output load in fF", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
-        {"time", "SECONDS", "stress time in s", true}, char_flag()},
+        {"time", "SECONDS", "stress time in s", true}, char_flag(),
+        {"pending", "FILE", "pending list; the row of an arc that the aged libraries leave out goes to standard error "
+                            "(default signoff/pending)"}},
        delay},
       {"bench", "time the calculator's queries on one thread against one direct ngspice run",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},

@@ -90,7 +90,8 @@ struct NamedArc {
   std::string when{};  // the state of a non-unate arc, as its Liberty when
 };
 
-// The model's timing group that a name gives. A non-unate arc needs its state's when, and a unate arc takes none.
+// The model's timing group that a name gives. A non-unate arc needs its state's when, and a unate arc takes none. An
+// arc or state that the model does not have is refused as a usage error (std::invalid_argument).
 const ArcResult& find_arc(const CellResult& model, const NamedArc& named);
 
 // A named arc from RELATED:OUTPUT or RELATED:OUTPUT:WHEN

@@ -158,8 +158,8 @@ const ArcResult& find_arc(const CellResult& model, const NamedArc& named) {
     whens += (whens.empty() ? "" : ", ") + (arc.when.empty() ? std::string("no state") : arc.when);
   }
   std::string name = model.cell + " " + arc_label(named.related, named.output, named.when);
-  if (whens.empty()) throw std::runtime_error(model.cell + " has no arc " + named.related + " to " + named.output);
-  throw std::runtime_error(name + " is not an arc of the model, whose states of that pin pair are " + whens);
+  if (whens.empty()) throw std::invalid_argument(model.cell + " has no arc " + named.related + " to " + named.output);
+  throw std::invalid_argument(name + " is not an arc of the model, whose states of that pin pair are " + whens);
 }
 
 NamedArc parse_named_arc(const std::string& text) {

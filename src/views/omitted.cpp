@@ -1,4 +1,4 @@
-// Arcs left out of a written library
+// Arcs left out of the aged libraries
 #include "jiwear/omitted.hpp"
 
 #include <algorithm>
@@ -11,6 +11,8 @@
 #include <tuple>
 
 namespace jiwear {
+
+std::string OmittedArc::key() const { return "omitted:" + corner + ":" + cell + ":" + related + ":" + output; }
 
 std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path) {
   std::ifstream file(pending_path);
@@ -45,22 +47,42 @@ std::vector<OmittedArc> read_omitted_arcs(const std::string& pending_path) {
   return rows;
 }
 
-std::vector<std::string> leave_out_arcs(CellResult& cell, const std::vector<OmittedArc>& rows,
-                                        const std::string& corner) {
-  std::vector<std::string> left_out;
+void check_omitted_corners(const std::vector<OmittedArc>& rows, const Kit& kit, const std::string& pending_path) {
+  for (const auto& row : rows)
+    for (const auto& corner : kit.corners) {
+      if (corner.name != row.corner || !corner.aged()) continue;
+      std::string fresh;
+      for (const auto& other : kit.corners)
+        if (!other.aged() && other.process == corner.process && other.vdd == corner.vdd && other.temp == corner.temp)
+          fresh = other.name;
+      throw std::runtime_error(pending_path + ": '" + row.key() + "' names the aged corner " + corner.name +
+                               "; a row names the fresh corner whose model misses" +
+                               (fresh.empty() ? std::string() : " (" + fresh + ")"));
+    }
+}
+
+std::vector<ListedArc> listed_arcs(const CellResult& cell, const std::vector<OmittedArc>& rows,
+                                   const std::string& fresh_corner) {
+  std::vector<ListedArc> listed;
   for (const auto& row : rows) {
-    if (row.corner != corner || row.cell != cell.cell) continue;
-    auto named = [&](const ArcResult& arc) { return arc.related == row.related && arc.output == row.output; };
-    auto kept = std::stable_partition(cell.arcs.begin(), cell.arcs.end(), [&](const ArcResult& arc) { return !named(arc); });
-    if (kept == cell.arcs.end())
-      throw std::runtime_error("the pending row of " + corner + " leaves out " + row.related + " to " + row.output +
-                               ", which " + cell.cell + " does not have");
+    if (row.corner != fresh_corner || row.cell != cell.cell) continue;
 
     // every timing group of the pin pair, both states of a non-unate arc
-    for (auto arc = kept; arc != cell.arcs.end(); ++arc) left_out.push_back(arc_label(*arc));
-    cell.arcs.erase(kept, cell.arcs.end());
+    std::size_t before = listed.size();
+    for (const auto& arc : cell.arcs)
+      if (arc.related == row.related && arc.output == row.output) listed.push_back({arc_label(arc), &row});
+    if (listed.size() == before)
+      throw std::runtime_error("'" + row.key() + "' leaves out " + row.related + " to " + row.output + ", which " +
+                               cell.cell + " does not have");
   }
-  return left_out;
+  return listed;
+}
+
+const OmittedArc* omitted_row(const std::vector<OmittedArc>& rows, const std::string& fresh_corner,
+                              const std::string& cell, const std::string& related, const std::string& output) {
+  for (const auto& row : rows)
+    if (row.corner == fresh_corner && row.cell == cell && row.related == related && row.output == output) return &row;
+  return nullptr;
 }
 
 void check_centre_figures(const CellResult& cell, const std::string& corner) {
@@ -76,14 +98,9 @@ void check_centre_figures(const CellResult& cell, const std::string& corner) {
   }
 }
 
-bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows,
-                       const std::vector<std::string>& aged_corners) {
+bool listed_shift_miss(const Comparison& row, const std::vector<OmittedArc>& rows, const std::string& fresh_corner) {
   if (!(row.value_error_s <= row.value_bound_s) || !(row.shift_error_s > row.shift_bound_s)) return false;
-  for (const auto& omitted : rows)
-    if (omitted.cell == row.cell && omitted.related == row.related && omitted.output == row.output &&
-        std::find(aged_corners.begin(), aged_corners.end(), omitted.corner) != aged_corners.end())
-      return true;
-  return false;
+  return omitted_row(rows, fresh_corner, row.cell, row.related, row.output) != nullptr;
 }
 
 }  // namespace jiwear

@@ -103,10 +103,11 @@ class CalculatorTest : public FolderTest {
  protected:
   CalculatorTest() : FolderTest("jiwear_calculator_") {}
 
-  // writes the model where the calculator and jiwear delay look for it
+  // writes the model where the calculator and jiwear delay look for it, with the digest of the test kit's inputs
   void write_model(const jiwear::CellResult& cell) {
+    jiwear::Kit kit = test_kit();
     jiwear::write_committed_model((folder / "tt" / (kCell + ".json")).string(), cell,
-                                  {{"code", "decks/arc.sp", jiwear::sha256_of_text("calculator test")}},
+                                  jiwear::model_digest(kit, kRoot + "/" + kKit, kit.corner("tt"), kCell),
                                   "calculator test model, written by the test");
   }
 
@@ -392,7 +393,7 @@ TEST_F(ModelReaders, GoodModelIsRead) {
   auto [liberty, liberty_text] = liberty_command((folder / "lib" / "test.lib").string());
   EXPECT_EQ(liberty, 0) << liberty_text;
 
-  // jiwear models reads it and then refuses the test digest, which names no kit input
+  // jiwear models reads it and then refuses it, because in its own root the kit file lies outside the root
   auto [models, models_text] = models_command();
   std::cout << "  " << models_text.substr(0, models_text.find('\n')) << std::endl;
   EXPECT_EQ(models, 1);
@@ -479,15 +480,41 @@ TEST_F(CalculatorTest, OneCalculatorAnswersAlternatingQueriesAsFreshOnes) {
   EXPECT_NEAR(shared.answer(queries[1]).fresh_delay_s, (140.0 + 4.5 + 16.5) * ps, 1e-6 * ps);
 }
 
-TEST_F(CalculatorTest, UnknownPinIsAUsageError) {
+TEST_F(CalculatorTest, UnknownPinOrStateIsAUsageErrorInEveryCommand) {
   write_model(model_of({state_of(100.0, 50.0, nand3_groups())}));
-  auto [status, text] = jiwear::testing::run_command(
-      "cd '" + kRoot + "' && '" + JIWEAR_BINARY + "' delay --kit " + kKit + " --corner tt --cell " + kCell +
-      " --related D --output Y --edge rise --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8 --char '" +
-      folder.string() + "'");
-  std::cout << "  exit " << status << ", " << text.substr(0, text.find('\n')) << std::endl;
-  EXPECT_EQ(status, 2);
-  expect_contains(text, "has no arc from D to Y");
+  std::string reference = (folder / "reference_0.5.json").string();
+  auto run = [&](const std::string& arguments) {
+    return jiwear::testing::run_command("cd '" + kRoot + "' && '" + JIWEAR_BINARY + "' " + arguments);
+  };
+  ASSERT_EQ(run("shifts --kit " + kKit + " --cell " + kCell + " --duty 0.5 --time 1e8 --json '" + reference + "'").first,
+            0);
+
+  const std::string kit = " --kit " + kKit + " --corner tt --char '" + folder.string() + "'";
+  const std::string delay = "delay" + kit + " --cell " + kCell + " --output Y --edge rise --slew-ps 100 --load-ff 10 "
+                            "--duty 0.5 --time 1e8";
+  const std::string monte_carlo = "monte-carlo" + kit + " --samples 10 --seed 1 --duty 0.5 --time 1e8 --csv '" +
+                                  (folder / "mc.csv").string() + "' --arc ";
+  const std::string duty_time = "duty-time" + kit + " --cell " + kCell + " --time 1e8 --reference 0.5=" + reference +
+                                " --csv '" + (folder / "dt.csv").string() + "' --arc ";
+  struct Case {
+    std::string arguments, expected;
+  };
+  for (const Case& bad : {Case{delay + " --related D", "has no arc from D to Y"},
+                          Case{delay + " --related A --when 'B&C'", "is unate and takes no state"},
+                          Case{"bench" + kit + " --cell " + kCell + " --related D --output Y --queries 10",
+                               "has no arc from D to Y"},
+                          Case{monte_carlo + kCell + ":D:Y", "has no arc D to Y"},
+                          Case{monte_carlo + "'" + kCell + ":A:Y:B&C'", "states of that pin pair are no state"},
+                          Case{duty_time + "A:X", "has no arc A to X"},
+                          Case{duty_time + "'A:Y:B&C'", "states of that pin pair are no state"}}) {
+    SCOPED_TRACE(bad.arguments);
+    auto [status, text] = run(bad.arguments);
+    std::cout << "  " << bad.arguments.substr(0, bad.arguments.find(' ')) << ": exit " << status << ", "
+              << text.substr(0, text.find('\n')) << std::endl;
+    EXPECT_EQ(status, 2);
+    expect_contains(text.substr(0, text.find('\n')), bad.expected);
+    EXPECT_EQ(text.find("transients"), std::string::npos);
+  }
 }
 
 }  // namespace

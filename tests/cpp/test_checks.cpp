@@ -229,6 +229,7 @@ TEST(SigmaArc, MissingOrUnknownOrGarbledDeviceSigmaFails) {
 namespace {
 
 namespace fs = std::filesystem;
+using jiwear::testing::any_failure_of;
 using jiwear::testing::expect_contains;
 using jiwear::testing::failure_of;
 
@@ -589,12 +590,16 @@ TEST(NamedArcs, FoundByPinsAndState) {
   EXPECT_EQ(&jiwear::find_arc(model, {"S", "Y", "A0&!A1"}), &model.arcs[1]);
   EXPECT_EQ(&jiwear::find_arc(model, {"S", "Y", "!A0&A1"}), &model.arcs[0]);
   EXPECT_EQ(&jiwear::find_arc(model, {"A0", "Y", ""}), &model.arcs[2]);
-  std::string no_state = failure_of([&] { jiwear::find_arc(model, {"S", "Y", ""}); });
+  std::string no_state = any_failure_of([&] { jiwear::find_arc(model, {"S", "Y", ""}); });
   std::cout << "  " << no_state << std::endl;
   EXPECT_NE(no_state.find("whose states of that pin pair are !A0&A1, A0&!A1"), std::string::npos);
-  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"S", "Y", "A0&A1"}); }) << std::endl;
-  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"A0", "Y", "S"}); }) << std::endl;
-  std::cout << "  " << failure_of([&] { jiwear::find_arc(model, {"A1", "Y", ""}); }) << std::endl;
+
+  // an unknown state or pin is a usage error
+  for (const jiwear::NamedArc& named : {jiwear::NamedArc{"S", "Y", "A0&A1"}, jiwear::NamedArc{"A0", "Y", "S"},
+                                        jiwear::NamedArc{"A1", "Y", ""}}) {
+    EXPECT_THROW(jiwear::find_arc(model, named), std::invalid_argument);
+    std::cout << "  " << any_failure_of([&] { jiwear::find_arc(model, named); }) << std::endl;
+  }
 }
 
 TEST(ArcSeed, TwoArcsWithOneSeedAreRefusedNamingBoth) {

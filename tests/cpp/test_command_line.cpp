@@ -193,6 +193,42 @@ TEST(CommandLine, NumbersInDecimalOrExponentFormOnly) {
   }
 }
 
+// A made-up cell on every command that takes one
+
+const std::string kCalculatorKit = " --kit tests/cases/kit/calculator.toml";
+
+class UnknownCell : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(UnknownCell, IsAUsageErrorNamingTheCell) {
+  auto [status, text] = run(GetParam());
+  std::cout << "  " << GetParam().substr(0, GetParam().find(' ')) << ": exit " << status << ", " << first_line(text)
+            << std::endl;
+  EXPECT_EQ(status, 2);
+  expect_contains(first_line(text), "nokit_cell");
+  expect_contains(text, "--help");
+}
+
+INSTANTIATE_TEST_SUITE_P(
+    EveryCommand, UnknownCell,
+    ::testing::Values(
+        "characterise" + kCalculatorKit + " --corner tt --cell nokit_cell --out /nonexistent/char",
+        "jobs" + kCalculatorKit + " --corner tt --cell nokit_cell",
+        "models" + kCalculatorKit + " --corner tt --cell nokit_cell --out /nonexistent/char",
+        "shifts" + kCalculatorKit + " --cell nokit_cell --duty 0.5 --time 1e8",
+        "delay" + kCalculatorKit + " --corner tt --cell nokit_cell --related A --output Y --edge rise --slew-ps 100 "
+            "--load-ff 10 --duty 0.5 --time 1e8 --char /nonexistent/char",
+        "bench" + kCalculatorKit + " --corner tt --cell nokit_cell --related A --output Y --queries 10 "
+            "--char /nonexistent/char",
+        "step-check" + kCalculatorKit + " --corner tt --cell nokit_cell --char /nonexistent/char",
+        "unseen" + kCalculatorKit + " --corner tt --cell nokit_cell --points 2 --seed 1 --csv /nonexistent/unseen.csv "
+            "--char /nonexistent/char",
+        "duty-time" + kCalculatorKit + " --corner tt --cell nokit_cell --arc A:Y --time 1e8 "
+            "--reference 0.5=/nonexistent/reference.json --csv /nonexistent/duty_time.csv --char /nonexistent/char",
+        "monte-carlo" + kCalculatorKit + " --corner tt --arc nokit_cell:A:Y --samples 10 --seed 1 --duty 0.5 "
+            "--time 1e8 --csv /nonexistent/monte_carlo.csv --char /nonexistent/char",
+        "monte-carlo" + kCalculatorKit + " --corner tt --cell nokit_cell --arc A:Y --samples 10 --seed 1 "
+            "--duty 0.5 --time 1e8 --csv /nonexistent/monte_carlo.csv --char /nonexistent/char"));
+
 // Transient log and written files
 
 class CommandFiles : public jiwear::testing::FolderTest {

@@ -2,7 +2,7 @@
 
 jiwear characterises standard cells fresh and after bias temperature instability (BTI) ageing. It runs ngspice on the cells' extracted netlists, applies each transistor's threshold shift through a DC source in series with its gate, and writes Liberty that OpenSTA and Yosys read. The shifts follow the atomistic trap-based (AT-B) model of *Timing Analysis Considering Process Corner Model and BTI Variability* (Yabuuchi and Kobayashi, section 2.1), driven by a stress duty factor (DF) and a stress time.
 
-The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2`, `sky130_fd_sc_hd__o21ai_1`, `sky130_fd_sc_hd__mux2i_1` (whose select is a non-unate arc), `sky130_fd_sc_hd__buf_8` and the mapping cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
+The kits are sky130 (`sky130_fd_sc_hd`) and IHP SG13G2 (`sg13g2_stdcell`). This release characterises `sky130_fd_sc_hd__nand3_2`, `sky130_fd_sc_hd__o21ai_1`, `sky130_fd_sc_hd__mux2i_1` (whose select is a non-unate arc), `sky130_fd_sc_hd__buf_8` and the mapping cells `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__nand2_1` at the corners `tt` (fresh) and `tt_aged` (DF 0.5 after 10⁸ s, about 3.2 years), and fits the device flavours of both kits. Given an arc, an input slew, a load, a DF and a stress time, `jiwear delay` returns the fresh and the aged delay and output slew, each as a mean and as plus and minus 3 sigma, with each transistor's shift. The libraries carry LVF sigma tables for OpenSTA's POCV mode. What the specification asks for and is not built yet is listed in `signoff/pending`.
 
 The trap density D, the step coefficient s and the time constants come from a high-k 45 nm study and are not calibrated for sky130 or SG13G2. The model has no temperature term and no gate-voltage term, so a device gets the same shift at sky130's 1.8 V as at SG13G2's 1.2 V. D comes from trap counts in high-k pFETs and s from a TCAD study, both used in the paper's 45 nm study, and of the three time-constant ratios, which the paper does not give, τcl is this project's choice and τeh and τch its fit. The model's own 1000-sample draws fail the paper's chi-square normality test in 12.5% to 39% of runs, against 5% for a normal population, so the p-values of Table 3 are not expected to repeat (Model limits in `reports/bti/README.md`).
 
@@ -44,7 +44,7 @@ Run every command from the repository root. The paths in a kit file, the default
 
 The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv` (nand3_2) and `reports/sky130hd/duty_time_<cell>.csv` (the other cells), and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
-An arc whose model misses a bound at a corner is left out of that corner's library. It stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT` with its measured error, and `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves it out. A row leaves out every timing group of its pin pair, so both states of a non-unate arc. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print an aged-minus-fresh miss of such an arc as a listed miss and do not count it, while any other miss of the arc still fails the check. `jiwear duty-time` and `jiwear monte-carlo` name a state of a non-unate arc after its pins (`--arc 'S:Y:!A0&A1'`, or `--arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1'` for the Monte Carlo).
+An arc whose model misses a bound stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT`, where CORNER is the fresh corner of the model (`tt` for sky130), with its measured error. `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves the whole cell out of every aged library written from that corner's model, the kit's `tt_aged` and any aged corner of a copied kit alike, so that a netlist mapped on the fresh library fails to link against the aged one instead of losing its paths. OpenSTA reports "No paths found." with exit status 0 through a cell that has a function and no arc. The fresh library keeps every cell and arc. signoff fails on a cell missing from a library unless `signoff/pending` lists it as `sky130hd:liberty:CELL/tt_aged/present`, so each cell with an omitted row has such a row too. The command prints a line for each timing group and each cell that it leaves out, with the pending key, and a row leaves out every timing group of its pin pair, so both states of a non-unate arc. `jiwear delay` reads `signoff/pending` too (`--pending` names another file) and prints the row of an arc that it names on standard error, then answers as usual. A row keyed by an aged corner, a garbled row or a missing file fails both commands. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print an aged-minus-fresh miss of a listed arc as a listed miss and do not count it, while any other miss of the arc still fails the check. `make checks` runs the Liberty-ageing and POCV checks on nand3_2 in the `tt_aged` library, so they fail while a row of nand3_2 stands. `jiwear duty-time` and `jiwear monte-carlo` name a state of a non-unate arc after its pins (`--arc 'S:Y:!A0&A1'`, or `--arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1'` for the Monte Carlo).
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
@@ -94,8 +94,8 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear jobs --kit kits/sky130hd.toml --corner tt [--cell NAME] [--phase setup\|sweep\|assemble]` | prints the same characterisation as a job list in three phases, one command a line (see Job list) |
 | `jiwear models --kit kits/sky130hd.toml --corner tt [--refit FILE.json] [--out build/char]` | checks every committed model's digest against the current inputs, compares refitted models with their committed bytes and places the models where `jiwear liberty` and the checks read them |
 | `jiwear slew-axis --kit kits/sky130hd.toml [--write yes]`, `jiwear axis-check --kit kits/sky130hd.toml` | searches the kit's slew axis and writes it into the kit file, or checks it |
-| `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | writes the library of a corner from the arc models, at the corner's DF and stress time, without the arcs that the pending list leaves out of that corner |
-| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y [--when COND] --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8` | answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin, and `--when` names the state of a non-unate arc as its Liberty `when`; an aged corner is refused, because `--duty` and `--time` give the stress |
+| `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | checks each placed model's input digest as `jiwear models` does and writes the library of a corner from the models, at the corner's DF and stress time; an aged library leaves out every cell with an arc that the pending list names |
+| `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y [--when COND] --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8 [--pending signoff/pending]` | checks the model's input digest as `jiwear models` does and answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin, and `--when` names the state of a non-unate arc as its Liberty `when`; an aged corner is refused, because `--duty` and `--time` give the stress, and the pending row of an arc that the aged libraries leave out goes to standard error |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
 | `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, their ratio, and one direct ngspice run; three runs on nand3_2 A to Y with the build of commit 06d2520, pinned to one core of an otherwise idle machine, gave 4.7e5 to 4.9e5 queries a second with sigma and 7.3e5 to 7.5e5 for the mean alone, a ratio of 0.63 to 0.66 |
@@ -104,9 +104,24 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `scripts/reference_shifts.py table ...` | the same table as `jiwear shifts`, from the independent Python reference |
 | `scripts/reference_shifts.py netlists --kit kits/sky130hd.toml` | writes `build/netlists/<corner>/<cell>.sp`, the netlists that signoff simulates |
 
-`jiwear --help` lists the commands, and `jiwear COMMAND --help` gives a command's flags. A command exits with 0 when it is done, 1 when the run failed and 2 on a usage error (an unknown flag, cell, corner or pin, a missing flag, or a bad value). Numbers are written in plain decimal or exponent form (`1500`, `1.5e3`), and a slew or load within half a unit of the sixth significant digit of an axis end, as the library prints it, is taken as that end. Every file that a command writes, the transient log aside, is written beside its target and renamed once it is complete, so a failed command leaves an existing file as it was, and a missing folder is created. A command whose line cannot be appended to the transient log that `JIWEAR_TRANSIENT_LOG` names fails, because CI counts each stage's transients from that log.
+`jiwear --help` lists the commands, and `jiwear COMMAND --help` gives a command's flags. A command exits with 0 when it is done, 1 when the run failed and 2 on a usage error (an unknown flag, cell, corner, pin or state, a missing flag, or a bad value). Numbers are written in plain decimal or exponent form (`1500`, `1.5e3`), and a slew or load within half a unit of the sixth significant digit of an axis end, as the library prints it, is taken as that end. Every file that a command writes, the transient log aside, is written beside its target and renamed once it is complete, so a failed command leaves an existing file as it was, and a missing folder is created. A command whose line cannot be appended to the transient log that `JIWEAR_TRANSIENT_LOG` names fails, because CI counts each stage's transients from that log.
 
 The aged delay can be below the fresh one. An aged device is weaker, so it fights the opposite device less while a slow input ramp leaves both on, and at DF 0, where only the pMOS devices are stressed, a falling output can get faster. `jiwear delay` on nand3_2 A to Y with the models of commit 06d2520, output falling at a 1.5 ns input slew and 0.5 fF after 10⁸ s at DF 0, gives 42.0 ps fresh and 31.6 ps aged.
+
+## Your own DF and stress time
+
+`jiwear liberty` writes an aged library at the DF and stress time of an aged corner in the kit's limits file, and it does not take them as flags yet. To write a library at your own stress, copy the kit file and its limits file, point the copy at the copied limits file, and add an aged corner with its own `bti_duty` and `bti_stress_s`. The new corner must have the process, supply and temperature of the fresh corner whose models it reads. After `make libs` has placed the models in `build/char`, for DF 1 after 10 years:
+
+    mkdir -p build/df1
+    cp kits/sky130hd.toml build/df1/sky130hd.toml
+    cp signoff/sky130hd.limits.toml build/df1/sky130hd.limits.toml
+    sed -i 's|^limits = .*|limits = "build/df1/sky130hd.limits.toml"|' build/df1/sky130hd.toml
+    printf '\n[[corner]]\nname = "tt_df1"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\nparams = { bti_duty = 1.0, bti_stress_s = 3.15576e8 }\n' \
+      >> build/df1/sky130hd.limits.toml
+    build/cmake/jiwear liberty --kit build/df1/sky130hd.toml --corner tt_df1 --pending signoff/pending \
+      --out build/lib/tt_df1/jiwear_sky130hd_tt_df1.lib
+
+The placed models carry the digest of `kits/sky130hd.toml`, and `jiwear liberty` takes the copy because it differs from that kit only in its limits file and aged corners. Any other change to the copy, such as another model library, slew axis or fresh supply, is refused as a stale model. The pending rows of the fresh corner leave their cells out of this library as they do out of `tt_aged`.
 
 ## How a cell is characterised
 
@@ -135,7 +150,7 @@ A quantity q of an arc then follows
 
 where x_g is the width-weighted mean shift of group g and v_g the spread of its fingers' shifts, the sum over fingers of width share times (x_i − x_g)². Fingers at unequal shifts respond beyond their mean (nand3_2 A to Y cell_fall at 1.5 ns and 34 fF is 48.6 ps slower with one finger of the A nMOS pair at 80 mV, against 53.1 ps with both at 40 mV, and fall_transition 4.6 ps against 1.9 ps), and the unseen-point check draws every finger's shift apart. The spread d comes from the spread runs. Every device of the aged libraries and the calculator has its group's mean shift, so v_g is zero there, and the sigma's first-order derivatives do not depend on d. The coupling c comes from the sensitivity grid. The slope a and the curvature b of a group on the related pin come from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated. Read from every other point, the slope missed there by up to the whole bound of the aged-minus-fresh check, and the curvature missed nand3_2 B to Y rise_transition at 1.5 ns and 97 fF by 0.86 ps at 40 mV. Other groups take both from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
-Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`.
+Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`. The mode must be set before `read_liberty`. With OpenSTA 3.1.0, setting it after a first `report_checks` on a chain of inv_1 gave a data arrival time of −4.5·10³⁷ from the fresh sample library and a segmentation fault from the aged one.
 
 Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point.
 
@@ -152,7 +167,7 @@ An arc model is a JSON file in `char/<kit>/<corner>/<cell>.json`. Its first line
 | header | the kit's Liberty file up to its first cell group, which is all that is read |
 | ngspice | the version line of `ngspice -v` |
 
-Every command that reads a model (`models`, `liberty`, `delay`, `bench` and the checks) refuses a file whose text no longer hashes to its second line, a file that does not print back to the same bytes from the model read out of it (a repeated key, or a table under a group marked `"zero": true`), and a model whose cell is not its file name. `jiwear models`, which `make libs` runs, also recomputes the digest of every committed model and fails with the model and the input that differ, so a change of method, kit or model files must be followed by `make characterise` before it lands. `make libs` refits the fixed list of cells that the Makefile names (one cell a kit, `FIXED_CELLS`) through the job list and requires the refitted model to be byte-identical to the committed one, which `make characterise` made with the built-in runner. signoff still re-simulates every cell of every library, and the unseen-point and DF-and-time checks run on every cell and the Monte Carlo on its named arcs, whichever cells were refitted.
+Every command that reads a model (`models`, `liberty`, `delay`, `bench` and the checks) refuses a file whose text no longer hashes to its second line, a file that does not print back to the same bytes from the model read out of it (a repeated key, or a table under a group marked `"zero": true`), and a model whose cell is not its file name. `jiwear models`, which `make libs` runs, also recomputes the digest of every committed model and fails with the model and the input that differ, so a change of method, kit or model files must be followed by `make characterise` before it lands. `jiwear liberty` and `jiwear delay` recompute the digest of each placed model that they read, once a run, and refuse a stale model with the same message. They take a copy of the kit file whose only changes are its limits file and the aged corners in it, as long as the kit that the model was made from still matches the digest (see Your own DF and stress time). `make libs` refits the fixed list of cells that the Makefile names (one cell a kit, `FIXED_CELLS`) through the job list and requires the refitted model to be byte-identical to the committed one, which `make characterise` made with the built-in runner. signoff still re-simulates every cell of every library, and the unseen-point and DF-and-time checks run on every cell and the Monte Carlo on its named arcs, whichever cells were refitted.
 
 `jiwear jobs` prints the characterisation of a corner as independent commands in three phases, each job with its own run folder under `build/work`. A setup job writes the cell's zero-shift netlist afresh, finds its load axis, grid and time step and writes `setup.json` with the digest of the model's inputs. A sweep job, one for each cell and related pin, reads that file, runs the screens and sensitivity runs and writes `sweep_<pin>.json` with the SHA-256 of the `setup.json` that it read. An assemble job reads both and writes the model. A sweep or assemble job refuses a `setup.json` made from other inputs than the current ones, and an assemble job refuses a sweep file made from another `setup.json`, naming both files. Every job of a phase can run at once, so the list runs unchanged under GNU parallel or `xargs`. The loop must stop at the first failed phase, because the next phase would read the files of an earlier run:
 

@@ -56,7 +56,7 @@ Every cell but inv_1 keeps 2.5 ps, the cheapest setting within 0.1 ps. inv_1 kee
 
 The slew shift figures of nand3_2, inv_1, nand2_1 and mux2i_1 include the listed misses below. Without them the worst slew shift errors of those cells are 0.82 (nand3_2 B fall_transition at the same point), 0.40, 0.56 and 0.96 (mux2i_1 A1 rise_transition at 1397 ps, 19.2 fF) of the bound.
 
-An arc whose aged-minus-fresh change misses its bound is left out of the tt_aged library. It stands in `signoff/pending` under the key `omitted:tt_aged:CELL:RELATED:OUTPUT` with its measured error. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print a shift-only miss of such an arc as LISTED MISS and do not count it, while any other miss of the arc still fails the check. The key names the arc and not its state, so both timing groups of mux2i_1 S to Y are left out, although only the `!A0&A1` state missed. With the A0 and A1 arcs also listed (see DF and stress time), the tt_aged library has no timing arc of inv_1 or mux2i_1, and nand3_2 and nand2_1 each lose one arc. The fresh tt library keeps every arc. This run of the unseen-point check prints five listed misses:
+An arc whose aged-minus-fresh change misses its bound stands in `signoff/pending` under the key `omitted:tt:CELL:RELATED:OUTPUT`, which names the fresh corner of its model, with its measured error. When this run was made, such a row left the arc out of the tt_aged library. `jiwear liberty` now leaves the arc's whole cell out of every aged library made from the tt models. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print a shift-only miss of such an arc as LISTED MISS and do not count it, while any other miss of the arc still fails the check. The key names the arc and not its state, so both timing groups of mux2i_1 S to Y are left out, although only the `!A0&A1` state missed. With the A0 and A1 arcs also listed (see DF and stress time), the tt_aged library has no timing arc of inv_1 or mux2i_1, and nand3_2 and nand2_1 each lose one arc. The fresh tt library keeps every arc. This run of the unseen-point check prints five listed misses:
 
 | arc | quantity | point | model shift (ps) | ngspice shift (ps) | error (ps) | allowed (ps) |
 |---|---|---|---|---|---|---|
