@@ -154,3 +154,73 @@ A reading of the committed-model design and a try of every light command gave th
      - A lost transient-log line exited 0, so a full disk dropped a command's transients from its stage's total.
      - The line was written when the stream closed, after the error check.
      - Fixed. The line is appended and closed after the command's runs, and a failed write fails the command. ``CommandFiles.TransientLogInAMissingFolderFailsTheCommand`` in ``tests/cpp/test_command_line.cpp``.
+
+Fourth review
+-------------
+
+The aged library of the third landing held 7 of its 14 timing groups, because the model's aged-minus-fresh output slew missed its bound between grid points. The ramp-end coordinate answers that, and a reading of the changed plan and a try of the landed project as a reliability engineer gave the rows below. They keep the numbers of *Design review of the architecture*, and their failing cases are quoted as it gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 22 20
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 18
+     - The aged-minus-fresh output slew has a corner that bilinear tables in slew and load cannot follow.
+     - high
+     - inv_1 A to Y fall at 1409 ps and 113 fF, at the unseen check's shifts: ngspice 1.207 ps, the form fitted at that point 1.226 ps, read bilinearly from the four grid points 2.954 ps. At 80 mV the change runs from 0.60 ps to 23.3 ps inside that grid cell. On 5,652 points between grid points of inv_1 and nand2_1 A to Y, bilinear tables missed by up to 7.89 times the bound with every transistor at its own shift, and a plain 31 by 31 grid still missed by 2.9 times with every transistor at 80 mV.
+     - The switching group's slew responses are stored per slew row at knots of the fresh ramp-end margin v_f (-80, -60, -40, -20, 0 and +40 mV).
+     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+   * - 19
+     - A left-out arc lost its paths without a word.
+     - high
+     - The tt_aged library held inv_1 and mux2i_1 with a function and no arc. The path a to inv_1 to nand2_1.A to y reported 0.12 ns on tt and "No paths found." on tt_aged, with exit status 0.
+     - When any arc of a cell is left out of an aged library, the whole cell is left out, so that linking fails. ``scripts/check_pocv_chain.py``, the one script that reads an OpenSTA path report, times its chain by a virtual clock and fails on "No paths found." and on an unconstrained endpoint.
+     - ``AgedLibraries.CellOfAListedArcIsLeftOutOfBothAgedLibrariesAndKeptInTheFreshOne`` in ``tests/cpp/test_aged_libraries.cpp``; ``test_no_paths_found_fails``, ``test_unconstrained_endpoint_fails``, ``test_report_without_a_required_time_or_a_slack_fails`` and ``test_library_without_the_arc_gives_no_paths_found`` in ``tests/python/test_check_pocv_chain.py``
+   * - 20
+     - The written aged library's own error between grid points was not judged.
+     - high
+     - With grid loads as knots the library's grid values do not change, so OpenSTA's bilinear read of inv_1 A to Y fall_transition at 1358 ps and 128.6 fF stays 4.602 ps against ngspice 4.047 ps (0.555 ps where 0.5 ps is allowed), while the calculator passes.
+     - The written library is held to its own figures: values through signoff, the aged-minus-fresh delay at the DF-and-time and corner points through OpenSTA, and timed paths. Its slew change between grid points is reported, not gated. The stored centre figure uses 30, 50 and 70 mV and an unequal vector.
+     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+   * - 21
+     - Omission followed a corner's name, not the model.
+     - medium
+     - A copied kit with a corner at DF 1 after 3.15576e8 s wrote all 14 timing groups, including the seven left out of tt_aged, with no note.
+     - A row ``omitted:CORNER:CELL:RELATED:OUTPUT`` names the fresh corner of the model and leaves the cell out of every aged library written from it. ``jiwear liberty`` prints each arc and cell that it leaves out, ``jiwear delay`` prints the row on standard error, and a row keyed by an aged corner is refused.
+     - ``AgedLibraries.CellOfAListedArcIsLeftOutOfBothAgedLibrariesAndKeptInTheFreshOne``, ``CopiedKitWithItsOwnAgedCornerLeavesTheCellOut``, ``DelayOfAListedArcPrintsItsRowOnStandardErrorAndAnswers`` and ``DelayRefusesAMissingOrGarbledPendingFile`` in ``tests/cpp/test_aged_libraries.cpp`` (the test kit ``tests/cases/kit/aged_corners.toml`` with two aged corners); ``ListedArcs.*``, ``OmittedCorners.*`` and ``ListedShiftMiss.*`` in ``tests/cpp/test_omitted.cpp``
+   * - 22
+     - A slew row could lack a knot at the query's v_f.
+     - medium
+     - mux2i_1 S to Y fall at 67.6 fF: v_f is about -3 mV at 1282 ps and -86 mV at 1500 ps, so a query at 1391 ps reads about -48 mV, past the last knot of row 1500 and inside the corner band.
+     - Rows get knots past their load axis out to the v_f that the neighbouring row reaches there, when it lies in the corner band. A row that still cannot reach the query's v_f, far from the corner, is read at the query's load.
+     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+   * - 23
+     - A corner point could not always be placed.
+     - medium
+     - mux2i_1 S to Y falling in the last slew interval reaches only about -48 mV at its largest load, so a drawn shift under 48 mV has no corner inside the axis, and mid-axis rising v_f is positive at every load.
+     - The check picks the slew interval first and draws the shift from the span of -v_f that the interval holds. An arc with no such span names itself in the output.
+     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+   * - 24
+     - A command wrote outside its named folders.
+     - medium
+     - ``jiwear devices`` with a kit file, ``--out`` and ``--work`` in a temporary folder, run from the repository root, replaced the tree's ``build/models/sky130hd/tt.lib.spice`` with a library made from a garbled kit.
+     - Every command writes only under its flags' folders or their documented defaults, and a run's section-only library goes under its work folder.
+     - not built yet (``check:write-folders`` in ``signoff/pending``)
+   * - 25
+     - Budget claims did not hold.
+     - low
+     - The fixed-list refit of nand3_2 took 1,078 s on 2 cores against 6 minutes. The six sky130 cells took 7,705 CPU-s of ngspice, at least 64 minutes on two cores, not the 49 to 57 minutes claimed for a full refit. A two-input NAND does not run the two-state, two-stage or three-state steps.
+     - The fixed list is the cheapest cell that runs the core of the method, the claims are corrected, and the stage budgets are renewed from measured counts.
+     - CI's stage times and transient counts
+   * - 26
+     - ``jiwear delay`` trusted a stale model, and exit statuses differed.
+     - low
+     - With a kit whose model files had changed, ``jiwear delay`` answered with no warning. An unknown cell exited 1 from ``delay`` and 2 from ``shifts``.
+     - ``jiwear delay`` and ``jiwear liberty`` check each placed model's input digest once a run and refuse a stale model with the message of ``jiwear models``. A copy of the kit that changes only its limits file and aged corners is taken. An unknown cell, corner, pin or state is a usage error, exit 2, in every command.
+     - ``AgedLibraries.StaleModelIsRefusedByDelayAndLiberty`` and ``CopyThatChangesMoreThanItsAgedCornersIsRefused`` in ``tests/cpp/test_aged_libraries.cpp``; ``EveryCommand/UnknownCell.IsAUsageErrorNamingTheCell`` in ``tests/cpp/test_command_line.cpp``; ``CalculatorTest.UnknownPinOrStateIsAUsageErrorInEveryCommand`` in ``tests/cpp/test_calculator.cpp``
