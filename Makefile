@@ -94,8 +94,23 @@ define duty_time_cell
 	  --workers $(WORKERS)
 endef
 
-# project checks that signoff does not make: shift tables, chi-square p-value, time step of every arc, unseen points, DF and time,
-# Monte Carlo sigma, the ageing and sigma that OpenSTA reads from the written libraries and its POCV path sigma
+# Aged minus fresh delay read by OpenSTA from both written libraries at the DF-and-time points, the ramp-end corner
+# points among them, on every unate arc of a cell that the aged library holds (cell without its prefix, its signal
+# pins, its arcs as RELATED:OUTPUT). A cell that the aged library leaves out stands in signoff/pending.
+define liberty_ageing_cell
+	if grep -q "cell (sky130_fd_sc_hd__$(1))" build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib; then \
+	  for arc in $(3); do $(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
+	    --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__$(1) --pins $(2) \
+	    --related $${arc%%:*} --output $${arc##*:} --reference reports/sky130hd/duty_time_$(1).csv --duty 0.5 \
+	    --time 1e8 $(4) || exit 1; done; \
+	else grep -q "^omitted:tt:sky130_fd_sc_hd__$(1):" signoff/pending || \
+	  { echo "sky130_fd_sc_hd__$(1) is missing from the tt_aged library and no pending row leaves it out"; exit 1; }; \
+	  echo "liberty ageing: sky130_fd_sc_hd__$(1) is left out of tt_aged, as signoff/pending lists it"; fi
+endef
+
+# project checks that signoff does not make: shift tables, chi-square p-value, time step of every arc, unseen points,
+# the ramp-end knots, DF and time on every arc, Monte Carlo sigma, the ageing and sigma that OpenSTA reads from the
+# written libraries and its POCV path sigma
 checks: build
 	mkdir -p build/checks
 	$(PYTHON) scripts/check_shift_table.py --jiwear $(BUILD)/jiwear --cell sky130_fd_sc_hd__nand3_2 --work build/checks/shift_table
@@ -108,13 +123,10 @@ checks: build
 	$(BUILD)/jiwear unseen --kit kits/sky130hd.toml --corner tt --points 6 --seed 20261219 \
 	  --csv reports/sky130hd/unseen_points.csv --pending signoff/pending --workers $(WORKERS)
 	$(PYTHON) scripts/plot_errors.py reports/sky130hd/unseen_points.csv --out reports/sky130hd/errors.png --title sky130hd
-	for duty in 0 0.5 1; do $(PYTHON) scripts/reference_shifts.py table --kit kits/sky130hd.toml \
-	  --cell sky130_fd_sc_hd__nand3_2 --duty $$duty --time 1e8 --json build/checks/reference_nand3_2_$$duty.json \
-	  > /dev/null || exit 1; done
-	$(BUILD)/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
-	  --time 1e8 --reference 0=build/checks/reference_nand3_2_0.json --reference 0.5=build/checks/reference_nand3_2_0.5.json \
-	  --reference 1=build/checks/reference_nand3_2_1.json --csv reports/sky130hd/duty_time.csv --pending signoff/pending \
-	  --workers $(WORKERS)
+	$(BUILD)/jiwear knot-check --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__inv_1 --arc A:Y \
+	  --csv reports/sky130hd/knot_check.csv --workers $(WORKERS)
+	$(call duty_time_cell,nand3_2,--arc A:Y --arc B:Y --arc C:Y)
+	$(call duty_time_cell,o21ai_1,--arc A1:Y --arc A2:Y --arc B1:Y)
 	$(call duty_time_cell,inv_1,--arc A:Y)
 	$(call duty_time_cell,nand2_1,--arc A:Y --arc B:Y)
 	$(call duty_time_cell,buf_8,--arc A:X)
@@ -122,17 +134,20 @@ checks: build
 	$(BUILD)/jiwear monte-carlo --kit kits/sky130hd.toml --corner tt --arc sky130_fd_sc_hd__nand3_2:A:Y \
 	  --arc sky130_fd_sc_hd__o21ai_1:A1:Y --arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1' --samples 100 --seed 20261219 --duty 0.5 --time 1e8 \
 	  --csv reports/sky130hd/monte_carlo.csv --workers $(WORKERS)
-	$(PYTHON) scripts/check_liberty_ageing.py --fresh build/lib/tt/jiwear_sky130hd_tt.lib \
-	  --aged build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --cell sky130_fd_sc_hd__nand3_2 --pins A B C Y \
-	  --related A --output Y --reference reports/sky130hd/duty_time.csv --duty 0.5 --time 1e8 \
-	  --monte-carlo reports/sky130hd/monte_carlo.csv
+	$(call liberty_ageing_cell,nand3_2,A B C Y,A:Y B:Y C:Y,--monte-carlo reports/sky130hd/monte_carlo.csv)
+	$(call liberty_ageing_cell,o21ai_1,A1 A2 B1 Y,A1:Y A2:Y B1:Y)
+	$(call liberty_ageing_cell,inv_1,A Y,A:Y)
+	$(call liberty_ageing_cell,nand2_1,A B Y,A:Y B:Y)
+	$(call liberty_ageing_cell,buf_8,A X,A:X)
+	$(call liberty_ageing_cell,mux2i_1,A0 A1 S Y,A0:Y A1:Y)
 	for corner in tt tt_aged; do $(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
 	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
 	$(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
 	  --liberty build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --out build/checks/smoke
-	# the tt_aged library leaves mux2i_1 out while signoff/pending lists an arc of it, so only tt has its two states
-	$(PYTHON) scripts/check_non_unate.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
-	  --cell sky130_fd_sc_hd__mux2i_1 --related S --output Y --slew 0.1 --load 0.005
+	for corner in tt tt_aged; do if grep -q "cell (sky130_fd_sc_hd__mux2i_1)" build/lib/$$corner/jiwear_sky130hd_$$corner.lib; \
+	  then $(PYTHON) scripts/check_non_unate.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
+	  --cell sky130_fd_sc_hd__mux2i_1 --related S --output Y --slew 0.1 --load 0.005 || exit 1; \
+	  else echo "non-unate check: mux2i_1 is left out of $$corner, as signoff/pending lists it"; fi; done
 
 signoff:
 	for kit in $(KITS); do signoff run signoff/$$kit.toml || exit 1; done

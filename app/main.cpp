@@ -567,7 +567,7 @@ int bench(const Arguments& args) {
   std::string base = (fs::path(folder) / corner.name / cell).string();
   CharacteriseOptions options;
   options.workers = 1;
-  options.work_folder = "build/work/bench";
+  options.work_folder = args.get("work", "build/work/bench");
   options.time_step = model.time_step;
   auto spice_started = std::chrono::steady_clock::now();
   const ArcResult& arc = find_arc(model, {args.need("related"), args.need("output"), args.get("when", "")});
@@ -608,7 +608,7 @@ int step_check(const Arguments& args) {
         CharacteriseOptions options;
         options.workers = args.workers();
         options.time_step = reference ? defaults.reference_step : model.time_step;
-        options.work_folder = "build/work/step_check";
+        options.work_folder = args.get("work", "build/work/step_check");
         runs.push_back(simulate_arc_points(kit, corner, cell, base + ".sp", kit.path(kit.extracted, cell.name),
                                            arc.related, arc.output, points, settle_time(model, largest), options,
                                            "step_" + arc_folder(arc) + (reference ? "_reference" : "_chosen"),
@@ -708,6 +708,7 @@ int unseen(const Arguments& args) {
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
   options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work");
   std::vector<std::string> names = cell_names(kit, args);
   std::vector<Comparison> rows;
   std::vector<std::string> no_corner;
@@ -733,6 +734,7 @@ int knot_check(const Arguments& args) {
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
   options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work");
   std::string base = (fs::path(folder) / corner.name / cell.name).string();
   CellResult model = read_cell_result(base + ".json");
   const ArcResult& arc = find_arc(model, parse_named_arc(args.need("arc")));
@@ -749,6 +751,7 @@ int duty_time(const Arguments& args) {
   std::string folder = args.get("char", "build/char");
   CharacteriseOptions options;
   options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work");
 
   std::vector<NamedArc> arcs;
   for (const auto& text : args.all("arc")) arcs.push_back(parse_named_arc(text));
@@ -815,6 +818,7 @@ int monte_carlo(const Arguments& args) {
   double time_s = args.number("time");
   CharacteriseOptions options;
   options.workers = args.workers();
+  options.work_folder = args.get("work", "build/work");
   std::string csv = args.need("csv");
   std::string folder = args.get("char", "build/char");
   for (const auto& seeded : arcs)
@@ -1049,6 +1053,7 @@ struct Command {
 Flag kit_flag() { return {"kit", "KIT.toml", "kit file (kits/sky130hd.toml); its paths are relative to the working folder", true}; }
 Flag corner_flag(const std::string& help = "corner of the kit's limits file (tt)") { return {"corner", "NAME", help, true}; }
 Flag workers_flag() { return {"workers", "N", "ngspice runs at once, one thread each (default: every core)"}; }
+Flag work_flag(const std::string& folder) { return {"work", "DIR", "run folders (default " + folder + ")"}; }
 Flag char_flag() { return {"char", "DIR", "folder of placed models, <DIR>/<corner>/<cell>.json (default build/char)"}; }
 
 std::vector<Command> commands(const std::string& self) {
@@ -1105,22 +1110,22 @@ std::vector<Command> commands(const std::string& self) {
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
         {"related", "PIN", "input pin", true}, {"output", "PIN", "output pin", true},
         {"when", "COND", "state of a non-unate arc, as its Liberty when"},
-        {"queries", "N", "queries of each kind", true}, char_flag()},
+        {"queries", "N", "queries of each kind", true}, char_flag(), work_flag("build/work/bench")},
        bench},
       {"step-check", "every arc at its chosen time step against the reference step",
        {kit_flag(), corner_flag(), {"cell", "NAME", "cell (default: every cell)", false, true}, workers_flag(),
-        char_flag()},
+        char_flag(), work_flag("build/work/step_check")},
        step_check},
       {"unseen", "models against ngspice at random points between grid points, fresh and aged",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell (default: every cell)", false, true},
         {"points", "N", "points a cell", true}, {"seed", "SEED", "seed of the draw", true},
-        {"csv", "FILE", "table to write", true}, workers_flag(), char_flag(),
+        {"csv", "FILE", "table to write", true}, workers_flag(), char_flag(), work_flag("build/work"),
         {"pending", "FILE", "pending list whose omitted: rows turn a shift miss into a listed miss"}},
        unseen},
       {"knot-check", "one ramp-end knot and both ends of the axes of one arc against direct ngspice runs",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
         {"arc", "RELATED:OUTPUT[:WHEN]", "arc to check", true}, {"csv", "FILE", "table to write", true},
-        workers_flag(), char_flag()},
+        workers_flag(), char_flag(), work_flag("build/work")},
        knot_check},
       {"duty-time", "models against ngspice at three DFs and one stress time, with reference shift tables",
        {kit_flag(), corner_flag("fresh corner"), {"cell", "NAME", "cell", true},
@@ -1129,7 +1134,7 @@ std::vector<Command> commands(const std::string& self) {
         {"reference", "DF=FILE", "reference shift table of one DF", true, true},
         {"csv", "FILE", "table to write", true},
         {"pending", "FILE", "pending list: an aged-minus-fresh miss of an arc that it leaves out is listed"},
-        workers_flag(), char_flag()},
+        workers_flag(), char_flag(), work_flag("build/work")},
        duty_time},
       {"monte-carlo", "calculator sigma against a Monte Carlo of ngspice runs, a seed an arc",
        {kit_flag(), corner_flag("fresh corner"),
@@ -1138,7 +1143,7 @@ std::vector<Command> commands(const std::string& self) {
         {"cell", "NAME", "cell of an --arc written RELATED:OUTPUT"}, {"samples", "N", "samples an arc", true},
         {"seed", "BASE", "base seed", true}, {"duty", "DF", "input duty factor, 0 to 1", true},
         {"time", "SECONDS", "stress time in s", true}, {"csv", "FILE", "table to write", true}, workers_flag(),
-        char_flag()},
+        char_flag(), work_flag("build/work")},
        monte_carlo},
       {"devices", "alpha-power fits of every device flavour and size that the cells use",
        {kit_flag(), corner_flag("fresh corner"), {"out", "FILE.json", "fits to write", true},

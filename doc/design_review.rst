@@ -174,8 +174,8 @@ The aged library of the third landing held 7 of its 14 timing groups, because th
      - The aged-minus-fresh output slew has a corner that bilinear tables in slew and load cannot follow.
      - high
      - inv_1 A to Y fall at 1409 ps and 113 fF, at the unseen check's shifts: ngspice 1.207 ps, the form fitted at that point 1.226 ps, read bilinearly from the four grid points 2.954 ps. At 80 mV the change runs from 0.60 ps to 23.3 ps inside that grid cell. On 5,652 points between grid points of inv_1 and nand2_1 A to Y, bilinear tables missed by up to 7.89 times the bound with every transistor at its own shift, and a plain 31 by 31 grid still missed by 2.9 times with every transistor at 80 mV.
-     - The switching group's slew responses are stored per slew row at knots of the fresh ramp-end margin v_f (-80, -60, -40, -20, 0 and +40 mV).
-     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+     - The switching group's delay and slew responses are stored per slew row at knots of the fresh ramp-end margin v_f (-80, -60, -40, -20, 0 and +40 mV), read in v_f near the corner and at the query's load away from it.
+     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``; the stored centre figure of every arc and its Liberty gate, ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``; the unseen points on the corner; ``jiwear knot-check`` in ``make checks``
    * - 19
      - A left-out arc lost its paths without a word.
      - high
@@ -187,7 +187,7 @@ The aged library of the third landing held 7 of its 14 timing groups, because th
      - high
      - With grid loads as knots the library's grid values do not change, so OpenSTA's bilinear read of inv_1 A to Y fall_transition at 1358 ps and 128.6 fF stays 4.602 ps against ngspice 4.047 ps (0.555 ps where 0.5 ps is allowed), while the calculator passes.
      - The written library is held to its own figures: values through signoff, the aged-minus-fresh delay at the DF-and-time and corner points through OpenSTA, and timed paths. Its slew change between grid points is reported, not gated. The stored centre figure uses 30, 50 and 70 mV and an unequal vector.
-     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+     - the corner-point tests of ``tests/python/test_check_liberty_ageing.py`` (``test_shift_at_a_corner_point_just_inside_and_past_ten_percent``, ``test_slew_report_far_past_its_bound_never_fails``); ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``; ``scripts/check_liberty_ageing.py`` on every unate arc of the aged library in ``make checks``
    * - 21
      - Omission followed a corner's name, not the model.
      - medium
@@ -199,19 +199,19 @@ The aged library of the third landing held 7 of its 14 timing groups, because th
      - medium
      - mux2i_1 S to Y fall at 67.6 fF: v_f is about -3 mV at 1282 ps and -86 mV at 1500 ps, so a query at 1391 ps reads about -48 mV, past the last knot of row 1500 and inside the corner band.
      - Rows get knots past their load axis out to the v_f that the neighbouring row reaches there, when it lies in the corner band. A row that still cannot reach the query's v_f, far from the corner, is read at the query's load.
-     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+     - ``KnotPlacement.NeighbourEndInTheBandGivesKnotsPastTheAxis``, ``KnotPlacement.NeighbourStartInTheBandGivesKnotsBelowTheAxis`` and ``RampEnd.MarginPastARowIsReadAtTheQueryLoad`` in ``tests/cpp/test_ramp_end.cpp``; ``jiwear knot-check`` at both ends of the axes
    * - 23
      - A corner point could not always be placed.
      - medium
      - mux2i_1 S to Y falling in the last slew interval reaches only about -48 mV at its largest load, so a drawn shift under 48 mV has no corner inside the axis, and mid-axis rising v_f is positive at every load.
      - The check picks the slew interval first and draws the shift from the span of -v_f that the interval holds. An arc with no such span names itself in the output.
-     - ``RampEnd.*``, ``KnotPlacement.*``, ``BuildRow.*``, ``CornerPoint.*`` and ``SwitchingGroups.*`` in ``tests/cpp/test_ramp_end.cpp``, and ``CentreFigure.*`` in ``tests/cpp/test_omitted.cpp``
+     - ``CornerPoint.LiesWhereTheMarginIsMinusTheShift`` and ``CornerPoint.NoSpanOrNoSwitchingGroupIsNamed`` in ``tests/cpp/test_ramp_end.cpp``
    * - 24
      - A command wrote outside its named folders.
      - medium
      - ``jiwear devices`` with a kit file, ``--out`` and ``--work`` in a temporary folder, run from the repository root, replaced the tree's ``build/models/sky130hd/tt.lib.spice`` with a library made from a garbled kit.
      - Every command writes only under its flags' folders or their documented defaults, and a run's section-only library goes under its work folder.
-     - not built yet (``check:write-folders`` in ``signoff/pending``)
+     - ``WriteFolders.DevicesWithItsOwnKitOutAndWorkLeavesBuildAsItWas`` and ``WriteFolders.CharacteriseWithItsOwnKitOutAndWorkLeavesBuildAsItWas`` in ``tests/cpp/test_write_folders.cpp``; the check commands take ``--work``
    * - 25
      - Budget claims did not hold.
      - low

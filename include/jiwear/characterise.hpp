@@ -204,6 +204,7 @@ struct CharacteriseOptions {
   double min_load_f = 0.5e-15;
   double resolution_s = 0.05e-12;    // a shift's change below this, at every screen point, is no response
   double slope_points_s = 0.25e-12;  // related-pin change at 80 mV that earns a slope run at every grid point
+  double cross_coupling_s = 0.25e-12;  // joint excess at 80 mV that earns a pair of one stage off one gate net its runs
   TimeStep time_step;                // runs of simulate_arc_points; characterise_cell chooses its own
   TimeStep search_step{20e-12};      // load search, which only places the end of the load axis
   TimeStep reference_step{1e-12};

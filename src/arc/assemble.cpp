@@ -24,7 +24,7 @@ CellResult assemble_cell(const Kit& kit, const CornerConfig& corner, const CellC
   const Subcircuit& logic = prepared.logic;
   check_setup(setup, cell, corner, arcs);
   std::vector<GroupInfo> transistor_sets = transistor_groups(logic, device_fits);
-  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, transistor_sets);
+  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, transistor_sets, logic, kit.supplies);
   const Grid& grid = plan.grid;
   const auto& sub_slews = plan.sub_slews;
   const auto& sub_loads = plan.sub_loads;

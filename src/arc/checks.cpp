@@ -287,6 +287,8 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
   if (points_per_arc < 2) throw std::invalid_argument("the unseen-point check needs at least two points an arc");
   Subcircuit logic = read_subcircuit(logic_netlist, cell.name, kit.flavours, kit.length_unit);
   std::mt19937_64 engine(seed);
+  // the corner points draw from an engine of their own, so that the other points stay those of the seed
+  std::mt19937_64 corner_engine(seed ^ 0x9e3779b97f4a7c15ULL);
   std::vector<Comparison> rows;
 
   auto draw = [&](const std::vector<double>& axis, bool last) {
@@ -320,9 +322,9 @@ std::vector<Comparison> unseen_point_check(const Kit& kit, const CornerConfig& c
     std::size_t last_interval = model.slews_s.size() - 2;
     for (const Place& place : {Place{last_interval, {edge_fall, edge_rise}, "last slew interval"},
                                Place{last_interval / 2, {edge_rise, edge_fall}, "middle slew interval"}}) {
-      double slew_fraction = 0.2 + 0.6 * unit(engine), shift_fraction = unit(engine);
+      double slew_fraction = 0.2 + 0.6 * unit(corner_engine), shift_fraction = unit(corner_engine);
       std::map<std::string, double> shifts;
-      for (const auto& device : logic.transistors) shifts[device.name] = max_shift_v * unit(engine);
+      for (const auto& device : logic.transistors) shifts[device.name] = max_shift_v * unit(corner_engine);
       CornerPoint point;
       std::string reasons;
       int edge = place.edges[0];

@@ -355,8 +355,41 @@ void add_runs(const nlohmann::json& rows, std::size_t arc_count, std::size_t set
   }
 }
 
+std::vector<std::size_t> group_stages(const std::vector<GroupInfo>& groups, const Subcircuit& logic,
+                                      const Supplies& supplies) {
+  std::set<std::string> rails(supplies.power.begin(), supplies.power.end());
+  rails.insert(supplies.ground.begin(), supplies.ground.end());
+
+  // nets joined over source and drain, by union of their representatives
+  std::map<std::string, std::string> parent;
+  std::function<std::string(const std::string&)> root = [&](const std::string& net) {
+    auto found = parent.find(net);
+    if (found == parent.end() || found->second == net) return net;
+    return parent[net] = root(found->second);
+  };
+  for (const auto& device : logic.transistors) {
+    if (rails.count(device.source) || rails.count(device.drain)) continue;
+    std::string a = root(device.source), b = root(device.drain);
+    if (a != b) parent[a] = b;
+  }
+
+  // a group's stage is the net that its first finger drives
+  std::map<std::string, std::size_t> stage_of_net;
+  std::vector<std::size_t> stages;
+  for (std::size_t g = 0; g < groups.size(); ++g) {
+    const Transistor* finger = nullptr;
+    for (const auto& device : logic.transistors)
+      if (device.name == groups[g].devices.front()) finger = &device;
+    if (!finger) throw std::runtime_error("group " + groups[g].name + " names no transistor of the netlist");
+    std::string net = rails.count(finger->drain) ? finger->source : finger->drain;
+    auto inserted = stage_of_net.insert({root(net), g});
+    stages.push_back(inserted.first->second);
+  }
+  return stages;
+}
+
 SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& loads,
-                  const std::vector<GroupInfo>& groups) {
+                  const std::vector<GroupInfo>& groups, const Subcircuit& logic, const Supplies& supplies) {
   SweepPlan plan;
   plan.grid = {slews, loads};
   auto every_other = [](std::size_t count) {
@@ -393,6 +426,7 @@ SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& l
     plan.spread_sets[g] = plan.shift_sets.size();
     plan.shift_sets.push_back({{groups[g].devices.front(), shift_steps[1]}});
   }
+  plan.gate_pairs = plan.pairs.size();
   plan.first_centre_set = plan.shift_sets.size();
   for (double shift : centre_shifts_v) {
     std::map<std::string, double> set;
@@ -403,6 +437,24 @@ SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& l
   }
   plan.shift_sets.push_back(unequal_centre_shifts(groups));
   plan.centre_names.push_back("the unequal vector");
+
+  // Every other pair of groups in one stage, whose shifts meet in the same current path: an nMOS and a pMOS on one
+  // gate net miss what a series partner adds (mux2i_1 S to Y when !A0&A1 at 1415 ps and 0.98 fF, fall_transition
+  // -2.85 ps in ngspice against -0.93 ps from the form fitted at that point with gate-net pairs alone, and -2.45 ps
+  // with a coupling for every pair, X1 with X8 the largest at -1.47 ps).
+  std::vector<std::size_t> stages = group_stages(groups, logic, supplies);
+  plan.first_cross_set = plan.shift_sets.size();
+  for (std::size_t g = 0; g < groups.size(); ++g)
+    for (std::size_t h = g + 1; h < groups.size(); ++h) {
+      if (stages[g] != stages[h] || (groups[g].gate == groups[h].gate && groups[g].type != groups[h].type)) continue;
+      plan.pairs.push_back({g, h});
+      for (double shift : shift_steps) {
+        std::map<std::string, double> set;
+        for (const auto& device : groups[g].devices) set[device] = shift;
+        for (const auto& device : groups[h].devices) set[device] = shift;
+        plan.shift_sets.push_back(set);
+      }
+    }
   std::size_t sub_last_slew = plan.sub_slews.size() - 1, sub_last_load = plan.sub_loads.size() - 1;
   for (auto [i, j] : std::vector<std::pair<std::size_t, std::size_t>>{{sub_last_slew / 2, sub_last_load / 2},
                                                                       {0, 0},
@@ -524,10 +576,10 @@ EdgeMask coupled_pairs(const SweepPlan& plan, const Results& results, const std:
     if (!chosen[a]) continue;
     for (std::size_t p = 0; p < plan.pairs.size(); ++p) {
       auto [g, h] = plan.pairs[p];
+      double threshold = p < plan.gate_pairs ? options.resolution_s : options.cross_coupling_s;
       for (unsigned edge : {rise_edge, fall_edge})
         if ((active[a][g] & active[a][h] & edge) &&
-            moves(plan, results, options.resolution_s, a, plan.pair_set_of(p, 1), edge,
-                  {plan.set_of(g, 1), plan.set_of(h, 1)}))
+            moves(plan, results, threshold, a, plan.pair_set_of(p, 1), edge, {plan.set_of(g, 1), plan.set_of(h, 1)}))
           coupled[a][p] |= edge;
     }
   }

@@ -147,7 +147,9 @@ struct SweepPlan {
   std::size_t first_centre_set = 0;       // every transistor at 30, 50 and 70 mV, then the unequal vector
   std::vector<std::string> centre_names;  // one a centre set, for messages
   std::vector<std::size_t> sub_slews, sub_loads;  // sensitivity grid: every other point of each axis and the last
-  std::vector<std::pair<std::size_t, std::size_t>> pairs;
+  std::vector<std::pair<std::size_t, std::size_t>> pairs;  // on one gate net first, then the other pairs of a stage
+  std::size_t gate_pairs = 0;                              // pairs of an nMOS and a pMOS group on one gate net
+  std::size_t first_cross_set = 0;
   std::vector<std::pair<std::size_t, std::size_t>> screen;  // middle and corner points
   std::vector<std::map<std::string, double>> shift_sets;
   std::size_t first_pair_set = 0;
@@ -155,7 +157,9 @@ struct SweepPlan {
   std::vector<std::pair<std::size_t, std::size_t>> spread_screen;  // corners and middle of the sensitivity grid
 
   std::size_t set_of(std::size_t group, int step) const { return 1 + 2 * group + step; }
-  std::size_t pair_set_of(std::size_t pair, int step) const { return first_pair_set + 2 * pair + step; }
+  std::size_t pair_set_of(std::size_t pair, int step) const {
+    return pair < gate_pairs ? first_pair_set + 2 * pair + step : first_cross_set + 2 * (pair - gate_pairs) + step;
+  }
   bool on_sensitivity_grid(std::size_t i, std::size_t j) const {
     return std::binary_search(sub_slews.begin(), sub_slews.end(), i) &&
            std::binary_search(sub_loads.begin(), sub_loads.end(), j);
@@ -163,7 +167,12 @@ struct SweepPlan {
 };
 
 SweepPlan plan_of(const std::vector<double>& slews, const std::vector<double>& loads,
-                  const std::vector<GroupInfo>& groups);
+                  const std::vector<GroupInfo>& groups, const Subcircuit& logic, const Supplies& supplies);
+
+// Stage of each group: the nets that its fingers' sources and drains reach over other sources and drains without
+// crossing a supply, numbered by their first group
+std::vector<std::size_t> group_stages(const std::vector<GroupInfo>& groups, const Subcircuit& logic,
+                                      const Supplies& supplies);
 
 // Width-weighted mean and spread, sum of share times (x - mean)^2, of a group's fingers when its first finger alone
 // is at the larger step

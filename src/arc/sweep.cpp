@@ -160,7 +160,7 @@ CellSweep sweep_cell(const Kit& kit, const CornerConfig& corner, const CellConfi
   const std::vector<ArcSetup>& arcs = prepared.arcs;
   check_setup(setup, cell, corner, arcs);
   std::vector<GroupInfo> groups = transistor_groups(prepared.logic, device_fits);
-  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, groups);
+  SweepPlan plan = plan_of(setup.slews_s, setup.loads_f, groups, prepared.logic, kit.supplies);
   CellContext context = context_of(kit, corner, cell, prepared, netlist, options);
   context.shift_sets = plan.shift_sets;
   long transients_before = spice::transient_count();

@@ -5,12 +5,15 @@
 
 #include <cmath>
 #include <iostream>
+#include <map>
+#include <set>
 #include <vector>
 
 #include "jiwear/characterise.hpp"
 #include "jiwear/checks.hpp"
 #include "jiwear/netlist.hpp"
 #include "jiwear/ramp_end.hpp"
+#include "../../src/arc/runs.hpp"
 
 namespace {
 
@@ -427,6 +430,47 @@ TEST(KnotCheck, GridKnotsAloneOrNoKnotsAreRefused) {
   expect_contains(failure_of([&] { jiwear::knot_to_check(grid_only, grid_only.arcs[0]); }), "no placed knot");
   jiwear::CellResult bare = margin_cell(false);
   expect_contains(failure_of([&] { jiwear::knot_to_check(bare, bare.arcs[0]); }), "no ramp-end knots");
+}
+
+TEST(GroupStages, TheSelectInverterIsAStageOfItsOwn) {
+  Fixture mux = fixture("sky130_fd_sc_hd__mux2i_1");
+  auto stages = jiwear::detail::group_stages(mux.groups, mux.cell, kSupplies);
+  std::map<std::string, std::size_t> of;
+  for (std::size_t g = 0; g < mux.groups.size(); ++g) of[mux.groups[g].name] = stages[g];
+  EXPECT_EQ(of["X0"], of["X6"]);
+  for (const char* name : {"X1", "X2", "X3", "X4", "X5", "X7", "X8", "X9"}) {
+    EXPECT_EQ(of[name], of["X1"]) << name;
+    EXPECT_NE(of[name], of["X0"]) << name;
+  }
+  Fixture buffer = fixture("sky130_fd_sc_hd__buf_8");
+  auto buffer_stages = jiwear::detail::group_stages(buffer.groups, buffer.cell, kSupplies);
+  std::set<std::size_t> distinct(buffer_stages.begin(), buffer_stages.end());
+  std::cout << "  mux2i_1 stages: " << std::set<std::size_t>(stages.begin(), stages.end()).size() << ", buf_8 stages: "
+            << distinct.size() << std::endl;
+  EXPECT_EQ(distinct.size(), 2u);
+}
+
+TEST(GroupStages, PlanPairsEveryGroupOfAStageOnceAndKeepsGatePairsFirst) {
+  Fixture mux = fixture("sky130_fd_sc_hd__mux2i_1");
+  auto plan = jiwear::detail::plan_of({10e-12, 20e-12, 40e-12}, {1e-15, 2e-15, 5e-15}, mux.groups, mux.cell, kSupplies);
+  // gate-net pairs: X0 and X1 against X3 and X6 on S, X4 with X5, X2 with X9 and X7 with X8; the 8 groups of the
+  // output stage give 28 pairs, of which X1 with X3, X4 with X5, X2 with X9 and X7 with X8 are gate-net pairs already
+  EXPECT_EQ(plan.gate_pairs, 7u);
+  EXPECT_EQ(plan.pairs.size(), 7u + 28u - 4u);
+  std::set<std::pair<std::size_t, std::size_t>> unique(plan.pairs.begin(), plan.pairs.end());
+  EXPECT_EQ(unique.size(), plan.pairs.size());
+  // every pair's sets hold both groups at 40 mV and 80 mV, and no two pairs share a set
+  std::set<std::size_t> sets;
+  for (std::size_t p = 0; p < plan.pairs.size(); ++p)
+    for (int step = 0; step < 2; ++step) {
+      std::size_t set = plan.pair_set_of(p, step);
+      EXPECT_TRUE(sets.insert(set).second);
+      for (std::size_t g : {plan.pairs[p].first, plan.pairs[p].second})
+        for (const auto& device : mux.groups[g].devices)
+          EXPECT_EQ(plan.shift_sets.at(set).at(device), step ? 0.08 : 0.04);
+      EXPECT_EQ(plan.shift_sets.at(set).size(),
+                mux.groups[plan.pairs[p].first].devices.size() + mux.groups[plan.pairs[p].second].devices.size());
+    }
 }
 
 }  // namespace

@@ -26,25 +26,26 @@ Run every command from the repository root. The paths in a kit file, the default
 | sampler mean and sigma at L 45 nm, W 1000 nm, DF 0.1 and 1.0 | Nt·η·p̄ and η·√(2·Nt·p̄), p̄ by scipy quadrature | 3 standard errors of the run | `tests/python/test_sampler_acceptance.py` |
 | shift table of nand3_2 and sg13g2_nor2_1 at DF 0, 0.5 and 1 after 10⁵ s and 10⁸ s | `scripts/reference_shifts.py` | 1% on µb and σb | `make checks` (`scripts/check_shift_table.py`) |
 | chi-square p-value of 1000 pull-up shift samples of nand3_2 | scipy on the same classes | 10⁻⁹ | `make checks` (`scripts/chi_square_reference.py`) |
-| delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
+| delay and slew at unseen points (6 an arc, between grid points, the first in the last slew interval and the second in the last load interval, every transistor at its own shift drawn from 0 to 80 mV), and 2 more an arc on the ramp-end corner of the switching group's own shift (v_f = −x, one in the last slew interval on the falling edge, one in the middle slew interval on the rising edge, each on the other edge where its own has no corner) | direct ngspice | 5% or 2 ps, the larger | `make checks` (`jiwear unseen`) |
 | aged minus fresh delay and slew at the same points | the same runs | 10% of ngspice's shift or 0.5 ps, the larger | `make checks` (`jiwear unseen`) |
-| aged minus fresh delay and slew of nand3_2 A to Y and of every arc of inv_1, nand2_1, buf_8 and mux2i_1 (each state of the select), at the largest slew and load and at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval), at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
+| a placed ramp-end knot of inv_1 A to Y (the switching group at 80 mV), and the middle of the last slew interval at the largest load and of the first at the smallest load with every transistor at its own shift | direct ngspice | 0.05 ps on the knot's delay and slew change; 5% or 2 ps and 10% or 0.5 ps at the two ends | `make checks` (`jiwear knot-check`) |
+| aged minus fresh delay and slew of every arc of every cell (each state of mux2i_1's select), at the largest slew and load, at one point between grid points (0.35 of the last slew interval, 0.7 of the last load interval) and at the ramp-end corner of each DF's own switching shift in the last and the middle slew interval, at DF 0, 0.5 and 1 after 10⁸ s | ngspice with the shifts of `scripts/reference_shifts.py` | 10% or 0.5 ps | `make checks` (`jiwear duty-time`) |
 | delay and slew sigma of nand3_2 A to Y, o21ai_1 A1 to Y and mux2i_1 S to Y when `!A0&A1` at their largest slew and load (each delay sigma at least 2.5 ps) | a 100-sample Monte Carlo with AT-B and process draws, each arc seeded by base 20261219 and its own name | 20% or 0.5 ps, the larger | `make checks` (`jiwear monte-carlo`) |
-| aged minus fresh delay read by OpenSTA from the written libraries on nand3_2 A to Y, at both points of the DF-and-time check, and the aged delay and slew sigma at the largest slew and load | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
+| aged minus fresh delay read by OpenSTA from the written libraries on every unate arc that the aged library holds, at the DF-and-time points at DF 0.5 and the corner points of DF 0.5's own shift, and the aged delay and slew sigma of nand3_2 A to Y at the largest slew and load; the aged minus fresh output slew at the same points is measured and reported, not gated, because NLDM tables read bilinearly cannot follow the ramp-end corner and the fresh library's own interpolation error enters any difference of two libraries | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
 | POCV path sigma that OpenSTA reads from both written libraries on a chain of three nand3_2 A to Y stages, from a rising and a falling input at 100 ps and into 20 fF, timed by a virtual clock with no input or output delay (a report of "No paths found." or of an unconstrained endpoint fails the check) | the root-sum-square of the stage sigmas, each read by `scripts/check_pocv_chain.py` from the library's `ocv_sigma_cell_rise` or `ocv_sigma_cell_fall` table at the slew and load that OpenSTA gives the stage | 1% | `make checks` (`scripts/check_pocv_chain.py`) |
 | the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
 | Yosys maps a small combinational module (`synth/smoke.v`) onto both written libraries | Yosys `synth`, `dfflibmap` and `abc -liberty` | no error and no warning but ABC's note that the network is combinational, and no Yosys cell left unmapped | `make checks` (`scripts/smoke_map.py`) |
 | section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
 | transient count of a CI stage | `.ci/budget.toml` | the budgeted count | `.ci/run` (`scripts/check_budget.py`) |
 | interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
-| aged minus fresh interpolation between grid points, every transistor at 80 mV | ngspice at the centre of every grid cell | reported against 10% or 0.5 ps, not a gate | `jiwear characterise` (`worst_shift_between_points_of_bound` in the model) |
+| aged minus fresh delay and slew of every arc at the centre of every grid cell, every transistor at 30, 50 and 70 mV and at one fixed vector of unequal shifts (the stored centre figure) | ngspice at the same points | 10% or 0.5 ps: `jiwear liberty` refuses to write an aged library that holds an arc past it unless `signoff/pending` leaves the arc out | `jiwear characterise` (`centre_of_bound` of each arc in the model) |
 | device shift slope | the fitted Vth moves by the value of the gate-series source that the shifted-netlist writer gives a one-transistor netlist | 1 within 2% | `jiwear devices` |
 | gate-series source sign | a second simulation: a shifted nMOS slows the falling output, a shifted pMOS the rising one | | `tests/cpp/test_gate_source_sign.cpp` |
 | Liberty, logic, arcs, kit median, rebuilt samples, planted faults | `signoff run signoff/sky130hd.toml` | signoff's own | `make signoff` |
 
-The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`), the DF-and-time check `reports/sky130hd/duty_time.csv` (nand3_2) and `reports/sky130hd/duty_time_<cell>.csv` (the other cells), and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
+The unseen-point check writes `reports/sky130hd/unseen_points.csv` and `reports/sky130hd/errors.png` (`scripts/plot_errors.py`) and names on its output every arc whose corner point it could not place, the knot check `reports/sky130hd/knot_check.csv`, the DF-and-time check `reports/sky130hd/duty_time_<cell>.csv`, and the Monte Carlo `reports/sky130hd/monte_carlo.csv`. All are remade by `make checks`, and `reports/sky130hd/README.md` sums them up.
 
-An arc whose model misses a bound stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT`, where CORNER is the fresh corner of the model (`tt` for sky130), with its measured error. `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves the whole cell out of every aged library written from that corner's model, the kit's `tt_aged` and any aged corner of a copied kit alike, so that a netlist mapped on the fresh library fails to link against the aged one instead of losing its paths. OpenSTA reports "No paths found." with exit status 0 through a cell that has a function and no arc. The fresh library keeps every cell and arc. signoff fails on a cell missing from a library unless `signoff/pending` lists it as `sky130hd:liberty:CELL/tt_aged/present`, so each cell with an omitted row has such a row too. The command prints a line for each timing group and each cell that it leaves out, with the pending key, and a row leaves out every timing group of its pin pair, so both states of a non-unate arc. `jiwear delay` reads `signoff/pending` too (`--pending` names another file) and prints the row of an arc that it names on standard error, then answers as usual. A row keyed by an aged corner, a garbled row or a missing file fails both commands. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print an aged-minus-fresh miss of a listed arc as a listed miss and do not count it, while any other miss of the arc still fails the check. `make checks` runs the Liberty-ageing and POCV checks on nand3_2 in the `tt_aged` library, so they fail while a row of nand3_2 stands. `jiwear duty-time` and `jiwear monte-carlo` name a state of a non-unate arc after its pins (`--arc 'S:Y:!A0&A1'`, or `--arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1'` for the Monte Carlo).
+An arc whose model misses a bound stands in `signoff/pending` under the key `omitted:CORNER:CELL:RELATED:OUTPUT`, where CORNER is the fresh corner of the model (`tt` for sky130), with its measured error. `jiwear liberty --pending signoff/pending`, which `make libs` runs, leaves the whole cell out of every aged library written from that corner's model, the kit's `tt_aged` and any aged corner of a copied kit alike, so that a netlist mapped on the fresh library fails to link against the aged one instead of losing its paths. OpenSTA reports "No paths found." with exit status 0 through a cell that has a function and no arc. The fresh library keeps every cell and arc. signoff fails on a cell missing from a library unless `signoff/pending` lists it as `sky130hd:liberty:CELL/tt_aged/present`, so each cell with an omitted row has such a row too. The command prints a line for each timing group and each cell that it leaves out, with the pending key, and a row leaves out every timing group of its pin pair, so both states of a non-unate arc. `jiwear delay` reads `signoff/pending` too (`--pending` names another file) and prints the row of an arc that it names on standard error, then answers as usual. A row keyed by an aged corner, a garbled row or a missing file fails both commands. `jiwear unseen --pending signoff/pending` and `jiwear duty-time --pending signoff/pending` print an aged-minus-fresh miss of a listed arc as a listed miss and do not count it, while any other miss of the arc still fails the check. `make checks` runs the Liberty-ageing check on every cell that `tt_aged` holds and names each cell that a row leaves out, and runs the POCV check on nand3_2 in the `tt_aged` library, so that check fails while a row of nand3_2 stands. `jiwear duty-time` and `jiwear monte-carlo` name a state of a non-unate arc after its pins (`--arc 'S:Y:!A0&A1'`, or `--arc 'sky130_fd_sc_hd__mux2i_1:S:Y:!A0&A1'` for the Monte Carlo).
 
 The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classes, the mean and variance estimated from the binned data, open first and last classes, classes merged while their expected count is at most 1, φ = m − 3 and α = 0.05. A run that leaves φ ≤ 0 is an error. The planted faults are patches in `tests/faults/`, and signoff's faults check applies each to a copy of the project, rebuilds it and runs the check that must catch it. The rebuild goes through the compiler cache that `make build` fills in `build/ccache`, so only the files that the patch touches are compiled again.
 
@@ -97,7 +98,7 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/sky130hd.
 | `jiwear liberty --kit kits/sky130hd.toml --corner tt_aged [--pending signoff/pending] --out FILE.lib` | checks each placed model's input digest as `jiwear models` does and writes the library of a corner from the models, at the corner's DF and stress time; an aged library leaves out every cell with an arc that the pending list names |
 | `jiwear delay --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y [--when COND] --edge fall --slew-ps 100 --load-ff 10 --duty 0.5 --time 1e8 [--pending signoff/pending]` | checks the model's input digest as `jiwear models` does and answers one query at a fresh corner: fresh and aged delay and slew, and the shift table; `--edge` is the edge of the output pin, and `--when` names the state of a non-unate arc as its Liberty `when`; an aged corner is refused, because `--duty` and `--time` give the stress, and the pending row of an arc that the aged libraries leave out goes to standard error |
 | `jiwear devices --kit kits/sky130hd.toml --corner tt --out FILE.json` | sweeps every device flavour and size of the configured cells and fits the alpha-power law (see `reports/devices.md`) |
-| `jiwear unseen ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks) |
+| `jiwear unseen ...`, `jiwear knot-check ...`, `jiwear duty-time ...`, `jiwear monte-carlo ...`, `jiwear step-check --kit kits/sky130hd.toml --corner tt [--cell NAME]` | the accuracy checks of the arc model (see Checks); each writes its run folders under `--work` (default `build/work`, `build/work/step_check` for the step check) |
 | `jiwear bench --kit kits/sky130hd.toml --corner tt --cell NAME --related A --output Y --queries 2000000` | queries a second of the library call on one thread, with sigma as `jiwear delay` answers them and for the mean alone, their ratio, and one direct ngspice run; three runs on nand3_2 A to Y with the build of commit 06d2520, pinned to one core of an otherwise idle machine, gave 4.7e5 to 4.9e5 queries a second with sigma and 7.3e5 to 7.5e5 for the mean alone, a ratio of 0.63 to 0.66 |
 | `jiwear shifts --kit kits/sky130hd.toml --cell NAME --duty DF --time SECONDS [--json FILE]` | prints each transistor's device duty, mean capture probability, mean shift and sigma |
 | `jiwear sample --length NM --width NM --duty DF --time SECONDS --count N --seed SEED [--json FILE] [--chi-json FILE]` | samples one transistor's shift, prints the sample mean and sigma beside Nt·η·p̄ and η·√(2·Nt·p̄), runs the chi-square normality test on 1000 of the samples, and prints Tables 3 and 4 of the paper for comparison; lengths and widths are in nm, at least 1 nm, and a device may hold at most 100,000 traps on average |
@@ -141,9 +142,9 @@ A device's duty comes from its gate net. An nMOS device is stressed while its ga
 
 The time step is chosen for each cell by measurement. At the four corners and the centre of the first grid, every arc and edge runs at a 1 ps maximum step and at each candidate setting (maximum steps of 5, 4, 3, 2.5 and 2 ps, and 3 ps with `trtol=1`), and the candidate with the fewest ngspice transient iterations whose delays and slews all lie within 0.1 ps of the 1 ps runs is kept for every fitted run and for the checks' direct runs of that cell. The model stores the setting, the points and every trial, and `jiwear step-check` in `make checks` reruns the points at the kept setting and at 1 ps. The load search runs at a 20 ps maximum step, because it only places the end of the load axis.
 
-The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (8.10 ps for sky130 inv_1 A to Y falling driven at 1 ps, and 8.11 ps driven at 8.1 ps), so two rounds suffice, and the sky130 axis starts at 8.1 ps. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Every grid point and the centre of every grid cell are simulated fresh and with every transistor at 80 mV. An interval is split where bilinear interpolation misses ngspice at a centre by more than 3% and 1.5 ps, or misses the aged-minus-fresh change there by more than 6% or 0.3 ps, the larger. The intervals that missed by the largest factor are split first, for at most four rounds and sixteen points an axis. The worst remaining misses are printed and stored in the model, and the characterisation fails where the fresh one exceeds 5% or 2 ps, the bound of the unseen-point check. The aged-minus-fresh change at 80 mV has kinks along the line where the output transition equals the input slew (sky130 nand3_2 B to Y rise_transition at 984 ps changes its slope against load from about −0.07 to +0.6 ps/fF between 38 fF and 46 fF), which no grid of this size follows within 10% or 0.5 ps, so that figure is stored and reported, and the unseen-point, DF-and-time and Liberty-ageing checks judge the aged tables.
+The slew axis is one axis a kit, stored in the kit file's `[slew_axis]` table by `jiwear slew-axis`, which `make characterise` runs over every cell of the kit. It ends at the header's `default_max_transition` and starts at the fastest output transition that any cell reaches at the smallest load (0.5 fF), so that a cell driven by another cell of the library is never below the axis. The start is a fixed point: every arc, side state and edge of every cell is driven at the previous round's fastest transition (1 ps in the first round) at the 1 ps reference step, until the fastest transition moves by at most 1%, and it is rounded down to three significant digits. At the smallest load the output transition barely depends on the input slew (8.10 ps for sky130 inv_1 A to Y falling driven at 1 ps, and 8.11 ps driven at 8.1 ps), so two rounds suffice, and the sky130 axis starts at 8.1 ps. A last round at the rounded start must give no transition below it, and `jiwear axis-check` in `make libs` repeats that round and fails on any cell and edge below the start. The load axis starts at 0.5 fF and ends where the cell's slowest output transition reaches the last slew point, which a load search at the first slew finds. Both axes start with seven log-spaced points. Every grid point and the centre of every grid cell are simulated fresh and with every transistor at 80 mV. An interval is split where bilinear interpolation misses ngspice at a centre by more than 3% and 1.5 ps, or misses the aged-minus-fresh change there by more than 6% or 0.3 ps, the larger. The intervals that missed by the largest factor are split first, for at most four rounds and sixteen points an axis. The worst remaining misses are printed and stored in the model, and the characterisation fails where the fresh one exceeds 5% or 2 ps, the bound of the unseen-point check. The aged-minus-fresh change at 80 mV, read bilinearly, still misses near the ramp-end corner (below), which no grid of this size follows, so it only steers the splits. Without it, a trial refit of this method (on the working tree just before commit da33eda, its models not kept) placed 10 by 13 points on nand3_2 and left centre figures of 1.5 to 2.4 on nand3_2 and o21ai_1 from plain load interpolation between the coarser points (nand3_2 A to Y fall_transition at 78.2 ps and 2.1 fF, the A nMOS alone at 70 mV: model 0.27 ps against ngspice −0.30 ps), so it stays.
 
-The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. A group on the related pin also takes 40 mV and 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid. A group of two or more fingers is run with its first finger alone at 80 mV at the corners and middle of the sensitivity grid, and on the whole sensitivity grid on an edge where that run moves the arc by 0.05 ps or more beyond the group's own response at the fingers' mean shift.
+The transistors are grouped into the parallel fingers of one device (one type, one gate net and one unordered pair of source and drain nets). Each group is shifted alone by 80 mV at the middle and corner points, and an output edge that it moves by less than 0.05 ps at all of them takes no run of that group and has no response. A group with a response is shifted by 40 mV and by 80 mV at every other point of each axis and the last (the sensitivity grid), on the edges where it responds. Each nMOS and pMOS group on one gate net is shifted together by 80 mV at the screen points, and the pair is swept on the sensitivity grid only on an edge where the joint shift moves the arc by 0.05 ps or more beyond the sum of the two groups' own changes. Every other pair of groups in one stage (the nets that a group's source and drain reach over other sources and drains without crossing a supply) is screened the same way and swept where its joint excess reaches 0.25 ps, because series partners meet in one current path: at mux2i_1 S to Y when `!A0&A1`, 1415 ps and 0.98 fF, with the unseen check's shifts, ngspice gives a fall_transition change of −2.85 ps, the form fitted at that exact point with gate-net pairs alone −0.93 ps (the model read −0.93 ps), and with a coupling for every pair −2.45 ps, the S pMOS X1 with the A1 nMOS X8 the largest at −1.47 ps. A group on the related pin also takes 40 mV and 80 mV at every remaining grid point, on each edge where its 80 mV change reaches 0.25 ps somewhere on the sensitivity grid. A group of two or more fingers is run with its first finger alone at 80 mV at the corners and middle of the sensitivity grid, and on the whole sensitivity grid on an edge where that run moves the arc by 0.05 ps or more beyond the group's own response at the fingers' mean shift.
 A quantity q of an arc then follows
 
     q(S, C, x) = q0(S, C) + Σ_g [a_g(S, C)·x_g + b_g(S, C)·x_g² + d_g(S, C)·v_g] + Σ_pairs c_gh(S, C)·x_g·x_h
@@ -151,6 +152,16 @@ A quantity q of an arc then follows
 where x_g is the width-weighted mean shift of group g and v_g the spread of its fingers' shifts, the sum over fingers of width share times (x_i − x_g)². Fingers at unequal shifts respond beyond their mean (nand3_2 A to Y cell_fall at 1.5 ns and 34 fF is 48.6 ps slower with one finger of the A nMOS pair at 80 mV, against 53.1 ps with both at 40 mV, and fall_transition 4.6 ps against 1.9 ps), and the unseen-point check draws every finger's shift apart. The spread d comes from the spread runs. Every device of the aged libraries and the calculator has its group's mean shift, so v_g is zero there, and the sigma's first-order derivatives do not depend on d. The coupling c comes from the sensitivity grid. The slope a and the curvature b of a group on the related pin come from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated. Read from every other point, the slope missed there by up to the whole bound of the aged-minus-fresh check, and the curvature missed nand3_2 B to Y rise_transition at 1.5 ns and 97 fF by 0.86 ps at 40 mV. Other groups take both from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
 Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`. The mode must be set before `read_liberty`. With OpenSTA 3.1.0, setting it after a first `report_checks` on a chain of inv_1 gave a data arrival time of −4.5·10³⁷ from the fresh sample library and a segmentation fault from the aged one.
+
+### Ramp-end coordinate
+
+The output-slew change of a switching group has a corner where the aged output's last slew crossing reaches the end of the input ramp, and past it the change grows over about one ramp delay, ΔV·S_full/VDD (S_full is the ramp's full duration). The corner runs diagonally through the slew and load grid, so no rectangular table follows it. It lies at a fixed value of the fresh ramp-end margin v_f = (t_last − t_end)·VDD/S_full, near v_f = −x for a shift x, whatever the slew. Each fresh run therefore records its last slew crossing less the end of the ramp, which the model stores as a table a state and edge like the fresh delay.
+
+A switching group is a group on the related pin that drives the output net itself (its source or drain lies on a net that the output reaches over sources and drains without crossing a supply) and that the input edge turns on towards the output's new rail: the nMOS group for a falling output from a rising input and the pMOS group for a rising output from a falling input. A positive-unate edge has none, because its input reaches the output through an inner stage (buf_8 A to X, mux2i_1 S to Y when `A0&!A1`), and neither does an input that drives only an inner stage.
+
+A switching group takes 40 mV and 80 mV at every grid point, and in every slew row more runs at knots where the row's fresh v_f equals −80, −60, −40, −20, 0 and +40 mV, placed linearly in log load between the grid loads. Where a neighbouring row's v_f at an end of the load axis lies from −80 to +40 mV and the row does not reach it, the row takes knots past that end, out to the neighbour's v_f and at most a factor of 4 in load past the end, which are simulated but never queried directly. A knot within 0.02 in log load of a grid load or of another knot is merged into it, and a knot whose measured v_f does not fall between those of its neighbours is dropped. Each knot holds its load, its measured v_f and the delay and slew coefficients a and b of the group's own 40 mV and 80 mV runs there, and the grid loads are knots too. A query reads v_f from the table, reads a and b in each of the two bracketing slew rows linearly in v_f between the knots that bracket it, and then linearly in slew. It reads in v_f from −160 mV (the 80 mV corner and one ramp delay below it) to 0 mV, at its own load more than 40 mV outside that span, and by a linear blend in between, because above it the output ends after the ramp with the group fully on, and a row read at the query's v_f there would be read at another load (v_f is +1384 mV at 8.1 ps and 0.5 fF, +298 mV at 19.3 ps). A row whose knots do not reach the query's v_f is read at the query's load too. Every other group and every coupling stays on the slew and load tables. The model check refuses knots out of load order, a knot past a factor of 4 from an axis end, a row without a knot at each grid load and a v_f out of order.
+
+`jiwear characterise` stores each arc's stored centre figure, its worst aged-minus-fresh delay or slew error at the centre of every grid cell over 10% or 0.5 ps, with every transistor at 30, 50 and 70 mV (corners that fall between knots) and at one fixed vector of unequal shifts (device k of the groups in order at 10 mV plus 70 mV times the fractional part of k times the golden ratio). `jiwear liberty` refuses to write an aged library that holds an arc whose figure is past 1, so the pending list and the models cannot disagree.
 
 Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point.
 
