@@ -473,4 +473,43 @@ TEST(GroupStages, PlanPairsEveryGroupOfAStageOnceAndKeepsGatePairsFirst) {
     }
 }
 
+// Results of one arc on a 3 by 3 grid: every set at every screen point moves the falling delay by the given change
+jiwear::detail::Results screen_results(const jiwear::detail::SweepPlan& plan, const std::map<std::size_t, double>& change_s) {
+  jiwear::detail::Results results;
+  for (const auto& [i, j] : plan.screen)
+    for (std::size_t set = 0; set < plan.shift_sets.size(); ++set) {
+      jiwear::detail::Measured measured;
+      measured.delay_rise = measured.transition_rise = measured.transition_fall = 10e-12;
+      auto found = change_s.find(set);
+      measured.delay_fall = 10e-12 + (set == 0 || found == change_s.end() ? 0.0 : found->second);
+      results[{0, jiwear::detail::Point{plan.grid.slews[i], plan.grid.loads[j], set}}] = measured;
+    }
+  return results;
+}
+
+TEST(GroupStages, CrossPairsTakeTheirRunsPastAQuarterPicosecondAndGatePairsPastTheResolution) {
+  Fixture mux = fixture("sky130_fd_sc_hd__mux2i_1");
+  auto plan = jiwear::detail::plan_of({10e-12, 20e-12, 40e-12}, {1e-15, 2e-15, 5e-15}, mux.groups, mux.cell, kSupplies);
+  jiwear::CharacteriseOptions options;
+  std::size_t gate = 0, cross = plan.gate_pairs;
+  auto [g1, h1] = plan.pairs[gate];
+  auto [g2, h2] = plan.pairs[cross];
+  for (double step : {-0.01e-12, 0.01e-12}) {
+    // each group alone moves the delay by 1 ps, each pair by 2 ps plus its excess
+    std::map<std::size_t, double> change;
+    for (std::size_t g = 0; g < mux.groups.size(); ++g) change[plan.set_of(g, 1)] = 1e-12;
+    change[plan.pair_set_of(gate, 1)] = 2e-12 + options.resolution_s + step;
+    change[plan.pair_set_of(cross, 1)] = 2e-12 + options.cross_coupling_s + step;
+    auto results = screen_results(plan, change);
+    jiwear::detail::EdgeMask active(1, std::vector<unsigned>(mux.groups.size(), jiwear::detail::fall_edge));
+    auto coupled = jiwear::detail::coupled_pairs(plan, results, {true}, active, options);
+    bool past = step > 0.0;
+    EXPECT_EQ(coupled[0][gate] != 0u, past) << mux.groups[g1].name << " with " << mux.groups[h1].name;
+    EXPECT_EQ(coupled[0][cross] != 0u, past) << mux.groups[g2].name << " with " << mux.groups[h2].name;
+    std::cout << "  excess " << (past ? "just past" : "just inside") << " the thresholds: gate pair "
+              << (coupled[0][gate] ? "coupled" : "not coupled") << ", cross pair "
+              << (coupled[0][cross] ? "coupled" : "not coupled") << std::endl;
+  }
+}
+
 }  // namespace
