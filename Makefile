@@ -4,9 +4,11 @@
 KITS := sky130hd
 AXIS_KITS := sky130hd sg13g2
 
-# The fixed list that make libs, and so CI, refits afresh: one cell a kit, the cheapest that runs the kit's method
-# end to end. Every other cell's library comes from its committed model in char/<kit>/.
-FIXED_CELLS := sky130hd:sky130_fd_sc_hd__nand3_2
+# The fixed list that make libs, and so CI, refits afresh: one cell a kit, the cheapest that runs the core of the
+# method, a series stack with couplings, both edges and ramp-end knots (nand2_1; inv_1 has no stack). The two-state,
+# two-stage and three-state steps are covered by the committed models and the checks. Every other cell's library
+# comes from its committed model in char/<kit>/.
+FIXED_CELLS := sky130hd:sky130_fd_sc_hd__nand2_1
 
 # refitted models that make place compares with their committed bytes
 REFITTED ?= $(FIXED_CELLS)

@@ -81,8 +81,9 @@ RampRow build_row(const std::vector<RampKnot>& grid, const std::vector<RampKnot>
 bool margins_rise(const std::vector<double>& margins_v);
 
 // The response coefficients (a, b) of one quantity at a slew and load, with the query's fresh margin: in each of the
-// two bracketing slew rows, linearly in margin between the knots that bracket it, or at the query's own load where
-// the row's knots do not reach it, then linearly in slew. slew_row and slew_fraction place the slew on the axis.
+// two bracketing slew rows, linearly in margin between the knots that bracket it, or at the row's knot nearest in
+// margin where its knots do not reach it, each blended with the row read at the query's own load by margin_weight,
+// then linearly in slew. slew_row and slew_fraction place the slew on the axis.
 std::pair<double, double> ramp_coefficients(const RampResponse& response, std::size_t slew_row, double slew_fraction,
                                             double load_f, double margin_v);
 

@@ -179,8 +179,14 @@ std::pair<double, double> row_coefficients(const RampRow& row, double load_f, do
             by_load.second + weight * (by_margin.second - by_load.second)};
   }
 
-  // else at the query's own load
-  return at_load(knots, load_f);
+  // Past the row's knots near the corner, its knot nearest in margin is the nearest to the corner that it holds (nand3_2
+  // B to Y rise_transition at 148 ps and 1.2 fF, every transistor at 70 mV: the row at 110 ps ends at +93 mV, and
+  // its reading at the query's load missed ngspice by 1.37 of the bound where this reading gives 0.95)
+  auto by_load = at_load(knots, load_f);
+  if (weight == 0.0) return by_load;
+  const RampKnot& end = margin_v < knots.front().margin_v ? knots.front() : knots.back();
+  return {by_load.first + weight * (end.linear - by_load.first),
+          by_load.second + weight * (end.quadratic - by_load.second)};
 }
 
 std::pair<double, double> ramp_coefficients(const RampResponse& response, std::size_t slew_row, double slew_fraction,

@@ -117,10 +117,14 @@ TEST(RampEnd, MarginPastARowIsReadAtTheQueryLoad) {
   auto below = jiwear::row_coefficients(r.rows[1], 1.25e-15, -0.2);
   EXPECT_NEAR(below.first, 5.0, 1e-12);
   EXPECT_NEAR(below.second, 50.0, 1e-12);
-  // inside the corner band but below row 0's first knot (-0.06 V < -0.05 V): read at 1.5 fF, a = 1.5, b = 15
+  // inside the span read in margin but below row 0's first knot (-0.06 V < -0.05 V): its first knot, a = 1, b = 10
   auto band = jiwear::row_coefficients(r.rows[0], 1.5e-15, -0.06);
-  EXPECT_NEAR(band.first, 1.5, 1e-12);
-  EXPECT_NEAR(band.second, 15.0, 1e-12);
+  EXPECT_NEAR(band.first, 1.0, 1e-12);
+  EXPECT_NEAR(band.second, 10.0, 1e-12);
+  // the same 10 mV past the span: weight 0.75 on the first knot and 0.25 on the reading at 1.5 fF (a = 1.5, b = 15)
+  auto blended = jiwear::row_coefficients(r.rows[0], 1.5e-15, -0.17);
+  EXPECT_NEAR(blended.first, 1.125, 1e-12);
+  EXPECT_NEAR(blended.second, 11.25, 1e-12);
   // a row read by load ignores its margins
   RampRow by_load = r.rows[1];
   by_load.by_load = true;
