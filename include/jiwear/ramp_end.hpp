@@ -27,8 +27,14 @@ constexpr double knot_merge_log_load = 0.02;
 // with slew (+1384 mV at 8.1 ps and 0.5 fF against +298 mV at 19.3 ps), so a row read at the query's margin there
 // would be read at another load. Outside the span by more than margin_blend_v a row is read at the query's load, and
 // in between by a linear blend of the two.
+//
+// Where both slew rows that bracket a query hold its margin among their knots, the span reaches up to
+// margin_read_high_both_v, because their knots at that margin then lie at nearby loads, and above the corner the
+// response follows the margin there too (nand2_1 A to Y fall_transition at 1391 ps and 76 fF missed by 1.20 of its
+// bound read at its load, and by 0.82 this way, on the same runs).
 constexpr double margin_read_low_v = -0.160;
 constexpr double margin_read_high_v = 0.0;
+constexpr double margin_read_high_both_v = 0.200;
 constexpr double margin_blend_v = 0.040;
 
 // Knots past an end of the load axis lie within this factor of the end
@@ -87,11 +93,16 @@ bool margins_rise(const std::vector<double>& margins_v);
 std::pair<double, double> ramp_coefficients(const RampResponse& response, std::size_t slew_row, double slew_fraction,
                                             double load_f, double margin_v);
 
-// The same in one row
-std::pair<double, double> row_coefficients(const RampRow& row, double load_f, double margin_v);
+// The same in one row, with the top of the span read in margin
+std::pair<double, double> row_coefficients(const RampRow& row, double load_f, double margin_v,
+                                           double read_high_v = margin_read_high_v);
 
-// Weight of the reading in margin at a query's margin: 1 near the corner band, 0 far from it
-double margin_weight(double margin_v);
+// Whether a row is read by margin and its knots hold the margin
+bool row_reaches(const RampRow& row, double margin_v);
+
+// Weight of the reading in margin at a query's margin: 1 inside the span read in margin, 0 more than margin_blend_v
+// outside it, linear between
+double margin_weight(double margin_v, double read_high_v = margin_read_high_v);
 
 // Refuses a response whose rows do not match the slew axis, a row without every grid load among its knots, knots
 // out of load order, a knot load past past_end_factor of an axis end, a margin out of order in a row that is read

@@ -133,8 +133,13 @@ RampRow build_row(const std::vector<RampKnot>& grid, const std::vector<RampKnot>
   return row;
 }
 
-double margin_weight(double margin_v) {
-  double distance = std::max({margin_read_low_v - margin_v, margin_v - margin_read_high_v, 0.0});
+bool row_reaches(const RampRow& row, double margin_v) {
+  return !row.by_load && !row.knots.empty() && margin_v >= row.knots.front().margin_v &&
+         margin_v <= row.knots.back().margin_v;
+}
+
+double margin_weight(double margin_v, double read_high_v) {
+  double distance = std::max({margin_read_low_v - margin_v, margin_v - read_high_v, 0.0});
   if (distance >= margin_blend_v) return 0.0;
   return 1.0 - distance / margin_blend_v;
 }
@@ -157,10 +162,10 @@ std::pair<double, double> at_load(const std::vector<RampKnot>& knots, double loa
 
 }  // namespace
 
-std::pair<double, double> row_coefficients(const RampRow& row, double load_f, double margin_v) {
+std::pair<double, double> row_coefficients(const RampRow& row, double load_f, double margin_v, double read_high_v) {
   const auto& knots = row.knots;
   if (knots.size() < 2) throw std::runtime_error("ramp-end row with fewer than two knots");
-  double weight = row.by_load ? 0.0 : margin_weight(margin_v);
+  double weight = row.by_load ? 0.0 : margin_weight(margin_v, read_high_v);
 
   // by margin where the row's knots reach the query's margin
   if (weight > 0.0 && margin_v >= knots.front().margin_v && margin_v <= knots.back().margin_v) {
@@ -192,9 +197,16 @@ std::pair<double, double> row_coefficients(const RampRow& row, double load_f, do
 std::pair<double, double> ramp_coefficients(const RampResponse& response, std::size_t slew_row, double slew_fraction,
                                             double load_f, double margin_v) {
   if (slew_row + 1 >= response.rows.size()) throw std::runtime_error("ramp-end response: slew row past the axis");
-  auto [linear_low, quadratic_low] = row_coefficients(response.rows[slew_row], load_f, margin_v);
+
+  // the span read in margin reaches higher where both rows hold the query's margin
+  const RampRow& low = response.rows[slew_row];
+  const RampRow& high = response.rows[slew_row + 1];
+  bool both = row_reaches(low, margin_v) && (slew_fraction == 0.0 || row_reaches(high, margin_v));
+  double read_high = both ? margin_read_high_both_v : margin_read_high_v;
+
+  auto [linear_low, quadratic_low] = row_coefficients(low, load_f, margin_v, read_high);
   if (slew_fraction == 0.0) return {linear_low, quadratic_low};
-  auto [linear_high, quadratic_high] = row_coefficients(response.rows[slew_row + 1], load_f, margin_v);
+  auto [linear_high, quadratic_high] = row_coefficients(high, load_f, margin_v, read_high);
   return {lerp(linear_low, linear_high, slew_fraction), lerp(quadratic_low, quadratic_high, slew_fraction)};
 }
 

@@ -95,6 +95,21 @@ TEST(RampEnd, MarginReadingBlendsIntoLoadReadingAwayFromTheCorners) {
   EXPECT_NEAR(quadratic, 50.0 + 10.0 / 30.0, 1e-12);
 }
 
+TEST(RampEnd, AboveTheCornerMarginIsReadOnlyWhereBothRowsHoldIt) {
+  RampResponse r = response();
+  // 0.1 V at 3 fF, slew fraction 0.5: both rows hold 0.1 V, so the span reaches 0.2 V and both are read in margin
+  // row 0 between 0.05 V (a 2) and 0.5 V (a 4): a = 2 + 2 / 9; row 1 between 0 V (a 5) and 0.3 V (a 6): a = 5 + 1 / 3
+  auto both = jiwear::ramp_coefficients(r, 0, 0.5, 3e-15, 0.1);
+  EXPECT_NEAR(both.first, 0.5 * (2.0 + 2.0 / 9.0) + 0.5 * (5.0 + 1.0 / 3.0), 1e-12);
+  // 0.4 V: row 1 ends at 0.3 V, so the span ends at 0 V and both rows are read at 3 fF
+  // row 0 between 2 fF (a 2) and 5 fF (a 4): a = 2 + 2 / 3; row 1 between 2 fF (a 5) and 5 fF (a 6): a = 5 + 1 / 3
+  auto one = jiwear::ramp_coefficients(r, 0, 0.5, 3e-15, 0.4);
+  EXPECT_NEAR(one.first, 0.5 * (2.0 + 2.0 / 3.0) + 0.5 * (5.0 + 1.0 / 3.0), 1e-12);
+  EXPECT_TRUE(jiwear::row_reaches(r.rows[1], 0.3));
+  EXPECT_FALSE(jiwear::row_reaches(r.rows[1], 0.31));
+  std::cout << "  both rows: a " << both.first << ", one row: a " << one.first << std::endl;
+}
+
 TEST(RampEnd, LastSlewIntervalAndLastKnotInterval) {
   RampResponse r = response();
   // slew 35 ps: rows 1 and 2, fraction 0.75; margin 0.0 V at 4.5 fF

@@ -159,7 +159,7 @@ The output-slew change of a switching group has a corner where the aged output's
 
 A switching group is a group on the related pin that drives the output net itself (its source or drain lies on a net that the output reaches over sources and drains without crossing a supply) and that the input edge turns on towards the output's new rail: the nMOS group for a falling output from a rising input and the pMOS group for a rising output from a falling input. A positive-unate edge has none, because its input reaches the output through an inner stage (buf_8 A to X, mux2i_1 S to Y when `A0&!A1`), and neither does an input that drives only an inner stage.
 
-A switching group takes 40 mV and 80 mV at every grid point, and in every slew row more runs at knots where the row's fresh v_f equals −80, −60, −40, −20, 0 and +40 mV, placed linearly in log load between the grid loads. Where a neighbouring row's v_f at an end of the load axis lies from −80 to +40 mV and the row does not reach it, the row takes knots past that end, out to the neighbour's v_f and at most a factor of 4 in load past the end, which are simulated but never queried directly. A knot within 0.02 in log load of a grid load or of another knot is merged into it, and a knot whose measured v_f does not fall between those of its neighbours is dropped. Each knot holds its load, its measured v_f and the delay and slew coefficients a and b of the group's own 40 mV and 80 mV runs there, and the grid loads are knots too. A query reads v_f from the table, reads a and b in each of the two bracketing slew rows linearly in v_f between the knots that bracket it, and then linearly in slew. It reads in v_f from −160 mV (the 80 mV corner and one ramp delay below it) to 0 mV, at its own load more than 40 mV outside that span, and by a linear blend in between, because above it the output ends after the ramp with the group fully on, and a row read at the query's v_f there would be read at another load (v_f is +1384 mV at 8.1 ps and 0.5 fF, +298 mV at 19.3 ps). A row whose knots do not reach the query's v_f is read at its knot nearest in v_f, the nearest to the corner that it holds, with the same blend towards the query's load outside the span (in a trial refit with the code of commit 29a173f, whose models were not kept, nand3_2 B to Y rise_transition at 148 ps and 1.2 fF with every transistor at 70 mV missed by 1.37 of its bound when the 110 ps row, which ends at +93 mV, was read at the query's load, and by 0.95 this way). Every other group and every coupling stays on the slew and load tables. The model check refuses knots out of load order, a knot past a factor of 4 from an axis end, a row without a knot at each grid load and a v_f out of order.
+A switching group takes 40 mV and 80 mV at every grid point, and in every slew row more runs at knots where the row's fresh v_f equals −80, −60, −40, −20, 0 and +40 mV, placed linearly in log load between the grid loads. Where a neighbouring row's v_f at an end of the load axis lies from −80 to +40 mV and the row does not reach it, the row takes knots past that end, out to the neighbour's v_f and at most a factor of 4 in load past the end, which are simulated but never queried directly. A knot within 0.02 in log load of a grid load or of another knot is merged into it, and a knot whose measured v_f does not fall between those of its neighbours is dropped. Each knot holds its load, its measured v_f and the delay and slew coefficients a and b of the group's own 40 mV and 80 mV runs there, and the grid loads are knots too. A query reads v_f from the table, reads a and b in each of the two bracketing slew rows linearly in v_f between the knots that bracket it, and then linearly in slew. It reads in v_f from −160 mV (the 80 mV corner and one ramp delay below it) to 0 mV, at its own load more than 40 mV outside that span, and by a linear blend in between, because above it the output ends after the ramp with the group fully on, and where the rows lie far apart in v_f a row read at the query's v_f there would be read at another load (v_f is +1384 mV at 8.1 ps and 0.5 fF, +298 mV at 19.3 ps). Where both bracketing rows hold the query's v_f among their knots, their knots at that v_f lie at nearby loads, and the span reaches up to +200 mV (nand2_1 A to Y fall_transition at 1391 ps and 76 fF with the unequal vector missed by 1.20 of its bound when read at its load, and by 0.82 this way, in a trial reassembly of the runs of commit 27d6734). A row whose knots do not reach the query's v_f is read at its knot nearest in v_f, the nearest to the corner that it holds, with the same blend towards the query's load outside the span (in a trial refit with the code of commit 29a173f, whose models were not kept, nand3_2 B to Y rise_transition at 148 ps and 1.2 fF with every transistor at 70 mV missed by 1.37 of its bound when the 110 ps row, which ends at +93 mV, was read at the query's load, and by 0.95 this way). Every other group and every coupling stays on the slew and load tables. The model check refuses knots out of load order, a knot past a factor of 4 from an axis end, a row without a knot at each grid load and a v_f out of order.
 
 `jiwear characterise` stores each arc's stored centre figure, its worst aged-minus-fresh delay or slew error at the centre of every grid cell over 10% or 0.5 ps, with every transistor at 30, 50 and 70 mV (corners that fall between knots) and at one fixed vector of unequal shifts (device k of the groups in order at 10 mV plus 70 mV times the fractional part of k times the golden ratio). `jiwear liberty` refuses to write an aged library that holds an arc whose figure is past 1, so the pending list and the models cannot disagree.
 
