@@ -144,8 +144,15 @@ checks: build
 	$(call liberty_ageing_cell,mux2i_1,A0 A1 S Y,A0:Y A1:Y)
 	for corner in tt tt_aged; do $(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
 	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
-	$(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
-	  --liberty build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --out build/checks/smoke
+	# Yosys stops with "ABC failed with status B" on a library without a buffer, so tt_aged is mapped while it holds
+	# buf_8, and stands in signoff/pending as check:smoke-map-tt_aged while a row leaves buf_8 out
+	if grep -q "cell (sky130_fd_sc_hd__buf_8)" build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib; then \
+	  $(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
+	    --liberty build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib --out build/checks/smoke; \
+	else grep -q "^check:smoke-map-tt_aged " signoff/pending || \
+	  { echo "tt_aged holds no buffer and signoff/pending has no check:smoke-map-tt_aged row"; exit 1; }; \
+	  echo "smoke map: tt_aged holds no buffer, so it is not mapped (check:smoke-map-tt_aged in signoff/pending)"; \
+	  $(PYTHON) scripts/smoke_map.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib --out build/checks/smoke; fi
 	for corner in tt tt_aged; do if grep -q "cell (sky130_fd_sc_hd__mux2i_1)" build/lib/$$corner/jiwear_sky130hd_$$corner.lib; \
 	  then $(PYTHON) scripts/check_non_unate.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
 	  --cell sky130_fd_sc_hd__mux2i_1 --related S --output Y --slew 0.1 --load 0.005 || exit 1; \

@@ -34,7 +34,7 @@ Run every command from the repository root. The paths in a kit file, the default
 | aged minus fresh delay read by OpenSTA from the written libraries on every unate arc that the aged library holds, at the DF-and-time points at DF 0.5 and the corner points of DF 0.5's own shift, and the aged delay and slew sigma of nand3_2 A to Y at the largest slew and load; the aged minus fresh output slew at the same points is measured and reported, not gated, because NLDM tables read bilinearly cannot follow the ramp-end corner and the fresh library's own interpolation error enters any difference of two libraries | the DF 0.5 ngspice runs and the Monte Carlo | 10% or 0.5 ps; 20% or 0.5 ps | `make checks` (`scripts/check_liberty_ageing.py`) |
 | POCV path sigma that OpenSTA reads from both written libraries on a chain of three nand3_2 A to Y stages, from a rising and a falling input at 100 ps and into 20 fF, timed by a virtual clock with no input or output delay (a report of "No paths found." or of an unconstrained endpoint fails the check) | the root-sum-square of the stage sigmas, each read by `scripts/check_pocv_chain.py` from the library's `ocv_sigma_cell_rise` or `ocv_sigma_cell_fall` table at the slew and load that OpenSTA gives the stage | 1% | `make checks` (`scripts/check_pocv_chain.py`) |
 | the chosen time step, delay and slew of every arc at the four corners and the centre of the first grid | the same points at 1 ps | 0.1 ps | `jiwear characterise`, and `make checks` (`jiwear step-check`) |
-| Yosys maps a small combinational module (`synth/smoke.v`) onto both written libraries | Yosys `synth`, `dfflibmap` and `abc -liberty` | no error and no warning but ABC's note that the network is combinational, and no Yosys cell left unmapped | `make checks` (`scripts/smoke_map.py`) |
+| Yosys maps a small combinational module (`synth/smoke.v`) onto the written tt library, and onto tt_aged while it holds a buffer (Yosys stops with "ABC failed with status B" on a library without one, so the `check:smoke-map-tt_aged` row stands while buf_8 is left out) | Yosys `synth`, `dfflibmap` and `abc -liberty` | no error and no warning but ABC's note that the network is combinational, and no Yosys cell left unmapped | `make checks` (`scripts/smoke_map.py`) |
 | section-only model library | the kit's combined library, three points of nand3_2 A to Y | identical delays and slews | `tests/cpp/test_runs.cpp` |
 | transient count of a CI stage | `.ci/budget.toml` | the budgeted count | `.ci/run` (`scripts/check_budget.py`) |
 | interpolation between grid points once refinement stops | ngspice at the centre of every grid cell | 5% or 2 ps, the larger | `jiwear characterise` |
