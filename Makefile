@@ -142,8 +142,12 @@ checks: build
 	$(call liberty_ageing_cell,nand2_1,A B Y,A:Y B:Y)
 	$(call liberty_ageing_cell,buf_8,A X,A:X)
 	$(call liberty_ageing_cell,mux2i_1,A0 A1 S Y,A0:Y A1:Y)
+	# the POCV chain of nand3_2 in tt, and of inv_1 in both libraries, because tt_aged leaves nand3_2 out while
+	# signoff/pending lists it
+	$(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/tt/jiwear_sky130hd_tt.lib \
+	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02
 	for corner in tt tt_aged; do $(PYTHON) scripts/check_pocv_chain.py --liberty build/lib/$$corner/jiwear_sky130hd_$$corner.lib \
-	  --cell sky130_fd_sc_hd__nand3_2 --related A --output Y --side B=1 --side C=1 --slew 0.1 --load 0.02 || exit 1; done
+	  --cell sky130_fd_sc_hd__inv_1 --related A --output Y --slew 0.1 --load 0.02 || exit 1; done
 	# Yosys stops with "ABC failed with status B" on a library without a buffer, so tt_aged is mapped while it holds
 	# buf_8, and stands in signoff/pending as check:smoke-map-tt_aged while a row leaves buf_8 out
 	if grep -q "cell (sky130_fd_sc_hd__buf_8)" build/lib/tt_aged/jiwear_sky130hd_tt_aged.lib; then \

@@ -419,6 +419,7 @@ std::vector<Comparison> knot_check(const Kit& kit, const CornerConfig& corner, c
     unequal[logic.transistors[k].name] = 0.010 + 0.070 * (golden - std::floor(golden));
   }
   std::map<std::string, double> knot_shift;
+  for (const auto& device : logic.transistors) knot_shift[device.name] = 0.0;
   for (const auto& device : model.groups[ramp->group].devices) knot_shift[device] = 0.08;
   const auto& slews = model.slews_s;
   const auto& loads = model.loads_f;
