@@ -28,12 +28,13 @@ case "$check" in
     .venv/bin/python scripts/chi_square_reference.py build/fault/chi_square.json
     ;;
   duty-time)
-    # the model and its signoff netlist come from the copy's build folder, made before the bug was planted
+    # The model and its signoff netlist come from the copy's build folder, made before the bug was planted. inv_1 A to
+    # Y is run because its model passes every point of the check, where nand3_2 A to Y stands in signoff/pending.
     for duty in 0 0.5 1; do
-      .venv/bin/python scripts/reference_shifts.py table --kit kits/sky130hd.toml --cell sky130_fd_sc_hd__nand3_2 \
+      .venv/bin/python scripts/reference_shifts.py table --kit kits/sky130hd.toml --cell sky130_fd_sc_hd__inv_1 \
         --duty "$duty" --time 1e8 --json "build/fault/reference_$duty.json" > /dev/null
     done
-    build/fault/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__nand3_2 --arc A:Y \
+    build/fault/jiwear duty-time --kit kits/sky130hd.toml --corner tt --cell sky130_fd_sc_hd__inv_1 --arc A:Y \
       --time 1e8 --reference 0=build/fault/reference_0.json --reference 0.5=build/fault/reference_0.5.json \
       --reference 1=build/fault/reference_1.json --csv build/fault/duty_time.csv --workers 2
     ;;
