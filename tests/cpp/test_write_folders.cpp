@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <stdexcept>
 #include <string>
 
 #include "jiwear/committed.hpp"
@@ -47,15 +48,19 @@ class WriteFolders : public jiwear::testing::FolderTest {
  protected:
   WriteFolders() : FolderTest("jiwear_write_folders_") {}
 
-  // The sky130 kit copied into the test folder, its relative paths made absolute, with its slew axis removed so that
-  // a characterisation stops after its first writes
+  // The sky130 kit copied into the test folder, its limits path made absolute and its cells read from the kit's own
+  // netlists, because the unit tests run before make devices extracts them, and with its slew axis removed where a
+  // characterisation must stop after its first writes
   std::string copied_kit(bool keep_axis) {
     std::ifstream in(kRoot + "/kits/sky130hd.toml");
     std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
-    for (const std::string key : {"limits = \"", "extracted = \""}) {
-      std::size_t at = text.find(key);
-      text.insert(at + key.size(), kRoot + "/");
-    }
+    std::size_t at = text.find("limits = \"");
+    text.insert(at + std::string("limits = \"").size(), kRoot + "/");
+    std::string extracted = "extracted = \"build/extracted/{cell}.spice\"";
+    at = text.find(extracted);
+    if (at == std::string::npos) throw std::runtime_error("the sky130 kit file has no extracted line to replace");
+    text.replace(at, extracted.size(),
+                 "extracted = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"");
     if (!keep_axis) text = text.substr(0, text.find("[slew_axis]"));
     std::string path = (folder / "ownkit.toml").string();
     std::ofstream(path) << text;
