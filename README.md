@@ -51,37 +51,35 @@ The chi-square test follows section 2.2 and Table 2 of the paper: Sturges classe
 
 ## Budget
 
-CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit bdb06bd, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
+CI must end within 60 minutes on a 2-core machine. It refits only the fixed list of cells (`FIXED_CELLS` in the Makefile, one cell a kit) and writes every other cell's library from its committed model, so its cost grows with the fixed list and the checks rather than with the library. The fixed list is sky130_fd_sc_hd__nand2_1, the cheapest cell that runs the core of the method: a series stack whose groups are screened for couplings, both edges, and ramp-end knots on both switching groups (inv_1 has no stack). The budget column is the plan's time budget for each stage. The other columns are the last run of `.ci/run` on a clean clone of commit 7995684, pinned to two cores (`taskset -c 0,1`, `WORKERS=2`) with an empty `HOME`, so its wall time is the 2-core figure. The stages that run ngspice also have a budgeted transient count in `.ci/budget.toml`, and CI fails when a stage's count passes it.
 
 | CI stage | budget on 2 cores | wall | processor time (user + system) | transients (budget) |
 |---|---|---|---|---|
-| install, build | 8 min with the unit tests | 372 s | 638 s | |
-| unit tests | | 149 s | 183 s | |
-| extraction and device fits | 2 min | 10 s | 14 s | |
-| characterisation of the fixed list (sky130_fd_sc_hd__nand3_2 through the job list) | 6 min | 982 s | 1,821 s | 17,588 (21,100) |
-| Liberty from committed models, axis check | 1 min | 9 s | 9 s | 64 (77) |
-| project checks on every cell | 10 min | 308 s | 394 s | 1,568 (1,880) |
+| install, build | 8 min with the unit tests | 318 s | 553 s | |
+| unit tests | | 126 s | 165 s | |
+| extraction and device fits | 2 min | 8 s | 10 s | |
+| characterisation of the fixed list (sky130_fd_sc_hd__nand2_1 through the job list) | 6 min | 226 s | 422 s | 14,636 (17,600) |
+| Liberty from committed models, axis check | 1 min | 10 s | 10 s | 64 (77) |
+| project checks on every cell | 10 min | 254 s | 365 s | 2,540 (3,050) |
 | views, Yosys, OpenSTA, path runs | 4 min | not built | | |
-| signoff, planted faults included (121 s) | 12 min | 139 s | 215 s | |
+| signoff, planted faults included | 12 min | 72 s | 129 s | |
 | margin | 17 min | | | |
-| whole run | 60 min | 1,973 s | | |
+| whole run | 60 min | 1,018 s | | |
 
-The characterisation stage is over its 6 minutes, because the refit of nand3_2 runs 17,588 transients where it ran 5,496 (see the row `arc:characterisation-cpu` in `signoff/pending`). The fixed-list stage runs the job list with `xargs -P 2`, and `make place` requires its model to be byte-identical to the committed one that the built-in runner of `make characterise` wrote on 6 workers. The same stage took 607 s, 834 s and 904 s for the same transients in earlier runs on this machine, so its load moves it by up to a third.
+The checks stage runs 1,008 transients of the DF-and-time check on every arc with its ramp-end corner points, 560 of the unseen points with their corner points, 600 of the Monte Carlo, 360 of the step check and 12 of the knot check. For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 30 minutes on 2 cores, if the fixed list gains one SG13G2 cell of about nand2_1's cost (226 s), ebufn_2 and the five SG13G2 cells add about as much to the checks as the six sky130 cells (254 s), signoff runs twice as long and the views and path runs take the plan's 4 minutes. That projection is an estimate from this run, not a measurement.
 
-Six sky130 cells now run through the checks: 14 timing groups in the unseen-point and step checks, every arc of the four new cells and nand3_2 A to Y in the DF-and-time check, and three Monte Carlo arcs. For the whole brief (nine cells and three mapping cells on two kits) the same CI comes to about 53 minutes on 2 cores, inside the 60 minutes but past the plan's margin. The fixed list gains one SG13G2 cell of about 9,400 transients (scaled from nand3_2 by its 8 pairs of arc and transistor group against 18), which brings the characterisation stage from 982 s to about 1,500 s. ebufn_2 and the five SG13G2 cells add about 16 timing groups to the checks, which grow from 308 s to about 650 s. signoff re-simulates twice as many cells, about 4 minutes with its faults, and the views and path runs take the plan's 4 minutes. Build and unit tests stay near 9 minutes.
+`make characterise` prints each cell's transients, wall time and the processor time of its ngspice runs. The committed models came from one run on 8 workers on the code of commit 901f57e (33 min wall, 180 min user and 6 min system processor time, with the extraction, both kits' slew-axis searches and the device fits); the figures before are each cell alone on 6 workers with the build of commit bdb06bd:
 
-`jiwear characterise` prints each cell's transients, wall time and the processor time of its ngspice runs. Each cell alone on 6 workers, with the build of commit bdb06bd:
+| cell | transients before | ngspice processor time before | transients | wall | ngspice processor time |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__nand3_2 | 17,588 | 1,688 s | 25,911 | 352 s | 2,140 s |
+| sky130_fd_sc_hd__o21ai_1 | 25,948 | 1,318 s | 38,182 | 342 s | 1,854 s |
+| sky130_fd_sc_hd__inv_1 | 4,644 | 157 s | 6,843 | 57 s | 234 s |
+| sky130_fd_sc_hd__nand2_1 | 9,960 | 435 s | 14,636 | 123 s | 619 s |
+| sky130_fd_sc_hd__buf_8 | 4,360 | 531 s | 5,592 | 160 s | 776 s |
+| sky130_fd_sc_hd__mux2i_1 | 38,500 | 3,576 s | 54,110 | 827 s | 4,840 s |
 
-| cell | transients | wall | ngspice processor time |
-|---|---|---|---|
-| sky130_fd_sc_hd__nand3_2 | 17,588 | 382 s | 1,688 s |
-| sky130_fd_sc_hd__o21ai_1 | 25,948 | 310 s | 1,318 s |
-| sky130_fd_sc_hd__inv_1 | 4,644 | 48 s | 157 s |
-| sky130_fd_sc_hd__nand2_1 | 9,960 | 107 s | 435 s |
-| sky130_fd_sc_hd__buf_8 | 4,360 | 141 s | 531 s |
-| sky130_fd_sc_hd__mux2i_1 | 38,500 | 795 s | 3,576 s |
-
-The four new models that these runs wrote are byte-identical to the committed ones.
+`make libs` refitted nand2_1 through the job list on 8 workers and found it byte-identical to the committed model, and so did the CI run above on 2.
 
 ## Sign-off
 
