@@ -531,4 +531,27 @@ TEST(GroupStages, CrossPairsTakeTheirRunsPastAQuarterPicosecondAndGatePairsPastT
   }
 }
 
+TEST(DutyTimeCornerPoints, EachDutyPlacesItsOwnShiftAndNamesWhatItCannotPlace) {
+  jiwear::CellResult cell = margin_cell(true);
+  std::vector<std::string> missing;
+  // DF 0.5 moves the falling switching group by 30 mV, DF 0 by 5 mV, under the 10 mV floor
+  auto points = jiwear::duty_time_corner_points(cell, cell.arcs[0], {{0.0, {0.005}}, {0.5, {0.03}}}, missing);
+  ASSERT_EQ(points.size(), 1u);
+  EXPECT_EQ(points[0].name, "ramp-end corner at DF 0.5, last slew interval");
+  EXPECT_NEAR(points[0].slew_s, 300e-12, 1e-21);
+  double margin = jiwear::fresh_margin_v(cell, cell.arcs[0].states[0], jiwear::edge_fall, points[0].slew_s,
+                                         points[0].load_f);
+  EXPECT_NEAR(margin, -0.03, jiwear::corner_tolerance_v);
+  // DF 0 places nothing, and the middle interval (10 to 100 ps) holds no negative margin at either DF
+  ASSERT_EQ(missing.size(), 3u);
+  for (const auto& line : missing) std::cout << "  " << line << std::endl;
+  expect_contains(missing[0], "DF 0 in the last slew interval");
+  expect_contains(missing[1], "DF 0 in the middle slew interval");
+  expect_contains(missing[2], "DF 0.5 in the middle slew interval");
+  expect_contains(missing[2], "no switching group on the rising edge");
+  // group shifts that do not match the groups are refused
+  expect_contains(failure_of([&] { jiwear::duty_time_corner_points(cell, cell.arcs[0], {{0.5, {0.03, 0.01}}}, missing); }),
+                  "do not match the groups");
+}
+
 }  // namespace
