@@ -158,7 +158,7 @@ A reading of the committed-model design and a try of every light command gave th
 Fourth review
 -------------
 
-The aged library of the third landing held 7 of its 14 timing groups, because the model's aged-minus-fresh output slew missed its bound between grid points. The ramp-end coordinate answers that, and a reading of the changed plan and a try of the landed project as a reliability engineer gave the rows below. They keep the numbers of *Design review of the architecture*, and their failing cases are quoted as it gives them.
+The aged library of the third landing held 7 of its 14 timing groups, because the model's aged-minus-fresh output slew missed its bound between grid points. The ramp-end coordinate answers that, and a reading of the changed plan and a try of the landed project as a reliability engineer gave the rows below. Rows 18 to 26 keep the numbers of *Design review of the architecture*, and their failing cases are quoted as it gives them.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +224,9 @@ The aged library of the third landing held 7 of its 14 timing groups, because th
      - With a kit whose model files had changed, ``jiwear delay`` answered with no warning. An unknown cell exited 1 from ``delay`` and 2 from ``shifts``.
      - ``jiwear delay`` and ``jiwear liberty`` check each placed model's input digest once a run and refuse a stale model with the message of ``jiwear models``. A copy of the kit that changes only its limits file and aged corners is taken. An unknown cell, corner, pin or state is a usage error, exit 2, in every command.
      - ``AgedLibraries.StaleModelIsRefusedByDelayAndLiberty`` and ``CopyThatChangesMoreThanItsAgedCornersIsRefused`` in ``tests/cpp/test_aged_libraries.cpp``; ``EveryCommand/UnknownCell.IsAUsageErrorNamingTheCell`` in ``tests/cpp/test_command_line.cpp``; ``CalculatorTest.UnknownPinOrStateIsAUsageErrorInEveryCommand`` in ``tests/cpp/test_calculator.cpp``
+   * - 27
+     - Pin capacitance misstates the load of a net of many inputs.
+     - high
+     - OpenSTA on the tt sample against ngspice, buf_8 then o21ai_1 into 16 inv_1 inputs and 13.4 fF: +10.9% falling, −9.2% rising.
+     - Stated in the README.
+     - ``design:paths``

@@ -149,7 +149,7 @@ A quantity q of an arc then follows
 
 where x_g is the width-weighted mean shift of group g and v_g the spread of its fingers' shifts, the sum over fingers of width share times (x_i − x_g)². Fingers at unequal shifts respond beyond their mean (nand3_2 A to Y cell_fall at 1.5 ns and 34 fF is 48.6 ps slower with one finger of the A nMOS pair at 80 mV, against 53.1 ps with both at 40 mV, and fall_transition 4.6 ps against 1.9 ps), and the unseen-point check draws every finger's shift apart. The spread d comes from the spread runs. Every device of the aged libraries and the calculator has its group's mean shift, so v_g is zero there, and the sigma's first-order derivatives do not depend on d. The coupling c comes from the sensitivity grid. The slope a and the curvature b of a group on the related pin come from every grid point, because its response has a kink where the arc turns from ramp-dominated to load-dominated. Read from every other point, the slope missed there by up to the whole bound of the aged-minus-fresh check, and the curvature missed nand3_2 B to Y rise_transition at 1.5 ns and 97 fF by 0.86 ps at 40 mV. Other groups take both from the sensitivity grid. All tables are read bilinearly in slew and load, as OpenSTA reads NLDM tables. The form is additive, so it holds arcs whose fresh delay is near zero or negative. A shift of Vdd − Vth or more, with Vth from the device fits, is refused, and so is a slew or load outside the axes.
 
-Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`. The mode must be set before `read_liberty`. With OpenSTA 3.1.0, setting it after a first `report_checks` on a chain of inv_1 gave a data arrival time of −4.5·10³⁷ from the fresh sample library and a segmentation fault from the aged one.
+Each transistor also carries a process threshold deviation of sigma 10 mV (section 3.2 of the paper), independent of its BTI shift, which is taken as normal with sigma η·√(2·Nt·p̄) (equation 8). The 10 mV is the paper's figure, not the kit's own mismatch model, and it is not calibrated for sky130 or SG13G2. Delay and slew sigma follow to first order, σq² = Σ_i (∂q/∂V_i)²·(σb,i² + σp²), where a transistor's derivative is its group's derivative times its width share, and the slowest side state carries it. The fresh figures have process sigma only. The libraries write them as `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, which OpenSTA reads after `sta::set_pocv_mode normal`. The mode must be set before `read_liberty`. With OpenSTA 3.1.0, setting it after a first `report_checks` on a chain of inv_1 gave a data arrival time of −4.5·10³⁷ from the fresh sample library and a segmentation fault from the aged one.
 
 ### Ramp-end coordinate
 
@@ -161,7 +161,7 @@ A switching group takes 40 mV and 80 mV at every grid point, and in every slew r
 
 `jiwear characterise` stores each arc's stored centre figure, its worst aged-minus-fresh delay or slew error at the centre of every grid cell over 10% or 0.5 ps, with every transistor at 30, 50 and 70 mV (corners that fall between knots) and at one fixed vector of unequal shifts (device k of the groups in order at 10 mV plus 70 mV times the fractional part of k times the golden ratio). `jiwear liberty` refuses to write an aged library that holds an arc whose figure is past 1, so the pending list and the models cannot disagree.
 
-Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point.
+Pin capacitance is the charge into the pin over the swing of a full edge at the first grid point. On a net that drives many inputs this overstates the load of a fast falling edge and understates that of a slow rising one, so OpenSTA fails the 10% path bound there (`design:paths` in `signoff/pending`).
 
 ## Committed models and the job list
 
